@@ -1,0 +1,60 @@
+# -----------------------------------------------------------------------------
+# Makefile
+# Set-up, main build, CI sample, tests and sign-off
+# -----------------------------------------------------------------------------
+
+PYTHON       ?= python3.11
+VENV         := .venv
+PY           := $(VENV)/bin/python
+JOBS         ?= $(shell nproc)
+
+SAMPLE_CELLS   := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8
+SAMPLE_PROFILE := profiles/10y_skewed.toml
+SAMPLE_OUT     := build/sample
+SAMPLE_BUILD   := -m hence_aged build --profile $(SAMPLE_PROFILE) --cells $(SAMPLE_CELLS) --out $(SAMPLE_OUT)
+
+# python -m from the project root imports the package beside this file, also in
+# a copy of the project, where the editable install still points at the original.
+export PYTHONPATH := $(CURDIR)
+export TMPDIR     := /tmp
+
+.PHONY: library check venv sample rebuild-aged reference tests signoff samples
+
+# -- Set-up -------------------------------------------------------------------
+
+# Targets need the environment only to exist, so a copy of the project with
+# newer file times does not reinstall it. Run make venv after a dependency change.
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# -- Main job -----------------------------------------------------------------
+
+library: | $(VENV)/installed
+	$(PY) -m hence_aged build --jobs $(JOBS)
+
+# -- CI sample ----------------------------------------------------------------
+
+sample: | $(VENV)/installed
+	$(PY) $(SAMPLE_BUILD) --jobs $(JOBS)
+
+rebuild-aged: | $(VENV)/installed
+	$(PY) $(SAMPLE_BUILD) --jobs $(JOBS) --rebuild $(CELL)
+
+reference: | $(VENV)/installed
+	$(PY) -m hence_aged reference --profile $(SAMPLE_PROFILE) --out $(SAMPLE_OUT)
+
+samples: sample
+	cp $(SAMPLE_OUT)/lib/*.lib libraries/
+
+tests: | $(VENV)/installed
+	$(PY) -m pytest -q
+
+signoff:
+	signoff run signoff/sample.toml
+
+check: sample tests signoff

@@ -1,0 +1,144 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst
+.. Review findings and where each is handled
+.. ---------------------------------------------------------------------------
+
+=========================
+hence-aged review findings
+=========================
+
+1 Findings R1 to R11
+====================
+
+The design review of the characteriser raised eleven findings before any code
+was written. The table below gives, for each, the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. A finding
+whose part is not built yet names the row of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - signoff has no per-corner netlist key, and with only aged copies written
+       the fresh corner had no netlist.
+     - high
+     - Every build writes an unchanged copy of each fresh subcircuit beside the
+       aged copies, under ``build/netlists/<library>/<cell>.sp``. One
+       ``[library] netlist`` key serves both corners.
+     - ``tests/test_netlist.py::test_fresh_copy_equals_kit_subcircuit``, and
+       ``signoff run signoff/sample.toml`` in CI over both states.
+   * - R2
+     - ``reset`` drops every ``alter``, so a delvto reference silently
+       simulates the fresh cell from its second point on.
+     - medium
+     - The reference deck sets delvto again after every ``reset`` and prints
+       the delvto of each PMOS at every point. A printed value that differs
+       from the hand calculation fails the check.
+     - ``tests/test_reference.py::test_reference_without_second_alter_fails``,
+       which applies ``tests/faults/no_second_alter.patch`` to a copy.
+   * - R3
+     - Pin S of sg13g2_mux2_1 carries input-pin internal power groups with no
+       related pin. With A0 equal to A1 the output never moves.
+     - medium
+     - Not built. Internal power and sg13g2_mux2_1 are not characterised yet.
+     - Pending rows ``hence-aged:power:internal`` and
+       ``hence-aged:cell:sg13g2_mux2_1``.
+   * - R4
+     - A merge stops on the first cell or arc that one state left out, so no
+       late or early library is written for that corner.
+     - medium
+     - Refinement already runs on the union of both states' flagged intervals,
+       so fresh and aged share one grid. The merge itself is not built.
+     - ``tests/test_characterize.py::test_fresh_and_aged_share_one_grid``.
+       Pending row ``hence-aged:merge``.
+   * - R5
+     - Refinement re-ran whole arcs each round and the CI budget was missed.
+     - high
+     - Simulated points are kept, a round runs only the new rows, columns and
+       split-interval centres, and the refined grid is stored and reused as the
+       start of later builds.
+     - ``tests/test_refine.py::test_points_are_not_simulated_twice``. The build
+       report ``build/<out>/report/<corner>_<state>.json`` gives runs,
+       transients and wall time per stage.
+   * - R6
+     - One 1 fJ internal energy figure cannot hold for sg13g2_buf_8.
+     - high
+     - Not built. Internal energy tables are not characterised yet.
+     - Pending row ``hence-aged:power:internal``.
+   * - R7
+     - Refinement converged slowly at the low end and could add a point to the
+       wrong axis.
+     - medium
+     - Each load axis gains two geometric points and each slew axis one inside
+       its first interval. The axis is chosen from both edge midpoints, a miss
+       is counted at 0.8 of the bound, and at most five rounds run.
+     - ``tests/test_refine.py`` (``test_first_round_splits_only_the_slew_axis``,
+       ``test_both_axes_gain_when_both_miss``, ``test_round_limit_holds``,
+       ``test_just_past_margin_flags``), and signoff's between-point check.
+   * - R8
+     - Side states were counted from the kit's when groups, which list five of
+       the nine states of a221oi_1 C1.
+     - medium
+     - Side states are counted from the cell function. The when groups and the
+       default group of a pin share one set of runs.
+     - ``tests/test_characterize.py::test_a221oi_side_states_counted_from_function``
+       and ``test_when_and_default_groups_share_the_pin_runs``.
+   * - R9
+     - An AC analysis of pin capacitance cannot meet 5% of charge over swing.
+     - medium
+     - Pin capacitance is measured by charge over swing. The project's own 5%
+       check and the 40% AC screen are not built yet.
+     - Pending row ``hence-aged:checks:capacitance``.
+   * - R10
+     - The half-supply stress rule has thin margins at fast_1p65V_m40C.
+     - low
+     - The stress report records each PMOS's smallest distance from the
+       threshold. The classification is tested at all six corners.
+     - ``tests/test_stress.py::test_classification_same_at_every_corner``,
+       which prints the margins.
+   * - R11
+     - Aged rise is not always slower, so the worst case can lie in either
+       state entry by entry.
+     - low
+     - The merge that takes the worst entry is not built yet.
+     - Pending row ``hence-aged:merge``.
+
+2 Cases from the second reading
+===============================
+
+A second reading of the architecture raised two cases. Both held for the
+architecture as written. The table below gives the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Id
+     - Case
+     - Outcome
+     - Covered by
+   * - S1
+     - The early library takes the smaller of the slowest-fresh and
+       slowest-aged default entries, which is no lower bound when a side state
+       that has no when group is faster. A hold check can then pass wrongly,
+       and a check of the longest path alone does not see it.
+     - Not built yet. The merge is to keep the fastest sensitising state's
+       tables in the build data, build the early library's default groups from
+       them, and check that library on its shortest path against the fastest
+       side state.
+     - Pending row ``hence-aged:merge``.
+   * - S2
+     - A stored grid was reused without refining again, so an arc that missed
+       its bound in one build, or the aged tables of a new profile, were
+       written without any centre check.
+     - Fixed. A stored grid is only the starting grid. Every build simulates
+       the interval centres and leaves out an arc that still misses. Only
+       ``hence-aged build --rebuild``, which the planted-fault rebuilds use,
+       skips the centres.
+     - ``tests/test_build.py::test_stored_grid_is_only_a_start``.

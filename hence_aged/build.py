@@ -1,0 +1,324 @@
+# -----------------------------------------------------------------------------
+# build.py
+# Fresh and aged libraries of one corner
+# -----------------------------------------------------------------------------
+
+import json
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from tqdm import tqdm
+
+from hence_aged import kit, liberty, netlist, stress
+from hence_aged.characterize import (EDGE_TABLES, CharacterizationError, GridGroup, Pool, Task,
+                                     capacitances, grid_groups_of, table_name, thresholds)
+
+NETLIST_ROOT = Path("build") / "netlists"
+
+
+def library_name(corner: str, state: str) -> str:
+    return f"{kit.LIBRARY_PREFIX}_{corner}_{state}"
+
+
+@dataclass
+class Stage:
+    name:       str
+    tasks:      int = 0
+    transients: int = 0
+    seconds:    float = 0.0
+
+
+@dataclass
+class BuildReport:
+    corner:    str
+    states:    list
+    stages:    list = field(default_factory=list)
+    grids:     dict = field(default_factory=dict)
+    misses:    dict = field(default_factory=dict)
+    ageing:    list = field(default_factory=list)
+    libraries: dict = field(default_factory=dict)
+
+    def to_json(self) -> dict:
+        return {
+            "corner":    self.corner,
+            "states":    self.states,
+            "stages":    [vars(stage) for stage in self.stages],
+            "grids":     self.grids,
+            "misses":    self.misses,
+            "ageing":    self.ageing,
+            "libraries": {state: str(path) for state, path in self.libraries.items()},
+        }
+
+
+# -- Stored files ---------------------------------------------------------------
+
+def grid_path(out: Path, corner: str, cell: str) -> Path:
+    return out / "grid" / corner / f"{cell}.json"
+
+
+def record_path(out: Path, library: str, cell: str) -> Path:
+    return out / "data" / library / f"{cell}.json"
+
+
+def netlist_path(library: str, cell: str, root: Path = NETLIST_ROOT) -> Path:
+    return root / library / f"{cell}.sp"
+
+
+def _read_json(path: Path, what: str):
+    if not path.is_file():
+        raise CharacterizationError(f"{what} {path} is missing; run a full build first")
+    return json.loads(path.read_text())
+
+
+def _write_json(path: Path, data) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def ageing_ratios(fresh: dict, aged: dict) -> list:
+    """Aged over fresh entry by entry, for every table both states wrote."""
+    rows = []
+    for cell, record in fresh.items():
+        other = aged.get(cell)
+        if record["failed"] or other is None or other["failed"]:
+            continue
+        aged_arcs = {(arc["related_pin"], arc["when"]): arc for arc in other["arcs"]}
+        for arc in record["arcs"]:
+            match = aged_arcs.get((arc["related_pin"], arc["when"]))
+            if match is None:
+                continue
+            for name, table in arc["tables"].items():
+                ratios = [a / f for aged_row, fresh_row in zip(match["tables"][name]["values"],
+                                                               table["values"])
+                          for a, f in zip(aged_row, fresh_row)]
+                rows.append({"cell": cell, "related_pin": arc["related_pin"], "when": arc["when"],
+                             "table": name, "least": min(ratios), "greatest": max(ratios),
+                             "aged_faster": sum(ratio < 1.0 for ratio in ratios),
+                             "entries": len(ratios)})
+    return rows
+
+
+# -- Build ----------------------------------------------------------------------
+
+class Builder:
+
+    def __init__(self, corner: str, profile, cells: list, jobs: int, out: Path,
+                 rebuild: str | None = None, command: str = "hence-aged build",
+                 netlist_root: Path = NETLIST_ROOT):
+        self.corner = kit.corner(corner)
+        self.profile = profile
+        self.cells = list(cells)
+        self.jobs = jobs
+        self.out = Path(out)
+        self.rebuild = rebuild
+        self.command = command
+        self.netlist_root = Path(netlist_root)
+        self.thresholds = thresholds(corner)
+        self.aged = profile.state
+        self.states = [self.aged] if rebuild else ["fresh", self.aged]
+        self.characterised = [rebuild] if rebuild else self.cells
+        self.report = BuildReport(corner, self.states)
+        self.stress_rows = {}
+        self.failed_cells = {state: {} for state in self.states}
+
+        for cell in self.cells:
+            kit.kit_cell(corner, cell)
+        if rebuild and rebuild not in self.cells:
+            raise CharacterizationError(f"rebuilt cell {rebuild} is not among the cells {self.cells}")
+
+    def library(self, state: str) -> str:
+        return library_name(self.corner.name, state)
+
+    # -- Stress and netlists ------------------------------------------------------
+
+    def age(self) -> None:
+        stage = Stage("stress")
+        start = time.monotonic()
+        folder = self.out / "runs" / "stress"
+        for cell in self.characterised:
+            rows = stress.duty_cycles(cell, self.corner, self.profile, folder)
+            stage.tasks += 1
+            stage.transients += 2 ** len(kit.kit_cell(self.corner.name, cell).inputs)
+            self.stress_rows[cell] = rows
+            shifts = {row.device: (row.alpha, row.shift_v) for row in rows}
+            if "fresh" in self.states:
+                netlist.write_netlist(netlist_path(self.library("fresh"), cell, self.netlist_root),
+                                      netlist.fresh_copy(cell),
+                                      f"{cell} fresh, unchanged kit subcircuit, written by hence-aged")
+            netlist.write_netlist(netlist_path(self.library(self.aged), cell, self.netlist_root),
+                                  netlist.aged_copy(cell, shifts),
+                                  f"{cell} aged under profile {self.profile.name}, written by hence-aged")
+        stage.seconds = time.monotonic() - start
+        self.report.stages.append(stage)
+
+    # -- Grid groups -------------------------------------------------------------
+
+    def grid_groups(self) -> list:
+        groups = []
+        for cell in self.characterised:
+            stored_path = grid_path(self.out, self.corner.name, cell)
+            stored = json.loads(stored_path.read_text()) if stored_path.is_file() else {}
+            if self.rebuild and not stored:
+                raise CharacterizationError(f"no stored grid {stored_path} for the rebuild of {cell}")
+            cell_groups = grid_groups_of(kit.kit_cell(self.corner.name, cell), self.states, stored,
+                                         check=not self.rebuild)
+            if self.rebuild:
+                lacking = [grid.key for grid in cell_groups if grid.key not in stored]
+                if lacking:
+                    raise CharacterizationError(f"stored grid of {cell} lacks {lacking}")
+            groups.extend(cell_groups)
+        return groups
+
+    def _task(self, grid: GridGroup, state: str, side, points: list, stage: str) -> Task:
+        ports = netlist.kit_subcircuit(grid.cell).ports
+        kit_cell = kit.kit_cell(self.corner.name, grid.cell)
+        supplies = [port for port in ports if port not in kit_cell.inputs + kit_cell.outputs]
+        if supplies != ["VDD", "VSS"]:
+            raise CharacterizationError(f"{grid.cell} has supply ports {supplies}, not VDD and VSS")
+        name = f"{grid.cell}_{grid.pin}_{grid.output}_{grid.out_edge}_{side.label()}_{state}_{stage}"
+        path = netlist_path(self.library(state), grid.cell, self.netlist_root).resolve()
+        return Task(name=name, cell=grid.cell, ports=ports,
+                    netlist=str(path), corner=self.corner, pin=grid.pin,
+                    output=grid.output, side=side, out_edge=grid.out_edge,
+                    points=points, thresholds=self.thresholds)
+
+    # -- Rounds ------------------------------------------------------------------
+
+    def characterise(self) -> list:
+        groups = self.grid_groups()
+        pool = Pool(self.jobs, self.out / "runs")
+        progress = tqdm(total=0, desc=f"{self.corner.name} runs", unit="run", mininterval=2.0)
+        step = 0
+        try:
+            while True:
+                active = [grid for grid in groups if grid.error is None and not grid.refinement.finished]
+                if not active:
+                    break
+                stage = Stage(f"{active[0].refinement.phase} step {step}")
+                start = time.monotonic()
+                tasks, owners = [], {}
+                for grid in active:
+                    points = grid.refinement.wanted()
+                    if not points:
+                        continue
+                    for state in self.states:
+                        for side in grid.sides:
+                            task = self._task(grid, state, side, points, f"s{step}")
+                            tasks.append(task)
+                            owners[task.name] = (grid, state, side)
+                            stage.transients += len(points)
+                stage.tasks = len(tasks)
+                progress.total += len(tasks)
+                progress.refresh()
+                for task, result, error in pool.run(tasks, progress):
+                    grid, state, side = owners[task.name]
+                    if error is not None:
+                        grid.error = error
+                        self.failed_cells.setdefault(state, {})[grid.cell] = error
+                        continue
+                    grid.results.setdefault((state, side), {}).update(result)
+                for grid in active:
+                    if grid.error is None:
+                        grid.supply_ready()
+                        grid.refinement.advance()
+                stage.seconds = time.monotonic() - start
+                self.report.stages.append(stage)
+                step += 1
+        finally:
+            progress.close()
+            pool.close()
+        return groups
+
+    # -- Records -----------------------------------------------------------------
+
+    def records(self, groups: list) -> dict:
+        records = {state: {} for state in self.states}
+        for cell in self.characterised:
+            cell_groups = [grid for grid in groups if grid.cell == cell]
+            stored = {grid.key: {"slews": grid.refinement.slews, "loads": grid.refinement.loads,
+                                 "rounds": grid.refinement.rounds, "phase": grid.refinement.phase}
+                      for grid in cell_groups}
+            if not self.rebuild:
+                _write_json(grid_path(self.out, self.corner.name, cell), stored)
+            self.report.grids[cell] = {key: f"{len(value['slews'])}x{len(value['loads'])}, "
+                                            f"{value['rounds']} rounds, {value['phase']}"
+                                       for key, value in stored.items()}
+            for state in self.states:
+                records[state][cell] = self._record(cell, state, cell_groups)
+        return records
+
+    def _record(self, cell: str, state: str, cell_groups: list) -> dict:
+        kit_cell = kit.kit_cell(self.corner.name, cell)
+        record = {"cell": cell, "corner": self.corner.name, "state": state,
+                  "arcs": [], "pins": {}, "left_out": [], "failed": None,
+                  "stress": [asdict(row) for row in self.stress_rows.get(cell, [])]}
+        if cell in self.failed_cells.get(state, {}):
+            record["failed"] = self.failed_cells[state][cell]
+            return record
+
+        for group in kit_cell.timing:
+            tables, missed = {}, []
+            for grid in cell_groups:
+                if group not in grid.groups:
+                    continue
+                refinement = grid.refinement
+                prefix = f"{state}/{group.key}/"
+                group_misses = [miss for miss in refinement.misses if miss.table.startswith(prefix)]
+                if refinement.phase == "failed" and group_misses:
+                    worst = max(group_misses, key=lambda miss: miss.ratio)
+                    missed.append(worst.describe())
+                    continue
+                for name in EDGE_TABLES[grid.out_edge]:
+                    tables[name] = {"index_1": refinement.slews, "index_2": refinement.loads,
+                                    "values": refinement.table(table_name(state, group, name))}
+            if missed:
+                record["left_out"].append({"arc": group.key, "reason": "; ".join(missed)})
+                continue
+            record["arcs"].append({"output": group.output, "related_pin": group.related_pin,
+                                   "when": group.when, "tables": tables})
+        record["pins"] = capacitances(cell_groups, state, self.corner.vdd)
+        return record
+
+    # -- Run ---------------------------------------------------------------------
+
+    def run(self) -> BuildReport:
+        self.age()
+        groups = self.characterise()
+        start = time.monotonic()
+        records = self.records(groups)
+        for state in self.states:
+            library = self.library(state)
+            for cell, record in records[state].items():
+                _write_json(record_path(self.out, library, cell), record)
+            written, misses = [], []
+            for cell in self.cells:
+                record = records[state].get(cell) or _read_json(record_path(self.out, library, cell),
+                                                                f"stored record of {cell}")
+                if record["failed"]:
+                    misses.append(f"{cell}: left out, {record['failed']}")
+                    continue
+                for item in record["left_out"]:
+                    misses.append(f"{cell} {item['arc']}: left out, {item['reason']}")
+                if not record["arcs"]:
+                    misses.append(f"{cell}: left out, every arc missed its bound")
+                    continue
+                written.append(record)
+            path = self.out / "lib" / f"{library}.lib"
+            liberty.write_library(path, self.corner.name, state, written, self.command)
+            self.report.libraries[state] = path
+            self.report.misses[library] = misses
+            self._stress_report(state, written)
+        if len(self.states) == 2:
+            self.report.ageing = ageing_ratios(records["fresh"], records[self.aged])
+        self.report.stages.append(Stage("records and Liberty", seconds=time.monotonic() - start))
+        _write_json(self.out / "report" / f"{self.corner.name}_{self.aged}.json", self.report.to_json())
+        return self.report
+
+    def _stress_report(self, state: str, records: list) -> None:
+        if state == "fresh":
+            return
+        rows = [(record["cell"], stress.DeviceStress(**row))
+                for record in records for row in record["stress"]]
+        if rows:
+            stress.write_stress_report(self.out / "stress" / f"{self.library(state)}.csv", rows)

@@ -1,0 +1,386 @@
+# -----------------------------------------------------------------------------
+# characterize.py
+# Arcs, side states, run tasks and the worker pool
+# -----------------------------------------------------------------------------
+
+import itertools
+import multiprocessing
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hence_aged import kit, spice
+from hence_aged.refine import Bound, Refinement, low_end_points
+
+# -- Settings -----------------------------------------------------------------
+
+DELAY_BOUND  = Bound(share=0.05, absolute=2e-3)      # ns, 5% or 2 ps
+LOW_LOADS    = 2
+LOW_SLEWS    = 1
+T_HOLD_NS    = 0.05
+T_TAIL_NS    = 100.0
+STEP_MIN_NS  = 1e-3
+STEP_MAX_NS  = 5e-3
+SETTLE_SHARE = 0.01
+
+EDGE_TABLES = {
+    "rise": ("cell_rise", "rise_transition"),
+    "fall": ("cell_fall", "fall_transition"),
+}
+
+
+class CharacterizationError(RuntimeError):
+    pass
+
+
+# -- Side states --------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SideState:
+    levels:  tuple          # ((pin, level), ...) for every other input
+    in_edge: str            # rise or fall of the related pin
+
+    def label(self) -> str:
+        text = "".join(f"{pin}{level}" for pin, level in self.levels)
+        return f"{text or 'none'}_{self.in_edge}"
+
+
+def output_edge(function, pin: str, levels: dict, in_edge: str) -> str | None:
+    low = function({**levels, pin: 0})
+    high = function({**levels, pin: 1})
+    if low == high:
+        return None
+    rises_with_input = high and not low
+    if in_edge == "rise":
+        return "rise" if rises_with_input else "fall"
+    return "fall" if rises_with_input else "rise"
+
+
+def sensitising_states(kit_cell, group) -> list:
+    """Side states under which the related pin moves the output, within the group's when."""
+    function = kit.boolean(kit_cell.functions[group.output])
+    when = kit.boolean(group.when) if group.when else None
+    others = [pin for pin in kit_cell.inputs if pin != group.related_pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, bits))
+        if when is not None and not when({**levels, group.related_pin: 0}):
+            continue
+        if output_edge(function, group.related_pin, levels, "rise") is None:
+            continue
+        states.append(tuple(sorted(levels.items())))
+    if not states:
+        raise CharacterizationError(
+            f"{kit_cell.name} {group.key}: no side state sensitises the arc")
+    return states
+
+
+def pin_runs(kit_cell, pin: str, output: str) -> dict:
+    """Map each output edge to every side state and input edge of one pin."""
+    function = kit.boolean(kit_cell.functions[output])
+    others = [other for other in kit_cell.inputs if other != pin]
+    by_edge = {"rise": [], "fall": []}
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, bits))
+        for in_edge in ("rise", "fall"):
+            edge = output_edge(function, pin, levels, in_edge)
+            if edge is not None:
+                by_edge[edge].append(SideState(tuple(sorted(levels.items())), in_edge))
+    return by_edge
+
+
+def runs_by_edge(kit_cell, group) -> dict:
+    """Side states and input edges that make each output edge of one group."""
+    allowed = set(sensitising_states(kit_cell, group))
+    return {edge: [side for side in sides if side.levels in allowed]
+            for edge, sides in pin_runs(kit_cell, group.related_pin, group.output).items()}
+
+
+def count_side_states(corner: str, cell: str) -> int:
+    """Sensitising side states of every input pin, from the function."""
+    kit_cell = kit.kit_cell(corner, cell)
+    return sum(len(pin_runs(kit_cell, pin, output)["rise"])
+               for output in kit_cell.outputs for pin in kit_cell.inputs)
+
+
+# -- Tasks --------------------------------------------------------------------
+
+@dataclass
+class Task:
+    name:      str
+    cell:      str
+    ports:     list
+    netlist:   str
+    corner:    kit.Corner
+    pin:       str
+    output:    str
+    side:      SideState
+    out_edge:  str
+    points:    list
+    thresholds: dict = field(default_factory=dict)
+
+
+def point_values(vdd: float, thresholds: dict, slew_ns: float, load_pf: float, pin: str,
+                 output: str, in_edge: str, out_edge: str) -> dict:
+    """Deck values of one index point: ramp, time step, stop rule and levels."""
+    ramp = slew_ns / thresholds["swing_share"]
+    step = min(max(ramp / 10.0, STEP_MIN_NS), STEP_MAX_NS)
+    rising = out_edge == "rise"
+    lower, upper = thresholds["lower"] * vdd, thresholds["upper"] * vdd
+    return {
+        "slew":          spice.number(slew_ns * 1e-9),
+        "load":          spice.number(load_pf * 1e-12),
+        "output":        output,
+        "pin":           pin,
+        "stop_relation": ">" if rising else "<",
+        "stop_level":    spice.number(vdd * (1 - SETTLE_SHARE) if rising else vdd * SETTLE_SHARE),
+        "ramp_end":      spice.number((T_HOLD_NS + ramp) * 1e-9),
+        "tmax":          spice.number(step * 1e-9),
+        "tstop":         spice.number((T_HOLD_NS + ramp + T_TAIL_NS) * 1e-9),
+        "v_in_mid":      spice.number(thresholds["input"] * vdd),
+        "v_out_mid":     spice.number(thresholds["output"] * vdd),
+        "in_edge":       in_edge,
+        "out_edge":      out_edge,
+        "v_first":       spice.number(lower if rising else upper),
+        "v_second":      spice.number(upper if rising else lower),
+    }
+
+
+def point_block(task: Task, k: int, slew_ns: float, load_pf: float) -> str:
+    values = point_values(task.corner.vdd, task.thresholds, slew_ns, load_pf, task.pin,
+                          task.output, task.side.in_edge, task.out_edge)
+    return spice.render("arc_point.spi", k=k, **values)
+
+
+def deck_values(corner, thresholds: dict, cell: str, ports: list, netlist: str, pin: str,
+                output: str, side, first_point: tuple, title: str) -> dict:
+    """Deck values shared by every point of a run: supplies, stimulus, load and cell."""
+    vdd = corner.vdd
+    rising_input = side.in_edge == "rise"
+    return {
+        "title":        title,
+        "section":      corner.section,
+        "netlist":      netlist,
+        "temp":         spice.number(corner.temp),
+        "slew":         spice.number(first_point[0] * 1e-9),
+        "load":         spice.number(first_point[1] * 1e-12),
+        "vdd_port":     "VDD",
+        "vss_port":     "VSS",
+        "vdd":          spice.number(vdd),
+        "lower_pct":    spice.number(100 * thresholds["lower"]),
+        "upper_pct":    spice.number(100 * thresholds["upper"]),
+        "pin":          pin,
+        "v_from":       spice.number(0.0 if rising_input else vdd),
+        "v_to":         spice.number(vdd if rising_input else 0.0),
+        "t_hold":       spice.number(T_HOLD_NS * 1e-9),
+        "swing_share":  spice.number(thresholds["swing_share"]),
+        "side_sources": "\n".join(f"VSIDE_{name} {name} 0 DC {spice.number(vdd if level else 0.0)}"
+                                  for name, level in side.levels),
+        "output":       output,
+        "ports":        " ".join(ports),
+        "cell":         cell,
+    }
+
+
+def deck_text(task: Task) -> str:
+    points = "\n".join(point_block(task, k, slew, load) for k, (slew, load) in enumerate(task.points))
+    values = deck_values(task.corner, task.thresholds, task.cell, task.ports, task.netlist,
+                         task.pin, task.output, task.side, task.points[0], task.name)
+    return spice.render("arc.sp", points=points, **values)
+
+
+def expected_names(task: Task) -> list:
+    return [f"{kind}_{k}" for k in range(len(task.points))
+            for kind in ("delay", "first", "second", "charge")]
+
+
+def measure(task: Task, folder: Path) -> dict:
+    """Run one task and return per point delay and slew in ns, charge in C."""
+    results = spice.run_deck(folder, task.name, deck_text(task), expected_names(task))
+    out = {}
+    for k, point in enumerate(task.points):
+        slew = results[f"second_{k}"] - results[f"first_{k}"]
+        if slew <= 0.0:
+            raise spice.SpiceError(f"{task.name}: output slew at point {k} is not positive",
+                                   folder / f"{task.name}.sp", folder / f"{task.name}.log")
+        out[point] = {
+            "delay":      results[f"delay_{k}"] * 1e9,
+            "transition": slew * 1e9,
+            "charge":     results[f"charge_{k}"],
+        }
+    return out
+
+
+# -- Worker pool --------------------------------------------------------------
+
+_worker_folder = None
+
+
+def _init_worker(counter, runs_root):
+    global _worker_folder
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    _worker_folder = spice.prepare_folder(Path(runs_root) / f"w{index}")
+
+
+def _run_task(task: Task):
+    try:
+        return task, measure(task, _worker_folder), None
+    except spice.SpiceError as error:
+        return task, None, str(error)
+
+
+class Pool:
+    """Fixed set of workers, each owning one run folder."""
+
+    def __init__(self, jobs: int, runs_root: Path):
+        self.jobs = jobs
+        self.runs_root = Path(runs_root)
+        self.runs_root.mkdir(parents=True, exist_ok=True)
+        context = multiprocessing.get_context("fork")
+        counter = context.Value("i", 0)
+        self.pool = context.Pool(jobs, initializer=_init_worker,
+                                 initargs=(counter, str(self.runs_root)))
+
+    def run(self, tasks, progress=None):
+        for task, result, error in self.pool.imap_unordered(_run_task, tasks):
+            if progress is not None:
+                progress.update(1)
+            yield task, result, error
+
+    def close(self):
+        self.pool.close()
+        self.pool.join()
+
+
+# -- Thresholds ---------------------------------------------------------------
+
+def thresholds(corner_name: str) -> dict:
+    library = kit.read_liberty(corner_name)
+
+    def share(name):
+        value = library.get(name)
+        if value is None:
+            raise kit.KitError(f"kit Liberty of {corner_name} lacks {name}")
+        return float(value) / 100.0
+
+    lower = share("slew_lower_threshold_pct_rise")
+    upper = share("slew_upper_threshold_pct_rise")
+    if (share("slew_lower_threshold_pct_fall"), share("slew_upper_threshold_pct_fall")) != (lower, upper):
+        raise kit.KitError(f"kit Liberty of {corner_name} has unequal rise and fall slew thresholds")
+    derate = float(library.get("slew_derate_from_library") or 1.0)
+    return {
+        "lower":       lower,
+        "upper":       upper,
+        "input":       share("input_threshold_pct_rise"),
+        "output":      share("output_threshold_pct_rise"),
+        "swing_share": (upper - lower) / derate,
+    }
+
+
+# -- Grid groups --------------------------------------------------------------
+
+def table_name(state: str, group, name: str) -> str:
+    return f"{state}/{group.key}/{name}"
+
+
+@dataclass
+class GridGroup:
+    """Every run of one pin and output edge, over all side states and states.
+
+    The when groups and the default group of a pin share the runs: a when
+    group takes its own side states, the default group the slowest of all.
+    """
+    cell:        str
+    pin:         str
+    output:      str
+    out_edge:    str
+    sides:       list
+    groups:      list
+    members:     dict
+    states:      list
+    refinement:  Refinement
+    results:     dict = field(default_factory=dict)   # (state, side) -> {point: measures}
+    error:       str | None = None
+
+    @property
+    def key(self) -> str:
+        return f"{self.pin}->{self.output}:{self.out_edge}"
+
+    def tables_at(self, point) -> dict:
+        delay_name, slew_name = EDGE_TABLES[self.out_edge]
+        tables = {}
+        for state in self.states:
+            for group in self.groups:
+                measures = [self.results[(state, side)][point] for side in self.members[group.key]]
+                tables[table_name(state, group, delay_name)] = max(item["delay"] for item in measures)
+                tables[table_name(state, group, slew_name)] = max(item["transition"] for item in measures)
+        return tables
+
+    def supply_ready(self) -> None:
+        for point in self.refinement.wanted():
+            self.refinement.supply(point, self.tables_at(point))
+
+
+def grid_groups_of(kit_cell, states: list, stored: dict, check: bool) -> list:
+    """One grid group per input pin, output and output edge of a cell."""
+    groups = []
+    for output in kit_cell.outputs:
+        for pin in kit_cell.inputs:
+            timing = [group for group in kit_cell.timing
+                      if group.related_pin == pin and group.output == output]
+            if not timing:
+                continue
+            for out_edge, sides in pin_runs(kit_cell, pin, output).items():
+                members = {group.key: runs_by_edge(kit_cell, group)[out_edge] for group in timing}
+                for group in timing:
+                    if not members[group.key]:
+                        raise CharacterizationError(
+                            f"{kit_cell.name} {group.key} never gives an output {out_edge}")
+                key = f"{pin}->{output}:{out_edge}"
+                slews, loads = starting_axes(timing[0], out_edge, stored.get(key))
+                bounds = {table_name(state, group, name): DELAY_BOUND
+                          for state in states for group in timing
+                          for name in EDGE_TABLES[out_edge]}
+                refinement = Refinement(slews, loads, bounds, check=check)
+                groups.append(GridGroup(kit_cell.name, pin, output, out_edge, sides, timing,
+                                        members, states, refinement))
+    return groups
+
+
+def starting_axes(group, out_edge: str, stored: dict | None) -> tuple:
+    if stored is not None:
+        return list(stored["slews"]), list(stored["loads"])
+    table = group.tables[EDGE_TABLES[out_edge][0]]
+    slews, loads = list(table["index_1"]), list(table["index_2"])
+    return (sorted(slews + low_end_points(slews, LOW_SLEWS)),
+            sorted(loads + low_end_points(loads, LOW_LOADS)))
+
+
+def capacitances(groups: list, state: str, vdd: float) -> dict:
+    """Pin capacitance by charge over swing at the smallest load, in pF."""
+    samples = {}
+    for grid in groups:
+        if grid.error is not None:
+            continue
+        smallest = grid.refinement.loads[0]
+        samples.setdefault(grid.pin, {"rise": [], "fall": []})
+        for side in grid.sides:
+            for (slew, load), measures in grid.results[(state, side)].items():
+                if load != smallest or slew not in grid.refinement.slews:
+                    continue
+                sign = -1.0 if side.in_edge == "rise" else 1.0
+                capacitance = sign * measures["charge"] / vdd * 1e12
+                samples[grid.pin][side.in_edge].append(capacitance)
+    pins = {}
+    for pin, entry in samples.items():
+        if not entry["rise"] or not entry["fall"]:
+            raise CharacterizationError(f"pin {pin} lacks a rise or fall capacitance sample")
+        pins[pin] = {
+            "rise_capacitance":       statistics.fmean(entry["rise"]),
+            "fall_capacitance":       statistics.fmean(entry["fall"]),
+            "rise_capacitance_range": [min(entry["rise"]), max(entry["rise"])],
+            "fall_capacitance_range": [min(entry["fall"]), max(entry["fall"])],
+        }
+    return pins

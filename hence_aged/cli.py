@@ -1,0 +1,111 @@
+# -----------------------------------------------------------------------------
+# cli.py
+# The hence-aged command
+# -----------------------------------------------------------------------------
+
+import argparse
+import os
+import shlex
+import sys
+from pathlib import Path
+
+from hence_aged import kit
+from hence_aged.profile import ProfileError, load_profile
+
+DEFAULT_PROFILE = Path(__file__).resolve().parent.parent / "profiles" / "10y_uniform.toml"
+
+
+def _cell_name(name: str) -> str:
+    return name if name.startswith("sg13g2_") else f"sg13g2_{name}"
+
+
+def _shown_path(path: str) -> str:
+    resolved = Path(path).resolve()
+    for base in (Path.cwd(), DEFAULT_PROFILE.parent.parent):
+        if resolved.is_relative_to(base):
+            return str(resolved.relative_to(base))
+    return path
+
+
+def canonical_command(args, cells: list) -> str:
+    """Command line as written into the library header, without --jobs."""
+    words = ["hence-aged", "build", "--corner", args.corner, "--profile", _shown_path(args.profile),
+             "--cells", *cells, "--out", args.out]
+    if args.rebuild:
+        words += ["--rebuild", _cell_name(args.rebuild)]
+    return " ".join(shlex.quote(word) for word in words)
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="hence-aged",
+                                  description="Fresh and NBTI-aged Liberty for IHP SG13G2 cells")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="characterise fresh and aged libraries of one corner")
+    build.add_argument("--corner", default=kit.DEFAULT_CORNER, help="kit corner (default %(default)s)")
+    build.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+    build.add_argument("--cells", nargs="+", default=kit.DEFAULT_CELLS, help="cells of the library")
+    build.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+    build.add_argument("--out", default="build", help="build folder (default %(default)s)")
+    build.add_argument("--rebuild", metavar="CELL",
+                       help="characterise only this cell's aged state on the stored grid, "
+                            "without centre checks, and rewrite the aged library")
+
+    reference = commands.add_parser("reference",
+                                    help="compare the aged library with a delvto second simulation")
+    reference.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    reference.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+    reference.add_argument("--out", default="build", help="build folder holding lib/")
+    reference.add_argument("--cells", nargs="+", help="cells to compare (default: every cell)")
+    return top
+
+
+def _build(args) -> int:
+    from hence_aged.build import Builder
+
+    cells = [_cell_name(cell) for cell in args.cells]
+    profile = load_profile(args.profile)
+    kit.check_corner(args.corner)
+    if args.jobs < 1:
+        raise SystemExit("hence-aged: --jobs must be at least 1")
+    command = canonical_command(args, cells)
+    builder = Builder(args.corner, profile, cells, args.jobs, Path(args.out),
+                      rebuild=_cell_name(args.rebuild) if args.rebuild else None,
+                      command=command)
+    report = builder.run()
+    for stage in report.stages:
+        print(f"stage {stage.name:<22} {stage.tasks:>5} runs {stage.transients:>6} transients "
+              f"{stage.seconds:8.1f} s")
+    for library, misses in report.misses.items():
+        print(f"{library}: {len(misses)} left out")
+        for miss in misses:
+            print(f"  {miss}")
+    for state, path in report.libraries.items():
+        print(f"wrote {path}")
+    return 0
+
+
+def _reference(args) -> int:
+    from hence_aged import reference
+
+    profile = load_profile(args.profile)
+    library = Path(args.out) / "lib" / f"{kit.LIBRARY_PREFIX}_{args.corner}_{profile.state}.lib"
+    cells = [_cell_name(cell) for cell in args.cells] if args.cells else None
+    comparisons, mismatches = reference.check_library(library, args.profile, args.corner,
+                                                      Path(args.out) / "runs" / "reference", cells)
+    lines, passed = reference.report(comparisons, mismatches)
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        if args.command == "build":
+            return _build(args)
+        if args.command == "reference":
+            return _reference(args)
+    except (ProfileError, kit.KitError) as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 2
+    return 1

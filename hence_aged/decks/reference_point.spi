@@ -1,0 +1,13 @@
+* point {k}
+alterparam slew = {slew}
+alterparam cload = {load}
+reset
+* reset drops every alter, so the shifts are set again
+{alters}
+{probes}
+stop when v({output}) {stop_relation} {stop_level} when time > {ramp_end}
+tran {tmax} {tstop} 0 {tmax}
+meas tran delay_{k} trig v({pin}) val={v_in_mid} {in_edge}=1 targ v({output}) val={v_out_mid} {out_edge}=1
+meas tran first_{k} when v({output})={v_first} {out_edge}=1
+meas tran second_{k} when v({output})={v_second} {out_edge}=1
+delete all

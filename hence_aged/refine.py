@@ -1,0 +1,213 @@
+# -----------------------------------------------------------------------------
+# refine.py
+# Index grid refinement by interval-centre checks
+# -----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+from hence_aged.table import bilinear, linear
+
+MARGIN     = 0.8
+MAX_ROUNDS = 5
+
+
+def rounded(value: float, digits: int = 4) -> float:
+    """Round a new index point so that Liberty prints it exactly."""
+    if value == 0.0:
+        return 0.0
+    exponent = math.floor(math.log10(abs(value)))
+    return round(value, digits - 1 - exponent)
+
+
+def midpoint(low: float, high: float) -> float:
+    return rounded(0.5 * (low + high))
+
+
+def low_end_points(axis: list, count: int) -> list:
+    """Geometric points inside the first interval, where the bend sits."""
+    low, high = axis[0], axis[1]
+    ratio = high / low
+    return [rounded(low * ratio ** (step / (count + 1))) for step in range(1, count + 1)]
+
+
+@dataclass(frozen=True)
+class Bound:
+    """Accuracy bound, the larger of a share of the value and an absolute figure."""
+    share:    float
+    absolute: float
+
+    def limit(self, value: float) -> float:
+        return max(self.share * abs(value), self.absolute)
+
+
+@dataclass
+class Miss:
+    table:     str
+    point:     tuple
+    simulated: float
+    predicted: float
+    limit:     float
+
+    @property
+    def ratio(self) -> float:
+        return abs(self.predicted - self.simulated) / self.limit
+
+    def describe(self, unit: str = "ns") -> str:
+        error = self.predicted - self.simulated
+        share = 100.0 * error / self.simulated if self.simulated else math.inf
+        return (f"{self.table} at slew {self.point[0]:g} load {self.point[1]:g}: "
+                f"interpolated {self.predicted:.6g} {unit} against {self.simulated:.6g} {unit} "
+                f"simulated ({share:+.2f}%, {self.ratio:.2f} of the bound)")
+
+
+@dataclass
+class Refinement:
+    """One grid shared by every table of a run group.
+
+    Values are supplied per point as a dict of table name to value. The
+    caller asks for wanted() points, supplies them and calls advance(),
+    until the phase is done or failed.
+    """
+    slews:      list
+    loads:      list
+    bounds:     dict
+    check:      bool = True
+    margin:     float = MARGIN
+    max_rounds: int = MAX_ROUNDS
+    values:     dict = field(default_factory=dict)
+    checked:    set = field(default_factory=set)
+    flagged:    list = field(default_factory=list)
+    misses:     list = field(default_factory=list)
+    rounds:     int = 0
+    phase:      str = "grid"
+
+    def __post_init__(self):
+        self.slews = sorted(set(self.slews))
+        self.loads = sorted(set(self.loads))
+
+    # -- Geometry --------------------------------------------------------------
+
+    def grid_points(self) -> list:
+        return [(slew, load) for slew in self.slews for load in self.loads]
+
+    def intervals(self) -> list:
+        return [(x0, x1, y0, y1)
+                for x0, x1 in zip(self.slews, self.slews[1:])
+                for y0, y1 in zip(self.loads, self.loads[1:])]
+
+    @staticmethod
+    def centre(interval) -> tuple:
+        x0, x1, y0, y1 = interval
+        return (midpoint(x0, x1), midpoint(y0, y1))
+
+    @staticmethod
+    def edge_points(interval) -> tuple:
+        x0, x1, y0, y1 = interval
+        return (midpoint(x0, x1), y0), (x0, midpoint(y0, y1))
+
+    # -- Protocol --------------------------------------------------------------
+
+    def wanted(self) -> list:
+        if self.phase == "grid":
+            points = self.grid_points()
+        elif self.phase == "centres":
+            points = [self.centre(interval) for interval in self.intervals()
+                      if interval not in self.checked]
+        elif self.phase == "edges":
+            points = [point for interval in self.flagged for point in self.edge_points(interval)]
+        else:
+            points = []
+        unique = []
+        for point in points:
+            if point not in self.values and point not in unique:
+                unique.append(point)
+        return unique
+
+    def supply(self, point: tuple, tables: dict) -> None:
+        missing = set(self.bounds) - set(tables)
+        if missing:
+            raise ValueError(f"point {point} lacks tables {sorted(missing)}")
+        self.values[point] = dict(tables)
+
+    def advance(self) -> None:
+        left = self.wanted()
+        if left:
+            raise ValueError(f"{len(left)} wanted points were not supplied, first {left[0]}")
+        if self.phase == "grid":
+            self.phase = "centres" if self.check else "done"
+        elif self.phase == "centres":
+            self._check_centres()
+        elif self.phase == "edges":
+            self._split()
+
+    @property
+    def finished(self) -> bool:
+        return self.phase in ("done", "failed")
+
+    # -- Checks ----------------------------------------------------------------
+
+    def table(self, name: str) -> list:
+        return [[self.values[(slew, load)][name] for load in self.loads] for slew in self.slews]
+
+    def _predicted(self, name: str, point: tuple) -> float:
+        return bilinear(self.slews, self.loads, self.table(name), *point)
+
+    def interval_misses(self, interval) -> list:
+        point = self.centre(interval)
+        misses = []
+        for name, bound in self.bounds.items():
+            simulated = self.values[point][name]
+            predicted = self._predicted(name, point)
+            limit = bound.limit(simulated)
+            if abs(predicted - simulated) > self.margin * limit:
+                misses.append(Miss(name, point, simulated, predicted, limit))
+        return misses
+
+    def _check_centres(self) -> None:
+        self.flagged, self.misses = [], []
+        for interval in self.intervals():
+            if interval in self.checked:
+                continue
+            misses = self.interval_misses(interval)
+            if misses:
+                self.flagged.append(interval)
+                self.misses.extend(misses)
+            else:
+                self.checked.add(interval)
+        if not self.flagged:
+            self.phase = "done"
+        elif self.rounds >= self.max_rounds:
+            self.phase = "failed"
+        else:
+            self.phase = "edges"
+
+    def _edge_misses(self, start: tuple, end: tuple, point: tuple, along: int) -> bool:
+        for name, bound in self.bounds.items():
+            simulated = self.values[point][name]
+            axis = [start[along], end[along]]
+            predicted = linear(axis, [self.values[start][name], self.values[end][name]],
+                               point[along])
+            if abs(predicted - simulated) > self.margin * bound.limit(simulated):
+                return True
+        return False
+
+    def _split(self) -> None:
+        new_slews, new_loads = set(), set()
+        for interval in self.flagged:
+            x0, x1, y0, y1 = interval
+            slew_edge, load_edge = self.edge_points(interval)
+            slew_misses = self._edge_misses((x0, y0), (x1, y0), slew_edge, 0)
+            load_misses = self._edge_misses((x0, y0), (x0, y1), load_edge, 1)
+            if slew_misses or not load_misses:
+                new_slews.add(slew_edge[0])
+            if load_misses or not slew_misses:
+                new_loads.add(load_edge[1])
+        self.slews = sorted(set(self.slews) | new_slews)
+        self.loads = sorted(set(self.loads) | new_loads)
+        self.flagged = []
+        self.rounds += 1
+        self.phase = "grid"
+
+    def worst_miss(self):
+        return max(self.misses, key=lambda miss: miss.ratio) if self.misses else None

@@ -1,0 +1,6 @@
+name           = "bad_probability"
+lifetime_years = 10
+default_p0     = 0.5
+
+[cells.sg13g2_nor3_1]
+A = 1.0001

@@ -1,0 +1,2 @@
+name       = "missing_lifetime"
+default_p0 = 0.5

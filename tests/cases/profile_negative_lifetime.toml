@@ -1,0 +1,2 @@
+name           = "negative_lifetime"
+lifetime_years = -1

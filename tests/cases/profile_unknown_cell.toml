@@ -1,0 +1,5 @@
+name           = "unknown_cell"
+lifetime_years = 10
+
+[cells.sg13g2_nokit_1]
+A = 0.5

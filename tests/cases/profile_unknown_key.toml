@@ -1,0 +1,3 @@
+name           = "unknown_key"
+lifetime_years = 10
+temperature    = 125

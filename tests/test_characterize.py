@@ -1,0 +1,183 @@
+# -----------------------------------------------------------------------------
+# test_characterize.py
+# Side states, output edges and arc decks
+# -----------------------------------------------------------------------------
+
+import pytest
+
+from hence_aged import kit
+from hence_aged.characterize import (CharacterizationError, SideState, count_side_states,
+                                     capacitances, grid_groups_of,
+                                     output_edge, runs_by_edge, sensitising_states)
+
+CORNER = kit.DEFAULT_CORNER
+
+
+def group(cell, pin, when=None):
+    for candidate in kit.kit_cell(CORNER, cell).timing:
+        if candidate.related_pin == pin and candidate.when == when:
+            return candidate
+    raise AssertionError(f"{cell} has no group {pin} {when}")
+
+
+def test_a221oi_side_states_counted_from_function():
+    assert count_side_states(CORNER, "sg13g2_a221oi_1") == 21
+
+
+def test_a221oi_c1_default_has_nine_states():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_a221oi_1")
+    states = sensitising_states(kit_cell, group("sg13g2_a221oi_1", "C1"))
+    assert len(states) == 9
+    for levels in states:
+        level = dict(levels)
+        assert not (level["A1"] and level["A2"]) and not (level["B1"] and level["B2"])
+
+
+def test_when_group_has_its_one_state():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_a221oi_1")
+    states = sensitising_states(kit_cell, group("sg13g2_a221oi_1", "C1", "(!A1 * !A2 * !B1 * !B2)"))
+    assert states == [(("A1", 0), ("A2", 0), ("B1", 0), ("B2", 0))]
+
+
+def test_sample_cells_side_states():
+    assert count_side_states(CORNER, "sg13g2_inv_1") == 1
+    assert count_side_states(CORNER, "sg13g2_nand2_1") == 2
+    assert count_side_states(CORNER, "sg13g2_nor3_1") == 3
+    assert count_side_states(CORNER, "sg13g2_buf_8") == 1
+
+
+def test_negative_unate_edges():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_nor3_1")
+    runs = runs_by_edge(kit_cell, group("sg13g2_nor3_1", "A"))
+    assert runs["rise"] == [SideState((("B", 0), ("C", 0)), "fall")]
+    assert runs["fall"] == [SideState((("B", 0), ("C", 0)), "rise")]
+
+
+def test_positive_unate_edges():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_buf_8")
+    runs = runs_by_edge(kit_cell, group("sg13g2_buf_8", "A"))
+    assert runs["rise"] == [SideState((), "rise")]
+    assert runs["fall"] == [SideState((), "fall")]
+
+
+def test_non_unate_default_takes_both_senses():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_xnor2_1")
+    runs = runs_by_edge(kit_cell, group("sg13g2_xnor2_1", "A"))
+    assert sorted(runs["rise"], key=str) == sorted([SideState((("B", 0),), "fall"),
+                                                    SideState((("B", 1),), "rise")], key=str)
+    assert len(runs["fall"]) == 2
+
+
+def test_output_edge_both_orders():
+    nand = kit.boolean("!(A&B)")
+    assert output_edge(nand, "A", {"B": 1}, "rise") == "fall"
+    assert output_edge(nand, "A", {"B": 1}, "fall") == "rise"
+    assert output_edge(nand, "A", {"B": 0}, "rise") is None
+
+
+def test_unsatisfiable_when_refused():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_nand2_1")
+    bad = group("sg13g2_nand2_1", "A")
+    bad = type(bad)(bad.output, "A", bad.timing_sense, bad.timing_type, "!B", None, bad.tables)
+    with pytest.raises(CharacterizationError):
+        sensitising_states(kit_cell, bad)
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A $ B"])
+def test_garbled_function_refused(text):
+    with pytest.raises(kit.KitError):
+        kit.boolean(text)
+
+
+def test_fresh_and_aged_share_one_grid():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_nor3_1")
+    groups = grid_groups_of(kit_cell, ["fresh", "aged_x"], {}, check=True)
+    assert len(groups) == 6
+    for grid in groups:
+        names = set(grid.refinement.bounds)
+        for state in ("fresh", "aged_x"):
+            assert any(name.startswith(f"{state}/") for name in names)
+
+
+def test_when_and_default_groups_share_the_pin_runs():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_a221oi_1")
+    groups = grid_groups_of(kit_cell, ["fresh"], {}, check=True)
+    c1_rise = next(grid for grid in groups if grid.key == "C1->Y:rise")
+    assert len(c1_rise.sides) == 9
+    assert len(c1_rise.groups) == 6
+    assert len(c1_rise.members["C1->Y:default"]) == 9
+    assert all(len(c1_rise.members[group.key]) == 1 for group in c1_rise.groups if group.when)
+
+
+def test_low_end_points_join_the_kit_axes():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_nor3_1")
+    grid = grid_groups_of(kit_cell, ["fresh"], {}, check=True)[0]
+    assert len(grid.refinement.slews) == 8 and len(grid.refinement.loads) == 9
+    assert grid.refinement.loads[:4] == [0.001, 0.00286, 0.008181, 0.0234]
+
+
+# -- Slowest side state and capacitance ---------------------------------------
+
+def a221oi_a1_grid():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_a221oi_1")
+    groups = grid_groups_of(kit_cell, ["fresh"], {}, check=True)
+    return next(grid for grid in groups if grid.key == "A1->Y:rise")
+
+
+def fill(grid, delays, slews):
+    point = (0.1, 0.01)
+    for side, delay, slew in zip(grid.sides, delays, slews):
+        grid.results[("fresh", side)] = {point: {"delay": delay, "transition": slew, "charge": 0.0}}
+    return grid.tables_at(point)
+
+
+def test_default_group_takes_the_slowest_state_in_both_orders():
+    grid = a221oi_a1_grid()
+    assert len(grid.sides) == 3
+    for delays, slews in (([0.1, 0.2, 0.3], [0.6, 0.5, 0.4]), ([0.3, 0.2, 0.1], [0.4, 0.5, 0.6])):
+        tables = fill(grid, delays, slews)
+        assert tables["fresh/A1->Y:default/cell_rise"] == 0.3
+        assert tables["fresh/A1->Y:default/rise_transition"] == 0.6
+
+
+def test_when_group_takes_its_own_state():
+    grid = a221oi_a1_grid()
+    tables = fill(grid, [0.1, 0.2, 0.3], [0.6, 0.5, 0.4])
+    for group in grid.groups:
+        if group.when is None:
+            continue
+        side = grid.members[group.key][0]
+        index = grid.sides.index(side)
+        assert tables[f"fresh/{group.key}/cell_rise"] == [0.1, 0.2, 0.3][index]
+
+
+def test_capacitance_by_charge_over_swing():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_inv_1")
+    groups = grid_groups_of(kit_cell, ["fresh"], {}, check=True)
+    vdd = 1.2
+    for grid in groups:
+        smallest = grid.refinement.loads[0]
+        for side in grid.sides:
+            # 3.6 fC and 4.8 fC into the pin at two slews, 10 fC at a larger load
+            sign = -1.0 if side.in_edge == "rise" else 1.0
+            charges = [3.6e-15, 4.8e-15] if side.in_edge == "rise" else [4.8e-15, 3.6e-15]
+            grid.results[("fresh", side)] = {
+                (grid.refinement.slews[0], smallest): {"charge": sign * charges[0]},
+                (grid.refinement.slews[-1], smallest): {"charge": sign * charges[1]},
+                (grid.refinement.slews[0], grid.refinement.loads[-1]): {"charge": sign * 10e-15},
+            }
+    pins = capacitances(groups, "fresh", vdd)
+    assert pins["A"]["rise_capacitance"] == pytest.approx(0.0035)
+    assert pins["A"]["fall_capacitance"] == pytest.approx(0.0035)
+    assert pins["A"]["rise_capacitance_range"] == pytest.approx([0.003, 0.004])
+    assert pins["A"]["fall_capacitance_range"] == pytest.approx([0.003, 0.004])
+
+
+def test_capacitance_needs_both_edges():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_inv_1")
+    groups = grid_groups_of(kit_cell, ["fresh"], {}, check=True)
+    for grid in groups:
+        for side in grid.sides:
+            grid.results[("fresh", side)] = {}
+    with pytest.raises(CharacterizationError):
+        capacitances(groups, "fresh", 1.2)

@@ -1,0 +1,509 @@
+# -----------------------------------------------------------------------------
+# test_liberty.py
+# Liberty writer checks, OpenSTA and Yosys reads
+# -----------------------------------------------------------------------------
+
+import copy
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from hence_aged import kit, liberty, netlist
+from hence_aged.liberty import LibertyError
+
+CASES  = Path(__file__).parent / "cases" / "liberty"
+CORNER = "typ_1p20V_25C"
+NOTE   = "hence-aged build --corner typ_1p20V_25C"
+SAMPLE = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor3_1", "sg13g2_buf_8"]
+
+
+# -- Records and parsing ------------------------------------------------------
+
+def record(cell: str) -> dict:
+    return json.loads((CASES / f"{cell}.json").read_text())
+
+
+def restated(records: list, corner: str = CORNER, state: str = "fresh") -> list:
+    for entry in records:
+        entry["corner"] = corner
+        entry["state"] = state
+    return records
+
+
+def made_up_record(cell: str, corner: str = CORNER) -> dict:
+    """Record for any kit cell, every arc holding the inv_1 case tables."""
+    source = record("sg13g2_inv_1")
+    kit_cell = kit.kit_cell(corner, cell)
+    arcs = [{"output": group.output, "related_pin": group.related_pin, "when": group.when,
+             "tables": copy.deepcopy(source["arcs"][0]["tables"])} for group in kit_cell.timing]
+    pins = {pin: copy.deepcopy(source["pins"]["A"]) for pin in kit_cell.inputs}
+    return {"cell": cell, "corner": corner, "state": "fresh", "arcs": arcs, "pins": pins,
+            "left_out": []}
+
+
+def write(tmp_path, records, state="fresh", corner=CORNER, name="library.lib"):
+    return liberty.write_library(tmp_path / name, corner, state, records, NOTE)
+
+
+def sample(tmp_path):
+    return write(tmp_path, [record(cell) for cell in SAMPLE])
+
+
+def parsed(path):
+    return parse_liberty(Path(path).read_text())
+
+
+def cell_group(library, name):
+    return library.get_group("cell", name)
+
+
+def pin_group(cell, name):
+    return cell.get_group("pin", name)
+
+
+def timing_key(group) -> tuple:
+    when = group.get("when")
+    return (kit.unquote(group.get("related_pin")), kit.unquote(when) if when is not None else None)
+
+
+def values(group) -> list:
+    return group.get_array("values").tolist()
+
+
+def arc_of(entry: dict, pin: str, when=None) -> dict:
+    return next(arc for arc in entry["arcs"] if arc["related_pin"] == pin and arc["when"] == when)
+
+
+# -- Header -------------------------------------------------------------------
+
+def test_library_name_and_generated_comment(tmp_path):
+    path = sample(tmp_path)
+    text = path.read_text()
+    library = parsed(path)
+
+    assert library.args[0] == "sg13g2_stdcell_typ_1p20V_25C_fresh"
+    comment = kit.unquote(library.get("comment"))
+    assert "hence-aged" in comment and NOTE in comment
+    assert library.get("date") is None and library.get("revision") is None
+
+    preamble = text[:text.index("library (")]
+    assert preamble.startswith("/*") and preamble.rstrip().endswith("*/")
+    assert NOTE in preamble and "Do not edit" in preamble
+
+
+def test_aged_state_names_the_library(tmp_path):
+    records = restated([record(cell) for cell in SAMPLE], state="aged_10y_skewed")
+    library = parsed(write(tmp_path, records, state="aged_10y_skewed"))
+    assert library.args[0] == "sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed"
+
+
+def test_header_is_copied_from_the_kit(tmp_path):
+    library = parsed(sample(tmp_path))
+    shipped = kit.read_liberty(CORNER)
+    names = ["time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
+             "input_threshold_pct_rise", "input_threshold_pct_fall",
+             "output_threshold_pct_rise", "output_threshold_pct_fall",
+             "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+             "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+             "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature",
+             "delay_model", "default_operating_conditions"]
+    for name in names:
+        assert library.get(name) is not None, name
+        assert str(library.get(name)) == str(shipped.get(name)), name
+
+    kit_conditions = shipped.get_group("operating_conditions")
+    conditions = library.get_group("operating_conditions")
+    assert conditions.args == kit_conditions.args
+    for name in ("process", "voltage", "temperature"):
+        assert conditions.get(name) == kit_conditions.get(name)
+
+    for kind in ("lu_table_template", "power_lut_template"):
+        for template in shipped.get_groups(kind):
+            copied = library.get_group(kind, template.args[0])
+            assert [(a.name, str(a.value)) for a in copied.attributes] == \
+                   [(a.name, str(a.value)) for a in template.attributes]
+
+
+def test_no_wire_load_is_defined(tmp_path):
+    path = sample(tmp_path)
+    library = parsed(path)
+    assert not library.get_groups("wire_load")
+    assert not library.get_groups("wire_load_selection")
+    assert not [a.name for a in library.attributes if a.name.startswith("default_wire_load")]
+    assert "wire_load" not in path.read_text()
+
+
+def test_no_kit_default_figures(tmp_path):
+    library = parsed(sample(tmp_path))
+    defaults = [a.name for a in library.attributes if a.name.startswith("default_")]
+    assert defaults == ["default_operating_conditions"]
+
+
+def test_voltage_map_and_pg_pins(tmp_path):
+    library = parsed(sample(tmp_path))
+    maps = [attribute.value for attribute in library.attributes if attribute.name == "voltage_map"]
+    assert [[str(item) for item in entry] for entry in maps] == [["VDD", "1.2"], ["VSS", "0"]]
+
+    for name in SAMPLE:
+        cell = cell_group(library, name)
+        supplies = {group.args[0]: group for group in cell.get_groups("pg_pin")}
+        assert set(supplies) == {"VDD", "VSS"}
+        assert str(supplies["VDD"].get("pg_type")) == "primary_power"
+        assert str(supplies["VSS"].get("pg_type")) == "primary_ground"
+        assert str(supplies["VDD"].get("voltage_name")) == "VDD"
+        assert str(supplies["VSS"].get("voltage_name")) == "VSS"
+        for pin in cell.get_groups("pin"):
+            assert str(pin.get("related_power_pin")) == "VDD"
+            assert str(pin.get("related_ground_pin")) == "VSS"
+
+
+def test_voltage_map_follows_the_corner(tmp_path):
+    records = restated([record(cell) for cell in SAMPLE], corner="slow_1p08V_125C")
+    library = parsed(write(tmp_path, records, corner="slow_1p08V_125C"))
+    maps = [attribute.value for attribute in library.attributes if attribute.name == "voltage_map"]
+    assert [str(item) for item in maps[0]] == ["VDD", "1.08"]
+    assert library.get_group("operating_conditions").args == ["sg13g2_stdcell_slow_1p08V_125C"]
+
+
+def test_other_supply_ports_fail(tmp_path, monkeypatch):
+    original = netlist.kit_subcircuit
+
+    def renamed(cell):
+        subcircuit = original(cell)
+        subcircuit.ports = [{"VDD": "VPWR"}.get(port, port) for port in subcircuit.ports]
+        return subcircuit
+
+    monkeypatch.setattr(netlist, "kit_subcircuit", renamed)
+    with pytest.raises(LibertyError, match="supply ports"):
+        write(tmp_path, [record("sg13g2_inv_1")])
+
+
+def test_units_other_than_ns_and_pf_fail(tmp_path, monkeypatch):
+    shipped = parse_liberty(kit.liberty_path(CORNER).read_text())
+    for attribute in shipped.attributes:
+        if attribute.name == "time_unit":
+            attribute.value = '"1ps"'
+    monkeypatch.setattr(kit, "read_liberty", lambda corner: shipped)
+    with pytest.raises(LibertyError, match="1ns and 1pf"):
+        write(tmp_path, [record("sg13g2_inv_1")])
+
+
+# -- Cells and pins -----------------------------------------------------------
+
+def test_tables_round_trip(tmp_path):
+    library = parsed(sample(tmp_path))
+    for name in SAMPLE:
+        entry = record(name)
+        cell = cell_group(library, name)
+        for arc in entry["arcs"]:
+            groups = [group for group in pin_group(cell, arc["output"]).get_groups("timing")
+                      if timing_key(group) == (arc["related_pin"], arc["when"])]
+            assert len(groups) == 1
+            for table_name, table in arc["tables"].items():
+                written = groups[0].get_group(table_name)
+                assert kit.parse_index(written.get("index_1")) == table["index_1"]
+                assert kit.parse_index(written.get("index_2")) == table["index_2"]
+                assert values(written) == table["values"]
+
+
+def test_templates_match_table_sizes(tmp_path):
+    library = parsed(sample(tmp_path))
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    cell = cell_group(library, "sg13g2_nand2_1")
+    timing = pin_group(cell, "Y").get_groups("timing")[0]
+    assert timing.get_group("cell_rise").args == ["TIMING_DELAY_3x3"]
+    assert timing.get_group("cell_fall").args == ["TIMING_DELAY_4x3"]
+    for table in ("cell_rise", "cell_fall"):
+        group = timing.get_group(table)
+        template = templates[group.args[0]]
+        assert len(kit.parse_index(template.get("index_1"))) == len(kit.parse_index(group.get("index_1")))
+        assert len(kit.parse_index(template.get("index_2"))) == len(kit.parse_index(group.get("index_2")))
+        assert str(template.get("variable_1")) == "input_net_transition"
+        assert str(template.get("variable_2")) == "total_output_net_capacitance"
+
+
+def test_kit_template_kept_where_sizes_agree(tmp_path):
+    entry = record("sg13g2_inv_1")
+    slews = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.5]
+    loads = [0.001, 0.002, 0.01, 0.03, 0.08, 0.15, 0.3]
+    table = {"index_1": slews, "index_2": loads,
+             "values": [[0.1 + 0.01 * i + 0.001 * j for j in range(7)] for i in range(7)]}
+    for name in entry["arcs"][0]["tables"]:
+        entry["arcs"][0]["tables"][name] = copy.deepcopy(table)
+    library = parsed(write(tmp_path, [entry]))
+    timing = pin_group(cell_group(library, "sg13g2_inv_1"), "Y").get_group("timing")
+    assert timing.get_group("cell_rise").args == ["TIMING_DELAY_7x7ds1"]
+    assert kit.parse_index(timing.get_group("cell_rise").get("index_1")) == slews
+    assert not library.get_groups("lu_table_template", "TIMING_DELAY_7x7")
+
+
+def test_timing_structure_is_the_kits(tmp_path):
+    library = parsed(write(tmp_path, [made_up_record("sg13g2_xnor2_1"),
+                                      made_up_record("sg13g2_mux2_1")]))
+    for name in ("sg13g2_xnor2_1", "sg13g2_mux2_1"):
+        kit_cell = kit.kit_cell(CORNER, name)
+        cell = cell_group(library, name)
+        assert str(cell.get("area")) == str(kit_cell.group.get("area"))
+        assert str(cell.get("cell_footprint")) == str(kit_cell.group.get("cell_footprint"))
+        for kit_pin in kit_cell.group.get_groups("pin"):
+            pin = pin_group(cell, kit_pin.args[0])
+            for attribute in ("direction", "function"):
+                assert str(pin.get(attribute)) == str(kit_pin.get(attribute))
+            kit_timing = [[(a.name, str(a.value)) for a in group.attributes]
+                          for group in kit_pin.get_groups("timing")]
+            timing = [[(a.name, str(a.value)) for a in group.attributes]
+                      for group in pin.get_groups("timing")]
+            assert timing == kit_timing
+    assert any(group.when for group in kit.kit_cell(CORNER, "sg13g2_mux2_1").timing)
+
+
+def test_pin_limits_come_from_the_grid(tmp_path):
+    library = parsed(sample(tmp_path))
+    inverter = cell_group(library, "sg13g2_inv_1")
+    assert pin_group(inverter, "Y").get("max_capacitance") == 0.3
+    assert pin_group(inverter, "Y").get("min_capacitance") == 0.001
+    assert pin_group(inverter, "A").get("max_transition") == 2.5
+    buffer = cell_group(library, "sg13g2_buf_8")
+    assert pin_group(buffer, "X").get("max_capacitance") == 2.4
+
+
+def test_pin_limits_follow_a_wider_grid(tmp_path):
+    entry = record("sg13g2_inv_1")
+    for table in entry["arcs"][0]["tables"].values():
+        table["index_1"][-1] = 2.51
+        table["index_2"][-1] = 0.31
+        table["index_2"][0] = 0.0011
+    library = parsed(write(tmp_path, [entry]))
+    inverter = cell_group(library, "sg13g2_inv_1")
+    assert pin_group(inverter, "Y").get("max_capacitance") == 0.31
+    assert pin_group(inverter, "Y").get("min_capacitance") == 0.0011
+    assert pin_group(inverter, "A").get("max_transition") == 2.51
+
+
+@pytest.mark.parametrize("axis, first, second", [
+    ("index_2", 0.3, 0.31), ("index_2", 0.31, 0.3),
+    ("index_1", 2.5, 2.51), ("index_1", 2.51, 2.5),
+])
+def test_tables_ending_apart_fail(tmp_path, axis, first, second):
+    entry = record("sg13g2_inv_1")
+    tables = entry["arcs"][0]["tables"]
+    tables["cell_rise"][axis][-1] = first
+    tables["cell_fall"][axis][-1] = second
+    with pytest.raises(LibertyError, match="differs between tables"):
+        write(tmp_path, [entry])
+
+
+def test_input_capacitance(tmp_path):
+    library = parsed(sample(tmp_path))
+    for name in SAMPLE:
+        entry = record(name)
+        cell = cell_group(library, name)
+        for pin, wanted in entry["pins"].items():
+            group = pin_group(cell, pin)
+            mean = 0.5 * (wanted["rise_capacitance"] + wanted["fall_capacitance"])
+            assert group.get("capacitance") == float(f"{mean:.6g}")
+            assert group.get("rise_capacitance") == wanted["rise_capacitance"]
+            assert group.get("fall_capacitance") == wanted["fall_capacitance"]
+            assert group.get("rise_capacitance_range") == wanted["rise_capacitance_range"]
+            assert group.get("fall_capacitance_range") == wanted["fall_capacitance_range"]
+
+
+def test_no_power_and_no_kit_numbers(tmp_path):
+    path = sample(tmp_path)
+    text = path.read_text()
+    cells = text[text.index("  cell ("):]
+    for word in ("leakage_power", "internal_power", "rise_power", "fall_power"):
+        assert word not in cells
+    library = parsed(path)
+    input_attributes = {"direction", "related_power_pin", "related_ground_pin", "max_transition",
+                        "capacitance", "rise_capacitance", "fall_capacitance",
+                        "rise_capacitance_range", "fall_capacitance_range"}
+    output_attributes = {"direction", "function", "related_power_pin", "related_ground_pin",
+                         "min_capacitance", "max_capacitance"}
+    for name in SAMPLE:
+        kit_cell = kit.kit_cell(CORNER, name)
+        cell = cell_group(library, name)
+        assert {a.name for a in cell.attributes} == {"area", "cell_footprint"}
+        assert {group.group_name for group in cell.groups} == {"pg_pin", "pin"}
+        for pin in cell.get_groups("pin"):
+            wanted = input_attributes if pin.args[0] in kit_cell.inputs else output_attributes
+            assert {a.name for a in pin.attributes} == wanted
+            assert {group.group_name for group in pin.groups} <= {"timing"}
+    # kit figures of nand2_1: pin A capacitance and the first cell_rise entry
+    assert "0.00288593" not in text and "0.022718" not in text
+
+
+def test_cells_in_the_order_given(tmp_path):
+    library = parsed(write(tmp_path, [record(cell) for cell in reversed(SAMPLE)]))
+    assert [group.args[0] for group in library.get_groups("cell")] == list(reversed(SAMPLE))
+
+
+def test_left_out_arc_is_not_written(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["arcs"] = [arc for arc in entry["arcs"] if arc["related_pin"] != "B"]
+    entry["left_out"] = [{"arc": "B->Y:default", "reason": "cell_rise missed 4% after round 5"}]
+    library = parsed(write(tmp_path, [entry]))
+    cell = cell_group(library, "sg13g2_nand2_1")
+    assert [timing_key(group) for group in pin_group(cell, "Y").get_groups("timing")] == [("A", None)]
+    assert pin_group(cell, "B").get("capacitance") is not None
+
+
+# -- Bad records --------------------------------------------------------------
+
+def test_arc_matching_no_kit_group_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    arc_of(entry, "B")["related_pin"] = "C"
+    with pytest.raises(LibertyError, match="matches no timing group"):
+        write(tmp_path, [entry])
+
+
+def test_arc_with_a_when_the_kit_lacks_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    arc_of(entry, "B")["when"] = "A"
+    with pytest.raises(LibertyError, match="matches no timing group"):
+        write(tmp_path, [entry])
+
+
+def test_missing_table_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    del arc_of(entry, "A")["tables"]["fall_transition"]
+    with pytest.raises(LibertyError, match="fall_transition"):
+        write(tmp_path, [entry])
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        write(tmp_path, [record("sg13g2_inv_1")], corner="nokit_1p20V_25C")
+
+
+def test_unknown_cell_fails(tmp_path):
+    entry = record("sg13g2_inv_1")
+    entry["cell"] = "sg13g2_nokit_1"
+    with pytest.raises(kit.KitError, match="unknown cell"):
+        write(tmp_path, [entry])
+
+
+def test_kit_arc_neither_written_nor_left_out_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["arcs"] = [arc for arc in entry["arcs"] if arc["related_pin"] != "B"]
+    with pytest.raises(LibertyError, match="B->Y:default"):
+        write(tmp_path, [entry])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: entry.update(corner="slow_1p08V_125C"), "corner"),
+    (lambda entry: entry.update(state="aged_10y_uniform"), "state"),
+    (lambda entry: entry.update(arcs=[]), "no arcs"),
+    (lambda entry: entry["arcs"].append(copy.deepcopy(entry["arcs"][0])), "twice"),
+    (lambda entry: entry["pins"].pop("B"), "pin B"),
+    (lambda entry: entry["pins"].update(C=entry["pins"]["A"]), "not kit inputs"),
+    (lambda entry: entry["pins"]["A"].update(rise_capacitance_range=[0.0013, 0.001]),
+     "down to"),
+    (lambda entry: entry["pins"]["A"].update(fall_capacitance=0.0), "positive"),
+    (lambda entry: entry["pins"]["A"].update(rise_capacitance="garbled"), "not a number"),
+    (lambda entry: entry["arcs"][0]["tables"]["cell_rise"].update(index_1=[0.02, 2.5, 0.3]),
+     "increasing"),
+    (lambda entry: entry["arcs"][0]["tables"]["cell_rise"]["values"].pop(), "index sizes"),
+    (lambda entry: entry["arcs"][0]["tables"]["cell_rise"]["values"][0].__setitem__(1, "nan"),
+     "finite"),
+    (lambda entry: entry["left_out"].append({"arc": "C->Y:default", "reason": "none"}),
+     "left-out arc"),
+])
+def test_garbled_record_fails(tmp_path, change, message):
+    entry = record("sg13g2_nand2_1")
+    change(entry)
+    with pytest.raises(LibertyError, match=message):
+        write(tmp_path, [entry])
+
+
+@pytest.mark.parametrize("state", ["", "aged", "aged_", "worn_10y", "fresh "])
+def test_garbled_state_fails(tmp_path, state):
+    with pytest.raises(LibertyError, match="state"):
+        write(tmp_path, restated([record("sg13g2_inv_1")], state=state), state=state)
+
+
+@pytest.mark.parametrize("note", ["", "two\nlines", 'say "this"', "ends */ early"])
+def test_garbled_note_fails(tmp_path, note):
+    with pytest.raises(LibertyError, match="note"):
+        liberty.write_library(tmp_path / "library.lib", CORNER, "fresh",
+                              [record("sg13g2_inv_1")], note)
+
+
+def test_duplicate_cell_fails(tmp_path):
+    with pytest.raises(LibertyError, match="twice"):
+        write(tmp_path, [record("sg13g2_inv_1"), record("sg13g2_inv_1")])
+
+
+# -- OpenSTA and Yosys --------------------------------------------------------
+
+def opensta_problems(path: Path, folder: Path, cells: int) -> list:
+    script = folder / "read_liberty.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f'puts "library cells [llength [get_lib_cells */*]]"\n'
+                      "exit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", str(script)], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    problems = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
+    if result.returncode != 0:
+        problems.append(f"exit {result.returncode}")
+    # OpenSTA exits 0 after a Tcl error, so the script must reach its last line.
+    if f"library cells {cells}" not in output:
+        problems.append(f"cell count missing from output: {output.strip()[-500:]}")
+    return problems
+
+
+def yosys_problems(path: Path, folder: Path, cells: int) -> list:
+    result = subprocess.run(["yosys", "-Q", "-p", f"read_liberty -lib {path}"], cwd=folder,
+                            env=dict(os.environ, TMPDIR="/tmp"), stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    problems = [line for line in output.splitlines()
+                if "warning" in line.lower() or "error" in line.lower()]
+    if result.returncode != 0:
+        problems.append(f"exit {result.returncode}")
+    if f"Imported {cells} cell types from liberty file" not in output:
+        problems.append(f"cell count missing from output: {output.strip()[-500:]}")
+    return problems
+
+
+def test_opensta_reads_the_library(tmp_path):
+    assert opensta_problems(sample(tmp_path), tmp_path, len(SAMPLE)) == []
+
+
+def test_opensta_reads_conditional_arcs(tmp_path):
+    path = write(tmp_path, [made_up_record(cell) for cell in kit.DEFAULT_CELLS])
+    assert opensta_problems(path, tmp_path, len(kit.DEFAULT_CELLS)) == []
+
+
+def test_opensta_check_catches_a_short_axis(tmp_path):
+    path = sample(tmp_path)
+    garbled = tmp_path / "garbled.lib"
+    table_axis = '          index_1 ("0.02, 0.3, 2.5");'
+    assert table_axis in path.read_text()
+    garbled.write_text(path.read_text().replace(table_axis, '          index_1 ("0.02, 0.3");', 1))
+    problems = opensta_problems(garbled, tmp_path, len(SAMPLE))
+    assert any("Warning" in line for line in problems)
+
+
+def test_opensta_check_catches_an_error(tmp_path):
+    path = sample(tmp_path)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(path.read_text().replace("primary_power;", "primary_powr;", 1))
+    assert opensta_problems(garbled, tmp_path, len(SAMPLE))
+
+
+def test_yosys_reads_the_library(tmp_path):
+    assert yosys_problems(sample(tmp_path), tmp_path, len(SAMPLE)) == []
+
+
+def test_yosys_check_catches_a_truncated_file(tmp_path):
+    path = sample(tmp_path)
+    garbled = tmp_path / "garbled.lib"
+    text = path.read_text()
+    garbled.write_text(text[:len(text) // 2])
+    assert yosys_problems(garbled, tmp_path, len(SAMPLE))

@@ -1,0 +1,138 @@
+# -----------------------------------------------------------------------------
+# test_reference.py
+# Aged library against the delvto testbench
+# -----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hence_aged import reference
+from hence_aged.reference import (Comparison, ReferenceError, hand_duty, hand_profile, hand_shift,
+                                  off_grid_points, read_tables, worst)
+
+ROOT    = Path(__file__).resolve().parent.parent
+SAMPLE  = ROOT / "build" / "sample"
+SKEWED  = ROOT / "profiles" / "10y_skewed.toml"
+LIBRARY = SAMPLE / "lib" / "sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed.lib"
+
+
+def sample_library() -> Path:
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} is missing: build the CI sample first (make sample)")
+    return LIBRARY
+
+
+# -- Hand calculation ---------------------------------------------------------
+
+def test_nor3_hand_duty():
+    _, p0 = hand_profile(SKEWED)
+    duty = hand_duty("sg13g2_nor3_1", p0)
+    assert duty["XP0"] == pytest.approx(0.900, abs=1e-3)
+    assert duty["XP1"] == pytest.approx(0.099, abs=1e-3)
+    assert duty["XP2"] == pytest.approx(0.009, abs=1e-3)
+
+
+def test_hand_shift():
+    assert hand_shift(0.5, 10) * 1e3 == pytest.approx(79.94, abs=0.01)
+
+
+def test_unknown_cell_refused():
+    _, p0 = hand_profile(SKEWED)
+    with pytest.raises(ReferenceError):
+        hand_duty("sg13g2_a221oi_1", p0)
+
+
+def test_profile_without_lifetime_refused():
+    with pytest.raises(ReferenceError):
+        hand_profile(ROOT / "tests" / "cases" / "profile_missing_lifetime.toml")
+
+
+# -- Comparison ---------------------------------------------------------------
+
+def comparison(library, reference_ns):
+    return Comparison("sg13g2_inv_1", "A", "Y", "cell_rise", (0.1, 0.01), library, reference_ns)
+
+
+def test_share_limit_just_past():
+    assert comparison(1.0499, 1.0).passed
+    assert not comparison(1.0501, 1.0).passed
+    assert not comparison(0.9499, 1.0).passed
+
+
+def test_absolute_limit_just_past():
+    assert comparison(0.0119, 0.010).passed
+    assert not comparison(0.0121, 0.010).passed
+
+
+def test_worst_in_both_orders():
+    small, large = comparison(1.01, 1.0), comparison(1.04, 1.0)
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+    with pytest.raises(ReferenceError):
+        worst([])
+
+
+def test_points_lie_off_the_grid():
+    slews, loads = [0.02, 0.1, 0.5, 2.5], [0.001, 0.01, 0.3]
+    points = off_grid_points(slews, loads)
+    assert all(slew not in slews and load not in loads for slew, load in points)
+    assert 0.5 < points[-1][0] < 2.5 and 0.01 < points[-1][1] < 0.3
+
+
+def test_missing_library_refused(tmp_path):
+    with pytest.raises(ReferenceError):
+        read_tables(tmp_path / "none.lib")
+
+
+# -- Runs on the CI sample ----------------------------------------------------
+
+def test_sample_aged_library_meets_reference(tmp_path):
+    comparisons, mismatches = reference.check_library(sample_library(), SKEWED, "typ_1p20V_25C",
+                                                      tmp_path)
+    lines, passed = reference.report(comparisons, mismatches)
+    print("\n".join(lines))
+    assert passed, "\n".join(line for line in lines if not line.startswith("PASS"))
+    assert {item.cell for item in comparisons} == {"sg13g2_inv_1", "sg13g2_nand2_1",
+                                                   "sg13g2_nor3_1", "sg13g2_buf_8"}
+
+
+def test_reference_without_second_alter_fails(tmp_path):
+    copy = tmp_path / "copy"
+    (tmp_path / "out" / "lib").mkdir(parents=True)
+    shutil.copy(sample_library(), tmp_path / "out" / "lib")
+    shutil.copytree(ROOT / "hence_aged", copy / "hence_aged",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "no_second_alter.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True,
+                   capture_output=True, stdin=subprocess.DEVNULL)
+    completed = subprocess.run(
+        [sys.executable, "-m", "hence_aged", "reference", "--profile", str(SKEWED),
+         "--out", str(tmp_path / "out"), "--cells", "sg13g2_nor3_1"],
+        cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)},
+        capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert completed.returncode != 0
+    assert "DELVTO sg13g2_nor3_1" in completed.stdout
+
+
+# -- Printed delvto and side states -------------------------------------------
+
+def test_delvto_just_past_tolerance():
+    shifts = {"XP0": 0.08}
+    assert reference.delvto_mismatches("sg13g2_inv_1", {"delvto_xp0_0": 0.08 + 0.9e-6}, shifts, 1) == []
+    assert reference.delvto_mismatches("sg13g2_inv_1", {"delvto_xp0_0": 0.08 + 1.1e-6}, shifts, 1)
+    assert reference.delvto_mismatches("sg13g2_inv_1", {"delvto_xp0_0": 0.0}, shifts, 1)
+
+
+def test_slowest_side_state_in_both_orders():
+    fast = [(0.10, 0.30), (0.50, 0.90)]
+    slow = [(0.12, 0.25), (0.40, 0.95)]
+    expected = [(0.12, 0.30), (0.50, 0.95)]
+    assert reference.slowest([fast, slow]) == expected
+    assert reference.slowest([slow, fast]) == expected
+    with pytest.raises(ReferenceError):
+        reference.slowest([])

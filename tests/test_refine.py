@@ -1,0 +1,151 @@
+# -----------------------------------------------------------------------------
+# test_refine.py
+# Grid refinement on synthetic surfaces
+# -----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from hence_aged.refine import Bound, Miss, Refinement, low_end_points, midpoint, rounded
+
+BOUND = Bound(share=0.05, absolute=2e-3)
+
+
+def drive(refinement, surface):
+    """Run the refinement protocol against a surface of (slew, load)."""
+    while not refinement.finished:
+        for point in refinement.wanted():
+            refinement.supply(point, {"t": surface(*point)})
+        refinement.advance()
+    return refinement
+
+
+def flat_plane(slew, load):
+    return 0.1 + 0.2 * slew + 3.0 * load
+
+
+def bend_in_slew(slew, load):
+    return 0.1 + 3.0 * load + 0.5 * math.sqrt(slew)
+
+
+def bend_in_both(slew, load):
+    return 0.1 + 0.5 * math.sqrt(slew) + 2.0 * math.sqrt(load)
+
+
+def test_plane_needs_no_point():
+    refinement = drive(Refinement([0.1, 1.0, 2.0], [0.01, 0.1, 0.3], {"t": BOUND}), flat_plane)
+    assert refinement.phase == "done"
+    assert refinement.slews == [0.1, 1.0, 2.0]
+    assert refinement.loads == [0.01, 0.1, 0.3]
+    assert refinement.rounds == 0
+
+
+def test_missing_axis_gains_a_point():
+    refinement = Refinement([0.01, 2.0], [0.01, 0.3], {"t": BOUND})
+    drive(refinement, bend_in_slew)
+    assert refinement.phase == "done"
+    assert len(refinement.slews) > 2
+    assert refinement.loads == [0.01, 0.3]
+
+
+def test_first_round_splits_only_the_slew_axis():
+    refinement = Refinement([0.01, 2.0], [0.01, 0.3], {"t": BOUND})
+    for _ in range(3):
+        for point in refinement.wanted():
+            refinement.supply(point, {"t": bend_in_slew(*point)})
+        refinement.advance()
+    assert refinement.phase == "grid"
+    assert refinement.slews == [0.01, midpoint(0.01, 2.0), 2.0]
+    assert refinement.loads == [0.01, 0.3]
+
+
+def test_both_axes_gain_when_both_miss():
+    refinement = Refinement([0.01, 2.0], [0.001, 0.3], {"t": BOUND})
+    for _ in range(3):
+        for point in refinement.wanted():
+            refinement.supply(point, {"t": bend_in_both(*point)})
+        refinement.advance()
+    assert refinement.slews == [0.01, midpoint(0.01, 2.0), 2.0]
+    assert refinement.loads == [0.001, midpoint(0.001, 0.3), 0.3]
+
+
+def test_round_limit_holds():
+    def step(slew, load):
+        return 1.0 if slew < 0.5003 else 2.0
+    refinement = drive(Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND}, max_rounds=5), step)
+    assert refinement.phase == "failed"
+    assert refinement.rounds == 5
+    assert refinement.worst_miss().ratio > 0.8
+
+
+def test_points_are_not_simulated_twice():
+    seen = []
+
+    def counting(slew, load):
+        seen.append((slew, load))
+        return bend_in_both(slew, load)
+    drive(Refinement([0.01, 2.0], [0.001, 0.3], {"t": BOUND}), counting)
+    assert len(seen) == len(set(seen))
+
+
+def test_no_check_keeps_the_grid():
+    refinement = drive(Refinement([0.01, 2.0], [0.001, 0.3], {"t": BOUND}, check=False), bend_in_both)
+    assert refinement.phase == "done"
+    assert refinement.slews == [0.01, 2.0]
+
+
+# -- Margin and bound ---------------------------------------------------------
+
+def centre_error(error):
+    """Two by two grid of zeros except a centre that misses by error."""
+    refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": Bound(share=0.05, absolute=1.0)})
+    for point in refinement.wanted():
+        refinement.supply(point, {"t": 0.0})
+    refinement.advance()
+    for point in refinement.wanted():
+        refinement.supply(point, {"t": error})
+    refinement.advance()
+    return refinement
+
+
+def test_just_inside_margin_passes():
+    assert centre_error(0.8 - 1e-9).phase == "done"
+
+
+def test_just_past_margin_flags():
+    assert centre_error(0.8 + 1e-9).phase == "edges"
+
+
+def test_bound_takes_the_larger_figure():
+    assert BOUND.limit(0.01) == pytest.approx(2e-3)
+    assert BOUND.limit(1.0) == pytest.approx(0.05)
+    assert BOUND.limit(-1.0) == pytest.approx(0.05)
+
+
+def test_worst_miss_in_both_orders():
+    small = Miss("a", (0.0, 0.0), 1.0, 1.1, 0.1)
+    large = Miss("b", (0.0, 0.0), 1.0, 1.3, 0.1)
+    for order in ([small, large], [large, small]):
+        refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND})
+        refinement.misses = list(order)
+        assert refinement.worst_miss() is large
+
+
+def test_missing_table_refused():
+    refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND, "u": BOUND})
+    with pytest.raises(ValueError):
+        refinement.supply((0.0, 0.0), {"t": 1.0})
+
+
+def test_advance_without_points_refused():
+    refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND})
+    with pytest.raises(ValueError):
+        refinement.advance()
+
+
+def test_low_end_points_and_rounding():
+    assert low_end_points([0.001, 0.0234], 2) == [0.00286, 0.008181]
+    assert low_end_points([0.0186, 0.0966], 1) == [0.04239]
+    assert rounded(0.123456) == 0.1235
+    assert midpoint(0.0186, 0.0966) == 0.0576
