@@ -11,14 +11,11 @@ from pathlib import Path
 from tqdm import tqdm
 
 from hence_aged import kit, liberty, netlist, stress
+from hence_aged.liberty import library_name
 from hence_aged.characterize import (EDGE_TABLES, CharacterizationError, GridGroup, Pool, Task,
                                      capacitances, grid_groups_of, table_name, thresholds)
 
 NETLIST_ROOT = Path("build") / "netlists"
-
-
-def library_name(corner: str, state: str) -> str:
-    return f"{kit.LIBRARY_PREFIX}_{corner}_{state}"
 
 
 @dataclass
@@ -51,7 +48,7 @@ class BuildReport:
         }
 
 
-# -- Stored files ---------------------------------------------------------------
+# -- Stored files -------------------------------------------------------------
 
 def grid_path(out: Path, corner: str, cell: str) -> Path:
     return out / "grid" / corner / f"{cell}.json"
@@ -99,7 +96,7 @@ def ageing_ratios(fresh: dict, aged: dict) -> list:
     return rows
 
 
-# -- Build ----------------------------------------------------------------------
+# -- Build --------------------------------------------------------------------
 
 class Builder:
 
@@ -130,7 +127,7 @@ class Builder:
     def library(self, state: str) -> str:
         return library_name(self.corner.name, state)
 
-    # -- Stress and netlists ------------------------------------------------------
+    # -- Stress and netlists --------------------------------------------------
 
     def age(self) -> None:
         stage = Stage("stress")
@@ -152,7 +149,7 @@ class Builder:
         stage.seconds = time.monotonic() - start
         self.report.stages.append(stage)
 
-    # -- Grid groups -------------------------------------------------------------
+    # -- Grid groups ----------------------------------------------------------
 
     def grid_groups(self) -> list:
         groups = []
@@ -183,7 +180,7 @@ class Builder:
                     output=grid.output, side=side, out_edge=grid.out_edge,
                     points=points, thresholds=self.thresholds)
 
-    # -- Rounds ------------------------------------------------------------------
+    # -- Rounds ---------------------------------------------------------------
 
     def characterise(self) -> list:
         groups = self.grid_groups()
@@ -230,7 +227,7 @@ class Builder:
             pool.close()
         return groups
 
-    # -- Records -----------------------------------------------------------------
+    # -- Records --------------------------------------------------------------
 
     def records(self, groups: list) -> dict:
         records = {state: {} for state in self.states}
@@ -280,7 +277,7 @@ class Builder:
         record["pins"] = capacitances(cell_groups, state, self.corner.vdd)
         return record
 
-    # -- Run ---------------------------------------------------------------------
+    # -- Run ------------------------------------------------------------------
 
     def run(self) -> BuildReport:
         self.age()
