@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -12,8 +13,7 @@ from hence_aged.build import Builder, ageing_ratios, grid_path, record_path
 from hence_aged.characterize import CharacterizationError
 from hence_aged.profile import load_profile
 
-from test_profile import ROOT
-
+ROOT   = Path(__file__).resolve().parent.parent
 CORNER = kit.DEFAULT_CORNER
 CELL   = "sg13g2_inv_1"
 

@@ -46,8 +46,9 @@ and CI prints it.
 ## 4 Tools and packages
 
 The build needs ngspice 45, Yosys, OpenSTA (`sta`), the IHP SG13G2 kit under `$PDK_ROOT` and
-Python 3.11. The Python packages are numpy, scipy, pandas, liberty-parser, tqdm, matplotlib and
-pytest, all installed from PyPI by name.
+Python 3.11. The package imports liberty-parser (which brings numpy) and tqdm, and the tests
+import pytest, all installed from PyPI by name. A package joins `pyproject.toml` only with the
+code that imports it, so pandas, scipy and matplotlib come with the report and fitting stages.
 
 ## 5 Documents
 
