@@ -3,9 +3,9 @@
 .. Review findings and where each is handled
 .. ---------------------------------------------------------------------------
 
-=========================
+==========================
 hence-aged review findings
-=========================
+==========================
 
 1 Findings R1 to R11
 ====================

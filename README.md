@@ -27,7 +27,7 @@ following, with `DIR` defaulting to `build`.
 |------|----------|
 | `DIR/lib/sg13g2_stdcell_<corner>_<state>.lib` | Liberty per state, `fresh` and `aged_<profile>` |
 | `build/netlists/<library>/<cell>.sp` | fresh copy and aged copy of each subcircuit |
-| `DIR/stress/<library>.csv` | duty cycle, shift and stress margin of every PMOS |
+| `DIR/stress/<library>.csv` | duty cycle, shift and stress margin of every PMOS, aged libraries only |
 | `DIR/grid/<corner>/<cell>.json` | refined index grid, the starting grid of later builds |
 | `DIR/report/<corner>_<state>.json` | runs, transients and wall time per stage, misses |
 | `DIR/runs/w<N>/` | decks and logs of each worker |
@@ -42,6 +42,10 @@ The project needs the machine's `signoff` command, which judges the written libr
 fresh ngspice runs and the kit's tables. Only `SIGNOFF PASS` on the last line of its output is
 signed off. `signoff/pending` lists every part of the library that is not built or not met yet,
 and CI prints it.
+
+`hence-aged reference` checks the aged library against a second simulation of the fresh kit
+netlist with the hand-calculated shifts set as the PSP parameter delvto. The three planted faults
+in `tests/faults/` each rebuild one aged cell and must make this check report a named arc.
 
 ## 4 Tools and packages
 
