@@ -119,8 +119,12 @@ class Builder:
         self.stress_rows = {}
         self.failed_cells = {state: {} for state in self.states}
 
+        # Decks name the supplies VDD and VSS, so other supply ports are refused here
         for cell in self.cells:
-            kit.kit_cell(corner, cell)
+            kit_cell = kit.kit_cell(corner, cell)
+            pins = kit_cell.inputs + kit_cell.outputs
+            if stress.supply_ports(netlist.kit_subcircuit(cell), pins) != ("VDD", "VSS"):
+                raise CharacterizationError(f"{cell} supplies are not VDD and VSS")
         if rebuild and rebuild not in self.cells:
             raise CharacterizationError(f"rebuilt cell {rebuild} is not among the cells {self.cells}")
 
@@ -169,10 +173,6 @@ class Builder:
 
     def _task(self, grid: GridGroup, state: str, side, points: list, stage: str) -> Task:
         ports = netlist.kit_subcircuit(grid.cell).ports
-        kit_cell = kit.kit_cell(self.corner.name, grid.cell)
-        supplies = [port for port in ports if port not in kit_cell.inputs + kit_cell.outputs]
-        if supplies != ["VDD", "VSS"]:
-            raise CharacterizationError(f"{grid.cell} has supply ports {supplies}, not VDD and VSS")
         name = f"{grid.cell}_{grid.pin}_{grid.output}_{grid.out_edge}_{side.label()}_{state}_{stage}"
         path = netlist_path(self.library(state), grid.cell, self.netlist_root).resolve()
         return Task(name=name, cell=grid.cell, ports=ports,
