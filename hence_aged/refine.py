@@ -11,6 +11,11 @@ from hence_aged.table import bilinear, linear
 MARGIN     = 0.8
 MAX_ROUNDS = 5
 
+# The CI sample needed at most 12 slews and 12 loads at the six corners, and one
+# round that splits every interval of the 8 x 9 starting grid reaches 15 and 17.
+MAX_SLEWS  = 14
+MAX_LOADS  = 16
+
 
 def rounded(value: float, digits: int = 4) -> float:
     """Round a new index point so that Liberty prints it exactly."""
@@ -72,15 +77,19 @@ class Refinement:
     slews:      list
     loads:      list
     bounds:     dict
-    check:      bool = True
+    check:      bool  = True
     margin:     float = MARGIN
-    max_rounds: int = MAX_ROUNDS
-    values:     dict = field(default_factory=dict)
-    checked:    set = field(default_factory=set)
-    flagged:    list = field(default_factory=list)
-    misses:     list = field(default_factory=list)
-    rounds:     int = 0
-    phase:      str = "grid"
+    max_rounds: int   = MAX_ROUNDS
+    max_slews:  int   = MAX_SLEWS
+    max_loads:  int   = MAX_LOADS
+    values:     dict  = field(default_factory=dict)
+    checked:    set   = field(default_factory=set)
+    flagged:    list  = field(default_factory=list)
+    misses:     list  = field(default_factory=list)
+    ratios:     list  = field(default_factory=list)
+    rounds:     int   = 0
+    phase:      str   = "grid"
+    stop:       str   = ""
 
     def __post_init__(self):
         self.slews = sorted(set(self.slews))
@@ -128,6 +137,12 @@ class Refinement:
         missing = set(self.bounds) - set(tables)
         if missing:
             raise ValueError(f"point {point} lacks tables {sorted(missing)}")
+        for name in self.bounds:
+            value = tables[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ValueError(f"table {name} at slew {point[0]:g} load {point[1]:g} "
+                                 f"was given {value!r}, which is not a finite number")
         self.values[point] = dict(tables)
 
     def advance(self) -> None:
@@ -177,34 +192,61 @@ class Refinement:
                 self.checked.add(interval)
         if not self.flagged:
             self.phase = "done"
+            return
+
+        # A halving is expected to cut the worst ratio to about 0.6, so a round
+        # that does not lower it shows an error that more points will not cure.
+        worst = self.worst_miss().ratio
+        if self.ratios and worst >= self.ratios[-1]:
+            self.stop = f"round {self.rounds} did not lower the worst ratio {self.ratios[-1]:.2f}"
+            self.phase = "failed"
         elif self.rounds >= self.max_rounds:
+            self.stop = f"{self.max_rounds} rounds"
             self.phase = "failed"
         else:
             self.phase = "edges"
+        self.ratios.append(worst)
 
-    def _edge_misses(self, start: tuple, end: tuple, point: tuple, along: int) -> bool:
+    def _edge_ratio(self, start: tuple, end: tuple, point: tuple, along: int) -> float:
+        """Largest error at an edge midpoint over every table, in units of the margin."""
+        ratio = 0.0
         for name, bound in self.bounds.items():
             simulated = self.values[point][name]
             axis = [start[along], end[along]]
             predicted = linear(axis, [self.values[start][name], self.values[end][name]],
                                point[along])
-            if abs(predicted - simulated) > self.margin * bound.limit(simulated):
-                return True
-        return False
+            ratio = max(ratio, abs(predicted - simulated) / (self.margin * bound.limit(simulated)))
+        return ratio
 
     def _split(self) -> None:
         new_slews, new_loads = set(), set()
         for interval in self.flagged:
             x0, x1, y0, y1 = interval
             slew_edge, load_edge = self.edge_points(interval)
-            slew_misses = self._edge_misses((x0, y0), (x1, y0), slew_edge, 0)
-            load_misses = self._edge_misses((x0, y0), (x0, y1), load_edge, 1)
-            if slew_misses or not load_misses:
+            slew_ratio = self._edge_ratio((x0, y0), (x1, y0), slew_edge, 0)
+            load_ratio = self._edge_ratio((x0, y0), (x0, y1), load_edge, 1)
+
+            # Where the centre misses and neither edge does, the errors of the
+            # two axes add up at the centre, and the larger one is halved.
+            if max(slew_ratio, load_ratio) <= 1.0:
+                slew_misses = slew_ratio >= load_ratio
+                load_misses = load_ratio >= slew_ratio
+            else:
+                slew_misses = slew_ratio > 1.0
+                load_misses = load_ratio > 1.0
+            if slew_misses:
                 new_slews.add(slew_edge[0])
-            if load_misses or not slew_misses:
+            if load_misses:
                 new_loads.add(load_edge[1])
-        self.slews = sorted(set(self.slews) | new_slews)
-        self.loads = sorted(set(self.loads) | new_loads)
+
+        slews = sorted(set(self.slews) | new_slews)
+        loads = sorted(set(self.loads) | new_loads)
+        if len(slews) > self.max_slews or len(loads) > self.max_loads:
+            self.stop = (f"the grid would grow to {len(slews)} slews and {len(loads)} loads, "
+                         f"past {self.max_slews} and {self.max_loads}")
+            self.phase = "failed"
+            return
+        self.slews, self.loads = slews, loads
         self.flagged = []
         self.rounds += 1
         self.phase = "grid"

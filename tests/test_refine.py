@@ -70,13 +70,48 @@ def test_both_axes_gain_when_both_miss():
     assert refinement.loads == [0.001, midpoint(0.001, 0.3), 0.3]
 
 
+def root_in_slew(ratio):
+    """Surface whose first slew interval misses by ratio and halves its error by 0.707."""
+    error = math.sqrt(0.5) - 0.5
+    return Bound(share=0.0, absolute=error / ratio), lambda slew, load: math.sqrt(slew)
+
+
 def test_round_limit_holds():
-    def step(slew, load):
-        return 1.0 if slew < 0.5003 else 2.0
-    refinement = drive(Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND}, max_rounds=5), step)
+    bound, surface = root_in_slew(8.0)
+    refinement = drive(Refinement([0.0, 1.0], [0.0, 1.0], {"t": bound}, max_rounds=5), surface)
     assert refinement.phase == "failed"
     assert refinement.rounds == 5
+    assert refinement.stop == "5 rounds"
     assert refinement.worst_miss().ratio > 0.8
+
+
+def test_slow_steady_convergence_is_not_cut_off():
+    bound, surface = root_in_slew(2.5)
+    refinement = drive(Refinement([0.0, 1.0], [0.0, 1.0], {"t": bound}), surface)
+    assert refinement.phase == "done"
+    assert refinement.rounds == 4
+    assert all(later < earlier for earlier, later in zip(refinement.ratios, refinement.ratios[1:]))
+    assert refinement.loads == [0.0, 1.0]
+
+
+def test_surface_that_never_converges_stops_after_one_round():
+    def step(slew, load):
+        return 1.0 if slew < 0.5003 else 2.0
+    bound = Bound(share=0.0, absolute=0.05)
+    refinement = drive(Refinement([0.0, 1.0], [0.0, 1.0], {"t": bound}), step)
+    assert refinement.phase == "failed"
+    assert refinement.rounds == 1
+    assert refinement.stop.startswith("round 1 did not lower the worst ratio 10.00")
+    assert refinement.worst_miss().ratio == pytest.approx(10.0)
+
+
+def test_axis_count_bound_holds():
+    bound, surface = root_in_slew(8.0)
+    refinement = drive(Refinement([0.0, 1.0], [0.0, 1.0], {"t": bound}, max_slews=3), surface)
+    assert refinement.phase == "failed"
+    assert refinement.slews == [0.0, 0.5, 1.0]
+    assert "4 slews" in refinement.stop
+    assert refinement.worst_miss() is not None
 
 
 def test_points_are_not_simulated_twice():
@@ -87,6 +122,45 @@ def test_points_are_not_simulated_twice():
         return bend_in_both(slew, load)
     drive(Refinement([0.01, 2.0], [0.001, 0.3], {"t": BOUND}), counting)
     assert len(seen) == len(set(seen))
+
+
+def bend_in_load(slew, load):
+    return 0.1 + 0.2 * slew + 2.0 * math.sqrt(load)
+
+
+def first_split(refinement, surface):
+    for _ in range(3):
+        for point in refinement.wanted():
+            refinement.supply(point, {"t": surface(*point)})
+        refinement.advance()
+    assert refinement.phase == "grid"
+    return refinement
+
+
+def test_first_round_splits_only_the_load_axis():
+    refinement = first_split(Refinement([0.01, 2.0], [0.001, 0.3], {"t": BOUND}), bend_in_load)
+    assert refinement.slews == [0.01, 2.0]
+    assert refinement.loads == [0.001, midpoint(0.001, 0.3), 0.3]
+
+
+def parabolas(slew_error, load_error):
+    """Sum of one bump per axis; bilinear error at the centre is the sum of the two."""
+    def surface(slew, load):
+        return 4.0 * slew_error * slew * (1 - slew) + 4.0 * load_error * load * (1 - load)
+    return surface
+
+
+@pytest.mark.parametrize("slew_error, load_error, slews, loads", [
+    (0.56, 0.40, [0.0, 0.5, 1.0], [0.0, 1.0]),
+    (0.40, 0.56, [0.0, 1.0], [0.0, 0.5, 1.0]),
+])
+def test_centre_miss_without_edge_miss_halves_the_larger_axis(slew_error, load_error,
+                                                              slews, loads):
+    bound = Bound(share=0.0, absolute=1.0)
+    refinement = first_split(Refinement([0.0, 1.0], [0.0, 1.0], {"t": bound}),
+                             parabolas(slew_error, load_error))
+    assert refinement.slews == slews
+    assert refinement.loads == loads
 
 
 def test_no_check_keeps_the_grid():
@@ -132,15 +206,44 @@ def test_worst_miss_in_both_orders():
         assert refinement.worst_miss() is large
 
 
+def centre_against_plane(simulated):
+    """Grid of ones, so the bilinear prediction at the centre is 1.0."""
+    refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": Bound(share=0.05, absolute=0.0)})
+    for point in refinement.wanted():
+        refinement.supply(point, {"t": 1.0})
+    refinement.advance()
+    for point in refinement.wanted():
+        refinement.supply(point, {"t": simulated})
+    refinement.advance()
+    return refinement
+
+
+def test_simulated_value_sets_the_bound():
+    # 0.961 misses 0.8 of 5% of itself but would pass 0.8 of 5% of the prediction
+    assert centre_against_plane(0.961).phase == "edges"
+    # 1.041 passes 0.8 of 5% of itself but would miss 0.8 of 5% of the prediction
+    assert centre_against_plane(1.041).phase == "done"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, None, "0.1"])
+def test_value_that_is_not_finite_refused(value):
+    refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND})
+    for point in refinement.wanted()[:-1]:
+        refinement.supply(point, {"t": 0.1})
+    with pytest.raises(ValueError, match=r"table t at slew 1 load 1 was given"):
+        refinement.supply((1.0, 1.0), {"t": value})
+    assert (1.0, 1.0) not in refinement.values
+
+
 def test_missing_table_refused():
     refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND, "u": BOUND})
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=r"lacks tables \['u'\]"):
         refinement.supply((0.0, 0.0), {"t": 1.0})
 
 
 def test_advance_without_points_refused():
     refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": BOUND})
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="4 wanted points were not supplied"):
         refinement.advance()
 
 
@@ -148,4 +251,6 @@ def test_low_end_points_and_rounding():
     assert low_end_points([0.001, 0.0234], 2) == [0.00286, 0.008181]
     assert low_end_points([0.0186, 0.0966], 1) == [0.04239]
     assert rounded(0.123456) == 0.1235
+    assert rounded(0.0) == 0.0
+    assert rounded(1.0) == 1.0
     assert midpoint(0.0186, 0.0966) == 0.0576
