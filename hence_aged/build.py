@@ -4,13 +4,14 @@
 # -----------------------------------------------------------------------------
 
 import json
+import sys
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from tqdm import tqdm
 
-from hence_aged import kit, liberty, netlist, stress
+from hence_aged import kit, liberty, netlist, spice, stress
 from hence_aged.liberty import library_name
 from hence_aged.characterize import (EDGE_TABLES, CharacterizationError, GridGroup, Pool, Task,
                                      capacitances, grid_groups_of, table_name, thresholds)
@@ -18,11 +19,15 @@ from hence_aged.characterize import (EDGE_TABLES, CharacterizationError, GridGro
 NETLIST_ROOT = Path("build") / "netlists"
 
 
+REBUILD_NOTE = ("grid taken from a stored build, interval centres not checked, "
+                "for planted-fault rebuilds only")
+
+
 @dataclass
 class Stage:
     name:       str
-    tasks:      int = 0
-    transients: int = 0
+    tasks:      int   = 0
+    transients: int   = 0
     seconds:    float = 0.0
 
 
@@ -30,19 +35,25 @@ class Stage:
 class BuildReport:
     corner:    str
     states:    list
-    stages:    list = field(default_factory=list)
-    grids:     dict = field(default_factory=dict)
-    misses:    dict = field(default_factory=dict)
-    ageing:    list = field(default_factory=list)
-    libraries: dict = field(default_factory=dict)
+    mode:      str   = "checked"
+    stages:    list  = field(default_factory=list)
+    grids:     dict  = field(default_factory=dict)
+    misses:    dict  = field(default_factory=dict)
+    failures:  dict  = field(default_factory=dict)
+    ageing:    list  = field(default_factory=list)
+    libraries: dict  = field(default_factory=dict)
+    seconds:   float = 0.0
 
     def to_json(self) -> dict:
         return {
             "corner":    self.corner,
             "states":    self.states,
+            "mode":      self.mode,
+            "seconds":   self.seconds,
             "stages":    [vars(stage) for stage in self.stages],
             "grids":     self.grids,
             "misses":    self.misses,
+            "failures":  self.failures,
             "ageing":    self.ageing,
             "libraries": {state: str(path) for state, path in self.libraries.items()},
         }
@@ -115,9 +126,10 @@ class Builder:
         self.aged = profile.state
         self.states = [self.aged] if rebuild else ["fresh", self.aged]
         self.characterised = [rebuild] if rebuild else self.cells
-        self.report = BuildReport(corner, self.states)
+        self.report = BuildReport(corner, self.states,
+                                  mode=f"rebuild of {rebuild}: {REBUILD_NOTE}" if rebuild else "checked")
         self.stress_rows = {}
-        self.failed_cells = {state: {} for state in self.states}
+        self.failed_cells = {}
 
         # Decks name the supplies VDD and VSS, so other supply ports are refused here
         for cell in self.cells:
@@ -138,8 +150,13 @@ class Builder:
         start = time.monotonic()
         folder = self.out / "runs" / "stress"
         for cell in self.characterised:
-            rows = stress.duty_cycles(cell, self.corner, self.profile, folder)
             stage.tasks += 1
+            try:
+                rows = stress.duty_cycles(cell, self.corner, self.profile, folder)
+            except spice.SpiceError as error:
+                self.failed_cells[cell] = str(error)
+                print(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
+                continue
             stage.transients += 2 ** len(kit.kit_cell(self.corner.name, cell).inputs)
             self.stress_rows[cell] = rows
             shifts = {row.device: (row.alpha, row.shift_v) for row in rows}
@@ -158,6 +175,8 @@ class Builder:
     def grid_groups(self) -> list:
         groups = []
         for cell in self.characterised:
+            if cell in self.failed_cells:
+                continue
             stored_path = grid_path(self.out, self.corner.name, cell)
             stored = json.loads(stored_path.read_text()) if stored_path.is_file() else {}
             if self.rebuild and not stored:
@@ -211,10 +230,10 @@ class Builder:
                 for task, result, error in pool.run(tasks, progress):
                     grid, state, side = owners[task.name]
                     if error is not None:
-                        grid.error = error
-                        self.failed_cells.setdefault(state, {})[grid.cell] = error
+                        self._fail(groups, grid.cell, error, progress)
                         continue
-                    grid.results.setdefault((state, side), {}).update(result)
+                    if grid.error is None:
+                        grid.results.setdefault((state, side), {}).update(result)
                 for grid in active:
                     if grid.error is None:
                         grid.supply_ready()
@@ -227,6 +246,15 @@ class Builder:
             pool.close()
         return groups
 
+    def _fail(self, groups: list, cell: str, error: str, progress) -> None:
+        # Both states share the cell's grids, so one failed run leaves neither checked
+        if cell not in self.failed_cells:
+            self.failed_cells[cell] = error
+            progress.write(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
+        for grid in groups:
+            if grid.cell == cell and grid.error is None:
+                grid.error = error
+
     # -- Records --------------------------------------------------------------
 
     def records(self, groups: list) -> dict:
@@ -234,12 +262,14 @@ class Builder:
         for cell in self.characterised:
             cell_groups = [grid for grid in groups if grid.cell == cell]
             stored = {grid.key: {"slews": grid.refinement.slews, "loads": grid.refinement.loads,
-                                 "rounds": grid.refinement.rounds, "phase": grid.refinement.phase}
+                                 "rounds": grid.refinement.rounds, "phase": grid.refinement.phase,
+                                 "stop": grid.refinement.stop}
                       for grid in cell_groups}
-            if not self.rebuild:
+            if not self.rebuild and cell not in self.failed_cells:
                 _write_json(grid_path(self.out, self.corner.name, cell), stored)
             self.report.grids[cell] = {key: f"{len(value['slews'])}x{len(value['loads'])}, "
                                             f"{value['rounds']} rounds, {value['phase']}"
+                                            + (f", stopped after {value['stop']}" if value["stop"] else "")
                                        for key, value in stored.items()}
             for state in self.states:
                 records[state][cell] = self._record(cell, state, cell_groups)
@@ -250,8 +280,8 @@ class Builder:
         record = {"cell": cell, "corner": self.corner.name, "state": state,
                   "arcs": [], "pins": {}, "left_out": [], "failed": None,
                   "stress": [asdict(row) for row in self.stress_rows.get(cell, [])]}
-        if cell in self.failed_cells.get(state, {}):
-            record["failed"] = self.failed_cells[state][cell]
+        if cell in self.failed_cells:
+            record["failed"] = self.failed_cells[cell]
             return record
 
         for group in kit_cell.timing:
@@ -280,10 +310,12 @@ class Builder:
     # -- Run ------------------------------------------------------------------
 
     def run(self) -> BuildReport:
+        began = time.monotonic()
         self.age()
         groups = self.characterise()
         start = time.monotonic()
         records = self.records(groups)
+        self.report.failures = dict(self.failed_cells)
         for state in self.states:
             library = self.library(state)
             for cell, record in records[state].items():
@@ -301,16 +333,26 @@ class Builder:
                     misses.append(f"{cell}: left out, every arc missed its bound")
                     continue
                 written.append(record)
-            path = self.out / "lib" / f"{library}.lib"
-            liberty.write_library(path, self.corner.name, state, written, self.command)
-            self.report.libraries[state] = path
             self.report.misses[library] = misses
+            if not written:
+                self._write_report(began, start)
+                raise CharacterizationError(f"{library}: no cell is left to write; "
+                                            + "; ".join(misses))
+            path = self.out / "lib" / f"{library}.lib"
+            remarks = [REBUILD_NOTE] if self.rebuild else []
+            liberty.write_library(path, self.corner.name, state, written, self.command, remarks)
+            self.report.libraries[state] = path
             self._stress_report(state, written)
         if len(self.states) == 2:
             self.report.ageing = ageing_ratios(records["fresh"], records[self.aged])
-        self.report.stages.append(Stage("records and Liberty", seconds=time.monotonic() - start))
-        _write_json(self.out / "report" / f"{self.corner.name}_{self.aged}.json", self.report.to_json())
+        self._write_report(began, start)
         return self.report
+
+    def _write_report(self, began: float, start: float) -> None:
+        now = time.monotonic()
+        self.report.stages.append(Stage("records and Liberty", seconds=now - start))
+        self.report.seconds = now - began
+        _write_json(self.out / "report" / f"{self.corner.name}_{self.aged}.json", self.report.to_json())
 
     def _stress_report(self, state: str, records: list) -> None:
         if state == "fresh":

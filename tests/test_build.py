@@ -4,12 +4,13 @@
 # -----------------------------------------------------------------------------
 
 import json
+import time
 from pathlib import Path
 
 import pytest
 
-from hence_aged import kit
-from hence_aged.build import Builder, ageing_ratios, grid_path, record_path
+from hence_aged import build, characterize, kit, netlist, spice
+from hence_aged.build import REBUILD_NOTE, Builder, ageing_ratios, grid_path, record_path
 from hence_aged.characterize import CharacterizationError
 from hence_aged.profile import load_profile
 
@@ -51,14 +52,113 @@ def test_stored_grid_is_only_a_start(tmp_path):
 
 
 def test_rebuild_needs_a_stored_grid(tmp_path):
-    with pytest.raises(CharacterizationError):
+    with pytest.raises(CharacterizationError, match="no stored grid"):
         builder(tmp_path, rebuild=CELL).run()
 
 
 def test_unknown_cell_refused(tmp_path):
     profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
-    with pytest.raises(kit.KitError):
+    with pytest.raises(kit.KitError, match="unknown cell 'sg13g2_nokit_1'"):
         Builder(CORNER, profile, ["sg13g2_nokit_1"], jobs=1, out=tmp_path)
+
+
+def test_other_supply_ports_refused(tmp_path, monkeypatch):
+    text = kit.subcircuit_text(CELL).replace("VDD", "VPWR").replace("VSS", "VGND")
+    monkeypatch.setattr(build.netlist, "kit_subcircuit",
+                        lambda cell: netlist.parse_subcircuit(text))
+    profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
+    with pytest.raises(CharacterizationError, match=f"{CELL} supplies are not VDD and VSS"):
+        Builder(CORNER, profile, [CELL], jobs=1, out=tmp_path)
+
+
+# -- Failed runs, with a pool that answers from planes ------------------------
+
+FAILING_RUN = {"cell": "sg13g2_nand2_1", "pin": "A", "out_edge": "rise"}
+FAILING_STATE = "aged_10y_uniform"
+
+
+class PlanePool:
+    """Answers every task from plane surfaces, except one that runs a missing netlist."""
+
+    def __init__(self, jobs, runs_root):
+        self.folder = spice.prepare_folder(Path(runs_root) / "w0")
+
+    def run(self, tasks, progress=None):
+        for task in tasks:
+            if progress is not None:
+                progress.update(1)
+            failing = all(getattr(task, key) == value for key, value in FAILING_RUN.items())
+            if failing and f"_{FAILING_STATE}_" in task.name:
+                task.netlist = str(self.folder / "absent.sp")
+                try:
+                    characterize.measure(task, self.folder)
+                except spice.SpiceError as error:
+                    yield task, None, str(error)
+                    continue
+                raise AssertionError("a run with a missing netlist passed")
+            sign = -1.0 if task.side.in_edge == "rise" else 1.0
+            yield task, {(slew, load): {"delay":      0.02 + 0.1 * slew + 3.0 * load,
+                                        "transition": 0.01 + 0.2 * slew + 5.0 * load,
+                                        "charge":     sign * 4.2e-15}
+                         for slew, load in task.points}, None
+
+    def close(self):
+        pass
+
+
+def plane_build(tmp_path, monkeypatch, rebuild=None):
+    monkeypatch.setattr(build, "Pool", PlanePool)
+    profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
+    return Builder(CORNER, profile, [CELL, "sg13g2_nand2_1"], jobs=1, out=tmp_path / "out",
+                   rebuild=rebuild, command="hence-aged build (test)",
+                   netlist_root=tmp_path / "netlists")
+
+
+def test_failed_run_leaves_its_cell_out_of_both_states(tmp_path, monkeypatch, capsys):
+    start = time.monotonic()
+    report = plane_build(tmp_path, monkeypatch).run()
+    wall = time.monotonic() - start
+    printed = capsys.readouterr().err
+
+    deck = tmp_path / "out" / "runs" / "w0"
+    assert set(report.libraries) == {"fresh", "aged_10y_uniform"}
+    for state, path in report.libraries.items():
+        text = path.read_text()
+        assert f"cell ({CELL})" in text, state
+        assert "cell (sg13g2_nand2_1)" not in text, state
+        misses = report.misses[path.stem]
+        assert len(misses) == 1 and misses[0].startswith("sg13g2_nand2_1: left out"), misses
+        assert f"deck {deck}" in misses[0] and f"log {deck}" in misses[0] and ".log" in misses[0]
+    assert "sg13g2_nand2_1 left out of every state" in printed
+    assert f"deck {deck}" in printed and ".log" in printed
+
+    stored = json.loads((tmp_path / "out" / "report" / f"{CORNER}_aged_10y_uniform.json").read_text())
+    assert "log" in stored["failures"]["sg13g2_nand2_1"]
+    assert not grid_path(tmp_path / "out", CORNER, "sg13g2_nand2_1").exists()
+
+    # Stage times
+    assert 0.0 <= report.seconds <= wall
+    for stage in report.stages:
+        assert 0.0 <= stage.seconds <= report.seconds, stage
+
+
+def test_rebuild_says_its_centres_were_not_checked(tmp_path, monkeypatch):
+    plane_build(tmp_path, monkeypatch).run()
+    report = plane_build(tmp_path, monkeypatch, rebuild=CELL).run()
+    assert REBUILD_NOTE in report.mode
+    header = report.libraries["aged_10y_uniform"].read_text().split("*/")[0]
+    assert "Grid taken from a stored build, interval centres not checked" in header
+    assert set(report.libraries) == {"aged_10y_uniform"}
+    assert not any(stage.name.startswith("centres") for stage in report.stages)
+
+
+def test_every_cell_failed_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "Pool", PlanePool)
+    profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
+    only = Builder(CORNER, profile, ["sg13g2_nand2_1"], jobs=1, out=tmp_path / "out",
+                   command="hence-aged build (test)", netlist_root=tmp_path / "netlists")
+    with pytest.raises(CharacterizationError, match="no cell is left to write"):
+        only.run()
 
 
 def record(values):
@@ -83,3 +183,16 @@ def test_ageing_ratios_in_both_orders():
 def test_ageing_ratios_skip_a_failed_cell():
     failed = dict(record([[1.0, 2.0], [4.0, 5.0]]), failed="run failed")
     assert ageing_ratios({CELL: failed}, {CELL: record([[1.0, 2.0], [4.0, 5.0]])}) == []
+
+
+def test_build_writes_fresh_copies_equal_to_the_kit(tmp_path, monkeypatch):
+    report = plane_build(tmp_path, monkeypatch).run()
+    assert report.libraries
+    for cell in (CELL, "sg13g2_nand2_1"):
+        fresh = tmp_path / "netlists" / f"sg13g2_stdcell_{CORNER}_fresh" / f"{cell}.sp"
+        aged = tmp_path / "netlists" / f"sg13g2_stdcell_{CORNER}_aged_10y_uniform" / f"{cell}.sp"
+        assert netlist.subcircuit_block(fresh.read_text()) == kit.subcircuit_text(cell)
+        aged_text = netlist.subcircuit_block(aged.read_text())
+        assert aged_text != kit.subcircuit_text(cell)
+        sources = [line.split()[0] for line in aged_text.splitlines() if line.startswith("VNBTI_")]
+        assert sources == [f"VNBTI_{device.name}" for device in netlist.kit_subcircuit(cell).pmos]
