@@ -18,7 +18,7 @@ SAMPLE_BUILD   := -m hence_aged build --profile $(SAMPLE_PROFILE) --cells $(SAMP
 export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
-.PHONY: library check venv sample rebuild-aged reference tests signoff samples
+.PHONY: library check venv sample rebuild-aged reference chain tests signoff samples
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -46,6 +46,9 @@ rebuild-aged: | $(VENV)/installed
 
 reference: | $(VENV)/installed
 	$(PY) -m hence_aged reference --profile $(SAMPLE_PROFILE) --out $(SAMPLE_OUT)
+
+chain: | $(VENV)/installed
+	$(PY) -m hence_aged chain --profile $(SAMPLE_PROFILE) --out $(SAMPLE_OUT)
 
 samples: sample
 	cp $(SAMPLE_OUT)/lib/*.lib libraries/

@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 from hence_aged import kit
+from hence_aged.chain import ChainError
+from hence_aged.characterize import CharacterizationError
 from hence_aged.profile import ProfileError, load_profile
 
 DEFAULT_PROFILE = Path(__file__).resolve().parent.parent / "profiles" / "10y_uniform.toml"
@@ -57,6 +59,12 @@ def parser() -> argparse.ArgumentParser:
     reference.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
     reference.add_argument("--out", default="build", help="build folder holding lib/")
     reference.add_argument("--cells", nargs="+", help="cells to compare (default: every cell)")
+
+    chain = commands.add_parser("chain",
+                                help="time eight sg13g2_inv_1 in a row against the library tables")
+    chain.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    chain.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+    chain.add_argument("--out", default="build", help="build folder holding lib/")
     return top
 
 
@@ -73,6 +81,7 @@ def _build(args) -> int:
                       rebuild=_cell_name(args.rebuild) if args.rebuild else None,
                       command=command)
     report = builder.run()
+    print(f"build mode: {report.mode}")
     for stage in report.stages:
         print(f"stage {stage.name:<22} {stage.tasks:>5} runs {stage.transients:>6} transients "
               f"{stage.seconds:8.1f} s")
@@ -82,6 +91,7 @@ def _build(args) -> int:
             print(f"  {miss}")
     for state, path in report.libraries.items():
         print(f"wrote {path}")
+    print(f"build took {report.seconds:.1f} s")
     return 0
 
 
@@ -98,6 +108,24 @@ def _reference(args) -> int:
     return 0 if passed else 1
 
 
+def _chain(args) -> int:
+    from hence_aged import chain
+    from hence_aged.build import NETLIST_ROOT, netlist_path
+    from hence_aged.liberty import library_name
+
+    profile = load_profile(args.profile)
+    passed = True
+    for state in ("fresh", profile.state):
+        library = library_name(args.corner, state)
+        edges = chain.check_chain(Path(args.out) / "lib" / f"{library}.lib",
+                                  netlist_path(library, chain.CELL, NETLIST_ROOT), args.corner,
+                                  Path(args.out) / "runs" / "chain")
+        lines, state_passed = chain.report(edges)
+        print("\n".join(lines))
+        passed = passed and state_passed
+    return 0 if passed else 1
+
+
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
@@ -105,7 +133,15 @@ def main(argv=None) -> int:
             return _build(args)
         if args.command == "reference":
             return _reference(args)
+        if args.command == "chain":
+            return _chain(args)
     except (ProfileError, kit.KitError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 2
+    except CharacterizationError as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    except ChainError as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
     return 1

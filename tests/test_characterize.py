@@ -3,12 +3,14 @@
 # Side states, output edges and arc decks
 # -----------------------------------------------------------------------------
 
+import copy
+
 import pytest
 
 from hence_aged import kit
 from hence_aged.characterize import (CharacterizationError, SideState, count_side_states,
-                                     capacitances, grid_groups_of,
-                                     output_edge, runs_by_edge, sensitising_states)
+                                     grid_groups_of, output_edge, runs_by_edge,
+                                     sensitising_states, thresholds)
 
 CORNER = kit.DEFAULT_CORNER
 
@@ -79,13 +81,17 @@ def test_unsatisfiable_when_refused():
     kit_cell = kit.kit_cell(CORNER, "sg13g2_nand2_1")
     bad = group("sg13g2_nand2_1", "A")
     bad = type(bad)(bad.output, "A", bad.timing_sense, bad.timing_type, "!B", None, bad.tables)
-    with pytest.raises(CharacterizationError):
+    with pytest.raises(CharacterizationError, match="no side state sensitises the arc"):
         sensitising_states(kit_cell, bad)
 
 
-@pytest.mark.parametrize("text", ["A &", "(A | B", "A $ B"])
-def test_garbled_function_refused(text):
-    with pytest.raises(kit.KitError):
+@pytest.mark.parametrize("text, refusal", [
+    ("A &",    r"cannot parse Boolean expression 'A &'"),
+    ("(A | B", r"unbalanced parentheses in '\(A \| B'"),
+    ("A $ B",  r"cannot parse Boolean expression 'A \$ B'"),
+])
+def test_garbled_function_refused(text, refusal):
+    with pytest.raises(kit.KitError, match=refusal):
         kit.boolean(text)
 
 
@@ -116,7 +122,7 @@ def test_low_end_points_join_the_kit_axes():
     assert grid.refinement.loads[:4] == [0.001, 0.00286, 0.008181, 0.0234]
 
 
-# -- Slowest side state and capacitance ---------------------------------------
+# -- Slowest side state -------------------------------------------------------
 
 def a221oi_a1_grid():
     kit_cell = kit.kit_cell(CORNER, "sg13g2_a221oi_1")
@@ -151,33 +157,28 @@ def test_when_group_takes_its_own_state():
         assert tables[f"fresh/{group.key}/cell_rise"] == [0.1, 0.2, 0.3][index]
 
 
-def test_capacitance_by_charge_over_swing():
-    kit_cell = kit.kit_cell(CORNER, "sg13g2_inv_1")
-    groups = grid_groups_of(kit_cell, ["fresh"], {}, check=True)
-    vdd = 1.2
-    for grid in groups:
-        smallest = grid.refinement.loads[0]
-        for side in grid.sides:
-            # 3.6 fC and 4.8 fC into the pin at two slews, 10 fC at a larger load
-            sign = -1.0 if side.in_edge == "rise" else 1.0
-            charges = [3.6e-15, 4.8e-15] if side.in_edge == "rise" else [4.8e-15, 3.6e-15]
-            grid.results[("fresh", side)] = {
-                (grid.refinement.slews[0], smallest): {"charge": sign * charges[0]},
-                (grid.refinement.slews[-1], smallest): {"charge": sign * charges[1]},
-                (grid.refinement.slews[0], grid.refinement.loads[-1]): {"charge": sign * 10e-15},
-            }
-    pins = capacitances(groups, "fresh", vdd)
-    assert pins["A"]["rise_capacitance"] == pytest.approx(0.0035)
-    assert pins["A"]["fall_capacitance"] == pytest.approx(0.0035)
-    assert pins["A"]["rise_capacitance_range"] == pytest.approx([0.003, 0.004])
-    assert pins["A"]["fall_capacitance_range"] == pytest.approx([0.003, 0.004])
+def changed_kit(monkeypatch, change) -> None:
+    shipped = copy.deepcopy(kit.read_liberty(CORNER))
+    change(shipped)
+    monkeypatch.setattr(kit, "read_liberty", lambda corner: shipped)
 
 
-def test_capacitance_needs_both_edges():
-    kit_cell = kit.kit_cell(CORNER, "sg13g2_inv_1")
-    groups = grid_groups_of(kit_cell, ["fresh"], {}, check=True)
-    for grid in groups:
-        for side in grid.sides:
-            grid.results[("fresh", side)] = {}
-    with pytest.raises(CharacterizationError):
-        capacitances(groups, "fresh", 1.2)
+def test_unequal_slew_thresholds_refused(monkeypatch):
+    def lower_fall(library):
+        for attribute in library.attributes:
+            if attribute.name == "slew_lower_threshold_pct_fall":
+                attribute.value = 10
+
+    changed_kit(monkeypatch, lower_fall)
+    with pytest.raises(kit.KitError, match="unequal rise and fall slew thresholds"):
+        thresholds(CORNER)
+
+
+def test_missing_slew_threshold_refused(monkeypatch):
+    def drop(library):
+        library.attributes = [attribute for attribute in library.attributes
+                              if attribute.name != "slew_lower_threshold_pct_rise"]
+
+    changed_kit(monkeypatch, drop)
+    with pytest.raises(kit.KitError, match="typ_1p20V_25C lacks slew_lower_threshold_pct_rise"):
+        thresholds(CORNER)

@@ -1,0 +1,313 @@
+# -----------------------------------------------------------------------------
+# chain.py
+# Inverter chain against summed library table delays
+# -----------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+
+from hence_aged import kit, spice
+from hence_aged.characterize import (EDGE_TABLES, SideState, deck_values, output_edge,
+                                     point_values, thresholds)
+from hence_aged.table import Table, TableError
+
+CELL         = "sg13g2_inv_1"
+STAGES       = 8
+SLEW_NS      = 0.05
+END_LOAD_PF  = 0.004
+BOUND_SHARE  = 0.10
+
+CAPACITANCES = {"rise": "rise_capacitance", "fall": "fall_capacitance"}
+TABLE_NAMES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+_SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+# -- Table lookup -------------------------------------------------------------
+
+def _edge_interval(axis: list, value: float) -> tuple | None:
+    if value < axis[0]:
+        return axis[0], axis[1]
+    if value > axis[-1]:
+        return axis[-2], axis[-1]
+    return None
+
+
+def _line(value: float, low: float, high: float, at_low: float, at_high: float) -> float:
+    return at_low + (value - low) / (high - low) * (at_high - at_low)
+
+
+def extended(table: Table, x: float, y: float) -> float:
+    """Bilinear lookup that continues the edge interval straight outside the grid.
+
+    An inverter loaded by one inverter gives a slew below the smallest index
+    slew, which table.bilinear refuses. Such a point takes the straight line
+    through the two nearest index points of its axis.
+    """
+    interval = _edge_interval(table.index_1, x)
+    if interval is not None:
+        low, high = interval
+        return _line(x, low, high, extended(table, low, y), extended(table, high, y))
+    interval = _edge_interval(table.index_2, y)
+    if interval is not None:
+        low, high = interval
+        return _line(y, low, high, extended(table, x, low), extended(table, x, high))
+    return table.lookup(x, y)
+
+
+# -- Library cell -------------------------------------------------------------
+
+@dataclass
+class ChainCell:
+    name:         str
+    input:        str
+    output:       str
+    function:     object
+    capacitances: dict      # input edge -> pF
+    tables:       dict      # table name -> Table
+
+    def output_edge(self, in_edge: str) -> str:
+        return output_edge(self.function, self.input, {}, in_edge)
+
+    def lookup(self, name: str, slew_ns: float, load_pf: float) -> float:
+        return extended(self.tables[name], slew_ns, load_pf)
+
+
+def _capacitance(path, cell: str, pin, name: str) -> float:
+    value = pin.get(name)
+    if value is None:
+        raise ChainError(f"library {path} gives {cell} pin {pin.args[0]} no {name}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ChainError(f"library {path} gives {cell} pin {pin.args[0]} {name} "
+                         f"as {str(value)!r}, which is not a number")
+    if value <= 0.0:
+        raise ChainError(f"library {path} gives {cell} pin {pin.args[0]} {name} "
+                         f"as {value:g}, which is not positive")
+    return float(value)
+
+
+def read_cell(path, cell: str = CELL) -> ChainCell:
+    """Pin capacitance and timing tables of one single-input cell of a written library."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"library {path} is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise ChainError(f"cannot parse library {path}: {error}") from None
+
+    group = next((item for item in library.get_groups("cell") if item.args[0] == cell), None)
+    if group is None:
+        raise ChainError(f"library {path} has no cell {cell}")
+    pins = {"input": [], "output": []}
+    for pin in group.get_groups("pin"):
+        direction = kit.unquote(pin.get("direction"))
+        if direction in pins:
+            pins[direction].append(pin)
+    if len(pins["input"]) != 1 or len(pins["output"]) != 1:
+        raise ChainError(f"{cell} in library {path} has {len(pins['input'])} inputs and "
+                         f"{len(pins['output'])} outputs, and a chain needs one of each")
+    input_pin, output_pin = pins["input"][0], pins["output"][0]
+    input_name, output_name = input_pin.args[0], output_pin.args[0]
+
+    # input pin capacitance
+    capacitances = {edge: _capacitance(path, cell, input_pin, name)
+                    for edge, name in CAPACITANCES.items()}
+
+    # tables of the unconditional arc
+    timing = next((item for item in output_pin.get_groups("timing")
+                   if kit.unquote(item.get("related_pin")) == input_name and "when" not in item),
+                  None)
+    if timing is None:
+        raise ChainError(f"library {path} has no {cell} timing from {input_name} to {output_name}")
+    tables = {}
+    for table in timing.groups:
+        if table.group_name in TABLE_NAMES:
+            try:
+                tables[table.group_name] = Table(table.get_array("index_1")[0],
+                                                 table.get_array("index_2")[0],
+                                                 table.get_array("values").tolist())
+            except (TableError, TypeError, ValueError, IndexError) as error:
+                raise ChainError(f"library {path} has an unreadable {cell} "
+                                 f"{table.group_name}: {error}") from None
+    missing = [name for name in TABLE_NAMES if name not in tables]
+    if missing:
+        raise ChainError(f"library {path} lacks {cell} {input_name} to {output_name} "
+                         f"{', '.join(missing)}")
+
+    function = output_pin.get("function")
+    if function is None:
+        raise ChainError(f"library {path} gives {cell} pin {output_name} no function")
+    return ChainCell(cell, input_name, output_name, kit.boolean(kit.unquote(function)),
+                     capacitances, tables)
+
+
+# -- Table sum ----------------------------------------------------------------
+
+@dataclass
+class Stage:
+    index:    int
+    in_edge:  str
+    out_edge: str
+    slew:     float     # ns
+    load:     float     # pF
+    table:    float     # ns
+    spice:    float | None = None
+
+
+def table_stages(cell: ChainCell, in_edge: str) -> list:
+    """Each stage's delay from the tables, its slew from the stage before."""
+    stages = []
+    slew, edge = SLEW_NS, in_edge
+    for index in range(1, STAGES + 1):
+        out_edge = cell.output_edge(edge)
+        load = END_LOAD_PF if index == STAGES else cell.capacitances[out_edge]
+        delay_name, slew_name = EDGE_TABLES[out_edge]
+        stages.append(Stage(index, edge, out_edge, slew, load,
+                            cell.lookup(delay_name, slew, load)))
+        slew = cell.lookup(slew_name, slew, load)
+        edge = out_edge
+    return stages
+
+
+# -- Testbench ----------------------------------------------------------------
+
+def subcircuit_ports(path, cell: str = CELL) -> list:
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"netlist {path} is missing")
+    for name, rest in _SUBCIRCUIT.findall(path.read_text()):
+        if name == cell:
+            return [token for token in rest.split() if "=" not in token]
+    raise ChainError(f"netlist {path} has no subcircuit {cell}")
+
+
+def node(index: int) -> str:
+    return f"n{index}"
+
+
+def instances(cell: ChainCell, ports: list) -> str:
+    lines = []
+    for index in range(1, STAGES + 1):
+        nets = {cell.input: node(index - 1), cell.output: node(index), "VDD": "VDD", "VSS": "VSS"}
+        unknown = [port for port in ports if port not in nets]
+        if unknown:
+            raise ChainError(f"{cell.name} subcircuit has ports {unknown} that the chain "
+                             f"cannot connect")
+        lines.append(f"X{index} {' '.join(nets[port] for port in ports)} {cell.name}")
+    return "\n".join(lines)
+
+
+def stage_measures(stages: list, v_in_mid: str, v_out_mid: str) -> str:
+    return "\n".join(f"meas tran stage_{stage.index} trig v({node(stage.index - 1)}) "
+                     f"val={v_in_mid} {stage.in_edge}=1 targ v({node(stage.index)}) "
+                     f"val={v_out_mid} {stage.out_edge}=1"
+                     for stage in stages)
+
+
+def deck_text(cell: ChainCell, stages: list, ports: list, netlist_path, corner,
+              limits: dict, title: str) -> str:
+    in_edge, out_edge = stages[0].in_edge, stages[-1].out_edge
+    values = deck_values(corner, limits, cell.name, ports, str(netlist_path), node(0),
+                         node(STAGES), SideState((), in_edge), (SLEW_NS, END_LOAD_PF), title)
+    values.update(point_values(corner.vdd, limits, SLEW_NS, END_LOAD_PF, node(0), node(STAGES),
+                               in_edge, out_edge))
+    return spice.render("chain.sp", stages=instances(cell, ports),
+                        stage_measures=stage_measures(stages, values["v_in_mid"],
+                                                      values["v_out_mid"]),
+                        **values)
+
+
+# -- Judgement ----------------------------------------------------------------
+
+def error_share(table_ns: float, spice_ns: float) -> float:
+    if not spice_ns > 0.0:
+        raise ChainError(f"ngspice chain delay {spice_ns:.6g} ns is not positive")
+    return (table_ns - spice_ns) / spice_ns
+
+
+def within_bound(table_ns: float, spice_ns: float) -> bool:
+    return abs(error_share(table_ns, spice_ns)) <= BOUND_SHARE
+
+
+@dataclass
+class ChainEdge:
+    library: str
+    cell:    str
+    in_edge: str
+    stages:  list
+    spice:   float      # ns
+
+    @property
+    def table(self) -> float:
+        return sum(stage.table for stage in self.stages)
+
+    @property
+    def error(self) -> float:
+        return error_share(self.table, self.spice)
+
+    @property
+    def passed(self) -> bool:
+        return within_bound(self.table, self.spice)
+
+    def describe(self) -> list:
+        lines = [f"{'PASS' if self.passed else 'MISS'} {self.library} {self.cell} chain of "
+                 f"{len(self.stages)}, input {self.in_edge}: table sum {self.table:.5f} ns, "
+                 f"ngspice {self.spice:.5f} ns ({100 * self.error:+.2f}%)"]
+        for stage in self.stages:
+            lines.append(f"  stage {stage.index} {stage.in_edge:<4} to {stage.out_edge:<4} "
+                         f"slew {stage.slew:.5f} ns  load {stage.load:.6f} pF  "
+                         f"table {stage.table:.5f} ns  ngspice {stage.spice:.5f} ns")
+        return lines
+
+
+def simulate(cell: ChainCell, stages: list, ports: list, netlist_path, corner, limits: dict,
+             label: str, folder: Path) -> float:
+    """Chain delay in ns, with each stage's ngspice delay filled in."""
+    in_edge = stages[0].in_edge
+    name = f"chain_{label}_{in_edge}"
+    names = ["delay"] + [f"stage_{stage.index}" for stage in stages]
+    text = deck_text(cell, stages, ports, netlist_path, corner, limits,
+                     f"{label} {cell.name} x{STAGES} input {in_edge}")
+    values = spice.run_deck(folder, name, text, names)
+    for stage in stages:
+        stage.spice = values[f"stage_{stage.index}"] * 1e9
+    return values["delay"] * 1e9
+
+
+def check_chain(library_path, netlist_path, corner_name: str, folder: Path) -> list:
+    """Chain delay in ngspice and summed table delays, one entry per input edge."""
+    cell = read_cell(library_path)
+    netlist_path = Path(netlist_path).resolve()
+    ports = subcircuit_ports(netlist_path)
+    corner = kit.corner(corner_name)
+    limits = thresholds(corner_name)
+    label = Path(library_path).stem
+
+    edges = []
+    for in_edge in ("rise", "fall"):
+        stages = table_stages(cell, in_edge)
+        delay = simulate(cell, stages, ports, netlist_path, corner, limits, label, Path(folder))
+        edges.append(ChainEdge(label, cell.name, in_edge, stages, delay))
+    return edges
+
+
+def report(edges: list) -> tuple:
+    """Lines to print and whether every chain edge is within the bound."""
+    if not edges:
+        raise ChainError("no chain edge was simulated")
+    lines = [line for edge in edges for line in edge.describe()]
+    passed = all(edge.passed for edge in edges)
+    largest = max(edges, key=lambda edge: abs(edge.error))
+    lines.append(f"CHAIN {'PASS' if passed else 'FAIL'}: {len(edges)} edges, largest error "
+                 f"{100 * largest.error:+.2f}% at input {largest.in_edge} "
+                 f"(bound {100 * BOUND_SHARE:g}%)")
+    return lines, passed
