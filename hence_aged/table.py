@@ -20,9 +20,12 @@ class Table:
     values:  list
 
     def __post_init__(self):
-        self.index_1 = [float(value) for value in self.index_1]
-        self.index_2 = [float(value) for value in self.index_2]
-        self.values = [[float(value) for value in row] for row in self.values]
+        try:
+            self.index_1 = [float(value) for value in self.index_1]
+            self.index_2 = [float(value) for value in self.index_2]
+            self.values = [[float(value) for value in row] for row in self.values]
+        except (TypeError, ValueError) as error:
+            raise TableError(f"table holds an entry that is not a number ({error})") from None
         for name, axis in (("index_1", self.index_1), ("index_2", self.index_2)):
             if len(axis) < 2:
                 raise TableError(f"{name} needs at least two points")

@@ -192,6 +192,74 @@ def test_units_other_than_ns_and_pf_fail(tmp_path, monkeypatch):
         write(tmp_path, [record("sg13g2_inv_1")])
 
 
+# -- Changed kit header -------------------------------------------------------
+
+KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+
+def changed_kit(monkeypatch, change) -> None:
+    shipped = copy.deepcopy(kit.read_liberty(CORNER))
+    change(shipped)
+    monkeypatch.setattr(kit, "read_liberty", lambda corner: shipped)
+    # Read kit cells past the cache, so that the changed copy never lands in it.
+    monkeypatch.setattr(kit, "kit_cell", kit.kit_cell.__wrapped__)
+
+
+def kit_template(library, name: str):
+    return next(group for group in library.get_groups("lu_table_template")
+                if group.args[0] == name)
+
+
+def added_template(library, name: str):
+    group = copy.deepcopy(kit_template(library, KIT_TEMPLATE))
+    group.args = [name]
+    library.groups.append(group)
+    return group
+
+
+def test_kit_header_lacking_an_attribute_fails(tmp_path, monkeypatch):
+    def drop(library):
+        library.attributes = [attribute for attribute in library.attributes
+                              if attribute.name != "slew_upper_threshold_pct_fall"]
+
+    changed_kit(monkeypatch, drop)
+    with pytest.raises(LibertyError, match="typ_1p20V_25C lacks slew_upper_threshold_pct_fall"):
+        write(tmp_path, [record("sg13g2_inv_1")])
+
+
+def test_kit_template_with_swapped_variables_fails(tmp_path, monkeypatch):
+    def swap(library):
+        variables = {attribute.name: attribute
+                     for attribute in kit_template(library, KIT_TEMPLATE).attributes}
+        first, second = variables["variable_1"], variables["variable_2"]
+        first.value, second.value = second.value, first.value
+
+    changed_kit(monkeypatch, swap)
+    with pytest.raises(LibertyError,
+                       match=f"template {KIT_TEMPLATE} has variables .*, not slew and load"):
+        write(tmp_path, [record("sg13g2_inv_1")])
+
+
+def test_refined_template_named_in_the_kit_header_fails(tmp_path, monkeypatch):
+    changed_kit(monkeypatch, lambda library: added_template(library, "TIMING_DELAY_3x3"))
+    with pytest.raises(LibertyError,
+                       match="template TIMING_DELAY_3x3 already exists in the kit header"):
+        write(tmp_path, [record("sg13g2_inv_1")])
+
+
+def test_one_refined_template_for_two_kit_templates_fails(tmp_path, monkeypatch):
+    def split(library):
+        added_template(library, "TIMING_DELAY_7x7ds2")
+        timing = library.get_group("cell", "sg13g2_inv_1").get_group("pin", "Y").get_group("timing")
+        for name in ("cell_fall", "fall_transition"):
+            timing.get_group(name).args = ["TIMING_DELAY_7x7ds2"]
+
+    changed_kit(monkeypatch, split)
+    with pytest.raises(LibertyError,
+                       match="template TIMING_DELAY_3x3 would stand for two kit templates"):
+        write(tmp_path, [record("sg13g2_inv_1")])
+
+
 # -- Cells and pins -----------------------------------------------------------
 
 def test_tables_round_trip(tmp_path):
@@ -436,6 +504,38 @@ def test_garbled_note_fails(tmp_path, note):
 def test_duplicate_cell_fails(tmp_path):
     with pytest.raises(LibertyError, match="twice"):
         write(tmp_path, [record("sg13g2_inv_1"), record("sg13g2_inv_1")])
+
+
+def test_arc_written_and_left_out_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["left_out"] = [{"arc": "A->Y:default", "reason": "cell_rise missed 4% after round 5"}]
+    with pytest.raises(LibertyError, match="arc A->Y:default is both written and left out"):
+        write(tmp_path, [entry])
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+def test_table_with_one_index_point_fails(tmp_path, axis):
+    entry = record("sg13g2_inv_1")
+    for table in entry["arcs"][0]["tables"].values():
+        table[axis] = table[axis][:1]
+        if axis == "index_1":
+            table["values"] = table["values"][:1]
+        else:
+            table["values"] = [row[:1] for row in table["values"]]
+    with pytest.raises(LibertyError, match=f"cell_rise: {axis} needs at least two points"):
+        write(tmp_path, [entry])
+
+
+def test_output_without_a_timing_arc_fails(tmp_path):
+    cell, kept = "sg13g2_dlhr_1", "D->Q:default"
+    entry = made_up_record(cell)
+    entry["arcs"] = [arc for arc in entry["arcs"]
+                     if (arc["related_pin"], arc["output"]) == ("D", "Q")]
+    keys = dict.fromkeys(group.key for group in kit.kit_cell(CORNER, cell).timing)
+    entry["left_out"] = [{"arc": key, "reason": "not characterised"}
+                         for key in keys if key != kept]
+    with pytest.raises(LibertyError, match="sg13g2_dlhr_1 output Q_N has no timing arc left"):
+        write(tmp_path, [entry])
 
 
 # -- OpenSTA and Yosys --------------------------------------------------------

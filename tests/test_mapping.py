@@ -29,6 +29,10 @@ def written(folder: Path, cells: list, name: str = "sample.lib") -> Path:
                                  "hence-aged build --corner typ_1p20V_25C")
 
 
+# Yosys prints this line when ABC refuses a library of a single cell.
+ABC_FAILED = "ABC script did not complete successfully"
+
+
 def kit_area(counts: dict) -> float:
     return sum(count * float(kit.kit_cell(CORNER, cell).group.get("area"))
                for cell, count in counts.items())
@@ -67,12 +71,12 @@ def test_maps_with_the_eight_cells(tmp_path):
 
 
 def test_buffer_alone_does_not_map(tmp_path):
-    with pytest.raises(MappingError):
+    with pytest.raises(MappingError, match=ABC_FAILED):
         mapping.map_design(written(tmp_path, ["sg13g2_buf_8"]), tmp_path / "map")
 
 
 def test_inverter_alone_does_not_map(tmp_path):
-    with pytest.raises(MappingError):
+    with pytest.raises(MappingError, match=ABC_FAILED):
         mapping.map_design(written(tmp_path, ["sg13g2_inv_1"]), tmp_path / "map")
 
 
@@ -87,7 +91,7 @@ def test_rewritten_library_is_read_again(tmp_path):
     path = written(tmp_path, SAMPLE)
     mapping.map_design(path, tmp_path / "first")
     shutil.copy(written(tmp_path, ["sg13g2_inv_1"], name="inverter.lib"), path)
-    with pytest.raises(MappingError):
+    with pytest.raises(MappingError, match=ABC_FAILED):
         mapping.map_design(path, tmp_path / "second")
 
 
@@ -103,7 +107,7 @@ def test_garbled_liberty_fails(tmp_path):
     path = written(tmp_path, SAMPLE)
     text = path.read_text()
     path.write_text(text[:len(text) // 2])
-    with pytest.raises(MappingError):
+    with pytest.raises(MappingError, match="cannot parse Liberty"):
         mapping.map_design(path, tmp_path / "map")
 
 

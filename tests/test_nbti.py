@@ -34,14 +34,14 @@ def test_full_duty_accepted():
     assert threshold_shift(1.0, TEN_YEARS_S) > threshold_shift(0.5, TEN_YEARS_S)
 
 
-@pytest.mark.parametrize("alpha, lifetime", [
-    (1.0001, TEN_YEARS_S),
-    (-0.0001, TEN_YEARS_S),
-    (0.5, -1.0),
-    (0.5, None),
-    (None, TEN_YEARS_S),
-    (float("nan"), TEN_YEARS_S),
+@pytest.mark.parametrize("alpha, lifetime, refusal", [
+    (1.0001,       TEN_YEARS_S, r"duty cycle 1\.0001 lies outside \[0, 1\]"),
+    (-0.0001,      TEN_YEARS_S, r"duty cycle -0\.0001 lies outside \[0, 1\]"),
+    (0.5,          -1.0,        r"lifetime -1\.0 s is negative or not finite"),
+    (0.5,          None,        r"needs both a duty cycle and a lifetime"),
+    (None,         TEN_YEARS_S, r"needs both a duty cycle and a lifetime"),
+    (float("nan"), TEN_YEARS_S, r"duty cycle nan lies outside \[0, 1\]"),
 ])
-def test_refused(alpha, lifetime):
-    with pytest.raises(ShiftError):
+def test_refused(alpha, lifetime, refusal):
+    with pytest.raises(ShiftError, match=refusal):
         threshold_shift(alpha, lifetime)

@@ -51,24 +51,26 @@ def test_zero_duty_gets_no_source():
 
 
 def test_shift_on_nmos_refused():
-    with pytest.raises(NetlistError):
+    with pytest.raises(NetlistError, match="XN0 is not a PMOS, and NBTI shifts only PMOS"):
         aged_copy("sg13g2_inv_1", {"XN0": (0.5, 0.08)})
 
 
 def test_unknown_device_refused():
-    with pytest.raises(NetlistError):
+    with pytest.raises(NetlistError, match="sg13g2_inv_1 has no device XP7"):
         aged_copy("sg13g2_inv_1", {"XP7": (0.5, 0.08)})
 
 
 def test_garbled_subcircuit_refused():
-    with pytest.raises(NetlistError):
+    with pytest.raises(NetlistError, match=r"no \.subckt line in netlist text"):
         parse_subcircuit("XP0 Y A VDD VDD sg13_lv_pmos w=1u\n")
-    with pytest.raises(NetlistError):
-        parse_subcircuit(".subckt bad Y A VDD VSS\nXP0 Y A VDD nokit_pmos w=1u\n.ends\n")
-    with pytest.raises(NetlistError):
+    with pytest.raises(NetlistError, match="XP0 uses model nokit_pmos, which is not a kit MOS device"):
+        parse_subcircuit(".subckt bad Y A VDD VSS\nXP0 Y A VDD VDD nokit_pmos w=1u\n.ends\n")
+    with pytest.raises(NetlistError, match="XP0 Y A VDD sg13_lv_pmos w=1u' is not a four-terminal MOS"):
+        parse_subcircuit(".subckt bad Y A VDD VSS\nXP0 Y A VDD sg13_lv_pmos w=1u\n.ends\n")
+    with pytest.raises(NetlistError, match="device line 'R1 Y A 1k' is not a subcircuit call"):
         parse_subcircuit(".subckt bad Y A VDD VSS\nR1 Y A 1k\n.ends\n")
 
 
 def test_unknown_cell_refused():
-    with pytest.raises(kit.KitError):
+    with pytest.raises(kit.KitError, match="unknown cell 'sg13g2_nokit_9': no subcircuit"):
         fresh_copy("sg13g2_nokit_9")

@@ -15,13 +15,20 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 BAD_PROFILES = [
-    ("profile_bad_probability.toml",   "cells.sg13g2_nor3_1.A"),
-    ("profile_unknown_pin.toml",       "cells.sg13g2_nor3_1.D"),
-    ("profile_garbled.toml",           "not valid TOML"),
-    ("profile_negative_lifetime.toml", "lifetime_years"),
-    ("profile_missing_lifetime.toml",  "lifetime_years is missing"),
-    ("profile_unknown_key.toml",       "temperature"),
-    ("profile_unknown_cell.toml",      "sg13g2_nokit_1"),
+    ("profile_bad_probability.toml",   "cells.sg13g2_nor3_1.A",
+     r"cells\.sg13g2_nor3_1\.A = 1\.0001 lies outside \[0, 1\]"),
+    ("profile_unknown_pin.toml",       "cells.sg13g2_nor3_1.D",
+     r"cells\.sg13g2_nor3_1\.D = 0\.5 names a pin that sg13g2_nor3_1 does not have"),
+    ("profile_garbled.toml",           "not valid TOML",
+     r"not valid TOML"),
+    ("profile_negative_lifetime.toml", "lifetime_years",
+     r"lifetime_years = -1 is negative"),
+    ("profile_missing_lifetime.toml",  "lifetime_years is missing",
+     r"lifetime_years is missing"),
+    ("profile_unknown_key.toml",       "temperature",
+     r"unknown key temperature = 125"),
+    ("profile_unknown_cell.toml",      "sg13g2_nokit_1",
+     r"cells\.sg13g2_nokit_1: unknown cell 'sg13g2_nokit_1'"),
 ]
 
 
@@ -40,16 +47,16 @@ def test_skewed_profile():
     assert profile.p0("sg13g2_nand2_1", "A") == 0.5
 
 
-@pytest.mark.parametrize("name, named", BAD_PROFILES)
-def test_bad_profile_refused_naming_file_and_key(name, named):
-    with pytest.raises(ProfileError) as caught:
+@pytest.mark.parametrize("name, named, refusal", BAD_PROFILES)
+def test_bad_profile_refused_naming_file_and_key(name, named, refusal):
+    with pytest.raises(ProfileError, match=refusal) as caught:
         load_profile(CASES / name)
     assert name in str(caught.value)
     assert named in str(caught.value)
 
 
 def test_missing_file_refused(tmp_path):
-    with pytest.raises(ProfileError):
+    with pytest.raises(ProfileError, match=r"none\.toml: profile file is missing"):
         load_profile(tmp_path / "none.toml")
 
 

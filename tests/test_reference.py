@@ -43,12 +43,12 @@ def test_hand_shift():
 
 def test_unknown_cell_refused():
     _, p0 = hand_profile(SKEWED)
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ReferenceError, match="no hand calculation of the stress duty of sg13g2_a221oi_1"):
         hand_duty("sg13g2_a221oi_1", p0)
 
 
 def test_profile_without_lifetime_refused():
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ReferenceError, match=r"profile_missing_lifetime\.toml has no lifetime_years"):
         hand_profile(ROOT / "tests" / "cases" / "profile_missing_lifetime.toml")
 
 
@@ -73,7 +73,7 @@ def test_worst_in_both_orders():
     small, large = comparison(1.01, 1.0), comparison(1.04, 1.0)
     assert worst([small, large]) is large
     assert worst([large, small]) is large
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ReferenceError, match="no comparison was made"):
         worst([])
 
 
@@ -85,7 +85,7 @@ def test_points_lie_off_the_grid():
 
 
 def test_missing_library_refused(tmp_path):
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ReferenceError, match=r"none\.lib is missing"):
         read_tables(tmp_path / "none.lib")
 
 
@@ -134,5 +134,41 @@ def test_slowest_side_state_in_both_orders():
     expected = [(0.12, 0.30), (0.50, 0.95)]
     assert reference.slowest([fast, slow]) == expected
     assert reference.slowest([slow, fast]) == expected
-    with pytest.raises(ReferenceError):
+    with pytest.raises(ReferenceError, match="no side state was simulated"):
         reference.slowest([])
+
+
+# -- Refused inputs -----------------------------------------------------------
+
+def without(text: str, opening: str, closing: str, after: str = "") -> str:
+    start = text.index(opening, text.index(after))
+    end = text.index(closing, start) + len(closing)
+    return text[:start] + text[end:]
+
+
+def test_library_lacking_a_table_refused(tmp_path):
+    text = sample_library().read_text()
+    garbled = tmp_path / LIBRARY.name
+    garbled.write_text(without(text, "        cell_rise (", "\n        }\n",
+                               after="  cell (sg13g2_inv_1) {"))
+    assert ("sg13g2_inv_1", "A", "Y", None, "cell_rise") not in read_tables(garbled)
+    with pytest.raises(ReferenceError, match="lacks sg13g2_inv_1 A->Y:default cell_rise"):
+        reference.check_library(garbled, SKEWED, "typ_1p20V_25C", tmp_path,
+                                cells=["sg13g2_inv_1"])
+
+
+def test_library_lacking_a_cell_refused(tmp_path):
+    text = sample_library().read_text()
+    garbled = tmp_path / LIBRARY.name
+    garbled.write_text(without(text, "  cell (sg13g2_inv_1) {", "\n  }\n"))
+    assert "sg13g2_inv_1" not in {key[0] for key in read_tables(garbled)}
+    with pytest.raises(ReferenceError, match=r"lacks \['sg13g2_inv_1'\]"):
+        reference.check_library(garbled, SKEWED, "typ_1p20V_25C", tmp_path,
+                                cells=["sg13g2_inv_1"])
+
+
+def test_garbled_profile_refused(tmp_path):
+    garbled = ROOT / "tests" / "cases" / "profile_garbled.toml"
+    with pytest.raises(ReferenceError, match="cannot read profile .*profile_garbled.toml"):
+        reference.check_library(sample_library(), garbled, "typ_1p20V_25C", tmp_path,
+                                cells=["sg13g2_inv_1"])

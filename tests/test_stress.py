@@ -4,17 +4,19 @@
 # -----------------------------------------------------------------------------
 
 import csv
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from hence_aged import kit, nbti, spice, stress
+from hence_aged import kit, nbti, netlist, spice, stress
 from hence_aged.profile import JULIAN_YEAR_S, Profile, load_profile
 
-CASES   = Path(__file__).parent / "cases"
-NOR3    = "sg13g2_nor3_1"
-TYPICAL = "typ_1p20V_25C"
+CASES         = Path(__file__).parent / "cases"
+STRESSED_SETS = CASES / "stressed_sets.toml"
+NOR3          = "sg13g2_nor3_1"
+TYPICAL       = "typ_1p20V_25C"
 
 
 def by_device(rows) -> dict:
@@ -146,8 +148,46 @@ def test_stress_report_refuses_empty(tmp_path):
 
 # -- Classification over corners ----------------------------------------------
 
+# Least |margin_v| of each corner over every PMOS of the eight cells, in mV,
+# and every device within MARGIN_TOLERANCE_MV of it, measured with
+#   PYTHONPATH=. .venv/bin/python -m pytest -q tests/test_stress.py -k every_corner -s
+# from its "least" lines. The mirror pair XP1 and XP4 of a221oi_1 ties to the
+# microvolt, and nor3_1 XP1 comes within 0.6 mV of it at typ_1p50V_25C.
+# A negative least is an unstressed vector where net1 follows the low output
+# through XP2 and stops 0.24 V to 0.29 V above it. A positive least is the
+# floating net1 of A1 = A2 = C1 = 1, which settles lowest at the fast corners.
+MARGIN_TOLERANCE_MV = 1.0
+A221OI_B_PAIR       = {"sg13g2_a221oi_1 XP1", "sg13g2_a221oi_1 XP4"}
+SMALLEST_MARGINS_MV = {
+    "typ_1p20V_25C":   (-364.89, A221OI_B_PAIR),
+    "slow_1p08V_125C": (-284.01, A221OI_B_PAIR),
+    "fast_1p32V_m40C": (+155.55, A221OI_B_PAIR),
+    "typ_1p50V_25C":   (+475.03, A221OI_B_PAIR | {"sg13g2_nor3_1 XP1"}),
+    "slow_1p35V_125C": (-381.54, A221OI_B_PAIR),
+    "fast_1p65V_m40C": ( +68.51, A221OI_B_PAIR),
+}
+
+
+def stressed_sets() -> dict:
+    data = tomllib.loads(STRESSED_SETS.read_text())
+    return {cell: {device: kit.boolean(text) for device, text in devices.items()}
+            for cell, devices in data.items()}
+
+
+def test_stressed_sets_cover_every_pmos():
+    hand = stressed_sets()
+    assert set(hand) == set(kit.DEFAULT_CELLS)
+    for cell in kit.DEFAULT_CELLS:
+        inputs = set(kit.kit_cell(TYPICAL, cell).inputs)
+        pmos = {device.name for device in netlist.kit_subcircuit(cell).pmos}
+        assert set(hand[cell]) == pmos, f"{STRESSED_SETS.name} [{cell}] against the kit netlist"
+        for device, expression in hand[cell].items():
+            assert expression.pins() <= inputs, f"{cell} {device}: {expression.text}"
+
+
 def test_classification_same_at_every_corner(tmp_path):
     profile = load_profile(CASES / "profile_half.toml")
+    hand = stressed_sets()
     corners = [kit.corner(name) for name in kit.CORNER_SECTIONS]
     jobs = [(cell, corner) for cell in kit.DEFAULT_CELLS for corner in corners]
 
@@ -159,11 +199,35 @@ def test_classification_same_at_every_corner(tmp_path):
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(jobs, pool.map(run, jobs)))
 
-    for cell in kit.DEFAULT_CELLS:
-        reference = {row.device: levels(row.stressed_vectors) for row in results[cell, corners[0]]}
-        for corner in corners:
-            rows = results[cell, corner]
-            for row in rows:
+    # classification against the hand sets
+    mismatches, smallest = [], {}
+    for corner in corners:
+        margins = {}
+        for cell in kit.DEFAULT_CELLS:
+            every = stress.vectors(kit.kit_cell(corner.name, cell).inputs)
+            for row in results[cell, corner]:
                 print(f"{cell:16} {row.device:4} {corner.name:16} {row.margin_v * 1e3:+8.1f} mV")
-            assert {row.device: levels(row.stressed_vectors) for row in rows} == reference, \
-                f"{cell} classification at {corner.name} differs from {corners[0].name}"
+                margins[f"{cell} {row.device}"] = row.margin_v * 1e3
+                expression = hand[cell][row.device]
+                expected = [stress.vector_text(vector) for vector in every if expression(vector)]
+                found = [stress.vector_text(vector) for vector in row.stressed_vectors]
+                if sorted(found) != sorted(expected):
+                    mismatches.append(f"{corner.name} {cell} {row.device} ({expression.text}): "
+                                      f"stressed [{', '.join(found)}], "
+                                      f"hand set [{', '.join(expected)}]")
+
+        least = min(margins.values(), key=abs)
+        holders = {name for name, margin in margins.items()
+                   if abs(margin) - abs(least) <= MARGIN_TOLERANCE_MV}
+        smallest[corner.name] = (least, holders)
+        print(f"{corner.name:16} least {least:+8.2f} mV  {', '.join(sorted(holders))}")
+
+    assert not mismatches, "\n".join(mismatches)
+
+    # least margin of each corner
+    assert set(smallest) == set(SMALLEST_MARGINS_MV)
+    for name, (least, holders) in smallest.items():
+        expected, expected_holders = SMALLEST_MARGINS_MV[name]
+        assert least == pytest.approx(expected, abs=MARGIN_TOLERANCE_MV), \
+            f"{name} least margin {least:+.2f} mV, measured before as {expected:+.2f} mV"
+        assert holders == expected_holders, f"{name} least margin held by {sorted(holders)}"

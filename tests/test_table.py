@@ -52,21 +52,23 @@ def test_axes_not_swapped():
 
 def test_outside_refused():
     table = Table(SLEWS, LOADS, VALUES)
-    with pytest.raises(TableError):
+    with pytest.raises(TableError, match=r"index_1 1\.2 lies outside \[0\.1, 1\.1\]"):
         table.lookup(1.2, 0.01)
-    with pytest.raises(TableError):
+    with pytest.raises(TableError, match=r"index_2 0\.001 lies outside \[0\.002, 0\.05\]"):
         table.lookup(0.2, 0.001)
 
 
 def test_garbled_tables_refused():
-    with pytest.raises(TableError):
+    with pytest.raises(TableError, match="index_1 is not strictly increasing"):
         Table([0.3, 0.1, 1.1], LOADS, VALUES)
-    with pytest.raises(TableError):
+    with pytest.raises(TableError, match="values do not match the index sizes"):
         Table(SLEWS, LOADS, VALUES[:2])
-    with pytest.raises(TableError):
+    with pytest.raises(TableError, match="values hold a number that is not finite"):
         Table(SLEWS, LOADS, [[1.0, 2.0, float("nan")]] + VALUES[1:])
-    with pytest.raises(ValueError):
+    with pytest.raises(TableError, match="table holds an entry that is not a number"):
         Table(SLEWS, LOADS, [["1.0", "x", "7"]] + VALUES[1:])
+    with pytest.raises(TableError, match="table holds an entry that is not a number"):
+        Table([0.1, None, 1.1], LOADS, VALUES)
 
 
 def test_linear_last_interval():
