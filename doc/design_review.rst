@@ -31,7 +31,10 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - Every build writes an unchanged copy of each fresh subcircuit beside the
        aged copies, under ``build/netlists/<library>/<cell>.sp``. One
        ``[library] netlist`` key serves both corners.
-     - ``tests/test_netlist.py::test_fresh_copy_equals_kit_subcircuit``, and
+     - ``tests/test_build.py::test_build_writes_fresh_copies_equal_to_the_kit``,
+       which runs the build's netlist stage and compares each written fresh
+       copy with the kit subcircuit,
+       ``tests/test_netlist.py::test_fresh_copy_equals_kit_subcircuit``, and
        ``signoff run signoff/sample.toml`` in CI over both states.
    * - R2
      - ``reset`` drops every ``alter``, so a delvto reference silently
@@ -77,10 +80,14 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - medium
      - Each load axis gains two geometric points and each slew axis one inside
        its first interval. The axis is chosen from both edge midpoints, a miss
-       is counted at 0.8 of the bound, and at most five rounds run.
+       is counted at 0.8 of the bound, and at most five rounds run. A round
+       that does not lower the worst centre ratio ends the arc's refinement,
+       and each axis holds at most 14 slews and 16 loads.
      - ``tests/test_refine.py`` (``test_first_round_splits_only_the_slew_axis``,
+       ``test_first_round_splits_only_the_load_axis``,
        ``test_both_axes_gain_when_both_miss``, ``test_round_limit_holds``,
-       ``test_just_past_margin_flags``), and signoff's between-point check.
+       ``test_just_past_margin_flags``, ``test_simulated_value_sets_the_bound``),
+       and signoff's between-point check.
    * - R8
      - Side states were counted from the kit's when groups, which list five of
        the nine states of a221oi_1 C1.
@@ -93,15 +100,21 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - An AC analysis of pin capacitance cannot meet 5% of charge over swing.
      - medium
      - Pin capacitance is measured by charge over swing. The project's own 5%
-       check and the 40% AC screen are not built yet.
+       direct-run check and the 40% AC screen are not built yet. The chain
+       testbench of R12 already shows that the written value serves timing.
      - Pending row ``hence-aged:checks:capacitance``.
    * - R10
      - The half-supply stress rule has thin margins at fast_1p65V_m40C.
      - low
      - The stress report records each PMOS's smallest distance from the
-       threshold. The classification is tested at all six corners.
-     - ``tests/test_stress.py::test_classification_same_at_every_corner``,
-       which prints the margins.
+       threshold. The classification is tested at all six corners against
+       hand-derived stressed sets in ``tests/cases/stressed_sets.toml``, and
+       the least margin of each corner is asserted within 1 mV.
+     - ``tests/test_stress.py::test_classification_same_at_every_corner``.
+       Its run on this tree gave a least margin of +68.5 mV at
+       fast_1p65V_m40C (sg13g2_a221oi_1 XP1 and XP4, with sg13g2_nor3_1 XP1
+       at +74.3 mV) and +155.6 mV at fast_1p32V_m40C. At the other four
+       corners the least margin lies 284 mV or more from the threshold.
    * - R11
      - Aged rise is not always slower, so the worst case can lie in either
        state entry by entry.
@@ -109,11 +122,65 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - The merge that takes the worst entry is not built yet.
      - Pending row ``hence-aged:merge``.
 
-2 Cases from the second reading
+2 Findings R12 to R15
+=====================
+
+A review of a proposed change after the first landing raised four more
+findings. The table below gives each in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R12
+     - Pin capacitance taken over the input ramp alone makes timed paths
+       fast, because a receiver's Miller charge is drawn while its driver
+       still moves.
+     - high
+     - Pin capacitance stays the whole charge over the swing. A chain of eight
+       sg13g2_inv_1 in ngspice is timed against the sum of the library's table
+       delays, within the specification's 10% for whole timed paths.
+     - ``tests/test_chain.py`` and ``make chain``. Run on this tree's CI
+       sample at typ_1p20V_25C, the table sum was +0.81% and +0.40% from
+       ngspice fresh and +0.87% and +0.67% aged (rising and falling input).
+       The fresh library with the capacitance of sg13g2_inv_1 doubled gave
+       about +48% in ``test_doubled_capacitance_fails``.
+   * - R13
+     - The input-ramp charge falls below signoff's factor of 1.35 at
+       slow_1p08V_125C for inv_1 and buf_8.
+     - high
+     - As R12, the whole charge is kept.
+     - Pending row ``hence-aged:corner:slow_1p08V_125C`` until that corner is
+       built and signed off.
+   * - R14
+     - A count bound alone has a narrow window between good arcs and a broken
+       interpolation that splits every interval.
+     - medium
+     - An arc stops refining when a round does not lower its worst centre
+       ratio. The count bound of 14 slews and 16 loads lies above the 12 and
+       12 that the CI sample needed at all six corners and below the 15 and
+       17 of one round that splits every interval.
+     - ``tests/test_refine.py`` (``test_surface_that_never_converges_stops_after_one_round``,
+       ``test_slow_steady_convergence_is_not_cut_off``,
+       ``test_axis_count_bound_holds``).
+   * - R15
+     - Under the whole-charge definition rise and fall capacitances agree
+       within 0.03%, so no simulation can see them swapped.
+     - medium
+     - The swap is caught in the code by unit tests with unequal rise and fall
+       charges in both orders.
+     - ``tests/test_capacitance.py::test_unequal_rise_and_fall_keep_their_places``.
+
+3 Cases from the second reading
 ===============================
 
-A second reading of the architecture raised two cases. Both held for the
-architecture as written. The table below gives the outcome of each.
+A second reading of the architecture raised three cases. All three held for
+the architecture as written. The table below gives the outcome of each.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +209,13 @@ architecture as written. The table below gives the outcome of each.
        ``hence-aged build --rebuild``, which the planted-fault rebuilds use,
        skips the centres.
      - ``tests/test_build.py::test_stored_grid_is_only_a_start``.
+   * - S3
+     - Where a centre misses and neither edge midpoint does, a rule that
+       splits only the axes whose edge misses adds no point, and the arc is
+       left out after five idle rounds. A count over the CI sample build at
+       typ_1p20V_25C, run on the code of this change, found 34 of the 35
+       flagged intervals in this case.
+     - Fixed. The axis with the larger edge error, relative to its bound,
+       gains the midpoint. Both gain it only when both edges miss or the two
+       errors are equal.
+     - ``tests/test_refine.py::test_centre_miss_without_edge_miss_halves_the_larger_axis``.

@@ -107,16 +107,16 @@ def count_side_states(corner: str, cell: str) -> int:
 
 @dataclass
 class Task:
-    name:      str
-    cell:      str
-    ports:     list
-    netlist:   str
-    corner:    kit.Corner
-    pin:       str
-    output:    str
-    side:      SideState
-    out_edge:  str
-    points:    list
+    name:       str
+    cell:       str
+    ports:      list
+    netlist:    str
+    corner:     kit.Corner
+    pin:        str
+    output:     str
+    side:       SideState
+    out_edge:   str
+    points:     list
     thresholds: dict = field(default_factory=dict)
 
 
@@ -301,7 +301,7 @@ class GridGroup:
     members:     dict
     states:      list
     refinement:  Refinement
-    results:     dict = field(default_factory=dict)   # (state, side) -> {point: measures}
+    results:     dict       = field(default_factory=dict)   # (state, side) -> {point: measures}
     error:       str | None = None
 
     @property

@@ -41,7 +41,7 @@ class Subcircuit:
     name:    str
     ports:   list
     devices: list = field(default_factory=list)
-    text:    str = ""
+    text:    str  = ""
 
     def device(self, name: str) -> Device:
         for device in self.devices:

@@ -104,7 +104,8 @@ def off_grid_points(slews: list, loads: list) -> list:
         index = (len(axis) - 1) // 2 if interval == "middle" else interval % (len(axis) - 1)
         low, high = axis[index], axis[index + 1]
         return low + share * (high - low)
-    return [(place(slews, si, ss), place(loads, li, ls)) for si, ss, li, ls in POSITIONS]
+    return [(place(slews, slew_interval, slew_share), place(loads, load_interval, load_share))
+            for slew_interval, slew_share, load_interval, load_share in POSITIONS]
 
 
 # -- Testbench ----------------------------------------------------------------

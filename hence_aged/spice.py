@@ -34,7 +34,17 @@ class SpiceError(RuntimeError):
 # -- Templates ----------------------------------------------------------------
 
 def template(name: str) -> str:
-    return resources.files("hence_aged").joinpath("decks", name).read_text()
+    text = resources.files("hence_aged").joinpath("decks", name).read_text()
+
+    # A point fragment repeats once per index point, so its banner is dropped
+    lines = text.splitlines(keepends=True)
+    if lines and lines[0].startswith("* ---"):
+        closing = next((index for index, line in enumerate(lines[1:], 1)
+                        if line.startswith("* ---")), None)
+        if closing is None:
+            raise SpiceError(f"deck template {name} has an unclosed banner")
+        text = "".join(lines[closing + 1:])
+    return text
 
 
 def render(name: str, **values) -> str:

@@ -1,4 +1,8 @@
 * hence-aged arc run {title}
+* -----------------------------------------------------------------------------
+* arc.sp
+* Arc testbench of one pin, side state and edge
+* -----------------------------------------------------------------------------
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .temp {temp}

@@ -1,3 +1,7 @@
+* -----------------------------------------------------------------------------
+* arc_point.spi
+* One index point of an arc run
+* -----------------------------------------------------------------------------
 * point {k}
 alterparam slew = {slew}
 alterparam cload = {load}

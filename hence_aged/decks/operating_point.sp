@@ -1,4 +1,8 @@
 * hence-aged operating points of {cell} at {corner}
+* -----------------------------------------------------------------------------
+* operating_point.sp
+* Operating points of every input vector
+* -----------------------------------------------------------------------------
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .temp {temp}

@@ -1,4 +1,8 @@
 * hence-aged aged reference {title}
+* -----------------------------------------------------------------------------
+* reference.sp
+* Aged reference with delvto on the fresh cell
+* -----------------------------------------------------------------------------
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .temp {temp}

@@ -1,3 +1,7 @@
+* -----------------------------------------------------------------------------
+* reference_point.spi
+* One index point of the aged reference
+* -----------------------------------------------------------------------------
 * point {k}
 alterparam slew = {slew}
 alterparam cload = {load}

@@ -16,7 +16,8 @@ Two commands do all set-up. Both create the virtual environment `.venv` and inst
 | `make check`   | Builds the CI sample, runs the test suite and runs `signoff run signoff/sample.toml` |
 
 `make check` is what `.ci/run` calls. `JOBS=N` sets the number of worker processes, one per
-core by default.
+core by default. On the CI sample, `make reference` runs the aged reference check and
+`make chain` the inverter chain check of Section 3.
 
 ## 2 The build
 
@@ -29,12 +30,23 @@ following, with `DIR` defaulting to `build`.
 | `build/netlists/<library>/<cell>.sp` | fresh copy and aged copy of each subcircuit |
 | `DIR/stress/<library>.csv` | duty cycle, shift and stress margin of every PMOS, aged libraries only |
 | `DIR/grid/<corner>/<cell>.json` | refined index grid, the starting grid of later builds |
-| `DIR/report/<corner>_<state>.json` | runs, transients and wall time per stage, misses |
+| `DIR/report/<corner>_<aged state>.json` | the one build report of both states: mode, runs, transients and wall time per stage, grids, misses and failed runs |
 | `DIR/runs/w<N>/` | decks and logs of each worker |
+
+Every build simulates the interval centres of every table and leaves out an arc that still
+misses its bound, also where a stored grid was its start. A failed ngspice run leaves its cell
+out of both states, because the two share one grid, and the build names the deck and the log
+on the terminal and in the report and goes on with the other cells.
+
+`--rebuild CELL` characterises only that cell's aged state on its stored grid, without
+simulating the interval centres, and rewrites the aged library from the stored records of the
+other cells. It exists for the planted-fault rebuilds. The library it writes says in its header
+comment that its grid was taken from a stored build and its centres were not checked, and the
+build report gives the same mode.
 
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
 `profiles/10y_skewed.toml`, built into `build/sample`. Its two libraries are committed in
-`libraries/` and signoff checks them against each CI build.
+`libraries/` by `make samples` and signoff checks them against each CI build.
 
 ## 3 Sign-off
 
@@ -43,17 +55,30 @@ fresh ngspice runs and the kit's tables. Only `SIGNOFF PASS` on the last line of
 signed off. `signoff/pending` lists every part of the library that is not built or not met yet,
 and CI prints it.
 
-`hence-aged reference` checks the aged library against a second simulation of the fresh kit
-netlist with the hand-calculated shifts set as the PSP parameter delvto. The three planted faults
-in `tests/faults/` each rebuild one aged cell and must make this check report a named arc.
+The project's own checks cover what signoff does not simulate. `hence-aged reference` checks
+the aged library against a second simulation of the fresh kit netlist with the hand-calculated
+shifts set as the PSP parameter delvto. `hence-aged chain` times eight sg13g2_inv_1 in a row in
+ngspice against the sum of the library's table delays, which shows that the written pin
+capacitance serves timing.
+
+`tests/faults/` holds four patches, each a deliberate test bug. Three are the `[[fault]]`
+entries of `signoff/sample.toml`, which rebuild one aged cell and must make the reference check
+report a named arc. The fourth, `no_second_alter.patch`, is applied to a copy by
+`tests/test_reference.py` and must make the reference check fail on its printed delvto.
 
 ## 4 Tools and packages
 
-The build needs ngspice 45, Yosys, OpenSTA (`sta`), the IHP SG13G2 kit under `$PDK_ROOT` and
-Python 3.11. The package imports liberty-parser (which brings numpy) and tqdm, and the tests
-import pytest, all installed from PyPI by name. A package joins `pyproject.toml` only with the
-code that imports it, so pandas, scipy and matplotlib come with the report and fitting stages.
+The build needs ngspice 45, Yosys, OpenSTA (`sta`), the IHP SG13G2 kit under `$PDK_ROOT`,
+`patch` and Python 3.11. The package imports liberty-parser 0.0.29 (which brings numpy, sympy
+and lark) and tqdm 4.70.2, and the tests import pytest 9.2.0, each pinned in `pyproject.toml`
+and installed from PyPI by name. A package joins `pyproject.toml` only with the code that
+imports it, so pandas, scipy and matplotlib come with the report and fitting stages.
+
+Every source and configuration file opens with a ruled banner, except
+`signoff/sample.limits.toml` and `signoff/library.limits.toml`. Those are copies of the locked
+limits, which `signoff lock` requires to be unchanged.
 
 ## 5 Documents
 
+`doc/datasheet.rst` describes the libraries, their measurement and their measured accuracy.
 `doc/design_review.rst` lists the review findings and where each is handled.
