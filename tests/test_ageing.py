@@ -5,13 +5,13 @@
 
 import csv
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
-from hence_aged import kit, netlist, stress
+from hence_aged import netlist, reference, stress
+from hence_aged.reference import ReferenceError
+from hence_aged.table import Table
 
 ROOT   = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "build" / "sample"
@@ -27,13 +27,6 @@ class SampleError(RuntimeError):
     pass
 
 
-@dataclass
-class Table:
-    index_1: list
-    index_2: list
-    values:  list
-
-
 def arc_name(key) -> str:
     cell, output, related, when = key
     name = f"{cell} {related}->{output}"
@@ -44,24 +37,9 @@ def arc_name(key) -> str:
 
 def rise_tables(path) -> dict:
     """cell_rise of every timing group, by cell, output, related pin and when."""
-    path = Path(path)
-    if not path.is_file():
-        raise SampleError(f"library {path} is missing; build the CI sample with make sample")
-    library = parse_liberty(path.read_text())
-    tables = {}
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                related = kit.unquote(timing["related_pin"])
-                when = kit.unquote(timing["when"]) if "when" in timing else None
-                key = (cell.args[0], pin.args[0], related, when)
-                for table in timing.get_groups("cell_rise"):
-                    if key in tables:
-                        raise SampleError(f"{path} holds two cell_rise tables for {arc_name(key)}")
-                    tables[key] = Table(list(table.get_array("index_1")[0]),
-                                        list(table.get_array("index_2")[0]),
-                                        table.get_array("values").tolist())
-    return tables
+    return {(cell, output, related, when): Table(*entry)
+            for (cell, related, output, when, name), entry in reference.read_tables(path).items()
+            if name == "cell_rise"}
 
 
 def stress_alphas(path) -> dict:
@@ -152,7 +130,7 @@ def test_centre_comparison_refuses_other_grid():
 
 def test_missing_library_named(tmp_path):
     absent = tmp_path / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
-    with pytest.raises(SampleError, match=f"library {re.escape(str(absent))} is missing"):
+    with pytest.raises(ReferenceError, match=f"library {re.escape(str(absent))} is missing"):
         rise_tables(absent)
 
 
