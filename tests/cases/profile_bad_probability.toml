@@ -1,3 +1,8 @@
+# -----------------------------------------------------------------------------
+# profile_bad_probability.toml
+# Profile with a pin probability past one
+# -----------------------------------------------------------------------------
+
 name           = "bad_probability"
 lifetime_years = 10
 default_p0     = 0.5

@@ -1,3 +1,8 @@
+# -----------------------------------------------------------------------------
+# profile_unknown_cell.toml
+# Profile naming a cell the kit lacks
+# -----------------------------------------------------------------------------
+
 name           = "unknown_cell"
 lifetime_years = 10
 

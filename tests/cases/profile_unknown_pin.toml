@@ -1,3 +1,8 @@
+# -----------------------------------------------------------------------------
+# profile_unknown_pin.toml
+# Profile naming a pin the cell lacks
+# -----------------------------------------------------------------------------
+
 name           = "unknown_pin"
 lifetime_years = 10
 
