@@ -4,13 +4,12 @@
 # -----------------------------------------------------------------------------
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from hence_aged import kit, spice
+from hence_aged import kit, netlist, spice
 from hence_aged.characterize import (EDGE_TABLES, SideState, deck_values, output_edge,
                                      point_values, thresholds)
 from hence_aged.table import Table, TableError
@@ -23,9 +22,6 @@ BOUND_SHARE  = 0.10
 
 CAPACITANCES = {"rise": "rise_capacitance", "fall": "fall_capacitance"}
 TABLE_NAMES  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-_SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-
 
 class ChainError(RuntimeError):
     pass
@@ -180,16 +176,6 @@ def table_stages(cell: ChainCell, in_edge: str) -> list:
 
 # -- Testbench ----------------------------------------------------------------
 
-def subcircuit_ports(path, cell: str = CELL) -> list:
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"netlist {path} is missing")
-    for name, rest in _SUBCIRCUIT.findall(path.read_text()):
-        if name == cell:
-            return [token for token in rest.split() if "=" not in token]
-    raise ChainError(f"netlist {path} has no subcircuit {cell}")
-
-
 def node(index: int) -> str:
     return f"n{index}"
 
@@ -287,7 +273,11 @@ def check_chain(library_path, netlist_path, corner_name: str, folder: Path) -> l
     """Chain delay in ngspice and summed table delays, one entry per input edge."""
     cell = read_cell(library_path)
     netlist_path = Path(netlist_path).resolve()
-    ports = subcircuit_ports(netlist_path)
+    if not netlist_path.is_file():
+        raise ChainError(f"netlist {netlist_path} is missing")
+
+    # Fresh and aged copies keep the kit's port order
+    ports = netlist.kit_subcircuit(cell.name).ports
     corner = kit.corner(corner_name)
     limits = thresholds(corner_name)
     label = Path(library_path).stem

@@ -138,10 +138,7 @@ def main(argv=None) -> int:
     except (ProfileError, kit.KitError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 2
-    except CharacterizationError as error:
-        print(f"hence-aged: {error}", file=sys.stderr)
-        return 1
-    except ChainError as error:
+    except (CharacterizationError, ChainError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 1
     return 1
