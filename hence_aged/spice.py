@@ -118,14 +118,19 @@ def run_deck(folder: Path, name: str, deck_text: str, expected) -> dict:
     deck.write_text(deck_text)
     if shutil.which(NGSPICE) is None:
         raise SpiceError(f"{NGSPICE} is not on PATH", deck)
-    with open(log, "w") as handle:
+    # Standard error goes to its own file because ngspice writes it unbuffered,
+    # and in one file its notes can land inside a half-written result line.
+    errors = folder / f"{name}.err"
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
         completed = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, env=environment(),
-                                   stdout=handle, stderr=subprocess.STDOUT,
+                                   stdout=handle, stderr=error_handle,
                                    stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
+    error_text = errors.read_text(errors="replace")
     if completed.returncode != 0:
-        raise SpiceError(f"ngspice exited with code {completed.returncode}", deck, log)
-    fatal = [line for line in text.splitlines()
+        raise SpiceError(f"ngspice exited with code {completed.returncode}, standard error "
+                         f"in {errors.name}", deck, log)
+    fatal = [line for line in (text + "\n" + error_text).splitlines()
              if re.search(r"fatal|Could not find|couldn't be loaded|unknown subckt|"
                           r"Unable to find definition", line, re.IGNORECASE)]
     if fatal:

@@ -59,8 +59,9 @@ def test_failed_run_names_deck_and_log(tmp_path):
     with pytest.raises(SpiceError, match="ngspice exited with code") as caught:
         spice.run_deck(tmp_path / "w0", "broken", deck_text, ["x"])
     message = str(caught.value)
-    assert "broken.sp" in message and "broken.log" in message
+    assert "broken.sp" in message and "broken.log" in message and "broken.err" in message
     assert (tmp_path / "w0" / "broken.log").is_file()
+    assert "no_such_file" in (tmp_path / "w0" / "broken.err").read_text()
 
 
 def test_successful_run(tmp_path):
@@ -77,7 +78,8 @@ def test_template_needs_every_value():
 
 # -- Templates ----------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["arc.sp", "operating_point.sp", "reference.sp"])
+@pytest.mark.parametrize("name", ["arc.sp", "operating_point.sp", "reference.sp",
+                                  "ac_capacitance.sp", "leakage_point.sp"])
 def test_deck_title_comes_before_its_banner(name):
     lines = spice.template(name).splitlines()
     assert lines[0].startswith("* hence-aged ")
