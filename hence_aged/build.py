@@ -11,10 +11,11 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from hence_aged import kit, liberty, netlist, spice, stress
+from hence_aged import kit, liberty, netlist, power, spice, stress
 from hence_aged.liberty import library_name
-from hence_aged.characterize import (EDGE_TABLES, CharacterizationError, GridGroup, Pool, Task,
-                                     capacitances, grid_groups_of, table_name, thresholds)
+from hence_aged.characterize import (EDGE_TABLES, POWER_TABLES, CharacterizationError, GridGroup,
+                                     Pool, Task, capacitances, grid_groups_of, table_name,
+                                     thresholds)
 
 NETLIST_ROOT = Path("build") / "netlists"
 
@@ -129,6 +130,7 @@ class Builder:
         self.report = BuildReport(corner, self.states,
                                   mode=f"rebuild of {rebuild}: {REBUILD_NOTE}" if rebuild else "checked")
         self.stress_rows = {}
+        self.leakage = {}
         self.failed_cells = {}
 
         # Decks name the supplies VDD and VSS, so other supply ports are refused here
@@ -167,6 +169,27 @@ class Builder:
             netlist.write_netlist(netlist_path(self.library(self.aged), cell, self.netlist_root),
                                   netlist.aged_copy(cell, shifts),
                                   f"{cell} aged under profile {self.profile.name}, written by hence-aged")
+        stage.seconds = time.monotonic() - start
+        self.report.stages.append(stage)
+
+    def leak(self) -> None:
+        # Operating points, one per input vector, are counted as no transients
+        stage = Stage("leakage")
+        start = time.monotonic()
+        folder = self.out / "runs" / "leakage"
+        for cell in self.characterised:
+            if cell in self.failed_cells:
+                continue
+            for state in self.states:
+                stage.tasks += 1
+                path = netlist_path(self.library(state), cell, self.netlist_root)
+                try:
+                    self.leakage[(cell, state)] = power.leakage_states(
+                        cell, self.corner, folder, path, f"leakage_{cell}_{state}")
+                except spice.SpiceError as error:
+                    self.failed_cells[cell] = str(error)
+                    print(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
+                    break
         stage.seconds = time.monotonic() - start
         self.report.stages.append(stage)
 
@@ -278,7 +301,8 @@ class Builder:
     def _record(self, cell: str, state: str, cell_groups: list) -> dict:
         kit_cell = kit.kit_cell(self.corner.name, cell)
         record = {"cell": cell, "corner": self.corner.name, "state": state,
-                  "arcs": [], "pins": {}, "left_out": [], "failed": None,
+                  "arcs": [], "pins": {}, "left_out": [], "power": [], "power_left_out": [],
+                  "leakage": [], "failed": None,
                   "stress": [asdict(row) for row in self.stress_rows.get(cell, [])]}
         if cell in self.failed_cells:
             record["failed"] = self.failed_cells[cell]
@@ -304,14 +328,47 @@ class Builder:
                 continue
             record["arcs"].append({"output": group.output, "related_pin": group.related_pin,
                                    "when": group.when, "tables": tables})
+        record["power"], record["power_left_out"] = self._power(kit_cell, state, cell_groups)
         record["pins"] = capacitances(cell_groups, state, self.corner.vdd)
+        record["leakage"] = self.leakage[(cell, state)]
         return record
+
+    def _power(self, kit_cell, state: str, cell_groups: list) -> tuple:
+        written, left_out = [], []
+        for group in kit_cell.power:
+            serving = [grid for grid in cell_groups if group in grid.power]
+            if group.related_pin is None:
+                left_out.append({"group": group.key, "reason": "input-pin internal power, "
+                                 "with no related pin, is not built"})
+                continue
+            if not serving:
+                left_out.append({"group": group.key, "reason": "no timing arc of its related "
+                                 "pin runs its transitions"})
+                continue
+            tables, missed = {}, []
+            for grid in serving:
+                name = POWER_TABLES[grid.out_edge]
+                refinement = grid.refinement
+                misses = [miss for miss in refinement.misses
+                          if miss.table == table_name(state, group, name)]
+                if refinement.phase == "failed" and misses:
+                    missed.append(max(misses, key=lambda miss: miss.ratio).describe())
+                    continue
+                tables[name] = {"index_1": refinement.slews, "index_2": refinement.loads,
+                                "values": refinement.table(table_name(state, group, name))}
+            if missed:
+                left_out.append({"group": group.key, "reason": "; ".join(missed)})
+                continue
+            written.append({"pin": group.pin, "related_pin": group.related_pin,
+                            "when": group.when, "tables": tables})
+        return written, left_out
 
     # -- Run ------------------------------------------------------------------
 
     def run(self) -> BuildReport:
         began = time.monotonic()
         self.age()
+        self.leak()
         groups = self.characterise()
         start = time.monotonic()
         records = self.records(groups)
@@ -329,6 +386,8 @@ class Builder:
                     continue
                 for item in record["left_out"]:
                     misses.append(f"{cell} {item['arc']}: left out, {item['reason']}")
+                for item in record.get("power_left_out", []):
+                    misses.append(f"{cell} {item['group']}: left out, {item['reason']}")
                 if not record["arcs"]:
                     misses.append(f"{cell}: left out, every arc missed its bound")
                     continue

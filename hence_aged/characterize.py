@@ -5,6 +5,7 @@
 
 import itertools
 import multiprocessing
+import re
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,6 +16,7 @@ from hence_aged.refine import Bound, Refinement, low_end_points
 # -- Settings -----------------------------------------------------------------
 
 DELAY_BOUND  = Bound(share=0.05, absolute=2e-3)      # ns, 5% or 2 ps
+SUPPLY       = "VVDD"
 LOW_LOADS    = 2
 LOW_SLEWS    = 1
 T_HOLD_NS    = 0.05
@@ -23,9 +25,24 @@ STEP_MIN_NS  = 1e-3
 STEP_MAX_NS  = 5e-3
 SETTLE_SHARE = 0.01
 
+# A run also waits for the supply and input currents to fall below this, in A,
+# because a first stage can still be charging when a strong output has settled
+SETTLE_CURRENT = 1e-6
+
 EDGE_TABLES = {
     "rise": ("cell_rise", "rise_transition"),
     "fall": ("cell_fall", "fall_transition"),
+}
+POWER_TABLES = {
+    "rise": "rise_power",
+    "fall": "fall_power",
+}
+
+# Internal energy in pJ, one absolute figure per arc class, about 5% of the
+# largest internal energy of the class
+ENERGY_BOUNDS = {
+    "standard": Bound(share=0.0, absolute=0.5e-3, unit="pJ"),    # drive _1 and _2
+    "high":     Bound(share=0.0, absolute=3e-3,   unit="pJ"),    # drive _4 and up
 }
 
 
@@ -96,6 +113,25 @@ def runs_by_edge(kit_cell, group) -> dict:
             for edge, sides in pin_runs(kit_cell, group.related_pin, group.output).items()}
 
 
+def drive_class(cell: str) -> str:
+    """Energy class from the drive suffix of the cell name."""
+    match = re.search(r"_(\d+)$", cell)
+    if match is None:
+        raise CharacterizationError(f"{cell} has no drive suffix, so its energy class is unknown")
+    return "standard" if int(match.group(1)) <= 2 else "high"
+
+
+def power_sides(group, sides: list) -> list:
+    """Side states of one output edge that an internal_power group's when allows."""
+    if group.when is None:
+        return list(sides)
+    when = kit.boolean(group.when)
+    if group.related_pin in when.pins():
+        raise CharacterizationError(f"internal_power of {group.pin} from {group.related_pin} has "
+                                    f"when {group.when!r}, which names its own related pin")
+    return [side for side in sides if when(dict(side.levels))]
+
+
 def count_side_states(corner: str, cell: str) -> int:
     """Sensitising side states of every input pin, from the function."""
     kit_cell = kit.kit_cell(corner, cell)
@@ -119,6 +155,9 @@ class Task:
     points:     list
     thresholds: dict = field(default_factory=dict)
 
+    def run(self, folder: Path) -> dict:
+        return measure(self, folder)
+
 
 def point_values(vdd: float, thresholds: dict, slew_ns: float, load_pf: float, pin: str,
                  output: str, in_edge: str, out_edge: str) -> dict:
@@ -127,7 +166,13 @@ def point_values(vdd: float, thresholds: dict, slew_ns: float, load_pf: float, p
     step = min(max(ramp / 10.0, STEP_MIN_NS), STEP_MAX_NS)
     rising = out_edge == "rise"
     lower, upper = thresholds["lower"] * vdd, thresholds["upper"] * vdd
+    settled = " ".join(f"when {source.lower()}#branch {relation} {spice.number(sign * SETTLE_CURRENT)}"
+                       for source in (SUPPLY, "VIN")
+                       for relation, sign in ((">", -1.0), ("<", 1.0)))
     return {
+        "supply":        SUPPLY,
+        "settled":       settled,
+        "t_quiet":       spice.number(0.5 * T_HOLD_NS * 1e-9),
         "slew":          spice.number(slew_ns * 1e-9),
         "load":          spice.number(load_pf * 1e-12),
         "output":        output,
@@ -191,11 +236,27 @@ def deck_text(task: Task) -> str:
 
 def expected_names(task: Task) -> list:
     return [f"{kind}_{k}" for k in range(len(task.points))
-            for kind in ("delay", "first", "second", "charge")]
+            for kind in ("delay", "first", "second", "charge", "supply", "quiet",
+                         "end_time", "end_level")]
+
+
+def internal_energy(vdd: float, load_pf: float, out_edge: str, supply_charge: float,
+                    quiet_current: float, end_time: float, end_level: float) -> float:
+    """Energy from the supply over the window, less leakage and the load's share, in pJ.
+
+    The run stops with the output 1% short of the rail, so on a rise the load's
+    charge at the stop, C * V(end), is taken off instead of C * Vdd. Both give
+    the same figure once the output has settled, and the stopped run does not
+    count the last 1% of the load's charge as internal energy.
+    """
+    drawn = -supply_charge
+    leaked = -quiet_current * end_time
+    load = load_pf * 1e-12 * end_level if out_edge == "rise" else 0.0
+    return vdd * (drawn - leaked - load) * 1e12
 
 
 def measure(task: Task, folder: Path) -> dict:
-    """Run one task and return per point delay and slew in ns, charge in C."""
+    """Run one task and return per point delay and slew in ns, charge in C, energy in pJ."""
     results = spice.run_deck(folder, task.name, deck_text(task), expected_names(task))
     out = {}
     for k, point in enumerate(task.points):
@@ -207,6 +268,9 @@ def measure(task: Task, folder: Path) -> dict:
             "delay":      results[f"delay_{k}"] * 1e9,
             "transition": slew * 1e9,
             "charge":     results[f"charge_{k}"],
+            "energy":     internal_energy(task.corner.vdd, point[1], task.out_edge,
+                                          results[f"supply_{k}"], results[f"quiet_{k}"],
+                                          results[f"end_time_{k}"], results[f"end_level_{k}"]),
         }
     return out
 
@@ -224,15 +288,19 @@ def _init_worker(counter, runs_root):
     _worker_folder = spice.prepare_folder(Path(runs_root) / f"w{index}")
 
 
-def _run_task(task: Task):
+def _run_task(task):
     try:
-        return task, measure(task, _worker_folder), None
+        return task, task.run(_worker_folder), None
     except spice.SpiceError as error:
         return task, None, str(error)
 
 
 class Pool:
-    """Fixed set of workers, each owning one run folder."""
+    """Fixed set of workers, each owning one run folder.
+
+    A task is any picklable object whose run(folder) returns its results or
+    raises SpiceError.
+    """
 
     def __init__(self, jobs: int, runs_root: Path):
         self.jobs = jobs
@@ -291,6 +359,7 @@ class GridGroup:
 
     The when groups and the default group of a pin share the runs: a when
     group takes its own side states, the default group the slowest of all.
+    An internal_power group takes the mean energy of the side states it allows.
     """
     cell:        str
     pin:         str
@@ -301,6 +370,7 @@ class GridGroup:
     members:     dict
     states:      list
     refinement:  Refinement
+    power:       list       = field(default_factory=list)
     results:     dict       = field(default_factory=dict)   # (state, side) -> {point: measures}
     error:       str | None = None
 
@@ -316,6 +386,10 @@ class GridGroup:
                 measures = [self.results[(state, side)][point] for side in self.members[group.key]]
                 tables[table_name(state, group, delay_name)] = max(item["delay"] for item in measures)
                 tables[table_name(state, group, slew_name)] = max(item["transition"] for item in measures)
+            for group in self.power:
+                energies = [self.results[(state, side)][point]["energy"]
+                            for side in self.members[group.key]]
+                tables[table_name(state, group, POWER_TABLES[self.out_edge])] = statistics.fmean(energies)
         return tables
 
     def supply_ready(self) -> None:
@@ -325,6 +399,7 @@ class GridGroup:
 
 def grid_groups_of(kit_cell, states: list, stored: dict, check: bool) -> list:
     """One grid group per input pin, output and output edge of a cell."""
+    energy_bound = ENERGY_BOUNDS[drive_class(kit_cell.name)]
     groups = []
     for output in kit_cell.outputs:
         for pin in kit_cell.inputs:
@@ -332,20 +407,30 @@ def grid_groups_of(kit_cell, states: list, stored: dict, check: bool) -> list:
                       if group.related_pin == pin and group.output == output]
             if not timing:
                 continue
+            power = [group for group in kit_cell.power
+                     if group.related_pin == pin and group.pin == output]
             for out_edge, sides in pin_runs(kit_cell, pin, output).items():
                 members = {group.key: runs_by_edge(kit_cell, group)[out_edge] for group in timing}
                 for group in timing:
                     if not members[group.key]:
                         raise CharacterizationError(
                             f"{kit_cell.name} {group.key} never gives an output {out_edge}")
+                for group in power:
+                    members[group.key] = power_sides(group, sides)
+                    if not members[group.key]:
+                        raise CharacterizationError(
+                            f"{kit_cell.name} {group.key} allows no side state with an "
+                            f"output {out_edge}")
                 key = f"{pin}->{output}:{out_edge}"
                 slews, loads = starting_axes(timing[0], out_edge, stored.get(key))
                 bounds = {table_name(state, group, name): DELAY_BOUND
                           for state in states for group in timing
                           for name in EDGE_TABLES[out_edge]}
+                bounds.update({table_name(state, group, POWER_TABLES[out_edge]): energy_bound
+                               for state in states for group in power})
                 refinement = Refinement(slews, loads, bounds, check=check)
                 groups.append(GridGroup(kit_cell.name, pin, output, out_edge, sides, timing,
-                                        members, states, refinement))
+                                        members, states, refinement, power))
     return groups
 
 

@@ -152,6 +152,11 @@ class InternalPowerGroup:
     when:        str | None
     tables:      dict = field(default_factory=dict)
 
+    @property
+    def key(self) -> str:
+        condition = self.when if self.when else "default"
+        return f"power:{self.related_pin or 'none'}->{self.pin}:{condition}"
+
 
 @dataclass
 class KitCell:

@@ -7,15 +7,23 @@ import math
 import re
 from pathlib import Path
 
-from hence_aged import kit, netlist
+from hence_aged import kit, netlist, power
 from hence_aged.table import Table, TableError
 
-TABLE_NAMES   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-TIMING_KEYS   = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
-POWER_PIN     = "VDD"
-GROUND_PIN    = "VSS"
-SLEW_VARIABLE = "input_net_transition"
-LOAD_VARIABLE = "total_output_net_capacitance"
+TABLE_NAMES    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_NAMES    = ("rise_power", "fall_power")
+TIMING_KEYS    = ("related_pin", "timing_sense", "timing_type", "when", "sdf_cond")
+POWER_PIN      = "VDD"
+GROUND_PIN     = "VSS"
+SLEW_VARIABLE  = "input_net_transition"
+POWER_VARIABLE = "input_transition_time"
+LOAD_VARIABLE  = "total_output_net_capacitance"
+
+# Template kind and the name prefix of templates made for refined grids
+SHAPED_PREFIX = {
+    "lu_table_template":  "TIMING_DELAY",
+    "power_lut_template": "POWER",
+}
 
 CAPACITANCE_NOTE = ("Pin capacitance is the whole charge into the pin over the swing, about 30% "
                     "above the kit's input-ramp figure, because a receiver's Miller charge is "
@@ -93,6 +101,23 @@ def _check_units(library, corner_name: str) -> None:
         raise LibertyError(f"kit Liberty of {corner_name} has time unit {time_unit} and load "
                            f"unit {load_unit}; the writer needs 1ns and 1pf")
 
+    # Internal energy is written in pJ, the product of these two units
+    voltage_unit = kit.unquote(library.get("voltage_unit")).lower()
+    if voltage_unit != "1v":
+        raise LibertyError(f"kit Liberty of {corner_name} has voltage unit {voltage_unit}; "
+                           f"the writer needs 1V")
+
+
+def leakage_scale(library, corner_name: str) -> float:
+    """Watts in the kit header's leakage_power_unit."""
+    unit = library.get("leakage_power_unit")
+    if unit is None:
+        raise LibertyError(f"kit Liberty of {corner_name} lacks leakage_power_unit")
+    try:
+        return power.unit_watts(kit.unquote(unit))
+    except power.PowerError as error:
+        raise LibertyError(f"kit Liberty of {corner_name}: {error}") from None
+
 
 def _templates(library) -> dict:
     return {group.args[0]: group for group in library.groups
@@ -135,7 +160,7 @@ def _header_lines(library, corner_name: str, name: str, note: str, remarks: list
         if group.group_name in ("lu_table_template", "power_lut_template"):
             lines += _group_lines(group, "  ")
     for template, (group, index_1, index_2) in shapes.items():
-        lines += [f"  lu_table_template ({template}) {{",
+        lines += [f"  {group.group_name} ({template}) {{",
                   f"    variable_1 : {kit.unquote(group.get('variable_1'))};",
                   f"    variable_2 : {kit.unquote(group.get('variable_2'))};",
                   f'    index_1 ("{_numbers(index_1)}");',
@@ -158,32 +183,31 @@ def _arc_key(output: str, related_pin: str, when) -> str:
     return f"{related_pin}->{output}:{when if when else 'default'}"
 
 
-def _record_tables(cell: str, arc: dict, kit_group, templates: dict, shapes: dict) -> dict:
-    tables = arc.get("tables")
+def _record_tables(cell: str, what: str, tables, kit_tables: dict, names: tuple,
+                   templates: dict, shapes: dict) -> dict:
     if not isinstance(tables, dict):
-        raise LibertyError(f"{cell} arc {kit_group.key} has no tables")
-    expected = [name for name in TABLE_NAMES if name in kit_group.tables]
+        raise LibertyError(f"{cell} {what} has no tables")
+    expected = [name for name in names if name in kit_tables]
     if set(tables) != set(expected):
         missing = sorted(set(expected) - set(tables))
         extra = sorted(set(tables) - set(expected))
-        raise LibertyError(f"{cell} arc {kit_group.key}: tables missing {missing}, "
-                           f"not in the kit {extra}")
+        raise LibertyError(f"{cell} {what}: tables missing {missing}, not in the kit {extra}")
 
     checked = {}
     for name in expected:
-        template = kit_group.tables[name]["template"]
+        template = kit_tables[name]["template"]
         group = templates.get(template)
         if group is None:
-            raise LibertyError(f"{cell} arc {kit_group.key} {name}: kit template "
-                               f"{template} is not in the header")
+            raise LibertyError(f"{cell} {what} {name}: kit template {template} is not in the header")
+        slew_variable = SLEW_VARIABLE if group.group_name == "lu_table_template" else POWER_VARIABLE
         variables = (kit.unquote(group.get("variable_1")), kit.unquote(group.get("variable_2")))
-        if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
-            raise LibertyError(f"{cell} arc {kit_group.key} {name}: template {template} has "
-                               f"variables {variables}, not slew and load")
+        if variables != (slew_variable, LOAD_VARIABLE):
+            raise LibertyError(f"{cell} {what} {name}: template {template} has variables "
+                               f"{variables}, not slew and load")
         try:
             table = Table.from_json(tables[name])
         except (KeyError, TypeError, TableError) as error:
-            raise LibertyError(f"{cell} arc {kit_group.key} {name}: {error}") from None
+            raise LibertyError(f"{cell} {what} {name}: {error}") from None
         checked[name] = (_shaped_template(group, table, templates, shapes), table)
     return checked
 
@@ -199,7 +223,7 @@ def _shaped_template(group, table: Table, templates: dict, shapes: dict) -> str:
     if size == (len(kit.parse_index(group.get("index_1"))),
                 len(kit.parse_index(group.get("index_2")))):
         return group.args[0]
-    name = f"TIMING_DELAY_{size[0]}x{size[1]}"
+    name = f"{SHAPED_PREFIX[group.group_name]}_{size[0]}x{size[1]}"
     if name in templates:
         raise LibertyError(f"template {name} already exists in the kit header")
     if name not in shapes:
@@ -232,6 +256,67 @@ def _pin_capacitance(cell: str, pin: str, entry) -> dict:
     return values
 
 
+def _power_groups(cell: str, record: dict, kit_cell, templates: dict, shapes: dict) -> dict:
+    """Internal power tables by kit group key; every kit group is written or left out."""
+    kit_groups = {group.key: group for group in kit_cell.power}
+    written = {}
+    for entry in record.get("power") or []:
+        if not isinstance(entry, dict):
+            raise LibertyError(f"{cell} has an internal power entry that is not a mapping")
+        key = kit.InternalPowerGroup(entry.get("pin"), entry.get("related_pin"),
+                                     entry.get("when")).key
+        if key not in kit_groups:
+            raise LibertyError(f"{cell} internal power {key} matches no internal_power group "
+                               f"of the kit")
+        if key in written:
+            raise LibertyError(f"{cell} internal power {key} appears twice")
+        written[key] = _record_tables(cell, f"internal power {key}", entry.get("tables"),
+                                      kit_groups[key].tables, POWER_NAMES, templates, shapes)
+    left_out = set()
+    for entry in record.get("power_left_out") or []:
+        key = entry.get("group") if isinstance(entry, dict) else None
+        if key not in kit_groups:
+            raise LibertyError(f"{cell} left-out internal power {key} matches no internal_power "
+                               f"group of the kit")
+        if key in written:
+            raise LibertyError(f"{cell} internal power {key} is both written and left out")
+        left_out.add(key)
+    unaccounted = [key for key in kit_groups if key not in written and key not in left_out]
+    if unaccounted:
+        raise LibertyError(f"{cell} record neither holds nor leaves out {', '.join(unaccounted)}")
+    return written
+
+
+def _leakage(cell: str, record: dict, kit_cell, scale: float) -> list:
+    """Leakage of every input vector in the header's unit, as (when, value) pairs."""
+    entries = record.get("leakage")
+    if not isinstance(entries, list) or not entries:
+        raise LibertyError(f"{cell} record has no leakage states")
+    states, seen = [], {}
+    for entry in entries:
+        if not isinstance(entry, dict) or "when" not in entry or "watts" not in entry:
+            raise LibertyError(f"{cell} leakage entry {entry!r} needs a when and watts")
+        try:
+            vector = power.parse_when(entry["when"], kit_cell.inputs)
+        except power.PowerError as error:
+            raise LibertyError(f"{cell} leakage: {error}") from None
+        levels = tuple(vector.values())
+        if levels in seen:
+            raise LibertyError(f"{cell} leakage states {seen[levels]!r} and {entry['when']!r} "
+                               f"are the same vector")
+        seen[levels] = entry["when"]
+        watts = entry["watts"]
+        if isinstance(watts, bool) or not isinstance(watts, (int, float)) \
+                or not math.isfinite(watts) or watts <= 0.0:
+            raise LibertyError(f"{cell} leakage at {entry['when']} must be a positive number "
+                               f"of watts: {watts!r}")
+        states.append((power.when_text(vector), watts / scale))
+    if len(states) != 2 ** len(kit_cell.inputs):
+        raise LibertyError(f"{cell} has {len(states)} leakage states, not one for each of the "
+                           f"{2 ** len(kit_cell.inputs)} input vectors")
+    return states
+
+
 def _single(values: set, what: str):
     if len(values) != 1:
         raise LibertyError(f"{what} differs between tables: {sorted(values)}")
@@ -241,7 +326,7 @@ def _single(values: set, what: str):
 # -- Cells --------------------------------------------------------------------
 
 def _cell_lines(record: dict, corner_name: str, state: str, templates: dict,
-                shapes: dict) -> list:
+                shapes: dict, scale: float) -> list:
     cell = record.get("cell")
     if not cell:
         raise LibertyError("a cell record has no cell name")
@@ -263,7 +348,8 @@ def _cell_lines(record: dict, corner_name: str, state: str, templates: dict,
             raise LibertyError(f"{cell} arc {key} matches no timing group of the kit")
         if key in written:
             raise LibertyError(f"{cell} arc {key} appears twice")
-        written[key] = _record_tables(cell, arc, kit_groups[key], templates, shapes)
+        written[key] = _record_tables(cell, f"arc {key}", arc.get("tables"),
+                                      kit_groups[key].tables, TABLE_NAMES, templates, shapes)
     if not written:
         raise LibertyError(f"{cell} record has no arcs")
 
@@ -303,10 +389,21 @@ def _cell_lines(record: dict, corner_name: str, state: str, templates: dict,
                            f"which are not kit inputs")
     capacitance = {pin: _pin_capacitance(cell, pin, pins.get(pin)) for pin in kit_cell.inputs}
 
+    # Internal power and leakage
+    internal = _power_groups(cell, record, kit_cell, templates, shapes)
+    leakage = _leakage(cell, record, kit_cell, scale)
+
     # Cell group
     lines = [f"  cell ({cell}) {{"]
     lines += [_attribute_line(attribute, "    ") for attribute in kit_cell.group.attributes
               if attribute.name in ("area", "cell_footprint")]
+    mean = math.fsum(value for _, value in leakage) / len(leakage)
+    lines.append(f"    cell_leakage_power : {number(mean)};")
+    for when, value in leakage:
+        lines += ["    leakage_power () {",
+                  f"      value : {number(value)};",
+                  f'      when : "{when}";',
+                  "    }"]
     for supply, kind in ((POWER_PIN, "primary_power"), (GROUND_PIN, "primary_ground")):
         lines += [f"    pg_pin ({supply}) {{",
                   f"      pg_type : {kind};",
@@ -349,6 +446,21 @@ def _cell_lines(record: dict, corner_name: str, state: str, templates: dict,
             for name, (template, table) in written[key].items():
                 lines += _table_lines(name, template, table, "        ")
             lines.append("      }")
+
+        for entry in pin_group.get_groups("internal_power"):
+            when = entry.get("when")
+            related = entry.get("related_pin")
+            key = kit.InternalPowerGroup(
+                pin, kit.unquote(related) if related is not None else None,
+                kit.unquote(when) if when is not None else None).key
+            if key not in internal:
+                continue
+            lines.append("      internal_power () {")
+            lines += [_attribute_line(attribute, "        ") for attribute in entry.attributes
+                      if attribute.name in ("related_pin", "when")]
+            for name, (template, table) in internal[key].items():
+                lines += _table_lines(name, template, table, "        ")
+            lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines
@@ -387,12 +499,13 @@ def write_library(path, corner_name: str, state: str, cells: list, note: str,
 
     library = kit.read_liberty(corner_name)
     _check_units(library, corner_name)
+    scale = leakage_scale(library, corner_name)
     templates = _templates(library)
     name = library_name(corner_name, state)
 
     shapes, body = {}, []
     for record in cells:
-        body += _cell_lines(record, corner_name, state, templates, shapes)
+        body += _cell_lines(record, corner_name, state, templates, shapes, scale)
     lines = _header_lines(library, corner_name, name, note, list(remarks), shapes) + body + ["}"]
 
     path = Path(path)

@@ -41,6 +41,7 @@ class Bound:
     """Accuracy bound, the larger of a share of the value and an absolute figure."""
     share:    float
     absolute: float
+    unit:     str = "ns"
 
     def limit(self, value: float) -> float:
         return max(self.share * abs(value), self.absolute)
@@ -53,14 +54,16 @@ class Miss:
     simulated: float
     predicted: float
     limit:     float
+    unit:      str = "ns"
 
     @property
     def ratio(self) -> float:
         return abs(self.predicted - self.simulated) / self.limit
 
-    def describe(self, unit: str = "ns") -> str:
+    def describe(self) -> str:
         error = self.predicted - self.simulated
         share = 100.0 * error / self.simulated if self.simulated else math.inf
+        unit = self.unit
         return (f"{self.table} at slew {self.point[0]:g} load {self.point[1]:g}: "
                 f"interpolated {self.predicted:.6g} {unit} against {self.simulated:.6g} {unit} "
                 f"simulated ({share:+.2f}%, {self.ratio:.2f} of the bound)")
@@ -176,7 +179,7 @@ class Refinement:
             predicted = self._predicted(name, point)
             limit = bound.limit(simulated)
             if abs(predicted - simulated) > self.margin * limit:
-                misses.append(Miss(name, point, simulated, predicted, limit))
+                misses.append(Miss(name, point, simulated, predicted, limit, bound.unit))
         return misses
 
     def _check_centres(self) -> None:

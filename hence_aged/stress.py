@@ -119,7 +119,11 @@ def _probe_name(index: int, net: str) -> str:
     return f"op{index}_{net.lower()}"
 
 
-def _vector_block(index, vector, vdd, probes, ports) -> list[str]:
+def _current_name(index: int, source: str) -> str:
+    return f"ip{index}_{source.lower()}"
+
+
+def _vector_block(index, vector, vdd, probes, ports, supply) -> list[str]:
     lines = [f"* vector {index}: {vector_text(vector)}"]
     for pin, level in vector.items():
         lines.append(f"alter VIN_{pin} dc = {spice.number(vdd if level else 0.0)}")
@@ -130,12 +134,20 @@ def _vector_block(index, vector, vdd, probes, ports) -> list[str]:
         node = net if net in ports else f"xdut.{net}"
         lines.append(f"let {name} = v({node})")
         names.append(name)
+    for source in [supply] + [f"VIN_{pin}" for pin in vector]:
+        lines.append(f"let {_current_name(index, source)} = i({source})")
+        names.append(_current_name(index, source))
     lines.append("print " + " ".join(names))
     return lines
 
 
-def operating_points(cell: str, corner, folder, netlist_path=None) -> list[tuple[dict, dict]]:
-    """One ngspice run over every input vector, giving the voltage of each PMOS net."""
+def vector_runs(cell: str, corner, folder, netlist_path=None,
+                name: str | None = None) -> list[tuple[dict, dict, dict]]:
+    """One ngspice run over every input vector: PMOS net voltages and source currents.
+
+    Currents are keyed by source name, the supply and each input's VIN_<pin>,
+    and are negative while the source delivers them.
+    """
     folder = spice.prepare_folder(Path(folder))
     subcircuit = netlist.kit_subcircuit(cell)
     kit_cell = kit.kit_cell(corner.name, cell)
@@ -160,10 +172,13 @@ def operating_points(cell: str, corner, folder, netlist_path=None) -> list[tuple
                 probes.append(net)
 
     enumerated = vectors(kit_cell.inputs)
+    sources = [f"V{vdd_port}"] + [f"VIN_{pin}" for pin in kit_cell.inputs]
     blocks, expected = [], []
     for index, vector in enumerate(enumerated):
-        blocks.extend(_vector_block(index, vector, corner.vdd, probes, subcircuit.ports))
+        blocks.extend(_vector_block(index, vector, corner.vdd, probes, subcircuit.ports,
+                                    f"V{vdd_port}"))
         expected.extend(_probe_name(index, net) for net in probes)
+        expected.extend(_current_name(index, source) for source in sources)
 
     deck = spice.render(
         DECK,
@@ -179,12 +194,16 @@ def operating_points(cell: str, corner, folder, netlist_path=None) -> list[tuple
         ports=" ".join(subcircuit.ports),
         vectors="\n".join(blocks),
     )
-    values = spice.run_deck(folder, f"op_{cell}_{corner.name}", deck, expected)
+    values = spice.run_deck(folder, name or f"op_{cell}_{corner.name}", deck, expected)
 
-    points = []
-    for index, vector in enumerate(enumerated):
-        points.append((vector, {net: values[_probe_name(index, net)] for net in probes}))
-    return points
+    return [(vector, {net: values[_probe_name(index, net)] for net in probes},
+             {source: values[_current_name(index, source)] for source in sources})
+            for index, vector in enumerate(enumerated)]
+
+
+def operating_points(cell: str, corner, folder, netlist_path=None) -> list[tuple[dict, dict]]:
+    """Voltage of each PMOS net at every input vector."""
+    return [(vector, volts) for vector, volts, _ in vector_runs(cell, corner, folder, netlist_path)]
 
 
 # -- Duty cycles --------------------------------------------------------------

@@ -99,7 +99,8 @@ class PlanePool:
             sign = -1.0 if task.side.in_edge == "rise" else 1.0
             yield task, {(slew, load): {"delay":      0.02 + 0.1 * slew + 3.0 * load,
                                         "transition": 0.01 + 0.2 * slew + 5.0 * load,
-                                        "charge":     sign * 4.2e-15}
+                                        "charge":     sign * 4.2e-15,
+                                        "energy":     0.002 + 0.001 * slew + 0.01 * load}
                          for slew, load in task.points}, None
 
     def close(self):

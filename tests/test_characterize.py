@@ -8,8 +8,9 @@ import copy
 import pytest
 
 from hence_aged import kit
-from hence_aged.characterize import (CharacterizationError, SideState, count_side_states,
-                                     grid_groups_of, output_edge, runs_by_edge,
+from hence_aged.characterize import (ENERGY_BOUNDS, CharacterizationError, SideState,
+                                     count_side_states, drive_class, grid_groups_of,
+                                     internal_energy, output_edge, power_sides, runs_by_edge,
                                      sensitising_states, thresholds)
 
 CORNER = kit.DEFAULT_CORNER
@@ -130,10 +131,12 @@ def a221oi_a1_grid():
     return next(grid for grid in groups if grid.key == "A1->Y:rise")
 
 
-def fill(grid, delays, slews):
+def fill(grid, delays, slews, energies=None):
     point = (0.1, 0.01)
-    for side, delay, slew in zip(grid.sides, delays, slews):
-        grid.results[("fresh", side)] = {point: {"delay": delay, "transition": slew, "charge": 0.0}}
+    energies = energies or [0.0] * len(delays)
+    for side, delay, slew, energy in zip(grid.sides, delays, slews, energies):
+        grid.results[("fresh", side)] = {point: {"delay": delay, "transition": slew,
+                                                 "charge": 0.0, "energy": energy}}
     return grid.tables_at(point)
 
 
@@ -182,3 +185,72 @@ def test_missing_slew_threshold_refused(monkeypatch):
     changed_kit(monkeypatch, drop)
     with pytest.raises(kit.KitError, match="typ_1p20V_25C lacks slew_lower_threshold_pct_rise"):
         thresholds(CORNER)
+
+
+# -- Internal energy ----------------------------------------------------------
+
+def test_energy_of_a_rise_takes_off_the_load_charge_at_the_stop():
+    # 0.1 pF charged to 1.19 V, 4 fC more drawn, 10 pA leaking for 1 ns
+    energy = internal_energy(vdd=1.2, load_pf=0.1, out_edge="rise",
+                             supply_charge=-(0.1e-12 * 1.19 + 4e-15), quiet_current=-1e-11,
+                             end_time=1e-9, end_level=1.19)
+    assert energy == pytest.approx(1.2 * (4e-15 - 1e-20) * 1e12, rel=1e-9)
+
+
+def test_energy_of_a_fall_keeps_the_whole_supply_charge():
+    energy = internal_energy(vdd=1.2, load_pf=0.1, out_edge="fall", supply_charge=-4e-15,
+                             quiet_current=-1e-11, end_time=1e-9, end_level=0.012)
+    assert energy == pytest.approx(1.2 * (4e-15 - 1e-20) * 1e12, rel=1e-9)
+
+
+def test_charge_returned_to_the_supply_gives_negative_energy():
+    energy = internal_energy(vdd=1.2, load_pf=0.001, out_edge="fall", supply_charge=1e-15,
+                             quiet_current=0.0, end_time=1e-9, end_level=0.0)
+    assert energy == pytest.approx(-1.2e-3)
+
+
+def test_drive_class_from_the_name():
+    assert [drive_class(f"sg13g2_buf_{drive}") for drive in (1, 2, 4, 8, 16)] == \
+        ["standard", "standard", "high", "high", "high"]
+    with pytest.raises(CharacterizationError, match="sg13g2_nokit has no drive suffix"):
+        drive_class("sg13g2_nokit")
+
+
+def test_energy_bounds_join_the_refinement_by_class():
+    inverter = grid_groups_of(kit.kit_cell(CORNER, "sg13g2_inv_1"), ["fresh"], {}, check=True)
+    buffer = grid_groups_of(kit.kit_cell(CORNER, "sg13g2_buf_8"), ["fresh"], {}, check=True)
+    rise = next(grid for grid in inverter if grid.out_edge == "rise")
+    assert rise.refinement.bounds["fresh/power:A->Y:default/rise_power"] == ENERGY_BOUNDS["standard"]
+    assert ENERGY_BOUNDS["standard"].absolute == 0.5e-3
+    fall = next(grid for grid in buffer if grid.out_edge == "fall")
+    assert fall.refinement.bounds["fresh/power:A->X:default/fall_power"] == ENERGY_BOUNDS["high"]
+    assert ENERGY_BOUNDS["high"].absolute == 3e-3
+
+
+def test_power_when_group_takes_its_own_states():
+    grid = a221oi_a1_grid()
+    when_groups = [group for group in grid.power if group.when]
+    assert len(when_groups) == 3
+    for group in when_groups:
+        assert len(grid.members[group.key]) == 1
+    default = next(group for group in grid.power if group.when is None)
+    assert grid.members[default.key] == grid.sides
+
+
+def test_power_when_naming_its_related_pin_refused():
+    grid = a221oi_a1_grid()
+    group = copy.deepcopy(grid.power[0])
+    group.when = "A1 & A2"
+    with pytest.raises(CharacterizationError, match="names its own related pin"):
+        power_sides(group, grid.sides)
+
+
+def test_default_power_group_takes_the_mean_in_both_orders():
+    grid = a221oi_a1_grid()
+    for energies in ([0.001, 0.002, 0.006], [0.006, 0.002, 0.001]):
+        tables = fill(grid, [0.1, 0.2, 0.3], [0.4, 0.5, 0.6], energies)
+        assert tables["fresh/power:A1->Y:default/rise_power"] == pytest.approx(0.003)
+        for group in grid.power:
+            if group.when:
+                index = grid.sides.index(grid.members[group.key][0])
+                assert tables[f"fresh/{group.key}/rise_power"] == energies[index]

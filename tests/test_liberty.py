@@ -5,14 +5,16 @@
 
 import copy
 import json
+import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from hence_aged import kit, liberty, netlist
+from hence_aged import kit, liberty, netlist, power, stress
 from hence_aged.liberty import LibertyError
 
 CASES  = Path(__file__).parent / "cases" / "liberty"
@@ -35,14 +37,25 @@ def restated(records: list, corner: str = CORNER, state: str = "fresh") -> list:
 
 
 def made_up_record(cell: str, corner: str = CORNER) -> dict:
-    """Record for any kit cell, every arc holding the inv_1 case tables."""
+    """Record for any kit cell, every arc and power group holding the inv_1 case tables."""
     source = record("sg13g2_inv_1")
     kit_cell = kit.kit_cell(corner, cell)
     arcs = [{"output": group.output, "related_pin": group.related_pin, "when": group.when,
              "tables": copy.deepcopy(source["arcs"][0]["tables"])} for group in kit_cell.timing]
     pins = {pin: copy.deepcopy(source["pins"]["A"]) for pin in kit_cell.inputs}
+
+    # Input-pin groups have no related pin and are left out, as the build does
+    energy = source["power"][0]["tables"]
+    written = [{"pin": group.pin, "related_pin": group.related_pin, "when": group.when,
+                "tables": {name: copy.deepcopy(energy[name]) for name in group.tables}}
+               for group in kit_cell.power if group.related_pin is not None]
+    left_out = [{"group": group.key, "reason": "input-pin internal power is not built"}
+                for group in kit_cell.power if group.related_pin is None]
+
+    leakage = [{"when": power.when_text(vector), "watts": 4e-11 + 1e-12 * count}
+               for count, vector in enumerate(stress.vectors(kit_cell.inputs))]
     return {"cell": cell, "corner": corner, "state": "fresh", "arcs": arcs, "pins": pins,
-            "left_out": []}
+            "left_out": [], "power": written, "power_left_out": left_out, "leakage": leakage}
 
 
 def write(tmp_path, records, state="fresh", corner=CORNER, name="library.lib"):
@@ -76,6 +89,26 @@ def values(group) -> list:
 
 def arc_of(entry: dict, pin: str, when=None) -> dict:
     return next(arc for arc in entry["arcs"] if arc["related_pin"] == pin and arc["when"] == when)
+
+
+def power_of(entry: dict, pin: str) -> dict:
+    return next(item for item in entry["power"] if item["related_pin"] == pin)
+
+
+def internal_groups(cell, output: str, related_pin: str) -> list:
+    return [group for group in pin_group(cell, output).get_groups("internal_power")
+            if kit.unquote(group.get("related_pin")) == related_pin]
+
+
+def leakage_states(cell) -> list:
+    return [(kit.unquote(group.get("when")), float(group.get("value")))
+            for group in cell.get_groups("leakage_power")]
+
+
+def carries_power(path: Path) -> bool:
+    text = Path(path).read_text()
+    return all(word in text for word in ("cell_leakage_power", "leakage_power ()",
+                                         "internal_power ()", "rise_power", "fall_power"))
 
 
 # -- Header -------------------------------------------------------------------
@@ -380,12 +413,9 @@ def test_input_capacitance(tmp_path):
             assert group.get("fall_capacitance_range") == wanted["fall_capacitance_range"]
 
 
-def test_no_power_and_no_kit_numbers(tmp_path):
+def test_written_attributes_and_no_kit_numbers(tmp_path):
     path = sample(tmp_path)
     text = path.read_text()
-    cells = text[text.index("  cell ("):]
-    for word in ("leakage_power", "internal_power", "rise_power", "fall_power"):
-        assert word not in cells
     library = parsed(path)
     input_attributes = {"direction", "related_power_pin", "related_ground_pin", "max_transition",
                         "capacitance", "rise_capacitance", "fall_capacitance",
@@ -395,14 +425,20 @@ def test_no_power_and_no_kit_numbers(tmp_path):
     for name in SAMPLE:
         kit_cell = kit.kit_cell(CORNER, name)
         cell = cell_group(library, name)
-        assert {a.name for a in cell.attributes} == {"area", "cell_footprint"}
-        assert {group.group_name for group in cell.groups} == {"pg_pin", "pin"}
+        assert {a.name for a in cell.attributes} == {"area", "cell_footprint",
+                                                     "cell_leakage_power"}
+        assert {group.group_name for group in cell.groups} == {"leakage_power", "pg_pin", "pin"}
         for pin in cell.get_groups("pin"):
-            wanted = input_attributes if pin.args[0] in kit_cell.inputs else output_attributes
-            assert {a.name for a in pin.attributes} == wanted
-            assert {group.group_name for group in pin.groups} <= {"timing"}
-    # kit figures of nand2_1: pin A capacitance and the first cell_rise entry
-    assert "0.00288593" not in text and "0.022718" not in text
+            if pin.args[0] in kit_cell.inputs:
+                assert {a.name for a in pin.attributes} == input_attributes
+                assert not pin.groups
+            else:
+                assert {a.name for a in pin.attributes} == output_attributes
+                assert {group.group_name for group in pin.groups} == {"timing", "internal_power"}
+
+    # kit figures of nand2_1: pin A capacitance, first cell_rise, leakage and rise_power entries
+    for figure in ("0.00288593", "0.022718", "81.2456", "49.0589", "0.00166701"):
+        assert figure not in text, figure
 
 
 def test_cells_in_the_order_given(tmp_path):
@@ -418,6 +454,132 @@ def test_left_out_arc_is_not_written(tmp_path):
     cell = cell_group(library, "sg13g2_nand2_1")
     assert [timing_key(group) for group in pin_group(cell, "Y").get_groups("timing")] == [("A", None)]
     assert pin_group(cell, "B").get("capacitance") is not None
+
+
+# -- Internal power -----------------------------------------------------------
+
+def test_internal_power_round_trip(tmp_path):
+    library = parsed(sample(tmp_path))
+    for name in SAMPLE:
+        entry = record(name)
+        cell = cell_group(library, name)
+        kit_cell = kit.kit_cell(CORNER, name)
+        assert [(group.pin, group.related_pin) for group in kit_cell.power] == \
+               [(item["pin"], item["related_pin"]) for item in entry["power"]]
+        for item in entry["power"]:
+            groups = internal_groups(cell, item["pin"], item["related_pin"])
+            assert len(groups) == 1
+            assert groups[0].get("when") is None
+            rise, fall = item["tables"]["rise_power"], item["tables"]["fall_power"]
+            assert rise["values"] != fall["values"]
+            for table_name, table in (("rise_power", rise), ("fall_power", fall)):
+                written = groups[0].get_group(table_name)
+                assert kit.parse_index(written.get("index_1")) == table["index_1"]
+                assert kit.parse_index(written.get("index_2")) == table["index_2"]
+                assert values(written) == table["values"]
+        for pin in kit_cell.inputs:
+            assert not pin_group(cell, pin).get_groups("internal_power")
+
+
+def test_internal_power_structure_is_the_kits(tmp_path):
+    library = parsed(write(tmp_path, [made_up_record("sg13g2_mux2_1"),
+                                      made_up_record("sg13g2_a221oi_1")]))
+    for name in ("sg13g2_mux2_1", "sg13g2_a221oi_1"):
+        kit_cell = kit.kit_cell(CORNER, name)
+        cell = cell_group(library, name)
+        for kit_pin in kit_cell.group.get_groups("pin"):
+            pin = pin_group(cell, kit_pin.args[0])
+            kit_groups = [group for group in kit_pin.get_groups("internal_power")
+                          if group.get("related_pin") is not None]
+            groups = pin.get_groups("internal_power")
+            assert [[(a.name, str(a.value)) for a in group.attributes] for group in groups] == \
+                   [[(a.name, str(a.value)) for a in group.attributes] for group in kit_groups]
+            assert [[table.group_name for table in group.groups] for group in groups] == \
+                   [[table.group_name for table in group.groups] for group in kit_groups]
+    assert any(group.when for group in kit.kit_cell(CORNER, "sg13g2_mux2_1").power
+               if group.related_pin is not None)
+
+
+def test_refined_power_table_names_its_own_template(tmp_path):
+    entry = record("sg13g2_inv_1")
+    slews = [0.02, 0.1, 0.5, 2.5]
+    loads = [0.001, 0.01, 0.05, 0.15, 0.3]
+    for offset, name in ((0.004, "rise_power"), (0.002, "fall_power")):
+        entry["power"][0]["tables"][name] = {
+            "index_1": slews, "index_2": loads,
+            "values": [[offset + 0.0001 * i + 0.00001 * j for j in range(5)] for i in range(4)]}
+    library = parsed(write(tmp_path, [entry]))
+
+    energy = internal_groups(cell_group(library, "sg13g2_inv_1"), "Y", "A")[0]
+    assert energy.get_group("rise_power").args == ["POWER_4x5"]
+    assert energy.get_group("fall_power").args == ["POWER_4x5"]
+    template = library.get_group("power_lut_template", "POWER_4x5")
+    assert str(template.get("variable_1")) == "input_transition_time"
+    assert str(template.get("variable_2")) == "total_output_net_capacitance"
+    assert kit.parse_index(template.get("index_1")) == slews
+    assert kit.parse_index(template.get("index_2")) == loads
+    assert not library.get_groups("lu_table_template", "TIMING_DELAY_4x5")
+    timing_template = library.get_group("lu_table_template", "TIMING_DELAY_3x3")
+    assert str(timing_template.get("variable_1")) == "input_net_transition"
+
+
+def test_kit_power_template_kept_where_sizes_agree(tmp_path):
+    entry = record("sg13g2_inv_1")
+    slews = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.5]
+    loads = [0.001, 0.002, 0.01, 0.03, 0.08, 0.15, 0.3]
+    for offset, name in ((0.004, "rise_power"), (0.002, "fall_power")):
+        entry["power"][0]["tables"][name] = {
+            "index_1": slews, "index_2": loads,
+            "values": [[offset + 0.0001 * i + 0.00001 * j for j in range(7)] for i in range(7)]}
+    library = parsed(write(tmp_path, [entry]))
+
+    energy = internal_groups(cell_group(library, "sg13g2_inv_1"), "Y", "A")[0]
+    assert energy.get_group("rise_power").args == ["POWER_7x7ds1"]
+    assert energy.get_group("fall_power").args == ["POWER_7x7ds1"]
+    assert kit.parse_index(energy.get_group("rise_power").get("index_2")) == loads
+    assert not library.get_groups("power_lut_template", "POWER_7x7")
+
+
+def test_left_out_power_group_is_not_written(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["power"] = [item for item in entry["power"] if item["related_pin"] != "B"]
+    entry["power_left_out"] = [{"group": "power:B->Y:default", "reason": "fall_power missed 4%"}]
+    library = parsed(write(tmp_path, [entry]))
+    cell = cell_group(library, "sg13g2_nand2_1")
+    written = pin_group(cell, "Y").get_groups("internal_power")
+    assert [kit.unquote(group.get("related_pin")) for group in written] == ["A"]
+    assert len(pin_group(cell, "Y").get_groups("timing")) == 2
+
+
+# -- Leakage ------------------------------------------------------------------
+
+def test_leakage_states_in_the_header_unit(tmp_path):
+    library = parsed(sample(tmp_path))
+    assert kit.unquote(library.get("leakage_power_unit")) == "1pW"
+    for name in SAMPLE:
+        entry = record(name)
+        cell = cell_group(library, name)
+        wanted = [(item["when"], float(f"{item['watts'] / 1e-12:.6g}"))
+                  for item in entry["leakage"]]
+        assert leakage_states(cell) == wanted
+        assert len(wanted) == 2 ** len(kit.kit_cell(CORNER, name).inputs)
+        mean = math.fsum(item["watts"] for item in entry["leakage"]) / len(entry["leakage"])
+        assert cell.get("cell_leakage_power") == pytest.approx(mean / 1e-12, rel=1e-6)
+
+
+def test_leakage_by_hand(tmp_path):
+    entry = record("sg13g2_inv_1")
+    assert entry["leakage"] == [{"when": "!A", "watts": 8.2e-11}, {"when": "A", "watts": 4.6e-11}]
+    cell = cell_group(parsed(write(tmp_path, [entry])), "sg13g2_inv_1")
+    assert leakage_states(cell) == [("!A", 82.0), ("A", 46.0)]
+    assert cell.get("cell_leakage_power") == 64
+
+
+def test_leakage_just_above_zero_is_written(tmp_path):
+    entry = record("sg13g2_inv_1")
+    entry["leakage"][1]["watts"] = 1e-18
+    cell = cell_group(parsed(write(tmp_path, [entry])), "sg13g2_inv_1")
+    assert leakage_states(cell) == [("!A", 82.0), ("A", 1e-06)]
 
 
 # -- Bad records --------------------------------------------------------------
@@ -538,6 +700,109 @@ def test_output_without_a_timing_arc_fails(tmp_path):
         write(tmp_path, [entry])
 
 
+# -- Bad power records --------------------------------------------------------
+
+def test_power_for_a_pin_without_a_kit_group_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    power_of(entry, "B")["related_pin"] = "C"
+    with pytest.raises(LibertyError, match=re.escape(
+            "sg13g2_nand2_1 internal power power:C->Y:default matches no internal_power group")):
+        write(tmp_path, [entry])
+
+
+def test_power_group_twice_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["power"].append(copy.deepcopy(power_of(entry, "A")))
+    with pytest.raises(LibertyError, match="internal power power:A->Y:default appears twice"):
+        write(tmp_path, [entry])
+
+
+def test_kit_power_group_neither_written_nor_left_out_fails(tmp_path):
+    entry = record("sg13g2_nor3_1")
+    entry["power"] = [item for item in entry["power"] if item["related_pin"] != "C"]
+    with pytest.raises(LibertyError,
+                       match="sg13g2_nor3_1 record neither holds nor leaves out "
+                             "power:C->Y:default"):
+        write(tmp_path, [entry])
+
+
+def test_power_group_written_and_left_out_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["power_left_out"] = [{"group": "power:A->Y:default", "reason": "rise_power missed 4%"}]
+    with pytest.raises(LibertyError,
+                       match="internal power power:A->Y:default is both written and left out"):
+        write(tmp_path, [entry])
+
+
+def test_left_out_power_naming_no_kit_group_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["power_left_out"] = [{"group": "power:C->Y:default", "reason": "none"}]
+    with pytest.raises(LibertyError,
+                       match="left-out internal power power:C->Y:default matches no "
+                             "internal_power group"):
+        write(tmp_path, [entry])
+
+
+def test_power_tables_without_rise_power_fail(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    del power_of(entry, "B")["tables"]["rise_power"]
+    with pytest.raises(LibertyError, match=re.escape(
+            "internal power power:B->Y:default: tables missing ['rise_power']")):
+        write(tmp_path, [entry])
+
+
+@pytest.mark.parametrize("change", [
+    lambda entry: entry.pop("leakage"),
+    lambda entry: entry.update(leakage=[]),
+])
+def test_missing_leakage_fails(tmp_path, change):
+    entry = record("sg13g2_nand2_1")
+    change(entry)
+    with pytest.raises(LibertyError, match="sg13g2_nand2_1 record has no leakage states"):
+        write(tmp_path, [entry])
+
+
+@pytest.mark.parametrize("when", ["A&&B", "A|B"])
+def test_garbled_leakage_when_fails(tmp_path, when):
+    entry = record("sg13g2_nand2_1")
+    entry["leakage"][3]["when"] = when
+    with pytest.raises(LibertyError, match=re.escape(
+            f"sg13g2_nand2_1 leakage: when {when!r} is not a product of input levels")):
+        write(tmp_path, [entry])
+
+
+def test_leakage_when_naming_the_output_fails(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["leakage"][3]["when"] = "A&B&Y"
+    with pytest.raises(LibertyError, match="names Y, which is not an input"):
+        write(tmp_path, [entry])
+
+
+def test_two_leakage_entries_for_one_vector_fail(tmp_path):
+    entry = record("sg13g2_nand2_1")
+    entry["leakage"][2]["when"] = "B&!A"
+    with pytest.raises(LibertyError,
+                       match="leakage states '!A&B' and 'B&!A' are the same vector"):
+        write(tmp_path, [entry])
+
+
+def test_leakage_one_vector_short_fails(tmp_path):
+    entry = record("sg13g2_nor3_1")
+    entry["leakage"].pop(5)
+    with pytest.raises(LibertyError, match="sg13g2_nor3_1 has 7 leakage states, not one for "
+                                           "each of the 8 input vectors"):
+        write(tmp_path, [entry])
+
+
+@pytest.mark.parametrize("watts", [0.0, 0, -4.3e-11, float("nan"), "4.3e-11", True])
+def test_leakage_that_is_not_positive_watts_fails(tmp_path, watts):
+    entry = record("sg13g2_nand2_1")
+    entry["leakage"][2]["watts"] = watts
+    with pytest.raises(LibertyError, match=re.escape(
+            f"sg13g2_nand2_1 leakage at A&!B must be a positive number of watts: {watts!r}")):
+        write(tmp_path, [entry])
+
+
 # -- OpenSTA and Yosys --------------------------------------------------------
 
 def opensta_problems(path: Path, folder: Path, cells: int) -> list:
@@ -572,11 +837,14 @@ def yosys_problems(path: Path, folder: Path, cells: int) -> list:
 
 
 def test_opensta_reads_the_library(tmp_path):
-    assert opensta_problems(sample(tmp_path), tmp_path, len(SAMPLE)) == []
+    path = sample(tmp_path)
+    assert carries_power(path)
+    assert opensta_problems(path, tmp_path, len(SAMPLE)) == []
 
 
 def test_opensta_reads_conditional_arcs(tmp_path):
     path = write(tmp_path, [made_up_record(cell) for cell in kit.DEFAULT_CELLS])
+    assert carries_power(path)
     assert opensta_problems(path, tmp_path, len(kit.DEFAULT_CELLS)) == []
 
 
@@ -590,6 +858,19 @@ def test_opensta_check_catches_a_short_axis(tmp_path):
     assert any("Warning" in line for line in problems)
 
 
+@pytest.mark.parametrize("anchor, old, new", [
+    ("rise_power (POWER_3x3)", 'index_1 ("0.02, 0.3, 2.5");', 'index_1 ("0.02, 0.3");'),
+    ("cell (sg13g2_nand2_1)", 'when : "!A&!B";', 'when : "!A&!Q";'),
+])
+def test_opensta_check_catches_a_garbled_power_group(tmp_path, anchor, old, new):
+    text = sample(tmp_path).read_text()
+    start = text.index(old, text.index(anchor))
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text[:start] + new + text[start + len(old):])
+    problems = opensta_problems(garbled, tmp_path, len(SAMPLE))
+    assert any("Warning" in line for line in problems)
+
+
 def test_opensta_check_catches_an_error(tmp_path):
     path = sample(tmp_path)
     garbled = tmp_path / "garbled.lib"
@@ -598,7 +879,15 @@ def test_opensta_check_catches_an_error(tmp_path):
 
 
 def test_yosys_reads_the_library(tmp_path):
-    assert yosys_problems(sample(tmp_path), tmp_path, len(SAMPLE)) == []
+    path = sample(tmp_path)
+    assert carries_power(path)
+    assert yosys_problems(path, tmp_path, len(SAMPLE)) == []
+
+
+def test_yosys_reads_conditional_arcs(tmp_path):
+    path = write(tmp_path, [made_up_record(cell) for cell in kit.DEFAULT_CELLS])
+    assert carries_power(path)
+    assert yosys_problems(path, tmp_path, len(kit.DEFAULT_CELLS)) == []
 
 
 def test_yosys_check_catches_a_truncated_file(tmp_path):

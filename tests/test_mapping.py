@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from hence_aged import kit, liberty, mapping
+from hence_aged import kit, liberty, mapping, power, stress
 from hence_aged.mapping import MappingError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -62,6 +62,11 @@ def test_maps_with_the_eight_cells(tmp_path):
                       "when": group.when, "tables": source["arcs"][0]["tables"]}
                      for group in kit_cell.timing],
             "pins": {pin: source["pins"]["A"] for pin in kit_cell.inputs},
+            "power": [],
+            "power_left_out": [{"group": group.key, "reason": "mapping reads no power"}
+                               for group in kit_cell.power],
+            "leakage": [{"when": power.when_text(vector), "watts": 5e-11}
+                        for vector in stress.vectors(kit_cell.inputs)],
         })
     path = liberty.write_library(tmp_path / "eight.lib", CORNER, "fresh", records,
                                  "hence-aged build --corner typ_1p20V_25C")

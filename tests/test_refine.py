@@ -206,6 +206,20 @@ def test_worst_miss_in_both_orders():
         assert refinement.worst_miss() is large
 
 
+def test_energy_miss_names_its_unit():
+    refinement = Refinement([0.0, 1.0], [0.0, 1.0],
+                            {"e": Bound(share=0.0, absolute=0.5e-3, unit="pJ")})
+    for point in refinement.wanted():
+        refinement.supply(point, {"e": 0.004})
+    refinement.advance()
+    centre = refinement.wanted()[0]
+    refinement.supply(centre, {"e": 0.005})
+    refinement.advance()
+    text = refinement.worst_miss().describe()
+    assert "interpolated 0.004 pJ against 0.005 pJ simulated" in text
+    assert "(-20.00%, 2.00 of the bound)" in text
+
+
 def centre_against_plane(simulated):
     """Grid of ones, so the bilinear prediction at the centre is 1.0."""
     refinement = Refinement([0.0, 1.0], [0.0, 1.0], {"t": Bound(share=0.05, absolute=0.0)})
