@@ -18,7 +18,7 @@ SAMPLE_BUILD   := -m hence_aged build --profile $(SAMPLE_PROFILE) --cells $(SAMP
 export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
-.PHONY: library check venv sample rebuild-aged reference chain tests signoff samples
+.PHONY: library check venv sample rebuild-aged reference chain checks tests signoff samples
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -50,6 +50,10 @@ reference: | $(VENV)/installed
 chain: | $(VENV)/installed
 	$(PY) -m hence_aged chain --profile $(SAMPLE_PROFILE) --out $(SAMPLE_OUT)
 
+checks: | $(VENV)/installed
+	$(PY) -m hence_aged check --lib $(SAMPLE_OUT)/lib/*.lib --netlists build/netlists \
+		--out $(SAMPLE_OUT) --jobs $(JOBS)
+
 samples: sample
 	cp $(SAMPLE_OUT)/lib/*.lib libraries/
 
@@ -59,4 +63,4 @@ tests: | $(VENV)/installed
 signoff:
 	signoff run signoff/sample.toml
 
-check: sample tests signoff
+check: sample checks tests signoff

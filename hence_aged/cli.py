@@ -65,6 +65,14 @@ def parser() -> argparse.ArgumentParser:
     chain.add_argument("--corner", default=kit.DEFAULT_CORNER)
     chain.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
     chain.add_argument("--out", default="build", help="build folder holding lib/")
+
+    check = commands.add_parser("check", help="compare written internal power, pin capacitance "
+                                              "and leakage with direct ngspice runs")
+    check.add_argument("--lib", nargs="+", required=True, help="written libraries")
+    check.add_argument("--netlists", default=str(Path("build") / "netlists"),
+                       help="folder of the simulated netlists (default %(default)s)")
+    check.add_argument("--out", default="build", help="folder for report/ and runs/")
+    check.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
     return top
 
 
@@ -126,6 +134,18 @@ def _chain(args) -> int:
     return 0 if passed else 1
 
 
+def _check(args) -> int:
+    from hence_aged import checks
+
+    if args.jobs < 1:
+        raise SystemExit("hence-aged: --jobs must be at least 1")
+    report = checks.check_libraries(args.lib, Path(args.netlists), Path(args.out), args.jobs)
+    print("\n".join(report.lines()))
+    for path in checks.write_report(report, Path(args.out)):
+        print(f"wrote {path}")
+    return 0 if report.passed else 1
+
+
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
@@ -135,6 +155,8 @@ def main(argv=None) -> int:
             return _reference(args)
         if args.command == "chain":
             return _chain(args)
+        if args.command == "check":
+            return _check(args)
     except (ProfileError, kit.KitError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 2

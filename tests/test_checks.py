@@ -1,0 +1,407 @@
+# -----------------------------------------------------------------------------
+# test_checks.py
+# Written power and capacitance against direct runs
+# -----------------------------------------------------------------------------
+
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from hence_aged import checks, cli, kit, netlist, spice
+from hence_aged.checks import (CapacitanceComparison, CheckError, EnergyComparison,
+                               LeakageComparison, LeakageState, MeanComparison, ScreenComparison)
+
+ROOT    = Path(__file__).resolve().parent.parent
+FRESH   = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+LIBRARY = "sg13g2_stdcell_typ_1p20V_25C_fresh"
+CORNER  = kit.DEFAULT_CORNER
+INV     = "sg13g2_inv_1"
+BUF     = "sg13g2_buf_8"
+
+
+def edited(tmp_path: Path, old: str, new: str, name: str = "edited.lib") -> Path:
+    text = FRESH.read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def inverter_value(pattern: str) -> str:
+    """First match of a pattern inside sg13g2_inv_1 of the committed library."""
+    text = FRESH.read_text()
+    match = re.compile(pattern).search(text, text.index(f"cell ({INV})"))
+    assert match is not None, pattern
+    return match.group(1)
+
+
+def inverter_block(text: str, opening: str) -> tuple:
+    """Start and end of the first group that opens with this line inside sg13g2_inv_1."""
+    start = text.index(opening, text.index(f"cell ({INV})"))
+    indent = text[text.rindex("\n", 0, start) + 1:start]
+    end = text.index(f"\n{indent}}}\n", start) + len(indent) + 3
+    return start - len(indent), end
+
+
+# -- Energy -------------------------------------------------------------------
+
+def energy(cell: str, written: float, direct: float = 5e-3) -> EnergyComparison:
+    return EnergyComparison(LIBRARY, "fresh", cell, "A->Y", "rise_power", (0.1, 0.01),
+                            written, direct)
+
+
+def test_standard_energy_bound_just_past():
+    assert energy(INV, 5e-3 + 0.49e-3).passed
+    assert energy(INV, 5e-3 - 0.49e-3).passed
+    assert not energy(INV, 5e-3 + 0.51e-3).passed
+    assert not energy(INV, 5e-3 - 0.51e-3).passed
+
+
+def test_high_energy_bound_just_past():
+    assert energy(BUF, 5e-3 + 2.9e-3).passed
+    assert energy(BUF, 5e-3 - 2.9e-3).passed
+    assert not energy(BUF, 5e-3 + 3.1e-3).passed
+    assert not energy(BUF, 5e-3 - 3.1e-3).passed
+
+
+def test_energy_bound_follows_drive():
+    assert energy(BUF, 6e-3).passed
+    assert not energy(INV, 6e-3).passed
+
+
+def test_worst_energy_per_class_in_both_orders():
+    small_inv, large_inv = energy(INV, 5.1e-3), energy(INV, 5.3e-3)
+    small_buf, large_buf = energy(BUF, 6e-3), energy(BUF, 7e-3)
+    for items in ([small_inv, large_inv, small_buf, large_buf],
+                  [large_buf, small_buf, large_inv, small_inv]):
+        worst = checks.worst_by_class(items)
+        assert list(worst) == ["standard", "high"]
+        assert worst["standard"] is large_inv
+        assert worst["high"] is large_buf
+
+
+def test_group_line_shows_the_worst_point_in_both_orders():
+    small, large = energy(INV, 5.1e-3), energy(INV, 5.3e-3)
+    for items in ([small, large], [large, small]):
+        lines = checks.group_lines(items)
+        assert len(lines) == 1
+        assert "error +0.3000 fJ" in lines[0] and lines[0].endswith("worst of 2 points")
+
+
+# -- Capacitance --------------------------------------------------------------
+
+def capacitance(written: float, direct: float = 3.7e-3) -> CapacitanceComparison:
+    return CapacitanceComparison(LIBRARY, "fresh", INV, "A", "rise", (0.2, 0.001), written, direct)
+
+
+def test_capacitance_bound_just_past_both_signs():
+    assert capacitance(3.7e-3 * 1.049).passed
+    assert capacitance(3.7e-3 * 0.951).passed
+    assert not capacitance(3.7e-3 * 1.051).passed
+    assert not capacitance(3.7e-3 * 0.949).passed
+
+
+def test_worst_capacitance_in_both_orders():
+    small, large = capacitance(3.7e-3 * 1.01), capacitance(3.7e-3 * 0.97)
+    assert checks.worst([small, large]) is large
+    assert checks.worst([large, small]) is large
+    with pytest.raises(CheckError, match="no comparison was made"):
+        checks.worst([])
+
+
+def test_capacitance_point_lies_off_the_grid():
+    slews = [0.0186, 0.04239, 0.0695, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    slew, load = checks.capacitance_point(slews + [1.885, 0.0186], [0.001, 0.001])
+    assert slew == pytest.approx(0.174 + 0.37 * (0.3294 - 0.174))
+    assert slew != pytest.approx(0.5 * (0.174 + 0.3294))
+    assert load == 0.001
+
+
+def test_capacitance_point_takes_the_smallest_load_in_both_orders():
+    slews = [0.02, 0.1, 0.5]
+    assert checks.capacitance_point(slews, [0.001, 0.002])[1] == 0.001
+    assert checks.capacitance_point(slews, [0.002, 0.001])[1] == 0.001
+
+
+def test_capacitance_point_needs_two_slews():
+    with pytest.raises(CheckError, match="needs two slew indexes and a load index"):
+        checks.capacitance_point([0.1], [0.001])
+
+
+# -- AC screen ----------------------------------------------------------------
+
+def screen(ratio: float) -> ScreenComparison:
+    return ScreenComparison(LIBRARY, "fresh", INV, "A", (), 3.7e-3, 3.7e-3 * ratio)
+
+
+def test_screen_bounds_just_past():
+    assert not screen(0.59).passed
+    assert screen(0.61).passed
+    assert screen(1.39).passed
+    assert not screen(1.41).passed
+
+
+def test_screen_ratio_range_in_both_orders():
+    low, high = screen(0.7), screen(0.9)
+    assert checks.ratio_range([low, high]) == (low, high)
+    assert checks.ratio_range([high, low]) == (low, high)
+
+
+def test_first_sensitising_state():
+    nand2 = kit.kit_cell(CORNER, "sg13g2_nand2_1")
+    nor3 = kit.kit_cell(CORNER, "sg13g2_nor3_1")
+    assert checks.first_sensitising(nand2, "A", "Y") == (("B", 1),)
+    assert checks.first_sensitising(nor3, "B", "Y") == (("A", 0), ("C", 0))
+
+
+def test_ac_sign_on_a_plain_capacitor(tmp_path):
+    include = netlist.write_netlist(tmp_path / f"{INV}.sp", netlist.fresh_copy(INV),
+                                    f"{INV} fresh, included but not placed")
+    deck = checks.screen_deck(kit.corner(CORNER), str(include), "A", (), "CPIN A 0 5f",
+                              "plain 5 fF capacitor")
+    values = spice.run_deck(spice.prepare_folder(tmp_path / "run"), "plain_capacitor", deck,
+                            checks.SCREEN_NAMES)
+    assert checks.ac_capacitance(values["current_imag"], checks.SCREEN_HZ) == \
+        pytest.approx(5e-15, rel=0.01)
+
+
+# -- Leakage ------------------------------------------------------------------
+
+def leakage(written: float, direct_pw: float = 80.0) -> LeakageComparison:
+    return LeakageComparison(LIBRARY, "fresh", INV, "A", written, 1e-12, direct_pw * 1e-12)
+
+
+def test_leakage_bound_just_past_both_signs():
+    assert leakage(80.0 * 1.049).passed
+    assert leakage(80.0 * 0.951).passed
+    assert not leakage(80.0 * 1.051).passed
+    assert not leakage(80.0 * 0.949).passed
+
+
+def test_leakage_in_the_library_unit():
+    assert LeakageComparison(LIBRARY, "fresh", INV, "A", 0.08, 1e-9, 80e-12).passed
+    assert not LeakageComparison(LIBRARY, "fresh", INV, "A", 80.0, 1e-9, 80e-12).passed
+
+
+def mean(written: float) -> MeanComparison:
+    return MeanComparison(LIBRARY, "fresh", INV, written, 60.0, 2, 1e-12)
+
+
+def test_cell_leakage_mean_bound_just_past_both_signs():
+    assert mean(60.0 * 1.0009).passed
+    assert mean(60.0 * 0.9991).passed
+    assert not mean(60.0 * 1.0011).passed
+    assert not mean(60.0 * 0.9989).passed
+
+
+def test_largest_leakage_state_in_both_orders():
+    low = LeakageState("!A", {"A": 0}, 40.66)
+    high = LeakageState("A", {"A": 1}, 79.53)
+    assert checks.largest_state([low, high]) is high
+    assert checks.largest_state([high, low]) is high
+    with pytest.raises(CheckError, match="no leakage state to pick from"):
+        checks.largest_state([])
+
+
+# -- Reading libraries --------------------------------------------------------
+
+def test_committed_library_read():
+    library = checks.read_library(FRESH)
+    assert (library.corner, library.state, library.unit_watts) == (CORNER, "fresh", 1e-12)
+    assert list(library.cells) == [INV, "sg13g2_nand2_1", "sg13g2_nor3_1", BUF]
+    inverter = library.cells[INV]
+    assert [table.name for table in inverter.power] == ["rise_power", "fall_power"]
+    capacitance = inverter_value(r"\n      capacitance : ([^;]+);")
+    assert inverter.pins["A"].capacitance == pytest.approx(float(capacitance))
+    leakage = {when: float(inverter_value(rf'value : ([^;]+);\n\s+when : "{re.escape(when)}";'))
+               for when in ("!A", "A")}
+    assert {state.when: state.value for state in inverter.leakage} == leakage
+    assert leakage["!A"] != leakage["A"]
+
+
+def test_missing_library_refused(tmp_path):
+    with pytest.raises(CheckError, match=r"library .*none\.lib is missing"):
+        checks.read_library(tmp_path / "none.lib")
+
+
+def test_cell_without_internal_power_refused(tmp_path):
+    text = FRESH.read_text()
+    start, end = inverter_block(text, "internal_power () {")
+    path = tmp_path / "no_power.lib"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(CheckError, match=f"{LIBRARY} {INV} has no internal_power group"):
+        checks.read_library(path)
+
+
+def test_cell_without_leakage_refused(tmp_path):
+    text = FRESH.read_text()
+    for _ in range(2):
+        start, end = inverter_block(text, "leakage_power () {")
+        text = text[:start] + text[end:]
+    path = tmp_path / "no_leakage.lib"
+    path.write_text(text)
+    with pytest.raises(CheckError, match=f"{LIBRARY} {INV} has no leakage_power group"):
+        checks.read_library(path)
+
+
+def test_garbled_leakage_value_refused(tmp_path):
+    path = edited(tmp_path, "value : 40.6588;", "value : 4o.6588;")
+    with pytest.raises(CheckError, match=r"sg13g2_inv_1 leakage_power value at !A '4o\.6588' "
+                                         r"is not a number"):
+        checks.read_library(path)
+
+
+def test_garbled_capacitance_refused(tmp_path):
+    value = inverter_value(r"\n      capacitance : ([^;]+);")
+    garbled = value[:4] + "x" + value[4:]
+    path = edited(tmp_path, f"capacitance : {value};", f"capacitance : {garbled};")
+    with pytest.raises(CheckError, match=rf"sg13g2_inv_1 pin A capacitance '{re.escape(garbled)}' "
+                                         r"is not a number"):
+        checks.read_library(path)
+
+
+def test_garbled_power_table_refused(tmp_path):
+    row = inverter_value(r'rise_power \(\S+\) \{\s*index_1 \("[^"]*"\);\s*'
+                         r'index_2 \("[^"]*"\);\s*values \( \\\s*"([^,]+, [^,]+),')
+    first, second = row.split(", ")
+    path = edited(tmp_path, f'"{first}, {second},', f'"{first}, {second[:3]}x{second[3:]},')
+    with pytest.raises(CheckError, match=r"sg13g2_inv_1 A->Y rise_power cannot be read"):
+        checks.read_library(path)
+
+
+def test_garbled_when_refused(tmp_path):
+    path = edited(tmp_path, 'when : "A";', 'when : "A&&";')
+    with pytest.raises(CheckError, match=r"sg13g2_inv_1 leakage_power: when 'A&&' is not a "
+                                         r"product of input levels"):
+        checks.read_library(path)
+
+
+def test_when_naming_a_stranger_refused(tmp_path):
+    path = edited(tmp_path, 'when : "A";', 'when : "Q";')
+    with pytest.raises(CheckError, match=r"names Q, which is not an input"):
+        checks.read_library(path)
+
+
+def test_unparsable_library_refused(tmp_path):
+    path = edited(tmp_path, f"cell ({INV}) {{", f"cell ({INV}) {{ {{")
+    with pytest.raises(CheckError, match=r"edited\.lib cannot be parsed"):
+        checks.read_library(path)
+
+
+def test_wrong_kit_library_refused(tmp_path):
+    path = edited(tmp_path, f"library ({LIBRARY})", "library (nokit_stdcell_typ_1p20V_25C_fresh)")
+    with pytest.raises(CheckError, match="library name nokit_stdcell_typ_1p20V_25C_fresh names "
+                                         "no kit corner"):
+        checks.read_library(path)
+
+
+def test_wrong_time_unit_refused(tmp_path):
+    path = edited(tmp_path, 'time_unit : "1ns";', 'time_unit : "1ps";')
+    with pytest.raises(CheckError, match="the checks need 1ns, 1pf and 1V"):
+        checks.read_library(path)
+
+
+def test_garbled_leakage_unit_refused(tmp_path):
+    path = edited(tmp_path, 'leakage_power_unit : "1pW";', 'leakage_power_unit : "3pW";')
+    with pytest.raises(CheckError, match=r"leakage_power_unit '3pW' is not 1, 10 or 100"):
+        checks.read_library(path)
+
+
+# -- Failures in a check run --------------------------------------------------
+
+def test_unknown_check_refused(tmp_path):
+    with pytest.raises(CheckError, match=r"unknown checks \['timing'\]"):
+        checks.check_libraries([FRESH], tmp_path, tmp_path, 1, kinds=["timing"])
+
+
+def test_no_jobs_refused(tmp_path):
+    with pytest.raises(CheckError, match="jobs must be at least 1"):
+        checks.check_libraries([FRESH], tmp_path, tmp_path, 0)
+
+
+def test_missing_library_fails_every_check(tmp_path):
+    report = checks.check_libraries([tmp_path / "none.lib"], tmp_path, tmp_path, 1)
+    assert not report.passed
+    assert not any(report.check_passed(kind) for kind in checks.CHECKS)
+    assert any("none.lib is missing" in line for line in report.lines())
+
+
+def test_missing_netlist_fails(tmp_path):
+    report = checks.check_libraries([FRESH], tmp_path / "netlists", tmp_path, 1, cells=[INV])
+    assert not report.passed
+    assert report.comparisons == {kind: [] for kind in checks.CHECKS}
+    assert any(f"{INV}.sp of {LIBRARY} {INV} is missing" in line for line in report.lines())
+
+
+def test_cell_absent_from_library_fails(tmp_path):
+    report = checks.check_libraries([FRESH], tmp_path, tmp_path, 1, cells=["sg13g2_xor2_1"])
+    assert not report.passed
+    assert f"FAIL inputs: library {LIBRARY} lacks sg13g2_xor2_1" in report.lines()
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    broken = tmp_path / "netlists" / LIBRARY / f"{INV}.sp"
+    broken.parent.mkdir(parents=True)
+    broken.write_text("* a netlist without its subcircuit\n")
+    report = checks.check_libraries([FRESH], tmp_path / "netlists", tmp_path / "out", 1,
+                                    cells=[INV], kinds=["screen"])
+    assert not report.passed and not report.comparisons["screen"]
+    failures = [line for line in report.lines() if line.startswith("FAIL screen")]
+    assert len(failures) == 1 and "ngspice" in failures[0]
+
+
+def test_cli_exits_one_and_writes_report(tmp_path, capsys):
+    code = cli.main(["check", "--lib", str(tmp_path / "none.lib"), "--netlists",
+                     str(tmp_path), "--out", str(tmp_path / "out"), "--jobs", "1"])
+    assert code == 1
+    assert "CHECKS FAIL" in capsys.readouterr().out
+    data = json.loads((tmp_path / "out" / "report" / "checks.json").read_text())
+    assert data["passed"] is False and "none.lib is missing" in data["inputs"][0]["message"]
+    assert "CHECKS FAIL" in (tmp_path / "out" / "report" / "checks.txt").read_text()
+
+
+# -- Runs on sg13g2_inv_1 -----------------------------------------------------
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory) -> Path:
+    root = tmp_path_factory.mktemp("netlists")
+    netlist.write_netlist(root / LIBRARY / f"{INV}.sp", netlist.fresh_copy(INV),
+                          f"{INV} fresh, unchanged kit subcircuit")
+    return root
+
+
+def inverter_report(netlists: Path, tmp_path: Path, kind: str):
+    report = checks.check_libraries([FRESH], netlists, tmp_path, 2, cells=[INV], kinds=[kind])
+    print("\n".join(report.lines()))
+    assert report.check_passed(kind), "\n".join(report.lines())
+    return report.comparisons[kind]
+
+
+def test_inverter_energy(netlists, tmp_path):
+    comparisons = inverter_report(netlists, tmp_path, "energy")
+    assert [item.table for item in comparisons] == ["rise_power"] * 3 + ["fall_power"] * 3
+    assert all(item.drive == "standard" for item in comparisons)
+    assert 2.5 > comparisons[2].point[0] > 1.263
+
+
+def test_inverter_capacitance(netlists, tmp_path):
+    comparisons = inverter_report(netlists, tmp_path, "capacitance")
+    assert [item.edge for item in comparisons] == ["rise", "fall"]
+    for item in comparisons:
+        assert item.direct == pytest.approx(3.749e-3, rel=0.01)
+
+
+def test_inverter_screen(netlists, tmp_path):
+    comparisons = inverter_report(netlists, tmp_path, "screen")
+    assert len(comparisons) == 1
+    assert comparisons[0].ac == pytest.approx(2.755e-3, rel=0.01)
+
+
+def test_inverter_leakage(netlists, tmp_path):
+    state, mean_check = inverter_report(netlists, tmp_path, "leakage")
+    assert state.when == "A"
+    assert math.isclose(state.direct, 79.53e-12, rel_tol=0.01)
+    assert mean_check.states == 2
