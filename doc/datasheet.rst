@@ -37,7 +37,12 @@ The following table lists what is built and signed off today.
    * - States
      - ``fresh`` and ``aged_10y_skewed`` in CI, any profile by command
    * - Tables
-     - cell_rise, cell_fall, rise_transition, fall_transition
+     - cell_rise, cell_fall, rise_transition, fall_transition, and
+       internal_power rise_power and fall_power for every output-pin
+       internal_power group of the kit
+   * - Leakage
+     - leakage_power for every input vector and cell_leakage_power as their
+       mean, in the kit header's leakage_power_unit (1pW)
    * - Pin figures
      - rise_capacitance, fall_capacitance and their ranges, max_transition,
        max_capacitance
@@ -113,13 +118,52 @@ all points of one arc, side state and output edge. A default timing group
 takes the slowest of all side states that sensitise its arc, counted from the
 cell function. A group with a ``when`` takes its own state.
 
-Pin capacitance is the whole charge into the pin over the transient divided by
+Pin capacitance is the whole charge into the pin over the arc run divided by
 the supply, at the smallest load and at every index slew and side state.
 ``rise_capacitance`` and ``fall_capacitance`` are the means for each input
 edge and the ranges their spread. The written value is about 30% above the
 kit's figure (3.743 fF against 2.867 fF for sg13g2_inv_1 pin A), because the
 kit's figure matches the charge taken during the input ramp alone, while a
 receiver's Miller charge is drawn while its driver is still moving.
+
+An arc run ends once the input ramp is over, the output lies within 1% of its
+rail and the currents of the supply and of the input source are below 1 uA.
+The current condition matters for cells of two stages. The fresh
+sg13g2_buf_8 fall deck of the CI sample build, run at 18.6 ps and 1 fF once
+with the output condition alone and once with a 5 ns window, read a fall
+energy of 33.2 fJ and 35.8 fJ. The short run had stopped while the first
+stage was still charging. Charge that a cell draws after the stop is left
+out. For sg13g2_nor3_1 pin A rising, the node between XP0 and XP1 drains on
+through XP1 and XP2 in subthreshold and keeps drawing charge through XP0. A
+hand testbench measured 3.68 fF with a 20 ns window against the 3.61 fF
+written, 2.1% more. That charge arrives long after the driver's transition,
+so it does not load the driver's tables.
+
+The internal energy of an output rise (rise_power) is the energy from the VDD
+supply over the arc run, less the initial state's supply current times the
+run's length, less the load's charge times the supply. The run stops with the
+output up to 1% short of the rail, so the load's charge is taken at the stop,
+which is C_load * Vdd^2 once the output has settled. The internal energy of an
+output fall (fall_power) is the supply energy less leakage, because the load
+discharges into VSS. The input source's energy is not counted, so fall_power
+is negative at fast input slews, where the input's Miller charge flows back
+into VDD (sg13g2_inv_1 down to -1.4 fJ). Energies are in pJ, the product of
+the header's voltage and capacitance units. A default internal_power group
+takes the mean over the side states that sensitise its arc, and a group with
+a ``when`` takes its own states.
+
+The kit splits each transition's energy about equally between its rise_power
+and fall_power tables, so only the sum of the two compares with the kit. For
+sg13g2_inv_1 at 18.6 ps and 1 fF the CI sample build writes a sum of 3.00 fJ
+and the kit 3.07 fJ.
+
+Leakage of an input vector is the power delivered at its operating point by
+the VDD supply and by every input held high, whose source feeds the gate
+current that the cell dissipates. For sg13g2_inv_1 with A high, a sample
+build that counted the supply alone wrote 54.09 pW, where signoff's operating
+point over all sources gave 79.53 pW and the kit writes 82.469 pW. Each
+``when`` string names every input, such as ``A&!B&!C``, and
+cell_leakage_power is the mean of all states.
 
 4 Index grid
 ============
@@ -128,8 +172,10 @@ The grid starts from the kit template (7 slews from 0.0186 ns to 2.5074 ns, 7
 loads up to 0.3 pF for the X1 cells and 2.4 pF for buf_8), with two loads and
 one slew added inside the first intervals. After the grid run the centre of
 every interval of every table is simulated and compared with bilinear
-interpolation. The bound is the specification's 5% or 2 ps, and a centre is
-flagged past 0.8 of it.
+interpolation. The bound is the specification's 5% or 2 ps for delay and
+slew, and for internal energy the specification's figure of its arc class,
+0.5 fJ for drives _1 and _2 and 3 fJ for drives _4 and up. A centre is
+flagged past 0.8 of the bound.
 
 For a flagged interval both edge midpoints are simulated. Every axis whose
 edge misses gains its midpoint. Where neither edge misses, the axis with the
@@ -144,8 +190,9 @@ slews or 16 loads. Fresh and aged tables share one grid.
 The figures below come from runs on this tree on 2026-12-20. ``make sample``
 built the CI sample (``hence-aged build --profile profiles/10y_skewed.toml
 --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 --out
-build/sample``), and ``signoff run signoff/sample.toml``, ``make reference``
-and ``make chain`` ran on that build.
+build/sample``), and ``make checks``, ``signoff run signoff/sample.toml``,
+``make reference``, ``make chain`` and ``tests/test_hand_power.py`` ran on
+that build or on its committed libraries.
 
 .. list-table::
    :header-rows: 1
@@ -157,18 +204,75 @@ and ``make chain`` ran on that build.
    * - Kit median error, fresh, 2320 entries
      - 25% (specification)
      - 4.35%, SIGNOFF PASS
-   * - signoff arcs, fresh and aged, grid and between points
+   * - signoff delays and slews, fresh and aged, grid and between points
      - 5% or 2 ps (specification)
-     - 126 of 126 items, worst 0.69 of the limit
+     - 112 of 112 items, worst 0.70 of the limit
+   * - signoff capacitance, leakage and energy, fresh and aged
+     - factor of 1.35 (signoff)
+     - 49 of 49 items
+   * - Internal energy, drives _1 and _2, 72 off-grid points
+     - 0.5 fJ (specification)
+     - worst 0.128 fJ
+   * - Internal energy, sg13g2_buf_8, 12 off-grid points
+     - 3 fJ (specification)
+     - worst 0.170 fJ
+   * - Pin capacitance against a transient run at an off-grid slew, 28 figures
+     - 5% (specification)
+     - worst +0.26%
+   * - Pin capacitance against AC at the low rail, 14 pins
+     - 40% (specification, screen)
+     - ratios 0.727 to 0.772
+   * - Leakage of each cell's largest state against a second operating point
+     - 5% (specification)
+     - within 0.001%
    * - Aged tables against the delvto reference, 84 off-grid points
      - 5% or 2 ps (specification)
      - worst 0.46 of the limit
    * - Eight sg13g2_inv_1 in a row against summed table delays
      - 10% (specification, whole paths)
-     - +0.81% and +0.40% fresh, +0.87% and +0.67% aged
+     - +0.86% and +0.46% fresh, +0.93% and +0.72% aged
    * - Refined grids
      - 14 slews, 16 loads
      - 8 x 9 to 10 x 11
+
+The AC screen reads 27% to 23% below the written capacitance because an AC
+analysis at a rail misses the Miller charge taken while the output swings.
+The second operating point of the leakage check solves the same circuit as
+the build, so it checks the state, unit and sign of each figure and not the
+model. The hand testbenches of ``tests/test_hand_power.py`` give the
+independent figures that the following table lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Hand testbench
+     - Hand figure
+     - Library
+     - Bound
+   * - sg13g2_inv_1 output rise at 0.3294 ns and 0.3 pF, supply energy
+       over 20 ns less C_load * Vdd^2
+     - 4.735 fJ
+     - 4.733 fJ
+     - 0.2 fJ
+   * - sg13g2_inv_1 output fall at the same point, supply energy over 20 ns
+     - -0.767 fJ
+     - -0.772 fJ
+     - 0.2 fJ
+   * - sg13g2_buf_8 output fall at 18.6 ps and 1 fF, supply energy over
+       20 ns
+     - 35.90 fJ
+     - 35.83 fJ
+     - 0.5 fJ
+   * - sg13g2_inv_1 leakage at !A, supply current times supply
+     - 40.6588 pW
+     - 40.6588 pW
+     - 1%
+   * - sg13g2_nor3_1 pin A by charge conservation to the run's stop, rise
+       and fall
+     - 3.593 fF, 3.736 fF
+     - 3.607 fF, 3.736 fF
+     - 1.5%
 
 Aged over fresh, cell_rise of every arc of the sample lies between 1.10 and
 2.59 except buf_8, where the aged output rises earlier at the largest input
@@ -183,3 +287,8 @@ the states share the cell's grid and neither was checked. The deck and log are
 named on the terminal and in the build report, and the other cells are
 written. ``hence-aged build --rebuild CELL`` skips the interval centres and
 says so in the library header. It serves only the planted-fault rebuilds.
+
+An internal_power group with no related pin, such as the input-pin groups of
+pin S of sg13g2_mux2_1, is not built. The build leaves it out of the library
+and names it in the build report, as it does an energy table that still
+misses its class figure after refinement.

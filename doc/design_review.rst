@@ -49,9 +49,10 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - Pin S of sg13g2_mux2_1 carries input-pin internal power groups with no
        related pin. With A0 equal to A1 the output never moves.
      - medium
-     - Not built. Internal power and sg13g2_mux2_1 are not characterised yet.
-     - Pending rows ``hence-aged:power:internal`` and
-       ``hence-aged:cell:sg13g2_mux2_1``.
+     - Not built. The build leaves internal_power groups without a related
+       pin out of the library and lists them, and sg13g2_mux2_1 is not
+       characterised yet.
+     - Pending row ``hence-aged:cell:sg13g2_mux2_1``.
    * - R4
      - A merge stops on the first cell or arc that one state left out, so no
        late or early library is written for that corner.
@@ -72,8 +73,18 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
    * - R6
      - One 1 fJ internal energy figure cannot hold for sg13g2_buf_8.
      - high
-     - Not built. Internal energy tables are not characterised yet.
-     - Pending row ``hence-aged:power:internal``.
+     - Each arc class has its own absolute figure, 0.5 fJ for drives _1 and
+       _2 and 3 fJ for drives _4 and up. The energy tables join the
+       refinement with it, flagged at 0.8 of the figure. ``hence-aged check``
+       compares every rise_power and fall_power table with direct runs at
+       three off-grid points, one of them in the last slew interval.
+     - ``tests/test_characterize.py::test_energy_bounds_join_the_refinement_by_class``,
+       ``tests/test_checks.py`` (``test_standard_energy_bound_just_past``,
+       ``test_high_energy_bound_just_past``,
+       ``test_worst_energy_per_class_in_both_orders``), the hand testbenches
+       ``tests/test_hand_power.py::test_output_edge_energy_at_largest_load``
+       and ``test_two_stage_fall_energy_after_the_first_stage_settles``, and
+       ``make checks`` on the CI sample in CI.
    * - R7
      - Refinement converged slowly at the low end and could add a point to the
        wrong axis.
@@ -99,10 +110,16 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
    * - R9
      - An AC analysis of pin capacitance cannot meet 5% of charge over swing.
      - medium
-     - Pin capacitance is measured by charge over swing. The project's own 5%
-       direct-run check and the 40% AC screen are not built yet. The chain
-       testbench of R12 already shows that the written value serves timing.
-     - Pending row ``hence-aged:checks:capacitance``.
+     - Pin capacitance is measured by charge over swing. ``hence-aged check``
+       compares it within 5% with a direct transient run at an off-grid slew,
+       and screens it with an AC analysis at the low rail within 40%, which
+       catches a factor of 2 only. The screen's report states the measured
+       Miller gap as the reason for its width.
+     - ``tests/test_checks.py`` (``test_capacitance_bound_just_past_both_signs``,
+       ``test_screen_bounds_just_past``, ``test_ac_sign_on_a_plain_capacitor``,
+       ``test_inverter_capacitance``, ``test_inverter_screen``), the hand
+       testbench ``tests/test_hand_power.py::test_pin_capacitance_to_the_output_settling``,
+       and ``make checks`` on the CI sample in CI.
    * - R10
      - The half-supply stress rule has thin margins at fast_1p65V_m40C.
      - low
@@ -146,8 +163,8 @@ findings. The table below gives each in the same form.
        sg13g2_inv_1 in ngspice is timed against the sum of the library's table
        delays, within the specification's 10% for whole timed paths.
      - ``tests/test_chain.py`` and ``make chain``. Run on this tree's CI
-       sample at typ_1p20V_25C, the table sum was +0.81% and +0.40% from
-       ngspice fresh and +0.87% and +0.67% aged (rising and falling input).
+       sample at typ_1p20V_25C, the table sum was +0.86% and +0.46% from
+       ngspice fresh and +0.93% and +0.72% aged (rising and falling input).
        The fresh library with the capacitance of sg13g2_inv_1 doubled gave
        about +48% in ``test_doubled_capacitance_fails``.
    * - R13
@@ -173,8 +190,12 @@ findings. The table below gives each in the same form.
        within 0.03%, so no simulation can see them swapped.
      - medium
      - The swap is caught in the code by unit tests with unequal rise and fall
-       charges in both orders.
-     - ``tests/test_capacitance.py::test_unequal_rise_and_fall_keep_their_places``.
+       charges in both orders. The finding holds for sg13g2_inv_1 pin A. The
+       input pins of stacks differ more, and sg13g2_nor3_1 pin A is written
+       with 3.61 fF rising and 3.74 fF falling, so a hand testbench compares
+       each edge there within 1.5%.
+     - ``tests/test_capacitance.py::test_unequal_rise_and_fall_keep_their_places``
+       and ``tests/test_hand_power.py::test_pin_capacitance_to_the_output_settling``.
 
 3 Cases from the second reading
 ===============================

@@ -13,11 +13,12 @@ Two commands do all set-up. Both create the virtual environment `.venv` and inst
 | Command        | What it does |
 |----------------|--------------|
 | `make library` | Builds fresh and aged Liberty for the eight cells at typ_1p20V_25C under the embedded default profile `profiles/10y_uniform.toml` |
-| `make check`   | Builds the CI sample, runs the test suite and runs `signoff run signoff/sample.toml` |
+| `make check`   | Builds the CI sample, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
 
 `make check` is what `.ci/run` calls. `JOBS=N` sets the number of worker processes, one per
-core by default. On the CI sample, `make reference` runs the aged reference check and
-`make chain` the inverter chain check of Section 3.
+core by default. On the CI sample, `make checks` runs the power and capacitance checks,
+`make reference` the aged reference check and `make chain` the inverter chain check of
+Section 3.
 
 ## 2 The build
 
@@ -31,6 +32,7 @@ following, with `DIR` defaulting to `build`.
 | `DIR/stress/<library>.csv` | duty cycle, shift and stress margin of every PMOS, aged libraries only |
 | `DIR/grid/<corner>/<cell>.json` | refined index grid, the starting grid of later builds |
 | `DIR/report/<corner>_<aged state>.json` | the one build report of both states: mode, runs, transients and wall time per stage, grids, misses and failed runs |
+| `DIR/report/checks.json`, `checks.txt` | results of `hence-aged check` on the libraries it was given |
 | `DIR/runs/w<N>/` | decks and logs of each worker |
 
 Every build simulates the interval centres of every table and leaves out an arc that still
@@ -55,7 +57,13 @@ fresh ngspice runs and the kit's tables. Only `SIGNOFF PASS` on the last line of
 signed off. `signoff/pending` lists every part of the library that is not built or not met yet,
 and CI prints it.
 
-The project's own checks cover what signoff does not simulate. `hence-aged reference` checks
+The project's own checks cover what signoff does not simulate, and hold to exact bounds what
+signoff compares only within a factor of 1.35. `hence-aged check` compares each written
+library with direct ngspice runs of its own netlists: internal energy at three off-grid points
+of every table within 0.5 fJ for drives _1 and _2 and 3 fJ for drives _4 and up, pin
+capacitance within 5% of a transient run at an off-grid slew, pin capacitance within 40% of an
+AC analysis at the low rail as a screen for a factor of 2, and the leakage of each cell's
+largest state within 5% of a second operating point. `hence-aged reference` checks
 the aged library against a second simulation of the fresh kit netlist with the hand-calculated
 shifts set as the PSP parameter delvto. `hence-aged chain` times eight sg13g2_inv_1 in a row in
 ngspice against the sum of the library's table delays, which shows that the written pin
