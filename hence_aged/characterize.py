@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hence_aged import kit, spice
-from hence_aged.refine import Bound, Refinement, low_end_points
+from hence_aged.refine import Bound, Refinement, SlewRefinement, low_end_points
 
 # -- Settings -----------------------------------------------------------------
 
@@ -159,6 +159,13 @@ class Task:
         return measure(self, folder)
 
 
+def settled_condition() -> str:
+    """Stop conditions that hold once the supply and input currents have settled."""
+    return " ".join(f"when {source.lower()}#branch {relation} {spice.number(sign * SETTLE_CURRENT)}"
+                    for source in (SUPPLY, "VIN")
+                    for relation, sign in ((">", -1.0), ("<", 1.0)))
+
+
 def point_values(vdd: float, thresholds: dict, slew_ns: float, load_pf: float, pin: str,
                  output: str, in_edge: str, out_edge: str) -> dict:
     """Deck values of one index point: ramp, time step, stop rule and levels."""
@@ -166,12 +173,9 @@ def point_values(vdd: float, thresholds: dict, slew_ns: float, load_pf: float, p
     step = min(max(ramp / 10.0, STEP_MIN_NS), STEP_MAX_NS)
     rising = out_edge == "rise"
     lower, upper = thresholds["lower"] * vdd, thresholds["upper"] * vdd
-    settled = " ".join(f"when {source.lower()}#branch {relation} {spice.number(sign * SETTLE_CURRENT)}"
-                       for source in (SUPPLY, "VIN")
-                       for relation, sign in ((">", -1.0), ("<", 1.0)))
     return {
         "supply":        SUPPLY,
-        "settled":       settled,
+        "settled":       settled_condition(),
         "t_quiet":       spice.number(0.5 * T_HOLD_NS * 1e-9),
         "slew":          spice.number(slew_ns * 1e-9),
         "load":          spice.number(load_pf * 1e-12),
@@ -396,6 +400,12 @@ class GridGroup:
         for point in self.refinement.wanted():
             self.refinement.supply(point, self.tables_at(point))
 
+    def make_task(self, name: str, ports: list, netlist: str, corner, thresholds: dict, side,
+                  points: list) -> Task:
+        return Task(name=name, cell=self.cell, ports=ports, netlist=netlist, corner=corner,
+                    pin=self.pin, output=self.output, side=side, out_edge=self.out_edge,
+                    points=points, thresholds=thresholds)
+
 
 def grid_groups_of(kit_cell, states: list, stored: dict, check: bool) -> list:
     """One grid group per input pin, output and output edge of a cell."""
@@ -469,3 +479,159 @@ def capacitances(groups: list, state: str, vdd: float) -> dict:
             "fall_capacitance_range": [min(entry["fall"]), max(entry["fall"])],
         }
     return pins
+
+
+# -- Input-pin power ----------------------------------------------------------
+
+def quiet_sides(kit_cell, pin: str) -> list:
+    """Side states and input edges under which the pin moves no output."""
+    others = [other for other in kit_cell.inputs if other != pin]
+    functions = [kit.boolean(kit_cell.functions[output]) for output in kit_cell.outputs]
+    sides = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, bits))
+        if all(output_edge(function, pin, levels, "rise") is None for function in functions):
+            sides += [SideState(tuple(sorted(levels.items())), edge) for edge in ("rise", "fall")]
+    return sides
+
+
+def pin_power_sides(group, sides: list) -> list:
+    """Quiet side states that an input-pin internal_power group's when allows."""
+    if group.when is None:
+        return list(sides)
+    when = kit.boolean(group.when)
+    if group.pin in when.pins():
+        raise CharacterizationError(f"input-pin internal_power of {group.pin} has when "
+                                    f"{group.when!r}, which names the pin itself")
+    return [side for side in sides if when(dict(side.levels))]
+
+
+@dataclass
+class PinPowerTask:
+    name:       str
+    cell:       str
+    ports:      list
+    netlist:    str
+    corner:     kit.Corner
+    pin:        str
+    side:       SideState
+    points:     list          # slews in ns
+    thresholds: dict = field(default_factory=dict)
+
+    def deck(self) -> str:
+        vdd = self.corner.vdd
+        rising = self.side.in_edge == "rise"
+        blocks = []
+        for k, slew in enumerate(self.points):
+            values = point_values(vdd, self.thresholds, slew, 0.0, self.pin, self.pin,
+                                  self.side.in_edge, self.side.in_edge)
+            blocks.append(spice.render("pin_power_point.spi", k=k, **values))
+        return spice.render(
+            "pin_power.sp",
+            title=self.name,
+            section=self.corner.section,
+            netlist=self.netlist,
+            temp=spice.number(self.corner.temp),
+            slew=spice.number(self.points[0] * 1e-9),
+            vdd_port="VDD",
+            vss_port="VSS",
+            vdd=spice.number(vdd),
+            lower_pct=spice.number(100 * self.thresholds["lower"]),
+            upper_pct=spice.number(100 * self.thresholds["upper"]),
+            pin=self.pin,
+            v_from=spice.number(0.0 if rising else vdd),
+            v_to=spice.number(vdd if rising else 0.0),
+            t_hold=spice.number(T_HOLD_NS * 1e-9),
+            swing_share=spice.number(self.thresholds["swing_share"]),
+            side_sources="\n".join(f"VSIDE_{name} {name} 0 DC {spice.number(vdd if level else 0.0)}"
+                                   for name, level in self.side.levels),
+            ports=" ".join(self.ports),
+            cell=self.cell,
+            points="\n".join(blocks),
+        )
+
+    def run(self, folder: Path) -> dict:
+        """Energy in pJ of each slew, from the supply less leakage."""
+        names = [f"{kind}_{k}" for k in range(len(self.points))
+                 for kind in ("supply", "quiet", "end_time")]
+        results = spice.run_deck(folder, self.name, self.deck(), names)
+        return {slew: {"energy": internal_energy(self.corner.vdd, 0.0, "fall",
+                                                 results[f"supply_{k}"], results[f"quiet_{k}"],
+                                                 results[f"end_time_{k}"], 0.0)}
+                for k, slew in enumerate(self.points)}
+
+
+@dataclass
+class PinPowerGroup:
+    """Every run of one input pin's internal_power groups that have no related pin."""
+    cell:        str
+    pin:         str
+    sides:       list
+    groups:      list
+    members:     dict
+    states:      list
+    refinement:  SlewRefinement
+    results:     dict       = field(default_factory=dict)   # (state, side) -> {slew: measures}
+    error:       str | None = None
+
+    @property
+    def key(self) -> str:
+        return f"{self.pin}:power"
+
+    @property
+    def power(self) -> list:
+        return self.groups
+
+    def tables_at(self, slew: float) -> dict:
+        tables = {}
+        for state in self.states:
+            for group in self.groups:
+                for edge, name in POWER_TABLES.items():
+                    energies = [self.results[(state, side)][slew]["energy"]
+                                for side in self.members[group.key] if side.in_edge == edge]
+                    tables[table_name(state, group, name)] = statistics.fmean(energies)
+        return tables
+
+    def supply_ready(self) -> None:
+        for slew in self.refinement.wanted():
+            self.refinement.supply(slew, self.tables_at(slew))
+
+    def make_task(self, name: str, ports: list, netlist: str, corner, thresholds: dict, side,
+                  points: list) -> PinPowerTask:
+        return PinPowerTask(name=name, cell=self.cell, ports=ports, netlist=netlist,
+                            corner=corner, pin=self.pin, side=side, points=points,
+                            thresholds=thresholds)
+
+
+def pin_power_groups_of(kit_cell, states: list, stored: dict, check: bool) -> list:
+    """One group per input pin that carries internal_power groups with no related pin."""
+    bound = ENERGY_BOUNDS[drive_class(kit_cell.name)]
+    groups = []
+    for pin in kit_cell.inputs:
+        power = [group for group in kit_cell.power
+                 if group.pin == pin and group.related_pin is None]
+        if not power:
+            continue
+        sides = quiet_sides(kit_cell, pin)
+        members = {}
+        for group in power:
+            members[group.key] = pin_power_sides(group, sides)
+            if {side.in_edge for side in members[group.key]} != {"rise", "fall"}:
+                raise CharacterizationError(f"{kit_cell.name} {group.key} allows no state in "
+                                            f"which {pin} moves no output")
+            if set(group.tables) != set(POWER_TABLES.values()) \
+                    or any(table["index_2"] is not None for table in group.tables.values()):
+                raise CharacterizationError(f"{kit_cell.name} {group.key} is not a pair of "
+                                            f"slew-only rise_power and fall_power tables")
+        key = f"{pin}:power"
+        if key in stored:
+            slews = list(stored[key]["slews"])
+        else:
+            kit_slews = list(power[0].tables["rise_power"]["index_1"])
+            slews = sorted(kit_slews + low_end_points(kit_slews, LOW_SLEWS))
+        bounds = {table_name(state, group, name): bound
+                  for state in states for group in power for name in POWER_TABLES.values()}
+        refinement = SlewRefinement(slews, bounds, check=check)
+        groups.append(PinPowerGroup(kit_cell.name, pin, sides, power, members, states,
+                                    refinement))
+    return groups

@@ -16,10 +16,11 @@ from liberty.parser import LibertyParserError, parse_liberty
 from hence_aged import kit, netlist, power, spice, stress
 from hence_aged.build import netlist_path
 from hence_aged.characterize import (ENERGY_BOUNDS, POWER_TABLES, SUPPLY, CharacterizationError,
-                                     Pool, Task, drive_class, output_edge, pin_runs, power_sides,
+                                     PinPowerTask, Pool, Task, drive_class, output_edge,
+                                     pin_power_sides, pin_runs, power_sides, quiet_sides,
                                      thresholds)
 from hence_aged.reference import off_grid_points
-from hence_aged.table import Table, TableError
+from hence_aged.table import SlewTable, Table, TableError
 
 # -- Limits -------------------------------------------------------------------
 
@@ -59,11 +60,12 @@ class CheckError(RuntimeError):
 
 @dataclass
 class PowerTable:
+    """Internal power table of an output from a related pin, or of an input pin alone."""
     output:      str
-    related_pin: str
+    related_pin: str | None
     when:        str | None
     name:        str
-    table:       Table
+    table:       Table | SlewTable
 
     @property
     def group(self) -> kit.InternalPowerGroup:
@@ -72,6 +74,8 @@ class PowerTable:
     @property
     def arc(self) -> str:
         condition = f" when {self.when}" if self.when else ""
+        if self.related_pin is None:
+            return f"{self.output} input pin{condition}"
         return f"{self.related_pin}->{self.output}{condition}"
 
 
@@ -142,6 +146,15 @@ def _table(group, what: str) -> Table:
         raise CheckError(f"{what} cannot be read: {error}") from None
 
 
+def _slew_table(group, what: str) -> SlewTable:
+    try:
+        if group.get("index_2") is not None:
+            raise TableError("a slew-only table has an index_2")
+        return SlewTable(list(group.get_array("index_1")[0]), group.get_array("values").tolist()[0])
+    except (TableError, ValueError, TypeError, IndexError) as error:
+        raise CheckError(f"{what} cannot be read: {error}") from None
+
+
 def _check_units(group, name: str) -> None:
     time_unit = kit.unquote(group.get("time_unit") or "").lower()
     load_unit = [str(item).strip().lower() for item in group.get("capacitive_load_unit") or []]
@@ -169,17 +182,20 @@ def _read_cell(group, library: str) -> LibraryCell:
                     timing.setdefault(related, []).append(
                         (pin, _table(table, f"{what} {related}->{pin} {table.group_name}")))
         for internal in entry.get_groups("internal_power"):
-            if internal.get("related_pin") is None:
-                raise CheckError(f"{what} pin {pin} has an internal_power group without "
-                                 f"related_pin, which the checks cannot drive")
-            related = kit.unquote(internal.get("related_pin"))
+            related = internal.get("related_pin")
+            related = kit.unquote(related) if related is not None else None
             when = kit.unquote(internal.get("when")) if internal.get("when") is not None else None
+            if related is None and pin not in inputs:
+                raise CheckError(f"{what} output {pin} has an internal_power group without "
+                                 f"related_pin")
+            reader = _slew_table if related is None else _table
+            source = f"{pin} input pin" if related is None else f"{related}->{pin}"
             tables = [PowerTable(pin, related, when, table.group_name,
-                                 _table(table, f"{what} {related}->{pin} {table.group_name}"))
+                                 reader(table, f"{what} {source} {table.group_name}"))
                       for table in internal.groups if table.group_name in POWER_EDGES]
             if not tables:
-                raise CheckError(f"{what} internal_power of {pin} from {related} holds neither "
-                                 f"rise_power nor fall_power")
+                raise CheckError(f"{what} internal_power of {source} holds neither rise_power "
+                                 f"nor fall_power")
             power_tables.extend(tables)
     if not power_tables:
         raise CheckError(f"{what} has no internal_power group")
@@ -312,6 +328,8 @@ def _verdict(passed: bool) -> str:
 
 
 def _at(point: tuple) -> str:
+    if len(point) == 1:
+        return f"at slew {point[0]:.5g} ns, output unloaded"
     return f"at slew {point[0]:.5g} ns load {point[1]:.5g} pF"
 
 
@@ -656,18 +674,49 @@ class EnergyGroup:
 
     def evaluate(self, results: dict) -> list:
         library = self.bench.library
+        slew_only = isinstance(self.table.table, SlewTable)
         return [EnergyComparison(library.name, library.state, self.bench.cell.name,
-                                 self.table.arc, self.table.name, point,
-                                 self.table.table.lookup(*point),
+                                 self.table.arc, self.table.name,
+                                 (point,) if slew_only else point,
+                                 self.table.table.lookup(point) if slew_only
+                                 else self.table.table.lookup(*point),
                                  statistics.fmean(results[task.name][point]["energy"]
                                                   for task in self.tasks))
                 for point in self.points]
+
+
+def off_grid_slews(slews: list) -> list:
+    """The slews of the off-grid points, for tables of one axis."""
+    return [slew for slew, _ in off_grid_points(slews, [0.0, 1.0])]
+
+
+def pin_energy_group(bench: Bench, index: int, table: PowerTable) -> "EnergyGroup":
+    """Input-pin energy at three off-grid slews, over the quiet states the group allows."""
+    if table.output not in bench.kit_cell.inputs:
+        raise CheckError(f"{bench.library.name} {bench.cell.name} {table.arc} is not on an "
+                         f"input of the kit cell")
+    in_edge = POWER_EDGES[table.name]
+    sides = [side for side in pin_power_sides(table.group, quiet_sides(bench.kit_cell, table.output))
+             if side.in_edge == in_edge]
+    if not sides:
+        raise CheckError(f"{bench.library.name} {bench.cell.name} {table.arc} allows no state "
+                         f"in which {table.output} moves no output")
+    points = off_grid_slews(table.table.index_1)
+    tasks = [PinPowerTask(name=f"{bench.prefix('energy')}_{index}_{side.label()}",
+                          cell=bench.cell.name, ports=bench.ports, netlist=bench.netlist,
+                          corner=bench.corner, pin=table.output, side=side, points=points,
+                          thresholds=bench.thresholds)
+             for side in sides]
+    return EnergyGroup(bench, table, points, tasks)
 
 
 def energy_groups(bench: Bench) -> list:
     """Three off-grid points of every internal power table, over the side states it allows."""
     groups = []
     for index, table in enumerate(bench.cell.power):
+        if table.related_pin is None:
+            groups.append(pin_energy_group(bench, index, table))
+            continue
         out_edge = POWER_EDGES[table.name]
         sides = power_sides(table.group, bench.runs(table.related_pin, table.output)[out_edge])
         if not sides:

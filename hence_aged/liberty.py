@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from hence_aged import kit, netlist, power
-from hence_aged.table import Table, TableError
+from hence_aged.table import SlewTable, Table, TableError
 
 TABLE_NAMES    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_NAMES    = ("rise_power", "fall_power")
@@ -161,11 +161,13 @@ def _header_lines(library, corner_name: str, name: str, note: str, remarks: list
             lines += _group_lines(group, "  ")
     for template, (group, index_1, index_2) in shapes.items():
         lines += [f"  {group.group_name} ({template}) {{",
-                  f"    variable_1 : {kit.unquote(group.get('variable_1'))};",
-                  f"    variable_2 : {kit.unquote(group.get('variable_2'))};",
-                  f'    index_1 ("{_numbers(index_1)}");',
-                  f'    index_2 ("{_numbers(index_2)}");',
-                  "  }"]
+                  f"    variable_1 : {kit.unquote(group.get('variable_1'))};"]
+        if index_2 is not None:
+            lines.append(f"    variable_2 : {kit.unquote(group.get('variable_2'))};")
+        lines.append(f'    index_1 ("{_numbers(index_1)}");')
+        if index_2 is not None:
+            lines.append(f'    index_2 ("{_numbers(index_2)}");')
+        lines.append("  }")
     return lines
 
 
@@ -200,12 +202,15 @@ def _record_tables(cell: str, what: str, tables, kit_tables: dict, names: tuple,
         if group is None:
             raise LibertyError(f"{cell} {what} {name}: kit template {template} is not in the header")
         slew_variable = SLEW_VARIABLE if group.group_name == "lu_table_template" else POWER_VARIABLE
-        variables = (kit.unquote(group.get("variable_1")), kit.unquote(group.get("variable_2")))
-        if variables != (slew_variable, LOAD_VARIABLE):
+        slew_only = kit_tables[name]["index_2"] is None
+        variables = (kit.unquote(group.get("variable_1")),
+                     kit.unquote(group.get("variable_2")) if group.get("variable_2") else None)
+        expected_variables = (slew_variable, None if slew_only else LOAD_VARIABLE)
+        if variables != expected_variables:
             raise LibertyError(f"{cell} {what} {name}: template {template} has variables "
-                               f"{variables}, not slew and load")
+                               f"{variables}, not {'slew alone' if slew_only else 'slew and load'}")
         try:
-            table = Table.from_json(tables[name])
+            table = (SlewTable if slew_only else Table).from_json(tables[name])
         except (KeyError, TypeError, TableError) as error:
             raise LibertyError(f"{cell} {what} {name}: {error}") from None
         checked[name] = (_shaped_template(group, table, templates, shapes), table)
@@ -219,15 +224,22 @@ def _shaped_template(group, table: Table, templates: dict, shapes: dict) -> str:
     many points as its template, so a refined grid cannot name the kit's 7x7
     template. The kit template is kept where the sizes agree.
     """
-    size = (len(table.index_1), len(table.index_2))
-    if size == (len(kit.parse_index(group.get("index_1"))),
-                len(kit.parse_index(group.get("index_2")))):
-        return group.args[0]
-    name = f"{SHAPED_PREFIX[group.group_name]}_{size[0]}x{size[1]}"
+    if isinstance(table, SlewTable):
+        if len(table.index_1) == len(kit.parse_index(group.get("index_1"))):
+            return group.args[0]
+        name = f"passive_{SHAPED_PREFIX[group.group_name]}_{len(table.index_1)}x1"
+        index_2 = None
+    else:
+        size = (len(table.index_1), len(table.index_2))
+        if size == (len(kit.parse_index(group.get("index_1"))),
+                    len(kit.parse_index(group.get("index_2")))):
+            return group.args[0]
+        name = f"{SHAPED_PREFIX[group.group_name]}_{size[0]}x{size[1]}"
+        index_2 = table.index_2
     if name in templates:
         raise LibertyError(f"template {name} already exists in the kit header")
     if name not in shapes:
-        shapes[name] = (group, table.index_1, table.index_2)
+        shapes[name] = (group, table.index_1, index_2)
     elif shapes[name][0] is not group:
         raise LibertyError(f"template {name} would stand for two kit templates")
     return name
@@ -466,8 +478,13 @@ def _cell_lines(record: dict, corner_name: str, state: str, templates: dict,
     return lines
 
 
-def _table_lines(name: str, template: str, table: Table, indent: str) -> list:
+def _table_lines(name: str, template: str, table, indent: str) -> list:
     inner = indent + "  "
+    if isinstance(table, SlewTable):
+        return [f"{indent}{name} ({template}) {{",
+                f'{inner}index_1 ("{_numbers(table.index_1)}");',
+                f'{inner}values ("{_numbers(table.values)}");',
+                f"{indent}}}"]
     lines = [f"{indent}{name} ({template}) {{",
              f'{inner}index_1 ("{_numbers(table.index_1)}");',
              f'{inner}index_2 ("{_numbers(table.index_2)}");',

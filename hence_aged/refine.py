@@ -64,7 +64,8 @@ class Miss:
         error = self.predicted - self.simulated
         share = 100.0 * error / self.simulated if self.simulated else math.inf
         unit = self.unit
-        return (f"{self.table} at slew {self.point[0]:g} load {self.point[1]:g}: "
+        where = f"slew {self.point[0]:g}" + (f" load {self.point[1]:g}" if len(self.point) > 1 else "")
+        return (f"{self.table} at {where}: "
                 f"interpolated {self.predicted:.6g} {unit} against {self.simulated:.6g} {unit} "
                 f"simulated ({share:+.2f}%, {self.ratio:.2f} of the bound)")
 
@@ -253,6 +254,128 @@ class Refinement:
         self.flagged = []
         self.rounds += 1
         self.phase = "grid"
+
+    def worst_miss(self):
+        return max(self.misses, key=lambda miss: miss.ratio) if self.misses else None
+
+
+# -- Slew-only tables ----------------------------------------------------------
+
+@dataclass
+class SlewRefinement:
+    """One slew axis shared by every slew-only table of a run group.
+
+    The protocol is that of Refinement with plain slews for points. A
+    flagged interval gains its midpoint directly, as there is no second axis
+    to choose.
+    """
+    slews:      list
+    bounds:     dict
+    check:      bool  = True
+    margin:     float = MARGIN
+    max_rounds: int   = MAX_ROUNDS
+    max_slews:  int   = MAX_SLEWS
+    values:     dict  = field(default_factory=dict)
+    checked:    set   = field(default_factory=set)
+    misses:     list  = field(default_factory=list)
+    ratios:     list  = field(default_factory=list)
+    rounds:     int   = 0
+    phase:      str   = "grid"
+    stop:       str   = ""
+
+    def __post_init__(self):
+        self.slews = sorted(set(self.slews))
+        if len(self.slews) < 2:
+            raise ValueError("a slew axis needs at least two points")
+
+    def intervals(self) -> list:
+        return list(zip(self.slews, self.slews[1:]))
+
+    def wanted(self) -> list:
+        if self.phase == "grid":
+            points = list(self.slews)
+        elif self.phase == "centres":
+            points = [midpoint(*interval) for interval in self.intervals()
+                      if interval not in self.checked]
+        else:
+            points = []
+        unique = []
+        for point in points:
+            if point not in self.values and point not in unique:
+                unique.append(point)
+        return unique
+
+    def supply(self, point: float, tables: dict) -> None:
+        missing = set(self.bounds) - set(tables)
+        if missing:
+            raise ValueError(f"slew {point:g} lacks tables {sorted(missing)}")
+        for name in self.bounds:
+            value = tables[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ValueError(f"table {name} at slew {point:g} was given {value!r}, which "
+                                 f"is not a finite number")
+        self.values[point] = dict(tables)
+
+    def advance(self) -> None:
+        left = self.wanted()
+        if left:
+            raise ValueError(f"{len(left)} wanted slews were not supplied, first {left[0]}")
+        if self.phase == "grid":
+            self.phase = "centres" if self.check else "done"
+        elif self.phase == "centres":
+            self._check_centres()
+
+    @property
+    def finished(self) -> bool:
+        return self.phase in ("done", "failed")
+
+    @property
+    def loads(self) -> list:
+        return []
+
+    def table(self, name: str) -> list:
+        return [self.values[slew][name] for slew in self.slews]
+
+    def _check_centres(self) -> None:
+        flagged, self.misses = [], []
+        for interval in self.intervals():
+            if interval in self.checked:
+                continue
+            point = midpoint(*interval)
+            misses = []
+            for name, bound in self.bounds.items():
+                simulated = self.values[point][name]
+                predicted = linear(self.slews, self.table(name), point)
+                limit = bound.limit(simulated)
+                if abs(predicted - simulated) > self.margin * limit:
+                    misses.append(Miss(name, (point,), simulated, predicted, limit,
+                                       bound.unit))
+            if misses:
+                flagged.append(interval)
+                self.misses.extend(misses)
+            else:
+                self.checked.add(interval)
+        if not flagged:
+            self.phase = "done"
+            return
+
+        worst = self.worst_miss().ratio
+        slews = sorted(set(self.slews) | {midpoint(*interval) for interval in flagged})
+        if self.ratios and worst >= self.ratios[-1]:
+            self.stop = f"round {self.rounds} did not lower the worst ratio {self.ratios[-1]:.2f}"
+            self.phase = "failed"
+        elif self.rounds >= self.max_rounds:
+            self.stop = f"{self.max_rounds} rounds"
+            self.phase = "failed"
+        elif len(slews) > self.max_slews:
+            self.stop = f"the axis would grow to {len(slews)} slews, past {self.max_slews}"
+            self.phase = "failed"
+        else:
+            self.slews = slews
+            self.rounds += 1
+            self.phase = "grid"
+        self.ratios.append(worst)
 
     def worst_miss(self):
         return max(self.misses, key=lambda miss: miss.ratio) if self.misses else None

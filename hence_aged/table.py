@@ -48,6 +48,40 @@ class Table:
         return cls(data["index_1"], data["index_2"], data["values"])
 
 
+@dataclass
+class SlewTable:
+    """One-axis table over the input slew, as input-pin internal power uses."""
+    index_1: list
+    values:  list
+
+    def __post_init__(self):
+        try:
+            self.index_1 = [float(value) for value in self.index_1]
+            self.values = [float(value) for value in self.values]
+        except (TypeError, ValueError) as error:
+            raise TableError(f"table holds an entry that is not a number ({error})") from None
+        if len(self.index_1) < 2:
+            raise TableError("index_1 needs at least two points")
+        if any(later <= earlier for earlier, later in zip(self.index_1, self.index_1[1:])):
+            raise TableError(f"index_1 is not strictly increasing: {self.index_1}")
+        if len(self.values) != len(self.index_1):
+            raise TableError("values do not match the index size")
+        if any(not math.isfinite(value) for value in self.values):
+            raise TableError("values hold a number that is not finite")
+
+    def lookup(self, x: float) -> float:
+        return linear(self.index_1, self.values, x)
+
+    def to_json(self) -> dict:
+        return {"index_1": self.index_1, "values": self.values}
+
+    @classmethod
+    def from_json(cls, data: dict) -> "SlewTable":
+        if "index_2" in data:
+            raise TableError("a slew-only table has no index_2")
+        return cls(data["index_1"], data["values"])
+
+
 def _interval(axis: list, value: float, name: str) -> int:
     if not axis[0] <= value <= axis[-1]:
         raise TableError(f"{name} {value} lies outside [{axis[0]}, {axis[-1]}]")

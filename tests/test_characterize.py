@@ -10,7 +10,8 @@ import pytest
 from hence_aged import kit
 from hence_aged.characterize import (ENERGY_BOUNDS, CharacterizationError, SideState,
                                      count_side_states, drive_class, grid_groups_of,
-                                     internal_energy, output_edge, power_sides, runs_by_edge,
+                                     internal_energy, output_edge, pin_power_groups_of,
+                                     pin_power_sides, power_sides, quiet_sides, runs_by_edge,
                                      sensitising_states, thresholds)
 
 CORNER = kit.DEFAULT_CORNER
@@ -254,3 +255,65 @@ def test_default_power_group_takes_the_mean_in_both_orders():
             if group.when:
                 index = grid.sides.index(grid.members[group.key][0])
                 assert tables[f"fresh/{group.key}/rise_power"] == energies[index]
+
+
+# -- Input-pin power ----------------------------------------------------------
+
+def mux_select_group():
+    kit_cell = kit.kit_cell(CORNER, "sg13g2_mux2_1")
+    groups = pin_power_groups_of(kit_cell, ["fresh"], {}, check=True)
+    assert [group.pin for group in groups] == ["S"]
+    return groups[0]
+
+
+def test_select_pin_moves_no_output_only_with_equal_data():
+    sides = quiet_sides(kit.kit_cell(CORNER, "sg13g2_mux2_1"), "S")
+    assert sorted((side.levels, side.in_edge) for side in sides) == [
+        ((("A0", 0), ("A1", 0)), "fall"), ((("A0", 0), ("A1", 0)), "rise"),
+        ((("A0", 1), ("A1", 1)), "fall"), ((("A0", 1), ("A1", 1)), "rise")]
+    assert quiet_sides(kit.kit_cell(CORNER, "sg13g2_inv_1"), "A") == []
+
+
+def test_select_pin_groups_take_their_states():
+    group = mux_select_group()
+    by_when = {power.when: group.members[power.key] for power in group.groups}
+    assert {side.levels for side in by_when["(A0 * A1)"]} == {(("A0", 1), ("A1", 1))}
+    assert {side.levels for side in by_when["(!A0 * !A1)"]} == {(("A0", 0), ("A1", 0))}
+    assert len(by_when[None]) == 4
+    assert group.refinement.slews[:2] == [0.0186, 0.04239] and len(group.refinement.slews) == 8
+    assert set(group.refinement.bounds.values()) == {ENERGY_BOUNDS["standard"]}
+
+
+def test_select_pin_when_naming_itself_refused():
+    group = copy.deepcopy(mux_select_group().groups[0])
+    group.when = "S & A0"
+    with pytest.raises(CharacterizationError, match="names the pin itself"):
+        pin_power_sides(group, quiet_sides(kit.kit_cell(CORNER, "sg13g2_mux2_1"), "S"))
+
+
+def test_select_pin_energy_is_the_mean_of_each_edge_in_both_orders():
+    group = mux_select_group()
+    for low, high in ((0.001, 0.003), (0.003, 0.001)):
+        for side in group.sides:
+            rising = side.in_edge == "rise"
+            energy = (low if side.levels[0][1] == 0 else high) + (0.0 if rising else 0.01)
+            group.results[("fresh", side)] = {0.1: {"energy": energy}}
+        tables = group.tables_at(0.1)
+        assert tables["fresh/power:none->S:default/rise_power"] == pytest.approx(0.002)
+        assert tables["fresh/power:none->S:default/fall_power"] == pytest.approx(0.012)
+        assert tables["fresh/power:none->S:(A0 * A1)/rise_power"] == pytest.approx(high)
+        assert tables["fresh/power:none->S:(!A0 * !A1)/fall_power"] == pytest.approx(low + 0.01)
+
+
+def test_select_pin_deck_leaves_the_output_unloaded():
+    group = mux_select_group()
+    side = group.members["power:none->S:(A0 * A1)"][0]
+    task = group.make_task("select", ["A0", "A1", "S", "VDD", "VSS", "X"], "mux.sp",
+                           kit.corner(CORNER), thresholds(CORNER), side, [0.1, 0.2])
+    deck = task.deck()
+    assert deck.startswith("* hence-aged input-pin power run select\n")
+    assert "CLOAD" not in deck and "VSIDE_A0 A0 0 DC 1.2" in deck
+    stops = [line for line in deck.splitlines() if line.startswith("stop when")]
+    assert len(stops) == 2
+    assert all("when vvdd#branch > -1e-06" in line and "when vin#branch < 1e-06" in line
+               for line in stops)

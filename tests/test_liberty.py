@@ -896,3 +896,64 @@ def test_yosys_check_catches_a_truncated_file(tmp_path):
     text = path.read_text()
     garbled.write_text(text[:len(text) // 2])
     assert yosys_problems(garbled, tmp_path, len(SAMPLE))
+
+
+# -- Input-pin power ----------------------------------------------------------
+
+def select_record(points: int) -> dict:
+    """mux2_1 record whose pin S groups hold slew-only tables of all-different values."""
+    entry = made_up_record("sg13g2_mux2_1")
+    slews = [0.0186 * 2.2 ** step for step in range(points)]
+    entry["power_left_out"] = []
+    for number, group in enumerate(kit.kit_cell(CORNER, "sg13g2_mux2_1").power):
+        if group.related_pin is not None:
+            continue
+        entry["power"].append({
+            "pin": "S", "related_pin": None, "when": group.when,
+            "tables": {name: {"index_1": slews,
+                              "values": [offset + 0.001 * number + 0.0001 * step
+                                         for step in range(points)]}
+                       for offset, name in ((0.004, "rise_power"), (0.007, "fall_power"))}})
+    return entry
+
+
+def test_select_pin_power_is_written_slew_only(tmp_path):
+    entry = select_record(8)
+    library = parsed(write(tmp_path, [entry]))
+    pin = pin_group(cell_group(library, "sg13g2_mux2_1"), "S")
+    groups = pin.get_groups("internal_power")
+    assert len(groups) == 3
+    assert all(group.get("related_pin") is None for group in groups)
+    assert sorted(kit.unquote(group.get("when")) for group in groups if group.get("when")) == \
+        ["(!A0 * !A1)", "(A0 * A1)"]
+
+    written = {kit.unquote(group.get("when")) if group.get("when") else None: group
+               for group in groups}
+    for item in entry["power"]:
+        if item["related_pin"] is not None:
+            continue
+        group = written[item["when"]]
+        for name in ("rise_power", "fall_power"):
+            table = group.get_group(name)
+            assert table.args == ["passive_POWER_8x1"]
+            assert kit.parse_index(table.get("index_1")) == pytest.approx(item["tables"][name]["index_1"], rel=1e-5)
+            assert table.get_array("values").tolist()[0] == pytest.approx(item["tables"][name]["values"])
+    template = library.get_group("power_lut_template", "passive_POWER_8x1")
+    assert str(template.get("variable_1")) == "input_transition_time"
+    assert template.get("variable_2") is None and template.get("index_2") is None
+
+
+def test_select_pin_power_keeps_the_kit_template_at_seven_slews(tmp_path):
+    library = parsed(write(tmp_path, [select_record(7)]))
+    pin = pin_group(cell_group(library, "sg13g2_mux2_1"), "S")
+    for group in pin.get_groups("internal_power"):
+        assert group.get_group("rise_power").args == ["passive_POWER_7x1ds1"]
+    assert not library.get_groups("power_lut_template", "passive_POWER_7x1")
+
+
+def test_select_pin_power_with_a_load_axis_refused(tmp_path):
+    entry = select_record(8)
+    table = next(item for item in entry["power"] if item["related_pin"] is None)["tables"]
+    table["rise_power"]["index_2"] = [0.001, 0.3]
+    with pytest.raises(LibertyError, match="rise_power: a slew-only table has no index_2"):
+        write(tmp_path, [entry])

@@ -7,7 +7,8 @@ import math
 
 import pytest
 
-from hence_aged.refine import Bound, Miss, Refinement, low_end_points, midpoint, rounded
+from hence_aged.refine import (Bound, Miss, Refinement, SlewRefinement, low_end_points, midpoint,
+                               rounded)
 
 BOUND = Bound(share=0.05, absolute=2e-3)
 
@@ -268,3 +269,75 @@ def test_low_end_points_and_rounding():
     assert rounded(0.0) == 0.0
     assert rounded(1.0) == 1.0
     assert midpoint(0.0186, 0.0966) == 0.0576
+
+
+# -- Slew-only refinement -----------------------------------------------------
+
+ENERGY = Bound(share=0.0, absolute=0.5e-3, unit="pJ")
+
+
+def drive_slews(refinement, curve):
+    while not refinement.finished:
+        for slew in refinement.wanted():
+            refinement.supply(slew, {"e": curve(slew)})
+        refinement.advance()
+    return refinement
+
+
+def test_straight_slew_table_needs_no_point():
+    refinement = drive_slews(SlewRefinement([0.02, 0.1, 0.5, 2.5], {"e": ENERGY}),
+                             lambda slew: 0.002 + 0.003 * slew)
+    assert refinement.phase == "done" and refinement.slews == [0.02, 0.1, 0.5, 2.5]
+    assert refinement.rounds == 0
+
+
+def test_bent_slew_table_gains_midpoints_until_it_meets_the_bound():
+    refinement = drive_slews(SlewRefinement([0.0, 1.0, 2.0], {"e": ENERGY}),
+                             lambda slew: 0.004 * slew ** 2)
+    assert refinement.phase == "done"
+    assert len(refinement.slews) > 3 and refinement.rounds >= 1
+    for low, high in refinement.intervals():
+        centre = midpoint(low, high)
+        assert abs(0.004 * centre ** 2 - 0.002 * (low ** 2 + high ** 2)) <= 0.8 * 0.5e-3
+
+
+def test_slew_centre_just_past_the_margin_is_flagged():
+    # straight line with its centre raised just past and just inside 0.8 of 0.5 fJ
+    for offset, flagged in ((0.4001e-3, True), (0.3999e-3, False)):
+        refinement = SlewRefinement([0.0, 1.0], {"e": ENERGY}, max_rounds=0)
+        for slew in refinement.wanted():
+            refinement.supply(slew, {"e": 0.002})
+        refinement.advance()
+        refinement.supply(0.5, {"e": 0.002 + offset})
+        refinement.advance()
+        assert (refinement.phase == "failed") is flagged
+        if flagged:
+            assert "e at slew 0.5: interpolated 0.002 pJ" in refinement.worst_miss().describe()
+
+
+def test_slew_refinement_stops_when_a_round_does_not_help():
+    # A step stays half a step off at the centre of whatever interval holds it
+    def step(slew):
+        return 0.002 + (0.004 if slew > 1.0 / 3.0 else 0.0)
+    refinement = drive_slews(SlewRefinement([0.0, 0.8, 1.6], {"e": ENERGY}), step)
+    assert refinement.phase == "failed"
+    assert refinement.stop == "round 1 did not lower the worst ratio 4.00"
+
+
+def test_slew_axis_count_bound_holds():
+    refinement = drive_slews(SlewRefinement([0.0, 1.0], {"e": ENERGY}, max_slews=3),
+                             lambda slew: 0.1 * slew ** 4)
+    assert refinement.phase == "failed"
+    assert "past 3" in refinement.stop and len(refinement.slews) <= 3
+
+
+def test_slew_refinement_refuses_bad_values():
+    refinement = SlewRefinement([0.0, 1.0], {"e": ENERGY})
+    with pytest.raises(ValueError, match="lacks tables"):
+        refinement.supply(0.0, {})
+    with pytest.raises(ValueError, match="not a finite number"):
+        refinement.supply(0.0, {"e": float("nan")})
+    with pytest.raises(ValueError, match="2 wanted slews were not supplied"):
+        refinement.advance()
+    with pytest.raises(ValueError, match="at least two points"):
+        SlewRefinement([1.0], {"e": ENERGY})

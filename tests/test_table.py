@@ -5,7 +5,7 @@
 
 import pytest
 
-from hence_aged.table import Table, TableError, bilinear, linear
+from hence_aged.table import SlewTable, Table, TableError, bilinear, linear
 
 # corners of every interval differ
 SLEWS  = [0.1, 0.3, 1.1]
@@ -74,3 +74,35 @@ def test_garbled_tables_refused():
 def test_linear_last_interval():
     assert linear([0.0, 1.0, 3.0], [2.0, 4.0, 10.0], 2.5) == pytest.approx(8.5)
     assert bilinear([0.0, 1.0], [0.0, 1.0], [[0.0, 1.0], [2.0, 4.0]], 0.5, 0.5) == pytest.approx(1.75)
+
+
+# -- Slew-only tables ---------------------------------------------------------
+
+def test_slew_table_off_the_grid_and_in_the_last_interval():
+    table = SlewTable([0.1, 0.3, 1.1], [2.0, 5.0, 13.0])
+    assert table.lookup(0.2) == pytest.approx(3.5)
+    assert table.lookup(0.9) == pytest.approx(5.0 + 8.0 * 0.6 / 0.8)
+    assert table.lookup(1.1) == pytest.approx(13.0)
+
+
+def test_slew_table_round_trip():
+    table = SlewTable([0.1, 0.3], [2.0, 5.0])
+    assert SlewTable.from_json(table.to_json()) == table
+
+
+@pytest.mark.parametrize("data, refusal", [
+    ({"index_1": [0.1], "values": [1.0]},                      "needs at least two points"),
+    ({"index_1": [0.3, 0.1], "values": [1.0, 2.0]},            "not strictly increasing"),
+    ({"index_1": [0.1, 0.3], "values": [1.0]},                 "do not match the index size"),
+    ({"index_1": [0.1, 0.3], "values": [1.0, "x"]},            "not a number"),
+    ({"index_1": [0.1, 0.3], "values": [1.0, float("nan")]},   "not finite"),
+    ({"index_1": [0.1, 0.3], "index_2": [1.0], "values": [1.0, 2.0]}, "has no index_2"),
+])
+def test_garbled_slew_table_refused(data, refusal):
+    with pytest.raises(TableError, match=refusal):
+        SlewTable.from_json(data)
+
+
+def test_slew_table_refuses_a_point_outside():
+    with pytest.raises(TableError, match=r"index 1\.2 lies outside \[0\.1, 0\.3\]"):
+        SlewTable([0.1, 0.3], [2.0, 5.0]).lookup(1.2)
