@@ -14,8 +14,8 @@ from tqdm import tqdm
 from hence_aged import kit, liberty, netlist, power, spice, stress
 from hence_aged.liberty import library_name
 from hence_aged.characterize import (EDGE_TABLES, POWER_TABLES, CharacterizationError, GridGroup,
-                                     Pool, Task, capacitances, grid_groups_of, table_name,
-                                     thresholds)
+                                     Pool, capacitances, grid_groups_of, pin_power_groups_of,
+                                     table_name, thresholds)
 
 NETLIST_ROOT = Path("build") / "netlists"
 
@@ -66,6 +66,10 @@ def grid_path(out: Path, corner: str, cell: str) -> Path:
     return out / "grid" / corner / f"{cell}.json"
 
 
+def report_path(out: Path, corner: str, aged_states: list) -> Path:
+    return out / "report" / f"{corner}_{'_'.join(aged_states)}.json"
+
+
 def record_path(out: Path, library: str, cell: str) -> Path:
     return out / "data" / library / f"{cell}.json"
 
@@ -108,15 +112,27 @@ def ageing_ratios(fresh: dict, aged: dict) -> list:
     return rows
 
 
+def _grid_text(value: dict) -> str:
+    size = (f"{len(value['slews'])}x{len(value['loads'])}" if value["loads"]
+            else f"{len(value['slews'])} slews")
+    text = f"{size}, {value['rounds']} rounds, {value['phase']}"
+    return text + (f", stopped after {value['stop']}" if value["stop"] else "")
+
+
 # -- Build --------------------------------------------------------------------
 
 class Builder:
 
-    def __init__(self, corner: str, profile, cells: list, jobs: int, out: Path,
+    def __init__(self, corner: str, profiles: list, cells: list, jobs: int, out: Path,
                  rebuild: str | None = None, command: str = "hence-aged build",
                  netlist_root: Path = NETLIST_ROOT):
         self.corner = kit.corner(corner)
-        self.profile = profile
+        self.profiles = {profile.state: profile for profile in profiles}
+        if not self.profiles or len(self.profiles) != len(profiles):
+            raise CharacterizationError(f"profiles {[profile.name for profile in profiles]} "
+                                        f"must be one or more, each named once")
+        if rebuild and len(self.profiles) != 1:
+            raise CharacterizationError("a rebuild takes one profile")
         self.cells = list(cells)
         self.jobs = jobs
         self.out = Path(out)
@@ -124,8 +140,8 @@ class Builder:
         self.command = command
         self.netlist_root = Path(netlist_root)
         self.thresholds = thresholds(corner)
-        self.aged = profile.state
-        self.states = [self.aged] if rebuild else ["fresh", self.aged]
+        self.aged_states = list(self.profiles)
+        self.states = self.aged_states if rebuild else ["fresh"] + self.aged_states
         self.characterised = [rebuild] if rebuild else self.cells
         self.report = BuildReport(corner, self.states,
                                   mode=f"rebuild of {rebuild}: {REBUILD_NOTE}" if rebuild else "checked")
@@ -152,23 +168,24 @@ class Builder:
         start = time.monotonic()
         folder = self.out / "runs" / "stress"
         for cell in self.characterised:
-            stage.tasks += 1
-            try:
-                rows = stress.duty_cycles(cell, self.corner, self.profile, folder)
-            except spice.SpiceError as error:
-                self.failed_cells[cell] = str(error)
-                print(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
-                continue
-            stage.transients += 2 ** len(kit.kit_cell(self.corner.name, cell).inputs)
-            self.stress_rows[cell] = rows
-            shifts = {row.device: (row.alpha, row.shift_v) for row in rows}
             if "fresh" in self.states:
                 netlist.write_netlist(netlist_path(self.library("fresh"), cell, self.netlist_root),
                                       netlist.fresh_copy(cell),
                                       f"{cell} fresh, unchanged kit subcircuit, written by hence-aged")
-            netlist.write_netlist(netlist_path(self.library(self.aged), cell, self.netlist_root),
-                                  netlist.aged_copy(cell, shifts),
-                                  f"{cell} aged under profile {self.profile.name}, written by hence-aged")
+            for state, profile in self.profiles.items():
+                stage.tasks += 1
+                try:
+                    rows = stress.duty_cycles(cell, self.corner, profile, folder)
+                except spice.SpiceError as error:
+                    self.failed_cells[cell] = str(error)
+                    print(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
+                    break
+                stage.transients += 2 ** len(kit.kit_cell(self.corner.name, cell).inputs)
+                self.stress_rows[(cell, state)] = rows
+                shifts = {row.device: (row.alpha, row.shift_v) for row in rows}
+                netlist.write_netlist(netlist_path(self.library(state), cell, self.netlist_root),
+                                      netlist.aged_copy(cell, shifts),
+                                      f"{cell} aged under profile {profile.name}, written by hence-aged")
         stage.seconds = time.monotonic() - start
         self.report.stages.append(stage)
 
@@ -204,8 +221,10 @@ class Builder:
             stored = json.loads(stored_path.read_text()) if stored_path.is_file() else {}
             if self.rebuild and not stored:
                 raise CharacterizationError(f"no stored grid {stored_path} for the rebuild of {cell}")
-            cell_groups = grid_groups_of(kit.kit_cell(self.corner.name, cell), self.states, stored,
-                                         check=not self.rebuild)
+            kit_cell = kit.kit_cell(self.corner.name, cell)
+            cell_groups = (grid_groups_of(kit_cell, self.states, stored, check=not self.rebuild)
+                           + pin_power_groups_of(kit_cell, self.states, stored,
+                                                 check=not self.rebuild))
             if self.rebuild:
                 lacking = [grid.key for grid in cell_groups if grid.key not in stored]
                 if lacking:
@@ -213,14 +232,12 @@ class Builder:
             groups.extend(cell_groups)
         return groups
 
-    def _task(self, grid: GridGroup, state: str, side, points: list, stage: str) -> Task:
+    def _task(self, grid, state: str, side, points: list, stage: str):
         ports = netlist.kit_subcircuit(grid.cell).ports
-        name = f"{grid.cell}_{grid.pin}_{grid.output}_{grid.out_edge}_{side.label()}_{state}_{stage}"
+        run = grid.key.replace("->", "_").replace(":", "_")
+        name = f"{grid.cell}_{run}_{side.label()}_{state}_{stage}"
         path = netlist_path(self.library(state), grid.cell, self.netlist_root).resolve()
-        return Task(name=name, cell=grid.cell, ports=ports,
-                    netlist=str(path), corner=self.corner, pin=grid.pin,
-                    output=grid.output, side=side, out_edge=grid.out_edge,
-                    points=points, thresholds=self.thresholds)
+        return grid.make_task(name, ports, str(path), self.corner, self.thresholds, side, points)
 
     # -- Rounds ---------------------------------------------------------------
 
@@ -290,10 +307,7 @@ class Builder:
                       for grid in cell_groups}
             if not self.rebuild and cell not in self.failed_cells:
                 _write_json(grid_path(self.out, self.corner.name, cell), stored)
-            self.report.grids[cell] = {key: f"{len(value['slews'])}x{len(value['loads'])}, "
-                                            f"{value['rounds']} rounds, {value['phase']}"
-                                            + (f", stopped after {value['stop']}" if value["stop"] else "")
-                                       for key, value in stored.items()}
+            self.report.grids[cell] = {key: _grid_text(value) for key, value in stored.items()}
             for state in self.states:
                 records[state][cell] = self._record(cell, state, cell_groups)
         return records
@@ -303,7 +317,7 @@ class Builder:
         record = {"cell": cell, "corner": self.corner.name, "state": state,
                   "arcs": [], "pins": {}, "left_out": [], "power": [], "power_left_out": [],
                   "leakage": [], "failed": None,
-                  "stress": [asdict(row) for row in self.stress_rows.get(cell, [])]}
+                  "stress": [asdict(row) for row in self.stress_rows.get((cell, state), [])]}
         if cell in self.failed_cells:
             record["failed"] = self.failed_cells[cell]
             return record
@@ -329,7 +343,8 @@ class Builder:
             record["arcs"].append({"output": group.output, "related_pin": group.related_pin,
                                    "when": group.when, "tables": tables})
         record["power"], record["power_left_out"] = self._power(kit_cell, state, cell_groups)
-        record["pins"] = capacitances(cell_groups, state, self.corner.vdd)
+        record["pins"] = capacitances([grid for grid in cell_groups if isinstance(grid, GridGroup)],
+                                      state, self.corner.vdd)
         record["leakage"] = self.leakage[(cell, state)]
         return record
 
@@ -337,25 +352,25 @@ class Builder:
         written, left_out = [], []
         for group in kit_cell.power:
             serving = [grid for grid in cell_groups if group in grid.power]
-            if group.related_pin is None:
-                left_out.append({"group": group.key, "reason": "input-pin internal power, "
-                                 "with no related pin, is not built"})
-                continue
             if not serving:
                 left_out.append({"group": group.key, "reason": "no timing arc of its related "
                                  "pin runs its transitions"})
                 continue
             tables, missed = {}, []
             for grid in serving:
-                name = POWER_TABLES[grid.out_edge]
+                slew_only = not isinstance(grid, GridGroup)
+                names = list(POWER_TABLES.values()) if slew_only else [POWER_TABLES[grid.out_edge]]
                 refinement = grid.refinement
-                misses = [miss for miss in refinement.misses
-                          if miss.table == table_name(state, group, name)]
-                if refinement.phase == "failed" and misses:
-                    missed.append(max(misses, key=lambda miss: miss.ratio).describe())
-                    continue
-                tables[name] = {"index_1": refinement.slews, "index_2": refinement.loads,
-                                "values": refinement.table(table_name(state, group, name))}
+                for name in names:
+                    misses = [miss for miss in refinement.misses
+                              if miss.table == table_name(state, group, name)]
+                    if refinement.phase == "failed" and misses:
+                        missed.append(max(misses, key=lambda miss: miss.ratio).describe())
+                        continue
+                    tables[name] = {"index_1": refinement.slews,
+                                    "values": refinement.table(table_name(state, group, name))}
+                    if not slew_only:
+                        tables[name]["index_2"] = refinement.loads
             if missed:
                 left_out.append({"group": group.key, "reason": "; ".join(missed)})
                 continue
@@ -402,8 +417,9 @@ class Builder:
             liberty.write_library(path, self.corner.name, state, written, self.command, remarks)
             self.report.libraries[state] = path
             self._stress_report(state, written)
-        if len(self.states) == 2:
-            self.report.ageing = ageing_ratios(records["fresh"], records[self.aged])
+        if "fresh" in self.states:
+            self.report.ageing = [{"state": state, **row} for state in self.aged_states
+                                  for row in ageing_ratios(records["fresh"], records[state])]
         self._write_report(began, start)
         return self.report
 
@@ -411,7 +427,7 @@ class Builder:
         now = time.monotonic()
         self.report.stages.append(Stage("records and Liberty", seconds=now - start))
         self.report.seconds = now - began
-        _write_json(self.out / "report" / f"{self.corner.name}_{self.aged}.json", self.report.to_json())
+        _write_json(report_path(self.out, self.corner.name, self.aged_states), self.report.to_json())
 
     def _stress_report(self, state: str, records: list) -> None:
         if state == "fresh":

@@ -26,7 +26,7 @@ def kit_axes():
 
 def builder(tmp_path, rebuild=None):
     profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
-    return Builder(CORNER, profile, [CELL], jobs=2, out=tmp_path / "out", rebuild=rebuild,
+    return Builder(CORNER, [profile], [CELL], jobs=2, out=tmp_path / "out", rebuild=rebuild,
                    command="hence-aged build (test)", netlist_root=tmp_path / "netlists")
 
 
@@ -59,7 +59,7 @@ def test_rebuild_needs_a_stored_grid(tmp_path):
 def test_unknown_cell_refused(tmp_path):
     profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
     with pytest.raises(kit.KitError, match="unknown cell 'sg13g2_nokit_1'"):
-        Builder(CORNER, profile, ["sg13g2_nokit_1"], jobs=1, out=tmp_path)
+        Builder(CORNER, [profile], ["sg13g2_nokit_1"], jobs=1, out=tmp_path)
 
 
 def test_other_supply_ports_refused(tmp_path, monkeypatch):
@@ -68,7 +68,7 @@ def test_other_supply_ports_refused(tmp_path, monkeypatch):
                         lambda cell: netlist.parse_subcircuit(text))
     profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
     with pytest.raises(CharacterizationError, match=f"{CELL} supplies are not VDD and VSS"):
-        Builder(CORNER, profile, [CELL], jobs=1, out=tmp_path)
+        Builder(CORNER, [profile], [CELL], jobs=1, out=tmp_path)
 
 
 # -- Failed runs, with a pool that answers from planes ------------------------
@@ -110,7 +110,7 @@ class PlanePool:
 def plane_build(tmp_path, monkeypatch, rebuild=None):
     monkeypatch.setattr(build, "Pool", PlanePool)
     profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
-    return Builder(CORNER, profile, [CELL, "sg13g2_nand2_1"], jobs=1, out=tmp_path / "out",
+    return Builder(CORNER, [profile], [CELL, "sg13g2_nand2_1"], jobs=1, out=tmp_path / "out",
                    rebuild=rebuild, command="hence-aged build (test)",
                    netlist_root=tmp_path / "netlists")
 
@@ -153,10 +153,52 @@ def test_rebuild_says_its_centres_were_not_checked(tmp_path, monkeypatch):
     assert not any(stage.name.startswith("centres") for stage in report.stages)
 
 
+def test_two_profiles_share_one_grid(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "Pool", PlanePool)
+    profiles = [load_profile(ROOT / "profiles" / name)
+                for name in ("10y_uniform.toml", "10y_skewed.toml")]
+    report = Builder(CORNER, profiles, [CELL, "sg13g2_nor3_1"], jobs=1, out=tmp_path / "out",
+                     command="hence-aged build (test)", netlist_root=tmp_path / "netlists").run()
+
+    assert set(report.libraries) == {"fresh", "aged_10y_uniform", "aged_10y_skewed"}
+    for state in report.libraries:
+        assert (tmp_path / "netlists" / f"sg13g2_stdcell_{CORNER}_{state}" / f"{CELL}.sp").is_file()
+    for state in ("aged_10y_uniform", "aged_10y_skewed"):
+        assert (tmp_path / "out" / "stress" / f"sg13g2_stdcell_{CORNER}_{state}.csv").is_file()
+    assert {row["state"] for row in report.ageing} == {"aged_10y_uniform", "aged_10y_skewed"}
+    assert (tmp_path / "out" / "report" / f"{CORNER}_aged_10y_uniform_aged_10y_skewed.json").is_file()
+
+    # each aged record holds its own profile's duty of nor3_1 XP0, which A alone drives
+    duty = {}
+    for state in ("aged_10y_uniform", "aged_10y_skewed"):
+        data = json.loads(record_path(tmp_path / "out", f"sg13g2_stdcell_{CORNER}_{state}",
+                                      "sg13g2_nor3_1").read_text())
+        duty[state] = {row["device"]: row["alpha"] for row in data["stress"]}["XP0"]
+    assert duty == {"aged_10y_uniform": pytest.approx(0.5), "aged_10y_skewed": pytest.approx(0.9)}
+    fresh = json.loads(record_path(tmp_path / "out", f"sg13g2_stdcell_{CORNER}_fresh",
+                                   "sg13g2_nor3_1").read_text())
+    assert fresh["stress"] == []
+
+
+def test_profile_named_twice_refused(tmp_path):
+    profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
+    with pytest.raises(CharacterizationError, match="each named once"):
+        Builder(CORNER, [profile, profile], [CELL], jobs=1, out=tmp_path)
+    with pytest.raises(CharacterizationError, match="each named once"):
+        Builder(CORNER, [], [CELL], jobs=1, out=tmp_path)
+
+
+def test_rebuild_takes_one_profile(tmp_path):
+    profiles = [load_profile(ROOT / "profiles" / name)
+                for name in ("10y_uniform.toml", "10y_skewed.toml")]
+    with pytest.raises(CharacterizationError, match="a rebuild takes one profile"):
+        Builder(CORNER, profiles, [CELL], jobs=1, out=tmp_path, rebuild=CELL)
+
+
 def test_every_cell_failed_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "Pool", PlanePool)
     profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
-    only = Builder(CORNER, profile, ["sg13g2_nand2_1"], jobs=1, out=tmp_path / "out",
+    only = Builder(CORNER, [profile], ["sg13g2_nand2_1"], jobs=1, out=tmp_path / "out",
                    command="hence-aged build (test)", netlist_root=tmp_path / "netlists")
     with pytest.raises(CharacterizationError, match="no cell is left to write"):
         only.run()
