@@ -31,7 +31,8 @@ def _shown_path(path: str) -> str:
 
 def canonical_command(args, cells: list) -> str:
     """Command line as written into the library header, without --jobs."""
-    words = ["hence-aged", "build", "--corner", args.corner, "--profile", _shown_path(args.profile),
+    words = ["hence-aged", "build", "--corner", args.corner,
+             "--profile", *[_shown_path(path) for path in args.profile],
              "--cells", *cells, "--out", args.out]
     if args.rebuild:
         words += ["--rebuild", _cell_name(args.rebuild)]
@@ -45,7 +46,8 @@ def parser() -> argparse.ArgumentParser:
 
     build = commands.add_parser("build", help="characterise fresh and aged libraries of one corner")
     build.add_argument("--corner", default=kit.DEFAULT_CORNER, help="kit corner (default %(default)s)")
-    build.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+    build.add_argument("--profile", nargs="+", default=[str(DEFAULT_PROFILE)],
+                       help="mission profile TOML, one aged library each")
     build.add_argument("--cells", nargs="+", default=kit.DEFAULT_CELLS, help="cells of the library")
     build.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
     build.add_argument("--out", default="build", help="build folder (default %(default)s)")
@@ -73,6 +75,15 @@ def parser() -> argparse.ArgumentParser:
                        help="folder of the simulated netlists (default %(default)s)")
     check.add_argument("--out", default="build", help="folder for report/ and runs/")
     check.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+
+    report = commands.add_parser("report", help="write the markdown report and kit error "
+                                                "histograms of a built corner")
+    report.add_argument("--build", required=True,
+                        help="build folder holding lib/, report/ and stress/")
+    report.add_argument("--signoff", required=True,
+                        help="signoff output folder of the same libraries")
+    report.add_argument("--out", default="reports",
+                        help="folder for the report (default %(default)s)")
     return top
 
 
@@ -80,12 +91,12 @@ def _build(args) -> int:
     from hence_aged.build import Builder
 
     cells = [_cell_name(cell) for cell in args.cells]
-    profile = load_profile(args.profile)
+    profiles = [load_profile(path) for path in args.profile]
     kit.check_corner(args.corner)
     if args.jobs < 1:
         raise SystemExit("hence-aged: --jobs must be at least 1")
     command = canonical_command(args, cells)
-    builder = Builder(args.corner, profile, cells, args.jobs, Path(args.out),
+    builder = Builder(args.corner, profiles, cells, args.jobs, Path(args.out),
                       rebuild=_cell_name(args.rebuild) if args.rebuild else None,
                       command=command)
     report = builder.run()
@@ -146,6 +157,22 @@ def _check(args) -> int:
     return 0 if report.passed else 1
 
 
+def _report(args) -> int:
+    from hence_aged import report
+
+    command = " ".join(shlex.quote(word) for word in
+                       ["hence-aged", "report", "--build", args.build, "--signoff", args.signoff,
+                        "--out", args.out])
+    try:
+        paths = report.write_report(args.build, args.signoff, args.out, command)
+    except report.ReportError as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
@@ -157,6 +184,8 @@ def main(argv=None) -> int:
             return _chain(args)
         if args.command == "check":
             return _check(args)
+        if args.command == "report":
+            return _report(args)
     except (ProfileError, kit.KitError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 2
