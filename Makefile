@@ -13,12 +13,17 @@ SAMPLE_PROFILE := profiles/10y_skewed.toml
 SAMPLE_OUT     := build/sample
 SAMPLE_BUILD   := -m hence_aged build --profile $(SAMPLE_PROFILE) --cells $(SAMPLE_CELLS) --out $(SAMPLE_OUT)
 
+TYP_PROFILES := profiles/10y_uniform.toml profiles/10y_skewed.toml
+TYP_OUT      := build/typ
+TYP_SAMPLES  := sg13g2_stdcell_typ_1p20V_25C_fresh sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed
+
 # python -m from the project root imports the package beside this file, also in
 # a copy of the project, where the editable install still points at the original.
 export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
-.PHONY: library check venv sample rebuild-aged reference chain checks tests signoff samples
+.PHONY: library check venv sample rebuild-aged reference chain checks tests signoff samples \
+        typ typ-checks typ-signoff typ-report typ-samples
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -55,7 +60,25 @@ checks: | $(VENV)/installed
 		--out $(SAMPLE_OUT) --jobs $(JOBS)
 
 samples: sample
-	cp $(SAMPLE_OUT)/lib/*.lib libraries/
+	cp $(SAMPLE_OUT)/lib/*.lib libraries/sample/
+
+# -- Eight cells at typ -------------------------------------------------------
+
+typ: | $(VENV)/installed
+	$(PY) -m hence_aged build --profile $(TYP_PROFILES) --out $(TYP_OUT) --jobs $(JOBS)
+
+typ-checks: | $(VENV)/installed
+	$(PY) -m hence_aged check --lib $(TYP_OUT)/lib/*.lib --netlists build/netlists \
+		--out $(TYP_OUT) --jobs $(JOBS)
+
+typ-signoff: typ typ-checks
+	signoff run signoff/library.toml
+
+typ-report: | $(VENV)/installed
+	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/library --out reports
+
+typ-samples: typ
+	cp $(foreach library,$(TYP_SAMPLES),$(TYP_OUT)/lib/$(library).lib) libraries/
 
 tests: | $(VENV)/installed
 	$(PY) -m pytest -q

@@ -15,7 +15,7 @@ from hence_aged.checks import (CapacitanceComparison, CheckError, EnergyComparis
                                LeakageComparison, LeakageState, MeanComparison, ScreenComparison)
 
 ROOT    = Path(__file__).resolve().parent.parent
-FRESH   = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+FRESH   = ROOT / "libraries" / "sample" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
 LIBRARY = "sg13g2_stdcell_typ_1p20V_25C_fresh"
 CORNER  = kit.DEFAULT_CORNER
 INV     = "sg13g2_inv_1"

@@ -13,7 +13,8 @@ from liberty.parser import parse_liberty
 from hence_aged import kit, netlist, spice
 
 ROOT    = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+LIBRARY = ROOT / "libraries" / "sample" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+EIGHT   = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
 DECKS   = Path(__file__).resolve().parent / "cases" / "hand"
 CORNER  = kit.corner(kit.DEFAULT_CORNER)
 
@@ -46,6 +47,12 @@ TAIL_SHARE          = 0.01
 STAGED_CELL         = "sg13g2_buf_8"
 STAGED_POINT        = (0.0186, 0.001)
 STAGED_TOLERANCE_PJ = 5e-4
+
+# mux2_1 pin S with A0 and A1 high moves no output, so its energy is the pin's own
+SELECT_CELL         = "sg13g2_mux2_1"
+SELECT_WHEN         = "(A0 * A1)"
+SELECT_SLEW_NS      = 0.3294
+SELECT_TOLERANCE_PJ = 2e-4
 
 LEAKAGE_CELL  = "sg13g2_inv_1"
 LEAKAGE_SHARE = 0.01
@@ -252,6 +259,40 @@ def test_two_stage_fall_energy_after_the_first_stage_settles(tmp_path):
     hand_pj = (drawn - leaked) * 1e12
     assert abs(hand_pj - written["fall"]) <= STAGED_TOLERANCE_PJ, (
         f"supply energy {hand_pj:.6g} pJ, library fall_power {written['fall']:.6g} pJ")
+
+
+def select_tables() -> dict:
+    """Slew-only rise_power and fall_power of the S group for SELECT_WHEN."""
+    if not EIGHT.is_file():
+        pytest.fail(f"library {EIGHT} is missing")
+    library = parse_liberty(EIGHT.read_text())
+    cell = library.get_group("cell", SELECT_CELL)
+    for group in cell.get_group("pin", "S").get_groups("internal_power"):
+        if group.get("when") is not None and kit.unquote(group.get("when")) == SELECT_WHEN:
+            return {table.group_name: dict(zip(kit.parse_index(table.get("index_1")),
+                                               table.get_array("values").tolist()[0]))
+                    for table in group.groups}
+    pytest.fail(f"{SELECT_CELL} pin S has no internal_power group when {SELECT_WHEN}")
+
+
+@pytest.mark.parametrize("in_edge", ["rise", "fall"])
+def test_select_pin_energy_with_the_output_still(tmp_path, in_edge):
+    tables = select_tables()
+    written = {edge: tables[f"{edge}_power"][SELECT_SLEW_NS] for edge in ("rise", "fall")}
+
+    # tolerance against a swapped edge and a doubled figure
+    assert SELECT_TOLERANCE_PJ < abs(written["rise"] - written["fall"])
+    assert SELECT_TOLERANCE_PJ < 0.5 * abs(written[in_edge])
+
+    # The data inputs sit on the cell's VDD net, so the supply also feeds their gates
+    tied = {"A0": "VDD", "A1": "VDD"}
+    run = edge_run(tmp_path, SELECT_CELL, "S", "X", in_edge, SELECT_SLEW_NS, 0.0, tied)
+    assert abs(run["end_level"] - vdd()) < RAIL_GAP_V and abs(run["start_level"] - vdd()) < RAIL_GAP_V
+    drawn = -run["supply_charge"] * vdd()
+    leaked = -run["quiet_current"] * vdd() * T_STOP_NS * 1e-9
+    hand_pj = (drawn - leaked) * 1e12
+    assert abs(hand_pj - written[in_edge]) <= SELECT_TOLERANCE_PJ, (
+        f"S {in_edge}: supply energy {hand_pj:.6g} pJ, library {written[in_edge]:.6g} pJ")
 
 
 # -- Leakage ------------------------------------------------------------------
