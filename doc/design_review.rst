@@ -49,10 +49,18 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - Pin S of sg13g2_mux2_1 carries input-pin internal power groups with no
        related pin. With A0 equal to A1 the output never moves.
      - medium
-     - Not built. The build leaves internal_power groups without a related
-       pin out of the library and lists them, and sg13g2_mux2_1 is not
-       characterised yet.
-     - Pending row ``hence-aged:cell:sg13g2_mux2_1``.
+     - A group with no related pin is measured with a ramp on its pin over
+       the slew index, the output unloaded and the other inputs at each state
+       of the group's ``when`` under which the pin moves no output. Its
+       rise_power and fall_power are the supply energy less leakage of an
+       input rise and fall. The slew axis is refined against the class
+       figure, and the table names a slew-only template.
+     - ``tests/test_characterize.py`` (``test_select_pin_moves_no_output_only_with_equal_data``,
+       ``test_select_pin_energy_is_the_mean_of_each_edge_in_both_orders``),
+       ``tests/test_liberty.py::test_select_pin_power_is_written_slew_only``,
+       the hand testbench
+       ``tests/test_hand_power.py::test_select_pin_energy_with_the_output_still``,
+       and ``make typ-checks``.
    * - R4
      - A merge stops on the first cell or arc that one state left out, so no
        late or early library is written for that corner.

@@ -20,10 +20,22 @@ core by default. On the CI sample, `make checks` runs the power and capacitance 
 `make reference` the aged reference check and `make chain` the inverter chain check of
 Section 3.
 
+The eight cells at typ_1p20V_25C under both profiles of `profiles/` have targets of their own,
+which CI does not run. The following table lists them.
+
+| Command            | What it does |
+|--------------------|--------------|
+| `make typ`         | Builds the fresh library and one aged library per profile into `build/typ`, on one shared grid |
+| `make typ-checks`  | Runs the power and capacitance checks on the three libraries of `build/typ` |
+| `make typ-signoff` | Builds, checks and runs `signoff run signoff/library.toml` |
+| `make typ-report`  | Writes `reports/typ_1p20V_25C.md` and its histograms from the build and the sign-off |
+| `make typ-samples` | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
+
 ## 2 The build
 
-`hence-aged build [--corner C] [--profile P] [--cells ...] [--jobs N] [--out DIR]` writes the
-following, with `DIR` defaulting to `build`.
+`hence-aged build [--corner C] [--profile P ...] [--cells ...] [--jobs N] [--out DIR]` writes
+the following, with `DIR` defaulting to `build`. Each profile adds one aged state, and every
+state of the build shares one index grid.
 
 | Path | Contents |
 |------|----------|
@@ -31,14 +43,14 @@ following, with `DIR` defaulting to `build`.
 | `build/netlists/<library>/<cell>.sp` | fresh copy and aged copy of each subcircuit |
 | `DIR/stress/<library>.csv` | duty cycle, shift and stress margin of every PMOS, aged libraries only |
 | `DIR/grid/<corner>/<cell>.json` | refined index grid, the starting grid of later builds |
-| `DIR/report/<corner>_<aged state>.json` | the one build report of both states: mode, runs, transients and wall time per stage, grids, misses and failed runs |
+| `DIR/report/<corner>_<aged states>.json` | the one build report of all states: mode, runs, transients and wall time per stage, grids, misses, failed runs and aged over fresh per table |
 | `DIR/report/checks.json`, `checks.txt` | results of `hence-aged check` on the libraries it was given |
 | `DIR/runs/w<N>/` | decks and logs of each worker |
 
 Every build simulates the interval centres of every table and leaves out an arc that still
 misses its bound, also where a stored grid was its start. A failed ngspice run leaves its cell
-out of both states, because the two share one grid, and the build names the deck and the log
-on the terminal and in the report and goes on with the other cells.
+out of every state, because the states share one grid, and the build names the deck and the
+log on the terminal and in the report and goes on with the other cells.
 
 `--rebuild CELL` characterises only that cell's aged state on its stored grid, without
 simulating the interval centres, and rewrites the aged library from the stored records of the
@@ -48,7 +60,9 @@ build report gives the same mode.
 
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
 `profiles/10y_skewed.toml`, built into `build/sample`. Its two libraries are committed in
-`libraries/` by `make samples` and signoff checks them against each CI build.
+`libraries/sample/` by `make samples` and signoff checks them against each CI build. The
+eight-cell libraries in `libraries/` come from `make typ-samples`, and `make typ-signoff`
+checks them against its build.
 
 ## 3 Sign-off
 
@@ -78,9 +92,10 @@ report a named arc. The fourth, `no_second_alter.patch`, is applied to a copy by
 
 The build needs ngspice 45, Yosys, OpenSTA (`sta`), the IHP SG13G2 kit under `$PDK_ROOT`,
 `patch` and Python 3.11. The package imports liberty-parser 0.0.29 (which brings numpy, sympy
-and lark) and tqdm 4.70.2, and the tests import pytest 9.2.0, each pinned in `pyproject.toml`
-and installed from PyPI by name. A package joins `pyproject.toml` only with the code that
-imports it, so pandas, scipy and matplotlib come with the report and fitting stages.
+and lark), tqdm 4.70.2, and pandas 3.1.2 and matplotlib 3.11.2 for the report, and the tests
+import pytest 9.2.0, each pinned in `pyproject.toml` and installed from PyPI by name. A package
+joins `pyproject.toml` only with the code that imports it, so scipy comes with the fitting
+stages.
 
 Every source and configuration file opens with a ruled banner, except
 `signoff/sample.limits.toml` and `signoff/library.limits.toml`. Those are copies of the locked
