@@ -23,7 +23,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
 .PHONY: library check venv sample rebuild-aged reference chain checks tests signoff samples \
-        typ typ-checks typ-signoff typ-report typ-samples
+        typ typ-checks typ-signoff typ-report typ-samples stress-corners
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -76,6 +76,10 @@ typ-signoff: typ typ-checks
 
 typ-report: | $(VENV)/installed
 	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/library --out reports
+
+# Prints each PMOS's stress margin at all six corners against the hand sets
+stress-corners: | $(VENV)/installed
+	$(PY) -m pytest -q -s tests/test_stress.py -k classification_same_at_every_corner
 
 typ-samples: typ
 	cp $(foreach library,$(TYP_SAMPLES),$(TYP_OUT)/lib/$(library).lib) libraries/

@@ -31,15 +31,20 @@ The following table lists what is built and signed off today.
    * - Item
      - Built
    * - Cells
-     - sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_buf_8
+     - sg13g2_a221oi_1, sg13g2_nor3_1, sg13g2_mux2_1, sg13g2_xnor2_1,
+       sg13g2_nand4_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1. The CI
+       sample holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and
+       sg13g2_buf_8
    * - Corner
      - typ_1p20V_25C (mos_tt, 1.20 V, 25 C)
    * - States
-     - ``fresh`` and ``aged_10y_skewed`` in CI, any profile by command
+     - ``fresh``, ``aged_10y_uniform`` and ``aged_10y_skewed`` for the eight
+       cells, ``fresh`` and ``aged_10y_skewed`` in CI, any profile by command
    * - Tables
-     - cell_rise, cell_fall, rise_transition, fall_transition, and
-       internal_power rise_power and fall_power for every output-pin
-       internal_power group of the kit
+     - cell_rise, cell_fall, rise_transition, fall_transition of every
+       timing group of the kit, ``when`` and ``sdf_cond`` included, and
+       internal_power rise_power and fall_power of every internal_power
+       group, slew-only for the input-pin groups of sg13g2_mux2_1 pin S
    * - Leakage
      - leakage_power for every input vector and cell_leakage_power as their
        mean, in the kit header's leakage_power_unit (1pW)
@@ -187,6 +192,52 @@ slews or 16 loads. Fresh and aged tables share one grid.
 5 Accuracy
 ==========
 
+5.1 Eight cells at typ_1p20V_25C
+--------------------------------
+
+``make typ`` built the eight cells in three states on one grid (``hence-aged
+build --profile profiles/10y_uniform.toml profiles/10y_skewed.toml --out
+build/typ``, 602.7 s on 8 workers, no arc left out), and ``make typ-checks``
+and ``signoff run signoff/library.toml`` ran on that build on 2026-12-20.
+``reports/typ_1p20V_25C.md`` gives the kit error per arc type with its
+histograms, the ageing of each cell and the duty cycle of each PMOS. The
+following table gives the figures against their limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Limit
+     - Measured
+   * - Kit median error, fresh, 13740 entries
+     - 25% (specification)
+     - 2.59%, SIGNOFF PASS
+   * - signoff delays and slews, three states, grid and between points
+     - 5% or 2 ps (specification)
+     - 1056 of 1056 items, worst 0.76 of the limit
+   * - signoff capacitance, leakage and energy, three states
+     - factor of 1.35 (signoff)
+     - 177 of 177 items
+   * - Internal energy, drives _1 and _2, off-grid points
+     - 0.5 fJ (specification)
+     - 828 points, worst 0.128 fJ
+   * - Internal energy, sg13g2_buf_8, off-grid points
+     - 3 fJ (specification)
+     - 18 points, worst 0.170 fJ
+   * - Pin capacitance against a transient run at an off-grid slew
+     - 5% (specification)
+     - 126 figures, worst -0.55%
+   * - Pin capacitance against AC at the low rail
+     - 40% (specification, screen)
+     - 63 pins, ratios 0.726 to 0.946
+   * - Leakage of each cell's largest state against a second operating point
+     - 5% (specification)
+     - 24 cells, within 0.001%
+
+5.2 CI sample
+-------------
+
 The figures below come from runs on this tree on 2026-12-20. ``make sample``
 built the CI sample (``hence-aged build --profile profiles/10y_skewed.toml
 --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 --out
@@ -282,13 +333,18 @@ slews (0.81 to 1.19). The fall arcs move between 0.29 and 1.01, and 1.01 to
 6 Special cases
 ===============
 
-A failed ngspice run leaves its cell out of both states' libraries, because
-the states share the cell's grid and neither was checked. The deck and log are
+A failed ngspice run leaves its cell out of every state's library, because
+the states share the cell's grid and none was checked. The deck and log are
 named on the terminal and in the build report, and the other cells are
 written. ``hence-aged build --rebuild CELL`` skips the interval centres and
 says so in the library header. It serves only the planted-fault rebuilds.
 
 An internal_power group with no related pin, such as the input-pin groups of
-pin S of sg13g2_mux2_1, is not built. The build leaves it out of the library
-and names it in the build report, as it does an energy table that still
-misses its class figure after refinement.
+pin S of sg13g2_mux2_1, is measured with a ramp on its pin over the slew
+index, the output unloaded and the other inputs at each state of the group's
+``when`` under which the pin moves no output. rise_power and fall_power are
+the supply energy less leakage of an input rise and fall, and the slew axis
+is refined against the class figure. For pin S with A0 and A1 high, the sum
+at 18.6 ps is 6.964 fJ in the library and 6.963 fJ in signoff's run. An
+energy table that still misses its class figure after refinement is left out
+of the library and named in the build report.

@@ -31,6 +31,10 @@ which CI does not run. The following table lists them.
 | `make typ-report`  | Writes `reports/typ_1p20V_25C.md` and its histograms from the build and the sign-off |
 | `make typ-samples` | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
 
+`make stress-corners` classifies every PMOS of the eight cells at all six kit corners against
+the hand-derived stressed sets of `tests/cases/stressed_sets.toml` and prints each device's
+stress margin and the least margin of each corner.
+
 ## 2 The build
 
 `hence-aged build [--corner C] [--profile P ...] [--cells ...] [--jobs N] [--out DIR]` writes
