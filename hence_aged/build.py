@@ -14,8 +14,8 @@ from tqdm import tqdm
 from hence_aged import kit, liberty, netlist, power, spice, stress
 from hence_aged.liberty import library_name
 from hence_aged.characterize import (EDGE_TABLES, POWER_TABLES, CharacterizationError, GridGroup,
-                                     Pool, capacitances, grid_groups_of, pin_power_groups_of,
-                                     table_name, thresholds)
+                                     Pool, capacitances, child_seconds, grid_groups_of,
+                                     pin_power_groups_of, table_name, thresholds)
 
 NETLIST_ROOT = Path("build") / "netlists"
 
@@ -26,10 +26,11 @@ REBUILD_NOTE = ("grid taken from a stored build, interval centres not checked, "
 
 @dataclass
 class Stage:
-    name:       str
-    tasks:      int   = 0
-    transients: int   = 0
-    seconds:    float = 0.0
+    name:        str
+    tasks:       int   = 0
+    transients:  int   = 0
+    seconds:     float = 0.0
+    cpu_seconds: float = 0.0
 
 
 @dataclass
@@ -37,6 +38,7 @@ class BuildReport:
     corner:    str
     states:    list
     mode:      str   = "checked"
+    jobs:      int   = 1
     stages:    list  = field(default_factory=list)
     grids:     dict  = field(default_factory=dict)
     misses:    dict  = field(default_factory=dict)
@@ -50,6 +52,7 @@ class BuildReport:
             "corner":    self.corner,
             "states":    self.states,
             "mode":      self.mode,
+            "jobs":      self.jobs,
             "seconds":   self.seconds,
             "stages":    [vars(stage) for stage in self.stages],
             "grids":     self.grids,
@@ -144,7 +147,8 @@ class Builder:
         self.states = self.aged_states if rebuild else ["fresh"] + self.aged_states
         self.characterised = [rebuild] if rebuild else self.cells
         self.report = BuildReport(corner, self.states,
-                                  mode=f"rebuild of {rebuild}: {REBUILD_NOTE}" if rebuild else "checked")
+                                  mode=f"rebuild of {rebuild}: {REBUILD_NOTE}" if rebuild else "checked",
+                                  jobs=jobs)
         self.stress_rows = {}
         self.leakage = {}
         self.failed_cells = {}
@@ -165,7 +169,7 @@ class Builder:
 
     def age(self) -> None:
         stage = Stage("stress")
-        start = time.monotonic()
+        start, cpu = time.monotonic(), child_seconds()
         folder = self.out / "runs" / "stress"
         for cell in self.characterised:
             if "fresh" in self.states:
@@ -187,12 +191,13 @@ class Builder:
                                       netlist.aged_copy(cell, shifts),
                                       f"{cell} aged under profile {profile.name}, written by hence-aged")
         stage.seconds = time.monotonic() - start
+        stage.cpu_seconds = child_seconds() - cpu
         self.report.stages.append(stage)
 
     def leak(self) -> None:
         # Operating points, one per input vector, are counted as no transients
         stage = Stage("leakage")
-        start = time.monotonic()
+        start, cpu = time.monotonic(), child_seconds()
         folder = self.out / "runs" / "leakage"
         for cell in self.characterised:
             if cell in self.failed_cells:
@@ -208,6 +213,7 @@ class Builder:
                     print(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
                     break
         stage.seconds = time.monotonic() - start
+        stage.cpu_seconds = child_seconds() - cpu
         self.report.stages.append(stage)
 
     # -- Grid groups ----------------------------------------------------------
@@ -252,7 +258,7 @@ class Builder:
                 if not active:
                     break
                 stage = Stage(f"{active[0].refinement.phase} step {step}")
-                start = time.monotonic()
+                start, cpu = time.monotonic(), pool.child_seconds
                 tasks, owners = [], {}
                 for grid in active:
                     points = grid.refinement.wanted()
@@ -279,6 +285,7 @@ class Builder:
                         grid.supply_ready()
                         grid.refinement.advance()
                 stage.seconds = time.monotonic() - start
+                stage.cpu_seconds = pool.child_seconds - cpu
                 self.report.stages.append(stage)
                 step += 1
         finally:
@@ -423,6 +430,12 @@ class Builder:
         self._write_report(began, start)
         return self.report
 
+    def record_failure(self, error: str) -> None:
+        """Keep a corner's failure in its build report, beside what it had reached."""
+        self.report.failures["corner"] = error
+        _write_json(report_path(self.out, self.corner.name, self.aged_states),
+                    self.report.to_json())
+
     def _write_report(self, began: float, start: float) -> None:
         now = time.monotonic()
         self.report.stages.append(Stage("records and Liberty", seconds=now - start))
@@ -436,3 +449,40 @@ class Builder:
                 for record in records for row in record["stress"]]
         if rows:
             stress.write_stress_report(self.out / "stress" / f"{self.library(state)}.csv", rows)
+
+
+# -- Corners ------------------------------------------------------------------
+
+BUILD_ERRORS = (CharacterizationError, spice.SpiceError, kit.KitError, liberty.LibertyError,
+                stress.StressError, OSError)
+
+
+def expand_corners(corner: str) -> list:
+    """Kit corners that a --corner value names, checked before any simulation."""
+    corners = list(kit.CORNER_SECTIONS) if corner == "all" else [corner]
+    for name in corners:
+        kit.check_corner(name)
+    return corners
+
+
+def build_corners(corners: list, make_builder, out: Path, aged_states: list) -> tuple:
+    """Build each corner in turn; a corner that fails leaves its error and the others go on.
+
+    make_builder(corner) returns the Builder of one corner. The result is the
+    reports of the corners built and the error text of each corner that failed.
+    """
+    reports, failures = {}, {}
+    for corner in corners:
+        builder = None
+        try:
+            builder = make_builder(corner)
+            reports[corner] = builder.run()
+        except BUILD_ERRORS as error:
+            failures[corner] = f"{type(error).__name__}: {error}"
+            print(f"hence-aged: corner {corner} failed, {failures[corner]}", file=sys.stderr)
+            if builder is not None:
+                builder.record_failure(failures[corner])
+            else:
+                _write_json(report_path(Path(out), corner, aged_states),
+                            {"corner": corner, "failures": {"corner": failures[corner]}})
+    return reports, failures

@@ -6,6 +6,7 @@
 import itertools
 import multiprocessing
 import re
+import resource
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -292,11 +293,20 @@ def _init_worker(counter, runs_root):
     _worker_folder = spice.prepare_folder(Path(runs_root) / f"w{index}")
 
 
+def child_seconds() -> float:
+    """CPU time of this process's finished child processes, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _run_task(task):
+    # A worker runs one ngspice at a time, so the growth of its children's
+    # CPU time over the task is the CPU time of the task's ngspice.
+    start = child_seconds()
     try:
-        return task, task.run(_worker_folder), None
+        return task, task.run(_worker_folder), None, child_seconds() - start
     except spice.SpiceError as error:
-        return task, None, str(error)
+        return task, None, str(error), child_seconds() - start
 
 
 class Pool:
@@ -308,6 +318,7 @@ class Pool:
 
     def __init__(self, jobs: int, runs_root: Path):
         self.jobs = jobs
+        self.child_seconds = 0.0
         self.runs_root = Path(runs_root)
         self.runs_root.mkdir(parents=True, exist_ok=True)
         context = multiprocessing.get_context("fork")
@@ -316,7 +327,8 @@ class Pool:
                                  initargs=(counter, str(self.runs_root)))
 
     def run(self, tasks, progress=None):
-        for task, result, error in self.pool.imap_unordered(_run_task, tasks):
+        for task, result, error, seconds in self.pool.imap_unordered(_run_task, tasks):
+            self.child_seconds += seconds
             if progress is not None:
                 progress.update(1)
             yield task, result, error

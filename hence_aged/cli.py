@@ -29,9 +29,9 @@ def _shown_path(path: str) -> str:
     return path
 
 
-def canonical_command(args, cells: list) -> str:
+def canonical_command(args, cells: list, corner: str | None = None) -> str:
     """Command line as written into the library header, without --jobs."""
-    words = ["hence-aged", "build", "--corner", args.corner,
+    words = ["hence-aged", "build", "--corner", corner or args.corner,
              "--profile", *[_shown_path(path) for path in args.profile],
              "--cells", *cells, "--out", args.out]
     if args.rebuild:
@@ -45,7 +45,8 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
 
     build = commands.add_parser("build", help="characterise fresh and aged libraries of one corner")
-    build.add_argument("--corner", default=kit.DEFAULT_CORNER, help="kit corner (default %(default)s)")
+    build.add_argument("--corner", default=kit.DEFAULT_CORNER,
+                       help="kit corner, or all for every kit corner in turn (default %(default)s)")
     build.add_argument("--profile", nargs="+", default=[str(DEFAULT_PROFILE)],
                        help="mission profile TOML, one aged library each")
     build.add_argument("--cells", nargs="+", default=kit.DEFAULT_CELLS, help="cells of the library")
@@ -84,22 +85,51 @@ def parser() -> argparse.ArgumentParser:
                         help="signoff output folder of the same libraries")
     report.add_argument("--out", default="reports",
                         help="folder for the report (default %(default)s)")
+    report.add_argument("--corner",
+                        help="corner of the build folder, or all for each corner it holds "
+                             "(default: its only corner)")
+    report.add_argument("--name", metavar="STEM",
+                        help="file stem of the report in place of the corner name")
+
+    bench = commands.add_parser("bench", help="write reports/benchmark.md from a build's stages")
+    bench.add_argument("--build", required=True, help="build folder of one corner")
+    bench.add_argument("--out", default="reports", help="folder for the report (default %(default)s)")
     return top
 
 
 def _build(args) -> int:
-    from hence_aged.build import Builder
+    from hence_aged.build import Builder, build_corners, expand_corners
 
     cells = [_cell_name(cell) for cell in args.cells]
     profiles = [load_profile(path) for path in args.profile]
-    kit.check_corner(args.corner)
+    corners = expand_corners(args.corner)
     if args.jobs < 1:
         raise SystemExit("hence-aged: --jobs must be at least 1")
-    command = canonical_command(args, cells)
-    builder = Builder(args.corner, profiles, cells, args.jobs, Path(args.out),
-                      rebuild=_cell_name(args.rebuild) if args.rebuild else None,
-                      command=command)
-    report = builder.run()
+    if args.rebuild and len(corners) > 1:
+        raise SystemExit("hence-aged: --rebuild takes one corner")
+    if len(corners) == 1:
+        report = Builder(corners[0], profiles, cells, args.jobs, Path(args.out),
+                         rebuild=_cell_name(args.rebuild) if args.rebuild else None,
+                         command=canonical_command(args, cells)).run()
+        _print_build(report)
+        return 0
+
+    # Each corner writes its libraries under the command that builds that corner alone
+    def make_builder(corner):
+        return Builder(corner, profiles, cells, args.jobs, Path(args.out),
+                       command=canonical_command(args, cells, corner))
+
+    reports, failures = build_corners(corners, make_builder, Path(args.out),
+                                      [profile.state for profile in profiles])
+    for corner, report in reports.items():
+        print(f"-- {corner}")
+        _print_build(report)
+    for corner, error in failures.items():
+        print(f"-- {corner} failed: {error}")
+    return 1 if failures else 0
+
+
+def _print_build(report) -> None:
     print(f"build mode: {report.mode}")
     for stage in report.stages:
         print(f"stage {stage.name:<22} {stage.tasks:>5} runs {stage.transients:>6} transients "
@@ -111,7 +141,6 @@ def _build(args) -> int:
     for state, path in report.libraries.items():
         print(f"wrote {path}")
     print(f"build took {report.seconds:.1f} s")
-    return 0
 
 
 def _reference(args) -> int:
@@ -160,16 +189,54 @@ def _check(args) -> int:
 def _report(args) -> int:
     from hence_aged import report
 
-    command = " ".join(shlex.quote(word) for word in
-                       ["hence-aged", "report", "--build", args.build, "--signoff", args.signoff,
-                        "--out", args.out])
+    words = ["hence-aged", "report", "--build", args.build, "--signoff", args.signoff,
+             "--out", args.out]
+    if args.corner:
+        words += ["--corner", args.corner]
+    if args.name:
+        words += ["--name", args.name]
+    command = " ".join(shlex.quote(word) for word in words)
     try:
-        paths = report.write_report(args.build, args.signoff, args.out, command)
+        written = report.write_reports(args.build, args.signoff, args.out, command,
+                                       args.corner, args.name)
     except report.ReportError as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 1
-    for path in paths:
-        print(f"wrote {path}")
+    for item in written:
+        for path in item.paths:
+            print(f"wrote {path}")
+    failed = [item for item in written if item.failure is not None]
+    for item in failed:
+        print(f"hence-aged: the build of corner {item.corner} failed, so {item.paths[0]} "
+              f"states only its failure", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def _bench(args) -> int:
+    import datetime
+
+    from hence_aged import bench, report
+
+    build = Path(args.build)
+    reports = sorted((build / "report").glob("*.json"))
+    if len(reports) != 1:
+        print(f"hence-aged: {build / 'report'} holds {len(reports)} build reports, not one",
+              file=sys.stderr)
+        return 1
+    command = " ".join(shlex.quote(word) for word in
+                       ["hence-aged", "bench", "--build", args.build, "--out", args.out])
+    try:
+        corner = report.chosen_corners(build, None)[0]
+        fresh = build / "lib" / f"{kit.LIBRARY_PREFIX}_{corner}_fresh.lib"
+        build_command = report.library_command(fresh)
+        commit, changed = report.git_state(Path.cwd())
+        path = bench.write_benchmark(reports[0], args.out, command, build_command,
+                                     bench.run_rows(build_command, commit, changed,
+                                                    datetime.date.today()))
+    except (bench.BenchError, report.ReportError) as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
     return 0
 
 
@@ -186,6 +253,8 @@ def main(argv=None) -> int:
             return _check(args)
         if args.command == "report":
             return _report(args)
+        if args.command == "bench":
+            return _bench(args)
     except (ProfileError, kit.KitError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 2

@@ -40,6 +40,12 @@ def test_stored_grid_is_only_a_start(tmp_path):
 
     centres = [stage for stage in report.stages if stage.name.startswith("centres")]
     assert centres and centres[0].transients > 0
+
+    # ngspice time of each stage that ran it, within the wall time of its jobs
+    assert report.jobs == 2
+    for stage in report.stages:
+        if stage.tasks:
+            assert 0.0 < stage.cpu_seconds <= stage.seconds * report.jobs, stage
     refined = json.loads(path.read_text())
     for key, axes in refined.items():
         assert len(axes["slews"]) > 7 or len(axes["loads"]) > 7, key
@@ -82,6 +88,7 @@ class PlanePool:
 
     def __init__(self, jobs, runs_root):
         self.folder = spice.prepare_folder(Path(runs_root) / "w0")
+        self.child_seconds = 0.0
 
     def run(self, tasks, progress=None):
         for task in tasks:
@@ -239,3 +246,79 @@ def test_build_writes_fresh_copies_equal_to_the_kit(tmp_path, monkeypatch):
         assert aged_text != kit.subcircuit_text(cell)
         sources = [line.split()[0] for line in aged_text.splitlines() if line.startswith("VNBTI_")]
         assert sources == [f"VNBTI_{device.name}" for device in netlist.kit_subcircuit(cell).pmos]
+
+
+# -- Every corner in turn -----------------------------------------------------
+
+def test_all_names_the_six_kit_corners_in_turn():
+    assert build.expand_corners("all") == list(kit.CORNER_SECTIONS)
+    assert len(build.expand_corners("all")) == 6
+    assert build.expand_corners("slow_1p08V_125C") == ["slow_1p08V_125C"]
+
+
+def test_unknown_corner_refused_before_any_simulation(monkeypatch, capsys):
+    from hence_aged import cli
+
+    def no_builder(*args, **kwargs):
+        raise AssertionError("a corner was built")
+    monkeypatch.setattr(build, "Builder", no_builder)
+    for corner in ("nokit", "typ_1p20V_99C"):
+        assert cli.main(["build", "--corner", corner, "--cells", "inv_1", "--out", "x"]) == 2
+        assert f"unknown corner '{corner}'" in capsys.readouterr().err
+
+
+class CornerBuilder:
+    """Builds a corner at once, or fails in run() for the corners named."""
+
+    def __init__(self, corner, failing, recorded):
+        self.corner, self.failing, self.recorded = corner, failing, recorded
+
+    def run(self):
+        if self.corner in self.failing:
+            raise CharacterizationError(f"{self.corner}: no cell is left to write")
+        return f"report of {self.corner}"
+
+    def record_failure(self, error):
+        self.recorded[self.corner] = error
+
+
+def test_a_failed_corner_leaves_the_others_built(tmp_path):
+    recorded = {}
+    corners = build.expand_corners("all")
+    failing = {"slow_1p08V_125C"}
+    reports, failures = build.build_corners(
+        corners, lambda corner: CornerBuilder(corner, failing, recorded), tmp_path,
+        ["aged_10y_uniform"])
+    assert set(failures) == failing and set(reports) == set(corners) - failing
+    assert "CharacterizationError: slow_1p08V_125C: no cell is left" in failures["slow_1p08V_125C"]
+    assert recorded == failures
+
+
+def test_a_corner_that_cannot_start_keeps_its_error(tmp_path):
+    def make_builder(corner):
+        if corner == "fast_1p65V_m40C":
+            raise kit.KitError("kit Liberty of fast_1p65V_m40C lacks voltage or temperature")
+        return CornerBuilder(corner, set(), {})
+
+    reports, failures = build.build_corners(["typ_1p20V_25C", "fast_1p65V_m40C"], make_builder,
+                                            tmp_path, ["aged_10y_uniform"])
+    assert list(reports) == ["typ_1p20V_25C"] and list(failures) == ["fast_1p65V_m40C"]
+    stored = json.loads(build.report_path(tmp_path, "fast_1p65V_m40C",
+                                          ["aged_10y_uniform"]).read_text())
+    assert stored["failures"]["corner"].startswith("KitError: kit Liberty of fast_1p65V_m40C")
+
+
+def test_failed_run_keeps_what_the_corner_reached(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "Pool", PlanePool)
+    profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")
+
+    def make_builder(corner):
+        return Builder(corner, [profile], ["sg13g2_nand2_1"], jobs=1, out=tmp_path / "out",
+                       command="hence-aged build (test)", netlist_root=tmp_path / "netlists")
+
+    reports, failures = build.build_corners([CORNER], make_builder, tmp_path / "out",
+                                            ["aged_10y_uniform"])
+    assert not reports and "no cell is left to write" in failures[CORNER]
+    stored = json.loads((tmp_path / "out" / "report" / f"{CORNER}_aged_10y_uniform.json").read_text())
+    assert stored["failures"]["corner"] == failures[CORNER]
+    assert "sg13g2_nand2_1" in stored["failures"] and stored["stages"]

@@ -4,12 +4,13 @@
 # -----------------------------------------------------------------------------
 
 import copy
+import re
 
 import pytest
 
 from hence_aged import kit
 from hence_aged.characterize import (ENERGY_BOUNDS, CharacterizationError, SideState,
-                                     count_side_states, drive_class, grid_groups_of,
+                                     count_side_states, deck_text, drive_class, grid_groups_of,
                                      internal_energy, output_edge, pin_power_groups_of,
                                      pin_power_sides, power_sides, quiet_sides, runs_by_edge,
                                      sensitising_states, thresholds)
@@ -317,3 +318,33 @@ def test_select_pin_deck_leaves_the_output_unloaded():
     assert len(stops) == 2
     assert all("when vvdd#branch > -1e-06" in line and "when vin#branch < 1e-06" in line
                for line in stops)
+
+
+# -- Extreme corners ----------------------------------------------------------
+
+def kit_conditions(corner: str) -> tuple:
+    """Voltage and temperature of the kit Liberty's operating_conditions, read as text."""
+    text = (kit.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib"
+            / f"sg13g2_stdcell_{corner}.lib").read_text()
+    block = re.search(r"operating_conditions \(\S+\) \{(.*?)\}", text, re.S).group(1)
+    voltage = float(re.search(r"voltage : ([0-9.]+);", block).group(1))
+    temperature = float(re.search(r"temperature : (-?[0-9.]+);", block).group(1))
+    return voltage, temperature
+
+
+@pytest.mark.parametrize("corner, section", [("slow_1p08V_125C", "mos_ss"),
+                                             ("fast_1p65V_m40C", "mos_ff")])
+def test_extreme_corner_decks_follow_the_kit(corner, section):
+    voltage, temperature = kit_conditions(corner)
+    assert (voltage, temperature) == ((1.08, 125.0) if corner.startswith("slow") else (1.65, -40.0))
+    grid = grid_groups_of(kit.kit_cell(corner, "sg13g2_inv_1"), ["fresh"], {}, check=True)[0]
+    side = grid.sides[0]
+    task = grid.make_task("deck", ["Y", "A", "VDD", "VSS"], "inv.sp", kit.corner(corner),
+                          thresholds(corner), side, [(0.1, 0.01)])
+    deck = deck_text(task)
+    assert f".lib cornerMOSlv.lib {section}\n" in deck
+    assert f".temp {temperature:g}\n" in deck
+    assert f"VVDD VDD 0 {voltage:g}\n" in deck
+    assert f"val={voltage / 2:g}" in deck
+    low, high = (0.0, voltage) if side.in_edge == "rise" else (voltage, 0.0)
+    assert f"PWL(0 {low:g} 5e-11 {low:g} '5e-11+slew/0.6' {high:g})" in deck
