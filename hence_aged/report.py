@@ -12,6 +12,7 @@ import re
 import shlex
 import statistics
 import subprocess
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,6 +43,9 @@ PAPER_AT_VDD   = {"a": 2, "b": 1}
 EQUAL_P0       = 0.5
 
 HISTOGRAM_BINS = 40
+FOOTER_WIDTH   = 140
+FOOTER_POINTS  = 7
+FOOTER_LINE_IN = 0.14
 
 
 class ReportError(RuntimeError):
@@ -103,28 +107,68 @@ def git_state(folder) -> tuple:
     return git("rev-parse", "HEAD").strip(), tracked_changes(git("status", "--porcelain"))
 
 
-def run_rows(build_command: str, signoff_command: str, commit: str, changed: bool,
-             day: datetime.date) -> list:
+def revision_rows(commit: str, changed: bool, day: datetime.date) -> list:
     revision = f"`{commit}`"
     if changed:
         revision += ", with uncommitted changes to tracked files"
+    return [("Commit", revision), ("Report date", day.isoformat())]
+
+
+def run_rows(build_command: str, signoff_command: str, commit: str, changed: bool,
+             day: datetime.date) -> list:
     return [("Build", f"`{build_command}`"),
             ("Sign-off", f"`{signoff_command}`"),
-            ("Commit", revision),
-            ("Report date", day.isoformat())]
+            *revision_rows(commit, changed, day)]
+
+
+# -- Corners ------------------------------------------------------------------
+
+FRESH_LIBRARY = re.compile(rf"^{kit.LIBRARY_PREFIX}_(.+)_fresh\.lib$")
+CORNER_REPORT = re.compile(r"^(.+?)_aged_.+\.json$")
+
+
+def _corner_order(corner: str) -> tuple:
+    known = list(kit.CORNER_SECTIONS)
+    return (known.index(corner), corner) if corner in known else (len(known), corner)
+
+
+def corner_reports(build) -> dict:
+    """Build reports in report/ by the corner that opens their name."""
+    reports = {}
+    for path in sorted((Path(build) / "report").glob("*.json")):
+        match = CORNER_REPORT.match(path.name)
+        if match:
+            reports.setdefault(match.group(1), []).append(path)
+    return reports
+
+
+def found_corners(build) -> list:
+    """Corners with a fresh library in lib/ or a build report in report/, in kit order."""
+    corners = {match.group(1) for path in (Path(build) / "lib").glob("*.lib")
+               if (match := FRESH_LIBRARY.match(path.name))}
+    corners |= set(corner_reports(build))
+    return sorted(corners, key=_corner_order)
+
+
+def chosen_corners(build, corner: str | None) -> list:
+    corners = found_corners(build)
+    if not corners:
+        raise ReportError(f"build folder {build} holds no fresh library in lib/ "
+                          f"and no build report in report/")
+    if corner == "all":
+        return corners
+    if corner is None:
+        if len(corners) > 1:
+            raise ReportError(f"build folder {build} holds corners {', '.join(corners)}, "
+                              f"so name one with --corner or give --corner all")
+        return corners
+    if corner not in corners:
+        raise ReportError(f"build folder {build} holds no corner {corner}, "
+                          f"only {', '.join(corners)}")
+    return [corner]
 
 
 # -- Build report -------------------------------------------------------------
-
-def build_corner(build) -> str:
-    libraries = sorted((Path(build) / "lib").glob(f"{kit.LIBRARY_PREFIX}_*_fresh.lib"))
-    if not libraries:
-        raise ReportError(f"build folder {build} holds no fresh library in lib/")
-    if len(libraries) > 1:
-        names = ", ".join(path.name for path in libraries)
-        raise ReportError(f"build folder {build} holds fresh libraries of several corners: {names}")
-    return libraries[0].name[len(kit.LIBRARY_PREFIX) + 1:-len("_fresh.lib")]
-
 
 def _profile_path(word: str) -> Path:
     for base in (Path.cwd(), PROJECT_ROOT):
@@ -145,23 +189,66 @@ def build_profiles(options: dict) -> dict:
     return profiles
 
 
-def read_build_report(path, corner: str, states: list) -> dict:
+def _number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def read_json(path, what: str) -> dict:
     path = Path(path)
     if not path.is_file():
-        raise ReportError(f"build report {path} is missing")
+        raise ReportError(f"{what} {path} is missing")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
-        raise ReportError(f"build report {path} is not valid JSON ({error})") from None
-    for key in ("corner", "states", "seconds", "grids", "misses"):
+        raise ReportError(f"{what} {path} is not valid JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise ReportError(f"{what} {path} holds {type(data).__name__}, not a table")
+    return data
+
+
+def corner_failure(data: dict, path) -> str | None:
+    """Error text of a corner whose build failed, or None."""
+    failures = data.get("failures", {})
+    if not isinstance(failures, dict):
+        raise ReportError(f"build report {path} gives failures as {type(failures).__name__}, "
+                          f"not a table")
+    failure = failures.get("corner")
+    if failure is not None and not isinstance(failure, str):
+        raise ReportError(f"build report {path} gives the corner failure {failure!r}, not a text")
+    return failure
+
+
+def check_stages(stages, path) -> None:
+    if not isinstance(stages, list):
+        raise ReportError(f"build report {path} gives stages as {type(stages).__name__}, "
+                          f"not a list")
+    if not stages:
+        raise ReportError(f"build report {path} lists no stages")
+    for number, stage in enumerate(stages, start=1):
+        if not isinstance(stage, dict) or not isinstance(stage.get("name"), str):
+            raise ReportError(f"build report {path}: stage {number} has no name")
+        for key in ("tasks", "transients", "seconds"):
+            if not _number(stage.get(key)):
+                raise ReportError(f"build report {path}: stage {stage['name']} gives {key} "
+                                  f"{stage.get(key)!r}, not a number")
+        if "cpu_seconds" in stage and not _number(stage["cpu_seconds"]):
+            raise ReportError(f"build report {path}: stage {stage['name']} gives cpu_seconds "
+                              f"{stage['cpu_seconds']!r}, not a number")
+
+
+def check_build_report(data: dict, path, corner: str, states: list) -> dict:
+    for key in ("corner", "states", "seconds", "stages", "grids", "misses"):
         if key not in data:
             raise ReportError(f"build report {path} has no {key}")
-    if isinstance(data["seconds"], bool) or not isinstance(data["seconds"], (int, float)):
+    if not _number(data["seconds"]):
         raise ReportError(f"build report {path} gives seconds {data['seconds']!r}, not a number")
     for key in ("grids", "misses"):
         if not isinstance(data[key], dict):
             raise ReportError(f"build report {path} gives {key} as {type(data[key]).__name__}, "
                               f"not a table")
+    check_stages(data["stages"], path)
+    if "jobs" in data and (not isinstance(data["jobs"], int) or isinstance(data["jobs"], bool)):
+        raise ReportError(f"build report {path} gives jobs {data['jobs']!r}, not a whole number")
     if data["corner"] != corner:
         raise ReportError(f"build report {path} is of corner {data['corner']}, not {corner}")
     if data["states"] != states:
@@ -256,9 +343,25 @@ def error_medians(frame: pd.DataFrame) -> list:
     return rows
 
 
-def plot_kit_error(frame: pd.DataFrame, path, title: str) -> Path:
-    figure = Figure(figsize=(10, 7), layout="constrained")
+def footer_lines(run: list) -> list:
+    """Run rows as wrapped lines for the foot of a figure."""
+    lines = []
+    for item, value in run:
+        lines += textwrap.wrap(f"{item}: {value.replace('`', '')}", FOOTER_WIDTH,
+                               subsequent_indent="    ", break_on_hyphens=False)
+    return lines
+
+
+def plot_kit_error(frame: pd.DataFrame, path, title: str, run=()) -> Path:
+    footer = footer_lines(run)
+    height = 7 + FOOTER_LINE_IN * len(footer)
+    figure = Figure(figsize=(10, height), layout="constrained")
     FigureCanvasAgg(figure)
+
+    # Keep the foot clear of the constrained layout, which ignores figure text
+    bottom = (FOOTER_LINE_IN * len(footer) + 0.1) / height if footer else 0.0
+    figure.get_layout_engine().set(rect=(0.0, bottom, 1.0, 1.0 - bottom))
+
     for axis, table in zip(figure.subplots(2, 2).flat, ARC_TYPES):
         errors = frame.loc[frame["table"] == table, "error_pct"]
         if errors.empty:
@@ -271,39 +374,113 @@ def plot_kit_error(frame: pd.DataFrame, path, title: str) -> Path:
         axis.set_ylabel("entries")
         axis.legend()
     figure.suptitle(title)
+    if footer:
+        figure.text(0.01, 0.05 / height, "\n".join(footer), fontsize=FOOTER_POINTS,
+                    family="monospace", va="bottom", ha="left")
+
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=110)
     return path
 
 
+# -- Written tables against the kit -------------------------------------------
+
+@dataclass
+class KitMedian:
+    state:         str
+    source:        str
+    points:        str
+    entries:       int
+    magnitude_pct: float
+
+
+def kit_tables(corner: str, cells: list) -> dict:
+    """Delay and slew tables of the kit Liberty, keyed as the written tables are."""
+    tables = {}
+    for cell in cells:
+        kit_cell = kit.kit_cell(corner, cell)
+        values = {}
+        for pin in kit_cell.group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = kit.unquote(timing["related_pin"])
+                when = kit.unquote(timing["when"]) if "when" in timing else None
+                for table in timing.groups:
+                    if table.group_name in ARC_TYPES:
+                        key = (cell, related, pin.args[0], when, table.group_name)
+                        values[key] = table.get_array("values").tolist()
+        for group in kit_cell.timing:
+            for name, axes in group.tables.items():
+                if name not in ARC_TYPES:
+                    continue
+                key = (cell, group.related_pin, group.output, group.when, name)
+                tables[key] = (axes["index_1"], axes["index_2"], values[key])
+    return tables
+
+
+def written_kit_errors(written: dict, shipped: dict, excused=()) -> list:
+    """|written - kit| / kit in % at every grid point of every kit table.
+
+    The written grid holds every kit point, so the written entry is read at
+    the same point, never interpolated. A kit table of a cell in excused, the
+    cells the build reports as left out, may be missing from the library.
+    """
+    errors = []
+    for key, (slews, loads, values) in shipped.items():
+        if key not in written:
+            if key[0] in excused:
+                continue
+            raise ReportError(f"{table_text(key)} is in the kit Liberty but not written "
+                              f"in the library")
+        if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+            raise ReportError(f"{table_text(key)}: the kit values do not fit its index")
+        written_slews, written_loads, written_values = written[key]
+        rows = {slew: number for number, slew in enumerate(written_slews)}
+        columns = {load: number for number, load in enumerate(written_loads)}
+        for slew, kit_row in zip(slews, values):
+            for load, kit_value in zip(loads, kit_row):
+                if slew not in rows or load not in columns:
+                    raise ReportError(f"{table_text(key)}: kit point slew {slew:g} load "
+                                      f"{load:g} is not on the written grid")
+                if kit_value <= 0.0:
+                    raise ReportError(f"{table_text(key)}: kit entry {kit_value:g} at slew "
+                                      f"{slew:g} load {load:g} is not positive")
+                value = written_values[rows[slew]][columns[load]]
+                errors.append(abs(value - kit_value) / kit_value * 100.0)
+    if not errors:
+        raise ReportError("the kit Liberty has no table of the library's cells")
+    return errors
+
+
 # -- Sign-off -----------------------------------------------------------------
 
 @dataclass
 class SignoffReference:
-    name:    str
-    verdict: str
-    items:   list
+    name:       str
+    verdict:    str
+    checks:     dict
+    items:      list
+    kit_median: float
 
 
 def signoff_reference(path, library: str) -> SignoffReference:
-    """Reference check items of one library in a signoff report."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"signoff report {path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"signoff report {path} is not valid JSON ({error})") from None
+    """Verdict, check statuses and the reference items of one library in a signoff report."""
+    data = read_json(path, "signoff report")
     for key in ("name", "verdict"):
         if not isinstance(data.get(key), str):
             raise ReportError(f"signoff report {path} has no {key}")
     checks = data.get("checks")
     if not isinstance(checks, dict):
         raise ReportError(f"signoff report {path} has no checks")
+    statuses = {}
+    for name, check in checks.items():
+        if not isinstance(check, dict) or not isinstance(check.get("status"), str):
+            raise ReportError(f"signoff report {path}: check {name} has no status")
+        statuses[name] = check["status"]
     check = checks.get("reference")
-    if not isinstance(check, dict):
+    if check is None:
         raise ReportError(f"signoff report {path} has no reference check")
+
     items = [item for item in check.get("items", [])
              if isinstance(item, dict) and str(item.get("name", "")).startswith(f"{library}/")]
     if not items:
@@ -312,7 +489,14 @@ def signoff_reference(path, library: str) -> SignoffReference:
         if "status" not in item or "text" not in item:
             raise ReportError(f"signoff report {path}: reference item {item['name']} "
                               f"lacks its status or text")
-    return SignoffReference(data["name"], data["verdict"], items)
+
+    figure = f"kit_median_error_{library}_plain_pct"
+    figures = check.get("figures")
+    entry = figures.get(figure) if isinstance(figures, dict) else None
+    value = entry.get("value") if isinstance(entry, dict) else None
+    if not _number(value):
+        raise ReportError(f"signoff report {path}: the reference check has no figure {figure}")
+    return SignoffReference(data["name"], data["verdict"], statuses, items, float(value))
 
 
 # -- Ageing -------------------------------------------------------------------
@@ -338,12 +522,12 @@ def table_text(key: tuple) -> str:
     return f"{cell} {related}->{output}{condition} {table}"
 
 
-def ageing_summary(fresh: dict, aged: dict, excused=()) -> tuple:
-    """Aged over fresh of cell_rise and cell_fall per cell, over every entry of every arc.
+def ageing_summary(fresh: dict, aged: dict, excused=(), tables=DELAY_TABLES) -> tuple:
+    """Aged over fresh per cell and arc type, over every entry of every arc.
 
-    A table written in only one library is refused unless its cell is in
-    excused, the cells that the build reports as left out. Those tables come
-    back as the second item.
+    Rows cover the arc types in tables. A table written in only one library
+    is refused unless its cell is in excused, the cells that the build reports
+    as left out. Those tables come back as the second item.
     """
     unmatched = [key for key in list(fresh) + list(aged) if (key in fresh) != (key in aged)]
     for key in unmatched:
@@ -360,7 +544,7 @@ def ageing_summary(fresh: dict, aged: dict, excused=()) -> tuple:
             raise ReportError(f"{table_text(key)}: the aged grid differs from the fresh grid")
         if [len(row) for row in values] != [len(row) for row in aged_values]:
             raise ReportError(f"{table_text(key)}: the aged values differ in shape from the fresh")
-        if key[4] not in DELAY_TABLES:
+        if key[4] not in tables:
             continue
         for fresh_row, aged_row in zip(values, aged_values):
             for fresh_value, aged_value in zip(fresh_row, aged_row):
@@ -373,8 +557,31 @@ def ageing_summary(fresh: dict, aged: dict, excused=()) -> tuple:
                       max(values), sum(value < 1.0 for value in values))
             for (cell, table), values in ratios.items()]
     cells = list(dict.fromkeys(row.cell for row in rows))
-    rows.sort(key=lambda row: (cells.index(row.cell), DELAY_TABLES.index(row.table)))
+    rows.sort(key=lambda row: (cells.index(row.cell), tables.index(row.table)))
     return rows, unmatched
+
+
+@dataclass
+class AgeingRange:
+    table:       str
+    entries:     int
+    least:       float
+    greatest:    float
+    aged_faster: int
+
+
+def ageing_ranges(rows: list) -> list:
+    """Least and greatest aged over fresh per arc type, over the rows of every cell."""
+    ranges = []
+    for table in ARC_TYPES:
+        chosen = [row for row in rows if row.table == table]
+        if not chosen:
+            raise ReportError(f"no cell has {table} entries in both libraries")
+        ranges.append(AgeingRange(table, sum(row.entries for row in chosen),
+                                  min(row.least for row in chosen),
+                                  max(row.greatest for row in chosen),
+                                  sum(row.aged_faster for row in chosen)))
+    return ranges
 
 
 def left_out_cells(misses: dict, cells: list) -> set:
@@ -475,6 +682,18 @@ def position_shifts(placed: list, cell: str) -> tuple:
     return statistics.fmean(at_supply), statistics.fmean(inside)
 
 
+def smallest_margin(rows: list) -> tuple:
+    """Least |margin| in mV over the stress rows, and every PMOS that has it."""
+    if not rows:
+        raise ReportError("no stress rows to take the smallest margin of")
+    least = min(abs(row.margin_mv) for row in rows)
+    devices = {}
+    for row in rows:
+        if abs(row.margin_mv) == least:
+            devices.setdefault((row.cell, row.device), row)
+    return least, list(devices.values())
+
+
 def paper_arrangement(at_supply: int) -> str | None:
     for arrangement, count in PAPER_AT_VDD.items():
         if count == at_supply:
@@ -514,27 +733,56 @@ def _words(items: list) -> str:
     return ", ".join(items[:-1]) + " and " + items[-1]
 
 
+def _states_text(profiles: dict) -> str:
+    return _words(["fresh", *profiles])
+
+
 @dataclass
 class Inputs:
     corner:        str
     command:       str
     cells:         list
     profiles:      dict
+    build_report:  Path
     build:         dict
     fresh:         dict
     ageing:        dict
+    ranges:        dict
     stress:        dict
     reference_csv: Path
     errors:        pd.DataFrame
     medians:       list
+    kit_medians:   list
     signoff:       SignoffReference
 
 
+@dataclass
+class FailedCorner:
+    corner:       str
+    command:      str | None
+    build_report: Path
+    failure:      str
+    cells:        dict
+
+
+def stage_table(build: dict) -> list:
+    stages = build["stages"]
+    timed = any("cpu_seconds" in stage for stage in stages)
+    header = ["Stage", "Runs", "Transients", "Wall time, s"] + (["CPU time, s"] if timed else [])
+    rows = []
+    for stage in stages:
+        row = [stage["name"], stage["tasks"], stage["transients"], f"{stage['seconds']:.1f}"]
+        if timed:
+            row.append(f"{stage['cpu_seconds']:.1f}" if "cpu_seconds" in stage
+                       else "not recorded")
+        rows.append(row)
+    return markdown_table(header, rows, right=set(range(1, len(header))))
+
+
 def build_section(inputs: Inputs) -> list:
-    aged_states = list(inputs.profiles)
     lines = ["## 1 Build", "",
              f"The build characterised {len(inputs.cells)} cells at corner {inputs.corner} in "
-             f"states {_words(['fresh', *aged_states])}. It took "
+             f"states {_states_text(inputs.profiles)}. It took "
              f"{duration_text(inputs.build['seconds'])} of wall time.", "",
              "Each aged state comes from one mission profile, listed below.", ""]
     lines += markdown_table(
@@ -552,10 +800,18 @@ def build_section(inputs: Inputs) -> list:
         [(cell, arcs.get(cell, "left out"), len(grids.get(cell, {})),
           count_side_states(inputs.corner, cell)) for cell in inputs.cells], right={1, 2, 3})
 
-    lines += ["", "The grid of each run, slews by loads, is given below.", ""]
+    lines += ["", "The refined grid of each run, slews by loads, is given below.", ""]
     lines += markdown_table(["Cell", "Run", "Grid"],
                             [(cell, key, text) for cell in inputs.cells
                              for key, text in grids.get(cell, {}).items()])
+
+    timed = any("cpu_seconds" in stage for stage in inputs.build["stages"])
+    lines += ["", f"Each stage of the build, from `{inputs.build_report}`, is listed below with "
+              f"its runs, its transients and its wall time"
+              + (", and the CPU time summed over its ngspice processes." if timed else ".")]
+    if "jobs" in inputs.build:
+        lines[-1] += f" The build ran {inputs.build['jobs']} worker processes."
+    lines += [""] + stage_table(inputs.build)
 
     misses = [(library, text) for library, texts in inputs.build["misses"].items()
               for text in texts]
@@ -569,11 +825,25 @@ def build_section(inputs: Inputs) -> list:
 
 
 def kit_error_section(inputs: Inputs, figure: str) -> list:
-    lines = ["## 2 Kit median error", ""]
+    lines = ["## 2 Kit median error", "", "### 2.1 Median per state", "",
+             "The median of |state - kit| / kit is given below for each state. Signoff's figure "
+             "covers every entry of its reference CSV, one for each written entry. The figures "
+             "computed here cover the kit's own grid points only, so the fresh state is given "
+             "on both bases.", ""]
+    lines += markdown_table(["State", "Figure from", "Points", "Entries",
+                             "Median of magnitude, %"],
+                            [(row.state, row.source, row.points, row.entries,
+                              f"{row.magnitude_pct:.2f}") for row in inputs.kit_medians],
+                            right={3, 4})
+    lines += ["", "Signoff compares only the fresh state with the kit. It does not compare the "
+              "aged states, which are unlike the kit by design, so their figures are computed "
+              "here from the aged library and the kit Liberty. They show how far ageing moves "
+              "the tables from the kit's."]
+
+    lines += ["", "### 2.2 Fresh state per arc type", ""]
     for item in inputs.signoff.items:
         lines += [f"Signoff's reference check gives {item['name']} the status {item['status']}, "
-                  f"with the text below. The sign-off verdict is {inputs.signoff.verdict}.", "",
-                  f"> {item['text']}", ""]
+                  f"with the text below.", "", f"> {item['text']}", ""]
     lines += [f"The error of an entry is (own - kit) / kit, computed here from "
               f"`{inputs.reference_csv}`. Its median per arc type is given below.", ""]
     lines += markdown_table(["Arc type", "Entries", "Median of magnitude, %", "Median, %"],
@@ -581,22 +851,31 @@ def kit_error_section(inputs: Inputs, figure: str) -> list:
                               f"{row.signed_pct:+.2f}") for row in inputs.medians],
                             right={1, 2, 3})
     lines += ["", "The histograms below show the signed error of each arc type, with its "
-              "median dashed.", "", f"![Kit error per arc type]({figure})"]
+              "median dashed. The foot of the figure names the run that made it.", "",
+              f"![Kit error per arc type]({figure})"]
     return lines
 
 
 def ageing_section(inputs: Inputs) -> list:
     lines = ["## 3 Ageing", "",
              "Each ratio is an entry of the aged library over the same entry of the fresh "
-             "library, taken over every entry of every arc of the cell. An entry that ages "
-             "faster has a ratio below 1."]
+             "library. An entry that ages faster has a ratio below 1."]
     for number, (state, (rows, unmatched)) in enumerate(inputs.ageing.items(), start=1):
+        name = inputs.profiles[state].name
         lines += ["", f"### 3.{number} {state}", "",
-                  f"The ratios under profile {inputs.profiles[state].name} are given below.", ""]
+                  f"The range of the ratios under profile {name} per arc type, over every entry "
+                  f"of every cell, is given below.", ""]
+        lines += markdown_table(
+            ["Arc type", "Entries", "Least", "Greatest", "Aged faster"],
+            [(row.table, row.entries, f"{row.least:.4f}", f"{row.greatest:.4f}",
+              row.aged_faster) for row in inputs.ranges[state]], right={1, 2, 3, 4})
+        lines += ["", f"The delay ratios of each cell under profile {name}, over every entry of "
+                  f"every arc of the cell, are given below.", ""]
         lines += markdown_table(
             ["Cell", "Table", "Entries", "Least", "Mean", "Greatest", "Aged faster"],
             [(row.cell, row.table, row.entries, f"{row.least:.4f}", f"{row.mean:.4f}",
-              f"{row.greatest:.4f}", row.aged_faster) for row in rows], right={2, 3, 4, 5, 6})
+              f"{row.greatest:.4f}", row.aged_faster) for row in rows
+             if row.table in DELAY_TABLES], right={2, 3, 4, 5, 6})
         if unmatched:
             lines += ["", "These tables are written in only one of the two libraries, of cells "
                       "the build left out, and are not compared: "
@@ -667,76 +946,201 @@ def stress_section(inputs: Inputs) -> list:
             [(row.cell, row.device, row.gate, "yes" if supply else "no", f"{row.alpha:.6f}",
               f"{row.shift_mv:.3f}", f"{row.margin_mv:.1f}") for row, supply in placed],
             right={4, 5, 6})
-    lines += ["", f"### 4.{number + 1} Stack position of {PAPER_CELL}", ""]
+
+    least, devices = smallest_margin([row for placed in inputs.stress.values()
+                                      for row, _ in placed])
+    lines += ["", f"### 4.{number + 1} Smallest margin", "",
+              f"The smallest stress margin of corner {inputs.corner}, the least |margin| over "
+              f"every PMOS of every cell, is {least:.1f} mV. The PMOS that have it are listed "
+              f"below.", ""]
+    lines += markdown_table(["Cell", "PMOS", "Gate", "Margin, mV"],
+                            [(row.cell, row.device, row.gate, f"{row.margin_mv:.1f}")
+                             for row in devices], right={3})
+
+    lines += ["", f"### 4.{number + 2} Stack position of {PAPER_CELL}", ""]
     return lines + paper_paragraph(inputs)
 
 
+def signoff_section(inputs: Inputs) -> list:
+    signoff = inputs.signoff
+    lines = ["## 5 Sign-off", "",
+             f"Sign-off run {signoff.name} gives the verdict {signoff.verdict}. The verdict "
+             f"covers every corner of the sign-off configuration, not corner {inputs.corner} "
+             f"alone. The status of each check is given below.", ""]
+    return lines + markdown_table(["Check", "Status"], list(signoff.checks.items()))
+
+
 def caveats_section() -> list:
-    return ["## 5 Caveats", "",
+    return ["## 6 Caveats", "",
             f"The shift follows dVth = b (alpha t)^n with b = {nbti.COEFFICIENT_B * 1e3:g} mV "
             f"s^-1/6 and n = {nbti.EXPONENT_N:g}. Both constants come from a fit to a predictive "
             f"technology model in {PAPER}, Section 3, and not from SG13G2 data.", "",
-            "The shift has no temperature dependence in this model, so the aged libraries of "
-            "every corner carry the same shift for the same duty cycle."]
+            "The same shift is applied at 125 C and at -40 C as at 25 C, because the temperature "
+            "dependence of NBTI is not modelled. The aged libraries of every corner carry the "
+            "same shift for the same duty cycle."]
 
 
-def document(inputs: Inputs, command: str, run: list, figure: str) -> str:
-    lines = [f"# IHP SG13G2 cells at {inputs.corner}, fresh and aged", "",
+def _heading(title: str, command: str, run: list) -> list:
+    lines = [title, "",
              f"This report is generated by `{command}`. Do not edit it. Run the command again "
              f"instead.", "",
              "The run that made it is given below.", ""]
-    lines += markdown_table(["Item", "Value"], run)
+    return lines + markdown_table(["Item", "Value"], run)
+
+
+def document(inputs: Inputs, command: str, run: list, figure: str) -> str:
+    title = (f"# IHP SG13G2 cells at {inputs.corner} in states "
+             f"{_states_text(inputs.profiles)}")
+    lines = _heading(title, command, run)
     for section in (build_section(inputs), kit_error_section(inputs, figure),
-                    ageing_section(inputs), stress_section(inputs), caveats_section()):
+                    ageing_section(inputs), stress_section(inputs), signoff_section(inputs),
+                    caveats_section()):
         lines += [""] + section
+    return "\n".join(lines) + "\n"
+
+
+def failure_document(failed: FailedCorner, command: str, run: list) -> str:
+    lines = _heading(f"# IHP SG13G2 cells at {failed.corner}, build failed", command, run)
+    lines += ["", "## 1 Build failure", "",
+              f"The build of corner {failed.corner} failed, so this report holds none of the "
+              f"tables of a built corner. Build report `{failed.build_report}` records the "
+              f"error below.", "", f"> {failed.failure}"]
+    if failed.cells:
+        lines += ["", "The build report also records the cells below as failed.", ""]
+        lines += markdown_table(["Cell", "Error"], list(failed.cells.items()))
+    lines += ["", f"Libraries of corner {failed.corner} left in lib/ by this or an earlier run "
+              f"are not reported on."]
     return "\n".join(lines) + "\n"
 
 
 # -- Report -------------------------------------------------------------------
 
-def gather(build, signoff) -> Inputs:
+def gather(build, signoff, corner: str) -> Inputs | FailedCorner:
     build, signoff = Path(build), Path(signoff)
-    corner = build_corner(build)
     fresh_library = library_name(corner, "fresh")
     fresh_path = build / "lib" / f"{fresh_library}.lib"
-    command = library_command(fresh_path)
-    options = build_options(command)
-    if options["corner"] != [corner]:
-        raise ReportError(f"{fresh_path} was built for corner {options['corner']}, "
-                          f"not {corner}")
-    profiles = build_profiles(options)
-    aged_states = list(profiles)
-    data = read_build_report(report_path(build, corner, aged_states), corner,
-                             ["fresh", *aged_states])
-    cells = options["cells"]
 
+    # A failed corner may lack its fresh library, so its build report is then found by name
+    command = None
+    if fresh_path.is_file():
+        command = library_command(fresh_path)
+        options = build_options(command)
+        if options["corner"] != [corner]:
+            raise ReportError(f"{fresh_path} was built for corner {options['corner']}, "
+                              f"not {corner}")
+        profiles = build_profiles(options)
+        path = report_path(build, corner, list(profiles))
+    else:
+        paths = corner_reports(build).get(corner, [])
+        if len(paths) != 1:
+            raise ReportError(f"library {fresh_path} is missing, and report/ holds "
+                              f"{len(paths)} build reports of corner {corner}")
+        path = paths[0]
+
+    data = read_json(path, "build report")
+    failure = corner_failure(data, path)
+    if failure is not None:
+        if data.get("corner") != corner:
+            raise ReportError(f"build report {path} is of corner {data.get('corner')}, "
+                              f"not {corner}")
+        cells = {cell: text for cell, text in data["failures"].items() if cell != "corner"}
+        return FailedCorner(corner, command, path, failure, cells)
+    if command is None:
+        raise ReportError(f"library {fresh_path} is missing, yet build report {path} "
+                          f"records no failure of the corner")
+
+    aged_states = list(profiles)
+    data = check_build_report(data, path, corner, ["fresh", *aged_states])
+    cells = options["cells"]
     fresh = library_tables(fresh_path)
     excused = left_out_cells(data["misses"], cells)
-    ageing, placed = {}, {}
-    for state in aged_states:
-        library = library_name(corner, state)
-        aged = library_tables(build / "lib" / f"{library}.lib")
-        ageing[state] = ageing_summary(fresh, aged, excused)
-        placed[state] = stress_positions(read_stress(build / "stress" / f"{library}.csv"))
-
     reference_csv = signoff / "models" / f"reference.{fresh_library}.csv"
     errors = kit_errors(reference_csv)
-    return Inputs(corner, command, cells, profiles, data, fresh, ageing, placed, reference_csv,
-                  errors, error_medians(errors),
-                  signoff_reference(signoff / "report.json", fresh_library))
+    medians = error_medians(errors)
+    signoff_data = signoff_reference(signoff / "report.json", fresh_library)
+
+    shipped = kit_tables(corner, cells)
+    kit_medians = [KitMedian("fresh", "signoff", "every written entry", medians[-1].entries,
+                             signoff_data.kit_median)]
+    tables_of = {"fresh": fresh}
+    for state in aged_states:
+        tables_of[state] = library_tables(build / "lib" / f"{library_name(corner, state)}.lib")
+    for state, tables in tables_of.items():
+        try:
+            state_errors = written_kit_errors(tables, shipped, excused)
+        except ReportError as error:
+            raise ReportError(f"{library_name(corner, state)} against the kit: {error}") from None
+        kit_medians.append(KitMedian(state, "this report", "kit grid", len(state_errors),
+                                     statistics.median(state_errors)))
+
+    ageing, ranges, placed = {}, {}, {}
+    for state in aged_states:
+        library = library_name(corner, state)
+        ageing[state] = ageing_summary(fresh, tables_of[state], excused, ARC_TYPES)
+        ranges[state] = ageing_ranges(ageing[state][0])
+        placed[state] = stress_positions(read_stress(build / "stress" / f"{library}.csv"))
+
+    return Inputs(corner, command, cells, profiles, path, data, fresh, ageing, ranges, placed,
+                  reference_csv, errors, medians, kit_medians, signoff_data)
 
 
-def write_report(build, signoff, out, command: str, folder=None,
-                 day: datetime.date | None = None) -> tuple:
-    """Markdown report and kit error figure of the build's corner."""
-    inputs = gather(build, signoff)
+@dataclass
+class Written:
+    corner:  str
+    paths:   list
+    failure: str | None = None
+
+    def __iter__(self):
+        return iter(self.paths)
+
+
+def _check_stem(name: str) -> None:
+    if not name or name in (".", "..") or Path(name).name != name or "\\" in name:
+        raise ReportError(f"--name {name!r} is not a plain file stem")
+
+
+def write_report(build, signoff, out, command: str, corner: str | None = None,
+                 name: str | None = None, folder=None, day: datetime.date | None = None) -> Written:
+    """Report of one corner, or a short one stating the failure of its build."""
+    corners = chosen_corners(build, corner)
+    if len(corners) > 1:
+        raise ReportError(f"one corner at a time, but {corner} names {', '.join(corners)}")
+    if name is not None:
+        _check_stem(name)
+    inputs = gather(build, signoff, corners[0])
     commit, changed = git_state(folder or Path.cwd())
-    run = run_rows(inputs.command, f"signoff run signoff/{inputs.signoff.name}.toml", commit,
-                   changed, day or datetime.date.today())
-
+    day = day or datetime.date.today()
     out = Path(out)
-    figure = plot_kit_error(inputs.errors, out / f"{inputs.corner}_kit_error.png",
-                            f"{library_name(inputs.corner, 'fresh')} against the kit tables")
-    markdown = out / f"{inputs.corner}.md"
+    stem = name or inputs.corner
+    markdown = out / f"{stem}.md"
+
+    if isinstance(inputs, FailedCorner):
+        built = (f"`{inputs.command}`" if inputs.command
+                 else "not recorded, the corner wrote no fresh library")
+        run = [("Build", built), ("Build report", f"`{inputs.build_report}`"),
+               *revision_rows(commit, changed, day)]
+        out.mkdir(parents=True, exist_ok=True)
+        markdown.write_text(failure_document(inputs, command, run))
+
+        # A figure of an earlier, successful build would no longer match this report
+        (out / f"{stem}_kit_error.png").unlink(missing_ok=True)
+        return Written(inputs.corner, [markdown], inputs.failure)
+
+    run = run_rows(inputs.command, f"signoff run signoff/{inputs.signoff.name}.toml", commit,
+                   changed, day)
+    figure = plot_kit_error(inputs.errors, out / f"{stem}_kit_error.png",
+                            f"{library_name(inputs.corner, 'fresh')} against the kit tables", run)
     markdown.write_text(document(inputs, command, run, figure.name))
-    return markdown, figure
+    return Written(inputs.corner, [markdown, figure])
+
+
+def write_reports(build, signoff, out, command: str, corner: str | None = None,
+                  name: str | None = None, folder=None,
+                  day: datetime.date | None = None) -> list:
+    """Report of each corner that corner names, all of them for all."""
+    corners = chosen_corners(build, corner)
+    if name is not None and len(corners) > 1:
+        raise ReportError(f"--name gives one file stem, but {len(corners)} corners are "
+                          f"reported: {', '.join(corners)}")
+    return [write_report(build, signoff, out, command, each, name, folder, day)
+            for each in corners]

@@ -6,28 +6,37 @@
 import datetime
 import json
 import shutil
+import statistics
 from pathlib import Path
 
 import pytest
 
-from hence_aged import cli, netlist, report
-from hence_aged.report import (ReportError, ageing_summary, build_options, error_medians,
-                               kit_errors, library_command, paper_arrangement, plot_kit_error,
-                               position_shifts, read_stress, stress_positions, supply_positions,
-                               tracked_changes)
+from hence_aged import cli, netlist, reference, report
+from hence_aged.report import (AgeingRow, ReportError, StressRow, ageing_ranges, ageing_summary,
+                               build_options, error_medians, footer_lines, kit_errors, kit_tables,
+                               library_command, paper_arrangement, plot_kit_error,
+                               position_shifts, read_stress, smallest_margin, stress_positions,
+                               supply_positions, tracked_changes, written_kit_errors)
 
-ROOT      = Path(__file__).resolve().parent.parent
-CASES     = ROOT / "tests" / "cases" / "report"
-BUILD     = CASES / "hand_build"
-SIGNOFF   = CASES / "hand_signoff"
-KIT_ERROR = CASES / "kit_error"
-FRESH     = "sg13g2_stdcell_typ_1p20V_25C_fresh"
-UNIFORM   = "sg13g2_stdcell_typ_1p20V_25C_aged_10y_uniform"
-REFERENCE = SIGNOFF / "models" / f"reference.{FRESH}.csv"
+ROOT        = Path(__file__).resolve().parent.parent
+CASES       = ROOT / "tests" / "cases" / "report"
+BUILD       = CASES / "hand_build"
+SIGNOFF     = CASES / "hand_signoff"
+KIT_ERROR   = CASES / "kit_error"
+TWO_BUILD   = CASES / "two_corners"
+TWO_SIGNOFF = CASES / "two_signoff"
+HAND_KIT    = CASES / "kit_compare" / "hand_kit.lib"
+TYP         = "typ_1p20V_25C"
+FAST        = "fast_1p65V_m40C"
+FRESH       = "sg13g2_stdcell_typ_1p20V_25C_fresh"
+UNIFORM     = "sg13g2_stdcell_typ_1p20V_25C_aged_10y_uniform"
+FAST_FRESH  = "sg13g2_stdcell_fast_1p65V_m40C_fresh"
+FAST_AGED   = "sg13g2_stdcell_fast_1p65V_m40C_aged_10y_uniform"
+REFERENCE   = SIGNOFF / "models" / f"reference.{FRESH}.csv"
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 SECTIONS      = ["## 1 Build", "## 2 Kit median error", "## 3 Ageing", "## 4 Stress",
-                 "## 5 Caveats"]
+                 "## 5 Sign-off", "## 6 Caveats"]
 
 SLEWS = [0.0186, 0.0966]
 LOADS = [0.001, 0.008181]
@@ -41,6 +50,23 @@ def copied(tmp_path, source: Path) -> Path:
     target = tmp_path / source.name
     shutil.copytree(source, target)
     return target
+
+
+def table_rows(text: str) -> list:
+    return [" ".join(line.replace("|", " ").split()) for line in text.splitlines()
+            if line.startswith("|")]
+
+
+def hand_kit_tables(corner: str, cells: list) -> dict:
+    return {key: value for key, value in reference.read_tables(HAND_KIT).items()
+            if key[0] in cells}
+
+
+# The hand libraries hold 2x2 grids that miss most kit points, so every report
+# in this file compares the aged state with the hand kit instead of the kit
+@pytest.fixture(autouse=True)
+def hand_kit(monkeypatch):
+    monkeypatch.setattr(report, "kit_tables", hand_kit_tables)
 
 
 # -- Kit error ----------------------------------------------------------------
@@ -379,3 +405,377 @@ def test_cli_report_writes_both_files(tmp_path, capsys, monkeypatch):
     printed = capsys.readouterr().out
     assert f"wrote {tmp_path / 'reports' / 'typ_1p20V_25C.md'}" in printed
     assert f"wrote {tmp_path / 'reports' / 'typ_1p20V_25C_kit_error.png'}" in printed
+
+
+# -- Aged against the kit -----------------------------------------------------
+
+def hand_aged_tables() -> dict:
+    return reference.read_tables(BUILD / "lib" / f"{UNIFORM}.lib")
+
+
+def test_written_kit_errors_by_hand():
+    errors = written_kit_errors(hand_aged_tables(), hand_kit_tables(TYP, ["sg13g2_inv_1",
+                                                                      "sg13g2_a221oi_1"]))
+
+    # inv_1 20 15, 10 0, 5 0, 20 20 and a221oi_1 10 8, 25 20, 0 0, 25 0, by table
+    assert sorted(errors) == pytest.approx([0, 0, 0, 0, 0, 5, 8, 10, 10, 15, 20, 20, 20, 20,
+                                            25, 25])
+    assert statistics.median(errors) == pytest.approx(10.0)
+
+
+def test_written_kit_errors_read_kit_points_only():
+    # A kit load of 0.008181 moves the comparison to the second column of the written grid
+    key = ("sg13g2_inv_1", "A", "Y", None, "cell_rise")
+    shipped = {key: ([0.0186, 0.0966], [0.008181], [[0.040], [0.050]])}
+    errors = written_kit_errors(hand_aged_tables(), shipped)
+    assert errors == pytest.approx([15.0, 10.0])
+
+
+def test_written_kit_errors_refuse_kit_point_off_the_written_grid():
+    key = ("sg13g2_inv_1", "A", "Y", None, "cell_fall")
+    shipped = {key: ([0.0186, 0.0966], [0.001, 0.0234], [[0.02, 0.03], [0.04, 0.05]])}
+    with pytest.raises(ReportError, match=r"sg13g2_inv_1 A->Y cell_fall: kit point slew 0.0186 "
+                                          r"load 0.0234 is not on the written grid"):
+        written_kit_errors(hand_aged_tables(), shipped)
+
+
+def test_written_kit_errors_refuse_table_missing_from_library():
+    key = ("sg13g2_nor3_1", "C", "Y", None, "cell_rise")
+    shipped = {key: ([0.0186], [0.001], [[0.02]])}
+    with pytest.raises(ReportError, match="sg13g2_nor3_1 C->Y cell_rise is in the kit Liberty "
+                                          "but not written in the library"):
+        written_kit_errors(hand_aged_tables(), shipped)
+    with pytest.raises(ReportError, match="the kit Liberty has no table of the library's cells"):
+        written_kit_errors(hand_aged_tables(), shipped, excused={"sg13g2_nor3_1"})
+
+
+def test_written_kit_errors_refuse_zero_kit_entry():
+    key = ("sg13g2_inv_1", "A", "Y", None, "rise_transition")
+    shipped = {key: ([0.0186], [0.001], [[0.0]])}
+    with pytest.raises(ReportError, match="kit entry 0 at slew 0.0186 load 0.001 is not positive"):
+        written_kit_errors(hand_aged_tables(), shipped)
+
+
+def test_kit_tables_take_index_and_values_from_kit():
+    tables = kit_tables(TYP, ["sg13g2_inv_1"])
+    assert sorted(key[4] for key in tables) == sorted(report.ARC_TYPES)
+    slews, loads, values = tables[("sg13g2_inv_1", "A", "Y", None, "cell_rise")]
+    assert (len(slews), len(loads)) == (len(values), len(values[0]))
+    assert slews[0] == pytest.approx(0.0186)
+    assert loads[0] == pytest.approx(0.001)
+    assert values[0][0] > 0.0
+
+
+# -- Ranges and margins -------------------------------------------------------
+
+def range_rows() -> list:
+    rows = []
+    for cell, least, greatest, faster in (("sg13g2_inv_1", 0.95, 1.20, 1),
+                                          ("sg13g2_a221oi_1", 0.90, 1.10, 3)):
+        for table in report.ARC_TYPES:
+            rows.append(AgeingRow(cell, table, 4, least, 1.0, greatest, faster))
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least last", "least first"])
+def test_ageing_ranges_over_cells(order):
+    ranges = ageing_ranges(range_rows()[::order])
+    assert [row.table for row in ranges] == list(report.ARC_TYPES)
+    for row in ranges:
+        assert row.entries == 8
+        assert row.least == pytest.approx(0.90)
+        assert row.greatest == pytest.approx(1.20)
+        assert row.aged_faster == 4
+
+
+def test_ageing_ranges_refuse_missing_arc_type():
+    rows = [row for row in range_rows() if row.table != "rise_transition"]
+    with pytest.raises(ReportError, match="no cell has rise_transition entries in both"):
+        ageing_ranges(rows)
+
+
+def margin_rows(margins: dict) -> list:
+    return [StressRow("sg13g2_a221oi_1", device, "A1", 0.5, 79.9, margin)
+            for device, margin in margins.items()]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least first", "least last"])
+def test_smallest_margin_of_unequal_margins(order):
+    rows = margin_rows({"XP2": -120.0, "XP1": 150.0, "XP0": 600.0})[::order]
+    least, devices = smallest_margin(rows)
+    assert least == pytest.approx(120.0)
+    assert [(row.device, row.margin_mv) for row in devices] == [("XP2", -120.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["negative first", "negative last"])
+def test_smallest_margin_names_every_device_that_has_it(order):
+    rows = margin_rows({"XP2": -98.6, "XP1": 240.7, "XP4": 98.6})[::order]
+    least, devices = smallest_margin(rows + rows)
+    assert least == pytest.approx(98.6)
+    assert sorted(row.device for row in devices) == ["XP2", "XP4"]
+
+
+def test_smallest_margin_refuses_no_rows():
+    with pytest.raises(ReportError, match="no stress rows to take the smallest margin of"):
+        smallest_margin([])
+
+
+# -- Corners ------------------------------------------------------------------
+
+def test_report_refuses_several_corners_without_corner(tmp_path):
+    with pytest.raises(ReportError, match=f"holds corners {TYP}, {FAST}, so name one with "
+                                          f"--corner or give --corner all"):
+        report.write_reports(TWO_BUILD, TWO_SIGNOFF, tmp_path / "reports", "hand command",
+                             folder=ROOT)
+    assert not (tmp_path / "reports").exists()
+
+
+def test_cli_report_refuses_several_corners_without_corner(tmp_path, capsys):
+    status = cli.main(["report", "--build", str(TWO_BUILD), "--signoff", str(TWO_SIGNOFF),
+                       "--out", str(tmp_path / "reports")])
+    assert status == 1
+    assert "so name one with --corner or give --corner all" in capsys.readouterr().err
+
+
+def test_report_refuses_corner_not_in_folder(tmp_path):
+    with pytest.raises(ReportError, match=f"holds no corner nokit, only {TYP}, {FAST}"):
+        report.write_reports(TWO_BUILD, TWO_SIGNOFF, tmp_path / "reports", "hand command",
+                             corner="nokit", folder=ROOT)
+
+
+def test_write_report_refuses_several_corners(tmp_path):
+    with pytest.raises(ReportError, match=f"one corner at a time, but all names {TYP}, {FAST}"):
+        report.write_report(TWO_BUILD, TWO_SIGNOFF, tmp_path, "hand command", corner="all",
+                            folder=ROOT)
+
+def test_cli_report_all_corners_writes_both(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "reports"
+    status = cli.main(["report", "--build", str(TWO_BUILD), "--signoff", str(TWO_SIGNOFF),
+                       "--out", str(out), "--corner", "all"])
+    assert status == 0
+    printed = capsys.readouterr().out
+    for corner in (TYP, FAST):
+        assert f"wrote {out / f'{corner}.md'}" in printed
+        assert (out / f"{corner}_kit_error.png").read_bytes().startswith(PNG_SIGNATURE)
+        text = (out / f"{corner}.md").read_text()
+        assert text.startswith(f"# IHP SG13G2 cells at {corner} in states fresh and "
+                               f"aged_10y_uniform\n")
+        assert f"`hence-aged build --corner {corner} --profile" in text
+        assert f"--corner all`" in text
+        assert f"![Kit error per arc type]({corner}_kit_error.png)" in text
+
+
+def test_report_of_one_named_corner(tmp_path):
+    written = report.write_reports(TWO_BUILD, TWO_SIGNOFF, tmp_path, "hand command",
+                                   corner=FAST, folder=ROOT)
+    assert [item.corner for item in written] == [FAST]
+    assert written[0].paths == [tmp_path / f"{FAST}.md", tmp_path / f"{FAST}_kit_error.png"]
+    assert not (tmp_path / f"{TYP}.md").exists()
+
+
+def test_report_aged_kit_median_by_hand(tmp_path):
+    markdown, _ = report.write_report(BUILD, SIGNOFF, tmp_path, "hand command", folder=ROOT)
+    text = markdown.read_text()
+    rows = table_rows(text)
+    assert "fresh signoff every written entry 10 7.50" in rows
+    assert "fresh this report kit grid 16 0.00" in rows
+    assert "aged_10y_uniform this report kit grid 16 10.00" in rows
+    assert "It does not compare the aged states, which are unlike the kit by design" in text
+    assert "They show how far ageing moves the tables from the kit's." in text
+
+
+def test_report_refuses_kit_point_missing_from_written_grid(tmp_path, monkeypatch):
+    def tables(corner, cells):
+        shipped = hand_kit_tables(corner, cells)
+        key = ("sg13g2_a221oi_1", "A1", "Y", None, "fall_transition")
+        shipped[key] = ([0.0186, 0.174], [0.001], [[0.008], [0.03]])
+        return shipped
+    monkeypatch.setattr(report, "kit_tables", tables)
+    with pytest.raises(ReportError, match=f"{FRESH} against the kit: sg13g2_a221oi_1 A1->Y "
+                                          f"fall_transition: kit point slew 0.174 load 0.001 is "
+                                          f"not on the written grid"):
+        report.write_report(BUILD, SIGNOFF, tmp_path, "hand command", folder=ROOT)
+
+
+def test_report_ranges_stages_and_caveat(tmp_path):
+    markdown, _ = report.write_report(BUILD, SIGNOFF, tmp_path, "hand command", folder=ROOT)
+    text = markdown.read_text()
+    rows = table_rows(text)
+    assert "cell_rise 8 1.0600 1.2000 0" in rows
+    assert "cell_fall 8 0.9500 1.0000 2" in rows
+    assert "rise_transition 8 1.0000 1.0000 0" in rows
+    assert "Stage Runs Transients Wall time, s" in rows
+    assert "grid step 0 8 32 4.0" in rows
+    assert "CPU time" not in text
+    assert "worker processes" not in text
+    assert "same shift is applied at 125 C and at -40 C" in text
+    assert "temperature dependence of NBTI is not modelled" in text
+
+
+def test_report_shows_cpu_time_and_jobs_when_present(tmp_path):
+    [written] = report.write_reports(TWO_BUILD, TWO_SIGNOFF, tmp_path, "hand command",
+                                     corner=FAST, folder=ROOT)
+    text = written.paths[0].read_text()
+    rows = table_rows(text)
+    assert "Stage Runs Transients Wall time, s CPU time, s" in rows
+    assert "grid step 0 8 32 3.0 11.0" in rows
+    assert "records and Liberty 0 0 0.2 not recorded" in rows
+    assert "The build ran 4 worker processes." in text
+
+
+def test_report_smallest_margin_of_each_corner(tmp_path):
+    written = report.write_reports(TWO_BUILD, TWO_SIGNOFF, tmp_path, "hand command",
+                                   corner="all", folder=ROOT)
+    typ, fast = (item.paths[0].read_text() for item in written)
+    assert "the least |margin| over every PMOS of every cell, is 152.3 mV" in typ
+    assert "sg13g2_a221oi_1 XP1 B1 152.3" in table_rows(typ)
+    assert "sg13g2_a221oi_1 XP4 B2 152.3" in table_rows(typ)
+    assert "the least |margin| over every PMOS of every cell, is 98.6 mV" in fast
+    assert "sg13g2_a221oi_1 XP2 C1 -98.6" in table_rows(fast)
+    assert "sg13g2_a221oi_1 XP4 B2 98.6" in table_rows(fast)
+    assert "sg13g2_a221oi_1 XP1 B1 240.7" not in table_rows(fast.split("Smallest margin")[1])
+
+
+def test_report_verdict_lines(tmp_path):
+    written = report.write_reports(TWO_BUILD, TWO_SIGNOFF, tmp_path, "hand command",
+                                   corner="all", folder=ROOT)
+    for item in written:
+        text = item.paths[0].read_text()
+        assert (f"Sign-off run corners gives the verdict FAIL. The verdict covers every corner "
+                f"of the sign-off configuration, not corner {item.corner} alone.") in text
+        section = text.split("## 5 Sign-off")[1].split("## 6 Caveats")[0]
+        rows = table_rows(section)
+        assert rows[0] == "Check Status"
+        assert rows[2:] == ["lock pass", "arcs fail", "reference pass", "spec n/a"]
+
+
+def test_report_refuses_signoff_without_kit_median(tmp_path):
+    signoff = copied(tmp_path, SIGNOFF)
+    data = json.loads((signoff / "report.json").read_text())
+    del data["checks"]["reference"]["figures"]
+    (signoff / "report.json").write_text(json.dumps(data))
+    with pytest.raises(ReportError, match=f"the reference check has no figure "
+                                          f"kit_median_error_{FRESH}_plain_pct"):
+        report.write_report(BUILD, signoff, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_report_refuses_garbled_stage(tmp_path):
+    build = copied(tmp_path, BUILD)
+    path = build / "report" / "typ_1p20V_25C_aged_10y_uniform.json"
+    data = json.loads(path.read_text())
+    data["stages"][1]["cpu_seconds"] = "n/a"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="stage grid step 0 gives cpu_seconds 'n/a', "
+                                          "not a number"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+    data["stages"] = []
+    path.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="lists no stages"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_footer_names_run_without_code_marks():
+    run = [("Build", "`hence-aged build --corner typ_1p20V_25C " + "--cells x " * 40 + "`"),
+           ("Commit", "`abc`")]
+    lines = footer_lines(run)
+    assert lines[0].startswith("Build: hence-aged build --corner typ_1p20V_25C")
+    assert lines[-1] == "Commit: abc"
+    assert len(lines) > 2
+    assert all(len(line) <= report.FOOTER_WIDTH and "`" not in line for line in lines)
+
+
+# -- Failed corner ------------------------------------------------------------
+
+CORNER_ERROR = "CharacterizationError: sg13g2_stdcell_fast_1p65V_m40C_fresh: no cell is left"
+
+
+def failed_fast(tmp_path, keep_libraries: bool) -> Path:
+    build = copied(tmp_path, TWO_BUILD)
+    path = build / "report" / f"{FAST}_aged_10y_uniform.json"
+    if keep_libraries:
+        data = json.loads(path.read_text())
+        data["failures"] = {"corner": CORNER_ERROR, "sg13g2_inv_1": "ngspice ended with code 1"}
+    else:
+        for library in (FAST_FRESH, FAST_AGED):
+            (build / "lib" / f"{library}.lib").unlink()
+        data = {"corner": FAST, "failures": {"corner": CORNER_ERROR}}
+    path.write_text(json.dumps(data))
+    return build
+
+
+@pytest.mark.parametrize("keep_libraries", [True, False], ids=["with libraries", "without"])
+def test_cli_report_all_corners_states_failed_corner(tmp_path, capsys, monkeypatch,
+                                                    keep_libraries):
+    monkeypatch.chdir(ROOT)
+    build = failed_fast(tmp_path, keep_libraries)
+    out = tmp_path / "reports"
+    out.mkdir()
+    (out / f"{FAST}_kit_error.png").write_bytes(PNG_SIGNATURE)
+    status = cli.main(["report", "--build", str(build), "--signoff", str(TWO_SIGNOFF),
+                       "--out", str(out), "--corner", "all"])
+    assert status == 1
+    captured = capsys.readouterr()
+    assert f"wrote {out / f'{TYP}.md'}" in captured.out
+    assert f"wrote {out / f'{FAST}.md'}" in captured.out
+    assert f"the build of corner {FAST} failed" in captured.err
+    assert (out / f"{TYP}_kit_error.png").is_file()
+    assert not (out / f"{FAST}_kit_error.png").exists()
+
+    text = (out / f"{FAST}.md").read_text()
+    assert text.startswith(f"# IHP SG13G2 cells at {FAST}, build failed\n")
+    assert f"> {CORNER_ERROR}" in text
+    assert "## 2" not in text
+    if keep_libraries:
+        assert "`hence-aged build --corner fast_1p65V_m40C" in text
+        assert "sg13g2_inv_1 ngspice ended with code 1" in table_rows(text)
+    else:
+        assert "not recorded, the corner wrote no fresh library" in text
+
+
+def test_report_of_failed_corner_alone(tmp_path):
+    build = failed_fast(tmp_path, keep_libraries=False)
+    [written] = report.write_reports(build, TWO_SIGNOFF, tmp_path / "reports", "hand command",
+                                     corner=FAST, folder=ROOT)
+    assert written.failure == CORNER_ERROR
+    assert written.paths == [tmp_path / "reports" / f"{FAST}.md"]
+
+
+def test_report_refuses_missing_library_without_failure(tmp_path):
+    build = copied(tmp_path, TWO_BUILD)
+    (build / "lib" / f"{FAST_FRESH}.lib").unlink()
+    with pytest.raises(ReportError, match=f"{FAST_FRESH}.lib is missing, yet build report "
+                                          f".* records no failure of the corner"):
+        report.write_reports(build, TWO_SIGNOFF, tmp_path / "reports", "hand command",
+                             corner=FAST, folder=ROOT)
+
+
+# -- Name ---------------------------------------------------------------------
+
+def test_cli_report_name_replaces_corner_stem(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "reports"
+    status = cli.main(["report", "--build", str(BUILD), "--signoff", str(SIGNOFF),
+                       "--out", str(out), "--name", "typ_1p20V_25C_profiles"])
+    assert status == 0
+    assert sorted(path.name for path in out.iterdir()) == [
+        "typ_1p20V_25C_profiles.md", "typ_1p20V_25C_profiles_kit_error.png"]
+    text = (out / "typ_1p20V_25C_profiles.md").read_text()
+    assert text.startswith("# IHP SG13G2 cells at typ_1p20V_25C in states fresh and "
+                           "aged_10y_uniform\n")
+    assert "--name typ_1p20V_25C_profiles`" in text
+    assert "![Kit error per arc type](typ_1p20V_25C_profiles_kit_error.png)" in text
+
+
+def test_report_refuses_name_for_several_corners(tmp_path):
+    with pytest.raises(ReportError, match="--name gives one file stem, but 2 corners are "
+                                          "reported"):
+        report.write_reports(TWO_BUILD, TWO_SIGNOFF, tmp_path, "hand command", corner="all",
+                             name="corners", folder=ROOT)
+
+
+def test_report_refuses_name_with_folder(tmp_path):
+    with pytest.raises(ReportError, match="--name 'sub/typ' is not a plain file stem"):
+        report.write_reports(BUILD, SIGNOFF, tmp_path, "hand command", name="sub/typ",
+                             folder=ROOT)
+
