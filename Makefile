@@ -9,6 +9,7 @@ PY           := $(VENV)/bin/python
 JOBS         ?= $(shell nproc)
 
 SAMPLE_CELLS   := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8
+SAMPLE_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p65V_m40C
 SAMPLE_PROFILE := profiles/10y_skewed.toml
 SAMPLE_OUT     := build/sample
 SAMPLE_BUILD   := -m hence_aged build --profile $(SAMPLE_PROFILE) --cells $(SAMPLE_CELLS) --out $(SAMPLE_OUT)
@@ -23,7 +24,8 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
 .PHONY: library check venv sample rebuild-aged reference chain checks tests signoff samples \
-        typ typ-checks typ-signoff typ-report typ-samples stress-corners
+        typ typ-checks typ-signoff typ-report typ-samples stress-corners corners \
+        corners-checks corners-signoff corners-report bench
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -44,7 +46,9 @@ library: | $(VENV)/installed
 # -- CI sample ----------------------------------------------------------------
 
 sample: | $(VENV)/installed
-	$(PY) $(SAMPLE_BUILD) --jobs $(JOBS)
+	for corner in $(SAMPLE_CORNERS); do \
+		$(PY) $(SAMPLE_BUILD) --corner $$corner --jobs $(JOBS) || exit 1; \
+	done
 
 rebuild-aged: | $(VENV)/installed
 	$(PY) $(SAMPLE_BUILD) --jobs $(JOBS) --rebuild $(CELL)
@@ -62,6 +66,32 @@ checks: | $(VENV)/installed
 samples: sample
 	cp $(SAMPLE_OUT)/lib/*.lib libraries/sample/
 
+# -- Six corners ---------------------------------------------------------------
+
+CORNERS_OUT := build/corners
+
+corners: | $(VENV)/installed
+	$(PY) -m hence_aged build --corner all --out $(CORNERS_OUT) --jobs $(JOBS)
+
+corners-checks: | $(VENV)/installed
+	$(PY) -m hence_aged check --lib $(CORNERS_OUT)/lib/*.lib --netlists build/netlists \
+		--out $(CORNERS_OUT) --jobs $(JOBS)
+
+corners-signoff: corners corners-checks
+	signoff run signoff/library.toml
+
+corners-report: | $(VENV)/installed
+	$(PY) -m hence_aged report --build $(CORNERS_OUT) --signoff build/signoff/library \
+		--corner all --out reports
+
+# -- Benchmark ----------------------------------------------------------------
+
+# The build starts from the kit grids, so a stored grid from an earlier run is removed
+bench: | $(VENV)/installed
+	rm -rf build/bench/grid build/bench/report
+	$(PY) -m hence_aged build --out build/bench --jobs $(JOBS)
+	$(PY) -m hence_aged bench --build build/bench --out reports
+
 # -- Eight cells at typ -------------------------------------------------------
 
 typ: | $(VENV)/installed
@@ -72,10 +102,11 @@ typ-checks: | $(VENV)/installed
 		--out $(TYP_OUT) --jobs $(JOBS)
 
 typ-signoff: typ typ-checks
-	signoff run signoff/library.toml
+	signoff run signoff/typ.toml
 
 typ-report: | $(VENV)/installed
-	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/library --out reports
+	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/typ \
+		--name typ_1p20V_25C_profiles --out reports
 
 # Prints each PMOS's stress margin at all six corners against the hand sets
 stress-corners: | $(VENV)/installed

@@ -20,16 +20,21 @@ core by default. On the CI sample, `make checks` runs the power and capacitance 
 `make reference` the aged reference check and `make chain` the inverter chain check of
 Section 3.
 
-The eight cells at typ_1p20V_25C under both profiles of `profiles/` have targets of their own,
-which CI does not run. The following table lists them.
+The eight cells at every kit corner, and at typ_1p20V_25C under both profiles of `profiles/`,
+have targets of their own, which CI does not run. The following table lists them.
 
-| Command            | What it does |
-|--------------------|--------------|
-| `make typ`         | Builds the fresh library and one aged library per profile into `build/typ`, on one shared grid |
-| `make typ-checks`  | Runs the power and capacitance checks on the three libraries of `build/typ` |
-| `make typ-signoff` | Builds, checks and runs `signoff run signoff/library.toml` |
-| `make typ-report`  | Writes `reports/typ_1p20V_25C.md` and its histograms from the build and the sign-off |
-| `make typ-samples` | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
+| Command                | What it does |
+|------------------------|--------------|
+| `make corners`         | Builds the eight cells at the six kit corners in turn into `build/corners`, fresh and aged under the default profile |
+| `make corners-checks`  | Runs the power and capacitance checks on the twelve libraries of `build/corners` |
+| `make corners-signoff` | Builds, checks and runs `signoff run signoff/library.toml` |
+| `make corners-report`  | Writes `reports/<corner>.md` and its histograms for each corner from the build and the sign-off |
+| `make typ`             | Builds the fresh library and one aged library per profile into `build/typ`, on one shared grid |
+| `make typ-checks`      | Runs the power and capacitance checks on the three libraries of `build/typ` |
+| `make typ-signoff`     | Builds, checks and runs `signoff run signoff/typ.toml` |
+| `make typ-report`      | Writes `reports/typ_1p20V_25C_profiles.md` and its histograms from that build and sign-off |
+| `make typ-samples`     | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
+| `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench` and writes `reports/benchmark.md` |
 
 `make stress-corners` classifies every PMOS of the eight cells at all six kit corners against
 the hand-derived stressed sets of `tests/cases/stressed_sets.toml` and prints each device's
@@ -39,7 +44,10 @@ stress margin and the least margin of each corner.
 
 `hence-aged build [--corner C] [--profile P ...] [--cells ...] [--jobs N] [--out DIR]` writes
 the following, with `DIR` defaulting to `build`. Each profile adds one aged state, and every
-state of the build shares one index grid.
+state of the build shares one index grid. `--corner all` builds the six kit corners in turn into
+the same folder, each with its own grids, stress reports and build report. A corner that fails
+keeps its error in its build report, the other corners are still built, and the command ends
+with status 1.
 
 | Path | Contents |
 |------|----------|
@@ -63,8 +71,10 @@ comment that its grid was taken from a stored build and its centres were not che
 build report gives the same mode.
 
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
-`profiles/10y_skewed.toml`, built into `build/sample`. Its two libraries are committed in
-`libraries/sample/` by `make samples` and signoff checks them against each CI build. The
+`profiles/10y_skewed.toml` at typ_1p20V_25C and at slow_1p08V_125C and fast_1p65V_m40C, the
+corners of the lowest and the highest supply, built into `build/sample`. Its six libraries are
+committed in `libraries/sample/` by `make samples` and signoff checks them against each CI
+build. The
 eight-cell libraries in `libraries/` come from `make typ-samples`, and `make typ-signoff`
 checks them against its build.
 
