@@ -627,7 +627,7 @@ class Bench:
     vss_port:   str
 
     def prefix(self, kind: str) -> str:
-        return f"{kind}_{self.library.state}_{self.cell.name}"
+        return f"{kind}_{self.library.name}_{self.cell.name}"
 
     def known(self, pin: str, output: str) -> None:
         if pin not in self.kit_cell.inputs or output not in self.kit_cell.outputs:

@@ -405,3 +405,18 @@ def test_inverter_leakage(netlists, tmp_path):
     assert state.when == "A"
     assert math.isclose(state.direct, 79.53e-12, rel_tol=0.01)
     assert mean_check.states == 2
+
+
+def test_two_corners_of_one_state_keep_their_own_runs(netlists, tmp_path):
+    # Task names carry the library, so the fresh runs of two corners cannot mix
+    slow = FRESH.parent / "sg13g2_stdcell_slow_1p08V_125C_fresh.lib"
+    slow_name = "sg13g2_stdcell_slow_1p08V_125C_fresh"
+    netlist.write_netlist(netlists / slow_name / f"{INV}.sp", netlist.fresh_copy(INV),
+                          f"{INV} fresh, unchanged kit subcircuit")
+    report = checks.check_libraries([FRESH, slow], netlists, tmp_path, 2, cells=[INV],
+                                    kinds=["leakage"])
+    assert report.check_passed("leakage"), "\n".join(report.lines())
+    states = [item for item in report.comparisons["leakage"]
+              if isinstance(item, checks.LeakageComparison)]
+    assert sorted(item.library for item in states) == sorted([LIBRARY, slow_name])
+    assert states[0].direct != pytest.approx(states[1].direct, rel=0.05)
