@@ -180,8 +180,10 @@ findings. The table below gives each in the same form.
        slow_1p08V_125C for inv_1 and buf_8.
      - high
      - As R12, the whole charge is kept.
-     - Pending row ``hence-aged:corner:slow_1p08V_125C`` until that corner is
-       built and signed off.
+     - The CI sample at slow_1p08V_125C, signed off in CI by ``signoff run
+       signoff/sample.toml``. On this tree's sample build the written pin A
+       capacitance is 3.554 fF against 3.555 fF to 3.556 fF in signoff's run
+       for inv_1, and 9.11 fF against 9.11 fF for buf_8, fresh.
    * - R14
      - A count bound alone has a narrow window between good arcs and a broken
        interpolation that splits every interval.
