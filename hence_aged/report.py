@@ -510,6 +510,7 @@ class AgeingRow:
     mean:        float
     greatest:    float
     aged_faster: int
+    no_ratio:    int = 0
 
     @property
     def change_pct(self) -> float:
@@ -535,7 +536,7 @@ def ageing_summary(fresh: dict, aged: dict, excused=(), tables=DELAY_TABLES) -> 
             where = "fresh" if key in fresh else "aged"
             raise ReportError(f"{table_text(key)} is written only in the {where} library")
 
-    ratios = {}
+    ratios, faster, no_ratio = {}, {}, {}
     for key, (slews, loads, values) in fresh.items():
         if key not in aged:
             continue
@@ -546,15 +547,24 @@ def ageing_summary(fresh: dict, aged: dict, excused=(), tables=DELAY_TABLES) -> 
             raise ReportError(f"{table_text(key)}: the aged values differ in shape from the fresh")
         if key[4] not in tables:
             continue
+        # A delay at or below zero, where the output crosses before the input,
+        # has no ratio. It is counted, and still compared for the faster count.
+        group = (key[0], key[4])
         for fresh_row, aged_row in zip(values, aged_values):
             for fresh_value, aged_value in zip(fresh_row, aged_row):
+                faster[group] = faster.get(group, 0) + (aged_value < fresh_value)
                 if fresh_value <= 0.0:
-                    raise ReportError(f"{table_text(key)}: fresh entry {fresh_value} "
-                                      f"is not positive, so it has no ratio")
-                ratios.setdefault((key[0], key[4]), []).append(aged_value / fresh_value)
+                    no_ratio[group] = no_ratio.get(group, 0) + 1
+                    continue
+                ratios.setdefault(group, []).append(aged_value / fresh_value)
 
-    rows = [AgeingRow(cell, table, len(values), min(values), statistics.fmean(values),
-                      max(values), sum(value < 1.0 for value in values))
+    lost = [group for group in no_ratio if group not in ratios]
+    if lost:
+        raise ReportError(f"{lost[0][0]} {lost[0][1]}: no fresh entry is above zero, "
+                          f"so no ratio can be taken")
+    rows = [AgeingRow(cell, table, len(values) + no_ratio.get((cell, table), 0), min(values),
+                      statistics.fmean(values), max(values), faster[(cell, table)],
+                      no_ratio.get((cell, table), 0))
             for (cell, table), values in ratios.items()]
     cells = list(dict.fromkeys(row.cell for row in rows))
     rows.sort(key=lambda row: (cells.index(row.cell), tables.index(row.table)))
@@ -876,6 +886,14 @@ def ageing_section(inputs: Inputs) -> list:
             [(row.cell, row.table, row.entries, f"{row.least:.4f}", f"{row.mean:.4f}",
               f"{row.greatest:.4f}", row.aged_faster) for row in rows
              if row.table in DELAY_TABLES], right={2, 3, 4, 5, 6})
+        without = [row for row in rows if row.no_ratio]
+        if without:
+            lines += ["", "Entries whose fresh delay is at or below zero, where the output "
+                      "crosses its threshold before the input, have no ratio. They count in the "
+                      "entries and in the aged-faster count and are left out of the least, mean "
+                      "and greatest: "
+                      + ", ".join(f"{row.cell} {row.table} {row.no_ratio}" for row in without)
+                      + "."]
         if unmatched:
             lines += ["", "These tables are written in only one of the two libraries, of cells "
                       "the build left out, and are not compared: "

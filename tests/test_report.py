@@ -206,10 +206,18 @@ def test_ageing_summary_refuses_table_of_one_library():
     assert [row.cell for row in rows] == ["sg13g2_inv_1"]
 
 
-def test_ageing_summary_refuses_zero_fresh_entry():
+def test_ageing_summary_counts_entries_at_or_below_zero_without_a_ratio():
     key = ("sg13g2_inv_1", "A", "Y", "B", "cell_fall")
-    with pytest.raises(ReportError, match="when B cell_fall: fresh entry 0 is not positive"):
-        ageing_summary({key: table([[1, 0], [3, 4]])}, {key: table([[1, 2], [3, 4]])})
+    rows, _ = ageing_summary({key: table([[1, 0], [3, -0.5]])}, {key: table([[2, 2], [3, -0.6]])})
+    row = rows[0]
+    assert (row.entries, row.no_ratio, row.aged_faster) == (4, 2, 1)
+    assert (row.least, row.greatest) == (pytest.approx(1.0), pytest.approx(2.0))
+
+
+def test_ageing_summary_refuses_a_table_with_no_entry_above_zero():
+    key = ("sg13g2_inv_1", "A", "Y", "B", "cell_fall")
+    with pytest.raises(ReportError, match="sg13g2_inv_1 cell_fall: no fresh entry is above zero"):
+        ageing_summary({key: table([[0, -1], [-2, -3]])}, {key: table([[1, 2], [3, 4]])})
 
 
 # -- Supply positions ---------------------------------------------------------
