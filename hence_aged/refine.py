@@ -11,10 +11,12 @@ from hence_aged.table import bilinear, linear
 MARGIN     = 0.8
 MAX_ROUNDS = 5
 
-# The CI sample needed at most 12 slews and 12 loads at the six corners, and one
-# round that splits every interval of the 8 x 9 starting grid reaches 15 and 17.
-MAX_SLEWS  = 14
-MAX_LOADS  = 16
+# With the energy tables in the refinement, the eight cells needed up to 14 slews
+# and 16 loads at fast_1p65V_m40C, so the bounds leave four points above that. An
+# interpolation that never converges is stopped by the rule that a round must
+# lower the worst ratio, one round before a second full split would pass them.
+MAX_SLEWS  = 18
+MAX_LOADS  = 20
 
 
 def rounded(value: float, digits: int = 4) -> float:
