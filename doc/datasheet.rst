@@ -186,14 +186,88 @@ For a flagged interval both edge midpoints are simulated. Every axis whose
 edge misses gains its midpoint. Where neither edge misses, the axis with the
 larger edge error gains it. Refinement of an arc ends when no centre is
 flagged, and stops with the arc left out after five rounds, after a round
-that does not lower the worst centre ratio, or when an axis would pass 14
-slews or 16 loads. Fresh and aged tables share one grid.
+that does not lower the worst centre ratio, or when an axis would pass 18
+slews or 20 loads. Fresh and aged tables share one grid. With the energy
+tables in the refinement, the eight cells needed up to 14 slews and 16 loads
+at fast_1p65V_m40C in ``make corners``, and the count bounds sit four points
+above that.
 
 5 Accuracy
 ==========
 
-5.1 Eight cells at typ_1p20V_25C
---------------------------------
+5.1 Eight cells at the six kit corners
+--------------------------------------
+
+``make corners`` built the eight cells at every kit corner in turn, fresh and
+aged under the default profile ``profiles/10y_uniform.toml`` (``hence-aged
+build --corner all --out build/corners``, 3008 s in all on 6 workers, no arc
+or cell left out), and ``make corners-checks``, ``signoff run
+signoff/library.toml`` and ``make corners-report`` ran on that build on
+2026-12-20. The sign-off of all twelve libraries ended SIGNOFF PASS, with
+4934 of 4934 arc items and the worst delay or slew at 0.91 of the
+specification's 5% or 2 ps. ``reports/<corner>.md`` gives each corner in
+full. The following table gives the figures of each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 16 18
+
+   * - Corner
+     - Build, s
+     - Kit median, fresh
+     - Aged against kit, kit grid
+     - Most slews x loads
+     - Least stress margin
+   * - typ_1p20V_25C
+     - 502
+     - 2.59%
+     - 9.04%
+     - 10 x 11
+     - 364.9 mV
+   * - slow_1p08V_125C
+     - 520
+     - 2.02%
+     - 10.60%
+     - 10 x 11
+     - 284.0 mV
+   * - fast_1p32V_m40C
+     - 401
+     - 3.10%
+     - 7.42%
+     - 11 x 11
+     - 155.5 mV
+   * - typ_1p50V_25C
+     - 463
+     - 2.91%
+     - 6.45%
+     - 12 x 14
+     - 475.0 mV
+   * - slow_1p35V_125C
+     - 338
+     - 2.23%
+     - 7.40%
+     - 10 x 12
+     - 381.5 mV
+   * - fast_1p65V_m40C
+     - 783
+     - 2.87%
+     - 5.58%
+     - 14 x 16
+     - 68.5 mV
+
+The fresh kit median is signoff's, over every written entry, against the
+specification's 25%. The aged figure is the report's median of |aged - kit| /
+kit over the kit's own grid points, which signoff does not judge because the
+aged states differ from the kit by design. The least stress margin is the
+smallest distance of any PMOS from the half-supply stress threshold, held by
+sg13g2_a221oi_1 XP1 and XP4 at every corner. The grid column gives the most
+slews and the most loads of any run of the corner. The own checks of the twelve
+libraries passed 4332 comparisons, with the worst energy at 0.74 of 0.5 fJ
+(sg13g2_nand4_1) and 0.33 of 3 fJ (sg13g2_buf_8), the worst capacitance at
+-1.11% and AC ratios from 0.688 to 0.971.
+
+5.2 Eight cells at typ_1p20V_25C under both profiles
+----------------------------------------------------
 
 ``make typ`` built the eight cells in three states on one grid (``hence-aged
 build --profile profiles/10y_uniform.toml profiles/10y_skewed.toml --out
@@ -235,7 +309,7 @@ following table gives the figures against their limits.
      - 5% (specification)
      - 24 cells, within 0.001%
 
-5.2 CI sample
+5.3 CI sample
 -------------
 
 The figures below come from runs on this tree on 2026-12-20. ``make sample``
@@ -282,8 +356,8 @@ that build or on its committed libraries.
    * - Eight sg13g2_inv_1 in a row against summed table delays
      - 10% (specification, whole paths)
      - +0.86% and +0.46% fresh, +0.93% and +0.72% aged
-   * - Refined grids
-     - 14 slews, 16 loads
+   * - Refined grids at typ_1p20V_25C
+     - 18 slews, 20 loads
      - 8 x 9 to 10 x 11
 
 The AC screen reads 27% to 23% below the written capacitance because an AC

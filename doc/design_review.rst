@@ -76,8 +76,10 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
        split-interval centres, and the refined grid is stored and reused as the
        start of later builds.
      - ``tests/test_refine.py::test_points_are_not_simulated_twice``. The build
-       report ``build/<out>/report/<corner>_<state>.json`` gives runs,
-       transients and wall time per stage.
+       report ``build/<out>/report/<corner>_<states>.json`` gives runs,
+       transients, wall time and ngspice CPU time per stage, and ``make
+       bench`` writes them with the job overhead into ``reports/benchmark.md``.
+       CI's own duration is in each closing note.
    * - R6
      - One 1 fJ internal energy figure cannot hold for sg13g2_buf_8.
      - high
@@ -101,7 +103,7 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
        its first interval. The axis is chosen from both edge midpoints, a miss
        is counted at 0.8 of the bound, and at most five rounds run. A round
        that does not lower the worst centre ratio ends the arc's refinement,
-       and each axis holds at most 14 slews and 16 loads.
+       and each axis holds at most 18 slews and 20 loads.
      - ``tests/test_refine.py`` (``test_first_round_splits_only_the_slew_axis``,
        ``test_first_round_splits_only_the_load_axis``,
        ``test_both_axes_gain_when_both_miss``, ``test_round_limit_holds``,
@@ -135,8 +137,10 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
        threshold. The classification is tested at all six corners against
        hand-derived stressed sets in ``tests/cases/stressed_sets.toml``, and
        the least margin of each corner is asserted within 1 mV.
-     - ``tests/test_stress.py::test_classification_same_at_every_corner``.
-       Its run on this tree gave a least margin of +68.5 mV at
+     - ``tests/test_stress.py::test_classification_same_at_every_corner``,
+       which ``make stress-corners`` runs with its margins printed, and the
+       smallest margin in each ``reports/<corner>.md``. Its run on this tree
+       gave a least margin of +68.5 mV at
        fast_1p65V_m40C (sg13g2_a221oi_1 XP1 and XP4, with sg13g2_nor3_1 XP1
        at +74.3 mV) and +155.6 mV at fast_1p32V_m40C. At the other four
        corners the least margin lies 284 mV or more from the threshold.
@@ -189,9 +193,14 @@ findings. The table below gives each in the same form.
        interpolation that splits every interval.
      - medium
      - An arc stops refining when a round does not lower its worst centre
-       ratio. The count bound of 14 slews and 16 loads lies above the 12 and
-       12 that the CI sample needed at all six corners and below the 15 and
-       17 of one round that splits every interval.
+       ratio. The count bound was first set at 14 slews and 16 loads, above
+       the 12 and 12 that the CI sample needed at all six corners before the
+       energy tables joined the refinement. With them, the eight cells needed
+       14 slews and 16 loads at fast_1p65V_m40C in ``make corners``, so the
+       bound is now 18 slews and 20 loads. A full split of the 8 x 9 starting
+       grid (15 x 17) now lies inside the count bound, so a broken
+       interpolation is stopped by the rule on the worst centre ratio after
+       one round, and by the count bound at the latest after a second split.
      - ``tests/test_refine.py`` (``test_surface_that_never_converges_stops_after_one_round``,
        ``test_slow_steady_convergence_is_not_cut_off``,
        ``test_axis_count_bound_holds``).
