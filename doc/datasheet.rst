@@ -272,10 +272,12 @@ libraries passed 4332 comparisons, with the worst energy at 0.74 of 0.5 fJ
 ``make typ`` built the eight cells in three states on one grid (``hence-aged
 build --profile profiles/10y_uniform.toml profiles/10y_skewed.toml --out
 build/typ``, 602.7 s on 8 workers, no arc left out), and ``make typ-checks``
-and ``signoff run signoff/library.toml`` ran on that build on 2026-12-20.
-``reports/typ_1p20V_25C.md`` gives the kit error per arc type with its
-histograms, the ageing of each cell and the duty cycle of each PMOS. The
-following table gives the figures against their limits.
+and the sign-off of its three libraries, then configured in
+``signoff/library.toml`` and now in ``signoff/typ.toml``, ran on that build
+on 2026-12-20. ``reports/typ_1p20V_25C_profiles.md`` gives the kit error per
+arc type with its histograms, the ageing of each cell and the duty cycle of
+each PMOS under both profiles. The following table gives the figures against
+their limits.
 
 .. list-table::
    :header-rows: 1

@@ -229,7 +229,7 @@ def _bench(args) -> int:
         corner = report.chosen_corners(build, None)[0]
         fresh = build / "lib" / f"{kit.LIBRARY_PREFIX}_{corner}_fresh.lib"
         build_command = report.library_command(fresh)
-        commit, changed = report.git_state(Path.cwd())
+        commit, changed = report.git_state(Path.cwd(), report.output_folder(args.out, Path.cwd()))
         path = bench.write_benchmark(reports[0], args.out, command, build_command,
                                      bench.run_rows(build_command, commit, changed,
                                                     datetime.date.today()))

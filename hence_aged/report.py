@@ -89,12 +89,29 @@ def build_options(command: str) -> dict:
     return options
 
 
-def tracked_changes(porcelain: str) -> bool:
-    return any(line.strip() and not line.startswith("??") for line in porcelain.splitlines())
+def tracked_changes(porcelain: str, outputs: str | None = None) -> bool:
+    """Whether tracked files differ from the commit, reports being written aside."""
+    def path_of(line: str) -> str:
+        return line[3:].split(" -> ")[-1].strip()
+    return any(line.strip() and not line.startswith("??")
+               and not (outputs and path_of(line).startswith(outputs.rstrip("/") + "/"))
+               for line in porcelain.splitlines())
 
 
-def git_state(folder) -> tuple:
-    """Commit of the working folder and whether tracked files differ from it."""
+def output_folder(path, folder) -> str | None:
+    """Path of the output folder inside the working folder, as git prints it."""
+    try:
+        return str(Path(path).resolve().relative_to(Path(folder).resolve()))
+    except ValueError:
+        return None
+
+
+def git_state(folder, outputs: str | None = None) -> tuple:
+    """Commit of the working folder and whether tracked files differ from it.
+
+    Changes under outputs, the folder the reports go to, are not counted, so
+    a report written again over its committed copy still names a clean tree.
+    """
     def git(*words) -> str:
         try:
             result = subprocess.run(["git", "-C", str(folder), *words],
@@ -104,7 +121,7 @@ def git_state(folder) -> tuple:
         if result.returncode != 0:
             raise ReportError(f"git {' '.join(words)} failed in {folder}: {result.stderr.strip()}")
         return result.stdout
-    return git("rev-parse", "HEAD").strip(), tracked_changes(git("status", "--porcelain"))
+    return git("rev-parse", "HEAD").strip(), tracked_changes(git("status", "--porcelain"), outputs)
 
 
 def revision_rows(commit: str, changed: bool, day: datetime.date) -> list:
@@ -1126,7 +1143,7 @@ def write_report(build, signoff, out, command: str, corner: str | None = None,
     if name is not None:
         _check_stem(name)
     inputs = gather(build, signoff, corners[0])
-    commit, changed = git_state(folder or Path.cwd())
+    commit, changed = git_state(folder or Path.cwd(), output_folder(out, folder or Path.cwd()))
     day = day or datetime.date.today()
     out = Path(out)
     stem = name or inputs.corner

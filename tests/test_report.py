@@ -307,6 +307,14 @@ def test_tracked_changes_ignore_untracked_files():
     assert tracked_changes("R  a.lib -> b.lib\n")
 
 
+def test_rewritten_reports_do_not_count_as_changes():
+    porcelain = " M reports/typ_1p20V_25C.md\n M reports/typ_1p20V_25C_kit_error.png\n"
+    assert not tracked_changes(porcelain, "reports")
+    assert tracked_changes(porcelain + " M doc/datasheet.rst\n", "reports")
+    assert tracked_changes(" M reportsx/a.md\n", "reports")
+    assert tracked_changes(porcelain, None)
+
+
 # -- Report -------------------------------------------------------------------
 
 def test_report_of_hand_build(tmp_path):
