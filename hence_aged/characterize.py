@@ -202,6 +202,12 @@ def point_block(task: Task, k: int, slew_ns: float, load_pf: float) -> str:
     return spice.render("arc_point.spi", k=k, **values)
 
 
+def side_sources(levels, vdd: float) -> str:
+    """DC sources holding each side input at its level."""
+    return "\n".join(f"VSIDE_{name} {name} 0 DC {spice.number(vdd if level else 0.0)}"
+                     for name, level in levels)
+
+
 def deck_values(corner, thresholds: dict, cell: str, ports: list, netlist: str, pin: str,
                 output: str, side, first_point: tuple, title: str) -> dict:
     """Deck values shared by every point of a run: supplies, stimulus, load and cell."""
@@ -224,8 +230,7 @@ def deck_values(corner, thresholds: dict, cell: str, ports: list, netlist: str, 
         "v_to":         spice.number(vdd if rising_input else 0.0),
         "t_hold":       spice.number(T_HOLD_NS * 1e-9),
         "swing_share":  spice.number(thresholds["swing_share"]),
-        "side_sources": "\n".join(f"VSIDE_{name} {name} 0 DC {spice.number(vdd if level else 0.0)}"
-                                  for name, level in side.levels),
+        "side_sources": side_sources(side.levels, vdd),
         "output":       output,
         "ports":        " ".join(ports),
         "cell":         cell,
@@ -555,8 +560,7 @@ class PinPowerTask:
             v_to=spice.number(vdd if rising else 0.0),
             t_hold=spice.number(T_HOLD_NS * 1e-9),
             swing_share=spice.number(self.thresholds["swing_share"]),
-            side_sources="\n".join(f"VSIDE_{name} {name} 0 DC {spice.number(vdd if level else 0.0)}"
-                                   for name, level in self.side.levels),
+            side_sources=side_sources(self.side.levels, vdd),
             ports=" ".join(self.ports),
             cell=self.cell,
             points="\n".join(blocks),

@@ -18,7 +18,7 @@ from hence_aged.build import netlist_path
 from hence_aged.characterize import (ENERGY_BOUNDS, POWER_TABLES, SUPPLY, CharacterizationError,
                                      PinPowerTask, Pool, Task, drive_class, output_edge,
                                      pin_power_sides, pin_runs, power_sides, quiet_sides,
-                                     thresholds)
+                                     side_sources, thresholds)
 from hence_aged.reference import off_grid_points
 from hence_aged.table import SlewTable, Table, TableError
 
@@ -534,17 +534,12 @@ def _record(comparison) -> dict:
 
 # -- Run tasks ----------------------------------------------------------------
 
-def _side_sources(levels: tuple, vdd: float) -> str:
-    return "\n".join(f"VSIDE_{pin} {pin} 0 DC {spice.number(vdd if level else 0.0)}"
-                     for pin, level in levels)
-
-
 def screen_deck(corner, netlist_file: str, pin: str, levels: tuple, dut: str, title: str,
                 vdd_port: str = "VDD", vss_port: str = "VSS") -> str:
     return spice.render("ac_capacitance.sp", title=title, section=corner.section,
                         netlist=netlist_file, temp=spice.number(corner.temp), supply=SUPPLY,
                         vdd_port=vdd_port, vss_port=vss_port, vdd=spice.number(corner.vdd),
-                        pin=pin, side_sources=_side_sources(levels, corner.vdd), dut=dut,
+                        pin=pin, side_sources=side_sources(levels, corner.vdd), dut=dut,
                         frequency=spice.number(SCREEN_HZ))
 
 

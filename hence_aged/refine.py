@@ -38,6 +38,29 @@ def low_end_points(axis: list, count: int) -> list:
     return [rounded(low * ratio ** (step / (count + 1))) for step in range(1, count + 1)]
 
 
+def unsimulated(points: list, values: dict) -> list:
+    """Points not simulated yet, each once, in their order."""
+    unique = []
+    for point in points:
+        if point not in values and point not in unique:
+            unique.append(point)
+    return unique
+
+
+def checked_tables(bounds: dict, tables: dict, where: str) -> dict:
+    """Tables of one point, refused unless every bounded one holds a finite number."""
+    missing = set(bounds) - set(tables)
+    if missing:
+        raise ValueError(f"{where} lacks tables {sorted(missing)}")
+    for name in bounds:
+        value = tables[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise ValueError(f"table {name} at {where} was given {value!r}, which is not a "
+                             f"finite number")
+    return dict(tables)
+
+
 @dataclass(frozen=True)
 class Bound:
     """Accuracy bound, the larger of a share of the value and an absolute figure."""
@@ -133,23 +156,11 @@ class Refinement:
             points = [point for interval in self.flagged for point in self.edge_points(interval)]
         else:
             points = []
-        unique = []
-        for point in points:
-            if point not in self.values and point not in unique:
-                unique.append(point)
-        return unique
+        return unsimulated(points, self.values)
 
     def supply(self, point: tuple, tables: dict) -> None:
-        missing = set(self.bounds) - set(tables)
-        if missing:
-            raise ValueError(f"point {point} lacks tables {sorted(missing)}")
-        for name in self.bounds:
-            value = tables[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise ValueError(f"table {name} at slew {point[0]:g} load {point[1]:g} "
-                                 f"was given {value!r}, which is not a finite number")
-        self.values[point] = dict(tables)
+        self.values[point] = checked_tables(self.bounds, tables,
+                                            f"slew {point[0]:g} load {point[1]:g}")
 
     def advance(self) -> None:
         left = self.wanted()
@@ -301,23 +312,10 @@ class SlewRefinement:
                       if interval not in self.checked]
         else:
             points = []
-        unique = []
-        for point in points:
-            if point not in self.values and point not in unique:
-                unique.append(point)
-        return unique
+        return unsimulated(points, self.values)
 
     def supply(self, point: float, tables: dict) -> None:
-        missing = set(self.bounds) - set(tables)
-        if missing:
-            raise ValueError(f"slew {point:g} lacks tables {sorted(missing)}")
-        for name in self.bounds:
-            value = tables[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value):
-                raise ValueError(f"table {name} at slew {point:g} was given {value!r}, which "
-                                 f"is not a finite number")
-        self.values[point] = dict(tables)
+        self.values[point] = checked_tables(self.bounds, tables, f"slew {point:g}")
 
     def advance(self) -> None:
         left = self.wanted()
