@@ -373,7 +373,7 @@ class EnergyComparison:
         return self.table
 
     def describe(self) -> str:
-        return (f"{_verdict(self.passed)} energy {self.state} {self.cell} {self.arc} {self.table} "
+        return (f"{_verdict(self.passed)} energy {self.library} {self.cell} {self.arc} {self.table} "
                 f"{_at(self.point)}: written {1e3 * self.written:.4f} fJ, direct "
                 f"{1e3 * self.direct:.4f} fJ, error {1e3 * self.error:+.4f} fJ "
                 f"({self.ratio:.2f} of the {1e3 * self.bound:g} fJ {self.drive}-drive figure)")
@@ -411,7 +411,7 @@ class CapacitanceComparison:
         return f"{self.edge}_capacitance"
 
     def describe(self) -> str:
-        return (f"{_verdict(self.passed)} capacitance {self.state} {self.cell} {self.pin} "
+        return (f"{_verdict(self.passed)} capacitance {self.library} {self.cell} {self.pin} "
                 f"{self.attribute} {_at(self.point)}: written {1e3 * self.written:.4f} fF, "
                 f"direct {1e3 * self.direct:.4f} fF ({100 * self.share:+.2f}%, "
                 f"{self.ratio:.2f} of {100 * CAPACITANCE_SHARE:g}%)")
@@ -445,7 +445,7 @@ class ScreenComparison:
 
     def describe(self) -> str:
         sides = "".join(f", {pin}={level}" for pin, level in self.levels)
-        return (f"{_verdict(self.passed)} AC screen {self.state} {self.cell} {self.pin}=0{sides}: "
+        return (f"{_verdict(self.passed)} AC screen {self.library} {self.cell} {self.pin}=0{sides}: "
                 f"AC {1e3 * self.ac:.4f} fF, written {1e3 * self.written:.4f} fF, ratio "
                 f"{self.ratio:.3f} (bound {SCREEN_LEAST:g} to {SCREEN_GREATEST:g})")
 
@@ -485,7 +485,7 @@ class LeakageComparison:
         return "leakage_power"
 
     def describe(self) -> str:
-        return (f"{_verdict(self.passed)} leakage {self.state} {self.cell} at {self.when}: "
+        return (f"{_verdict(self.passed)} leakage {self.library} {self.cell} at {self.when}: "
                 f"written {1e12 * self.written_watts:.4f} pW, direct {1e12 * self.direct:.4f} pW "
                 f"({100 * self.share:+.2f}%, {self.ratio:.2f} of {100 * LEAKAGE_SHARE:g}%)")
 
@@ -521,7 +521,7 @@ class MeanComparison:
         return "cell_leakage_power"
 
     def describe(self) -> str:
-        return (f"{_verdict(self.passed)} cell_leakage_power {self.state} {self.cell}: written "
+        return (f"{_verdict(self.passed)} cell_leakage_power {self.library} {self.cell}: written "
                 f"{1e12 * self.written * self.unit_watts:.4f} pW, mean of {self.states} states "
                 f"{1e12 * self.mean * self.unit_watts:.4f} pW ({100 * self.share:+.4f}%, "
                 f"{self.ratio:.2f} of {100 * MEAN_SHARE:g}%)")
@@ -928,7 +928,7 @@ def group_lines(comparisons: list) -> list:
 
 def _energy_worst(comparisons: list) -> list:
     return [f"worst {drive}-drive energy error {1e3 * abs(item.error):.4f} fJ, {item.ratio:.2f} "
-            f"of the {1e3 * item.bound:g} fJ figure: {item.state} {item.cell} {item.arc} "
+            f"of the {1e3 * item.bound:g} fJ figure: {item.library} {item.cell} {item.arc} "
             f"{item.table} {_at(item.point)}"
             for drive, item in worst_by_class(comparisons).items()]
 
@@ -936,14 +936,14 @@ def _energy_worst(comparisons: list) -> list:
 def _capacitance_worst(comparisons: list) -> list:
     item = worst(comparisons)
     return [f"worst capacitance share {100 * item.share:+.2f}%, {item.ratio:.2f} of "
-            f"{100 * CAPACITANCE_SHARE:g}%: {item.state} {item.cell} {item.pin} {item.attribute}"]
+            f"{100 * CAPACITANCE_SHARE:g}%: {item.library} {item.cell} {item.pin} {item.attribute}"]
 
 
 def _screen_worst(comparisons: list) -> list:
     least, greatest = ratio_range(comparisons)
     return [SCREEN_REASON,
-            f"AC ratios from {least.ratio:.3f} ({least.state} {least.cell} {least.pin}) to "
-            f"{greatest.ratio:.3f} ({greatest.state} {greatest.cell} {greatest.pin}), bound "
+            f"AC ratios from {least.ratio:.3f} ({least.library} {least.cell} {least.pin}) to "
+            f"{greatest.ratio:.3f} ({greatest.library} {greatest.cell} {greatest.pin}), bound "
             f"{SCREEN_LEAST:g} to {SCREEN_GREATEST:g}"]
 
 
@@ -954,11 +954,11 @@ def _leakage_worst(comparisons: list) -> list:
     if states:
         item = worst(states)
         lines.append(f"worst leakage share {100 * item.share:+.2f}%, {item.ratio:.2f} of "
-                     f"{100 * LEAKAGE_SHARE:g}%: {item.state} {item.cell} at {item.when}")
+                     f"{100 * LEAKAGE_SHARE:g}%: {item.library} {item.cell} at {item.when}")
     if means:
         item = worst(means)
         lines.append(f"worst cell_leakage_power share {100 * item.share:+.4f}%, {item.ratio:.2f} "
-                     f"of {100 * MEAN_SHARE:g}%: {item.state} {item.cell}")
+                     f"of {100 * MEAN_SHARE:g}%: {item.library} {item.cell}")
     return lines
 
 
