@@ -200,13 +200,15 @@ above that.
 
 ``make corners`` built the eight cells at every kit corner in turn, fresh and
 aged under the default profile ``profiles/10y_uniform.toml`` (``hence-aged
-build --corner all --out build/corners``, 3008 s in all on 6 workers, no arc
-or cell left out), and ``make corners-checks``, ``signoff run
-signoff/library.toml`` and ``make corners-report`` ran on that build on
-2026-12-20. The sign-off of all twelve libraries ended SIGNOFF PASS, with
-4934 of 4934 arc items and the worst delay or slew at 0.91 of the
-specification's 5% or 2 ps. ``reports/<corner>.md`` gives each corner in
-full. The following table gives the figures of each corner.
+build --corner all --out build/corners`` at commit 51bb90b, 3630 s of wall
+time and 21038 s of ngspice CPU on 6 workers, no arc or cell left out), and
+``make corners-checks``, ``signoff run signoff/library.toml`` and ``make
+corners-report`` ran on that build on 2026-12-20. An earlier run of the same
+build took 3008 s and wrote the same figures. The sign-off of all twelve
+libraries ended SIGNOFF PASS, with 4934 of 4934 arc items and the worst delay
+or slew at 0.91 of the specification's 5% or 2 ps. ``reports/<corner>.md``
+gives each corner in full. The following table gives the figures of each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -219,37 +221,37 @@ full. The following table gives the figures of each corner.
      - Most slews x loads
      - Least stress margin
    * - typ_1p20V_25C
-     - 502
+     - 368
      - 2.59%
      - 9.04%
      - 10 x 11
      - 364.9 mV
    * - slow_1p08V_125C
-     - 520
+     - 550
      - 2.02%
      - 10.60%
      - 10 x 11
      - 284.0 mV
    * - fast_1p32V_m40C
-     - 401
+     - 448
      - 3.10%
      - 7.42%
      - 11 x 11
      - 155.5 mV
    * - typ_1p50V_25C
-     - 463
+     - 563
      - 2.91%
      - 6.45%
      - 12 x 14
      - 475.0 mV
    * - slow_1p35V_125C
-     - 338
+     - 505
      - 2.23%
      - 7.40%
      - 10 x 12
      - 381.5 mV
    * - fast_1p65V_m40C
-     - 783
+     - 1195
      - 2.87%
      - 5.58%
      - 14 x 16
@@ -314,12 +316,21 @@ their limits.
 5.3 CI sample
 -------------
 
-The figures below come from runs on this tree on 2026-12-20. ``make sample``
-built the CI sample (``hence-aged build --profile profiles/10y_skewed.toml
---cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8 --out
-build/sample``), and ``make checks``, ``signoff run signoff/sample.toml``,
-``make reference``, ``make chain`` and ``tests/test_hand_power.py`` ran on
-that build or on its committed libraries.
+CI builds the sample at typ_1p20V_25C, slow_1p08V_125C and fast_1p65V_m40C.
+On the clean-clone CI run at commit 51bb90b, signoff passed 482 of 482 arc
+items over the six libraries, with kit medians of 4.35% (typ), 3.56% (slow)
+and 3.94% (fast) for the fresh state, and ``make checks`` passed 426
+comparisons, the worst energy at 0.51 of 0.5 fJ (sg13g2_nor3_1 at
+fast_1p65V_m40C) and 0.33 of 3 fJ (sg13g2_buf_8 at fast_1p65V_m40C).
+
+The figures below are those of the typ_1p20V_25C corner. They come from runs
+on this tree on 2026-12-20, before the two extreme corners joined the sample.
+``make sample`` built the CI sample (``hence-aged build --profile
+profiles/10y_skewed.toml --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1
+sg13g2_buf_8 --out build/sample``), and ``make checks``, ``signoff run
+signoff/sample.toml``, ``make reference``, ``make chain`` and
+``tests/test_hand_power.py`` ran on that build or on its committed
+libraries.
 
 .. list-table::
    :header-rows: 1

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner fast_1p32V_m40C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `daca498ce3e5d3a6bf040faf568dc923c8e3c39e`                                                                                                                                                                                     |
+| Commit      | `bc80aa4f3731559bd8ed2ebc1c2c829b683c0647`, with uncommitted changes to tracked files                                                                                                                                          |
 | Report date | 2026-12-20                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner fast_1p32V_m40C in states fresh and aged_10y_uniform. It took 6.7 min of wall time.
+The build characterised 8 cells at corner fast_1p32V_m40C in states fresh and aged_10y_uniform. It took 7.5 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -82,21 +82,21 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | B->Y:rise  | 9x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:fall  | 9x10, 1 rounds, done    |
 
-Each stage of the build, from `build/corners/report/fast_1p32V_m40C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time.
+Each stage of the build, from `build/corners/report/fast_1p32V_m40C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
-| Stage               | Runs | Transients | Wall time, s |
-|---------------------|-----:|-----------:|-------------:|
-| stress              |    8 |         76 |          1.7 |
-| leakage             |   16 |          0 |          2.5 |
-| grid step 0         |  176 |      12160 |        174.3 |
-| centres step 1      |  176 |       9464 |        114.9 |
-| edges step 2        |  130 |       1156 |         17.8 |
-| grid step 3         |  130 |       1466 |         25.6 |
-| centres step 4      |  130 |       3832 |         55.8 |
-| edges step 5        |   20 |         40 |          1.7 |
-| grid step 6         |   20 |        120 |          1.9 |
-| centres step 7      |   20 |        400 |          4.7 |
-| records and Liberty |    0 |          0 |          0.2 |
+| Stage               | Runs | Transients | Wall time, s | CPU time, s |
+|---------------------|-----:|-----------:|-------------:|------------:|
+| stress              |    8 |         76 |          1.2 |         1.2 |
+| leakage             |   16 |          0 |          2.8 |         2.7 |
+| grid step 0         |  176 |      12160 |        199.5 |      1122.3 |
+| centres step 1      |  176 |       9464 |        135.2 |       783.2 |
+| edges step 2        |  130 |       1156 |         17.8 |       104.0 |
+| grid step 3         |  130 |       1466 |         24.2 |       138.7 |
+| centres step 4      |  130 |       3832 |         59.5 |       350.0 |
+| edges step 5        |   20 |         40 |          1.3 |         7.1 |
+| grid step 6         |   20 |        120 |          1.6 |         8.1 |
+| centres step 7      |   20 |        400 |          4.9 |        24.9 |
+| records and Liberty |    0 |          0 |          0.1 |         0.0 |
 
 No arc or cell was left out of any library.
 

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner fast_1p65V_m40C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `daca498ce3e5d3a6bf040faf568dc923c8e3c39e`                                                                                                                                                                                     |
+| Commit      | `bc80aa4f3731559bd8ed2ebc1c2c829b683c0647`, with uncommitted changes to tracked files                                                                                                                                          |
 | Report date | 2026-12-20                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner fast_1p65V_m40C in states fresh and aged_10y_uniform. It took 13.1 min of wall time.
+The build characterised 8 cells at corner fast_1p65V_m40C in states fresh and aged_10y_uniform. It took 19.9 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -82,24 +82,24 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | B->Y:rise  | 13x14, 2 rounds, done   |
 | sg13g2_nand2_1  | B->Y:fall  | 13x15, 2 rounds, done   |
 
-Each stage of the build, from `build/corners/report/fast_1p65V_m40C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time.
+Each stage of the build, from `build/corners/report/fast_1p65V_m40C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
-| Stage               | Runs | Transients | Wall time, s |
-|---------------------|-----:|-----------:|-------------:|
-| stress              |    8 |         76 |          1.3 |
-| leakage             |   16 |          0 |          2.3 |
-| grid step 0         |  176 |      12160 |        148.5 |
-| centres step 1      |  176 |       9464 |         96.1 |
-| edges step 2        |  168 |       5080 |         58.5 |
-| grid step 3         |  168 |       2802 |         33.8 |
-| centres step 4      |  168 |      10544 |        112.5 |
-| edges step 5        |  144 |       1848 |         28.8 |
-| grid step 6         |  144 |       4010 |         54.2 |
-| centres step 7      |  144 |      13848 |        169.5 |
-| edges step 8        |   94 |        280 |          7.2 |
-| grid step 9         |   94 |        736 |         14.4 |
-| centres step 10     |   94 |       3160 |         55.8 |
-| records and Liberty |    0 |          0 |          0.2 |
+| Stage               | Runs | Transients | Wall time, s | CPU time, s |
+|---------------------|-----:|-----------:|-------------:|------------:|
+| stress              |    8 |         76 |          1.7 |         1.6 |
+| leakage             |   16 |          0 |          3.0 |         3.0 |
+| grid step 0         |  176 |      12160 |        225.5 |      1300.7 |
+| centres step 1      |  176 |       9464 |        154.3 |       906.3 |
+| edges step 2        |  168 |       5080 |         78.3 |       462.2 |
+| grid step 3         |  168 |       2802 |         44.9 |       265.6 |
+| centres step 4      |  168 |      10544 |        176.8 |      1038.0 |
+| edges step 5        |  144 |       1848 |         43.0 |       252.0 |
+| grid step 6         |  144 |       4010 |         75.1 |       435.9 |
+| centres step 7      |  144 |      13848 |        253.6 |      1491.3 |
+| edges step 8        |   94 |        280 |         11.7 |        68.2 |
+| grid step 9         |   94 |        736 |         23.0 |       133.8 |
+| centres step 10     |   94 |       3160 |        103.9 |       605.4 |
+| records and Liberty |    0 |          0 |          0.5 |         0.0 |
 
 No arc or cell was left out of any library.
 

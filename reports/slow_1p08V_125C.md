@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner slow_1p08V_125C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `daca498ce3e5d3a6bf040faf568dc923c8e3c39e`                                                                                                                                                                                     |
+| Commit      | `bc80aa4f3731559bd8ed2ebc1c2c829b683c0647`, with uncommitted changes to tracked files                                                                                                                                          |
 | Report date | 2026-12-20                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner slow_1p08V_125C in states fresh and aged_10y_uniform. It took 8.7 min of wall time.
+The build characterised 8 cells at corner slow_1p08V_125C in states fresh and aged_10y_uniform. It took 9.2 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -82,18 +82,18 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | B->Y:rise  | 8x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:fall  | 8x10, 1 rounds, done    |
 
-Each stage of the build, from `build/corners/report/slow_1p08V_125C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time.
+Each stage of the build, from `build/corners/report/slow_1p08V_125C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
-| Stage               | Runs | Transients | Wall time, s |
-|---------------------|-----:|-----------:|-------------:|
-| stress              |    8 |         76 |          1.5 |
-| leakage             |   16 |          0 |          3.7 |
-| grid step 0         |  176 |      12160 |        312.8 |
-| centres step 1      |  176 |       9464 |        172.5 |
-| edges step 2        |   54 |        328 |          4.7 |
-| grid step 3         |   54 |        546 |          7.9 |
-| centres step 4      |   54 |       1300 |         16.9 |
-| records and Liberty |    0 |          0 |          0.1 |
+| Stage               | Runs | Transients | Wall time, s | CPU time, s |
+|---------------------|-----:|-----------:|-------------:|------------:|
+| stress              |    8 |         76 |          1.7 |         1.6 |
+| leakage             |   16 |          0 |          2.7 |         2.6 |
+| grid step 0         |  176 |      12160 |        311.6 |      1843.1 |
+| centres step 1      |  176 |       9464 |        203.1 |      1201.3 |
+| edges step 2        |   54 |        328 |          5.2 |        30.1 |
+| grid step 3         |   54 |        546 |          8.7 |        51.0 |
+| centres step 4      |   54 |       1300 |         16.9 |        97.3 |
+| records and Liberty |    0 |          0 |          0.2 |         0.0 |
 
 No arc or cell was left out of any library.
 

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner slow_1p35V_125C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `daca498ce3e5d3a6bf040faf568dc923c8e3c39e`                                                                                                                                                                                     |
+| Commit      | `bc80aa4f3731559bd8ed2ebc1c2c829b683c0647`, with uncommitted changes to tracked files                                                                                                                                          |
 | Report date | 2026-12-20                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner slow_1p35V_125C in states fresh and aged_10y_uniform. It took 5.6 min of wall time.
+The build characterised 8 cells at corner slow_1p35V_125C in states fresh and aged_10y_uniform. It took 8.4 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -82,21 +82,21 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nand2_1  | B->Y:fall  | 9x10, 1 rounds, done    |
 
-Each stage of the build, from `build/corners/report/slow_1p35V_125C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time.
+Each stage of the build, from `build/corners/report/slow_1p35V_125C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
-| Stage               | Runs | Transients | Wall time, s |
-|---------------------|-----:|-----------:|-------------:|
-| stress              |    8 |         76 |          1.1 |
-| leakage             |   16 |          0 |          2.2 |
-| grid step 0         |  176 |      12160 |        160.2 |
-| centres step 1      |  176 |       9464 |        115.1 |
-| edges step 2        |   78 |        536 |          6.6 |
-| grid step 3         |   78 |        900 |         13.6 |
-| centres step 4      |   78 |       2168 |         27.1 |
-| edges step 5        |   22 |         44 |          1.4 |
-| grid step 6         |   22 |        270 |          2.5 |
-| centres step 7      |   22 |        756 |          7.4 |
-| records and Liberty |    0 |          0 |          0.3 |
+| Stage               | Runs | Transients | Wall time, s | CPU time, s |
+|---------------------|-----:|-----------:|-------------:|------------:|
+| stress              |    8 |         76 |          2.2 |         2.1 |
+| leakage             |   16 |          0 |          3.9 |         3.8 |
+| grid step 0         |  176 |      12160 |        246.6 |      1461.9 |
+| centres step 1      |  176 |       9464 |        168.2 |       991.0 |
+| edges step 2        |   78 |        536 |          9.6 |        56.1 |
+| grid step 3         |   78 |        900 |         19.8 |       115.5 |
+| centres step 4      |   78 |       2168 |         38.9 |       224.3 |
+| edges step 5        |   22 |         44 |          1.9 |        10.8 |
+| grid step 6         |   22 |        270 |          3.2 |        17.0 |
+| centres step 7      |   22 |        756 |          9.8 |        52.1 |
+| records and Liberty |    0 |          0 |          0.5 |         0.0 |
 
 No arc or cell was left out of any library.
 

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner typ_1p50V_25C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                           |
-| Commit      | `daca498ce3e5d3a6bf040faf568dc923c8e3c39e`                                                                                                                                                                                   |
+| Commit      | `bc80aa4f3731559bd8ed2ebc1c2c829b683c0647`, with uncommitted changes to tracked files                                                                                                                                        |
 | Report date | 2026-12-20                                                                                                                                                                                                                   |
 
 ## 1 Build
 
-The build characterised 8 cells at corner typ_1p50V_25C in states fresh and aged_10y_uniform. It took 7.7 min of wall time.
+The build characterised 8 cells at corner typ_1p50V_25C in states fresh and aged_10y_uniform. It took 9.4 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -82,21 +82,21 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | B->Y:rise  | 10x11, 2 rounds, done   |
 | sg13g2_nand2_1  | B->Y:fall  | 10x11, 2 rounds, done   |
 
-Each stage of the build, from `build/corners/report/typ_1p50V_25C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time.
+Each stage of the build, from `build/corners/report/typ_1p50V_25C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
-| Stage               | Runs | Transients | Wall time, s |
-|---------------------|-----:|-----------:|-------------:|
-| stress              |    8 |         76 |          1.5 |
-| leakage             |   16 |          0 |          2.8 |
-| grid step 0         |  176 |      12160 |        174.7 |
-| centres step 1      |  176 |       9464 |        129.7 |
-| edges step 2        |  144 |       2256 |         42.1 |
-| grid step 3         |  144 |       1466 |         22.8 |
-| centres step 4      |  144 |       4860 |         64.5 |
-| edges step 5        |   50 |        122 |          2.6 |
-| grid step 6         |   50 |        540 |          6.9 |
-| centres step 7      |   50 |       1448 |         15.1 |
-| records and Liberty |    0 |          0 |          0.1 |
+| Stage               | Runs | Transients | Wall time, s | CPU time, s |
+|---------------------|-----:|-----------:|-------------:|------------:|
+| stress              |    8 |         76 |          1.2 |         1.2 |
+| leakage             |   16 |          0 |          2.3 |         2.3 |
+| grid step 0         |  176 |      12160 |        197.7 |      1136.0 |
+| centres step 1      |  176 |       9464 |        135.7 |       777.9 |
+| edges step 2        |  144 |       2256 |         52.7 |       308.7 |
+| grid step 3         |  144 |       1466 |         33.9 |       195.6 |
+| centres step 4      |  144 |       4860 |         94.6 |       550.7 |
+| edges step 5        |   50 |        122 |          4.3 |        24.9 |
+| grid step 6         |   50 |        540 |         12.4 |        66.7 |
+| centres step 7      |   50 |       1448 |         27.8 |       156.0 |
+| records and Liberty |    0 |          0 |          0.3 |         0.0 |
 
 No arc or cell was left out of any library.
 
