@@ -8,7 +8,7 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner slow_1p08V_125C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `bc80aa4f3731559bd8ed2ebc1c2c829b683c0647`, with uncommitted changes to tracked files                                                                                                                                          |
+| Commit      | `615e3c759ebe957e55ed7c71fd6ada6ece8f4da7`                                                                                                                                                                                     |
 | Report date | 2026-12-20                                                                                                                                                                                                                     |
 
 ## 1 Build
