@@ -95,8 +95,44 @@ class Miss:
                 f"simulated ({share:+.2f}%, {self.ratio:.2f} of the bound)")
 
 
+class Rounds:
+    """Centre checks and round stops shared by both refinements.
+
+    The class holding it keeps bounds, values, margin, misses, ratios,
+    rounds, max_rounds, phase and stop.
+    """
+
+    @property
+    def finished(self) -> bool:
+        return self.phase in ("done", "failed")
+
+    def worst_miss(self):
+        return max(self.misses, key=lambda miss: miss.ratio) if self.misses else None
+
+    def centre_misses(self, point, where: tuple, predict) -> list:
+        """Tables whose interpolation at a simulated centre misses the margin."""
+        misses = []
+        for name, bound in self.bounds.items():
+            simulated = self.values[point][name]
+            predicted = predict(name)
+            limit = bound.limit(simulated)
+            if abs(predicted - simulated) > self.margin * limit:
+                misses.append(Miss(name, where, simulated, predicted, limit, bound.unit))
+        return misses
+
+    def round_stop(self, worst: float) -> str:
+        """Reason to give up after a round whose worst centre ratio is worst, or none."""
+        # A halving is expected to cut the worst ratio to about 0.6, so a round
+        # that does not lower it shows an error that more points will not cure.
+        if self.ratios and worst >= self.ratios[-1]:
+            return f"round {self.rounds} did not lower the worst ratio {self.ratios[-1]:.2f}"
+        if self.rounds >= self.max_rounds:
+            return f"{self.max_rounds} rounds"
+        return ""
+
+
 @dataclass
-class Refinement:
+class Refinement(Rounds):
     """One grid shared by every table of a run group.
 
     Values are supplied per point as a dict of table name to value. The
@@ -173,10 +209,6 @@ class Refinement:
         elif self.phase == "edges":
             self._split()
 
-    @property
-    def finished(self) -> bool:
-        return self.phase in ("done", "failed")
-
     # -- Checks ----------------------------------------------------------------
 
     def table(self, name: str) -> list:
@@ -187,14 +219,7 @@ class Refinement:
 
     def interval_misses(self, interval) -> list:
         point = self.centre(interval)
-        misses = []
-        for name, bound in self.bounds.items():
-            simulated = self.values[point][name]
-            predicted = self._predicted(name, point)
-            limit = bound.limit(simulated)
-            if abs(predicted - simulated) > self.margin * limit:
-                misses.append(Miss(name, point, simulated, predicted, limit, bound.unit))
-        return misses
+        return self.centre_misses(point, point, lambda name: self._predicted(name, point))
 
     def _check_centres(self) -> None:
         self.flagged, self.misses = [], []
@@ -211,17 +236,9 @@ class Refinement:
             self.phase = "done"
             return
 
-        # A halving is expected to cut the worst ratio to about 0.6, so a round
-        # that does not lower it shows an error that more points will not cure.
         worst = self.worst_miss().ratio
-        if self.ratios and worst >= self.ratios[-1]:
-            self.stop = f"round {self.rounds} did not lower the worst ratio {self.ratios[-1]:.2f}"
-            self.phase = "failed"
-        elif self.rounds >= self.max_rounds:
-            self.stop = f"{self.max_rounds} rounds"
-            self.phase = "failed"
-        else:
-            self.phase = "edges"
+        self.stop = self.round_stop(worst)
+        self.phase = "failed" if self.stop else "edges"
         self.ratios.append(worst)
 
     def _edge_ratio(self, start: tuple, end: tuple, point: tuple, along: int) -> float:
@@ -268,14 +285,11 @@ class Refinement:
         self.rounds += 1
         self.phase = "grid"
 
-    def worst_miss(self):
-        return max(self.misses, key=lambda miss: miss.ratio) if self.misses else None
-
 
 # -- Slew-only tables ----------------------------------------------------------
 
 @dataclass
-class SlewRefinement:
+class SlewRefinement(Rounds):
     """One slew axis shared by every slew-only table of a run group.
 
     The protocol is that of Refinement with plain slews for points. A
@@ -327,10 +341,6 @@ class SlewRefinement:
             self._check_centres()
 
     @property
-    def finished(self) -> bool:
-        return self.phase in ("done", "failed")
-
-    @property
     def loads(self) -> list:
         return []
 
@@ -343,14 +353,8 @@ class SlewRefinement:
             if interval in self.checked:
                 continue
             point = midpoint(*interval)
-            misses = []
-            for name, bound in self.bounds.items():
-                simulated = self.values[point][name]
-                predicted = linear(self.slews, self.table(name), point)
-                limit = bound.limit(simulated)
-                if abs(predicted - simulated) > self.margin * limit:
-                    misses.append(Miss(name, (point,), simulated, predicted, limit,
-                                       bound.unit))
+            misses = self.centre_misses(point, (point,),
+                                        lambda name: linear(self.slews, self.table(name), point))
             if misses:
                 flagged.append(interval)
                 self.misses.extend(misses)
@@ -362,20 +366,13 @@ class SlewRefinement:
 
         worst = self.worst_miss().ratio
         slews = sorted(set(self.slews) | {midpoint(*interval) for interval in flagged})
-        if self.ratios and worst >= self.ratios[-1]:
-            self.stop = f"round {self.rounds} did not lower the worst ratio {self.ratios[-1]:.2f}"
-            self.phase = "failed"
-        elif self.rounds >= self.max_rounds:
-            self.stop = f"{self.max_rounds} rounds"
-            self.phase = "failed"
-        elif len(slews) > self.max_slews:
+        self.stop = self.round_stop(worst)
+        if not self.stop and len(slews) > self.max_slews:
             self.stop = f"the axis would grow to {len(slews)} slews, past {self.max_slews}"
+        if self.stop:
             self.phase = "failed"
         else:
             self.slews = slews
             self.rounds += 1
             self.phase = "grid"
         self.ratios.append(worst)
-
-    def worst_miss(self):
-        return max(self.misses, key=lambda miss: miss.ratio) if self.misses else None
