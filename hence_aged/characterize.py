@@ -122,15 +122,21 @@ def drive_class(cell: str) -> str:
     return "standard" if int(match.group(1)) <= 2 else "high"
 
 
-def power_sides(group, sides: list) -> list:
-    """Side states of one output edge that an internal_power group's when allows."""
+def allowed_sides(group, sides: list, moving: str, owner: str, naming: str) -> list:
+    """Side states that a group's when allows; a when naming the moving pin is refused."""
     if group.when is None:
         return list(sides)
     when = kit.boolean(group.when)
-    if group.related_pin in when.pins():
-        raise CharacterizationError(f"internal_power of {group.pin} from {group.related_pin} has "
-                                    f"when {group.when!r}, which names its own related pin")
+    if moving in when.pins():
+        raise CharacterizationError(f"{owner} has when {group.when!r}, which names {naming}")
     return [side for side in sides if when(dict(side.levels))]
+
+
+def power_sides(group, sides: list) -> list:
+    """Side states of one output edge that an internal_power group's when allows."""
+    return allowed_sides(group, sides, group.related_pin,
+                         f"internal_power of {group.pin} from {group.related_pin}",
+                         "its own related pin")
 
 
 def count_side_states(corner: str, cell: str) -> int:
@@ -514,13 +520,8 @@ def quiet_sides(kit_cell, pin: str) -> list:
 
 def pin_power_sides(group, sides: list) -> list:
     """Quiet side states that an input-pin internal_power group's when allows."""
-    if group.when is None:
-        return list(sides)
-    when = kit.boolean(group.when)
-    if group.pin in when.pins():
-        raise CharacterizationError(f"input-pin internal_power of {group.pin} has when "
-                                    f"{group.when!r}, which names the pin itself")
-    return [side for side in sides if when(dict(side.levels))]
+    return allowed_sides(group, sides, group.pin, f"input-pin internal_power of {group.pin}",
+                         "the pin itself")
 
 
 @dataclass
