@@ -105,13 +105,19 @@ def ageing_ratios(fresh: dict, aged: dict) -> list:
             if match is None:
                 continue
             for name, table in arc["tables"].items():
-                ratios = [a / f for aged_row, fresh_row in zip(match["tables"][name]["values"],
+                pairs = [(a, f) for aged_row, fresh_row in zip(match["tables"][name]["values"],
                                                                table["values"])
-                          for a, f in zip(aged_row, fresh_row)]
+                         for a, f in zip(aged_row, fresh_row)]
+
+                # A delay at or below zero, the output crossing before the input, has no ratio
+                ratios = [a / f for a, f in pairs if f > 0.0]
                 rows.append({"cell": cell, "related_pin": arc["related_pin"], "when": arc["when"],
-                             "table": name, "least": min(ratios), "greatest": max(ratios),
-                             "aged_faster": sum(ratio < 1.0 for ratio in ratios),
-                             "entries": len(ratios)})
+                             "table": name,
+                             "least": min(ratios) if ratios else None,
+                             "greatest": max(ratios) if ratios else None,
+                             "aged_faster": sum(a < f for a, f in pairs),
+                             "no_ratio": len(pairs) - len(ratios),
+                             "entries": len(pairs)})
     return rows
 
 

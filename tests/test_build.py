@@ -224,10 +224,20 @@ def test_ageing_ratios_in_both_orders():
     assert row["least"] == pytest.approx(0.9) and row["greatest"] == pytest.approx(1.1)
     assert row["aged_faster"] == 1 and row["entries"] == 4
 
+    assert row["no_ratio"] == 0
+
     swapped = ageing_ratios(aged, fresh)[0]
     assert swapped["least"] == pytest.approx(1.0 / 1.1)
     assert swapped["greatest"] == pytest.approx(2.0 / 1.8)
     assert swapped["aged_faster"] == 2
+
+
+def test_ageing_ratios_count_delays_at_or_below_zero_without_a_ratio():
+    fresh = {CELL: record([[-0.01, 0.0], [4.0, 5.0]])}
+    aged = {CELL: record([[-0.02, 0.01], [4.4, 4.5]])}
+    row = ageing_ratios(fresh, aged)[0]
+    assert (row["entries"], row["no_ratio"], row["aged_faster"]) == (4, 2, 2)
+    assert row["least"] == pytest.approx(0.9) and row["greatest"] == pytest.approx(1.1)
 
 
 def test_ageing_ratios_skip_a_failed_cell():
