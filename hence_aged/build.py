@@ -178,19 +178,26 @@ class Builder:
         start, cpu = time.monotonic(), child_seconds()
         folder = self.out / "runs" / "stress"
         for cell in self.characterised:
+            stage.tasks += 1
+
+            # One run of the fresh netlist serves every profile and the fresh leakage
+            try:
+                runs = stress.vector_runs(cell, self.corner, folder)
+                if "fresh" in self.states:
+                    self.leakage[(cell, "fresh")] = power.leakage_of(cell, self.corner.vdd, runs)
+            except spice.SpiceError as error:
+                self.failed_cells[cell] = str(error)
+                print(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
+                continue
+            stage.transients += len(runs)
+            points = [(vector, volts) for vector, volts, _ in runs]
+
             if "fresh" in self.states:
                 netlist.write_netlist(netlist_path(self.library("fresh"), cell, self.netlist_root),
                                       netlist.fresh_copy(cell),
                                       f"{cell} fresh, unchanged kit subcircuit, written by hence-aged")
             for state, profile in self.profiles.items():
-                stage.tasks += 1
-                try:
-                    rows = stress.duty_cycles(cell, self.corner, profile, folder)
-                except spice.SpiceError as error:
-                    self.failed_cells[cell] = str(error)
-                    print(f"hence-aged: {cell} left out of every state, {error}", file=sys.stderr)
-                    break
-                stage.transients += 2 ** len(kit.kit_cell(self.corner.name, cell).inputs)
+                rows = stress.profile_duty_cycles(cell, self.corner.vdd, profile, points)
                 self.stress_rows[(cell, state)] = rows
                 shifts = {row.device: (row.alpha, row.shift_v) for row in rows}
                 netlist.write_netlist(netlist_path(self.library(state), cell, self.netlist_root),
@@ -209,6 +216,8 @@ class Builder:
             if cell in self.failed_cells:
                 continue
             for state in self.states:
+                if (cell, state) in self.leakage:
+                    continue
                 stage.tasks += 1
                 path = netlist_path(self.library(state), cell, self.netlist_root)
                 try:

@@ -75,11 +75,16 @@ def leakage_watts(vdd: float, vector: dict, currents: dict) -> float:
 
 def leakage_states(cell: str, corner, folder, netlist_path, name: str) -> list:
     """Leakage of every input vector, in W, with the vector's when string."""
+    return leakage_of(cell, corner.vdd, stress.vector_runs(cell, corner, folder, netlist_path, name))
+
+
+def leakage_of(cell: str, vdd: float, runs: list) -> list:
+    """Leakage states from the (vector, volts, currents) operating points of one netlist."""
     states = []
-    for vector, _, currents in stress.vector_runs(cell, corner, folder, netlist_path, name):
-        watts = leakage_watts(corner.vdd, vector, currents)
+    for vector, _, currents in runs:
+        watts = leakage_watts(vdd, vector, currents)
         if not math.isfinite(watts) or watts <= 0.0:
             raise spice.SpiceError(f"{cell} at {stress.vector_text(vector)} draws {watts:g} W "
-                                   f"from the supply, and leakage must be positive")
+                                   f"from its supply and inputs, and leakage must be positive")
         states.append({"when": when_text(vector), "watts": watts})
     return states

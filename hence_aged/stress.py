@@ -208,11 +208,16 @@ def operating_points(cell: str, corner, folder, netlist_path=None) -> list[tuple
 
 # -- Duty cycles --------------------------------------------------------------
 
-def duty_cycles(cell: str, corner, profile, folder, netlist_path=None) -> list[DeviceStress]:
-    points = operating_points(cell, corner, folder, netlist_path)
+def profile_duty_cycles(cell: str, vdd: float, profile, points) -> list[DeviceStress]:
+    """Duty cycles under one profile from (vector, net voltages) operating points."""
     weighted = [(vector, vector_probability(profile, cell, vector), volts)
                 for vector, volts in points]
-    return classify(netlist.kit_subcircuit(cell).pmos, corner.vdd, weighted, profile.lifetime_s)
+    return classify(netlist.kit_subcircuit(cell).pmos, vdd, weighted, profile.lifetime_s)
+
+
+def duty_cycles(cell: str, corner, profile, folder, netlist_path=None) -> list[DeviceStress]:
+    return profile_duty_cycles(cell, corner.vdd, profile,
+                               operating_points(cell, corner, folder, netlist_path))
 
 
 # -- Stress report ------------------------------------------------------------

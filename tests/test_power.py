@@ -145,6 +145,6 @@ def test_leakage_state_just_above_zero_is_kept(monkeypatch, tmp_path):
 ])
 def test_leakage_state_that_is_not_positive_fails(monkeypatch, tmp_path, supply):
     fake_runs(monkeypatch, supply)
-    with pytest.raises(spice.SpiceError, match="sg13g2_inv_1 at A=[01] draws .* W from the "
-                                               "supply, and leakage must be positive"):
+    with pytest.raises(spice.SpiceError, match="sg13g2_inv_1 at A=[01] draws .* W from its "
+                                               "supply and inputs, and leakage must be positive"):
         power.leakage_states("sg13g2_inv_1", kit.corner(CORNER), tmp_path, None, "leak")
