@@ -360,9 +360,9 @@ libraries.
    * - Pin capacitance against AC at the low rail, 14 pins
      - 40% (specification, screen)
      - ratios 0.727 to 0.772
-   * - Leakage of each cell's largest state against a second operating point
+   * - Leakage of every input state against a second operating point, 32 states
      - 5% (specification)
-     - within 0.001%
+     - worst 0.0004%, ``make checks`` on the sample built at COMMIT
    * - Aged tables against the delvto reference, 84 off-grid points
      - 5% or 2 ps (specification)
      - worst 0.46 of the limit
@@ -376,8 +376,8 @@ libraries.
 The AC screen reads 27% to 23% below the written capacitance because an AC
 analysis at a rail misses the Miller charge taken while the output swings.
 The second operating point of the leakage check solves the same circuit as
-the build, so it checks the state, unit and sign of each figure and not the
-model. The hand testbenches of ``tests/test_hand_power.py`` give the
+the build, with one copy of the cell for each input state in one run, so it
+checks the state, unit and sign of each figure and not the model. The hand testbenches of ``tests/test_hand_power.py`` give the
 independent figures that the following table lists.
 
 .. list-table::

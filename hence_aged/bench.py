@@ -47,6 +47,15 @@ def _number(value, what: str) -> float:
     return float(value)
 
 
+def _check_cpu(what: str, cpu_seconds: float, seconds: float, jobs: int) -> None:
+    # Refuse CPU above wall time times jobs, which no run reaches and which would turn
+    # the overhead negative
+    if cpu_seconds > seconds * jobs:
+        raise BenchError(f"{what} gives {cpu_seconds:.2f} s of ngspice CPU over {seconds:.2f} s "
+                         f"of wall on {jobs} job{'s' if jobs > 1 else ''}, more than the "
+                         f"{seconds * jobs:.2f} s they had")
+
+
 def stage_figures(report: dict) -> list:
     """Stages of a build report that ran ngspice, with the report's job count."""
     jobs = report.get("jobs")
@@ -60,17 +69,18 @@ def stage_figures(report: dict) -> list:
         missing = [key for key in STAGE_KEYS if key not in stage]
         if missing:
             raise BenchError(f"stage {index} of the build report lacks {', '.join(missing)}")
-        if not stage["tasks"]:
-            continue
         name = stage["name"]
-        figures.append(StageFigures(
+        figure = StageFigures(
             name=name,
             tasks=int(_number(stage["tasks"], f"stage {name} tasks")),
             transients=int(_number(stage["transients"], f"stage {name} transients")),
             seconds=_number(stage["seconds"], f"stage {name} seconds"),
             cpu_seconds=_number(stage["cpu_seconds"], f"stage {name} cpu_seconds"),
             # Stress and leakage run one operating point deck at a time
-            jobs=1 if name in ("stress", "leakage") else jobs))
+            jobs=1 if name in ("stress", "leakage") else jobs)
+        _check_cpu(f"stage {name}", figure.cpu_seconds, figure.seconds, figure.jobs)
+        if figure.tasks:
+            figures.append(figure)
     if not any(stage.name.startswith("grid") for stage in figures):
         raise BenchError("build report has no grid stage")
     return figures
@@ -80,7 +90,9 @@ def whole_overhead(figures: list, seconds: float, jobs: int) -> float:
     """One less all ngspice time over the build's wall time on every job."""
     if seconds <= 0.0:
         raise BenchError("the build has no wall time")
-    return 1.0 - sum(stage.cpu_seconds for stage in figures) / (seconds * jobs)
+    cpu_seconds = sum(stage.cpu_seconds for stage in figures)
+    _check_cpu("the build", cpu_seconds, seconds, jobs)
+    return 1.0 - cpu_seconds / (seconds * jobs)
 
 
 def points_per_run(figures: list) -> float:
@@ -110,6 +122,13 @@ def document(report: dict, command: str, build_command: str, rows_of_run: list) 
     figures = stage_figures(report)
     seconds = _number(report.get("seconds"), "build seconds")
     jobs = report["jobs"]
+
+    # Stages run one after another inside the build's clock
+    staged = sum(_number(stage["seconds"], f"stage {stage['name']} seconds")
+                 for stage in report["stages"])
+    if staged > seconds:
+        raise BenchError(f"the stages take {staged:.2f} s of wall, more than the build's "
+                         f"{seconds:.2f} s")
     overhead = whole_overhead(figures, seconds, jobs)
     per_run = points_per_run(figures)
     cells = len(report.get("grids", {}))
@@ -146,7 +165,7 @@ def document(report: dict, command: str, build_command: str, rows_of_run: list) 
              f"{WALL_TARGET_S / 60:.0f} min", f"{seconds / 60:.1f} min on {jobs} jobs",
              "met" if wall_met else "missed"],
             ["Job overhead of the whole build", f"{100 * OVERHEAD_TARGET:.0f}%",
-             f"{100 * overhead:.1f}%", "met" if overhead < OVERHEAD_TARGET else "missed"]]
+             f"{100 * overhead:.2f}%", "met" if overhead < OVERHEAD_TARGET else "missed"]]
     lines += _table(["Target", "Limit", "Measured", "Verdict"], rows)
     return "\n".join(lines) + "\n"
 

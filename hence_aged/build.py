@@ -13,6 +13,9 @@ from tqdm import tqdm
 
 from hence_aged import kit, liberty, netlist, power, spice, stress
 from hence_aged.liberty import library_name
+from hence_aged.nbti import ShiftError
+from hence_aged.profile import ProfileError
+from hence_aged.table import TableError
 from hence_aged.characterize import (EDGE_TABLES, POWER_TABLES, CharacterizationError, GridGroup,
                                      Pool, capacitances, child_seconds, grid_groups_of,
                                      pin_power_groups_of, table_name, thresholds)
@@ -135,6 +138,8 @@ class Builder:
     def __init__(self, corner: str, profiles: list, cells: list, jobs: int, out: Path,
                  rebuild: str | None = None, command: str = "hence-aged build",
                  netlist_root: Path = NETLIST_ROOT):
+        # Start the build's clock before the kit Liberty is read, which takes seconds
+        self.began = time.monotonic()
         self.corner = kit.corner(corner)
         self.profiles = {profile.state: profile for profile in profiles}
         if not self.profiles or len(self.profiles) != len(profiles):
@@ -403,7 +408,6 @@ class Builder:
     # -- Run ------------------------------------------------------------------
 
     def run(self) -> BuildReport:
-        began = time.monotonic()
         self.age()
         self.leak()
         groups = self.characterise()
@@ -431,7 +435,7 @@ class Builder:
                 written.append(record)
             self.report.misses[library] = misses
             if not written:
-                self._write_report(began, start)
+                self._write_report(start)
                 raise CharacterizationError(f"{library}: no cell is left to write; "
                                             + "; ".join(misses))
             path = self.out / "lib" / f"{library}.lib"
@@ -442,7 +446,7 @@ class Builder:
         if "fresh" in self.states:
             self.report.ageing = [{"state": state, **row} for state in self.aged_states
                                   for row in ageing_ratios(records["fresh"], records[state])]
-        self._write_report(began, start)
+        self._write_report(start)
         return self.report
 
     def record_failure(self, error: str) -> None:
@@ -451,10 +455,10 @@ class Builder:
         _write_json(report_path(self.out, self.corner.name, self.aged_states),
                     self.report.to_json())
 
-    def _write_report(self, began: float, start: float) -> None:
+    def _write_report(self, start: float) -> None:
         now = time.monotonic()
         self.report.stages.append(Stage("records and Liberty", seconds=now - start))
-        self.report.seconds = now - began
+        self.report.seconds = now - self.began
         _write_json(report_path(self.out, self.corner.name, self.aged_states), self.report.to_json())
 
     def _stress_report(self, state: str, records: list) -> None:
@@ -469,7 +473,8 @@ class Builder:
 # -- Corners ------------------------------------------------------------------
 
 BUILD_ERRORS = (CharacterizationError, spice.SpiceError, kit.KitError, liberty.LibertyError,
-                stress.StressError, OSError)
+                stress.StressError, netlist.NetlistError, ShiftError, TableError, ProfileError,
+                power.PowerError, OSError)
 
 
 def expand_corners(corner: str) -> list:

@@ -14,7 +14,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from hence_aged import kit, netlist, power, spice, stress
-from hence_aged.build import netlist_path
+from hence_aged.build import netlist_path, record_path
 from hence_aged.characterize import (ENERGY_BOUNDS, POWER_TABLES, SUPPLY, CharacterizationError,
                                      PinPowerTask, Pool, Task, drive_class, output_edge,
                                      pin_power_sides, pin_runs, power_sides, quiet_sides,
@@ -297,12 +297,6 @@ def ac_capacitance(current_imag: float, frequency: float) -> float:
     return -current_imag / (2.0 * math.pi * frequency)
 
 
-def largest_state(states: list) -> LeakageState:
-    if not states:
-        raise CheckError("no leakage state to pick from")
-    return max(states, key=lambda state: state.value)
-
-
 def worst(comparisons: list):
     if not comparisons:
         raise CheckError("no comparison was made")
@@ -570,40 +564,52 @@ class LeakageTask:
     ports:    list
     netlist:  str
     corner:   kit.Corner
-    vector:   dict
+    vectors:  list
     vdd_port: str
     vss_port: str
 
     def probes(self) -> dict:
-        sources = [SUPPLY] + [f"VIN_{pin}" for pin in self.vector]
-        return {source: f"current_{source.lower()}" for source in sources}
+        """Probe name of each state's supply and input sources, by (state, source)."""
+        return {(index, source): f"current_{index}_{source.lower()}"
+                for index, vector in enumerate(self.vectors)
+                for source in [SUPPLY] + [f"VIN_{pin}" for pin in vector]}
+
+    def copy(self, index: int, vector: dict) -> list:
+        vdd = self.corner.vdd
+        nets = {port: f"{port}_s{index}" for port in self.ports}
+        lines = [f"* state {index}, {power.when_text(vector)}",
+                 f"{SUPPLY}_{index} {nets[self.vdd_port]} 0 DC {spice.number(vdd)}",
+                 f"V{self.vss_port}_{index} {nets[self.vss_port]} 0 DC 0"]
+        lines += [f"VIN_{pin}_{index} {nets[pin]} 0 DC {spice.number(vdd if level else 0.0)}"
+                  for pin, level in vector.items()]
+        lines.append(f"XDUT_{index} {' '.join(nets[port] for port in self.ports)} {self.cell}")
+        return lines
 
     def deck(self) -> str:
-        vdd = self.corner.vdd
         probes = self.probes()
         return spice.render(
-            "leakage_point.sp",
-            title=f"{self.cell} at {power.when_text(self.vector)}",
+            "leakage_states.sp",
+            title=f"{self.cell}, {len(self.vectors)} states",
             section=self.corner.section,
             netlist=self.netlist,
             temp=spice.number(self.corner.temp),
-            supply=SUPPLY,
-            vdd_port=self.vdd_port,
-            vss_port=self.vss_port,
-            vdd=spice.number(vdd),
-            input_sources="\n".join(f"VIN_{pin} {pin} 0 DC {spice.number(vdd if level else 0.0)}"
-                                    for pin, level in self.vector.items()),
-            ports=" ".join(self.ports),
-            cell=self.cell,
-            probes="\n".join(f"let {name} = i({source})" for source, name in probes.items()),
+            copies="\n\n".join("\n".join(self.copy(index, vector))
+                                for index, vector in enumerate(self.vectors)),
+            probes="\n".join(f"let {name} = i({source}_{index})"
+                              for (index, source), name in probes.items()),
             names=" ".join(probes.values()),
         )
 
-    def run(self, folder: Path) -> float:
+    def run(self, folder: Path) -> list:
+        """Leakage in W of every state, in the order of the vectors."""
         probes = self.probes()
         values = spice.run_deck(folder, self.name, self.deck(), list(probes.values()))
-        currents = {source: values[name] for source, name in probes.items()}
-        return power.leakage_watts(self.corner.vdd, self.vector, currents)
+        watts = []
+        for index, vector in enumerate(self.vectors):
+            currents = {source: values[name] for (state, source), name in probes.items()
+                        if state == index}
+            watts.append(power.leakage_watts(self.corner.vdd, vector, currents))
+        return watts
 
 
 # -- Comparison groups --------------------------------------------------------
@@ -705,8 +711,54 @@ def pin_energy_group(bench: Bench, index: int, table: PowerTable) -> "EnergyGrou
     return EnergyGroup(bench, table, points, tasks)
 
 
+def left_out_power(library: Library, cell: str) -> set:
+    """Power group keys that the build's stored record of the cell lists as left out.
+
+    A library in a build's lib/ folder has its records in the build's data/
+    folder. A library anywhere else, such as a committed copy, has none and
+    excuses nothing.
+    """
+    if library.path.parent.name != "lib":
+        return set()
+    path = record_path(library.path.parent.parent, library.name, cell)
+    if not path.is_file():
+        return set()
+    try:
+        record = json.loads(path.read_text())
+        return {entry["group"] for entry in record.get("power_left_out") or []}
+    except (ValueError, TypeError, KeyError, AttributeError) as error:
+        raise CheckError(f"stored record {path} cannot be read: {error}") from None
+
+
+def power_inventory(bench: Bench) -> None:
+    """The cell's internal_power groups and tables against the kit cell's."""
+    kit_tables = {group.key: sorted(name for name in group.tables if name in POWER_EDGES)
+                  for group in bench.kit_cell.power}
+    written = {}
+    for table in bench.cell.power:
+        written.setdefault(table.group.key, []).append(table.name)
+    excused = left_out_power(bench.library, bench.cell.name)
+
+    found = []
+    for key, names in written.items():
+        if key not in kit_tables:
+            found.append(f"{key} is not a group of the kit cell")
+            continue
+        repeated = list(dict.fromkeys(name for name in names if names.count(name) > 1))
+        missing = [name for name in kit_tables[key] if name not in names]
+        extra = list(dict.fromkeys(name for name in names if name not in kit_tables[key]))
+        found += [f"{key} {name} given twice" for name in repeated]
+        found += [f"{key} lacks {name}" for name in missing]
+        found += [f"{key} holds {name}, which the kit group has not" for name in extra]
+    found += [f"{key} is missing" for key in kit_tables if key not in written and key not in excused]
+    if found:
+        raise CheckError(f"{bench.library.name} {bench.cell.name} internal_power: "
+                         f"{'; '.join(found)}")
+
+
 def energy_groups(bench: Bench) -> list:
     """Three off-grid points of every internal power table, over the side states it allows."""
+    power_inventory(bench)
     groups = []
     for index, table in enumerate(bench.cell.power):
         if table.related_pin is None:
@@ -807,29 +859,49 @@ def screen_groups(bench: Bench) -> list:
 class LeakageGroup:
     kind = "leakage"
     bench: Bench
-    state: LeakageState
     tasks: list
 
     @property
     def label(self) -> str:
-        return f"{self.bench.library.name} {self.bench.cell.name} at {self.state.when}"
+        return f"{self.bench.library.name} {self.bench.cell.name} leakage states"
 
     def evaluate(self, results: dict) -> list:
         library, cell = self.bench.library, self.bench.cell
-        mean = statistics.fmean(state.value for state in cell.leakage)
         direct = results[self.tasks[0].name]
-        return [LeakageComparison(library.name, library.state, cell.name, self.state.when,
-                                  self.state.value, library.unit_watts, direct),
-                MeanComparison(library.name, library.state, cell.name, cell.cell_leakage, mean,
-                               len(cell.leakage), library.unit_watts)]
+        mean = statistics.fmean(state.value for state in cell.leakage)
+        comparisons = [LeakageComparison(library.name, library.state, cell.name, state.when,
+                                         state.value, library.unit_watts, watts)
+                       for state, watts in zip(cell.leakage, direct)]
+        return comparisons + [MeanComparison(library.name, library.state, cell.name,
+                                             cell.cell_leakage, mean, len(cell.leakage),
+                                             library.unit_watts)]
+
+
+def state_inventory(what: str, states: list, inputs: list) -> None:
+    """The written states must be the input vectors of the cell, each once."""
+    seen, repeated = set(), []
+    for state in states:
+        key = tuple(state.vector[pin] for pin in inputs)
+        if key in seen:
+            repeated.append(state.when)
+        seen.add(key)
+    missing = [power.when_text(vector) for vector in stress.vectors(inputs)
+               if tuple(vector[pin] for pin in inputs) not in seen]
+    if repeated or missing:
+        found = [f"{', '.join(repeated)} given twice"] if repeated else []
+        found += [f"{', '.join(missing)} missing"] if missing else []
+        raise CheckError(f"{what} leakage_power states: {'; '.join(found)}; the states must be "
+                         f"the {2 ** len(inputs)} input vectors, each once")
 
 
 def leakage_groups(bench: Bench) -> list:
-    """Operating point of the state with the largest written leakage."""
-    state = largest_state(bench.cell.leakage)
-    task = LeakageTask(bench.prefix("leakage"), bench.cell.name, bench.ports, bench.netlist,
-                       bench.corner, state.vector, bench.vdd_port, bench.vss_port)
-    return [LeakageGroup(bench, state, [task])]
+    """One operating point of every written state, with the states checked complete."""
+    cell = bench.cell
+    state_inventory(f"{bench.library.name} {cell.name}", cell.leakage, bench.kit_cell.inputs)
+    task = LeakageTask(bench.prefix("leakage"), cell.name, bench.ports, bench.netlist,
+                       bench.corner, [state.vector for state in cell.leakage], bench.vdd_port,
+                       bench.vss_port)
+    return [LeakageGroup(bench, [task])]
 
 
 PLANNERS = {

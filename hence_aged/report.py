@@ -435,17 +435,19 @@ def kit_tables(corner: str, cells: list) -> dict:
     return tables
 
 
-def written_kit_errors(written: dict, shipped: dict, excused=()) -> list:
+def written_kit_errors(written: dict, shipped: dict, excused=None) -> list:
     """|written - kit| / kit in % at every grid point of every kit table.
 
     The written grid holds every kit point, so the written entry is read at
-    the same point, never interpolated. A kit table of a cell in excused, the
-    cells the build reports as left out, may be missing from the library.
+    the same point, never interpolated. A kit table may be missing from the
+    library only where excused, what the build reports as left out, names its
+    cell or its timing group.
     """
+    excused = excused or LeftOut()
     errors = []
     for key, (slews, loads, values) in shipped.items():
         if key not in written:
-            if key[0] in excused:
+            if excused.excuses(key):
                 continue
             raise ReportError(f"{table_text(key)} is in the kit Liberty but not written "
                               f"in the library")
@@ -540,16 +542,17 @@ def table_text(key: tuple) -> str:
     return f"{cell} {related}->{output}{condition} {table}"
 
 
-def ageing_summary(fresh: dict, aged: dict, excused=(), tables=DELAY_TABLES) -> tuple:
+def ageing_summary(fresh: dict, aged: dict, excused=None, tables=DELAY_TABLES) -> tuple:
     """Aged over fresh per cell and arc type, over every entry of every arc.
 
     Rows cover the arc types in tables. A table written in only one library
-    is refused unless its cell is in excused, the cells that the build reports
-    as left out. Those tables come back as the second item.
+    is refused unless excused, what the build reports as left out, names its
+    cell or its timing group. Those tables come back as the second item.
     """
+    excused = excused or LeftOut()
     unmatched = [key for key in list(fresh) + list(aged) if (key in fresh) != (key in aged)]
     for key in unmatched:
-        if key[0] not in excused:
+        if not excused.excuses(key):
             where = "fresh" if key in fresh else "aged"
             raise ReportError(f"{table_text(key)} is written only in the {where} library")
 
@@ -611,9 +614,71 @@ def ageing_ranges(rows: list) -> list:
     return ranges
 
 
-def left_out_cells(misses: dict, cells: list) -> set:
-    return {cell for texts in misses.values() for text in texts for cell in cells
-            if text.startswith((f"{cell}:", f"{cell} "))}
+# -- Left out by the build ----------------------------------------------------
+
+LEFT_OUT   = ": left out, "
+TIMING_KEY = re.compile(r"^([^\s:>-]+)->([^\s:]+):(.+)$")
+POWER_KEY  = re.compile(r"^power:([^\s:>-]+)->([^\s:]+):(.+)$")
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    cells:  frozenset = frozenset()
+    timing: frozenset = frozenset()
+    power:  frozenset = frozenset()
+
+    def excuses(self, key: tuple) -> bool:
+        """Whether a timing table, keyed as the written tables are, may be absent."""
+        cell, related, output, when, _ = key
+        return cell in self.cells or (cell, related, output, when) in self.timing
+
+    def __or__(self, other: "LeftOut") -> "LeftOut":
+        return LeftOut(self.cells | other.cells, self.timing | other.timing,
+                       self.power | other.power)
+
+
+def left_out_item(text: str, cells: list) -> tuple:
+    """Kind and key of what one miss of the build report leaves out.
+
+    A whole cell comes back as ("cell", cell), a timing group as ("timing",
+    (cell, related pin, output, when)) and a power group as ("power", (cell,
+    group key)). The when of a default group is None, as in the written tables.
+    """
+    cell = next((cell for cell in cells if text.startswith((f"{cell}:", f"{cell} "))), None)
+    if cell is None:
+        raise ReportError(f"miss {text!r} names no cell of the build")
+    named, found, _ = text[len(cell):].partition(LEFT_OUT)
+    if not found:
+        raise ReportError(f"miss {text!r} does not say what is left out")
+    named = named.strip()
+    if not named:
+        return "cell", cell
+    if POWER_KEY.match(named):
+        return "power", (cell, named)
+    match = TIMING_KEY.match(named)
+    if match is None:
+        raise ReportError(f"miss {text!r} names neither a timing group nor a power group "
+                          f"of {cell}")
+    related, output, condition = match.groups()
+    return "timing", (cell, related, output, None if condition == "default" else condition)
+
+
+def left_out(misses: dict, cells: list, libraries: list) -> dict:
+    """What the misses of each library excuse, by library name."""
+    excused = {}
+    for library, texts in misses.items():
+        if library not in libraries:
+            raise ReportError(f"misses are listed for {library}, which is no library of "
+                              f"the build")
+        if not isinstance(texts, list) or not all(isinstance(text, str) for text in texts):
+            raise ReportError(f"misses of {library} are not a list of texts")
+        items = {"cell": set(), "timing": set(), "power": set()}
+        for text in texts:
+            kind, key = left_out_item(text, cells)
+            items[kind].add(key)
+        excused[library] = LeftOut(frozenset(items["cell"]), frozenset(items["timing"]),
+                                   frozenset(items["power"]))
+    return excused
 
 
 # -- Stress -------------------------------------------------------------------
@@ -746,7 +811,7 @@ def markdown_table(header: list, rows: list, right=()) -> list:
     return [line(cells[0]), rule] + [line(row) for row in cells[1:]]
 
 
-def _pins_text(profile) -> str:
+def pins_text(profile) -> str:
     if not profile.pins:
         return "none"
     return "; ".join(f"{cell} " + ", ".join(f"{pin} {p0:g}" for pin, p0 in pins.items())
@@ -815,7 +880,7 @@ def build_section(inputs: Inputs) -> list:
     lines += markdown_table(
         ["State", "Profile", "Lifetime, years", "Default p0", "Pins set apart"],
         [(state, f"`{profile.path}`", f"{profile.lifetime_s / JULIAN_YEAR_S:g}",
-          f"{profile.default_p0:g}", _pins_text(profile))
+          f"{profile.default_p0:g}", pins_text(profile))
          for state, profile in inputs.profiles.items()], right={2, 3})
 
     arcs = timing_arcs(inputs.fresh)
@@ -853,10 +918,9 @@ def build_section(inputs: Inputs) -> list:
 
 def kit_error_section(inputs: Inputs, figure: str) -> list:
     lines = ["## 2 Kit median error", "", "### 2.1 Median per state", "",
-             "The median of |state - kit| / kit is given below for each state. Signoff's figure "
-             "covers every entry of its reference CSV, one for each written entry. The figures "
-             "computed here cover the kit's own grid points only, so the fresh state is given "
-             "on both bases.", ""]
+             "The median of |state - kit| / kit is given below for each state. The fresh "
+             "figure is signoff's, over every entry of its reference CSV, one for each written "
+             "entry.", ""]
     lines += markdown_table(["State", "Figure from", "Points", "Entries",
                              "Median of magnitude, %"],
                             [(row.state, row.source, row.points, row.entries,
@@ -864,8 +928,8 @@ def kit_error_section(inputs: Inputs, figure: str) -> list:
                             right={3, 4})
     lines += ["", "Signoff compares only the fresh state with the kit. It does not compare the "
               "aged states, which are unlike the kit by design, so their figures are computed "
-              "here from the aged library and the kit Liberty. They show how far ageing moves "
-              "the tables from the kit's."]
+              "here from the aged library and the kit Liberty, at the kit's own grid points "
+              "only. They show how far ageing moves the tables from the kit's."]
 
     lines += ["", "### 2.2 Fresh state per arc type", ""]
     for item in inputs.signoff.items:
@@ -912,8 +976,8 @@ def ageing_section(inputs: Inputs) -> list:
                       + ", ".join(f"{row.cell} {row.table} {row.no_ratio}" for row in without)
                       + "."]
         if unmatched:
-            lines += ["", "These tables are written in only one of the two libraries, of cells "
-                      "the build left out, and are not compared: "
+            lines += ["", "These tables are written in only one of the two libraries, because "
+                      "the build left out their arc or their cell, and are not compared: "
                       + ", ".join(table_text(key) for key in unmatched) + "."]
     return lines
 
@@ -1088,30 +1152,38 @@ def gather(build, signoff, corner: str) -> Inputs | FailedCorner:
     data = check_build_report(data, path, corner, ["fresh", *aged_states])
     cells = options["cells"]
     fresh = library_tables(fresh_path)
-    excused = left_out_cells(data["misses"], cells)
+    libraries = {state: library_name(corner, state) for state in ["fresh", *aged_states]}
+    try:
+        excused = left_out(data["misses"], cells, list(libraries.values()))
+    except ReportError as error:
+        raise ReportError(f"build report {path}: {error}") from None
+    excused_of = {state: excused.get(library, LeftOut()) for state, library in libraries.items()}
+
+    # Fresh state against the kit, from signoff alone
     reference_csv = signoff / "models" / f"reference.{fresh_library}.csv"
     errors = kit_errors(reference_csv)
     medians = error_medians(errors)
     signoff_data = signoff_reference(signoff / "report.json", fresh_library)
-
-    shipped = kit_tables(corner, cells)
     kit_medians = [KitMedian("fresh", "signoff", "every written entry", medians[-1].entries,
                              signoff_data.kit_median)]
-    tables_of = {"fresh": fresh}
+
+    # Aged states against the kit, which signoff does not compare
+    shipped = kit_tables(corner, cells)
+    tables_of = {}
     for state in aged_states:
-        tables_of[state] = library_tables(build / "lib" / f"{library_name(corner, state)}.lib")
-    for state, tables in tables_of.items():
+        tables_of[state] = library_tables(build / "lib" / f"{libraries[state]}.lib")
         try:
-            state_errors = written_kit_errors(tables, shipped, excused)
+            state_errors = written_kit_errors(tables_of[state], shipped, excused_of[state])
         except ReportError as error:
-            raise ReportError(f"{library_name(corner, state)} against the kit: {error}") from None
+            raise ReportError(f"{libraries[state]} against the kit: {error}") from None
         kit_medians.append(KitMedian(state, "this report", "kit grid", len(state_errors),
                                      statistics.median(state_errors)))
 
     ageing, ranges, placed = {}, {}, {}
     for state in aged_states:
-        library = library_name(corner, state)
-        ageing[state] = ageing_summary(fresh, tables_of[state], excused, ARC_TYPES)
+        library = libraries[state]
+        ageing[state] = ageing_summary(fresh, tables_of[state],
+                                       excused_of["fresh"] | excused_of[state], ARC_TYPES)
         ranges[state] = ageing_ranges(ageing[state][0])
         placed[state] = stress_positions(read_stress(build / "stress" / f"{library}.csv"))
 

@@ -19,7 +19,7 @@ def stage(name, tasks, transients, seconds, cpu_seconds):
             "cpu_seconds": cpu_seconds}
 
 
-def hand_report(grid_cpu=76.0, seconds=12.0):
+def hand_report(grid_cpu=76.0, seconds=12.5):
     # 8 jobs over a 10 s grid step give 80 core-seconds, of which ngspice used grid_cpu
     return {"corner": "typ_1p20V_25C", "states": ["fresh", "aged_10y_uniform"], "jobs": 8,
             "seconds": seconds, "grids": {"sg13g2_inv_1": {}},
@@ -54,15 +54,74 @@ def test_overhead_target_just_past_and_just_inside():
     assert grid_past.overhead > bench.OVERHEAD_TARGET > grid_inside.overhead
 
 
-def test_whole_build_target_verdicts():
-    met = bench.document(hand_report(grid_cpu=79.9, seconds=10.5), "hence-aged bench", "b", RUN)
-    missed = bench.document(hand_report(grid_cpu=40.0, seconds=700.0), "hence-aged bench", "b",
-                            RUN)
-    targets_met = met.split("## 3 Targets")[1]
-    targets_missed = missed.split("## 3 Targets")[1]
-    assert targets_met.count("| met") == 2
-    assert targets_missed.count("| missed") == 2
-    assert "11.7 min on 8 jobs" in targets_missed
+def grid_cpu_for(overhead, seconds=12.1):
+    # The stage walls add up to 12.1 s, so a build of 12.1 s or more holds them all
+    return seconds * 8 * (1.0 - overhead) - (0.45 + 0.4 + 7.6)
+
+
+def targets_of(text):
+    return text.split("## 3 Targets")[1]
+
+
+def test_whole_build_verdict_either_side_of_the_target():
+    verdicts = {}
+    for overhead in (0.0999, 0.1001):
+        report = hand_report(grid_cpu=grid_cpu_for(overhead), seconds=12.1)
+        figures = stage_figures(report)
+        assert all(0.0 <= stage.overhead for stage in figures)
+        assert whole_overhead(figures, 12.1, 8) == pytest.approx(overhead)
+        targets = targets_of(bench.document(report, "hence-aged bench", "b", RUN))
+        rows = {line.split("|")[1].strip(): line.split("|")[-2].strip()
+                for line in targets.splitlines() if line.startswith("| ")}
+        verdicts[overhead] = (rows["Eight-cell corner, fresh and aged, on 8 cores"],
+                              rows["Job overhead of the whole build"])
+    assert verdicts == {0.0999: ("met", "met"), 0.1001: ("met", "missed")}
+
+
+def test_wall_target_missed():
+    targets = targets_of(bench.document(hand_report(grid_cpu=40.0, seconds=700.0),
+                                        "hence-aged bench", "b", RUN))
+    assert targets.count("| missed") == 2
+    assert "11.7 min on 8 jobs" in targets
+
+
+@pytest.mark.parametrize("grid_cpu", [500.0, 80.01])
+def test_stage_cpu_above_wall_times_jobs_refused(grid_cpu):
+    with pytest.raises(BenchError, match=rf"stage grid step 0 gives {grid_cpu:.2f} s of ngspice "
+                                         r"CPU over 10\.00 s of wall on 8 jobs, more than the "
+                                         r"80\.00 s they had"):
+        stage_figures(hand_report(grid_cpu=grid_cpu))
+
+
+def test_stage_cpu_equal_to_wall_times_jobs_taken():
+    grid = next(item for item in stage_figures(hand_report(grid_cpu=80.0))
+                if item.name == "grid step 0")
+    assert grid.overhead == pytest.approx(0.0)
+
+
+def test_stress_cpu_above_its_one_job_refused():
+    report = hand_report()
+    report["stages"][0]["cpu_seconds"] = 0.51
+    with pytest.raises(BenchError, match=r"stage stress gives 0\.51 s of ngspice CPU over 0\.50 s "
+                                         r"of wall on 1 job, more than the 0\.50 s they had"):
+        stage_figures(report)
+
+
+def test_build_cpu_above_wall_times_jobs_refused():
+    # Each stage fits its own wall, but the build's 10.55 s on 8 jobs give 84.40 s for 84.45 s
+    report = hand_report(seconds=10.55)
+    figures = stage_figures(report)
+    with pytest.raises(BenchError, match=r"the build gives 84\.45 s of ngspice CPU over 10\.55 s "
+                                         r"of wall on 8 jobs, more than the 84\.40 s they had"):
+        whole_overhead(figures, 10.55, 8)
+    assert whole_overhead(figures, 10.57, 8) == pytest.approx(1 - 84.45 / 84.56)
+
+
+def test_stages_longer_than_the_build_refused():
+    with pytest.raises(BenchError, match=r"the stages take 12\.10 s of wall, more than the "
+                                         r"build's 12\.09 s"):
+        bench.document(hand_report(seconds=12.09), "hence-aged bench", "b", RUN)
+    assert "Job overhead" in bench.document(hand_report(seconds=12.1), "hence-aged bench", "b", RUN)
 
 
 def test_points_per_run_against_the_kit():
@@ -103,9 +162,25 @@ def test_garbled_stage_figure_refused(value, refusal):
         stage_figures(report)
 
 
+@pytest.mark.parametrize("key, value, refusal", [
+    ("tasks", None, r"stage records and Liberty tasks is None, not a finite number"),
+    ("tasks", "none", r"stage records and Liberty tasks is 'none', not a finite number"),
+    ("cpu_seconds", -0.1, r"stage records and Liberty cpu_seconds is -0\.1, which is negative"),
+    ("cpu_seconds", 1.0, r"stage records and Liberty gives 1\.00 s of ngspice CPU over 0\.10 s")])
+def test_stage_without_runs_is_checked_before_it_is_left_out(key, value, refusal):
+    report = hand_report()
+    report["stages"][4][key] = value
+    with pytest.raises(BenchError, match=refusal):
+        stage_figures(report)
+
+
 def test_stage_without_wall_time_refused():
     report = hand_report()
     report["stages"][2]["seconds"] = 0.0
+    with pytest.raises(BenchError, match=r"stage grid step 0 gives 76\.00 s of ngspice CPU over "
+                                         r"0\.00 s of wall"):
+        stage_figures(report)
+    report["stages"][2]["cpu_seconds"] = 0.0
     figures = stage_figures(report)
     with pytest.raises(BenchError, match="stage grid step 0 has no wall time"):
         next(item for item in figures if item.name == "grid step 0").overhead

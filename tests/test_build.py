@@ -9,10 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from hence_aged import build, characterize, kit, netlist, spice
+from hence_aged import build, characterize, kit, netlist, power, spice
 from hence_aged.build import REBUILD_NOTE, Builder, ageing_ratios, grid_path, record_path
 from hence_aged.characterize import CharacterizationError
-from hence_aged.profile import load_profile
+from hence_aged.nbti import ShiftError
+from hence_aged.profile import ProfileError, load_profile
+from hence_aged.table import TableError
 
 ROOT   = Path(__file__).resolve().parent.parent
 CORNER = kit.DEFAULT_CORNER
@@ -148,6 +150,34 @@ def test_failed_run_leaves_its_cell_out_of_both_states(tmp_path, monkeypatch, ca
     assert 0.0 <= report.seconds <= wall
     for stage in report.stages:
         assert 0.0 <= stage.seconds <= report.seconds, stage
+
+
+class StillClock:
+    """A clock that moves only when a test moves it."""
+
+    def __init__(self):
+        self.now = 0.0
+
+    def monotonic(self):
+        return self.now
+
+
+def test_build_seconds_cover_the_set_up(tmp_path, monkeypatch):
+    clock = StillClock()
+    monkeypatch.setattr(build, "time", clock)
+    read_thresholds = build.thresholds
+
+    # The set-up's reading of the kit Liberty takes 2.1 s on this clock
+    def slow_thresholds(corner):
+        clock.now += 2.1
+        return read_thresholds(corner)
+    monkeypatch.setattr(build, "thresholds", slow_thresholds)
+
+    report = plane_build(tmp_path, monkeypatch).run()
+    assert all(stage.seconds == 0.0 for stage in report.stages)
+    assert report.seconds == pytest.approx(2.1)
+    stored = build.report_path(tmp_path / "out", CORNER, ["aged_10y_uniform"])
+    assert json.loads(stored.read_text())["seconds"] == pytest.approx(2.1)
 
 
 def test_rebuild_says_its_centres_were_not_checked(tmp_path, monkeypatch):
@@ -316,6 +346,56 @@ def test_a_corner_that_cannot_start_keeps_its_error(tmp_path):
     stored = json.loads(build.report_path(tmp_path, "fast_1p65V_m40C",
                                           ["aged_10y_uniform"]).read_text())
     assert stored["failures"]["corner"].startswith("KitError: kit Liberty of fast_1p65V_m40C")
+
+
+def corner_pool(failing, error):
+    """Plane pool that raises the error in the runs of the failing corner."""
+
+    class CornerPool(PlanePool):
+        def run(self, tasks, progress=None):
+            if any(task.corner.name == failing for task in tasks):
+                raise error
+            yield from super().run(tasks, progress)
+    return CornerPool
+
+
+CORNER_ERRORS = [
+    netlist.NetlistError(f"{CELL} has no device XP9"),
+    ShiftError("duty cycle 1.5 lies outside [0, 1]"),
+    TableError("index_1 is not strictly increasing: [0.1, 0.05]"),
+    ProfileError("profiles/10y_uniform.toml: years = 'ten' is not a number"),
+    power.PowerError("when 'A&B' names B, which is not an input of ['A']"),
+]
+
+
+@pytest.mark.parametrize("error", CORNER_ERRORS, ids=lambda error: type(error).__name__)
+def test_an_error_in_one_corner_leaves_the_next_built(tmp_path, monkeypatch, capsys, error):
+    failing = "slow_1p08V_125C"
+    monkeypatch.setattr(build, "Pool", corner_pool(failing, error))
+    aged = load_profile(ROOT / "profiles" / "10y_uniform.toml")
+    out = tmp_path / "out"
+
+    def make_builder(corner):
+        return Builder(corner, [aged], [CELL], jobs=1, out=out, command="hence-aged build (test)",
+                       netlist_root=tmp_path / "netlists")
+
+    reports, failures = build.build_corners([failing, CORNER], make_builder, out,
+                                            ["aged_10y_uniform"])
+    text = f"{type(error).__name__}: {error}"
+    assert failures == {failing: text} and list(reports) == [CORNER]
+    assert f"corner {failing} failed, {text}" in capsys.readouterr().err
+
+    # The corner after the failure
+    for state in ("fresh", "aged_10y_uniform"):
+        assert (out / "lib" / f"sg13g2_stdcell_{CORNER}_{state}.lib").is_file(), state
+        assert not (out / "lib" / f"sg13g2_stdcell_{failing}_{state}.lib").exists(), state
+    built = json.loads(build.report_path(out, CORNER, ["aged_10y_uniform"]).read_text())
+    assert built["failures"] == {} and built["libraries"]
+
+    # The failed corner's report, with the stages it reached
+    stored = json.loads(build.report_path(out, failing, ["aged_10y_uniform"]).read_text())
+    assert stored["failures"] == {"corner": text}
+    assert [stage["name"] for stage in stored["stages"]] == ["stress", "leakage"]
 
 
 def test_failed_run_keeps_what_the_corner_reached(tmp_path, monkeypatch):

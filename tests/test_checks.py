@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from hence_aged import checks, cli, kit, netlist, spice
+from hence_aged import build, checks, cli, kit, netlist, power, spice
 from hence_aged.checks import (CapacitanceComparison, CheckError, EnergyComparison,
                                LeakageComparison, LeakageState, MeanComparison, ScreenComparison)
 
@@ -19,6 +19,7 @@ FRESH   = ROOT / "libraries" / "sample" / "sg13g2_stdcell_typ_1p20V_25C_fresh.li
 LIBRARY = "sg13g2_stdcell_typ_1p20V_25C_fresh"
 CORNER  = kit.DEFAULT_CORNER
 INV     = "sg13g2_inv_1"
+NAND    = "sg13g2_nand2_1"
 BUF     = "sg13g2_buf_8"
 
 
@@ -197,13 +198,17 @@ def test_cell_leakage_mean_bound_just_past_both_signs():
     assert not mean(60.0 * 0.9989).passed
 
 
-def test_largest_leakage_state_in_both_orders():
-    low = LeakageState("!A", {"A": 0}, 40.66)
-    high = LeakageState("A", {"A": 1}, 79.53)
-    assert checks.largest_state([low, high]) is high
-    assert checks.largest_state([high, low]) is high
-    with pytest.raises(CheckError, match="no leakage state to pick from"):
-        checks.largest_state([])
+def test_leakage_states_complete_and_once():
+    inputs = ["A", "B"]
+    states = [LeakageState(when, power.parse_when(when, inputs), 1.0)
+              for when in ("!A&!B", "!A&B", "A&!B", "A&B")]
+    checks.state_inventory(NAND, states, inputs)
+    checks.state_inventory(NAND, list(reversed(states)), inputs)
+    with pytest.raises(CheckError, match=r"A&B given twice; A&!B missing; the states must be the "
+                                         r"4 input vectors, each once"):
+        checks.state_inventory(NAND, states[:2] + [states[3], states[3]], inputs)
+    with pytest.raises(CheckError, match=r"states: !A&!B missing"):
+        checks.state_inventory(NAND, states[1:], inputs)
 
 
 # -- Reading libraries --------------------------------------------------------
@@ -363,6 +368,134 @@ def test_cli_exits_one_and_writes_report(tmp_path, capsys):
     assert "CHECKS FAIL" in (tmp_path / "out" / "report" / "checks.txt").read_text()
 
 
+# -- Power groups and leakage states -----------------------------------------
+
+def cell_block(text: str, cell: str, opening: str, contains: str = "") -> tuple:
+    """Start and end of the first group of a cell that opens with this line and holds a text."""
+    at = text.index(f"cell ({cell})")
+    while True:
+        start = text.index(opening, at)
+        indent = text[text.rindex("\n", 0, start) + 1:start]
+        end = text.index(f"\n{indent}}}\n", start) + len(indent) + 3
+        if contains in text[start:end]:
+            return start - len(indent), end
+        at = end
+
+
+def library_without(path: Path, cell: str, opening: str, contains: str = "") -> Path:
+    text = FRESH.read_text()
+    start, end = cell_block(text, cell, opening, contains)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text[:start] + text[end:])
+    return path
+
+
+def planned(path: Path, tmp_path: Path, cell: str, kind: str) -> list:
+    root = tmp_path / "netlists"
+    library = checks.read_library(path)
+    target = build.netlist_path(library.name, cell, root)
+    if not target.is_file():
+        netlist.write_netlist(target, netlist.fresh_copy(cell), f"{cell} fresh, kit subcircuit")
+    return checks.PLANNERS[kind](checks.bench(library, library.cells[cell], root))
+
+
+def test_committed_power_groups_match_the_kit(tmp_path):
+    for cell in (INV, NAND, "sg13g2_nor3_1", BUF):
+        planned_tables = [(group.table.group.key, group.table.name)
+                          for group in planned(FRESH, tmp_path, cell, "energy")]
+        kit_tables = [(group.key, name) for group in kit.kit_cell(CORNER, cell).power
+                      for name in group.tables if name in ("rise_power", "fall_power")]
+        assert sorted(planned_tables) == sorted(kit_tables)
+
+
+def test_missing_power_group_fails(tmp_path):
+    path = library_without(tmp_path / "no_b.lib", NAND, "internal_power () {",
+                           'related_pin : "B";')
+    netlist.write_netlist(build.netlist_path(LIBRARY, NAND, tmp_path / "netlists"),
+                          netlist.fresh_copy(NAND), f"{NAND} fresh, kit subcircuit")
+    report = checks.check_libraries([path], tmp_path / "netlists", tmp_path / "out", 1,
+                                    cells=[NAND], kinds=["energy"])
+    assert not report.passed
+    assert (f"FAIL energy: {LIBRARY} {NAND}: {LIBRARY} {NAND} internal_power: "
+            f"power:B->Y:default is missing") in report.lines()
+    assert "ENERGY FAIL: 0 comparisons, 0 misses, 1 failures" in report.lines()
+
+
+def test_missing_power_table_fails(tmp_path):
+    path = library_without(tmp_path / "no_fall.lib", INV, "fall_power (", "values")
+    with pytest.raises(CheckError, match=r"sg13g2_inv_1 internal_power: power:A->Y:default lacks "
+                                         r"fall_power$"):
+        planned(path, tmp_path, INV, "energy")
+
+
+def test_repeated_and_foreign_power_groups_fail(tmp_path):
+    text = FRESH.read_text()
+    start, end = cell_block(text, INV, "internal_power () {")
+    group = text[start:end]
+    foreign = group.replace('related_pin : "A";', 'related_pin : "A";\n        when : "B";')
+    for name, added, message in (
+            ("twice.lib", group, r"power:A->Y:default rise_power given twice; power:A->Y:default "
+                                 r"fall_power given twice$"),
+            ("foreign.lib", foreign, r"power:A->Y:B is not a group of the kit cell$")):
+        path = tmp_path / name
+        path.write_text(text[:end] + added + text[end:])
+        with pytest.raises(CheckError, match=message):
+            planned(path, tmp_path, INV, "energy")
+
+
+def test_power_group_left_out_by_the_build_is_excused(tmp_path):
+    path = library_without(tmp_path / "build" / "lib" / f"{LIBRARY}.lib", NAND,
+                           "internal_power () {", 'related_pin : "B";')
+    record = build.record_path(tmp_path / "build", LIBRARY, NAND)
+    record.parent.mkdir(parents=True)
+
+    # Record lists another group
+    record.write_text(json.dumps({"power_left_out": [{"group": "power:A->Y:default",
+                                                      "reason": "missed"}]}))
+    with pytest.raises(CheckError, match=r"power:B->Y:default is missing"):
+        planned(path, tmp_path, NAND, "energy")
+
+    # Record lists this group
+    record.write_text(json.dumps({"power_left_out": [{"group": "power:B->Y:default",
+                                                      "reason": "missed"}]}))
+    groups = planned(path, tmp_path, NAND, "energy")
+    assert {group.table.related_pin for group in groups} == {"A"}
+
+    # Garbled record
+    record.write_text("{ power_left_out")
+    with pytest.raises(CheckError, match=r"stored record .*sg13g2_nand2_1\.json cannot be read"):
+        planned(path, tmp_path, NAND, "energy")
+
+
+def test_wrong_leakage_state_fails(tmp_path):
+    path = edited(tmp_path, 'when : "A&!B";', 'when : "A&B";')
+    netlist.write_netlist(build.netlist_path(LIBRARY, NAND, tmp_path / "netlists"),
+                          netlist.fresh_copy(NAND), f"{NAND} fresh, kit subcircuit")
+    report = checks.check_libraries([path], tmp_path / "netlists", tmp_path / "out", 1,
+                                    cells=[NAND], kinds=["leakage"])
+    assert not report.passed
+    assert (f"FAIL leakage: {LIBRARY} {NAND}: {LIBRARY} {NAND} leakage_power states: A&B given "
+            f"twice; A&!B missing; the states must be the 4 input vectors, each once"
+            ) in report.lines()
+
+
+def test_missing_leakage_state_fails(tmp_path):
+    path = library_without(tmp_path / "no_state.lib", NAND, "leakage_power () {", '"!A&B"')
+    with pytest.raises(CheckError, match=r"leakage_power states: !A&B missing"):
+        planned(path, tmp_path, NAND, "leakage")
+
+
+def test_every_leakage_state_compared(tmp_path):
+    netlist.write_netlist(build.netlist_path(LIBRARY, NAND, tmp_path / "netlists"),
+                          netlist.fresh_copy(NAND), f"{NAND} fresh, kit subcircuit")
+    report = checks.check_libraries([FRESH], tmp_path / "netlists", tmp_path / "out", 1,
+                                    cells=[NAND], kinds=["leakage"])
+    assert report.check_passed("leakage"), "\n".join(report.lines())
+    states = [item for item in report.comparisons["leakage"] if isinstance(item, LeakageComparison)]
+    assert [item.when for item in states] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert len({round(item.direct * 1e15) for item in states}) == 4
+
+
 # -- Runs on sg13g2_inv_1 -----------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -401,9 +534,10 @@ def test_inverter_screen(netlists, tmp_path):
 
 
 def test_inverter_leakage(netlists, tmp_path):
-    state, mean_check = inverter_report(netlists, tmp_path, "leakage")
-    assert state.when == "A"
-    assert math.isclose(state.direct, 79.53e-12, rel_tol=0.01)
+    low, high, mean_check = inverter_report(netlists, tmp_path, "leakage")
+    assert (low.when, high.when) == ("!A", "A")
+    assert math.isclose(high.direct, 79.53e-12, rel_tol=0.01)
+    assert high.direct > 1.5 * low.direct
     assert mean_check.states == 2
 
 
@@ -417,6 +551,6 @@ def test_two_corners_of_one_state_keep_their_own_runs(netlists, tmp_path):
                                     kinds=["leakage"])
     assert report.check_passed("leakage"), "\n".join(report.lines())
     states = [item for item in report.comparisons["leakage"]
-              if isinstance(item, checks.LeakageComparison)]
+              if isinstance(item, checks.LeakageComparison) and item.when == "A"]
     assert sorted(item.library for item in states) == sorted([LIBRARY, slow_name])
     assert states[0].direct != pytest.approx(states[1].direct, rel=0.05)

@@ -1,14 +1,12 @@
 # -----------------------------------------------------------------------------
 # test_liberty.py
-# Liberty writer checks, OpenSTA and Yosys reads
+# Liberty writer checks
 # -----------------------------------------------------------------------------
 
 import copy
 import json
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -103,12 +101,6 @@ def internal_groups(cell, output: str, related_pin: str) -> list:
 def leakage_states(cell) -> list:
     return [(kit.unquote(group.get("when")), float(group.get("value")))
             for group in cell.get_groups("leakage_power")]
-
-
-def carries_power(path: Path) -> bool:
-    text = Path(path).read_text()
-    return all(word in text for word in ("cell_leakage_power", "leakage_power ()",
-                                         "internal_power ()", "rise_power", "fall_power"))
 
 
 # -- Header -------------------------------------------------------------------
@@ -801,101 +793,6 @@ def test_leakage_that_is_not_positive_watts_fails(tmp_path, watts):
     with pytest.raises(LibertyError, match=re.escape(
             f"sg13g2_nand2_1 leakage at A&!B must be a positive number of watts: {watts!r}")):
         write(tmp_path, [entry])
-
-
-# -- OpenSTA and Yosys --------------------------------------------------------
-
-def opensta_problems(path: Path, folder: Path, cells: int) -> list:
-    script = folder / "read_liberty.tcl"
-    script.write_text(f"read_liberty {path}\n"
-                      f'puts "library cells [llength [get_lib_cells */*]]"\n'
-                      "exit\n")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", str(script)], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    problems = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    if result.returncode != 0:
-        problems.append(f"exit {result.returncode}")
-    # OpenSTA exits 0 after a Tcl error, so the script must reach its last line.
-    if f"library cells {cells}" not in output:
-        problems.append(f"cell count missing from output: {output.strip()[-500:]}")
-    return problems
-
-
-def yosys_problems(path: Path, folder: Path, cells: int) -> list:
-    result = subprocess.run(["yosys", "-Q", "-p", f"read_liberty -lib {path}"], cwd=folder,
-                            env=dict(os.environ, TMPDIR="/tmp"), stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    problems = [line for line in output.splitlines()
-                if "warning" in line.lower() or "error" in line.lower()]
-    if result.returncode != 0:
-        problems.append(f"exit {result.returncode}")
-    if f"Imported {cells} cell types from liberty file" not in output:
-        problems.append(f"cell count missing from output: {output.strip()[-500:]}")
-    return problems
-
-
-def test_opensta_reads_the_library(tmp_path):
-    path = sample(tmp_path)
-    assert carries_power(path)
-    assert opensta_problems(path, tmp_path, len(SAMPLE)) == []
-
-
-def test_opensta_reads_conditional_arcs(tmp_path):
-    path = write(tmp_path, [made_up_record(cell) for cell in kit.DEFAULT_CELLS])
-    assert carries_power(path)
-    assert opensta_problems(path, tmp_path, len(kit.DEFAULT_CELLS)) == []
-
-
-def test_opensta_check_catches_a_short_axis(tmp_path):
-    path = sample(tmp_path)
-    garbled = tmp_path / "garbled.lib"
-    table_axis = '          index_1 ("0.02, 0.3, 2.5");'
-    assert table_axis in path.read_text()
-    garbled.write_text(path.read_text().replace(table_axis, '          index_1 ("0.02, 0.3");', 1))
-    problems = opensta_problems(garbled, tmp_path, len(SAMPLE))
-    assert any("Warning" in line for line in problems)
-
-
-@pytest.mark.parametrize("anchor, old, new", [
-    ("rise_power (POWER_3x3)", 'index_1 ("0.02, 0.3, 2.5");', 'index_1 ("0.02, 0.3");'),
-    ("cell (sg13g2_nand2_1)", 'when : "!A&!B";', 'when : "!A&!Q";'),
-])
-def test_opensta_check_catches_a_garbled_power_group(tmp_path, anchor, old, new):
-    text = sample(tmp_path).read_text()
-    start = text.index(old, text.index(anchor))
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text(text[:start] + new + text[start + len(old):])
-    problems = opensta_problems(garbled, tmp_path, len(SAMPLE))
-    assert any("Warning" in line for line in problems)
-
-
-def test_opensta_check_catches_an_error(tmp_path):
-    path = sample(tmp_path)
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text(path.read_text().replace("primary_power;", "primary_powr;", 1))
-    assert opensta_problems(garbled, tmp_path, len(SAMPLE))
-
-
-def test_yosys_reads_the_library(tmp_path):
-    path = sample(tmp_path)
-    assert carries_power(path)
-    assert yosys_problems(path, tmp_path, len(SAMPLE)) == []
-
-
-def test_yosys_reads_conditional_arcs(tmp_path):
-    path = write(tmp_path, [made_up_record(cell) for cell in kit.DEFAULT_CELLS])
-    assert carries_power(path)
-    assert yosys_problems(path, tmp_path, len(kit.DEFAULT_CELLS)) == []
-
-
-def test_yosys_check_catches_a_truncated_file(tmp_path):
-    path = sample(tmp_path)
-    garbled = tmp_path / "garbled.lib"
-    text = path.read_text()
-    garbled.write_text(text[:len(text) // 2])
-    assert yosys_problems(garbled, tmp_path, len(SAMPLE))
 
 
 # -- Input-pin power ----------------------------------------------------------

@@ -69,6 +69,25 @@ def test_absolute_limit_just_past():
     assert not comparison(0.0121, 0.010).passed
 
 
+# 1.25 and its 5% share, and 0.010 and 2 ps, are taken so that the ratio comes out
+# at exactly 1.0 in binary floating point
+@pytest.mark.parametrize("reference_ns, at_limit, past_limit", [
+    (1.25, 1.3125, 1.31251),
+    (1.25, 1.1875, 1.18749),
+    (0.010, 0.012, 0.01201),
+    (0.010, 0.008, 0.00799),
+], ids=["share above", "share below", "absolute above", "absolute below"])
+def test_comparison_at_the_limit_passes(reference_ns, at_limit, past_limit):
+    at = comparison(at_limit, reference_ns)
+    assert at.ratio == 1.0
+    assert at.passed
+    assert at.describe().startswith("PASS ")
+    past = comparison(past_limit, reference_ns)
+    assert past.ratio > 1.0
+    assert not past.passed
+    assert past.describe().startswith("MISS ")
+
+
 def test_worst_in_both_orders():
     small, large = comparison(1.01, 1.0), comparison(1.04, 1.0)
     assert worst([small, large]) is large

@@ -12,11 +12,12 @@ from pathlib import Path
 import pytest
 
 from hence_aged import cli, netlist, reference, report
-from hence_aged.report import (AgeingRow, ReportError, StressRow, ageing_ranges, ageing_summary,
-                               build_options, error_medians, footer_lines, kit_errors, kit_tables,
-                               library_command, paper_arrangement, plot_kit_error,
-                               position_shifts, read_stress, smallest_margin, stress_positions,
-                               supply_positions, tracked_changes, written_kit_errors)
+from hence_aged.report import (AgeingRow, LeftOut, ReportError, StressRow, ageing_ranges,
+                               ageing_summary, build_options, error_medians, footer_lines,
+                               kit_errors, kit_tables, left_out, left_out_item, library_command,
+                               paper_arrangement, plot_kit_error, position_shifts, read_stress,
+                               smallest_margin, stress_positions, supply_positions,
+                               tracked_changes, written_kit_errors)
 
 ROOT        = Path(__file__).resolve().parent.parent
 CASES       = ROOT / "tests" / "cases" / "report"
@@ -201,7 +202,7 @@ def test_ageing_summary_refuses_table_of_one_library():
     with pytest.raises(ReportError, match="sg13g2_nor3_1 C->Y cell_rise is written only in the "
                                           "fresh library"):
         ageing_summary(fresh, aged)
-    rows, unmatched = ageing_summary(fresh, aged, excused={"sg13g2_nor3_1"})
+    rows, unmatched = ageing_summary(fresh, aged, LeftOut(cells=frozenset({"sg13g2_nor3_1"})))
     assert unmatched == [lost]
     assert [row.cell for row in rows] == ["sg13g2_inv_1"]
 
@@ -218,6 +219,185 @@ def test_ageing_summary_refuses_a_table_with_no_entry_above_zero():
     key = ("sg13g2_inv_1", "A", "Y", "B", "cell_fall")
     with pytest.raises(ReportError, match="sg13g2_inv_1 cell_fall: no fresh entry is above zero"):
         ageing_summary({key: table([[0, -1], [-2, -3]])}, {key: table([[1, 2], [3, 4]])})
+
+
+# -- Left out by the build ----------------------------------------------------
+
+MISS_CELLS = ["sg13g2_nor3_1", "sg13g2_mux2_1", "sg13g2_inv_16"]
+NOR3_B     = ("sg13g2_nor3_1", "B", "Y", None, "cell_rise")
+NOR3_C     = ("sg13g2_nor3_1", "C", "Y", None, "cell_rise")
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("sg13g2_nor3_1: left out, every arc missed its bound", ("cell", "sg13g2_nor3_1")),
+    ("sg13g2_nor3_1 C->Y:default: left out, bound missed",
+     ("timing", ("sg13g2_nor3_1", "C", "Y", None))),
+    ("sg13g2_mux2_1 S->X:(!A0 * A1): left out, bound missed",
+     ("timing", ("sg13g2_mux2_1", "S", "X", "(!A0 * A1)"))),
+    ("sg13g2_nor3_1 power:C->Y:default: left out, bound missed",
+     ("power", ("sg13g2_nor3_1", "power:C->Y:default"))),
+    ("sg13g2_mux2_1 power:none->S:(A0 * A1): left out, input-pin internal power is not built",
+     ("power", ("sg13g2_mux2_1", "power:none->S:(A0 * A1)"))),
+])
+def test_left_out_item_of_each_kind(text, expected):
+    assert left_out_item(text, MISS_CELLS) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("sg13g2_inv_1: left out, no cell is left", "names no cell of the build"),
+    ("sg13g2_inv_16 A->Y:default: skipped", "does not say what is left out"),
+    ("sg13g2_nor3_1 C to Y: left out, bound missed",
+     "names neither a timing group nor a power group of sg13g2_nor3_1"),
+])
+def test_left_out_item_refuses_garbled_miss(text, message):
+    with pytest.raises(ReportError, match=message):
+        left_out_item(text, MISS_CELLS)
+
+
+def test_left_out_keeps_each_library_apart():
+    misses = {FRESH: ["sg13g2_nor3_1 C->Y:default: left out, bound missed"],
+              UNIFORM: ["sg13g2_nor3_1 power:A->Y:default: left out, bound missed",
+                        "sg13g2_mux2_1: left out, ngspice ended with code 1"]}
+    excused = left_out(misses, MISS_CELLS, [FRESH, UNIFORM])
+    assert excused[FRESH] == LeftOut(timing=frozenset({("sg13g2_nor3_1", "C", "Y", None)}))
+    assert excused[UNIFORM] == LeftOut(cells=frozenset({"sg13g2_mux2_1"}),
+                                       power=frozenset({("sg13g2_nor3_1",
+                                                         "power:A->Y:default")}))
+    both = excused[FRESH] | excused[UNIFORM]
+    assert both.excuses(NOR3_C) and not both.excuses(NOR3_B)
+    assert both.excuses(("sg13g2_mux2_1", "A0", "X", None, "cell_fall"))
+
+
+def test_left_out_refuses_misses_of_another_library():
+    with pytest.raises(ReportError, match=f"misses are listed for {FAST_FRESH}, which is no "
+                                          f"library of the build"):
+        left_out({FAST_FRESH: []}, MISS_CELLS, [FRESH, UNIFORM])
+
+
+def test_left_out_refuses_misses_that_are_not_texts():
+    with pytest.raises(ReportError, match=f"misses of {FRESH} are not a list of texts"):
+        left_out({FRESH: "sg13g2_nor3_1: left out, bound missed"}, MISS_CELLS, [FRESH])
+    with pytest.raises(ReportError, match=f"misses of {UNIFORM} are not a list of texts"):
+        left_out({UNIFORM: [None]}, MISS_CELLS, [UNIFORM])
+
+
+def nor3_tables() -> tuple:
+    fresh = {key: table([[1, 2], [3, 4]]) for key in (NOR3_B, NOR3_C)}
+    return fresh, {}
+
+
+def test_power_group_miss_excuses_no_timing_table():
+    fresh, aged = nor3_tables()
+    excused = LeftOut(power=frozenset({("sg13g2_nor3_1", "power:C->Y:default")}))
+    with pytest.raises(ReportError, match="sg13g2_nor3_1 B->Y cell_rise is written only in the "
+                                          "fresh library"):
+        ageing_summary(fresh, aged, excused)
+    with pytest.raises(ReportError, match="sg13g2_nor3_1 B->Y cell_rise is in the kit Liberty "
+                                          "but not written in the library"):
+        written_kit_errors(aged, fresh, excused)
+
+
+@pytest.mark.parametrize("named, refused", [(NOR3_C, NOR3_B), (NOR3_B, NOR3_C)],
+                         ids=["C named", "B named"])
+def test_timing_group_miss_excuses_its_own_tables_only(named, refused):
+    fresh, aged = nor3_tables()
+    excused = LeftOut(timing=frozenset({named[:4]}))
+    arc = f"{refused[1]}->Y cell_rise"
+    with pytest.raises(ReportError, match=f"sg13g2_nor3_1 {arc} is written only in the fresh"):
+        ageing_summary(fresh, aged, excused)
+    with pytest.raises(ReportError, match=f"sg13g2_nor3_1 {arc} is in the kit Liberty"):
+        written_kit_errors(aged, fresh, excused)
+
+    both = LeftOut(timing=frozenset({NOR3_B[:4], NOR3_C[:4]}))
+    assert ageing_summary(fresh, aged, both) == ([], [NOR3_B, NOR3_C])
+
+
+MISS_POWER  = "sg13g2_inv_1 power:A->Y:default: left out, input-pin internal power is not built"
+MISS_TIMING = "sg13g2_a221oi_1 A1->Y:default: left out, every run missed its bound"
+MISS_OTHER  = "sg13g2_a221oi_1 B1->Y:default: left out, every run missed its bound"
+MISS_CELL   = "sg13g2_a221oi_1: left out, ngspice ended with code 1"
+
+
+def with_misses(tmp_path, misses: dict) -> Path:
+    build = copied(tmp_path, BUILD)
+    path = build / "report" / "typ_1p20V_25C_aged_10y_uniform.json"
+    data = json.loads(path.read_text())
+    data["misses"] = {library: misses.get(library, []) for library in (FRESH, UNIFORM)}
+    path.write_text(json.dumps(data))
+    return build
+
+
+def without_table(build: Path, library: str, cell: str, name: str) -> None:
+    path = build / "lib" / f"{library}.lib"
+    text = path.read_text()
+    start = text.index(f"        {name} (", text.index(f"  cell ({cell}) {{"))
+    end = text.index("\n        }\n", start) + len("\n        }\n")
+    path.write_text(text[:start] + text[end:])
+
+
+def test_report_lists_a_power_group_miss_and_excuses_its_absence(tmp_path):
+    build = with_misses(tmp_path, {FRESH: [MISS_POWER], UNIFORM: [MISS_POWER]})
+    markdown, _ = report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command",
+                                      folder=ROOT)
+    text = markdown.read_text()
+    assert f"{UNIFORM} {MISS_POWER}" in table_rows(text)
+    assert "No arc or cell was left out" not in text
+    assert "written in only one of the two libraries" not in text
+
+
+def test_report_refuses_aged_table_missing_beside_a_power_group_miss(tmp_path):
+    build = with_misses(tmp_path, {FRESH: [MISS_POWER], UNIFORM: [MISS_POWER]})
+    without_table(build, UNIFORM, "sg13g2_inv_1", "cell_rise")
+    with pytest.raises(ReportError, match=f"{UNIFORM} against the kit: sg13g2_inv_1 A->Y "
+                                          f"cell_rise is in the kit Liberty but not written in "
+                                          f"the library"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_report_refuses_fresh_table_missing_beside_a_power_group_miss(tmp_path):
+    build = with_misses(tmp_path, {FRESH: [MISS_POWER], UNIFORM: [MISS_POWER]})
+    without_table(build, FRESH, "sg13g2_inv_1", "cell_fall")
+    with pytest.raises(ReportError, match="sg13g2_inv_1 A->Y cell_fall is written only in the "
+                                          "aged library"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+@pytest.mark.parametrize("miss", [MISS_TIMING, MISS_CELL], ids=["timing group", "whole cell"])
+def test_report_excuses_the_tables_a_miss_names(tmp_path, miss):
+    build = with_misses(tmp_path, {FRESH: [miss], UNIFORM: [miss]})
+    without_table(build, UNIFORM, "sg13g2_a221oi_1", "cell_rise")
+    markdown, _ = report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command",
+                                      folder=ROOT)
+    text = markdown.read_text()
+    assert ("because the build left out their arc or their cell, and are not compared: "
+            "sg13g2_a221oi_1 A1->Y cell_rise.") in text
+
+    # The a221oi_1 cell_rise errors 10 and 8 drop out, leaving a median of (10 + 15) / 2
+    assert "aged_10y_uniform this report kit grid 14 12.50" in table_rows(text)
+
+
+def test_report_refuses_a_table_of_an_arc_no_miss_names(tmp_path):
+    build = with_misses(tmp_path, {FRESH: [MISS_OTHER], UNIFORM: [MISS_OTHER]})
+    without_table(build, UNIFORM, "sg13g2_a221oi_1", "cell_rise")
+    with pytest.raises(ReportError, match=f"{UNIFORM} against the kit: sg13g2_a221oi_1 A1->Y "
+                                          f"cell_rise is in the kit Liberty but not written"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_report_refuses_an_aged_table_missed_only_in_the_fresh_library(tmp_path):
+    build = with_misses(tmp_path, {FRESH: [MISS_TIMING]})
+    without_table(build, UNIFORM, "sg13g2_a221oi_1", "cell_rise")
+    with pytest.raises(ReportError, match=f"{UNIFORM} against the kit: sg13g2_a221oi_1 A1->Y "
+                                          f"cell_rise is in the kit Liberty but not written"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_report_refuses_a_miss_of_no_listed_cell(tmp_path):
+    miss = "sg13g2_nand2_1: left out, ngspice ended with code 1"
+    build = with_misses(tmp_path, {UNIFORM: [miss]})
+    with pytest.raises(ReportError, match=f"build report .*typ_1p20V_25C_aged_10y_uniform.json: "
+                                          f"miss '{miss}' names no cell of the build"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
 
 
 # -- Supply positions ---------------------------------------------------------
@@ -274,6 +454,45 @@ def test_read_stress_refuses_garbled_shift(tmp_path):
     path.write_text((BUILD / "stress" / f"{UNIFORM}.csv").read_text().replace("72.908", "n/a"))
     with pytest.raises(ReportError, match="line 3: dvth_mv 'n/a' is not a number"):
         read_stress(path)
+
+
+# -- Profiles and paper ordering ---------------------------------------------
+
+def test_pins_set_apart_of_each_profile():
+    profiles = report.build_profiles({"profile": ["profiles/10y_uniform.toml",
+                                                  "profiles/10y_skewed.toml"]})
+    assert report.pins_text(profiles["aged_10y_uniform"]) == "none"
+    assert report.pins_text(profiles["aged_10y_skewed"]) == "sg13g2_nor3_1 A 0.9, B 0.1, C 0.1"
+
+
+A221OI_AT_VDD = ("XP0", "XP3")
+
+
+def with_shifts(tmp_path, at_vdd: float, inside: float) -> Path:
+    build = copied(tmp_path, BUILD)
+    path = build / "stress" / f"{UNIFORM}.csv"
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split(",")
+        if fields[0] == "sg13g2_a221oi_1":
+            fields[4] = f"{at_vdd if fields[1] in A221OI_AT_VDD else inside:.3f}"
+            lines[number] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    return build
+
+
+@pytest.mark.parametrize("at_vdd, inside, order", [
+    (79.939, 72.908, "agrees"),
+    (76.342, 76.342, "does not agree"),
+    (72.908, 79.939, "does not agree"),
+], ids=["VDD greater", "equal", "stack greater"])
+def test_paper_ordering_by_mean_shift(tmp_path, at_vdd, inside, order):
+    build = with_shifts(tmp_path, at_vdd, inside)
+    markdown, _ = report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command",
+                                      folder=ROOT)
+    assert (f"the PMOS of sg13g2_a221oi_1 at VDD shift by {at_vdd:.1f} mV on average and "
+            f"those inside the stack by {inside:.1f} mV, which {order} with the paper's "
+            f"ordering") in markdown.read_text()
 
 
 # -- Run header ---------------------------------------------------------------
@@ -349,6 +568,7 @@ def test_report_of_hand_build(tmp_path):
     assert "Paper, AOI221 arrangement (b) 1 +8.17" in rows
     assert "which matches arrangement (a)" in text
     assert "which agrees with the paper's ordering" in text
+    assert "aged_10y_uniform `profiles/10y_uniform.toml` 10 0.5 none" in rows
 
 
 def test_report_refuses_missing_signoff_report(tmp_path):
@@ -373,6 +593,13 @@ def test_report_refuses_signoff_of_other_library(tmp_path):
     text = (signoff / "report.json").read_text().replace(f"{FRESH}/plain", f"{UNIFORM}/plain")
     (signoff / "report.json").write_text(text)
     with pytest.raises(ReportError, match=f"the reference check has no item of {FRESH}"):
+        report.write_report(BUILD, signoff, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_report_refuses_missing_reference_csv(tmp_path):
+    signoff = copied(tmp_path, SIGNOFF)
+    (signoff / "models" / f"reference.{FRESH}.csv").unlink()
+    with pytest.raises(ReportError, match=f"reference CSV .*reference.{FRESH}.csv is missing"):
         report.write_report(BUILD, signoff, tmp_path / "reports", "hand command", folder=ROOT)
 
 
@@ -462,7 +689,8 @@ def test_written_kit_errors_refuse_table_missing_from_library():
                                           "but not written in the library"):
         written_kit_errors(hand_aged_tables(), shipped)
     with pytest.raises(ReportError, match="the kit Liberty has no table of the library's cells"):
-        written_kit_errors(hand_aged_tables(), shipped, excused={"sg13g2_nor3_1"})
+        written_kit_errors(hand_aged_tables(), shipped,
+                           LeftOut(cells=frozenset({"sg13g2_nor3_1"})))
 
 
 def test_written_kit_errors_refuse_zero_kit_entry():
@@ -595,10 +823,24 @@ def test_report_aged_kit_median_by_hand(tmp_path):
     text = markdown.read_text()
     rows = table_rows(text)
     assert "fresh signoff every written entry 10 7.50" in rows
-    assert "fresh this report kit grid 16 0.00" in rows
     assert "aged_10y_uniform this report kit grid 16 10.00" in rows
     assert "It does not compare the aged states, which are unlike the kit by design" in text
     assert "They show how far ageing moves the tables from the kit's." in text
+
+
+def test_report_takes_the_fresh_kit_figure_from_signoff_alone(tmp_path, monkeypatch):
+    compared = []
+
+    def spy(written, shipped, excused=None):
+        compared.append(written)
+        return written_kit_errors(written, shipped, excused)
+    monkeypatch.setattr(report, "written_kit_errors", spy)
+    markdown, _ = report.write_report(BUILD, SIGNOFF, tmp_path, "hand command", folder=ROOT)
+    section = markdown.read_text().split("### 2.1")[1].split("### 2.2")[0]
+    rows = table_rows(section)
+    assert [row for row in rows if row.startswith("fresh ")] == [
+        "fresh signoff every written entry 10 7.50"]
+    assert compared == [hand_aged_tables()]
 
 
 def test_report_refuses_kit_point_missing_from_written_grid(tmp_path, monkeypatch):
@@ -608,7 +850,7 @@ def test_report_refuses_kit_point_missing_from_written_grid(tmp_path, monkeypatc
         shipped[key] = ([0.0186, 0.174], [0.001], [[0.008], [0.03]])
         return shipped
     monkeypatch.setattr(report, "kit_tables", tables)
-    with pytest.raises(ReportError, match=f"{FRESH} against the kit: sg13g2_a221oi_1 A1->Y "
+    with pytest.raises(ReportError, match=f"{UNIFORM} against the kit: sg13g2_a221oi_1 A1->Y "
                                           f"fall_transition: kit point slew 0.174 load 0.001 is "
                                           f"not on the written grid"):
         report.write_report(BUILD, SIGNOFF, tmp_path, "hand command", folder=ROOT)

@@ -79,7 +79,7 @@ def test_template_needs_every_value():
 # -- Templates ----------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["arc.sp", "operating_point.sp", "reference.sp",
-                                  "ac_capacitance.sp", "leakage_point.sp"])
+                                  "ac_capacitance.sp", "leakage_states.sp"])
 def test_deck_title_comes_before_its_banner(name):
     lines = spice.template(name).splitlines()
     assert lines[0].startswith("* hence-aged ")

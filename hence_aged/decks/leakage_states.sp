@@ -1,21 +1,15 @@
-* hence-aged leakage point {title}
+* hence-aged leakage states {title}
 * -----------------------------------------------------------------------------
-* leakage_point.sp
-* Operating point of one input state
+* leakage_states.sp
+* Operating point of every input state at once
 * -----------------------------------------------------------------------------
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .temp {temp}
 
-* supplies
-{supply} {vdd_port} 0 DC {vdd}
-V{vss_port} {vss_port} 0 DC 0
-
-* inputs at the state's levels
-{input_sources}
-
-* cell
-XDUT {ports} {cell}
+* Each state is a separate copy of the cell with its own supply and input
+* sources, so one operating point solves every state without alter.
+{copies}
 
 .control
 op

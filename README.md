@@ -90,10 +90,11 @@ signoff compares only within a factor of 1.35. `hence-aged check` compares each 
 library with direct ngspice runs of its own netlists: internal energy at three off-grid points
 of every table within 0.5 fJ for drives _1 and _2 and 3 fJ for drives _4 and up, pin
 capacitance within 5% of a transient run at an off-grid slew, pin capacitance within 40% of an
-AC analysis at the low rail as a screen for a factor of 2, and the leakage of each cell's
-largest state within 5% of a second operating point. `hence-aged reference` checks
-the aged library against a second simulation of the fresh kit netlist with the hand-calculated
-shifts set as the PSP parameter delvto. `hence-aged chain` times eight sg13g2_inv_1 in a row in
+AC analysis at the low rail as a screen for a factor of 2, and the leakage of every input
+state within 5% of a second operating point. Before any run it holds each cell's internal_power
+groups and tables to the kit cell's, and its leakage states to the input vectors, each once.
+`hence-aged reference` checks the aged library against a second simulation of the fresh kit
+netlist with the hand-calculated shifts set as the PSP parameter delvto. `hence-aged chain` times eight sg13g2_inv_1 in a row in
 ngspice against the sum of the library's table delays, which shows that the written pin
 capacitance serves timing.
 
