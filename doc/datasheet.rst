@@ -362,7 +362,7 @@ libraries.
      - ratios 0.727 to 0.772
    * - Leakage of every input state against a second operating point, 32 states
      - 5% (specification)
-     - worst 0.0004%, ``make checks`` on the sample built at COMMIT
+     - worst 0.0004%, ``make checks`` at 681cc49
    * - Aged tables against the delvto reference, 84 off-grid points
      - 5% or 2 ps (specification)
      - worst 0.46 of the limit
