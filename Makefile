@@ -13,6 +13,9 @@ SAMPLE_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p65V_m40C
 SAMPLE_PROFILE := profiles/10y_skewed.toml
 SAMPLE_OUT     := build/sample
 SAMPLE_BUILD   := -m hence_aged build --profile $(SAMPLE_PROFILE) --cells $(SAMPLE_CELLS) --out $(SAMPLE_OUT)
+SAMPLE_STATES  := fresh aged_10y_skewed
+SAMPLE_LIBS    := $(foreach corner,$(SAMPLE_CORNERS),$(foreach state,$(SAMPLE_STATES),\
+                  $(SAMPLE_OUT)/lib/sg13g2_stdcell_$(corner)_$(state).lib))
 
 TYP_PROFILES := profiles/10y_uniform.toml profiles/10y_skewed.toml
 TYP_OUT      := build/typ
@@ -23,9 +26,10 @@ TYP_SAMPLES  := sg13g2_stdcell_typ_1p20V_25C_fresh sg13g2_stdcell_typ_1p20V_25C_
 export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
-.PHONY: library check venv sample rebuild-aged reference chain checks tests signoff samples \
-        typ typ-checks typ-signoff typ-report typ-samples stress-corners corners \
-        corners-checks corners-signoff corners-report bench
+.PHONY: library check venv sample rebuild-aged reference chain checks merge readers \
+        sample-report tests signoff samples typ typ-checks typ-merge typ-signoff typ-report \
+        typ-samples stress-corners corners corners-checks corners-signoff corners-merge \
+        corners-report bench
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -60,27 +64,50 @@ chain: | $(VENV)/installed
 	$(PY) -m hence_aged chain --profile $(SAMPLE_PROFILE) --out $(SAMPLE_OUT)
 
 checks: | $(VENV)/installed
-	$(PY) -m hence_aged check --lib $(SAMPLE_OUT)/lib/*.lib --netlists build/netlists \
+	$(PY) -m hence_aged check --lib $(SAMPLE_LIBS) --netlists build/netlists \
 		--out $(SAMPLE_OUT) --jobs $(JOBS)
 
-samples: sample
+merge: | $(VENV)/installed
+	for corner in $(SAMPLE_CORNERS); do \
+		$(PY) -m hence_aged merge --build $(SAMPLE_OUT) --corner $$corner \
+			--profile $(SAMPLE_PROFILE) || exit 1; \
+	done
+
+readers: | $(VENV)/installed
+	$(PY) -m hence_aged readers --build $(SAMPLE_OUT) --corner $(SAMPLE_CORNERS) \
+		--profile $(SAMPLE_PROFILE)
+
+sample-report: | $(VENV)/installed
+	$(PY) -m hence_aged report --build $(SAMPLE_OUT) --signoff build/signoff/sample \
+		--corner all --out reports/sample
+
+samples: sample merge
 	cp $(SAMPLE_OUT)/lib/*.lib libraries/sample/
 
 # -- Six corners ---------------------------------------------------------------
 
 CORNERS_OUT := build/corners
+ALL_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C typ_1p50V_25C slow_1p35V_125C \
+               fast_1p65V_m40C
 
 corners: | $(VENV)/installed
 	$(PY) -m hence_aged build --corner all --out $(CORNERS_OUT) --jobs $(JOBS)
 
 corners-checks: | $(VENV)/installed
-	$(PY) -m hence_aged check --lib $(CORNERS_OUT)/lib/*.lib --netlists build/netlists \
-		--out $(CORNERS_OUT) --jobs $(JOBS)
+	$(PY) -m hence_aged check --lib $(CORNERS_OUT)/lib/*_fresh.lib \
+		$(CORNERS_OUT)/lib/*_aged_*.lib --netlists build/netlists --out $(CORNERS_OUT) \
+		--jobs $(JOBS)
 
 corners-signoff: corners corners-checks
 	signoff run signoff/library.toml
 
-corners-report: | $(VENV)/installed
+corners-merge: | $(VENV)/installed
+	for corner in $(ALL_CORNERS); do \
+		$(PY) -m hence_aged merge --build $(CORNERS_OUT) --corner $$corner || exit 1; \
+	done
+	$(PY) -m hence_aged readers --build $(CORNERS_OUT) --corner $(ALL_CORNERS)
+
+corners-report: corners-merge
 	$(PY) -m hence_aged report --build $(CORNERS_OUT) --signoff build/signoff/library \
 		--corner all --out reports
 
@@ -98,13 +125,19 @@ typ: | $(VENV)/installed
 	$(PY) -m hence_aged build --profile $(TYP_PROFILES) --out $(TYP_OUT) --jobs $(JOBS)
 
 typ-checks: | $(VENV)/installed
-	$(PY) -m hence_aged check --lib $(TYP_OUT)/lib/*.lib --netlists build/netlists \
-		--out $(TYP_OUT) --jobs $(JOBS)
+	$(PY) -m hence_aged check --lib $(TYP_OUT)/lib/*_fresh.lib $(TYP_OUT)/lib/*_aged_*.lib \
+		--netlists build/netlists --out $(TYP_OUT) --jobs $(JOBS)
+
+typ-merge: | $(VENV)/installed
+	for profile in $(TYP_PROFILES); do \
+		$(PY) -m hence_aged merge --build $(TYP_OUT) --profile $$profile || exit 1; \
+		$(PY) -m hence_aged readers --build $(TYP_OUT) --profile $$profile || exit 1; \
+	done
 
 typ-signoff: typ typ-checks
 	signoff run signoff/typ.toml
 
-typ-report: | $(VENV)/installed
+typ-report: typ-merge
 	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/typ \
 		--name typ_1p20V_25C_profiles --out reports
 
@@ -121,4 +154,4 @@ tests: | $(VENV)/installed
 signoff:
 	signoff run signoff/sample.toml
 
-check: sample checks tests signoff
+check: sample merge readers checks tests signoff

@@ -51,6 +51,9 @@ The following table lists what is built and signed off today.
    * - Pin figures
      - rise_capacitance, fall_capacitance and their ranges, max_transition,
        max_capacitance
+   * - Merged libraries
+     - ``late_<profile>`` and ``early_<profile>`` of each corner and profile,
+       committed for the CI sample
 
 Everything else the library is meant to hold stands in ``signoff/pending``
 with its reason.
@@ -417,7 +420,81 @@ Aged over fresh, cell_rise of every arc of the sample lies between 1.10 and
 slews (0.81 to 1.19). The fall arcs move between 0.29 and 1.01, and 1.01 to
 1.58 for buf_8, whose falling output follows the aged first stage.
 
-6 Special cases
+6 Late and early libraries
+==========================
+
+The worst delay of an entry can fall in either state. Aged PMOS slow the
+rise arcs, but a fall arc whose input comes from an aged first stage, or
+whose output starts from a weaker pull-up, is often faster aged. ``hence-aged
+merge`` therefore writes a late library that holds, entry by entry, the larger
+of the fresh and the aged value, and an early library that holds the smaller.
+A default timing group takes its slowest side state in the late library and
+its fastest in the early one, from the fastest-state tables that the build
+keeps in its stored records on the same grid and checks against the same
+bound. Pin capacitance and its ranges follow the same rule. Internal power and
+leakage take the larger value in both. One OpenSTA run with the late library
+read ``-max`` and the early one ``-min`` then covers the whole life of the
+part.
+
+The following table gives, for the CI sample under
+``profiles/10y_skewed.toml``, the share of entries in which the late value is
+the fresh one and the largest gap between late and early. The figures come
+from ``make merge`` at commit MERGECOMMIT on the sample build whose libraries
+are committed in ``libraries/sample/``.
+Every cell of the sample has one sensitising side state per default group, so
+the share of early entries taken from the aged state equals the late share
+except where both states are equal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 39
+
+   * - Corner, arc type
+     - Entries
+     - Late from fresh
+     - Early from aged
+     - Largest gap
+   * - typ_1p20V_25C cell_rise
+     - 548
+     - 2.9%
+     - 2.9%
+     - 606.83 ps, sg13g2_nor3_1 A at 2.5074 ns and 0.3 pF
+   * - typ_1p20V_25C cell_fall
+     - 612
+     - 80.2%
+     - 80.2%
+     - 190.51 ps, sg13g2_buf_8 A at 2.5074 ns and 0.312 pF
+   * - slow_1p08V_125C cell_rise
+     - 546
+     - 1.5%
+     - 1.5%
+     - 1016.02 ps, sg13g2_nor3_1 A at 2.5074 ns and 0.3 pF
+   * - slow_1p08V_125C cell_fall
+     - 593
+     - 76.2%
+     - 76.2%
+     - 241.89 ps, sg13g2_buf_8 A at 2.5074 ns and 0.312 pF
+   * - fast_1p65V_m40C cell_rise
+     - 1142
+     - 3.8%
+     - 3.8%
+     - 220.37 ps, sg13g2_nor3_1 A at 2.5074 ns and 0.3 pF
+   * - fast_1p65V_m40C cell_fall
+     - 1287
+     - 92.9%
+     - 92.9%
+     - 102.16 ps, sg13g2_buf_8 A at 2.5074 ns and 0.312 pF
+
+The transition tables and the eight cells at typ_1p20V_25C under both
+profiles are given in ``reports/sample/<corner>.md`` and
+``reports/typ_1p20V_25C_profiles.md``. A cell or arc that one state left out is
+left out of both merged libraries and listed in the merge summary with its
+reason. signoff judges no merged library, because none is a model of one
+netlist. CI instead maps designs/compare4.v onto every late sample library
+with Yosys and links it in OpenSTA with its early library, and any error or
+warning fails.
+
+7 Special cases
 ===============
 
 A failed ngspice run leaves its cell out of every state's library, because

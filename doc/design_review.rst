@@ -65,10 +65,16 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - A merge stops on the first cell or arc that one state left out, so no
        late or early library is written for that corner.
      - medium
-     - Refinement already runs on the union of both states' flagged intervals,
-       so fresh and aged share one grid. The merge itself is not built.
-     - ``tests/test_characterize.py::test_fresh_and_aged_share_one_grid``.
-       Pending row ``hence-aged:merge``.
+     - Refinement runs on the union of both states' flagged intervals, so
+       fresh and aged share one grid. ``hence-aged merge`` takes the cells and
+       arcs present in both states, lists the rest by name with the reason,
+       and stops only when sg13g2_inv_1 or sg13g2_nand2_1 is missing or a
+       shared grid differs. Nothing is written then.
+     - ``tests/test_characterize.py::test_fresh_and_aged_share_one_grid`` and
+       ``tests/test_merge.py`` (``test_cell_in_one_state_left_out_of_both``,
+       ``test_arc_left_out_of_one_state_left_out_of_both``,
+       ``test_grids_that_differ_refused``,
+       ``test_input_without_inverter_refused``).
    * - R5
      - Refinement re-ran whole arcs each round and the CI budget was missed.
      - high
@@ -148,8 +154,14 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - Aged rise is not always slower, so the worst case can lie in either
        state entry by entry.
      - low
-     - The merge that takes the worst entry is not built yet.
-     - Pending row ``hence-aged:merge``.
+     - The late library takes the larger of the two states entry by entry and
+       the early library the smaller. The merge summary of each corner counts
+       the entries that each state gives.
+     - ``tests/test_merge.py::test_merge_rules_in_both_orders`` on tables whose
+       entries cross, the planted fault
+       ``tests/faults/merge_min_max_swapped.patch`` in
+       ``test_swapped_min_and_max_fail_the_rules``, and ``make merge`` on the
+       CI sample.
 
 2 Findings R12 to R15
 =====================
@@ -235,11 +247,15 @@ the architecture as written. The table below gives the outcome of each.
        slowest-aged default entries, which is no lower bound when a side state
        that has no when group is faster. A hold check can then pass wrongly,
        and a check of the longest path alone does not see it.
-     - Not built yet. The merge is to keep the fastest sensitising state's
-       tables in the build data, build the early library's default groups from
-       them, and check that library on its shortest path against the fastest
-       side state.
-     - Pending row ``hence-aged:merge``.
+     - Fixed in part. The build keeps the fastest sensitising state's delay
+       and transition tables of every default group in its stored records, on
+       the grid of the slowest and checked against the same bound, and the
+       early library's default groups come from them. The check on the
+       shortest path is not built yet.
+     - ``tests/test_characterize.py::test_default_group_keeps_the_fastest_state_in_both_orders``,
+       ``tests/test_characterize.py::test_fastest_tables_join_the_refinement``
+       and ``tests/test_merge.py::test_merge_rules_in_both_orders``. Pending
+       row ``hence-aged:path`` for the shortest path.
    * - S2
      - A stored grid was reused without refining again, so an arc that missed
        its bound in one build, or the aged tables of a new profile, were
@@ -259,3 +275,30 @@ the architecture as written. The table below gives the outcome of each.
        gains the midpoint. Both gain it only when both edges miss or the two
        errors are equal.
      - ``tests/test_refine.py::test_centre_miss_without_edge_miss_halves_the_larger_axis``.
+
+4 Findings from the merge review
+================================
+
+A review of the merge raised one more finding. The table below gives it in
+the form of the first two sections.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R20
+     - ``read_liberty -max`` and ``-min`` on two files whose library groups
+       share one name draw OpenSTA's Warning 1140, library already exists.
+     - low
+     - Each merged library is named after its file, for example
+       sg13g2_stdcell_typ_1p20V_25C_late_10y_skewed.
+     - ``make readers`` in CI, which maps designs/compare4.v onto every late
+       sample library with Yosys and links it in one OpenSTA run with the
+       late library read ``-max`` and the early one ``-min``, failing on any
+       error or warning. ``tests/test_timing.py::test_same_library_twice_fails``
+       gives the same file as both and finds the warning.

@@ -17,8 +17,8 @@ from hence_aged.nbti import ShiftError
 from hence_aged.profile import ProfileError
 from hence_aged.table import TableError
 from hence_aged.characterize import (EDGE_TABLES, POWER_TABLES, CharacterizationError, GridGroup,
-                                     Pool, capacitances, child_seconds, grid_groups_of,
-                                     pin_power_groups_of, table_name, thresholds)
+                                     Pool, capacitances, child_seconds, fastest_name,
+                                     grid_groups_of, pin_power_groups_of, table_name, thresholds)
 
 NETLIST_ROOT = Path("build") / "netlists"
 
@@ -350,7 +350,7 @@ class Builder:
             return record
 
         for group in kit_cell.timing:
-            tables, missed = {}, []
+            tables, fastest, missed = {}, {}, []
             for grid in cell_groups:
                 if group not in grid.groups:
                     continue
@@ -364,11 +364,18 @@ class Builder:
                 for name in EDGE_TABLES[grid.out_edge]:
                     tables[name] = {"index_1": refinement.slews, "index_2": refinement.loads,
                                     "values": refinement.table(table_name(state, group, name))}
+                    if group.when is None:
+                        fastest[name] = {"index_1": refinement.slews, "index_2": refinement.loads,
+                                         "values": refinement.table(
+                                             table_name(state, group, fastest_name(name)))}
             if missed:
                 record["left_out"].append({"arc": group.key, "reason": "; ".join(missed)})
                 continue
-            record["arcs"].append({"output": group.output, "related_pin": group.related_pin,
-                                   "when": group.when, "tables": tables})
+            arc = {"output": group.output, "related_pin": group.related_pin, "when": group.when,
+                   "tables": tables}
+            if group.when is None:
+                arc["fastest"] = fastest
+            record["arcs"].append(arc)
         record["power"], record["power_left_out"] = self._power(kit_cell, state, cell_groups)
         record["pins"] = capacitances([grid for grid in cell_groups if isinstance(grid, GridGroup)],
                                       state, self.corner.vdd)

@@ -3,16 +3,13 @@
 # Inverter chain against summed library table delays
 # -----------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
-from hence_aged import kit, netlist, spice
+from hence_aged import kit, libread, netlist, spice
 from hence_aged.characterize import (EDGE_TABLES, SideState, deck_values, output_edge,
                                      point_values, thresholds)
-from hence_aged.table import Table, TableError
+from hence_aged.table import Table
 
 CELL         = "sg13g2_inv_1"
 STAGES       = 8
@@ -77,73 +74,55 @@ class ChainCell:
         return extended(self.tables[name], slew_ns, load_pf)
 
 
-def _capacitance(path, cell: str, pin, name: str) -> float:
-    value = pin.get(name)
+def _capacitance(path, cell: str, pin: libread.Pin, name: str) -> float:
+    value = getattr(pin, name)
     if value is None:
-        raise ChainError(f"library {path} gives {cell} pin {pin.args[0]} no {name}")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ChainError(f"library {path} gives {cell} pin {pin.args[0]} {name} "
-                         f"as {str(value)!r}, which is not a number")
+        raise ChainError(f"library {path} gives {cell} pin {pin.name} no {name}")
     if value <= 0.0:
-        raise ChainError(f"library {path} gives {cell} pin {pin.args[0]} {name} "
+        raise ChainError(f"library {path} gives {cell} pin {pin.name} {name} "
                          f"as {value:g}, which is not positive")
-    return float(value)
+    return value
 
 
 def read_cell(path, cell: str = CELL) -> ChainCell:
     """Pin capacitance and timing tables of one single-input cell of a written library."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"library {path} is missing")
     try:
-        library = parse_liberty(path.read_text())
-    except LibertyParserError as error:
-        raise ChainError(f"cannot parse library {path}: {error}") from None
-
-    group = next((item for item in library.get_groups("cell") if item.args[0] == cell), None)
-    if group is None:
+        library = libread.read_liberty(path)
+    except libread.LibertyReadError as error:
+        raise ChainError(str(error)) from None
+    path = library.path
+    if cell not in library.cells:
         raise ChainError(f"library {path} has no cell {cell}")
+    entry = library.cells[cell]
     pins = {"input": [], "output": []}
-    for pin in group.get_groups("pin"):
-        direction = kit.unquote(pin.get("direction"))
-        if direction in pins:
-            pins[direction].append(pin)
+    for pin in entry.pins.values():
+        if pin.direction in pins:
+            pins[pin.direction].append(pin)
     if len(pins["input"]) != 1 or len(pins["output"]) != 1:
         raise ChainError(f"{cell} in library {path} has {len(pins['input'])} inputs and "
                          f"{len(pins['output'])} outputs, and a chain needs one of each")
     input_pin, output_pin = pins["input"][0], pins["output"][0]
-    input_name, output_name = input_pin.args[0], output_pin.args[0]
 
-    # input pin capacitance
+    # Input pin capacitance
     capacitances = {edge: _capacitance(path, cell, input_pin, name)
                     for edge, name in CAPACITANCES.items()}
 
-    # tables of the unconditional arc
-    timing = next((item for item in output_pin.get_groups("timing")
-                   if kit.unquote(item.get("related_pin")) == input_name and "when" not in item),
-                  None)
-    if timing is None:
-        raise ChainError(f"library {path} has no {cell} timing from {input_name} to {output_name}")
-    tables = {}
-    for table in timing.groups:
-        if table.group_name in TABLE_NAMES:
-            try:
-                tables[table.group_name] = Table(table.get_array("index_1")[0],
-                                                 table.get_array("index_2")[0],
-                                                 table.get_array("values").tolist())
-            except (TableError, TypeError, ValueError, IndexError) as error:
-                raise ChainError(f"library {path} has an unreadable {cell} "
-                                 f"{table.group_name}: {error}") from None
-    missing = [name for name in TABLE_NAMES if name not in tables]
+    # Tables of the unconditional arc
+    arc = next((item for item in entry.timing
+                if item.related_pin == input_pin.name and item.output == output_pin.name
+                and item.when is None), None)
+    if arc is None:
+        raise ChainError(f"library {path} has no {cell} timing from {input_pin.name} to "
+                         f"{output_pin.name}")
+    missing = [name for name in TABLE_NAMES if name not in arc.tables]
     if missing:
-        raise ChainError(f"library {path} lacks {cell} {input_name} to {output_name} "
+        raise ChainError(f"library {path} lacks {cell} {input_pin.name} to {output_pin.name} "
                          f"{', '.join(missing)}")
 
-    function = output_pin.get("function")
-    if function is None:
-        raise ChainError(f"library {path} gives {cell} pin {output_name} no function")
-    return ChainCell(cell, input_name, output_name, kit.boolean(kit.unquote(function)),
-                     capacitances, tables)
+    if output_pin.function is None:
+        raise ChainError(f"library {path} gives {cell} pin {output_pin.name} no function")
+    return ChainCell(cell, input_pin.name, output_pin.name, kit.boolean(output_pin.function),
+                     capacitances, dict(arc.tables))
 
 
 # -- Table sum ----------------------------------------------------------------

@@ -380,13 +380,19 @@ def table_name(state: str, group, name: str) -> str:
     return f"{state}/{group.key}/{name}"
 
 
+def fastest_name(name: str) -> str:
+    """Table of a default group that holds its fastest side state."""
+    return f"{name} fastest"
+
+
 @dataclass
 class GridGroup:
     """Every run of one pin and output edge, over all side states and states.
 
     The when groups and the default group of a pin share the runs: a when
-    group takes its own side states, the default group the slowest of all.
-    An internal_power group takes the mean energy of the side states it allows.
+    group takes its own side states, the default group the slowest of all,
+    and beside it the fastest for an early library. An internal_power group
+    takes the mean energy of the side states it allows.
     """
     cell:        str
     pin:         str
@@ -413,6 +419,11 @@ class GridGroup:
                 measures = [self.results[(state, side)][point] for side in self.members[group.key]]
                 tables[table_name(state, group, delay_name)] = max(item["delay"] for item in measures)
                 tables[table_name(state, group, slew_name)] = max(item["transition"] for item in measures)
+                if group.when is None:
+                    tables[table_name(state, group, fastest_name(delay_name))] = \
+                        min(item["delay"] for item in measures)
+                    tables[table_name(state, group, fastest_name(slew_name))] = \
+                        min(item["transition"] for item in measures)
             for group in self.power:
                 energies = [self.results[(state, side)][point]["energy"]
                             for side in self.members[group.key]]
@@ -459,6 +470,9 @@ def grid_groups_of(kit_cell, states: list, stored: dict, check: bool) -> list:
                 bounds = {table_name(state, group, name): DELAY_BOUND
                           for state in states for group in timing
                           for name in EDGE_TABLES[out_edge]}
+                bounds.update({table_name(state, group, fastest_name(name)): DELAY_BOUND
+                               for state in states for group in timing if group.when is None
+                               for name in EDGE_TABLES[out_edge]})
                 bounds.update({table_name(state, group, POWER_TABLES[out_edge]): energy_bound
                                for state in states for group in power})
                 refinement = Refinement(slews, loads, bounds, check=check)

@@ -11,9 +11,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
-from hence_aged import kit, netlist, power, spice, stress
+from hence_aged import kit, libread, netlist, power, spice, stress
 from hence_aged.build import netlist_path, record_path
 from hence_aged.characterize import (ENERGY_BOUNDS, POWER_TABLES, SUPPLY, CharacterizationError,
                                      PinPowerTask, Pool, Task, drive_class, output_edge,
@@ -40,7 +38,6 @@ CHECKS        = ("energy", "capacitance", "screen", "leakage")
 TITLES        = {"energy": "ENERGY", "capacitance": "CAPACITANCE", "screen": "AC SCREEN",
                  "leakage": "LEAKAGE"}
 INPUTS        = "inputs"
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_EDGES   = {name: edge for edge, name in POWER_TABLES.items()}
 SCREEN_HZ     = 1e6
 SCREEN_NAMES  = ("current_imag",)
@@ -125,34 +122,10 @@ def library_corner(name: str) -> tuple:
     raise CheckError(f"library name {name} names no kit corner")
 
 
-def _number(value, what: str) -> float:
+def _given(value, what: str):
     if value is None:
         raise CheckError(f"{what} is missing")
-    text = kit.unquote(value)
-    try:
-        number = float(text)
-    except ValueError:
-        raise CheckError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(number):
-        raise CheckError(f"{what} {text!r} is not finite")
-    return number
-
-
-def _table(group, what: str) -> Table:
-    try:
-        return Table(list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]),
-                     group.get_array("values").tolist())
-    except (TableError, ValueError, TypeError, IndexError) as error:
-        raise CheckError(f"{what} cannot be read: {error}") from None
-
-
-def _slew_table(group, what: str) -> SlewTable:
-    try:
-        if group.get("index_2") is not None:
-            raise TableError("a slew-only table has an index_2")
-        return SlewTable(list(group.get_array("index_1")[0]), group.get_array("values").tolist()[0])
-    except (TableError, ValueError, TypeError, IndexError) as error:
-        raise CheckError(f"{what} cannot be read: {error}") from None
+    return value
 
 
 def _check_units(group, name: str) -> None:
@@ -164,54 +137,54 @@ def _check_units(group, name: str) -> None:
                          f"voltage unit {voltage_unit!r}; the checks need 1ns, 1pf and 1V")
 
 
-def _read_cell(group, library: str) -> LibraryCell:
-    name = kit.unquote(group.args[0])
-    what = f"{library} {name}"
-    pins = {kit.unquote(pin.args[0]): pin for pin in group.get_groups("pin")}
-    inputs = [pin for pin, entry in pins.items() if kit.unquote(entry.get("direction")) == "input"]
-
-    # Timing tables by related pin, internal power tables
-    timing, power_tables = {}, []
-    for pin, entry in pins.items():
-        for arc in entry.get_groups("timing"):
-            if arc.get("related_pin") is None:
-                raise CheckError(f"{what} pin {pin} has a timing group without related_pin")
-            related = kit.unquote(arc.get("related_pin"))
-            for table in arc.groups:
-                if table.group_name in TIMING_TABLES:
-                    timing.setdefault(related, []).append(
-                        (pin, _table(table, f"{what} {related}->{pin} {table.group_name}")))
-        for internal in entry.get_groups("internal_power"):
-            related = internal.get("related_pin")
-            related = kit.unquote(related) if related is not None else None
-            when = kit.unquote(internal.get("when")) if internal.get("when") is not None else None
-            if related is None and pin not in inputs:
-                raise CheckError(f"{what} output {pin} has an internal_power group without "
-                                 f"related_pin")
-            reader = _slew_table if related is None else _table
-            source = f"{pin} input pin" if related is None else f"{related}->{pin}"
-            tables = [PowerTable(pin, related, when, table.group_name,
-                                 reader(table, f"{what} {source} {table.group_name}"))
-                      for table in internal.groups if table.group_name in POWER_EDGES]
-            if not tables:
-                raise CheckError(f"{what} internal_power of {source} holds neither rise_power "
-                                 f"nor fall_power")
-            power_tables.extend(tables)
-    if not power_tables:
+def _power_tables(cell: libread.Cell, what: str, inputs: list) -> list:
+    """Internal power tables, slew-only on input pins and two-axis on outputs."""
+    tables = []
+    for group in cell.power:
+        source = (f"{group.pin} input pin" if group.related_pin is None
+                  else f"{group.related_pin}->{group.pin}")
+        if group.related_pin is None and group.pin not in inputs:
+            raise CheckError(f"{what} output {group.pin} has an internal_power group without "
+                             f"related_pin")
+        if not group.tables:
+            raise CheckError(f"{what} internal_power of {source} holds neither rise_power "
+                             f"nor fall_power")
+        for name, table in group.tables.items():
+            if group.related_pin is None and not isinstance(table, SlewTable):
+                raise CheckError(f"{what} {source} {name} cannot be read: a slew-only table "
+                                 f"has an index_2")
+            if group.related_pin is not None and isinstance(table, SlewTable):
+                raise CheckError(f"{what} {source} {name} cannot be read: an output power "
+                                 f"table has no index_2")
+            tables.append(PowerTable(group.pin, group.related_pin, group.when, name, table))
+    if not tables:
         raise CheckError(f"{what} has no internal_power group")
+    return tables
+
+
+def _read_cell(cell: libread.Cell, library: str) -> LibraryCell:
+    what = f"{library} {cell.name}"
+    inputs = [pin.name for pin in cell.pins.values() if pin.direction == "input"]
+    power_tables = _power_tables(cell, what, inputs)
+
+    # Timing tables by related pin
+    timing = {}
+    for arc in cell.timing:
+        for table in arc.tables.values():
+            timing.setdefault(arc.related_pin, []).append((arc.output, table))
 
     # Input pins
     input_pins = {}
-    for pin in inputs:
-        entry, arcs = pins[pin], timing.get(pin, [])
+    for name in inputs:
+        pin, arcs = cell.pins[name], timing.get(name, [])
         if not arcs:
-            raise CheckError(f"{what} pin {pin} drives no timing arc, so its capacitance run "
+            raise CheckError(f"{what} pin {name} drives no timing arc, so its capacitance run "
                              f"has no slew")
-        input_pins[pin] = InputPin(
-            name=pin,
-            capacitance=_number(entry.get("capacitance"), f"{what} pin {pin} capacitance"),
-            rise=_number(entry.get("rise_capacitance"), f"{what} pin {pin} rise_capacitance"),
-            fall=_number(entry.get("fall_capacitance"), f"{what} pin {pin} fall_capacitance"),
+        input_pins[name] = InputPin(
+            name=name,
+            capacitance=_given(pin.capacitance, f"{what} pin {name} capacitance"),
+            rise=_given(pin.rise_capacitance, f"{what} pin {name} rise_capacitance"),
+            fall=_given(pin.fall_capacitance, f"{what} pin {name} fall_capacitance"),
             outputs=list(dict.fromkeys(output for output, _ in arcs)),
             slews=sorted({slew for _, table in arcs for slew in table.index_1}),
             loads=[table.index_2[0] for _, table in arcs],
@@ -219,49 +192,37 @@ def _read_cell(group, library: str) -> LibraryCell:
 
     # Leakage
     states = []
-    for entry in group.get_groups("leakage_power"):
-        if entry.get("when") is None:
+    for when, value in cell.leakage:
+        if when is None:
             raise CheckError(f"{what} has a leakage_power group without when")
-        when = kit.unquote(entry.get("when"))
         try:
             vector = power.parse_when(when, inputs)
         except power.PowerError as error:
             raise CheckError(f"{what} leakage_power: {error}") from None
-        states.append(LeakageState(when, vector, _number(entry.get("value"),
-                                                         f"{what} leakage_power value at {when}")))
+        states.append(LeakageState(when, vector, value))
     if not states:
         raise CheckError(f"{what} has no leakage_power group")
-    cell_leakage = _number(group.get("cell_leakage_power"), f"{what} cell_leakage_power")
-    return LibraryCell(name, power_tables, input_pins, states, cell_leakage)
+    cell_leakage = _given(cell.cell_leakage_power, f"{what} cell_leakage_power")
+    return LibraryCell(cell.name, power_tables, input_pins, states, cell_leakage)
 
 
 def read_library(path) -> Library:
     """Internal power, pin capacitance and leakage of every cell of a written library."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"library {path} is missing")
     try:
-        group = parse_liberty(path.read_text())
-    except LibertyParserError as error:
-        raise CheckError(f"library {path} cannot be parsed: {error}") from None
-    name = kit.unquote(group.args[0])
+        liberty = libread.read_liberty(path)
+    except libread.LibertyReadError as error:
+        raise CheckError(str(error)) from None
+    name = liberty.name
     corner, state = library_corner(name)
-    _check_units(group, name)
-    if group.get("leakage_power_unit") is None:
+    _check_units(liberty.group, name)
+    if "leakage_power_unit" not in liberty.attributes:
         raise CheckError(f"library {name} lacks leakage_power_unit")
     try:
-        unit_watts = power.unit_watts(kit.unquote(group.get("leakage_power_unit")))
+        unit_watts = power.unit_watts(liberty.attributes["leakage_power_unit"])
     except power.PowerError as error:
         raise CheckError(f"library {name}: {error}") from None
-
-    cells = {}
-    for cell_group in group.get_groups("cell"):
-        cell = _read_cell(cell_group, name)
-        if cell.name in cells:
-            raise CheckError(f"library {name} holds {cell.name} twice")
-        cells[cell.name] = cell
-    if not cells:
-        raise CheckError(f"library {name} holds no cell")
+    cells = {cell.name: _read_cell(cell, name) for cell in liberty.cells.values()}
     return Library(path, name, corner, state, unit_watts, cells)
 
 

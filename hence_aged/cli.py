@@ -91,6 +91,19 @@ def parser() -> argparse.ArgumentParser:
     report.add_argument("--name", metavar="STEM",
                         help="file stem of the report in place of the corner name")
 
+    merge = commands.add_parser("merge", help="write the late and early libraries of a built "
+                                              "corner and profile")
+    merge.add_argument("--build", default="build", help="build folder holding lib/ and data/")
+    merge.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    merge.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+
+    readers = commands.add_parser("readers", help="map designs/compare4.v onto each late library "
+                                                  "with Yosys and link it in OpenSTA with the "
+                                                  "early one")
+    readers.add_argument("--build", default="build", help="build folder holding lib/")
+    readers.add_argument("--corner", nargs="+", default=[kit.DEFAULT_CORNER])
+    readers.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+
     bench = commands.add_parser("bench", help="write reports/benchmark.md from a build's stages")
     bench.add_argument("--build", required=True, help="build folder of one corner")
     bench.add_argument("--out", default="reports", help="folder for the report (default %(default)s)")
@@ -212,6 +225,38 @@ def _report(args) -> int:
     return 1 if failed else 0
 
 
+def _merge(args) -> int:
+    from hence_aged import merge
+
+    state = load_profile(args.profile).state
+    command = " ".join(shlex.quote(word) for word in
+                       ["hence-aged", "merge", "--build", args.build, "--corner", args.corner,
+                        "--profile", _shown_path(args.profile)])
+    try:
+        summary = merge.merge_build(Path(args.build), args.corner, state, command)
+    except merge.MergeError as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(merge.summary_lines(summary)))
+    return 0
+
+
+def _readers(args) -> int:
+    from hence_aged import merge, timing
+
+    profile = load_profile(args.profile).state[len("aged_"):]
+    pairs = [(merge.merged_path(Path(args.build), corner, "late", profile),
+              merge.merged_path(Path(args.build), corner, "early", profile))
+             for corner in args.corner]
+    try:
+        lines = timing.read_all(pairs, Path(args.build) / "runs" / "readers")
+    except timing.TimingError as error:
+        print("\n".join(error.lines or [str(error)]))
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def _bench(args) -> int:
     import datetime
 
@@ -253,6 +298,10 @@ def main(argv=None) -> int:
             return _check(args)
         if args.command == "report":
             return _report(args)
+        if args.command == "merge":
+            return _merge(args)
+        if args.command == "readers":
+            return _readers(args)
         if args.command == "bench":
             return _bench(args)
     except (ProfileError, kit.KitError) as error:

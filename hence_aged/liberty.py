@@ -29,7 +29,7 @@ CAPACITANCE_NOTE = ("Pin capacitance is the whole charge into the pin over the s
                     "above the kit's input-ramp figure, because a receiver's Miller charge is "
                     "drawn while its driver still moves.")
 
-_STATE = re.compile(r"^(fresh|aged_[A-Za-z0-9][A-Za-z0-9_.-]*)$")
+_STATE = re.compile(r"^(fresh|(aged|late|early)_[A-Za-z0-9][A-Za-z0-9_.-]*)$")
 
 _HEADER_NAMES = {
     "delay_model",
@@ -502,7 +502,8 @@ def write_library(path, corner_name: str, state: str, cells: list, note: str,
     """Write one corner and state of the library; cells are build records."""
     kit.check_corner(corner_name)
     if not _STATE.match(state or ""):
-        raise LibertyError(f"state {state!r} is neither fresh nor aged_<profile>")
+        raise LibertyError(f"state {state!r} is neither fresh nor aged_, late_ or "
+                           f"early_<profile>")
     for text in (note, *remarks):
         if not text or "\n" in text or '"' in text or "*/" in text:
             raise LibertyError("note and remarks must be one line without double quotes or */")

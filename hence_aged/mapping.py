@@ -15,7 +15,7 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from liberty.parser import parse_liberty
+from hence_aged import libread
 
 YOSYS         = "yosys"
 DESIGN        = Path(__file__).resolve().parents[1] / "designs" / "compare4.v"
@@ -45,10 +45,9 @@ class MappingResult:
 
 def library_cells(liberty_path: Path) -> set:
     try:
-        library = parse_liberty(Path(liberty_path).read_text())
-    except Exception as error:
-        raise MappingError(f"cannot parse Liberty {liberty_path}: {error}") from None
-    return {str(group.args[0]) for group in library.get_groups("cell")}
+        return set(libread.read_liberty(liberty_path).cells)
+    except libread.LibertyReadError as error:
+        raise MappingError(str(error)) from None
 
 
 def _script_path(path: Path, what: str) -> str:
@@ -97,15 +96,11 @@ def problem_lines(text: str) -> list:
 def map_design(liberty_path, workdir, design=DESIGN, top: str = TOP) -> MappingResult:
     """Map the design with Yosys and ABC; any unmapped cell is an error."""
     liberty_path, workdir, design = Path(liberty_path), Path(workdir), Path(design)
-    if not liberty_path.is_file():
-        raise MappingError(f"Liberty {liberty_path} is missing")
+    cells = library_cells(liberty_path)
     if not design.is_file():
         raise MappingError(f"design {design} is missing")
     if shutil.which(YOSYS) is None:
         raise MappingError(f"{YOSYS} is not on PATH")
-    cells = library_cells(liberty_path)
-    if not cells:
-        raise MappingError(f"Liberty {liberty_path} holds no cell")
 
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = workdir / f"{top}_mapped.v"

@@ -7,11 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from hence_aged import kit, spice
+from hence_aged import kit, libread, spice
 from hence_aged.characterize import deck_values, point_values, runs_by_edge, thresholds
-from hence_aged.table import bilinear
 
 # Specification limit for a delay or slew against ngspice
 LIMIT_SHARE = 0.05
@@ -76,27 +73,32 @@ def hand_shifts(cell: str, profile_path) -> dict:
 
 # -- Library tables -----------------------------------------------------------
 
+def _timing_tables(library: libread.Liberty) -> dict:
+    return {(cell.name, arc.related_pin, arc.output, arc.when, name): table
+            for cell in library.cells.values() for arc in cell.timing
+            for name, table in arc.tables.items()}
+
+
 def read_tables(path) -> dict:
-    """Timing tables of a written library, by cell, related pin, when and table."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReferenceError(f"library {path} is missing")
-    library = parse_liberty(path.read_text())
-    tables = {}
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                related = kit.unquote(timing["related_pin"])
-                when = kit.unquote(timing["when"]) if "when" in timing else None
-                for table in timing.groups:
-                    if table.group_name not in ("cell_rise", "cell_fall",
-                                                "rise_transition", "fall_transition"):
-                        continue
-                    key = (cell.args[0], related, pin.args[0], when, table.group_name)
-                    tables[key] = (list(table.get_array("index_1")[0]),
-                                   list(table.get_array("index_2")[0]),
-                                   table.get_array("values").tolist())
-    return tables
+    """Timing tables as (index_1, index_2, values) lists, by cell, related pin, output, when
+    and table name.
+
+    A table is held to its shape alone, so a kit-style table of a single load reads here.
+    """
+    try:
+        library = libread.read_arrays(path)
+    except libread.LibertyReadError as error:
+        raise ReferenceError(str(error)) from None
+    return _timing_tables(library)
+
+
+def read_grids(path) -> dict:
+    """Timing tables of a written library as Table, keyed as read_tables keys them."""
+    try:
+        library = libread.read_liberty(path)
+    except libread.LibertyReadError as error:
+        raise ReferenceError(str(error)) from None
+    return _timing_tables(library)
 
 
 def off_grid_points(slews: list, loads: list) -> list:
@@ -226,7 +228,7 @@ def check_library(library_path, profile_path, corner_name: str, folder: Path,
     """Compare every timing table of the aged library with the delvto testbench."""
     corner = kit.corner(corner_name)
     limits = thresholds(corner_name)
-    tables = read_tables(library_path)
+    tables = read_grids(library_path)
     present = sorted({key[0] for key in tables})
     cells = cells or present
     missing = [cell for cell in cells if cell not in present]
@@ -240,11 +242,13 @@ def check_library(library_path, profile_path, corner_name: str, folder: Path,
         for group in kit_cell.timing:
             for out_edge, sides in runs_by_edge(kit_cell, group).items():
                 delay_name, slew_name = TABLES[out_edge]
-                key = (cell, group.related_pin, group.output, group.when, delay_name)
-                if key not in tables:
-                    raise ReferenceError(f"library {library_path} lacks {cell} {group.key} {delay_name}")
-                slews, loads, _ = tables[key]
-                points = off_grid_points(slews, loads)
+                arc = {name: tables.get((cell, group.related_pin, group.output, group.when, name))
+                       for name in (delay_name, slew_name)}
+                for name, table in arc.items():
+                    if table is None:
+                        raise ReferenceError(f"library {library_path} lacks {cell} {group.key} "
+                                             f"{name}")
+                points = off_grid_points(arc[delay_name].index_1, arc[delay_name].index_2)
                 runs = []
                 for side in sides:
                     run = Run(cell, group.related_pin, group.output, out_edge, side, points)
@@ -252,13 +256,11 @@ def check_library(library_path, profile_path, corner_name: str, folder: Path,
                     mismatches.extend(seen)
                     runs.append(measures)
                 worst_measures = slowest(runs)
-                for column, name in enumerate((delay_name, slew_name)):
-                    index_1, index_2, values = tables[(cell, group.related_pin, group.output,
-                                                       group.when, name)]
+                for column, (name, table) in enumerate(arc.items()):
                     for point, measure in zip(points, worst_measures):
                         comparisons.append(Comparison(
                             cell, group.related_pin, group.output, name, point,
-                            bilinear(index_1, index_2, values, *point), measure[column]))
+                            table.lookup(*point), measure[column]))
     return comparisons, mismatches
 
 

@@ -25,6 +25,8 @@ from hence_aged import kit, nbti, netlist, reference, stress
 from hence_aged.build import report_path
 from hence_aged.characterize import count_side_states
 from hence_aged.liberty import library_name
+from hence_aged.merge import KINDS as MERGE_KINDS
+from hence_aged.merge import report_path as merge_report_path
 from hence_aged.profile import JULIAN_YEAR_S, ProfileError, load_profile
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -681,6 +683,175 @@ def left_out(misses: dict, cells: list, libraries: list) -> dict:
     return excused
 
 
+# -- Late and early libraries -------------------------------------------------
+
+MERGE_COUNTS = ("entries", "late_fresh", "late_equal", "early_aged", "early_equal")
+MERGE_PAIRS  = (("late_fresh", "late_equal"), ("early_aged", "early_equal"))
+
+
+@dataclass
+class MergeTable:
+    table:       str
+    entries:     int
+    late_fresh:  int
+    late_equal:  int
+    early_aged:  int
+    early_equal: int
+    gap_ps:      float
+    where:       str
+
+    @property
+    def late_fresh_pct(self) -> float:
+        return self.late_fresh / self.entries * 100.0
+
+    @property
+    def early_aged_pct(self) -> float:
+        return self.early_aged / self.entries * 100.0
+
+
+@dataclass
+class MergeSummary:
+    path:      Path
+    command:   str
+    libraries: dict
+    left_out:  list
+    tables:    list
+
+
+def _whole(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def read_merge_table(data, path, table: str) -> MergeTable:
+    key = f"tables.{table}"
+    if not isinstance(data, dict):
+        raise ReportError(f"merge summary {path} gives {key} as {type(data).__name__}, "
+                          f"not a table")
+    for name in (*MERGE_COUNTS, "largest_gap", "where"):
+        if name not in data:
+            raise ReportError(f"merge summary {path} has no {key}.{name}")
+    for name in MERGE_COUNTS:
+        if not _whole(data[name]) or data[name] < 0:
+            raise ReportError(f"merge summary {path} gives {key}.{name} {data[name]!r}, "
+                              f"not a whole number of entries")
+    entries = data["entries"]
+    if entries == 0:
+        raise ReportError(f"merge summary {path} gives {key}.entries 0, so no share "
+                          f"can be taken")
+    for pair in MERGE_PAIRS:
+        for name in pair:
+            if data[name] > entries:
+                raise ReportError(f"merge summary {path} gives {key}.{name} {data[name]}, "
+                                  f"above the {entries} entries")
+        if data[pair[0]] + data[pair[1]] > entries:
+            raise ReportError(f"merge summary {path} gives {key}.{pair[0]} {data[pair[0]]} and "
+                              f"{key}.{pair[1]} {data[pair[1]]}, together above the "
+                              f"{entries} entries")
+
+    gap = data["largest_gap"]
+    if not _number(gap) or not math.isfinite(gap):
+        raise ReportError(f"merge summary {path} gives {key}.largest_gap {gap!r}, not a number")
+    if gap < 0.0:
+        raise ReportError(f"merge summary {path} gives {key}.largest_gap {gap!r}, below zero, "
+                          f"so every late entry would lie under its early one")
+    if not isinstance(data["where"], str) or not data["where"].strip():
+        raise ReportError(f"merge summary {path} gives {key}.where {data['where']!r}, "
+                          f"not the place of the gap")
+    return MergeTable(table, entries, data["late_fresh"], data["late_equal"],
+                      data["early_aged"], data["early_equal"], gap * 1e3, data["where"])
+
+
+def _library_files(data, path, key: str, expected: dict) -> dict:
+    """File names of a table of paths, each checked against the library it must name."""
+    if not isinstance(data, dict):
+        raise ReportError(f"merge summary {path} gives {key} as {type(data).__name__}, "
+                          f"not a table")
+    names = {}
+    for name, library in expected.items():
+        if not isinstance(data.get(name), str):
+            raise ReportError(f"merge summary {path} has no {key}.{name}")
+        names[name] = Path(data[name]).name
+        if names[name] != f"{library}.lib":
+            raise ReportError(f"merge summary {path} gives {key}.{name} {data[name]}, "
+                              f"not {library}.lib of this build")
+    return names
+
+
+def read_merge_summary(path, corner: str, state: str, cells: list) -> MergeSummary:
+    """Merge summary of one corner and aged state, checked key by key."""
+    data = read_json(path, "merge summary")
+    for key in ("corner", "profile", "command", "inputs", "libraries", "left_out", "tables"):
+        if key not in data:
+            raise ReportError(f"merge summary {path} has no {key}")
+    if data["corner"] != corner:
+        raise ReportError(f"merge summary {path} gives corner {data['corner']!r}, "
+                          f"not {corner} of the build")
+    if data["profile"] != state:
+        raise ReportError(f"merge summary {path} gives profile {data['profile']!r}, "
+                          f"not {state} of the build")
+    command = data["command"]
+    if not isinstance(command, str) or command.split()[:2] != ["hence-aged", "merge"]:
+        raise ReportError(f"merge summary {path} gives command {command!r}, "
+                          f"not a hence-aged merge command")
+
+    profile = state.removeprefix("aged_")
+    _library_files(data["inputs"], path, "inputs",
+                 {"fresh": library_name(corner, "fresh"), "aged": library_name(corner, state)})
+    libraries = _library_files(data["libraries"], path, "libraries",
+                             {kind: library_name(corner, f"{kind}_{profile}")
+                              for kind in MERGE_KINDS})
+
+    texts = data["left_out"]
+    if not isinstance(texts, list) or not all(isinstance(text, str) for text in texts):
+        raise ReportError(f"merge summary {path} gives left_out as {texts!r}, "
+                          f"not a list of texts")
+    left = []
+    for text in texts:
+        try:
+            left_out_item(text, cells)
+        except ReportError as error:
+            raise ReportError(f"merge summary {path} left_out: {error}") from None
+        named, _, reason = text.partition(LEFT_OUT)
+        left.append((named, reason))
+
+    tables = data["tables"]
+    if not isinstance(tables, dict):
+        raise ReportError(f"merge summary {path} gives tables as {type(tables).__name__}, "
+                          f"not a table")
+    for table in tables:
+        if table not in ARC_TYPES:
+            raise ReportError(f"merge summary {path} gives tables.{table}, which is no arc type")
+    for table in ARC_TYPES:
+        if table not in tables:
+            raise ReportError(f"merge summary {path} has no tables.{table}")
+    return MergeSummary(Path(path), command, libraries, left,
+                        [read_merge_table(tables[table], path, table) for table in ARC_TYPES])
+
+
+def merge_summaries(build, corner: str, profiles: dict, cells: list) -> dict:
+    """Merge summary of each aged state, with its libraries read back for their command."""
+    build = Path(build)
+    summaries = {}
+    for state, profile in profiles.items():
+        path = merge_report_path(build, corner, state.removeprefix("aged_"))
+        if not path.is_file():
+            raise ReportError(f"merge summary {path} is missing, so run `hence-aged merge "
+                              f"--build {build} --corner {corner} --profile {profile.path}` "
+                              f"first")
+        summary = read_merge_summary(path, corner, state, cells)
+
+        # Read the libraries from this build's lib/, because the summary gives their
+        # paths from the folder the merge ran in
+        libraries = {kind: build / "lib" / name for kind, name in summary.libraries.items()}
+        for kind, library in libraries.items():
+            written = library_command(library)
+            if written != summary.command:
+                raise ReportError(f"{kind} library {library} was written by `{written}`, "
+                                  f"not by `{summary.command}` of merge summary {path}")
+        summaries[state] = dataclasses.replace(summary, libraries=libraries)
+    return summaries
+
+
 # -- Stress -------------------------------------------------------------------
 
 @dataclass
@@ -840,6 +1011,7 @@ class Inputs:
     fresh:         dict
     ageing:        dict
     ranges:        dict
+    merges:        dict
     stress:        dict
     reference_csv: Path
     errors:        pd.DataFrame
@@ -1030,15 +1202,49 @@ def paper_paragraph(inputs: Inputs) -> list:
     return lines
 
 
+def merge_section(summaries: dict) -> list:
+    lines = ["## 4 Late and early libraries", "",
+             "The merge writes two libraries from the fresh library and each aged one. The late "
+             "library holds, entry by entry, the larger of the fresh and the aged value, and in "
+             "a default timing group the slowest side state. The early library holds the "
+             "smaller value, and in a default group the fastest side state.", "",
+             "A late entry counts as fresh where the fresh value is strictly the larger, and an "
+             "early entry counts as aged where the aged value is strictly the smaller. Entries "
+             "equal in both states count in neither share and have columns of their own. The "
+             "largest gap is the greatest late entry less its early entry."]
+    for number, (state, summary) in enumerate(summaries.items(), start=1):
+        lines += ["", f"### 4.{number} {state}", "",
+                  f"The figures below are read from `{summary.path}`. Merge run "
+                  f"`{summary.command}` made them together with the late library "
+                  f"`{summary.libraries['late']}` and the early library "
+                  f"`{summary.libraries['early']}`.", ""]
+        lines += markdown_table(
+            ["Arc type", "Entries", "Late from fresh, %", "Late equal", "Early from aged, %",
+             "Early equal", "Largest gap, ps", "Where"],
+            [(row.table, row.entries, f"{row.late_fresh_pct:.1f}", row.late_equal,
+              f"{row.early_aged_pct:.1f}", row.early_equal, f"{row.gap_ps:.2f}", row.where)
+             for row in summary.tables], right={1, 2, 3, 4, 5, 6})
+        lines.append("")
+        if summary.left_out:
+            lines += ["The merge left the cells and groups below out of both merged "
+                      "libraries, because one of the two states lacks them. The report lists "
+                      "them with the merge's reason and goes on. Their entries are in neither "
+                      "share nor the largest gap.", ""]
+            lines += markdown_table(["Left out", "Reason"], summary.left_out)
+        else:
+            lines.append("The merge left no cell or group out of the merged libraries.")
+    return lines
+
+
 def stress_section(inputs: Inputs) -> list:
-    lines = ["## 4 Stress", "",
+    lines = ["## 5 Stress", "",
              "Each PMOS is listed with its gate net, whether its source is at VDD in the kit "
              "netlist, its duty cycle, its threshold shift and its stress margin. The margin is "
              "the smallest distance of the stress rule from its half-supply threshold, positive "
              "where that vector stresses the device."]
     number = 0
     for number, (state, placed) in enumerate(inputs.stress.items(), start=1):
-        lines += ["", f"### 4.{number} {state}", "",
+        lines += ["", f"### 5.{number} {state}", "",
                   f"The PMOS under profile {inputs.profiles[state].name} are listed below.", ""]
         lines += markdown_table(
             ["Cell", "PMOS", "Gate", "Source at VDD", "Duty cycle", "Shift, mV", "Margin, mV"],
@@ -1048,7 +1254,7 @@ def stress_section(inputs: Inputs) -> list:
 
     least, devices = smallest_margin([row for placed in inputs.stress.values()
                                       for row, _ in placed])
-    lines += ["", f"### 4.{number + 1} Smallest margin", "",
+    lines += ["", f"### 5.{number + 1} Smallest margin", "",
               f"The smallest stress margin of corner {inputs.corner}, the least |margin| over "
               f"every PMOS of every cell, is {least:.1f} mV. The PMOS that have it are listed "
               f"below.", ""]
@@ -1056,13 +1262,13 @@ def stress_section(inputs: Inputs) -> list:
                             [(row.cell, row.device, row.gate, f"{row.margin_mv:.1f}")
                              for row in devices], right={3})
 
-    lines += ["", f"### 4.{number + 2} Stack position of {PAPER_CELL}", ""]
+    lines += ["", f"### 5.{number + 2} Stack position of {PAPER_CELL}", ""]
     return lines + paper_paragraph(inputs)
 
 
 def signoff_section(inputs: Inputs) -> list:
     signoff = inputs.signoff
-    lines = ["## 5 Sign-off", "",
+    lines = ["## 6 Sign-off", "",
              f"Sign-off run {signoff.name} gives the verdict {signoff.verdict}. The verdict "
              f"covers every corner of the sign-off configuration, not corner {inputs.corner} "
              f"alone. The status of each check is given below.", ""]
@@ -1070,7 +1276,7 @@ def signoff_section(inputs: Inputs) -> list:
 
 
 def caveats_section() -> list:
-    return ["## 6 Caveats", "",
+    return ["## 7 Caveats", "",
             f"The shift follows dVth = b (alpha t)^n with b = {nbti.COEFFICIENT_B * 1e3:g} mV "
             f"s^-1/6 and n = {nbti.EXPONENT_N:g}. Both constants come from a fit to a predictive "
             f"technology model in {PAPER}, Section 3, and not from SG13G2 data.", "",
@@ -1092,8 +1298,8 @@ def document(inputs: Inputs, command: str, run: list, figure: str) -> str:
              f"{_states_text(inputs.profiles)}")
     lines = _heading(title, command, run)
     for section in (build_section(inputs), kit_error_section(inputs, figure),
-                    ageing_section(inputs), stress_section(inputs), signoff_section(inputs),
-                    caveats_section()):
+                    ageing_section(inputs), merge_section(inputs.merges), stress_section(inputs),
+                    signoff_section(inputs), caveats_section()):
         lines += [""] + section
     return "\n".join(lines) + "\n"
 
@@ -1186,9 +1392,10 @@ def gather(build, signoff, corner: str) -> Inputs | FailedCorner:
                                        excused_of["fresh"] | excused_of[state], ARC_TYPES)
         ranges[state] = ageing_ranges(ageing[state][0])
         placed[state] = stress_positions(read_stress(build / "stress" / f"{library}.csv"))
+    merges = merge_summaries(build, corner, profiles, cells)
 
-    return Inputs(corner, command, cells, profiles, path, data, fresh, ageing, ranges, placed,
-                  reference_csv, errors, medians, kit_medians, signoff_data)
+    return Inputs(corner, command, cells, profiles, path, data, fresh, ageing, ranges, merges,
+                  placed, reference_csv, errors, medians, kit_medians, signoff_data)
 
 
 @dataclass

@@ -216,6 +216,14 @@ def test_two_profiles_share_one_grid(tmp_path, monkeypatch):
                                    "sg13g2_nor3_1").read_text())
     assert fresh["stress"] == []
 
+    # default groups keep the fastest side state on the grid of the slowest
+    assert fresh["arcs"] and all(arc["when"] is None for arc in fresh["arcs"])
+    for arc in fresh["arcs"]:
+        assert set(arc["fastest"]) == set(arc["tables"])
+        for name, table in arc["fastest"].items():
+            slowest = arc["tables"][name]
+            assert (table["index_1"], table["index_2"]) == (slowest["index_1"], slowest["index_2"])
+
 
 def test_profile_named_twice_refused(tmp_path):
     profile = load_profile(ROOT / "profiles" / "10y_uniform.toml")

@@ -116,7 +116,7 @@ def test_library_without_cell_fall_fails(tmp_path):
 
 def test_garbled_capacitance_fails(tmp_path):
     with pytest.raises(ChainError,
-                       match=r"pin A rise_capacitance as '3\.744ff', which is not a number"):
+                       match=r"pin A rise_capacitance '3\.744ff' is not a number"):
         check_chain(CASES / "garbled_capacitance.lib", tmp_path / "none.sp", CORNER, tmp_path)
 
 

@@ -9,7 +9,7 @@ import re
 import pytest
 
 from hence_aged import kit
-from hence_aged.characterize import (ENERGY_BOUNDS, CharacterizationError, SideState,
+from hence_aged.characterize import (DELAY_BOUND, ENERGY_BOUNDS, CharacterizationError, SideState,
                                      count_side_states, deck_text, drive_class, grid_groups_of,
                                      internal_energy, output_edge, pin_power_groups_of,
                                      pin_power_sides, power_sides, quiet_sides, runs_by_edge,
@@ -149,6 +149,41 @@ def test_default_group_takes_the_slowest_state_in_both_orders():
         tables = fill(grid, delays, slews)
         assert tables["fresh/A1->Y:default/cell_rise"] == 0.3
         assert tables["fresh/A1->Y:default/rise_transition"] == 0.6
+
+
+def test_default_group_keeps_the_fastest_state_in_both_orders():
+    grid = a221oi_a1_grid()
+    for delays, slews in (([0.1, 0.2, 0.3], [0.6, 0.5, 0.4]), ([0.3, 0.2, 0.1], [0.4, 0.5, 0.6])):
+        tables = fill(grid, delays, slews)
+        assert tables["fresh/A1->Y:default/cell_rise fastest"] == 0.1
+        assert tables["fresh/A1->Y:default/rise_transition fastest"] == 0.4
+    fastest = [name for name in tables if name.endswith(" fastest")]
+    assert all("/A1->Y:default/" in name for name in fastest) and len(fastest) == 2
+
+
+def test_fastest_state_follows_crossing_side_states():
+    # One side state is faster at the small load and another at the large one
+    grid = a221oi_a1_grid()
+    small, large = (0.1, 0.001), (0.1, 0.3)
+    delays = {small: [0.05, 0.07, 0.09], large: [0.9, 0.8, 0.7]}
+    for index, side in enumerate(grid.sides):
+        grid.results[("fresh", side)] = {
+            point: {"delay": values[index], "transition": 2 * values[index], "charge": 0.0,
+                    "energy": 0.0}
+            for point, values in delays.items()}
+    for point, fastest, slowest in ((small, 0.05, 0.09), (large, 0.7, 0.9)):
+        tables = grid.tables_at(point)
+        assert tables["fresh/A1->Y:default/cell_rise fastest"] == fastest
+        assert tables["fresh/A1->Y:default/rise_transition fastest"] == 2 * fastest
+        assert tables["fresh/A1->Y:default/cell_rise"] == slowest
+
+
+def test_fastest_tables_join_the_refinement():
+    grid = a221oi_a1_grid()
+    bounds = grid.refinement.bounds
+    assert bounds["fresh/A1->Y:default/cell_rise fastest"] is DELAY_BOUND
+    assert bounds["fresh/A1->Y:default/rise_transition fastest"] is DELAY_BOUND
+    assert not [name for name in bounds if name.endswith(" fastest") and ":default/" not in name]
 
 
 def test_when_group_takes_its_own_state():

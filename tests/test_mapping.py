@@ -112,7 +112,7 @@ def test_garbled_liberty_fails(tmp_path):
     path = written(tmp_path, SAMPLE)
     text = path.read_text()
     path.write_text(text[:len(text) // 2])
-    with pytest.raises(MappingError, match="cannot parse Liberty"):
+    with pytest.raises(MappingError, match=r"sample\.lib cannot be parsed"):
         mapping.map_design(path, tmp_path / "map")
 
 

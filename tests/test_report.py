@@ -5,6 +5,8 @@
 
 import datetime
 import json
+import math
+import re
 import shutil
 import statistics
 from pathlib import Path
@@ -36,8 +38,8 @@ FAST_AGED   = "sg13g2_stdcell_fast_1p65V_m40C_aged_10y_uniform"
 REFERENCE   = SIGNOFF / "models" / f"reference.{FRESH}.csv"
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
-SECTIONS      = ["## 1 Build", "## 2 Kit median error", "## 3 Ageing", "## 4 Stress",
-                 "## 5 Sign-off", "## 6 Caveats"]
+SECTIONS      = ["## 1 Build", "## 2 Kit median error", "## 3 Ageing",
+                 "## 4 Late and early libraries", "## 5 Stress", "## 6 Sign-off", "## 7 Caveats"]
 
 SLEWS = [0.0186, 0.0966]
 LOADS = [0.001, 0.008181]
@@ -400,6 +402,263 @@ def test_report_refuses_a_miss_of_no_listed_cell(tmp_path):
         report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
 
 
+# -- Late and early libraries -------------------------------------------------
+
+HAND_CELLS    = ["sg13g2_inv_1", "sg13g2_a221oi_1"]
+MERGE_SUMMARY = BUILD / "report" / f"merge_{TYP}_10y_uniform.json"
+MERGE_COMMAND = (f"hence-aged merge --build tests/cases/report/hand_build --corner {TYP} "
+                 f"--profile profiles/10y_uniform.toml")
+LATE          = f"sg13g2_stdcell_{TYP}_late_10y_uniform"
+EARLY         = f"sg13g2_stdcell_{TYP}_early_10y_uniform"
+NOR3_WHERE    = "sg13g2_nor3_1 A->Y:default cell_rise at slew 2.5074 ns load 0.3 pF"
+
+
+def hand_summary(state: str = "aged_10y_uniform") -> dict:
+    data = json.loads(MERGE_SUMMARY.read_text())
+    profile = state.removeprefix("aged_")
+    data["profile"] = state
+    data["inputs"]["aged"] = f"lib/sg13g2_stdcell_{TYP}_{state}.lib"
+    data["libraries"] = {kind: f"lib/sg13g2_stdcell_{TYP}_{kind}_{profile}.lib"
+                         for kind in ("late", "early")}
+    return data
+
+
+def summary_file(tmp_path, data, state: str = "aged_10y_uniform") -> Path:
+    path = tmp_path / f"merge_{TYP}_{state.removeprefix('aged_')}.json"
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def read_hand_summary(tmp_path, data, state: str = "aged_10y_uniform"):
+    return report.read_merge_summary(summary_file(tmp_path, data, state), TYP, state, HAND_CELLS)
+
+
+def test_merge_section_by_hand(tmp_path):
+    data = hand_summary()
+    data["tables"]["cell_rise"] = {"entries": 548, "late_fresh": 16, "late_equal": 0,
+                                   "early_aged": 491, "early_equal": 3,
+                                   "largest_gap": 0.6068310000000001, "where": NOR3_WHERE}
+    summary = read_hand_summary(tmp_path, data)
+    rise = summary.tables[0]
+
+    # 16 / 548 = 2.92 % and 491 / 548 = 89.60 %
+    assert rise.late_fresh_pct == pytest.approx(2.9197, abs=1e-4)
+    assert rise.early_aged_pct == pytest.approx(89.5985, abs=1e-4)
+    lines = report.merge_section({"aged_10y_uniform": summary})
+    text = "\n".join(lines)
+    assert lines[0] == "## 4 Late and early libraries"
+    assert "### 4.1 aged_10y_uniform" in lines
+    assert f"Merge run `{MERGE_COMMAND}` made them" in text
+    assert f"the late library `{LATE}.lib` and the early library `{EARLY}.lib`" in text
+    rows = table_rows(text)
+    assert rows[0] == ("Arc type Entries Late from fresh, % Late equal Early from aged, % "
+                       "Early equal Largest gap, ps Where")
+    assert f"cell_rise 548 2.9 0 89.6 3 606.83 {NOR3_WHERE}" in rows
+    assert ("cell_fall 8 25.0 6 25.0 6 8.90 sg13g2_a221oi_1 A1->Y:default cell_fall at slew "
+            "0.0966 ns load 0.008181 pF") in rows
+    assert "The merge left no cell or group out of the merged libraries." in text
+
+
+@pytest.mark.parametrize("late_fresh, early_aged, late_pct, early_pct", [
+    (0, 8, "0.0", "100.0"),
+    (8, 0, "100.0", "0.0"),
+], ids=["none from fresh", "all from fresh"])
+def test_merge_shares_at_none_and_all(tmp_path, late_fresh, early_aged, late_pct, early_pct):
+    data = hand_summary()
+    data["tables"]["cell_fall"].update(late_fresh=late_fresh, late_equal=0,
+                                       early_aged=early_aged, early_equal=0)
+    summary = read_hand_summary(tmp_path, data)
+    rows = table_rows("\n".join(report.merge_section({"aged_10y_uniform": summary})))
+    assert any(row.startswith(f"cell_fall 8 {late_pct} 0 {early_pct} 0 8.90 ") for row in rows)
+
+
+def test_merge_section_has_a_table_for_each_aged_state(tmp_path):
+    summaries = {}
+    for state in ("aged_10y_uniform", "aged_10y_skewed"):
+        folder = tmp_path / state
+        folder.mkdir()
+        summaries[state] = read_hand_summary(folder, hand_summary(state), state)
+    lines = report.merge_section(summaries)
+    assert "### 4.1 aged_10y_uniform" in lines
+    assert "### 4.2 aged_10y_skewed" in lines
+    text = "\n".join(lines)
+    assert f"`sg13g2_stdcell_{TYP}_early_10y_skewed.lib`" in text
+    assert len([row for row in table_rows(text) if row.startswith("Arc type ")]) == 2
+
+
+@pytest.mark.parametrize("counts", [
+    {"late_fresh": 5, "late_equal": 3},
+    {"early_aged": 3, "early_equal": 5},
+    {"late_fresh": 8, "late_equal": 0, "early_aged": 0, "early_equal": 8},
+], ids=["late at entries", "early at entries", "single counts at entries"])
+def test_merge_counts_up_to_entries_are_read(tmp_path, counts):
+    data = hand_summary()
+    data["tables"]["cell_fall"].update(counts)
+    summary = read_hand_summary(tmp_path, data)
+    for name, value in counts.items():
+        assert getattr(summary.tables[1], name) == value
+
+
+@pytest.mark.parametrize("counts, message", [
+    ({"late_fresh": 9, "late_equal": 0}, "tables.cell_fall.late_fresh 9, above the 8 entries"),
+    ({"late_fresh": 0, "late_equal": 9}, "tables.cell_fall.late_equal 9, above the 8 entries"),
+    ({"early_aged": 9, "early_equal": 0}, "tables.cell_fall.early_aged 9, above the 8 entries"),
+    ({"early_aged": 0, "early_equal": 9}, "tables.cell_fall.early_equal 9, above the 8 entries"),
+    ({"late_fresh": 5, "late_equal": 4},
+     "tables.cell_fall.late_fresh 5 and tables.cell_fall.late_equal 4, together above the "
+     "8 entries"),
+    ({"early_aged": 4, "early_equal": 5},
+     "tables.cell_fall.early_aged 4 and tables.cell_fall.early_equal 5, together above the "
+     "8 entries"),
+], ids=["late_fresh", "late_equal", "early_aged", "early_equal", "late pair", "early pair"])
+def test_merge_counts_just_above_entries_are_refused(tmp_path, counts, message):
+    data = hand_summary()
+    data["tables"]["cell_fall"].update(counts)
+    with pytest.raises(ReportError, match=rf"merge summary .*merge_{TYP}_10y_uniform.json "
+                                          rf"gives {message}"):
+        read_hand_summary(tmp_path, data)
+
+
+def set_in(keys: tuple, value):
+    def garble(data):
+        *path, last = keys
+        place = data
+        for key in path:
+            place = place[key]
+        place[last] = value
+        return data
+    return garble
+
+
+def drop(keys: tuple):
+    def garble(data):
+        *path, last = keys
+        place = data
+        for key in path:
+            place = place[key]
+        del place[last]
+        return data
+    return garble
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda data: '{"corner": "typ_1p20V_25C",', "is not valid JSON"),
+    (lambda data: json.dumps([data]), "holds list, not a table"),
+    (drop(("command",)), "has no command"),
+    (drop(("left_out",)), "has no left_out"),
+    (drop(("tables", "fall_transition")), "has no tables.fall_transition"),
+    (drop(("tables", "cell_fall", "early_equal")), "has no tables.cell_fall.early_equal"),
+    (drop(("tables", "cell_rise", "where")), "has no tables.cell_rise.where"),
+    (drop(("libraries", "early")), "has no libraries.early"),
+    (set_in(("tables", "cell_rise", "late_fresh"), "16"),
+     "gives tables.cell_rise.late_fresh '16', not a whole number of entries"),
+    (set_in(("tables", "cell_rise", "early_aged"), 1.5),
+     "gives tables.cell_rise.early_aged 1.5, not a whole number of entries"),
+    (set_in(("tables", "cell_rise", "late_equal"), True),
+     "gives tables.cell_rise.late_equal True, not a whole number of entries"),
+    (set_in(("tables", "cell_rise", "early_equal"), -1),
+     "gives tables.cell_rise.early_equal -1, not a whole number of entries"),
+    (set_in(("tables", "rise_transition", "entries"), 0),
+     "gives tables.rise_transition.entries 0, so no share can be taken"),
+    (set_in(("tables", "cell_rise", "largest_gap"), "n/a"),
+     "gives tables.cell_rise.largest_gap 'n/a', not a number"),
+    (set_in(("tables", "cell_rise", "largest_gap"), math.nan),
+     "gives tables.cell_rise.largest_gap nan, not a number"),
+    (set_in(("tables", "cell_rise", "largest_gap"), -0.001),
+     "gives tables.cell_rise.largest_gap -0.001, below zero"),
+    (set_in(("tables", "cell_fall", "where"), ""),
+     "gives tables.cell_fall.where '', not the place of the gap"),
+    (set_in(("tables", "cell_fall"), [8, 2]), "gives tables.cell_fall as list, not a table"),
+    (set_in(("tables", "cell_rse"), {}), "gives tables.cell_rse, which is no arc type"),
+    (set_in(("tables",), []), "gives tables as list, not a table"),
+    (set_in(("corner",), FAST), f"gives corner '{FAST}', not {TYP} of the build"),
+    (set_in(("profile",), "aged_10y_skewed"),
+     "gives profile 'aged_10y_skewed', not aged_10y_uniform of the build"),
+    (set_in(("command",), "hence-aged build --corner typ_1p20V_25C"),
+     "gives command 'hence-aged build --corner typ_1p20V_25C', not a hence-aged merge command"),
+    (set_in(("inputs", "aged"), "lib/sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed.lib"),
+     "gives inputs.aged lib/sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed.lib, not "
+     "sg13g2_stdcell_typ_1p20V_25C_aged_10y_uniform.lib of this build"),
+    (set_in(("libraries", "late"), f"lib/{EARLY}.lib"),
+     f"gives libraries.late lib/{EARLY}.lib, not {LATE}.lib of this build"),
+    (set_in(("left_out",), "sg13g2_inv_1: left out, bound missed"),
+     "gives left_out as 'sg13g2_inv_1: left out, bound missed', not a list of texts"),
+    (set_in(("left_out",), ["sg13g2_nand2_1: left out, bound missed"]),
+     "left_out: miss 'sg13g2_nand2_1: left out, bound missed' names no cell of the build"),
+    (set_in(("left_out",), ["sg13g2_inv_1 A->Y:default: skipped"]),
+     "left_out: miss 'sg13g2_inv_1 A->Y:default: skipped' does not say what is left out"),
+], ids=["not JSON", "not a table", "no command", "no left_out", "no table", "no count",
+        "no where", "no early library", "count as text", "count as fraction", "count as true",
+        "negative count", "no entries", "gap as text", "gap not a number", "negative gap",
+        "empty where", "table as list", "unknown table", "tables as list", "other corner",
+        "other profile", "other command", "other aged input", "other late library",
+        "left_out as text", "left out of no cell", "left out without reason"])
+def test_garbled_merge_summary_is_refused(tmp_path, garble, message):
+    with pytest.raises(ReportError, match=rf"merge summary .*merge_{TYP}_10y_uniform.json:? "
+                                          rf"{re.escape(message)}"):
+        read_hand_summary(tmp_path, garble(hand_summary()))
+
+
+def test_merge_left_out_is_listed_with_its_reason(tmp_path):
+    data = hand_summary()
+    data["left_out"] = ["sg13g2_a221oi_1: left out, aged_10y_uniform: ngspice ended with code 1",
+                        "sg13g2_inv_1 A->Y:default: left out, not in the fresh library",
+                        "sg13g2_inv_1 power:A->Y:default: left out, aged_10y_uniform: bound "
+                        "missed"]
+    build = copied(tmp_path, BUILD)
+    (build / "report" / MERGE_SUMMARY.name).write_text(json.dumps(data))
+    markdown, _ = report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command",
+                                      folder=ROOT)
+    section = markdown.read_text().split("## 4 Late")[1].split("## 5 Stress")[0]
+    assert "The report lists them with the merge's reason and goes on." in section
+    assert "Their entries are in neither share nor the largest gap." in section
+    assert "left no cell or group out" not in section
+    rows = table_rows(section)
+    assert rows[rows.index("Left out Reason") + 2:] == [
+        "sg13g2_a221oi_1 aged_10y_uniform: ngspice ended with code 1",
+        "sg13g2_inv_1 A->Y:default not in the fresh library",
+        "sg13g2_inv_1 power:A->Y:default aged_10y_uniform: bound missed"]
+
+
+def test_report_refuses_missing_merge_summary(tmp_path):
+    build = copied(tmp_path, BUILD)
+    (build / "report" / MERGE_SUMMARY.name).unlink()
+    with pytest.raises(ReportError, match=rf"merge summary .*{MERGE_SUMMARY.name} is missing, "
+                                          rf"so run `hence-aged merge --build .*hand_build "
+                                          rf"--corner {TYP} --profile "
+                                          rf"profiles/10y_uniform.toml` first"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+    assert not (tmp_path / "reports" / f"{TYP}.md").exists()
+
+
+def test_report_refuses_garbled_merge_summary(tmp_path):
+    build = copied(tmp_path, BUILD)
+    data = hand_summary()
+    del data["tables"]["rise_transition"]["late_equal"]
+    (build / "report" / MERGE_SUMMARY.name).write_text(json.dumps(data))
+    with pytest.raises(ReportError, match=rf"merge summary .*{MERGE_SUMMARY.name} has no "
+                                          rf"tables.rise_transition.late_equal"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_report_refuses_missing_merged_library(tmp_path):
+    build = copied(tmp_path, BUILD)
+    (build / "lib" / f"{EARLY}.lib").unlink()
+    with pytest.raises(ReportError, match=rf"library .*{EARLY}.lib is missing"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
+def test_report_refuses_merged_library_of_another_merge_run(tmp_path):
+    build = copied(tmp_path, BUILD)
+    path = build / "lib" / f"{LATE}.lib"
+    other = MERGE_COMMAND.replace("10y_uniform", "10y_skewed")
+    path.write_text(path.read_text().replace(MERGE_COMMAND, other))
+    with pytest.raises(ReportError, match=rf"late library .*{LATE}.lib was written by "
+                                          rf"`{re.escape(other)}`, not by "
+                                          rf"`{re.escape(MERGE_COMMAND)}` of merge summary"):
+        report.write_report(build, SIGNOFF, tmp_path / "reports", "hand command", folder=ROOT)
+
+
 # -- Supply positions ---------------------------------------------------------
 
 def test_supply_positions_nor3():
@@ -569,6 +828,16 @@ def test_report_of_hand_build(tmp_path):
     assert "which matches arrangement (a)" in text
     assert "which agrees with the paper's ordering" in text
     assert "aged_10y_uniform `profiles/10y_uniform.toml` 10 0.5 none" in rows
+
+    # cell_fall of inv_1 and a221oi_1 is fresh-larger at 2 of 8 entries and equal at 6
+    assert ("cell_fall 8 25.0 6 25.0 6 8.90 sg13g2_a221oi_1 A1->Y:default cell_fall at slew "
+            "0.0966 ns load 0.008181 pF") in rows
+    assert ("rise_transition 8 0.0 8 0.0 8 6.10 sg13g2_a221oi_1 A1->Y:default rise_transition "
+            "at slew 0.0966 ns load 0.008181 pF") in rows
+    assert (f"Merge run `{MERGE_COMMAND}` made them together with the late library "
+            f"`{BUILD / 'lib' / LATE}.lib` and the early library "
+            f"`{BUILD / 'lib' / EARLY}.lib`.") in text
+    assert "The merge left no cell or group out of the merged libraries." in text
 
 
 def test_report_refuses_missing_signoff_report(tmp_path):
@@ -808,6 +1077,9 @@ def test_cli_report_all_corners_writes_both(tmp_path, capsys, monkeypatch):
         assert f"`hence-aged build --corner {corner} --profile" in text
         assert f"--corner all`" in text
         assert f"![Kit error per arc type]({corner}_kit_error.png)" in text
+        assert (f"Merge run `hence-aged merge --build tests/cases/report/two_corners --corner "
+                f"{corner} --profile profiles/10y_uniform.toml`") in text
+        assert f"`{TWO_BUILD / 'lib'}/sg13g2_stdcell_{corner}_late_10y_uniform.lib`" in text
 
 
 def test_report_of_one_named_corner(tmp_path):
@@ -902,7 +1174,7 @@ def test_report_verdict_lines(tmp_path):
         text = item.paths[0].read_text()
         assert (f"Sign-off run corners gives the verdict FAIL. The verdict covers every corner "
                 f"of the sign-off configuration, not corner {item.corner} alone.") in text
-        section = text.split("## 5 Sign-off")[1].split("## 6 Caveats")[0]
+        section = text.split("## 6 Sign-off")[1].split("## 7 Caveats")[0]
         rows = table_rows(section)
         assert rows[0] == "Check Status"
         assert rows[2:] == ["lock pass", "arcs fail", "reference pass", "spec n/a"]

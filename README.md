@@ -13,12 +13,14 @@ Two commands do all set-up. Both create the virtual environment `.venv` and inst
 | Command        | What it does |
 |----------------|--------------|
 | `make library` | Builds fresh and aged Liberty for the eight cells at typ_1p20V_25C under the embedded default profile `profiles/10y_uniform.toml` |
-| `make check`   | Builds the CI sample, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
+| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
 
 `make check` is what `.ci/run` calls. `JOBS=N` sets the number of worker processes, one per
-core by default. On the CI sample, `make checks` runs the power and capacitance checks,
-`make reference` the aged reference check and `make chain` the inverter chain check of
-Section 3.
+core by default. On the CI sample, `make merge` writes the late and early libraries,
+`make readers` reads them with Yosys and OpenSTA, `make checks` runs the power and
+capacitance checks, `make reference` the aged reference check and `make chain` the inverter
+chain check of Section 3. `make sample-report` writes `reports/sample/<corner>.md` after
+`signoff run signoff/sample.toml`.
 
 The eight cells at every kit corner, and at typ_1p20V_25C under both profiles of `profiles/`,
 have targets of their own, which CI does not run. The following table lists them.
@@ -28,11 +30,13 @@ have targets of their own, which CI does not run. The following table lists them
 | `make corners`         | Builds the eight cells at the six kit corners in turn into `build/corners`, fresh and aged under the default profile |
 | `make corners-checks`  | Runs the power and capacitance checks on the twelve libraries of `build/corners` |
 | `make corners-signoff` | Builds, checks and runs `signoff run signoff/library.toml` |
-| `make corners-report`  | Writes `reports/<corner>.md` and its histograms for each corner from the build and the sign-off |
+| `make corners-merge`   | Writes the late and early libraries of each corner in `build/corners` and reads them with Yosys and OpenSTA |
+| `make corners-report`  | Merges, then writes `reports/<corner>.md` and its histograms for each corner from the build and the sign-off |
 | `make typ`             | Builds the fresh library and one aged library per profile into `build/typ`, on one shared grid |
 | `make typ-checks`      | Runs the power and capacitance checks on the three libraries of `build/typ` |
 | `make typ-signoff`     | Builds, checks and runs `signoff run signoff/typ.toml` |
-| `make typ-report`      | Writes `reports/typ_1p20V_25C_profiles.md` and its histograms from that build and sign-off |
+| `make typ-merge`       | Writes the late and early libraries of each profile in `build/typ` and reads them with Yosys and OpenSTA |
+| `make typ-report`      | Merges, then writes `reports/typ_1p20V_25C_profiles.md` and its histograms from that build and sign-off |
 | `make typ-samples`     | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
 | `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench` and writes `reports/benchmark.md` |
 
@@ -52,6 +56,7 @@ with status 1.
 | Path | Contents |
 |------|----------|
 | `DIR/lib/sg13g2_stdcell_<corner>_<state>.lib` | Liberty per state, `fresh` and `aged_<profile>` |
+| `DIR/data/<library>/<cell>.json` | stored record of each cell and state, with the fastest side state of every default group |
 | `build/netlists/<library>/<cell>.sp` | fresh copy and aged copy of each subcircuit |
 | `DIR/stress/<library>.csv` | duty cycle, shift and stress margin of every PMOS, aged libraries only |
 | `DIR/grid/<corner>/<cell>.json` | refined index grid, the starting grid of later builds |
@@ -70,12 +75,36 @@ other cells. It exists for the planted-fault rebuilds. The library it writes say
 comment that its grid was taken from a stored build and its centres were not checked, and the
 build report gives the same mode.
 
+`hence-aged merge --build DIR --corner C --profile P` writes the late and early libraries
+of one corner and profile from the fresh and aged libraries of the build and its stored
+records. The worst delay of an entry can fall in either state, so one timing run with the late
+library read `-max` and the early one `-min` covers the whole life of the part. The rules are
+given in the following table.
+
+| Group | Late | Early |
+|-------|------|-------|
+| cell_rise, cell_fall, rise_transition, fall_transition of a when group | larger of fresh and aged, entry by entry | smaller, entry by entry |
+| The same tables of a default group | larger of the slowest side state of each | smaller of the fastest side state of each |
+| Pin capacitance and its ranges | larger | smaller |
+| Internal power and leakage | larger | larger |
+
+The build keeps the fastest side state of every default group in its stored records for this,
+on the grid of the slowest and checked against the same bound. A cell or arc missing from one
+state is left out of both merged libraries and listed with its reason. An input without
+sg13g2_inv_1 or sg13g2_nand2_1, which Yosys needs to map, or a shared arc whose grids differ
+stops the merge, and nothing is written. Each merged library is named after its file,
+`sg13g2_stdcell_<corner>_late_<profile>.lib` and `..._early_<profile>.lib`, because OpenSTA
+warns when two libraries of one run share a name. The merge writes its counts per arc type to
+`DIR/report/merge_<corner>_<profile>.json`. `hence-aged readers` maps designs/compare4.v onto
+each late library with Yosys and links it in OpenSTA with the late library read `-max` and the
+early one `-min`, and fails on any error or warning. signoff judges no merged library, because
+none is a model of one netlist.
+
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
 `profiles/10y_skewed.toml` at typ_1p20V_25C and at slow_1p08V_125C and fast_1p65V_m40C, the
-corners of the lowest and the highest supply, built into `build/sample`. Its six libraries are
-committed in `libraries/sample/` by `make samples` and signoff checks them against each CI
-build. The
-eight-cell libraries in `libraries/` come from `make typ-samples`, and `make typ-signoff`
+corners of the lowest and the highest supply, built into `build/sample`. Its six libraries and
+their six late and early libraries are committed in `libraries/sample/` by `make samples`, and
+signoff checks them against each CI build. The eight-cell libraries in `libraries/` come from `make typ-samples`, and `make typ-signoff`
 checks them against its build.
 
 ## 3 Sign-off
@@ -98,10 +127,11 @@ netlist with the hand-calculated shifts set as the PSP parameter delvto. `hence-
 ngspice against the sum of the library's table delays, which shows that the written pin
 capacitance serves timing.
 
-`tests/faults/` holds four patches, each a deliberate test bug. Three are the `[[fault]]`
+`tests/faults/` holds five patches, each a deliberate test bug. Three are the `[[fault]]`
 entries of `signoff/sample.toml`, which rebuild one aged cell and must make the reference check
-report a named arc. The fourth, `no_second_alter.patch`, is applied to a copy by
-`tests/test_reference.py` and must make the reference check fail on its printed delvto.
+report a named arc. `no_second_alter.patch` is applied to a copy by `tests/test_reference.py`
+and must make the reference check fail on its printed delvto. `merge_min_max_swapped.patch` is
+applied to a copy by `tests/test_merge.py` and must make the merge rule tests fail.
 
 ## 4 Tools and packages
 

@@ -10,9 +10,9 @@ reads real ones. Each folder is listed below.
 
 | Folder          | Contents |
 |-----------------|----------|
-| `hand_build/`   | fresh and aged_10y_uniform libraries of sg13g2_inv_1 and sg13g2_a221oi_1 on 2x2 grids, their build report and stress CSV |
+| `hand_build/`   | fresh and aged_10y_uniform libraries of sg13g2_inv_1 and sg13g2_a221oi_1 on 2x2 grids, their build report and stress CSV, and a merge summary with its late and early libraries |
 | `hand_signoff/` | signoff report with one reference item and its kit median figure, and the reference CSV of the fresh library |
-| `two_corners/`  | the libraries of `hand_build/` at typ_1p20V_25C and again under the names of fast_1p65V_m40C, each corner with its own build report and stress CSV |
+| `two_corners/`  | the libraries of `hand_build/` at typ_1p20V_25C and again under the names of fast_1p65V_m40C, each corner with its own build report, stress CSV and merge summary |
 | `two_signoff/`  | signoff report covering both corners of `two_corners/`, with a failed check, and a reference CSV for each fresh library |
 | `kit_compare/`  | `hand_kit.lib`, which stands for the kit Liberty of every corner in these tests |
 | `kit_error/`    | reference CSVs with a garbled value, a missing column and an arc type without entries |
@@ -36,3 +36,12 @@ The ratios of the aged tables, the errors of the reference CSV and the kit entri
 numbers, so the least, mean, greatest and median values that the tests assert can be worked out
 by hand. Against the hand kit the aged entries are off by 0, 5, 8, 10, 15, 20 and 25 %, with a
 median of 10 % over 16 entries.
+
+## 5 Merge summaries
+
+Each merge summary names the merge command in the header of its late and early libraries.
+Those libraries hold only that header, because the report reads nothing else of them. The
+counts follow the hand libraries where the written tables decide them. Against the aged library
+the fresh one is strictly larger at 2 of the 8 cell_fall entries and equal at the other 6, and
+equal at every transition entry. The fastest side states and the largest gaps are made up, as
+no stored record lies beside the hand libraries.
