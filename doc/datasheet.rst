@@ -276,10 +276,12 @@ libraries passed 4332 comparisons, with the worst energy at 0.74 of 0.5 fJ
 
 ``make typ`` built the eight cells in three states on one grid (``hence-aged
 build --profile profiles/10y_uniform.toml profiles/10y_skewed.toml --out
-build/typ``, 602.7 s on 8 workers, no arc left out), and ``make typ-checks``
-and the sign-off of its three libraries, then configured in
-``signoff/library.toml`` and now in ``signoff/typ.toml``, ran on that build
-on 2026-12-20. ``reports/typ_1p20V_25C_profiles.md`` gives the kit error per
+build/typ``, 979.2 s on 6 workers, no arc left out) with the code of commit
+dd844c4, which keeps the fastest side state of every default group. Against
+the earlier build of 602.7 s on 8 workers, only sg13g2_xnor2_1 gained grid
+points, because its default groups join two side states whose fastest tables
+now take part in the refinement. ``make typ-checks``, ``make typ-merge`` and
+``signoff run signoff/typ.toml`` ran on that build on 2026-12-20. ``reports/typ_1p20V_25C_profiles.md`` gives the kit error per
 arc type with its histograms, the ageing of each cell and the duty cycle of
 each PMOS under both profiles. The following table gives the figures against
 their limits.
@@ -291,9 +293,9 @@ their limits.
    * - Figure
      - Limit
      - Measured
-   * - Kit median error, fresh, 13740 entries
+   * - Kit median error, fresh, 14148 entries
      - 25% (specification)
-     - 2.59%, SIGNOFF PASS
+     - 2.62%, SIGNOFF PASS
    * - signoff delays and slews, three states, grid and between points
      - 5% or 2 ps (specification)
      - 1056 of 1056 items, worst 0.76 of the limit
@@ -308,13 +310,13 @@ their limits.
      - 18 points, worst 0.170 fJ
    * - Pin capacitance against a transient run at an off-grid slew
      - 5% (specification)
-     - 126 figures, worst -0.55%
+     - 126 figures, worst -1.42%
    * - Pin capacitance against AC at the low rail
      - 40% (specification, screen)
      - 63 pins, ratios 0.726 to 0.946
-   * - Leakage of each cell's largest state against a second operating point
+   * - Leakage of every input state against a second operating point
      - 5% (specification)
-     - 24 cells, within 0.001%
+     - 228 states, worst 0.0012%
 
 5.3 CI sample
 -------------
@@ -439,7 +441,7 @@ part.
 The following table gives, for the CI sample under
 ``profiles/10y_skewed.toml``, the share of entries in which the late value is
 the fresh one and the largest gap between late and early. The figures come
-from ``make merge`` at commit MERGECOMMIT on the sample build whose libraries
+from ``make merge`` at commit dd844c4 on the sample build whose libraries
 are committed in ``libraries/sample/``.
 Every cell of the sample has one sensitising side state per default group, so
 the share of early entries taken from the aged state equals the late share

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner typ_1p20V_25C --profile profiles/10y_uniform.toml profiles/10y_skewed.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/typ` |
 | Sign-off    | `signoff run signoff/typ.toml`                                                                                                                                                                                                                    |
-| Commit      | `daca498ce3e5d3a6bf040faf568dc923c8e3c39e`                                                                                                                                                                                                        |
+| Commit      | `dd844c4b486146955d78f6e0ff81a8940433f1f6`                                                                                                                                                                                                        |
 | Report date | 2026-12-20                                                                                                                                                                                                                                        |
 
 ## 1 Build
 
-The build characterised 8 cells at corner typ_1p20V_25C in states fresh, aged_10y_uniform and aged_10y_skewed. It took 10.0 min of wall time.
+The build characterised 8 cells at corner typ_1p20V_25C in states fresh, aged_10y_uniform and aged_10y_skewed. It took 16.3 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -62,10 +62,10 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_mux2_1   | S->X:rise  | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:fall  | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S:power    | 8 slews, 0 rounds, done |
-| sg13g2_xnor2_1  | A->Y:rise  | 8x9, 0 rounds, done     |
-| sg13g2_xnor2_1  | A->Y:fall  | 8x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | A->Y:rise  | 8x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | A->Y:fall  | 10x12, 2 rounds, done   |
 | sg13g2_xnor2_1  | B->Y:rise  | 8x10, 1 rounds, done    |
-| sg13g2_xnor2_1  | B->Y:fall  | 9x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | B->Y:fall  | 11x10, 1 rounds, done   |
 | sg13g2_nand4_1  | A->Y:rise  | 8x10, 1 rounds, done    |
 | sg13g2_nand4_1  | A->Y:fall  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | B->Y:rise  | 8x9, 0 rounds, done     |
@@ -83,18 +83,21 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nand2_1  | B->Y:fall  | 8x10, 1 rounds, done    |
 
-Each stage of the build, from `build/typ/report/typ_1p20V_25C_aged_10y_uniform_aged_10y_skewed.json`, is listed below with its runs, its transients and its wall time.
+Each stage of the build, from `build/typ/report/typ_1p20V_25C_aged_10y_uniform_aged_10y_skewed.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
-| Stage               | Runs | Transients | Wall time, s |
-|---------------------|-----:|-----------:|-------------:|
-| stress              |   16 |        152 |          3.8 |
-| leakage             |   24 |          0 |          5.6 |
-| grid step 0         |  264 |      18240 |        350.8 |
-| centres step 1      |  264 |      14196 |        179.7 |
-| edges step 2        |  105 |        684 |         10.5 |
-| grid step 3         |  105 |       1242 |         17.3 |
-| centres step 4      |  105 |       2928 |         34.4 |
-| records and Liberty |    0 |          0 |          0.5 |
+| Stage               | Runs | Transients | Wall time, s | CPU time, s |
+|---------------------|-----:|-----------:|-------------:|------------:|
+| stress              |    8 |         76 |          1.6 |         1.5 |
+| leakage             |   16 |          0 |          3.4 |         3.3 |
+| grid step 0         |  264 |      18240 |        531.1 |      3119.3 |
+| centres step 1      |  264 |      14196 |        320.1 |      1848.0 |
+| edges step 2        |  111 |        840 |         18.2 |       107.3 |
+| grid step 3         |  111 |       1446 |         30.4 |       179.1 |
+| centres step 4      |  111 |       3480 |         69.6 |       407.9 |
+| edges step 5        |    6 |          6 |          0.5 |         2.3 |
+| grid step 6         |    6 |         42 |          0.9 |         4.5 |
+| centres step 7      |    6 |        108 |          2.8 |        11.0 |
+| records and Liberty |    0 |          0 |          0.5 |         0.0 |
 
 No arc or cell was left out of any library.
 
@@ -102,32 +105,31 @@ No arc or cell was left out of any library.
 
 ### 2.1 Median per state
 
-The median of |state - kit| / kit is given below for each state. Signoff's figure covers every entry of its reference CSV, one for each written entry. The figures computed here cover the kit's own grid points only, so the fresh state is given on both bases.
+The median of |state - kit| / kit is given below for each state. The fresh figure is signoff's, over every entry of its reference CSV, one for each written entry.
 
 | State            | Figure from | Points              | Entries | Median of magnitude, % |
 |------------------|-------------|---------------------|--------:|-----------------------:|
-| fresh            | signoff     | every written entry |   13740 |                   2.59 |
-| fresh            | this report | kit grid            |    8624 |                   2.36 |
+| fresh            | signoff     | every written entry |   14148 |                   2.62 |
 | aged_10y_uniform | this report | kit grid            |    8624 |                   9.04 |
 | aged_10y_skewed  | this report | kit grid            |    8624 |                   8.98 |
 
-Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty. They show how far ageing moves the tables from the kit's.
+Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty, at the kit's own grid points only. They show how far ageing moves the tables from the kit's.
 
 ### 2.2 Fresh state per arc type
 
 Signoff's reference check gives sg13g2_stdcell_typ_1p20V_25C_fresh/plain the status pass, with the text below.
 
-> 2.5931 % (at most 25), the median of 13740 entries; sg13g2_buf_8 is furthest, at 6.46%
+> 2.6192 % (at most 25), the median of 14148 entries; sg13g2_buf_8 is furthest, at 6.46%
 
 The error of an entry is (own - kit) / kit, computed here from `build/signoff/typ/models/reference.sg13g2_stdcell_typ_1p20V_25C_fresh.csv`. Its median per arc type is given below.
 
 | Arc type        | Entries | Median of magnitude, % | Median, % |
 |-----------------|--------:|-----------------------:|----------:|
-| cell_rise       |    3244 |                   2.14 |     -0.84 |
-| cell_fall       |    3626 |                   3.28 |     -1.44 |
-| rise_transition |    3244 |                   1.84 |     -1.17 |
-| fall_transition |    3626 |                   3.20 |     -1.70 |
-| all             |   13740 |                   2.59 |     -1.29 |
+| cell_rise       |    3268 |                   2.15 |     -0.83 |
+| cell_fall       |    3806 |                   3.28 |     -1.36 |
+| rise_transition |    3268 |                   1.85 |     -1.17 |
+| fall_transition |    3806 |                   3.23 |     -1.70 |
+| all             |   14148 |                   2.62 |     -1.27 |
 
 The histograms below show the signed error of each arc type, with its median dashed. The foot of the figure names the run that made it.
 
@@ -143,10 +145,10 @@ The range of the ratios under profile 10y_uniform per arc type, over every entry
 
 | Arc type        | Entries |  Least | Greatest | Aged faster |
 |-----------------|--------:|-------:|---------:|------------:|
-| cell_rise       |    3244 | 0.7927 |   2.5906 |          77 |
-| cell_fall       |    3626 | 0.2864 |   1.5837 |        2719 |
-| rise_transition |    3244 | 0.8906 |   1.1786 |          95 |
-| fall_transition |    3626 | 0.9376 |   1.1755 |        1976 |
+| cell_rise       |    3268 | 0.7927 |   2.5906 |          79 |
+| cell_fall       |    3806 | 0.2864 |   1.5837 |        2797 |
+| rise_transition |    3268 | 0.8906 |   1.1786 |          95 |
+| fall_transition |    3806 | 0.9376 |   1.1755 |        2045 |
 
 The delay ratios of each cell under profile 10y_uniform, over every entry of every arc of the cell, are given below.
 
@@ -158,8 +160,8 @@ The delay ratios of each cell under profile 10y_uniform, over every entry of eve
 | sg13g2_nor3_1   | cell_fall |     280 | 0.5243 | 0.9698 |   1.0000 |         279 |
 | sg13g2_mux2_1   | cell_rise |     360 | 0.8531 | 1.1242 |   1.5384 |          32 |
 | sg13g2_mux2_1   | cell_fall |     376 | 0.8724 | 1.1266 |   1.4970 |          18 |
-| sg13g2_xnor2_1  | cell_rise |     456 | 0.7927 | 1.1588 |   1.7803 |          29 |
-| sg13g2_xnor2_1  | cell_fall |     510 | 0.6404 | 1.0698 |   1.5837 |         148 |
+| sg13g2_xnor2_1  | cell_rise |     480 | 0.7927 | 1.1600 |   1.7803 |          31 |
+| sg13g2_xnor2_1  | cell_fall |     690 | 0.6404 | 1.0803 |   1.5837 |         226 |
 | sg13g2_nand4_1  | cell_rise |     296 | 1.1351 | 1.2433 |   2.4404 |           0 |
 | sg13g2_nand4_1  | cell_fall |     288 | 0.6718 | 0.9843 |   1.0051 |         238 |
 | sg13g2_buf_8    | cell_rise |      80 | 0.8087 | 1.0656 |   1.1874 |          16 |
@@ -175,10 +177,10 @@ The range of the ratios under profile 10y_skewed per arc type, over every entry 
 
 | Arc type        | Entries |  Least | Greatest | Aged faster |
 |-----------------|--------:|-------:|---------:|------------:|
-| cell_rise       |    3244 | 0.7927 |   2.5906 |          77 |
-| cell_fall       |    3626 | 0.2864 |   1.5837 |        2718 |
-| rise_transition |    3244 | 0.8906 |   1.1786 |          95 |
-| fall_transition |    3626 | 0.9376 |   1.1755 |        1974 |
+| cell_rise       |    3268 | 0.7927 |   2.5906 |          79 |
+| cell_fall       |    3806 | 0.2864 |   1.5837 |        2796 |
+| rise_transition |    3268 | 0.8906 |   1.1786 |          95 |
+| fall_transition |    3806 | 0.9376 |   1.1755 |        2043 |
 
 The delay ratios of each cell under profile 10y_skewed, over every entry of every arc of the cell, are given below.
 
@@ -190,8 +192,8 @@ The delay ratios of each cell under profile 10y_skewed, over every entry of ever
 | sg13g2_nor3_1   | cell_fall |     280 | 0.6789 | 0.9755 |   1.0003 |         278 |
 | sg13g2_mux2_1   | cell_rise |     360 | 0.8531 | 1.1242 |   1.5384 |          32 |
 | sg13g2_mux2_1   | cell_fall |     376 | 0.8724 | 1.1266 |   1.4970 |          18 |
-| sg13g2_xnor2_1  | cell_rise |     456 | 0.7927 | 1.1588 |   1.7803 |          29 |
-| sg13g2_xnor2_1  | cell_fall |     510 | 0.6404 | 1.0698 |   1.5837 |         148 |
+| sg13g2_xnor2_1  | cell_rise |     480 | 0.7927 | 1.1600 |   1.7803 |          31 |
+| sg13g2_xnor2_1  | cell_fall |     690 | 0.6404 | 1.0803 |   1.5837 |         226 |
 | sg13g2_nand4_1  | cell_rise |     296 | 1.1351 | 1.2433 |   2.4404 |           0 |
 | sg13g2_nand4_1  | cell_fall |     288 | 0.6718 | 0.9843 |   1.0051 |         238 |
 | sg13g2_buf_8    | cell_rise |      80 | 0.8087 | 1.0656 |   1.1874 |          16 |
@@ -201,11 +203,43 @@ The delay ratios of each cell under profile 10y_skewed, over every entry of ever
 | sg13g2_nand2_1  | cell_rise |     162 | 1.1374 | 1.2545 |   2.5589 |           0 |
 | sg13g2_nand2_1  | cell_fall |     170 | 0.4964 | 0.9682 |   1.0074 |         143 |
 
-## 4 Stress
+## 4 Late and early libraries
+
+The merge writes two libraries from the fresh library and each aged one. The late library holds, entry by entry, the larger of the fresh and the aged value, and in a default timing group the slowest side state. The early library holds the smaller value, and in a default group the fastest side state.
+
+A late entry counts as fresh where the fresh value is strictly the larger, and an early entry counts as aged where the aged value is strictly the smaller. Entries equal in both states count in neither share and have columns of their own. The largest gap is the greatest late entry less its early entry.
+
+### 4.1 aged_10y_uniform
+
+The figures below are read from `build/typ/report/merge_typ_1p20V_25C_10y_uniform.json`. Merge run `hence-aged merge --build build/typ --corner typ_1p20V_25C --profile profiles/10y_uniform.toml` made them together with the late library `build/typ/lib/sg13g2_stdcell_typ_1p20V_25C_late_10y_uniform.lib` and the early library `build/typ/lib/sg13g2_stdcell_typ_1p20V_25C_early_10y_uniform.lib`.
+
+| Arc type        | Entries | Late from fresh, % | Late equal | Early from aged, % | Early equal | Largest gap, ps | Where                                                                       |
+|-----------------|--------:|-------------------:|-----------:|-------------------:|------------:|----------------:|-----------------------------------------------------------------------------|
+| cell_rise       |    3268 |                2.4 |          0 |                3.2 |           0 |         1917.71 | sg13g2_xnor2_1 B->Y:default cell_rise at slew 2.5074 ns load 0.3 pF         |
+| cell_fall       |    3806 |               73.5 |          1 |               75.5 |           1 |          613.04 | sg13g2_xnor2_1 B->Y:default cell_fall at slew 2.5074 ns load 0.3 pF         |
+| rise_transition |    3268 |                2.9 |          0 |                2.8 |           0 |         1922.23 | sg13g2_a221oi_1 C1->Y:default rise_transition at slew 0.0186 ns load 0.3 pF |
+| fall_transition |    3806 |               53.7 |          1 |               51.1 |           0 |          344.06 | sg13g2_xnor2_1 A->Y:default fall_transition at slew 2.5074 ns load 0.039 pF |
+
+The merge left no cell or group out of the merged libraries.
+
+### 4.2 aged_10y_skewed
+
+The figures below are read from `build/typ/report/merge_typ_1p20V_25C_10y_skewed.json`. Merge run `hence-aged merge --build build/typ --corner typ_1p20V_25C --profile profiles/10y_skewed.toml` made them together with the late library `build/typ/lib/sg13g2_stdcell_typ_1p20V_25C_late_10y_skewed.lib` and the early library `build/typ/lib/sg13g2_stdcell_typ_1p20V_25C_early_10y_skewed.lib`.
+
+| Arc type        | Entries | Late from fresh, % | Late equal | Early from aged, % | Early equal | Largest gap, ps | Where                                                                       |
+|-----------------|--------:|-------------------:|-----------:|-------------------:|------------:|----------------:|-----------------------------------------------------------------------------|
+| cell_rise       |    3268 |                2.4 |          0 |                3.2 |           0 |         1917.71 | sg13g2_xnor2_1 B->Y:default cell_rise at slew 2.5074 ns load 0.3 pF         |
+| cell_fall       |    3806 |               73.5 |          1 |               75.5 |           1 |          613.04 | sg13g2_xnor2_1 B->Y:default cell_fall at slew 2.5074 ns load 0.3 pF         |
+| rise_transition |    3268 |                2.9 |          0 |                2.8 |           0 |         1922.23 | sg13g2_a221oi_1 C1->Y:default rise_transition at slew 0.0186 ns load 0.3 pF |
+| fall_transition |    3806 |               53.7 |          0 |               51.0 |           0 |          344.06 | sg13g2_xnor2_1 A->Y:default fall_transition at slew 2.5074 ns load 0.039 pF |
+
+The merge left no cell or group out of the merged libraries.
+
+## 5 Stress
 
 Each PMOS is listed with its gate net, whether its source is at VDD in the kit netlist, its duty cycle, its threshold shift and its stress margin. The margin is the smallest distance of the stress rule from its half-supply threshold, positive where that vector stresses the device.
 
-### 4.1 aged_10y_uniform
+### 5.1 aged_10y_uniform
 
 The PMOS under profile 10y_uniform are listed below.
 
@@ -240,7 +274,7 @@ The PMOS under profile 10y_uniform are listed below.
 | sg13g2_nand2_1  | XP0  | A    | yes           |   0.500000 |    79.939 |      600.0 |
 | sg13g2_nand2_1  | XP1  | B    | yes           |   0.500000 |    79.939 |      600.0 |
 
-### 4.2 aged_10y_skewed
+### 5.2 aged_10y_skewed
 
 The PMOS under profile 10y_skewed are listed below.
 
@@ -275,7 +309,7 @@ The PMOS under profile 10y_skewed are listed below.
 | sg13g2_nand2_1  | XP0  | A    | yes           |   0.500000 |    79.939 |      600.0 |
 | sg13g2_nand2_1  | XP1  | B    | yes           |   0.500000 |    79.939 |      600.0 |
 
-### 4.3 Smallest margin
+### 5.3 Smallest margin
 
 The smallest stress margin of corner typ_1p20V_25C, the least |margin| over every PMOS of every cell, is 364.9 mV. The PMOS that have it are listed below.
 
@@ -284,7 +318,7 @@ The smallest stress margin of corner typ_1p20V_25C, the least |margin| over ever
 | sg13g2_a221oi_1 | XP1  | B1   |     -364.9 |
 | sg13g2_a221oi_1 | XP4  | B2   |     -364.9 |
 
-### 4.4 Stack position of sg13g2_a221oi_1
+### 5.4 Stack position of sg13g2_a221oi_1
 
 Transistor Network Restructuring Against NBTI Degradation, Section 4.1, finds that with equal input probabilities the PMOS at VDD degrade more than those inside the stack. Its AOI221 has two PMOS at VDD in arrangement (a), with an average rise delay degradation of 8.66%, and one in arrangement (b), with 8.17%. In the kit netlist of sg13g2_a221oi_1, 2 of its 5 PMOS, XP0 (gate A1) and XP3 (gate A2), have their source at VDD, which matches arrangement (a).
 
@@ -306,7 +340,7 @@ Under aged_10y_skewed the PMOS of sg13g2_a221oi_1 at VDD shift by 79.9 mV on ave
 
 The paper's technology, NBTI model and lifetime differ from this build's. Only the ordering by stack position is compared, not the figures themselves.
 
-## 5 Sign-off
+## 6 Sign-off
 
 Sign-off run typ gives the verdict PASS. The verdict covers every corner of the sign-off configuration, not corner typ_1p20V_25C alone. The status of each check is given below.
 
@@ -322,7 +356,7 @@ Sign-off run typ gives the verdict PASS. The verdict covers every corner of the 
 | goals     | n/a    |
 | faults    | n/a    |
 
-## 6 Caveats
+## 7 Caveats
 
 The shift follows dVth = b (alpha t)^n with b = 3.9 mV s^-1/6 and n = 0.16. Both constants come from a fit to a predictive technology model in Transistor Network Restructuring Against NBTI Degradation, Section 3, and not from SG13G2 data.
 
