@@ -26,10 +26,10 @@ TYP_SAMPLES  := sg13g2_stdcell_typ_1p20V_25C_fresh sg13g2_stdcell_typ_1p20V_25C_
 export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
-.PHONY: library check venv sample rebuild-aged reference chain checks merge readers \
-        sample-report tests signoff samples typ typ-checks typ-merge typ-signoff typ-report \
-        typ-samples stress-corners corners corners-checks corners-signoff corners-merge \
-        corners-report bench
+.PHONY: library check venv sample rebuild-aged reference chain checks merge readers sta \
+        paths paths-report sample-report tests signoff samples typ typ-checks typ-merge \
+        typ-signoff typ-report typ-samples stress-corners corners corners-checks \
+        corners-signoff corners-merge corners-report bench
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -76,6 +76,10 @@ merge: | $(VENV)/installed
 readers: | $(VENV)/installed
 	$(PY) -m hence_aged readers --build $(SAMPLE_OUT) --corner $(SAMPLE_CORNERS) \
 		--profile $(SAMPLE_PROFILE)
+
+sta: | $(VENV)/installed
+	$(PY) -m hence_aged sta --design compare4 --build $(SAMPLE_OUT) --corner $(SAMPLE_CORNERS) \
+		--profile $(SAMPLE_PROFILE) --jobs $(JOBS)
 
 sample-report: | $(VENV)/installed
 	$(PY) -m hence_aged report --build $(SAMPLE_OUT) --signoff build/signoff/sample \
@@ -137,6 +141,18 @@ typ-merge: | $(VENV)/installed
 typ-signoff: typ typ-checks
 	signoff run signoff/typ.toml
 
+# Both profiles run before the status is given, so one miss leaves the other figures
+paths: typ-merge
+	status=0; \
+	for profile in $(TYP_PROFILES); do \
+		$(PY) -m hence_aged sta --design compare4 mission_path xnor_chain8 --build $(TYP_OUT) \
+			--profile $$profile --jobs $(JOBS) || status=1; \
+	done; \
+	exit $$status
+
+paths-report: | $(VENV)/installed
+	$(PY) -m hence_aged paths-report --build $(SAMPLE_OUT) $(TYP_OUT) --out reports
+
 typ-report: typ-merge
 	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/typ \
 		--name typ_1p20V_25C_profiles --out reports
@@ -154,4 +170,4 @@ tests: | $(VENV)/installed
 signoff:
 	signoff run signoff/sample.toml
 
-check: sample merge readers checks tests signoff
+check: sample merge readers sta checks tests signoff

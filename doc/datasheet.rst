@@ -54,6 +54,9 @@ The following table lists what is built and signed off today.
    * - Merged libraries
      - ``late_<profile>`` and ``early_<profile>`` of each corner and profile,
        committed for the CI sample
+   * - Timing
+     - OpenSTA timing, SDF read-back and transistor-level path checks of
+       designs/compare4.v in CI, and of three designs on the eight cells
 
 Everything else the library is meant to hold stands in ``signoff/pending``
 with its reason.
@@ -496,7 +499,78 @@ netlist. CI instead maps designs/compare4.v onto every late sample library
 with Yosys and links it in OpenSTA with its early library, and any error or
 warning fails.
 
-7 Special cases
+7 Timed paths
+=============
+
+``hence-aged sta`` times a design of ``designs/`` in OpenSTA with the fresh
+library, with the aged library, and with the late library read ``-max`` and
+the early one ``-min``, against a virtual clock of 10 ns with a 50 ps input
+transition, a 10 fF output load and no wire load. Each longest and shortest
+path is rebuilt from its cells' transistor netlists in ngspice, and OpenSTA's
+arrival of that path alone, with its side inputs held by case analysis and
+one timing group per stage, is held to the specification's 10% for whole
+timed paths. The late path is held to the larger of its fresh and aged runs
+and the early path to the smaller, with the slowest and the fastest side
+states.
+
+The following table gives the worst path error of each design, the longest
+arrival aged over fresh, and the graph-based pessimism of the fresh longest
+path, the design's arrival less the path-based one. The figures come from
+``make sta`` (the CI sample, designs/compare4.v) and ``make paths`` (the
+eight cells) at commit PATHCOMMIT under ``profiles/10y_skewed.toml``, and
+``reports/paths.md`` gives every path, stage by stage, under both profiles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 14 16
+
+   * - Corner, design
+     - Worst path error
+     - Aged over fresh
+     - Pessimism
+     - SDF read-back
+   * - typ_1p20V_25C compare4, sample
+     - +2.76%, late longest
+     - 1.0973
+     - 2.2 ps
+     - met
+   * - slow_1p08V_125C compare4, sample
+     - +2.57%, late longest
+     - 1.1208
+     - 2.5 ps
+     - met
+   * - fast_1p65V_m40C compare4, sample
+     - +4.15%, late longest
+     - 1.0441
+     - 3.8 ps
+     - met
+   * - typ_1p20V_25C compare4, eight cells
+     - +1.27%, fresh longest
+     - 1.0913
+     - 0.9 ps
+     - met
+   * - typ_1p20V_25C mission_path
+     - +5.04%, late longest
+     - 1.1112
+     - 12.5 ps
+     - met
+   * - typ_1p20V_25C xnor_chain8
+     - +0.71%, late longest
+     - 1.1128
+     - 176.5 ps
+     - missed, +7.04%
+
+Countering Aging Effects through Field Gate Sizing, Section 2.1, gives 8.9%
+and 10.8% more delay on the ISCAS c432 critical path after ageing in two
+predictive processes. The ratios above lie in the same range on another
+process and ageing model. designs/mission_path.v takes every mission cell on
+its longest path, and designs/xnor_chain8.v shows the pessimism of
+graph-based timing on non-unate stages, where each pin carries the other
+state's slew. Its SDF read-back misses the 2% bound, because each default
+xnor2_1 arc holds one IOPATH value per output edge for both input edges, and
+stands in ``signoff/pending``.
+
+8 Special cases
 ===============
 
 A failed ngspice run leaves its cell out of every state's library, because

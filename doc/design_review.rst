@@ -247,15 +247,15 @@ the architecture as written. The table below gives the outcome of each.
        slowest-aged default entries, which is no lower bound when a side state
        that has no when group is faster. A hold check can then pass wrongly,
        and a check of the longest path alone does not see it.
-     - Fixed in part. The build keeps the fastest sensitising state's delay
-       and transition tables of every default group in its stored records, on
-       the grid of the slowest and checked against the same bound, and the
-       early library's default groups come from them. The check on the
-       shortest path is not built yet.
+     - Fixed. The build keeps the fastest sensitising state's delay and
+       transition tables of every default group in its stored records, on the
+       grid of the slowest and checked against the same bound, and the early
+       library's default groups come from them. The early library is checked
+       on the shortest path against ngspice with the fastest side states.
      - ``tests/test_characterize.py::test_default_group_keeps_the_fastest_state_in_both_orders``,
        ``tests/test_characterize.py::test_fastest_tables_join_the_refinement``
-       and ``tests/test_merge.py::test_merge_rules_in_both_orders``. Pending
-       row ``hence-aged:path`` for the shortest path.
+       ``tests/test_merge.py::test_merge_rules_in_both_orders``, and the early
+       path check of ``make sta`` in CI and ``make paths``.
    * - S2
      - A stored grid was reused without refining again, so an arc that missed
        its bound in one build, or the aged tables of a new profile, were
@@ -276,11 +276,11 @@ the architecture as written. The table below gives the outcome of each.
        errors are equal.
      - ``tests/test_refine.py::test_centre_miss_without_edge_miss_halves_the_larger_axis``.
 
-4 Findings from the merge review
-================================
+4 Findings from the use case 2 review
+=====================================
 
-A review of the merge raised one more finding. The table below gives it in
-the form of the first two sections.
+A review of the merge and of the timing of mapped designs raised three more
+findings. The table below gives them in the form of the first two sections.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +291,37 @@ the form of the first two sections.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R16
+     - Graph-based STA is pessimistic on non-unate stages. On eight
+       sg13g2_xnor2_1 in a chain OpenSTA carried the other state's slew into
+       each stage, so the design's arrival lies far above ngspice.
+     - high
+     - The 10% bound applies to OpenSTA's arrival of the rebuilt path alone,
+       with its side inputs held by case analysis and a library copy in which
+       each stage keeps only the timing group of its side state. The side
+       state is chosen among those that keep the path's edges, the slowest for
+       a longest path and the fastest for a shortest one. The design's own
+       arrival stands beside it as the graph-based pessimism.
+     - ``make paths`` on designs/xnor_chain8.v at typ_1p20V_25C, run on
+       2026-12-20 for ``reports/paths.md``: the design's longest arrival is
+       864.9 ps fresh, the path-based arrival 688.4 ps and ngspice 690.5 ps.
+       ``tests/test_pathsta.py`` checks the library copy and the chain, and
+       ``tests/test_path.py`` the side states.
+   * - R17
+     - SDF read back does not keep arrivals, because an IOPATH holds one value
+       per output edge for both input edges of a non-unate arc.
+     - medium
+     - Six digits, every arc annotated, unate paths equal within the printed
+       precision, non-unate paths never faster and within 2%, with the
+       collapse named. OpenSTA 3.1.0 also writes the IOPATH of a default group
+       after the COND IOPATHs of its pins and reads it onto every arc, so the
+       written SDF has its IOPATHs without COND moved first before it is read.
+       The eight-stage xnor2_1 chain still grows by 7.04% fresh, which stands
+       in ``signoff/pending`` as ``hence-aged:sdf``.
+     - ``make sta`` in CI on designs/compare4.v at three corners, and
+       ``tests/test_timing.py`` (``test_sdf_as_written_loses_the_conditional_delays``,
+       ``test_sdf_round_trip_through_an_xnor``, and the listed miss
+       ``test_sdf_round_trip_through_eight_xnor_stages``).
    * - R20
      - ``read_liberty -max`` and ``-min`` on two files whose library groups
        share one name draw OpenSTA's Warning 1140, library already exists.

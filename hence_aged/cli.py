@@ -104,6 +104,23 @@ def parser() -> argparse.ArgumentParser:
     readers.add_argument("--corner", nargs="+", default=[kit.DEFAULT_CORNER])
     readers.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
 
+    sta = commands.add_parser("sta", help="time a design on the fresh, aged and late with early "
+                                          "libraries, round-trip its SDF and check its longest "
+                                          "and shortest paths in ngspice")
+    sta.add_argument("--design", nargs="+", default=["compare4"],
+                     help="designs of designs/ (default %(default)s)")
+    sta.add_argument("--build", default="build", help="build folder holding lib/ and report/")
+    sta.add_argument("--corner", nargs="+", default=[kit.DEFAULT_CORNER])
+    sta.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+    sta.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+
+    paths_report = commands.add_parser("paths-report", help="write reports/paths.md from the "
+                                                            "path summaries of builds")
+    paths_report.add_argument("--build", nargs="+", required=True,
+                              help="build folders holding report/paths_*.json")
+    paths_report.add_argument("--out", default="reports",
+                              help="folder for the report (default %(default)s)")
+
     bench = commands.add_parser("bench", help="write reports/benchmark.md from a build's stages")
     bench.add_argument("--build", required=True, help="build folder of one corner")
     bench.add_argument("--out", default="reports", help="folder for the report (default %(default)s)")
@@ -257,6 +274,47 @@ def _readers(args) -> int:
     return 0
 
 
+def _sta(args) -> int:
+    from hence_aged import paths, timing
+    from hence_aged.stapath import PathError
+
+    if args.jobs < 1:
+        raise SystemExit("hence-aged: --jobs must be at least 1")
+    state = load_profile(args.profile).state
+    passed = True
+    for corner in args.corner:
+        for design in args.design:
+            command = " ".join(shlex.quote(word) for word in
+                               ["hence-aged", "sta", "--design", design, "--build", args.build,
+                                "--corner", corner, "--profile", _shown_path(args.profile)])
+            try:
+                summary = paths.run_design(design, Path(args.build), corner, state,
+                                           Path(args.build) / "runs" / "sta", args.jobs, command)
+            except (paths.PathsError, PathError, timing.TimingError) as error:
+                print(f"STA FAIL {corner} {design}: {error}")
+                passed = False
+                continue
+            print("\n".join(paths.summary_lines(summary)))
+            print(f"wrote {paths.write_summary(summary, Path(args.build))}")
+            passed = passed and summary["passed"]
+    return 0 if passed else 1
+
+
+def _paths_report(args) -> int:
+    from hence_aged import paths_report, report
+
+    command = " ".join(shlex.quote(word) for word in
+                       ["hence-aged", "paths-report", "--build", *args.build, "--out", args.out])
+    try:
+        path = paths_report.write_report([Path(build) for build in args.build], Path(args.out),
+                                         command)
+    except (paths_report.PathsReportError, report.ReportError) as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
 def _bench(args) -> int:
     import datetime
 
@@ -302,6 +360,10 @@ def main(argv=None) -> int:
             return _merge(args)
         if args.command == "readers":
             return _readers(args)
+        if args.command == "sta":
+            return _sta(args)
+        if args.command == "paths-report":
+            return _paths_report(args)
         if args.command == "bench":
             return _bench(args)
     except (ProfileError, kit.KitError) as error:

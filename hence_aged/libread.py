@@ -94,20 +94,20 @@ def _text(group, name: str, what: str) -> str | None:
     return None if value is None else kit.unquote(value)
 
 
-def _number(value, what: str) -> float:
+def number(value, what: str) -> float:
     text = kit.unquote(value)
     try:
-        number = float(text)
+        parsed = float(text)
     except ValueError:
         raise LibertyReadError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(number):
+    if not math.isfinite(parsed):
         raise LibertyReadError(f"{what} {text!r} is not finite")
-    return number
+    return parsed
 
 
 def _optional(group, name: str, what: str) -> float | None:
     value = _single(group, name, what)
-    return None if value is None else _number(value, f"{what} {name}")
+    return None if value is None else number(value, f"{what} {name}")
 
 
 def _range(group, name: str, what: str) -> tuple | None:
@@ -118,7 +118,7 @@ def _range(group, name: str, what: str) -> tuple | None:
         items = value if isinstance(value, list) else [value]
         text = ", ".join(kit.unquote(item) for item in items)
         raise LibertyReadError(f"{what} {name} {text!r} is not two numbers")
-    return tuple(_number(item, f"{what} {name}") for item in value)
+    return tuple(number(item, f"{what} {name}") for item in value)
 
 
 def _name(group, what: str) -> str:
@@ -143,12 +143,12 @@ def _rows(group, name: str) -> list | None:
         row = []
         for entry in kit.unquote(item).replace("\\\n", "").split(","):
             try:
-                number = float(entry)
+                parsed = float(entry)
             except ValueError:
                 raise TableError(f"{name} entry {entry.strip()!r} is not a number") from None
-            if not math.isfinite(number):
+            if not math.isfinite(parsed):
                 raise TableError(f"{name} entry {entry.strip()!r} is not finite")
-            row.append(number)
+            row.append(parsed)
         rows.append(row)
     return rows
 
@@ -158,12 +158,12 @@ def _arrays(group) -> tuple:
     index_1, index_2, values = (_rows(group, name) for name in ("index_1", "index_2", "values"))
     if index_1 is None or values is None:
         raise TableError("index_1 or values is missing")
-    index_1 = [number for row in index_1 for number in row]
+    index_1 = [value for row in index_1 for value in row]
     if index_2 is None:
         if len(values) != 1 or len(values[0]) != len(index_1):
             raise TableError(f"values are not one row of {len(index_1)}, as index_1 gives")
         return index_1, None, values[0]
-    index_2 = [number for row in index_2 for number in row]
+    index_2 = [value for row in index_2 for value in row]
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise TableError(f"values are not {len(index_1)} rows of {len(index_2)}, as index_1 "
                          f"and index_2 give")
@@ -229,7 +229,7 @@ def _leakage(group, what: str) -> tuple:
     value = _single(group, "value", label)
     if value is None:
         raise LibertyReadError(f"{label} is missing")
-    return when, _number(value, label)
+    return when, number(value, label)
 
 
 def _cell(group, path: Path, grid: bool) -> Cell:

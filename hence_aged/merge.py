@@ -194,6 +194,50 @@ def _absent(states: tuple, present: tuple, cell: str, key: str | None) -> str:
                      if item is None)
 
 
+@dataclass(frozen=True)
+class GroupKind:
+    """Where one kind of group sits on a cell and where the merge records it left out."""
+    attribute: str      # group list of the library cell and of the kit cell
+    foreign:   str      # how a group that the kit cell lacks is named
+    left_out:  str      # record list of the groups left out
+    label:     str      # record key naming a group left out
+
+
+TIMING_GROUPS = GroupKind("timing", "arc {key} is no timing group", "left_out", "arc")
+POWER_GROUPS  = GroupKind("power", "{key} is no internal_power group", "power_left_out",
+                          "group")
+
+
+def shared_groups(fresh: State, aged: State, cell: str, kit_cell, groups: GroupKind,
+                  records: dict, merged: Merged):
+    """Key, fresh and aged group of every kit group in both libraries, in kit order.
+
+    A group missing from either library goes on the left-out lists with its
+    reason. Groups are yielded one at a time, so a failed check of one group
+    is raised only after the caller has merged the groups before it.
+    """
+    held = {state.name: {group.key: group
+                         for group in getattr(state.library.cells[cell], groups.attribute)}
+            for state in (fresh, aged)}
+    keys = [group.key for group in getattr(kit_cell, groups.attribute)]
+    foreign = [key for entry in held.values() for key in entry if key not in keys]
+    if foreign:
+        raise MergeError(f"{cell} {groups.foreign.format(key=foreign[0])} of the kit cell")
+
+    for key in keys:
+        first, second = held[fresh.name].get(key), held[aged.name].get(key)
+        if first is None or second is None:
+            reason = _absent((fresh, aged), (first, second), cell, key)
+            merged.left_out.append(f"{cell} {key}: left out, {reason}")
+            for kind in KINDS:
+                records[kind][groups.left_out].append({groups.label: key, "reason": reason})
+            continue
+        if set(first.tables) != set(second.tables):
+            raise MergeError(f"{cell} {key} holds tables {sorted(first.tables)} in the fresh and "
+                             f"{sorted(second.tables)} in the aged library")
+        yield key, first, second
+
+
 def merge_cell(fresh: State, aged: State, corner: str, profile: str, cell: str,
                merged: Merged) -> None:
     ours = {state.name: state.library.cells[cell] for state in (fresh, aged)}
@@ -203,22 +247,8 @@ def merge_cell(fresh: State, aged: State, corner: str, profile: str, cell: str,
 
     # Timing arcs
     kit_cell = kit.kit_cell(corner, cell)
-    arcs = {state: {arc.key: arc for arc in entry.timing} for state, entry in ours.items()}
-    foreign = [key for entry in arcs.values() for key in entry
-               if key not in {group.key for group in kit_cell.timing}]
-    if foreign:
-        raise MergeError(f"{cell} arc {foreign[0]} is no timing group of the kit cell")
-    for key in (group.key for group in kit_cell.timing):
-        first, second = arcs[fresh.name].get(key), arcs[aged.name].get(key)
-        if first is None or second is None:
-            reason = _absent((fresh, aged), (first, second), cell, key)
-            merged.left_out.append(f"{cell} {key}: left out, {reason}")
-            for kind in KINDS:
-                records[kind]["left_out"].append({"arc": key, "reason": reason})
-            continue
-        if set(first.tables) != set(second.tables):
-            raise MergeError(f"{cell} {key} holds tables {sorted(first.tables)} in the fresh and "
-                             f"{sorted(second.tables)} in the aged library")
+    for key, first, second in shared_groups(fresh, aged, cell, kit_cell, TIMING_GROUPS,
+                                            records, merged):
         default = first.when is None
         fastest = ({fresh.name: fastest_tables(fresh, cell, first),
                     aged.name: fastest_tables(aged, cell, second)} if default else None)
@@ -264,22 +294,8 @@ def merge_cell(fresh: State, aged: State, corner: str, profile: str, cell: str,
             records[kind]["pins"][pin] = entry
 
     # Internal power, the larger in both
-    groups = {state: {group.key: group for group in entry.power} for state, entry in ours.items()}
-    foreign = [key for entry in groups.values() for key in entry
-               if key not in {group.key for group in kit_cell.power}]
-    if foreign:
-        raise MergeError(f"{cell} {foreign[0]} is no internal_power group of the kit cell")
-    for key in (group.key for group in kit_cell.power):
-        first, second = groups[fresh.name].get(key), groups[aged.name].get(key)
-        if first is None or second is None:
-            reason = _absent((fresh, aged), (first, second), cell, key)
-            merged.left_out.append(f"{cell} {key}: left out, {reason}")
-            for kind in KINDS:
-                records[kind]["power_left_out"].append({"group": key, "reason": reason})
-            continue
-        if set(first.tables) != set(second.tables):
-            raise MergeError(f"{cell} {key} holds tables {sorted(first.tables)} in the fresh and "
-                             f"{sorted(second.tables)} in the aged library")
+    for key, first, second in shared_groups(fresh, aged, cell, kit_cell, POWER_GROUPS,
+                                            records, merged):
         tables = {name: table_json(merge_table(first.tables[name], second.tables[name], max,
                                                f"{cell} {key} {name}"))
                   for name in first.tables}

@@ -1,6 +1,6 @@
 # -----------------------------------------------------------------------------
 # test_timing.py
-# Yosys and OpenSTA read of late and early libraries
+# OpenSTA library reads, path timing and SDF
 # -----------------------------------------------------------------------------
 
 import re
@@ -8,15 +8,26 @@ import shutil
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
-from hence_aged import mapping, timing
+from hence_aged import libread, mapping, timing
+from hence_aged.stapath import INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, Stage, TimedPath
 from hence_aged.timing import TimingError
 
 ROOT   = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "libraries" / "sample"
+CASES  = ROOT / "tests" / "cases" / "timing"
 CORNER = "typ_1p20V_25C"
 LATE   = SAMPLE / f"sg13g2_stdcell_{CORNER}_fresh.lib"
 EARLY  = SAMPLE / f"sg13g2_stdcell_{CORNER}_aged_10y_skewed.lib"
+
+FRESH      = SAMPLE / f"sg13g2_stdcell_{CORNER}_fresh.lib"
+LATE_10Y   = SAMPLE / f"sg13g2_stdcell_{CORNER}_late_10y_skewed.lib"
+EARLY_10Y  = SAMPLE / f"sg13g2_stdcell_{CORNER}_early_10y_skewed.lib"
+EIGHT      = ROOT / "libraries" / f"sg13g2_stdcell_{CORNER}_fresh.lib"
+PAIR       = CASES / "inverter_pair.v"
+XNOR       = CASES / "xnor_path.v"
+HAND_NS    = 0.5e-3     # 0.5 ps
 
 
 def wrapper(folder: Path, body: str) -> str:
@@ -180,3 +191,482 @@ def test_time_out_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(timing, "STA_TIMEOUT", 0.5)
     with pytest.raises(TimingError, match="did not finish"):
         timing.read_check(LATE, EARLY, tmp_path / "read")
+
+
+# -- Path timing of compare4 --------------------------------------------------
+
+@pytest.fixture(scope="module")
+def compare4(tmp_path_factory):
+    """Timing and SDF round trip of compare4 mapped onto the fresh sample."""
+    return timing.run_sta(mapping.DESIGN, mapping.TOP, {"both": FRESH},
+                          tmp_path_factory.mktemp("compare4"))
+
+
+@pytest.fixture(scope="module")
+def compare4_eight(tmp_path_factory):
+    """The same on the eight-cell library, which maps the larger operand onto mux2_1."""
+    return timing.run_sta(mapping.DESIGN, mapping.TOP, {"both": EIGHT},
+                          tmp_path_factory.mktemp("compare4_eight"))
+
+
+def test_compare4_paths(compare4):
+    result, _ = compare4
+    netlist = result.netlist.read_text()
+    ports = re.findall(r"^\s*(input|output) (?:\[(\d+):0\] )?(\w+);", netlist, re.MULTILINE)
+    names = {direction: {f"{name}[{bit}]" if width else name
+                         for kind, width, name in ports if kind == direction
+                         for bit in range(int(width or 0) + 1)}
+             for direction in ("input", "output")}
+
+    assert result.longest.kind == "max" and result.shortest.kind == "min"
+    assert result.longest.arrival_ns > result.shortest.arrival_ns
+    assert len(result.longest.stages) > 2
+    for path in (result.longest, result.shortest):
+        assert path.startpoint in names["input"] and path.endpoint in names["output"]
+        assert path.stages[0].input_net == path.startpoint
+        assert path.stages[0].input_slew_ns == INPUT_TRANSITION_NS
+        assert path.stages[-1].load_pf >= OUTPUT_LOAD_PF
+        assert path.arrival_ns == path.stages[-1].arrival_ns
+        arrival = 0.0
+        for stage, following in zip(path.stages, path.stages[1:] + [None]):
+            assert stage.delay_ns > 0 and stage.arrival_ns > arrival
+            assert stage.arrival_ns == pytest.approx(arrival + stage.delay_ns, abs=1.5e-6)
+            assert f"{stage.cell} {stage.instance} (" in netlist
+            assert stage.load_pf > 0 and stage.input_slew_ns > 0
+            if following is not None:
+                assert following.input_net == stage.output_net
+                assert following.in_edge == stage.out_edge
+            arrival = stage.arrival_ns
+    assert result.non_unate == {"max": [], "min": []}
+    assert result.instances == len(re.findall(r"^\s*sg13g2_\w+ \S+ \(", netlist, re.MULTILINE))
+    assert re.fullmatch(
+        rf"STA PASS {CORNER} fresh: longest \d\.\d{{6}} ns \S+ (rise|fall) -> \S+ "
+        rf"\({len(result.longest.stages)} stages\), shortest \d\.\d{{6}} ns \S+ (rise|fall) "
+        rf"-> \S+ \({len(result.shortest.stages)} stages\)", result.describe())
+
+
+def test_late_and_early_libraries_bound_the_fresh_paths(compare4, tmp_path):
+    fresh, _ = compare4
+    bounded = timing.time_design(fresh.netlist, mapping.TOP,
+                                 {"max": LATE_10Y, "min": EARLY_10Y}, tmp_path)
+    assert bounded.libraries == {"max": LATE_10Y, "min": EARLY_10Y}
+    assert bounded.label == f"{CORNER} late_10y_skewed (max) early_10y_skewed (min)"
+    assert bounded.longest.arrival_ns >= fresh.longest.arrival_ns
+    assert bounded.shortest.arrival_ns <= fresh.shortest.arrival_ns
+    script = (tmp_path / timing.TIME_SCRIPT).read_text()
+    assert f"max {{{LATE_10Y}}} min {{{EARLY_10Y}}}" in script
+
+
+# -- Hand calculation of two inverters ----------------------------------------
+
+def interval(index: list, value: float) -> int:
+    if not index[0] <= value <= index[-1]:
+        raise ValueError(f"{value} lies outside {index[0]} to {index[-1]}")
+    return next(position for position in range(len(index) - 1) if value <= index[position + 1])
+
+
+def bilinear(index_1: list, index_2: list, values, first: float, second: float) -> float:
+    row, column = interval(index_1, first), interval(index_2, second)
+    along = (first - index_1[row]) / (index_1[row + 1] - index_1[row])
+    across = (second - index_2[column]) / (index_2[column + 1] - index_2[column])
+    return ((1 - along) * (1 - across) * values[row][column]
+            + along * (1 - across) * values[row + 1][column]
+            + (1 - along) * across * values[row][column + 1]
+            + along * across * values[row + 1][column + 1])
+
+
+def test_bilinear_off_the_grid():
+    index_1, index_2 = [0.1, 0.2, 0.4], [1.0, 2.0, 4.0]
+    values = [[1.0, 2.0, 4.0], [3.0, 5.0, 9.0], [7.0, 11.0, 20.0]]
+
+    # Last interval of both axes, three quarters and one quarter in
+    assert bilinear(index_1, index_2, values, 0.35, 2.5) == pytest.approx(
+        0.25 * 0.75 * 5 + 0.75 * 0.75 * 11 + 0.25 * 0.25 * 9 + 0.75 * 0.25 * 20)
+    assert bilinear(index_1, index_2, values, 0.15, 1.75) == pytest.approx(
+        0.5 * 0.25 * 1 + 0.5 * 0.25 * 3 + 0.5 * 0.75 * 2 + 0.5 * 0.75 * 5)
+    assert bilinear(index_1, index_2, values, 0.2, 2.0) == 5.0
+    assert bilinear(index_1, index_2, values, 0.4, 4.0) == 20.0
+    for first, second in ((0.41, 2.0), (0.2, 0.99)):
+        with pytest.raises(ValueError, match="lies outside"):
+            bilinear(index_1, index_2, values, first, second)
+
+
+def table(timing_group, name: str) -> tuple:
+    group = timing_group.get_group(name)
+    index_1 = [float(number) for number in group.get_array("index_1")[0]]
+    index_2 = [float(number) for number in group.get_array("index_2")[0]]
+    return index_1, index_2, group.get_array("values")
+
+
+def by_hand(library, analysis: str, start_edge: str, slew: float, load: float) -> dict:
+    """Both inverter stages from the tables, stage 1 loaded by stage 2's pin range."""
+    cell = library.get_group("cell", "sg13g2_inv_1")
+    pin, arc = cell.get_group("pin", "A"), cell.get_group("pin", "Y").get_groups("timing")[0]
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        template = library.get_group("lu_table_template", arc.get_group(name).args[0])
+        assert template["variable_1"] == "input_net_transition"
+        assert template["variable_2"] == "total_output_net_capacitance"
+
+    middle = {"rise": "fall", "fall": "rise"}[start_edge]
+    bound = {"min": 0, "max": 1}[analysis]
+    first_load = pin.get_attributes(f"{middle}_capacitance_range")[0][bound]
+    first_delay = bilinear(*table(arc, f"cell_{middle}"), slew, first_load)
+    first_slew = bilinear(*table(arc, f"{middle}_transition"), slew, first_load)
+    second_delay = bilinear(*table(arc, f"cell_{start_edge}"), first_slew, load)
+    return {"load": first_load, "plain": pin[f"{middle}_capacitance"],
+            "first": first_delay, "slew": first_slew, "second": second_delay,
+            "arrival": first_delay + second_delay}
+
+
+@pytest.mark.parametrize("slew, load", [
+    (INPUT_TRANSITION_NS, OUTPUT_LOAD_PF),
+    (2.0, 0.25),        # stage 1 in the last slew interval, stage 2 in the last load interval
+])
+def test_inverter_pair_against_the_tables(tmp_path, monkeypatch, slew, load):
+    monkeypatch.setattr(timing, "INPUT_TRANSITION_NS", slew)
+    monkeypatch.setattr(timing, "OUTPUT_LOAD_PF", load)
+    library = parse_liberty(FRESH.read_text())
+    result = timing.time_design(PAIR, "inverter_pair", {"both": FRESH}, tmp_path)
+
+    for path, analysis, pick in ((result.longest, "max", max), (result.shortest, "min", min)):
+        hand = {edge: by_hand(library, analysis, edge, slew, load) for edge in ("rise", "fall")}
+        arrivals = {edge: figures["arrival"] for edge, figures in hand.items()}
+        assert abs(arrivals["rise"] - arrivals["fall"]) > 2 * HAND_NS
+        edge = pick(arrivals, key=arrivals.get)
+        figures = hand[edge]
+
+        # OpenSTA loads stage 1 with the range bound of its analysis, not the plain figure
+        assert path.start_edge == edge
+        assert [stage.instance for stage in path.stages] == ["first", "second"]
+        first, second = path.stages
+        assert first.load_pf == pytest.approx(figures["load"], abs=0.5e-6)
+        assert abs(figures["plain"] - figures["load"]) > 1e-6
+        assert second.load_pf == load
+        assert second.input_slew_ns == pytest.approx(figures["slew"], abs=HAND_NS)
+        assert first.delay_ns == pytest.approx(figures["first"], abs=HAND_NS)
+        assert second.delay_ns == pytest.approx(figures["second"], abs=HAND_NS)
+        assert path.arrival_ns == pytest.approx(figures["arrival"], abs=HAND_NS)
+
+
+# -- SDF round trip -----------------------------------------------------------
+
+def test_sdf_round_trip_keeps_unate_paths(compare4):
+    result, sdf = compare4
+    assert sdf.before is result
+    assert sdf.sdf.read_text().startswith("(DELAYFILE")
+    assert sdf.sdf == result.sdf == sdf.after.sdf
+    total, annotated = sdf.after.annotation["cell arcs"]
+    assert total == annotated == sum(
+        1 for line in sdf.sdf.read_text().splitlines() if "(IOPATH" in line) > 0
+    assert all(total == annotated for total, annotated in sdf.after.annotation.values())
+    for check, before, after in ((sdf.longest, result.longest, sdf.after.longest),
+                                 (sdf.shortest, result.shortest, sdf.after.shortest)):
+        assert check.non_unate == [] and check.passed
+        assert check.tolerance_ns == pytest.approx(1e-6 + 0.5e-6 * len(before.stages))
+        assert abs(after.arrival_ns - before.arrival_ns) <= check.tolerance_ns
+        assert (after.startpoint, after.endpoint) == (before.startpoint, before.endpoint)
+    assert sdf.overwritten == []
+    assert sdf.describe() == (
+        f"SDF PASS {CORNER} fresh: {total} of {total} cell arcs annotated, "
+        f"longest {result.longest.arrival_ns:.6f} -> {sdf.after.longest.arrival_ns:.6f} ns "
+        f"(unate, within {sdf.longest.tolerance_ns:.1e} ns), "
+        f"shortest {result.shortest.arrival_ns:.6f} -> {sdf.after.shortest.arrival_ns:.6f} ns "
+        f"(unate, within {sdf.shortest.tolerance_ns:.1e} ns)")
+
+
+def test_sdf_round_trip_through_a_mux_select(compare4_eight):
+    result, sdf = compare4_eight
+    select = [stage for stage in result.longest.stages
+              if stage.cell == "sg13g2_mux2_1" and stage.input_pin == "S"]
+    assert len(select) == 1
+    assert result.non_unate["max"] == [f"sg13g2_mux2_1 S->X at {select[0].instance}"]
+    check = sdf.longest
+    assert check.passed and check.non_unate == result.non_unate["max"]
+    assert check.lower_ns == pytest.approx(check.before_ns - check.tolerance_ns)
+    assert check.upper_ns == pytest.approx(1.02 * check.before_ns + check.tolerance_ns)
+    assert check.reason == (f"non-unate through {check.non_unate[0]}, where one IOPATH value "
+                            f"per output edge serves both input edges, so no faster and at "
+                            f"most 2% slower")
+    assert check.reason in sdf.describe()
+
+
+def test_sdf_round_trip_through_an_xnor(tmp_path):
+    sdf = timing.sdf_round_trip(XNOR, "xnor_path", {"both": EIGHT}, tmp_path)
+    assert sdf.longest.passed and sdf.shortest.passed and sdf.overwritten == []
+    assert sdf.longest.non_unate and sdf.shortest.non_unate
+    assert abs(sdf.shortest.after_ns - sdf.shortest.before_ns) <= sdf.shortest.tolerance_ns
+
+
+def test_sdf_as_written_loses_the_conditional_delays(tmp_path):
+    # The SDF as OpenSTA wrote it, read back without reordering, sets the
+    # conditional arcs of xnor2_1 to the default arc's values and moves the
+    # shortest path by 12.8%. This is why the round trip reorders the IOPATHs.
+    sdf = timing.sdf_round_trip(XNOR, "xnor_path", {"both": EIGHT}, tmp_path / "trip")
+    written = tmp_path / "trip" / "xnor_path.written.sdf"
+    assert timing.overwritten_iopaths(written) == ["compare A->Y", "compare B->Y"]
+    raw = timing.time_design(XNOR, "xnor_path", {"both": EIGHT}, tmp_path / "raw",
+                             read_sdf=written)
+    check = timing.arrival_check("shortest", sdf.before.shortest, raw.shortest,
+                                 sdf.shortest.non_unate)
+    assert not check.passed
+    assert raw.shortest.arrival_ns / sdf.before.shortest.arrival_ns == pytest.approx(1.1276,
+                                                                                     abs=1e-3)
+
+
+def test_order_iopaths_puts_the_default_first(tmp_path):
+    path = tmp_path / "order.sdf"
+    for first, second in ((SDF_COND, SDF_DEFAULT), (SDF_DEFAULT, SDF_COND)):
+        path.write_text(SDF_CELL.format(first=first, second=second))
+        moved = timing.order_iopaths(path)
+        assert moved == (2 if first == SDF_COND else 0)
+        text = path.read_text()
+        assert text.index(SDF_DEFAULT) < text.index(SDF_COND)
+        assert timing.overwritten_iopaths(path) == []
+    path.write_text("(DELAYFILE (CELL (DELAY (ABSOLUTE (IOPATH A Y (0.1::0.2))")
+    with pytest.raises(TimingError, match="unclosed ABSOLUTE block"):
+        timing.order_iopaths(path)
+
+
+def timed(arrival: float, stages: int) -> TimedPath:
+    return TimedPath("max", "a", "y", "rise", arrival, [
+        Stage(f"u{index}", "sg13g2_inv_1", "A", "Y", "n", "m", "rise", "fall", 0.05, 0.01,
+              arrival / stages, arrival * (index + 1) / stages)
+        for index in range(stages)])
+
+
+def test_arrival_check_limits():
+    before = timed(0.5, 4)
+    tolerance = 1e-6 + 4 * 0.5e-6
+    cases = [
+        ([],                      0.5 + tolerance - 1e-9,        True),
+        ([],                      0.5 + tolerance + 1e-9,        False),
+        ([],                      0.5 - tolerance + 1e-9,        True),
+        ([],                      0.5 - tolerance - 1e-9,        False),
+        (["x at u1"],             0.5 * 1.02 + tolerance - 1e-9, True),
+        (["x at u1"],             0.5 * 1.02 + tolerance + 1e-9, False),
+        (["x at u1"],             0.5 - tolerance + 1e-9,        True),
+        (["x at u1"],             0.5 - tolerance - 1e-9,        False),
+    ]
+    for non_unate, after, passed in cases:
+        check = timing.arrival_check("longest", before, timed(after, 4), non_unate)
+        assert check.passed is passed, (non_unate, after)
+    failed = timing.arrival_check("longest", before, timed(0.52, 4), [])
+    assert failed.failure() == ("longest path arrival moves from 0.500000 to 0.520000 ns "
+                                "(+0.020000 ns, +4.00%), outside 0.499997 to 0.500003 ns "
+                                "(unate, within 3.0e-06 ns)")
+
+    # Tolerance from the longer path, in either order
+    for first, second in ((3, 7), (7, 3)):
+        check = timing.arrival_check("shortest", timed(0.2, first), timed(0.2, second), [])
+        assert check.stages == 7 and check.tolerance_ns == pytest.approx(1e-6 + 7 * 0.5e-6)
+
+
+def arc(related: str, sense, kind="combinational") -> libread.TimingArc:
+    return libread.TimingArc("Y", related, None, sense, kind, {})
+
+
+def test_arc_sense():
+    library = libread.read_liberty(EIGHT)
+    assert timing.arc_sense(library.cells["sg13g2_xnor2_1"], "A", "Y") == "non_unate"
+    assert timing.arc_sense(library.cells["sg13g2_mux2_1"], "S", "X") == "non_unate"
+    assert timing.arc_sense(library.cells["sg13g2_mux2_1"], "A0", "X") == "unate"
+    assert timing.arc_sense(library.cells["sg13g2_inv_1"], "A", "Y") == "unate"
+
+    # A non-unate group decides the arc wherever it stands
+    for senses in (("non_unate", "positive_unate"), ("positive_unate", "non_unate")):
+        cell = libread.Cell("nokit_cell", None, {}, [arc("A", sense) for sense in senses],
+                            [], [], None)
+        assert timing.arc_sense(cell, "A", "Y") == "non_unate"
+
+    refusals = [
+        ([arc("B", "positive_unate")],                 "has no timing arc from A to Y"),
+        ([arc("A", None)],                             "gives timing_sense None"),
+        ([arc("A", "positive_unate", "rising_edge")],  "is a rising_edge arc, not a "
+                                                       "combinational one"),
+    ]
+    for arcs, message in refusals:
+        cell = libread.Cell("nokit_cell", None, {}, arcs, [], [], None)
+        with pytest.raises(TimingError, match=message):
+            timing.arc_sense(cell, "A", "Y")
+
+
+SDF_CELL = """(DELAYFILE
+ (CELL (CELLTYPE "nokit_xnor") (INSTANCE u1)
+  (DELAY (ABSOLUTE
+   {first}
+   {second}
+  ))
+ )
+)
+"""
+SDF_DEFAULT = "(IOPATH A Y (0.1::0.2) (0.3::0.4))"
+SDF_COND    = "(COND (B == 1'b1) (IOPATH A Y (0.1::0.2) (0.3::0.4)))"
+
+
+def test_overwritten_iopaths(tmp_path):
+    path = tmp_path / "order.sdf"
+    path.write_text(SDF_CELL.format(first=SDF_DEFAULT, second=SDF_COND))
+    assert timing.overwritten_iopaths(path) == []
+    path.write_text(SDF_CELL.format(first=SDF_COND, second=SDF_DEFAULT))
+    assert timing.overwritten_iopaths(path) == ["u1 A->Y"]
+
+    for text, message in (("(DELAYFILE (CELL", "not one closed DELAYFILE group"),
+                          ("(DELAYFILE))", "closes a group it never opened"),
+                          ('(DELAYFILE (DESIGN "x))', "unclosed quote")):
+        path.write_text(text)
+        with pytest.raises(TimingError, match=message):
+            timing.overwritten_iopaths(path)
+
+
+# -- Refused timing runs ------------------------------------------------------
+
+def time_pair(folder: Path, **options) -> timing.StaResult:
+    return timing.time_design(PAIR, "inverter_pair", {"both": FRESH}, folder, **options)
+
+
+def test_truncated_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, 'STA "$@" | head -n 40'))
+    with pytest.raises(TimingError, match="no closing line, so the script stopped early"):
+        time_pair(tmp_path / "run")
+
+
+def test_garbled_stage_line_fails(tmp_path, monkeypatch):
+    body = r'STA "$@" | sed "s|first/Y (sg13g2_inv_1)|first/Y sg13g2_inv_1|"'
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    with pytest.raises(TimingError, match=r"OpenSTA max path report has an unparsed line where "
+                                          r"its cell output pin line belongs .*\n.* v first/Y "
+                                          r"sg13g2_inv_1$"):
+        time_pair(tmp_path / "run")
+
+
+def test_missing_net_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, r'STA "$@" | sed "/^ *middle (net)/d"'))
+    with pytest.raises(TimingError, match=r"has an unparsed line where its cell output net "
+                                          r"line belongs .*\n.* second/A \(sg13g2_inv_1\)$"):
+        time_pair(tmp_path / "run")
+
+
+def test_stage_arrival_off_its_delay_fails(tmp_path, monkeypatch):
+    # Input arrival 0.037566 plus delay 0.046320 is 0.083886, and 0.083888 lies
+    # past the rounding of the three printed figures
+    body = r'STA "$@" | sed "s|0.083886 ^ second/Y|0.083888 ^ second/Y|"'
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    with pytest.raises(TimingError, match=r"gives second arrival 0\.083888 ns, not its input "
+                                          r"arrival 0\.037566 ns plus its delay 0\.046320 ns"):
+        time_pair(tmp_path / "run")
+
+
+def test_missing_path_section_fails(tmp_path, monkeypatch):
+    body = 'STA "$@" | sed "/time_design begin path min/,/time_design end path min/d"'
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    with pytest.raises(TimingError, match="OpenSTA output has no path min section"):
+        time_pair(tmp_path / "run")
+
+
+def test_warning_line_fails(tmp_path, monkeypatch):
+    body = 'STA "$@"\necho "Warning 9: nokit.lib line 3, unused attribute."'
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    with pytest.raises(TimingError, match=r"errors or warnings \(exit 0, log .*\):\n"
+                                          r"Warning 9: nokit\.lib line 3"):
+        time_pair(tmp_path / "run")
+
+
+def test_missing_sta_fails_the_timing(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "STA", "nokit-sta")
+    with pytest.raises(TimingError, match="OpenSTA binary nokit-sta is not on PATH"):
+        time_pair(tmp_path)
+
+
+def test_timing_time_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, "exec sleep 10"))
+    monkeypatch.setattr(timing, "STA_TIMEOUT", 0.5)
+    with pytest.raises(TimingError, match="did not finish time_design.tcl within 0.5 s"):
+        time_pair(tmp_path / "run")
+
+
+def test_applied_wire_load_fails(tmp_path, monkeypatch):
+    text = FRESH.read_text()
+    start = text.index("  lu_table_template")
+    library = tmp_path / "wire_load.lib"
+    library.write_text(text[:start] + "  wire_load (nokit_small) {\n    capacitance : 0.1;\n"
+                       "    resistance : 0;\n    slope : 0.01;\n    fanout_length (1, 0.02);\n"
+                       "  }\n" + text[start:])
+    body = "sed -i '/^time_design_wires$/i set_wire_load_model -name nokit_small' \"$4\"\n" \
+           'STA "$@"'
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    with pytest.raises(TimingError, match=r"wire capacitance up to 0\.002000 pF on the 3 "
+                                          r"nets, but the timing takes no wire load model"):
+        timing.time_design(PAIR, "inverter_pair", {"both": library}, tmp_path / "run")
+
+
+def test_unwritten_sdf_fails(tmp_path, monkeypatch):
+    body = "sed -i '/^time_design_write_sdf /d' \"$4\"\n" 'STA "$@"'
+    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    with pytest.raises(TimingError, match=r"OpenSTA wrote no SDF .*inverter_pair\.sdf"):
+        time_pair(tmp_path / "run", write_sdf=tmp_path / "inverter_pair.sdf")
+
+
+def test_unannotated_arc_fails(tmp_path):
+    sdf = tmp_path / "inverter_pair.sdf"
+    time_pair(tmp_path / "write", write_sdf=sdf)
+    text = sdf.read_text()
+    start = text.index("(IOPATH", text.index("(INSTANCE second)"))
+    sdf.write_text(text[:start] + text[text.index("\n", start) + 1:])
+    with pytest.raises(TimingError, match=r"SDF leaves 1 of 5 arcs unannotated .*\n"
+                                          r"delay\s+second/A -> second/Y$"):
+        time_pair(tmp_path / "read", read_sdf=sdf)
+
+
+def test_garbled_sdf_fails(tmp_path):
+    sdf = tmp_path / "inverter_pair.sdf"
+    time_pair(tmp_path / "write", write_sdf=sdf)
+    sdf.write_text(sdf.read_text().replace("(IOPATH A Y", "(IOPATH A", 1))
+    with pytest.raises(TimingError, match=r"errors or warnings .*\n.*inverter_pair\.sdf"):
+        time_pair(tmp_path / "read", read_sdf=sdf)
+
+
+@pytest.mark.parametrize("libraries, message", [
+    ({"max": FRESH},                            r"libraries under max are neither one"),
+    ({"both": FRESH, "max": FRESH},             r"libraries under both, max are neither"),
+    ({},                                        r"libraries under no key are neither"),
+    ([FRESH],                                   r"libraries come as a list, not as a dict"),
+    ({"both": CASES / "none.lib"},              r"both Liberty .*none\.lib is missing"),
+    ({"max": FRESH, "min": CASES / "none.lib"}, r"min Liberty .*none\.lib is missing"),
+])
+def test_bad_libraries_fail(tmp_path, libraries, message):
+    with pytest.raises(TimingError, match=message):
+        timing.time_design(PAIR, "inverter_pair", libraries, tmp_path)
+
+
+def test_missing_netlist_and_sdf_fail(tmp_path):
+    with pytest.raises(TimingError, match=r"netlist .*none\.v is missing"):
+        timing.time_design(CASES / "none.v", "none", {"both": FRESH}, tmp_path)
+    with pytest.raises(TimingError, match=r"SDF .*none\.sdf is missing"):
+        time_pair(tmp_path, read_sdf=tmp_path / "none.sdf")
+
+
+def test_unknown_top_fails(tmp_path):
+    with pytest.raises(TimingError, match="errors or warnings"):
+        timing.time_design(PAIR, "nokit_top", {"both": FRESH}, tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss hence-aged:sdf: the longest path of "
+                   "designs/xnor_chain8.v grows 7.0% on SDF read-back, bound 2%")
+def test_sdf_round_trip_through_eight_xnor_stages(tmp_path):
+    # Each default xnor2_1 arc collapses its two input edges into one IOPATH
+    # value per output edge, and over eight stages the longest path grows past
+    # the 2% allowed. The round trip that is not strict gives the same miss.
+    chain = Path(__file__).resolve().parent.parent / "designs" / "xnor_chain8.v"
+    loose = timing.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "loose",
+                                  strict=False)
+    assert "SDF MISS" not in loose.describe()
+    timing.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "strict")
+
+
+def test_loose_round_trip_returns_its_miss(tmp_path):
+    chain = Path(__file__).resolve().parent.parent / "designs" / "xnor_chain8.v"
+    loose = timing.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path,
+                                  strict=False)
+    assert not loose.passed and not loose.longest.passed
+    assert loose.longest.after_ns > loose.longest.upper_ns
+    assert loose.describe().startswith("SDF MISS ")

@@ -1,0 +1,305 @@
+# -----------------------------------------------------------------------------
+# paths.py
+# Timed paths of a design against ngspice
+# -----------------------------------------------------------------------------
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from hence_aged import kit, libread, mapping, path, pathsta, timing
+from hence_aged.build import NETLIST_ROOT
+from hence_aged.liberty import library_name
+from hence_aged.merge import merged_path
+from hence_aged.stapath import PathError, TimedPath
+
+# -- Designs ------------------------------------------------------------------
+
+DESIGNS_ROOT = Path(__file__).resolve().parents[1] / "designs"
+
+# A structural design names library cells already and is timed as written
+DESIGNS = {
+    "compare4":     ("compare4.v",     False),
+    "mission_path": ("mission_path.v", True),
+    "xnor_chain8":  ("xnor_chain8.v",  True),
+}
+
+# Countering Aging Effects through Field Gate Sizing, Section 2.1: the ISCAS
+# c432 critical path after ageing, in two predictive processes
+THESIS_C432 = (1.089, 1.108)
+
+BOUND = path.BOUND_SHARE
+RUNS  = ("fresh", "aged", "late_early")
+
+
+class PathsError(RuntimeError):
+    pass
+
+
+# -- Figures ------------------------------------------------------------------
+
+@dataclass
+class StageRow:
+    instance:  str
+    cell:      str
+    arc:       str
+    state:     str
+    group:     str
+    design_ns: float
+    sta_ns:    float
+    spice_ns:  float
+
+
+@dataclass
+class PathCheck:
+    """Path-based OpenSTA arrival of one timed path against ngspice."""
+    library:      str
+    path:         str
+    startpoint:   str
+    endpoint:     str
+    start_edge:   str
+    stages:       int
+    design_ns:    float
+    path_ns:      float
+    spice_ns:     dict
+    reference_ns: float
+    rows:         list = field(default_factory=list)
+
+    @property
+    def error(self) -> float:
+        return (self.path_ns - self.reference_ns) / self.reference_ns
+
+    @property
+    def passed(self) -> bool:
+        return path.within_bound(self.path_ns, self.reference_ns)
+
+    @property
+    def pessimism_ns(self) -> float:
+        return self.design_ns - self.path_ns
+
+    def describe(self) -> str:
+        spice = ", ".join(f"{state} {value:.6f}" for state, value in self.spice_ns.items())
+        return (f"{'PASS' if self.passed else 'MISS'} path {self.library} {self.path} "
+                f"{self.startpoint} {self.start_edge} -> {self.endpoint} ({self.stages} stages): "
+                f"path-based {self.path_ns:.6f} ns against ngspice {self.reference_ns:.6f} ns "
+                f"({spice}), {100 * self.error:+.2f}% of the {100 * BOUND:g}% bound, "
+                f"design arrival {self.design_ns:.6f} ns")
+
+    def to_json(self) -> dict:
+        data = asdict(self)
+        data.update(error=self.error, passed=self.passed, pessimism_ns=self.pessimism_ns)
+        return data
+
+
+# -- Stages -------------------------------------------------------------------
+
+def stage_group(cell: libread.Cell, stage, levels: dict) -> tuple:
+    """Timing group of the stage's arc that the side state selects.
+
+    A when group whose condition holds under the side levels is the state's
+    own; otherwise the default group stands for it.
+    """
+    arcs = [arc for arc in cell.timing
+            if arc.related_pin == stage.input_pin and arc.output == stage.output_pin]
+    if not arcs:
+        raise PathsError(f"{cell.name} has no timing group from {stage.input_pin} to "
+                         f"{stage.output_pin}")
+    for arc in arcs:
+        if arc.when is not None:
+            condition = kit.boolean(arc.when)
+            if condition.pins() - set(levels):
+                continue
+            if condition(levels):
+                return stage.input_pin, stage.output_pin, arc.when
+    if not any(arc.when is None for arc in arcs):
+        raise PathsError(f"{cell.name} {stage.input_pin}->{stage.output_pin} has no default "
+                         f"group and no when group holds at {levels}")
+    return stage.input_pin, stage.output_pin, None
+
+
+def stage_fanouts(timed: TimedPath, netlist) -> list:
+    """Every reader of each stage's output net, the next stage included."""
+    return [[(reader.cell, reader.pin) for reader in netlist.fanouts(stage.output_net)]
+            for stage in timed.stages]
+
+
+def state_text(levels: dict) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in levels.items()) or "none"
+
+
+# -- One path -----------------------------------------------------------------
+
+@dataclass
+class Setting:
+    """What every check of one design at one corner shares."""
+    corner:   str
+    netlist:  object
+    libraries: dict
+    folder:   Path
+    jobs:     int
+
+
+def netlist_dir(corner: str, state: str) -> Path:
+    return NETLIST_ROOT / library_name(corner, state)
+
+
+def check_path(setting: Setting, label: str, timed: TimedPath, library: Path,
+               states: dict) -> PathCheck:
+    """The path in ngspice for each netlist state, and its path-based arrival.
+
+    states maps a netlist state name (fresh or the aged state) to its folder
+    of netlists. With two states the reference is the larger (max path) or
+    the smaller (min path) of their runs.
+    """
+    analysis = "late" if timed.kind == "max" else "early"
+    folder = setting.folder / f"{label}_{timed.kind}"
+    runs, sides_of = {}, {}
+    for state, directory in states.items():
+        sides_of[state] = path.choose_sides(timed, setting.corner, directory, analysis,
+                                            folder / f"sides_{state}", jobs=setting.jobs)
+        runs[state] = path.simulate_path(timed, setting.netlist, setting.corner, directory,
+                                         sides_of[state], folder / f"spice_{state}",
+                                         name=f"path_{label}_{timed.kind}_{state}")
+    pick = path.late_reference if timed.kind == "max" else path.early_reference
+    if len(runs) == 2:
+        first, second = runs.values()
+        reference_ns = pick(first.total_ns, second.total_ns)
+    else:
+        reference_ns = next(iter(runs.values())).total_ns
+    reference = next(state for state, run in runs.items() if run.total_ns == reference_ns)
+    sides = sides_of[reference]
+
+    # Path-based arrival with one timing group per stage
+    liberty = libread.read_liberty(library)
+    groups = [stage_group(liberty.cells[stage.cell], stage, levels)
+              for stage, levels in zip(timed.stages, sides)]
+    copy = pathsta.path_library(liberty, timed.stages, groups, folder / "path_copy.lib")
+    path_netlist = pathsta.path_netlist(timed.stages, sides, stage_fanouts(timed, setting.netlist),
+                                        folder / "path.v", library=liberty)
+    arrival = pathsta.path_arrival(copy, path_netlist, timed.stages, sides, folder / "sta",
+                                   timed.start_edge, timed.kind)
+
+    rows = [StageRow(stage.instance, stage.cell,
+                     f"{stage.input_pin} {stage.in_edge} -> {stage.output_pin} {stage.out_edge}",
+                     state_text(levels), group[2] or "default", stage.delay_ns, sta_ns, spice_ns)
+            for stage, levels, group, sta_ns, spice_ns in
+            zip(timed.stages, sides, groups, arrival.stage_delays_ns,
+                runs[reference].stage_delays_ns)]
+    return PathCheck(label, "longest" if timed.kind == "max" else "shortest",
+                     timed.startpoint, timed.endpoint, timed.start_edge, len(timed.stages),
+                     timed.arrival_ns, arrival.arrival_ns,
+                     {state: run.total_ns for state, run in runs.items()}, reference_ns, rows)
+
+
+# -- One design at one corner -------------------------------------------------
+
+def design_libraries(build: Path, corner: str, aged_state: str) -> dict:
+    profile = aged_state[len("aged_"):]
+    libraries = {"fresh":  build / "lib" / f"{library_name(corner, 'fresh')}.lib",
+                 "aged":   build / "lib" / f"{library_name(corner, aged_state)}.lib",
+                 "late":   merged_path(build, corner, "late", profile),
+                 "early":  merged_path(build, corner, "early", profile)}
+    for name, library in libraries.items():
+        if not library.is_file():
+            raise PathsError(f"{name} library {library} is missing; build and merge first")
+    return libraries
+
+
+def run_design(design: str, build, corner: str, aged_state: str, folder, jobs: int = 1,
+               command: str = "hence-aged sta") -> dict:
+    """Time the design on the fresh, aged and late with early libraries and check its paths."""
+    if design not in DESIGNS:
+        raise PathsError(f"design {design} is not one of {', '.join(DESIGNS)}")
+    file_name, structural = DESIGNS[design]
+    source = DESIGNS_ROOT / file_name
+    build, folder = Path(build), Path(folder).resolve() / corner / design
+    libraries = design_libraries(build, corner, aged_state)
+    modes = {"fresh":      {"both": libraries["fresh"]},
+             "aged":       {"both": libraries["aged"]},
+             "late_early": {"max": libraries["late"], "min": libraries["early"]}}
+
+    # Timing runs and SDF
+    sta, sdf, netlists = {}, {}, {}
+    for run, libs in modes.items():
+        target = folder / run
+        if structural:
+            netlist_file = source
+        else:
+            mapped = mapping.map_design(libs.get("both", libs.get("max")), target / "map",
+                                        design=source, top=design)
+            netlist_file = mapped.netlist
+        result = timing.sdf_round_trip(netlist_file, design, libs, target / "sdf", strict=False)
+        sta[run], sdf[run] = result.before, result
+        netlists[run] = path.read_netlist(netlist_file, design, corner)
+
+    # Path checks
+    fresh_dir, aged_dir = netlist_dir(corner, "fresh"), netlist_dir(corner, aged_state)
+    checks = []
+    for run, library, states in (
+            ("fresh", libraries["fresh"], {"fresh": fresh_dir}),
+            ("aged",  libraries["aged"],  {aged_state: aged_dir})):
+        setting = Setting(corner, netlists[run], libraries, folder / run / "paths", jobs)
+        for timed in (sta[run].longest, sta[run].shortest):
+            checks.append(check_path(setting, run, timed, library, states))
+    setting = Setting(corner, netlists["late_early"], libraries, folder / "late_early" / "paths",
+                      jobs)
+    both = {"fresh": fresh_dir, aged_state: aged_dir}
+    checks.append(check_path(setting, "late", sta["late_early"].longest, libraries["late"], both))
+    checks.append(check_path(setting, "early", sta["late_early"].shortest, libraries["early"],
+                             both))
+
+    longest = {run: sta[run].longest.arrival_ns for run in RUNS}
+    shortest = {run: sta[run].shortest.arrival_ns for run in RUNS}
+    return {
+        "corner":    corner,
+        "design":    design,
+        "profile":   aged_state,
+        "command":   command,
+        "libraries": {name: str(library) for name, library in libraries.items()},
+        "sta":       {run: {"longest": longest[run], "shortest": shortest[run],
+                            "longest_path": f"{sta[run].longest.startpoint} -> "
+                                            f"{sta[run].longest.endpoint}",
+                            "stages": len(sta[run].longest.stages)} for run in RUNS},
+        "sdf":       {run: {"lines": [f"longest {sdf[run].longest.describe()}",
+                                      f"shortest {sdf[run].shortest.describe()}"],
+                            "passed": sdf[run].passed} for run in RUNS},
+        "checks":    [check.to_json() for check in checks],
+        "aged_over_fresh": longest["aged"] / longest["fresh"],
+        "merge_pessimism_ns": {
+            "late":  longest["late_early"] - max(longest["fresh"], longest["aged"]),
+            "early": shortest["late_early"] - min(shortest["fresh"], shortest["aged"])},
+        "passed":    (all(check.passed for check in checks)
+                      and all(result.passed for result in sdf.values())),
+    }
+
+
+def summary_path(out: Path, corner: str, design: str, aged_state: str) -> Path:
+    return Path(out) / "report" / f"paths_{corner}_{design}_{aged_state[len('aged_'):]}.json"
+
+
+def write_summary(summary: dict, out: Path) -> Path:
+    target = summary_path(out, summary["corner"], summary["design"], summary["profile"])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(summary, indent=1) + "\n")
+    return target
+
+
+def summary_lines(summary: dict) -> list:
+    lines = [f"STA {summary['corner']} {summary['design']} {run}: longest "
+             f"{figures['longest']:.6f} ns, shortest {figures['shortest']:.6f} ns"
+             for run, figures in summary["sta"].items()]
+    lines += [f"SDF {'PASS' if figures['passed'] else 'MISS'} {summary['corner']} "
+              f"{summary['design']} {run}: {line}"
+              for run, figures in summary["sdf"].items() for line in figures["lines"]]
+    for check in summary["checks"]:
+        spice = ", ".join(f"{state} {value:.6f}" for state, value in check["spice_ns"].items())
+        lines.append(f"{'PASS' if check['passed'] else 'MISS'} path {check['library']} "
+                     f"{check['path']} {check['startpoint']} {check['start_edge']} -> "
+                     f"{check['endpoint']} ({check['stages']} stages): path-based "
+                     f"{check['path_ns']:.6f} ns against ngspice {check['reference_ns']:.6f} ns "
+                     f"({spice}), {100 * check['error']:+.2f}% of the {100 * BOUND:g}% bound, "
+                     f"design arrival {check['design_ns']:.6f} ns")
+    lines.append(f"aged over fresh, longest path {summary['aged_over_fresh']:.4f}")
+    lines.append(f"PATHS {'PASS' if summary['passed'] else 'FAIL'} {summary['corner']} "
+                 f"{summary['design']}")
+    return lines

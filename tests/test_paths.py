@@ -1,0 +1,160 @@
+# -----------------------------------------------------------------------------
+# test_paths.py
+# Path checks and their report
+# -----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from hence_aged import libread, paths, paths_report
+from hence_aged.paths import PathCheck, PathsError, Setting
+from hence_aged.paths_report import PathsReportError
+from hence_aged.stapath import Stage, TimedPath
+
+ROOT  = Path(__file__).resolve().parent.parent
+EIGHT = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+
+
+def stage(cell: str, input_pin: str, output_pin: str, index: int = 0) -> Stage:
+    return Stage(f"u{index}", cell, input_pin, output_pin, f"n{index}", f"n{index + 1}", "rise",
+                 "fall", 0.05, 0.01, 0.1, 0.1 * (index + 1))
+
+
+# -- Timing group of a side state ---------------------------------------------
+
+def test_stage_group_follows_the_side_state():
+    library = libread.read_liberty(EIGHT)
+    xnor = library.cells["sg13g2_xnor2_1"]
+    assert paths.stage_group(xnor, stage("sg13g2_xnor2_1", "B", "Y"), {"A": 0}) == ("B", "Y", "!A")
+    assert paths.stage_group(xnor, stage("sg13g2_xnor2_1", "B", "Y"), {"A": 1}) == ("B", "Y", "A")
+    assert paths.stage_group(xnor, stage("sg13g2_xnor2_1", "A", "Y"), {"B": 1}) == ("A", "Y", "B")
+    nand = library.cells["sg13g2_nand2_1"]
+    assert paths.stage_group(nand, stage("sg13g2_nand2_1", "A", "Y"), {"B": 1}) == ("A", "Y", None)
+    with pytest.raises(PathsError, match="sg13g2_nand2_1 has no timing group from C to Y"):
+        paths.stage_group(nand, stage("sg13g2_nand2_1", "C", "Y"), {"A": 1, "B": 1})
+
+
+# -- Bound --------------------------------------------------------------------
+
+def check(path_ns: float, reference_ns: float = 1.0, design_ns: float = 1.2) -> PathCheck:
+    return PathCheck("fresh", "longest", "a", "y", "rise", 3, design_ns, path_ns,
+                     {"fresh": reference_ns}, reference_ns)
+
+
+def test_path_bound_just_inside_and_outside_both_signs():
+    assert check(1.0999).passed and check(0.9001).passed
+    assert not check(1.1001).passed and not check(0.8999).passed
+    assert check(1.05).error == pytest.approx(0.05)
+    assert check(0.95).error == pytest.approx(-0.05)
+    assert check(1.05).pessimism_ns == pytest.approx(0.15)
+    assert "MISS path fresh longest" in check(1.2).describe()
+
+
+# -- References of the late and early paths -----------------------------------
+
+class Run:
+    def __init__(self, total_ns: float):
+        self.total_ns = total_ns
+        self.stage_delays_ns = [total_ns]
+
+
+class Arrival:
+    arrival_ns = 0.5
+    stage_delays_ns = [0.5]
+
+
+@pytest.mark.parametrize("kind", ["max", "min"])
+@pytest.mark.parametrize("order", [(0.40, 0.60), (0.60, 0.40)])
+def test_late_and_early_references_in_both_orders(monkeypatch, tmp_path, kind, order):
+    totals = dict(zip(("fresh", "aged_10y_skewed"), order))
+    sides = {"fresh": [{"B": 1}], "aged_10y_skewed": [{"B": 0}]}
+    monkeypatch.setattr(paths.path, "choose_sides",
+                        lambda timed, corner, directory, analysis, folder, jobs: sides[directory])
+    monkeypatch.setattr(paths.path, "simulate_path",
+                        lambda timed, netlist, corner, directory, chosen, folder, name:
+                        Run(totals[directory]))
+    kept = {}
+
+    def group(cell, item, levels):
+        kept["levels"] = levels
+        return "A", "Y", None
+
+    monkeypatch.setattr(paths, "stage_group", group)
+    monkeypatch.setattr(paths.pathsta, "path_library", lambda *args, **kwargs: tmp_path / "c.lib")
+    monkeypatch.setattr(paths.pathsta, "path_netlist", lambda *args, **kwargs: tmp_path / "c.v")
+    monkeypatch.setattr(paths.pathsta, "path_arrival", lambda *args, **kwargs: Arrival())
+    monkeypatch.setattr(paths, "stage_fanouts", lambda timed, netlist: [[]])
+
+    timed = TimedPath(kind, "a", "y", "rise", 0.5, [stage("sg13g2_nand2_1", "A", "Y")])
+    setting = Setting("typ_1p20V_25C", None, {}, tmp_path, 1)
+    result = paths.check_path(setting, "late" if kind == "max" else "early", timed, EIGHT,
+                              {state: state for state in totals})
+    expected = max(order) if kind == "max" else min(order)
+    assert result.reference_ns == expected
+    reference = next(state for state, total in totals.items() if total == expected)
+    assert kept["levels"] == sides[reference][0]
+    assert result.spice_ns == totals
+
+
+# -- Report -------------------------------------------------------------------
+
+def hand_summary() -> dict:
+    checks = []
+    for library, kind in (("fresh", "longest"), ("fresh", "shortest"), ("aged", "longest"),
+                          ("aged", "shortest"), ("late", "longest"), ("early", "shortest")):
+        item = check(0.52, 0.5, 0.53)
+        item.library, item.path = library, kind
+        item.rows = [paths.StageRow("u0", "sg13g2_inv_1", "A rise -> Y fall", "none", "default",
+                                    0.53, 0.52, 0.5)]
+        checks.append(item.to_json())
+    return {"corner": "typ_1p20V_25C", "design": "compare4", "profile": "aged_10y_skewed",
+            "command": "hence-aged sta --design compare4", "libraries": {},
+            "sta": {run: {"longest": 0.6, "shortest": 0.1, "longest_path": "a -> y", "stages": 3}
+                    for run in paths.RUNS},
+            "sdf": {run: {"lines": ["0.6 -> 0.6 ns"], "passed": True} for run in paths.RUNS},
+            "checks": checks, "aged_over_fresh": 1.0973,
+            "merge_pessimism_ns": {"late": 0.0064, "early": -0.0002}, "passed": True}
+
+
+def write(folder: Path, data) -> Path:
+    path = folder / "report" / "paths_typ_1p20V_25C_compare4_10y_skewed.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def test_report_of_a_hand_summary(tmp_path):
+    path = write(tmp_path, hand_summary())
+    text = paths_report.document(paths_report.summaries([tmp_path]), "hence-aged paths-report",
+                                 "0000000", False, "2026-12-20")
+    assert "| fresh   | longest  | a rise to y" in text
+    assert "+4.00" in text and "met" in text
+    assert "1.0973" in text and "8.9% and 10.8%" in text
+    assert "6.4" in text and "-0.2" in text
+    assert f"read from `{path}`" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("checks"),                          "lacks checks"),
+    (lambda data: data["checks"].pop(),                        "checks .* not"),
+    (lambda data: data["sta"].pop("aged"),                     "has timing runs"),
+    (lambda data: data["checks"][0].update(path_ns=None),      "fresh longest path_ns is None"),
+    (lambda data: data.update(aged_over_fresh=float("inf")),   "aged_over_fresh is inf"),
+    (lambda data: data["checks"][0].pop("rows"),               "a check without rows"),
+])
+def test_garbled_summary_refused(tmp_path, change, message):
+    data = hand_summary()
+    change(data)
+    write(tmp_path, data)
+    with pytest.raises(PathsReportError, match=message):
+        paths_report.summaries([tmp_path])
+
+
+def test_missing_and_unreadable_summaries_refused(tmp_path):
+    with pytest.raises(PathsReportError, match="holds no path summary; run hence-aged sta"):
+        paths_report.summaries([tmp_path])
+    write(tmp_path, "{ not json")
+    with pytest.raises(PathsReportError, match="is not JSON"):
+        paths_report.summaries([tmp_path])

@@ -13,12 +13,12 @@ Two commands do all set-up. Both create the virtual environment `.venv` and inst
 | Command        | What it does |
 |----------------|--------------|
 | `make library` | Builds fresh and aged Liberty for the eight cells at typ_1p20V_25C under the embedded default profile `profiles/10y_uniform.toml` |
-| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
+| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, times designs/compare4.v on them and checks its paths in ngspice, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
 
 `make check` is what `.ci/run` calls. `JOBS=N` sets the number of worker processes, one per
 core by default. On the CI sample, `make merge` writes the late and early libraries,
-`make readers` reads them with Yosys and OpenSTA, `make checks` runs the power and
-capacitance checks, `make reference` the aged reference check and `make chain` the inverter
+`make readers` reads them with Yosys and OpenSTA, `make sta` times designs/compare4.v and
+checks its longest and shortest paths, `make checks` runs the power and capacitance checks, `make reference` the aged reference check and `make chain` the inverter
 chain check of Section 3. `make sample-report` writes `reports/sample/<corner>.md` after
 `signoff run signoff/sample.toml`.
 
@@ -36,6 +36,8 @@ have targets of their own, which CI does not run. The following table lists them
 | `make typ-checks`      | Runs the power and capacitance checks on the three libraries of `build/typ` |
 | `make typ-signoff`     | Builds, checks and runs `signoff run signoff/typ.toml` |
 | `make typ-merge`       | Writes the late and early libraries of each profile in `build/typ` and reads them with Yosys and OpenSTA |
+| `make paths`           | Times designs/compare4.v, designs/mission_path.v and designs/xnor_chain8.v on the libraries of `build/typ` under both profiles and checks their paths |
+| `make paths-report`    | Writes `reports/paths.md` from the path summaries of `build/sample` and `build/typ` |
 | `make typ-report`      | Merges, then writes `reports/typ_1p20V_25C_profiles.md` and its histograms from that build and sign-off |
 | `make typ-samples`     | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
 | `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench` and writes `reports/benchmark.md` |
@@ -99,6 +101,27 @@ warns when two libraries of one run share a name. The merge writes its counts pe
 each late library with Yosys and links it in OpenSTA with the late library read `-max` and the
 early one `-min`, and fails on any error or warning. signoff judges no merged library, because
 none is a model of one netlist.
+
+`hence-aged sta --design D ... --build DIR --corner C ... --profile P` times each design of
+`designs/` in OpenSTA three times, with the fresh library, with the aged library, and with the
+late library read `-max` and the early one `-min`. An RTL design is mapped by Yosys onto the
+library first, and a structural one is timed as written. Each run sets a virtual clock of
+10 ns, zero input and output delays, a 50 ps input transition, a 10 fF output load and no wire
+load, and reports the longest and the shortest path. OpenSTA then writes SDF with six digits,
+reads it back onto the same netlist and times the design again. Every arc must be annotated, a
+path of unate cells must keep its arrival within the printed precision, and a path through a
+non-unate cell must not get faster and must stay within 2%. Any error or warning from either
+tool fails.
+
+Each longest and shortest path is then rebuilt in ngspice from the transistor netlists of its
+cells, fresh or aged as the library is, with every net loaded by its real fanout cells and the
+side inputs at the slowest state that keeps the path's edges for a longest path and the fastest
+for a shortest one. OpenSTA times the same path alone, with its side inputs held by case
+analysis and one timing group kept per stage, and that arrival must lie within the
+specification's 10% for whole timed paths of the ngspice delay. The late path is held to the
+larger of its fresh and aged runs and the early path to the smaller. A miss fails. The figures
+go to `DIR/report/paths_<corner>_<design>_<profile>.json`, and `hence-aged paths-report` writes
+them into `reports/paths.md`.
 
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
 `profiles/10y_skewed.toml` at typ_1p20V_25C and at slow_1p08V_125C and fast_1p65V_m40C, the
