@@ -84,6 +84,11 @@ def summaries(builds: list) -> list:
 
 # -- Sections -----------------------------------------------------------------
 
+def build_name(data: dict) -> str:
+    """Build folder of the summary's libraries, such as build/sample."""
+    return str(Path(data["libraries"]["fresh"]).parent.parent)
+
+
 def _ps(value_ns: float) -> str:
     return f"{1e3 * value_ns:.1f}"
 
@@ -101,7 +106,8 @@ def check_section(items: list) -> list:
              f"worst slew of every arc into a pin, and on a non-unate stage from the other "
              f"state's slew.", ""]
     for path, data in items:
-        lines += [f"### {data['corner']} {data['design']} under {data['profile']}", "",
+        lines += [f"### {data['corner']} {data['design']} in {build_name(data)} under "
+                  f"{data['profile']}", "",
                   f"The figures below come from `{data['command']}`, read from `{path}`.", ""]
         rows = []
         for check in data["checks"]:
@@ -126,11 +132,11 @@ def ageing_section(items: list) -> list:
              "critical path after ageing, in two predictive processes. That is another process, "
              "circuit and ageing model, and stands beside these figures only as a scale."
              .format(100 * (THESIS_C432[0] - 1), 100 * (THESIS_C432[1] - 1)), ""]
-    rows = [[data["corner"], data["design"], data["profile"], _ps(data["sta"]["fresh"]["longest"]),
-             _ps(data["sta"]["aged"]["longest"]), f"{data['aged_over_fresh']:.4f}"]
-            for _, data in items]
-    lines += markdown_table(["Corner", "Design", "Profile", "Fresh, ps", "Aged, ps",
-                             "Aged over fresh"], rows, right={3, 4, 5})
+    rows = [[data["corner"], data["design"], build_name(data), data["profile"],
+             _ps(data["sta"]["fresh"]["longest"]), _ps(data["sta"]["aged"]["longest"]),
+             f"{data['aged_over_fresh']:.4f}"] for _, data in items]
+    lines += markdown_table(["Corner", "Design", "Build", "Profile", "Fresh, ps", "Aged, ps",
+                             "Aged over fresh"], rows, right={4, 5, 6})
     return lines + [""]
 
 
@@ -141,12 +147,13 @@ def merge_section(items: list) -> list:
              "fresh and the aged shortest arrival, are given below. A late figure above zero and "
              "an early figure below zero are the margin that one timing run over the whole life "
              "of the part costs.", ""]
-    rows = [[data["corner"], data["design"], _ps(data["sta"]["late_early"]["longest"]),
-             _ps(data["merge_pessimism_ns"]["late"]), _ps(data["sta"]["late_early"]["shortest"]),
-             _ps(data["merge_pessimism_ns"]["early"])] for _, data in items]
-    lines += markdown_table(["Corner", "Design", "Late longest, ps", "Late pessimism, ps",
-                             "Early shortest, ps", "Early pessimism, ps"], rows,
-                            right={2, 3, 4, 5})
+    rows = [[data["corner"], data["design"], build_name(data), data["profile"],
+             _ps(data["sta"]["late_early"]["longest"]), _ps(data["merge_pessimism_ns"]["late"]),
+             _ps(data["sta"]["late_early"]["shortest"]), _ps(data["merge_pessimism_ns"]["early"])]
+            for _, data in items]
+    lines += markdown_table(["Corner", "Design", "Build", "Profile", "Late longest, ps",
+                             "Late pessimism, ps", "Early shortest, ps", "Early pessimism, ps"],
+                            rows, right={4, 5, 6, 7})
     return lines + [""]
 
 
@@ -158,7 +165,8 @@ def sdf_section(items: list) -> list:
              "after and reads them onto every arc of their pins. Each line below gives the "
              "longest and the shortest arrival before and after.", ""]
     for _, data in items:
-        lines.append(f"{data['corner']} {data['design']}:")
+        lines.append(f"{data['corner']} {data['design']} in {build_name(data)} under "
+                     f"{data['profile']}:")
         lines.append("")
         lines += [f"- {run}, {'met' if data['sdf'][run]['passed'] else 'missed'}: {line}"
                   for run in RUNS for line in data["sdf"][run]["lines"]]
@@ -176,8 +184,8 @@ def stage_section(items: list) -> list:
     for _, data in items:
         for check in data["checks"]:
             number += 1
-            lines += [f"### 6.{number} {data['corner']} {data['design']} {check['library']} "
-                      f"{check['path']}", ""]
+            lines += [f"### 6.{number} {data['corner']} {data['design']} in {build_name(data)} "
+                      f"under {data['profile']}, {check['library']} {check['path']}", ""]
             rows = [[row["instance"], row["cell"], row["arc"], row["state"], row["group"],
                      _ps(row["design_ns"]), _ps(row["sta_ns"]), _ps(row["spice_ns"])]
                     for row in check["rows"]]
@@ -193,7 +201,8 @@ def stage_section(items: list) -> list:
 def document(items: list, command: str, commit: str, changed: bool, day) -> str:
     state = f"`{commit}`" + (", with uncommitted changes to tracked files" if changed else "")
     rows = [["Report", f"`{command}`"], ["Commit", state], ["Report date", str(day)]]
-    rows += [[f"{data['corner']} {data['design']}", f"`{data['command']}`"] for _, data in items]
+    rows += [[f"{data['corner']} {data['design']} {data['profile']}", f"`{data['command']}`"]
+             for _, data in items]
     lines = ["# Timed paths against ngspice", "",
              f"This report is generated by `{command}`. Do not edit it. Run the command again "
              "instead.", "", "The runs that made it are given below.", ""]
@@ -209,10 +218,11 @@ def document(items: list, command: str, commit: str, changed: bool, day) -> str:
     for _, data in items:
         for run in RUNS:
             figures = data["sta"][run]
-            table.append([data["corner"], data["design"], run, _ps(figures["longest"]),
-                          figures["longest_path"], _ps(figures["shortest"])])
-    lines += markdown_table(["Corner", "Design", "Libraries", "Longest, ps", "Longest path",
-                             "Shortest, ps"], table, right={3, 5})
+            table.append([data["corner"], data["design"], build_name(data), data["profile"],
+                          run, _ps(figures["longest"]), figures["longest_path"],
+                          _ps(figures["shortest"])])
+    lines += markdown_table(["Corner", "Design", "Build", "Profile", "Libraries", "Longest, ps",
+                             "Longest path", "Shortest, ps"], table, right={5, 7})
     lines.append("")
     for section in (check_section(items), ageing_section(items), merge_section(items),
                     sdf_section(items), stage_section(items)):

@@ -110,7 +110,8 @@ def hand_summary() -> dict:
                                     0.53, 0.52, 0.5)]
         checks.append(item.to_json())
     return {"corner": "typ_1p20V_25C", "design": "compare4", "profile": "aged_10y_skewed",
-            "command": "hence-aged sta --design compare4", "libraries": {},
+            "command": "hence-aged sta --design compare4",
+            "libraries": {"fresh": "build/sample/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib"},
             "sta": {run: {"longest": 0.6, "shortest": 0.1, "longest_path": "a -> y", "stages": 3}
                     for run in paths.RUNS},
             "sdf": {run: {"lines": ["0.6 -> 0.6 ns"], "passed": True} for run in paths.RUNS},
