@@ -517,7 +517,7 @@ The following table gives the worst path error of each design, the longest
 arrival aged over fresh, and the graph-based pessimism of the fresh longest
 path, the design's arrival less the path-based one. The figures come from
 ``make sta`` (the CI sample, designs/compare4.v) and ``make paths`` (the
-eight cells) at commit PATHCOMMIT under ``profiles/10y_skewed.toml``, and
+eight cells) at commit cce7c5c under ``profiles/10y_skewed.toml``, and
 ``reports/paths.md`` gives every path, stage by stage, under both profiles.
 
 .. list-table::
