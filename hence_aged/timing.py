@@ -17,7 +17,6 @@ from hence_aged.stapath import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOA
 
 STA         = "sta"
 STA_OPTIONS = ["-no_init", "-no_splash", "-exit"]
-STA_TIMEOUT = 120           # s
 SCRIPT      = "read_libraries.tcl"
 STA_LOG     = "sta.log"
 SUMMARY     = "readers.txt"
@@ -115,17 +114,8 @@ def run_opensta(script: Path, log: Path) -> tuple:
     if shutil.which(STA) is None:
         raise TimingError(f"OpenSTA binary {STA} is not on PATH")
     command = [STA, *STA_OPTIONS, str(script)]
-    try:
-        completed = subprocess.run(command, cwd=script.parent, stdin=subprocess.DEVNULL,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired as expired:
-        output = expired.stdout or ""
-        if isinstance(output, bytes):
-            output = output.decode(errors="replace")
-        log.write_text(output)
-        raise TimingError(f"OpenSTA did not finish {script.name} within {STA_TIMEOUT} s "
-                          f"(log {log})") from None
+    completed = subprocess.run(command, cwd=script.parent, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(completed.stdout)
     return completed.returncode, completed.stdout
 

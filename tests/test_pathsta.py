@@ -405,11 +405,3 @@ def test_missing_sta_fails(tmp_path, monkeypatch, inverter_inputs):
     monkeypatch.setattr(timing, "STA", str(tmp_path / "no_sta"))
     with pytest.raises(PathError, match="no_sta is not on PATH"):
         arrival(inverter_inputs, tmp_path / "run")
-
-
-def test_sta_time_out_fails(tmp_path, monkeypatch, inverter_inputs):
-    fake_sta(monkeypatch, tmp_path, "echo path_arrival paths 1; exec sleep 5")
-    monkeypatch.setattr(timing, "STA_TIMEOUT", 1)
-    with pytest.raises(PathError, match="did not finish path_arrival.tcl within 1 s"):
-        arrival(inverter_inputs, tmp_path / "run")
-    assert (tmp_path / "run" / pathsta.STA_LOG).read_text() == "path_arrival paths 1\n"

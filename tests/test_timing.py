@@ -186,13 +186,6 @@ def test_non_zero_exit_fails(tmp_path, monkeypatch):
         timing.read_check(LATE, EARLY, tmp_path / "read")
 
 
-def test_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, "exec sleep 10"))
-    monkeypatch.setattr(timing, "STA_TIMEOUT", 0.5)
-    with pytest.raises(TimingError, match="did not finish"):
-        timing.read_check(LATE, EARLY, tmp_path / "read")
-
-
 # -- Path timing of compare4 --------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -575,13 +568,6 @@ def test_missing_sta_fails_the_timing(tmp_path, monkeypatch):
     monkeypatch.setattr(timing, "STA", "nokit-sta")
     with pytest.raises(TimingError, match="OpenSTA binary nokit-sta is not on PATH"):
         time_pair(tmp_path)
-
-
-def test_timing_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, "exec sleep 10"))
-    monkeypatch.setattr(timing, "STA_TIMEOUT", 0.5)
-    with pytest.raises(TimingError, match="did not finish time_design.tcl within 0.5 s"):
-        time_pair(tmp_path / "run")
 
 
 def test_applied_wire_load_fails(tmp_path, monkeypatch):
