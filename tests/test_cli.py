@@ -10,7 +10,8 @@ import pytest
 
 from hence_aged import cli
 
-COMMANDS = ("build", "reference", "chain", "check", "report", "bench")
+COMMANDS = ("build", "reference", "chain", "check", "report", "merge", "readers", "sta",
+            "paths-report", "bench")
 
 
 def test_no_command_exits_with_usage(capsys):

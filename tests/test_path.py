@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from hence_aged import characterize, kit, netlist, path
+from hence_aged import characterize, kit, mapping, netlist, path
 from hence_aged.characterize import SideState, Task, output_edge
 from hence_aged.path import (PathError, Reader, choose_sides, early_reference, late_reference,
                              read_netlist, side_candidates, simulate_path, within_bound)
@@ -66,11 +66,10 @@ def test_fanouts_follow_assigns():
     assert design.net("z[1]") == "1'b0"
 
 
-def test_yosys_netlist_read():
-    mapped = ROOT / "build" / "typ" / "runs" / "readers" / "01_typ_1p20V_25C" / "compare4_mapped.v"
-    if not mapped.is_file():
-        pytest.fail(f"{mapped} is missing: build the eight cells at typ first (make typ)")
-    design = read_netlist(mapped, "compare4")
+def test_yosys_netlist_read(tmp_path):
+    library = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+    mapped = mapping.map_design(library, tmp_path, design=mapping.DESIGN, top=mapping.TOP)
+    design = read_netlist(mapped.netlist, "compare4")
     assert len(design.instances) == 38
     assert [reader.pin for reader in design.fanouts("_24_")] == ["S", "S", "B", "B", "S"]
     assert design.output_ports("larger[3]") == ["larger[3]"]
