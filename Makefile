@@ -21,6 +21,10 @@ TYP_PROFILES := profiles/10y_uniform.toml profiles/10y_skewed.toml
 TYP_OUT      := build/typ
 TYP_SAMPLES  := sg13g2_stdcell_typ_1p20V_25C_fresh sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed
 
+SIZE_OUT   := build/sizing
+SIZE_CELLS := sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 \
+              sg13g2_buf_8
+
 # python -m from the project root imports the package beside this file, also in
 # a copy of the project, where the editable install still points at the original.
 export PYTHONPATH := $(CURDIR)
@@ -29,7 +33,8 @@ export TMPDIR     := /tmp
 .PHONY: library check venv sample rebuild-aged reference chain checks merge readers sta \
         paths paths-report sample-report tests signoff samples typ typ-checks typ-merge \
         typ-signoff typ-report typ-samples stress-corners corners corners-checks \
-        corners-signoff corners-merge corners-report bench
+        corners-signoff corners-merge corners-report bench size sizing \
+        sizing-report
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -81,6 +86,10 @@ sta: | $(VENV)/installed
 	$(PY) -m hence_aged sta --design compare4 --build $(SAMPLE_OUT) --corner $(SAMPLE_CORNERS) \
 		--profile $(SAMPLE_PROFILE) --jobs $(JOBS)
 
+size: | $(VENV)/installed
+	$(PY) -m hence_aged size --cell sg13g2_nor3_1 --corner typ_1p20V_25C \
+		--profile $(SAMPLE_PROFILE) --out $(SIZE_OUT) --jobs $(JOBS)
+
 sample-report: | $(VENV)/installed
 	$(PY) -m hence_aged report --build $(SAMPLE_OUT) --signoff build/signoff/sample \
 		--corner all --out reports/sample
@@ -124,6 +133,20 @@ bench: | $(VENV)/installed
 	$(PY) -m hence_aged bench --build build/bench --out reports
 
 # -- Eight cells at typ -------------------------------------------------------
+
+# Every cell and profile runs before the status is given
+sizing: | $(VENV)/installed
+	status=0; \
+	for profile in $(TYP_PROFILES); do \
+		for cell in $(SIZE_CELLS); do \
+			$(PY) -m hence_aged size --cell $$cell --corner typ_1p20V_25C --profile $$profile \
+				--out $(SIZE_OUT) --jobs $(JOBS) || status=1; \
+		done; \
+	done; \
+	exit $$status
+
+sizing-report: | $(VENV)/installed
+	$(PY) -m hence_aged size-report --build $(SIZE_OUT) --out reports
 
 typ: | $(VENV)/installed
 	$(PY) -m hence_aged build --profile $(TYP_PROFILES) --out $(TYP_OUT) --jobs $(JOBS)
@@ -170,4 +193,4 @@ tests: | $(VENV)/installed
 signoff:
 	signoff run signoff/sample.toml
 
-check: sample merge readers sta checks tests signoff
+check: sample merge readers sta size checks tests signoff

@@ -570,7 +570,85 @@ state's slew. Its SDF read-back misses the 2% bound, because each default
 xnor2_1 arc holds one IOPATH value per output edge for both input edges, and
 stands in ``signoff/pending``.
 
-8 Special cases
+8 PMOS sizing
+=============
+
+``hence-aged size`` finds the factor on every PMOS width, with its junction
+areas and perimeters, at which a cell's worst aged rise delay equals its fresh
+rise delay at the centre of the kit grid (slew 0.3294 ns, load 0.0648 pF at
+typ_1p20V_25C). A second simulation of the fresh kit netlist, with each PMOS
+width and junction figure set by ``alter`` and the shift set as delvto, must
+meet the fresh rise delay within the specification's 5% or 2 ps at that
+point. The following table gives, for the six mission cells at
+typ_1p20V_25C under ``profiles/10y_uniform.toml``, the factor, the costs of
+the sized aged cell against the fresh cell as ratios, and the check. The
+figures come from ``make sizing`` with the code of commit SIZECOMMIT, and
+``reports/sizing.md`` gives both profiles in full. The 10y_skewed profile
+moves only sg13g2_nor3_1, to a factor of 1.223.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 14 14 14 18
+
+   * - Cell
+     - Factor
+     - Mean leakage
+     - Internal energy
+     - Input capacitance
+     - Fall delay
+     - Check
+   * - sg13g2_a221oi_1
+     - 1.285
+     - 0.81
+     - 0.82 to 1.17
+     - 1.13 to 1.14
+     - 1.004 to 1.019
+     - +0.19%
+   * - sg13g2_nor3_1
+     - 1.254
+     - 0.79
+     - 0.95 to 1.15
+     - 1.12 to 1.13
+     - 1.003 to 1.008
+     - +0.42%
+   * - sg13g2_mux2_1
+     - 1.543
+     - 0.77
+     - 1.22 to 1.30
+     - 1.27 to 1.28
+     - 1.049 to 1.052
+     - +0.23%
+   * - sg13g2_xnor2_1
+     - 1.262
+     - 0.68
+     - 1.10 to 1.15
+     - 1.12 to 1.13
+     - 1.063 to 1.071
+     - +0.39%
+   * - sg13g2_nand4_1
+     - 1.301
+     - 0.89
+     - 1.11 to 1.41
+     - 1.15 to 1.16
+     - 1.015 to 1.016
+     - +0.23%
+   * - sg13g2_buf_8
+     - 1.285
+     - 0.64
+     - 1.11 to 1.12
+     - 1.15
+     - 1.083
+     - +0.32%
+
+The leakage of the sized aged cell lies below that of the fresh cell,
+because the threshold shifts lower the PMOS leakage more than the wider
+devices raise it. One factor does not compensate the whole grid. For
+sg13g2_nor3_1 the sized over fresh rise ratio over the kit grid runs from
+0.957 to 1.449, and at the largest slew and the smallest load no factor up to
+3 is enough. The report therefore also gives the factor at the four corners
+of the kit grid.
+
+9 Special cases
 ===============
 
 A failed ngspice run leaves its cell out of every state's library, because

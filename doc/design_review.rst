@@ -279,8 +279,8 @@ the architecture as written. The table below gives the outcome of each.
 4 Findings from the use case 2 review
 =====================================
 
-A review of the merge and of the timing of mapped designs raised three more
-findings. The table below gives them in the form of the first two sections.
+A review of the merge, of the timing of mapped designs and of PMOS sizing
+raised four more findings. The table below gives them in the form of the first two sections.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +322,23 @@ findings. The table below gives them in the form of the first two sections.
        ``tests/test_timing.py`` (``test_sdf_as_written_loses_the_conditional_delays``,
        ``test_sdf_round_trip_through_an_xnor``, and the listed miss
        ``test_sdf_round_trip_through_eight_xnor_stages``).
+   * - R18
+     - One PMOS width factor does not compensate the whole grid. A factor
+       solved at the grid centre leaves the sized aged cell slower than fresh
+       at large slews and small loads and faster at small slews and large
+       loads, so a check at random points passes or fails by where they fall.
+     - medium
+     - The second simulation, the fresh kit netlist with each PMOS width and
+       junction figure set by ``alter`` and the shift set as delvto, checks the
+       point where the factor was solved, within the specification's 5% or
+       2 ps. The factor at the four corners of the kit grid and the sized
+       over fresh rise ratio over the whole grid are reported as information.
+     - ``make size`` in CI on sg13g2_nor3_1 under 10y_skewed, and ``make
+       sizing`` for ``reports/sizing.md``. On nor3_1 under 10y_uniform the
+       centre factor is 1.254, the sized over fresh rise ratio over the kit
+       grid runs from 0.957 to 1.449, and the factors at the grid corners are
+       1.582, 1.199 and 1.230, with none within 3 at the largest slew and the
+       smallest load.
    * - R20
      - ``read_liberty -max`` and ``-min`` on two files whose library groups
        share one name draw OpenSTA's Warning 1140, library already exists.

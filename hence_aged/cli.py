@@ -121,6 +121,22 @@ def parser() -> argparse.ArgumentParser:
     paths_report.add_argument("--out", default="reports",
                               help="folder for the report (default %(default)s)")
 
+    size = commands.add_parser("size", help="PMOS width factor at which a cell's aged rise delay "
+                                            "meets its fresh one, with its cost and an alter "
+                                            "check")
+    size.add_argument("--cell", required=True)
+    size.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    size.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+    size.add_argument("--out", default=str(Path("build") / "sizing"),
+                      help="folder for runs/ and report/ (default %(default)s)")
+    size.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+
+    size_report = commands.add_parser("size-report", help="write reports/sizing.md from the "
+                                                          "sizing summaries")
+    size_report.add_argument("--build", default=str(Path("build") / "sizing"))
+    size_report.add_argument("--out", default="reports",
+                             help="folder for the report (default %(default)s)")
+
     bench = commands.add_parser("bench", help="write reports/benchmark.md from a build's stages")
     bench.add_argument("--build", required=True, help="build folder of one corner")
     bench.add_argument("--out", default="reports", help="folder for the report (default %(default)s)")
@@ -315,6 +331,39 @@ def _paths_report(args) -> int:
     return 0
 
 
+def _size(args) -> int:
+    from hence_aged import sizing
+
+    if args.jobs < 1:
+        raise SystemExit("hence-aged: --jobs must be at least 1")
+    cell = _cell_name(args.cell)
+    command = sizing.size_command(cell, args.corner, _shown_path(args.profile), args.out)
+    try:
+        summary = sizing.size_cell(cell, args.corner, args.profile, Path(args.out), args.jobs,
+                                   command)
+    except sizing.SizingError as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(sizing.summary_lines(summary)))
+    print(f"wrote {summary['path']}")
+    return 0 if summary["passed"] else 1
+
+
+def _size_report(args) -> int:
+    from hence_aged import report, sizing
+
+    command = " ".join(shlex.quote(word) for word in
+                       ["hence-aged", "size-report", "--build", args.build, "--out", args.out])
+    try:
+        path = sizing.write_report(sizing.read_summaries(Path(args.build)), Path(args.out),
+                                   command)
+    except (sizing.SizingError, report.ReportError) as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
 def _bench(args) -> int:
     import datetime
 
@@ -364,6 +413,10 @@ def main(argv=None) -> int:
             return _sta(args)
         if args.command == "paths-report":
             return _paths_report(args)
+        if args.command == "size":
+            return _size(args)
+        if args.command == "size-report":
+            return _size_report(args)
         if args.command == "bench":
             return _bench(args)
     except (ProfileError, kit.KitError) as error:

@@ -13,12 +13,13 @@ Two commands do all set-up. Both create the virtual environment `.venv` and inst
 | Command        | What it does |
 |----------------|--------------|
 | `make library` | Builds fresh and aged Liberty for the eight cells at typ_1p20V_25C under the embedded default profile `profiles/10y_uniform.toml` |
-| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, times designs/compare4.v on them and checks its paths in ngspice, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
+| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, times designs/compare4.v on them and checks its paths in ngspice, sizes sg13g2_nor3_1, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
 
 `make check` is what `.ci/run` calls. `JOBS=N` sets the number of worker processes, one per
-core by default. On the CI sample, `make merge` writes the late and early libraries,
-`make readers` reads them with Yosys and OpenSTA, `make sta` times designs/compare4.v and
-checks its longest and shortest paths, `make checks` runs the power and capacitance checks, `make reference` the aged reference check and `make chain` the inverter
+core by default. On the CI sample, `make merge` writes the late and early libraries, `make
+readers` reads them with Yosys and OpenSTA, `make sta` times designs/compare4.v and checks its
+longest and shortest paths, `make size` sizes sg13g2_nor3_1, `make checks` runs the power and
+capacitance checks, `make reference` the aged reference check and `make chain` the inverter
 chain check of Section 3. `make sample-report` writes `reports/sample/<corner>.md` after
 `signoff run signoff/sample.toml`.
 
@@ -38,6 +39,8 @@ have targets of their own, which CI does not run. The following table lists them
 | `make typ-merge`       | Writes the late and early libraries of each profile in `build/typ` and reads them with Yosys and OpenSTA |
 | `make paths`           | Times designs/compare4.v, designs/mission_path.v and designs/xnor_chain8.v on the libraries of `build/typ` under both profiles and checks their paths |
 | `make paths-report`    | Writes `reports/paths.md` from the path summaries of `build/sample` and `build/typ` |
+| `make sizing`          | Solves the PMOS width factor of the six mission cells at typ_1p20V_25C under both profiles into `build/sizing` |
+| `make sizing-report`   | Writes `reports/sizing.md` from the sizing summaries |
 | `make typ-report`      | Merges, then writes `reports/typ_1p20V_25C_profiles.md` and its histograms from that build and sign-off |
 | `make typ-samples`     | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
 | `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench` and writes `reports/benchmark.md` |
@@ -122,6 +125,14 @@ specification's 10% for whole timed paths of the ngspice delay. The late path is
 larger of its fresh and aged runs and the early path to the smaller. A miss fails. The figures
 go to `DIR/report/paths_<corner>_<design>_<profile>.json`, and `hence-aged paths-report` writes
 them into `reports/paths.md`.
+
+`hence-aged size --cell NAME --corner C --profile P` finds by bisection, to 0.005, the factor
+on every PMOS width, with its junction areas and perimeters, at which the cell's worst aged rise
+delay over its rise arcs and side states equals its fresh rise delay at the centre of the kit
+grid. It reports the leakage, internal energy, input capacitance, fall delays and area that the
+factor costs, and checks the factor a second way, with the fresh kit netlist whose widths and
+threshold shifts are set by `alter` and delvto, within the specification's 5% or 2 ps. A miss
+fails. CI runs it on sg13g2_nor3_1 at typ_1p20V_25C under `profiles/10y_skewed.toml`.
 
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
 `profiles/10y_skewed.toml` at typ_1p20V_25C and at slow_1p08V_125C and fast_1p65V_m40C, the
