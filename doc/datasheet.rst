@@ -582,7 +582,7 @@ meet the fresh rise delay within the specification's 5% or 2 ps at that
 point. The following table gives, for the six mission cells at
 typ_1p20V_25C under ``profiles/10y_uniform.toml``, the factor, the costs of
 the sized aged cell against the fresh cell as ratios, and the check. The
-figures come from ``make sizing`` with the code of commit SIZECOMMIT, and
+figures come from ``make sizing`` with the code of commit 51aba89, and
 ``reports/sizing.md`` gives both profiles in full. The 10y_skewed profile
 moves only sg13g2_nor3_1, to a factor of 1.223.
 
