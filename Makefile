@@ -6,6 +6,7 @@
 PYTHON       ?= python3.11
 VENV         := .venv
 PY           := $(VENV)/bin/python
+PEER_VENV    := .venv-peer
 JOBS         ?= $(shell nproc)
 
 SAMPLE_CELLS   := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_buf_8
@@ -21,6 +22,9 @@ TYP_PROFILES := profiles/10y_uniform.toml profiles/10y_skewed.toml
 TYP_OUT      := build/typ
 TYP_SAMPLES  := sg13g2_stdcell_typ_1p20V_25C_fresh sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed
 
+PEER_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_a221oi_1 sg13g2_mux2_1 \
+              sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8
+
 SIZE_OUT   := build/sizing
 SIZE_CELLS := sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 \
               sg13g2_buf_8
@@ -34,7 +38,7 @@ export TMPDIR     := /tmp
         paths paths-report sample-report tests signoff samples typ typ-checks typ-merge \
         typ-signoff typ-report typ-samples stress-corners corners corners-checks \
         corners-signoff corners-merge corners-report bench size sizing \
-        sizing-report
+        sizing-report peer peer-report
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -45,6 +49,13 @@ venv: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# CharLib pins its own numpy and liberty-parser, so it lives in an environment
+# of its own that the project's package never imports from.
+$(PEER_VENV)/installed: peer-requirements.txt
+	$(PYTHON) -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/python -m pip install --quiet -r peer-requirements.txt
 	touch $@
 
 # -- Main job -----------------------------------------------------------------
@@ -89,6 +100,11 @@ sta: | $(VENV)/installed
 size: | $(VENV)/installed
 	$(PY) -m hence_aged size --cell sg13g2_nor3_1 --corner typ_1p20V_25C \
 		--profile $(SAMPLE_PROFILE) --out $(SIZE_OUT) --jobs $(JOBS)
+
+peer: | $(VENV)/installed $(PEER_VENV)/installed
+	$(PY) -m hence_aged peer --corner typ_1p20V_25C --cells sg13g2_inv_1 sg13g2_nand2_1 \
+		--lib $(SAMPLE_OUT)/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib --build $(SAMPLE_OUT) \
+		--out $(SAMPLE_OUT) --jobs $(JOBS)
 
 sample-report: | $(VENV)/installed
 	$(PY) -m hence_aged report --build $(SAMPLE_OUT) --signoff build/signoff/sample \
@@ -180,6 +196,17 @@ typ-report: typ-merge
 	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/typ \
 		--name typ_1p20V_25C_profiles --out reports
 
+# The project's build and CharLib run one after the other on the same jobs, so
+# their times a transient are comparable. The build starts from the kit grids.
+peer-report: | $(VENV)/installed $(PEER_VENV)/installed
+	rm -rf build/bench/grid build/bench/report build/bench/peer
+	$(PY) -m hence_aged build --out build/bench --jobs $(JOBS)
+	$(PY) -m hence_aged peer --corner typ_1p20V_25C --cells $(PEER_CELLS) \
+		--lib build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib --build build/bench \
+		--out build/bench --report reports --jobs $(JOBS)
+	$(PY) -m hence_aged bench --build build/bench --out reports \
+		--peer build/bench/peer/typ_1p20V_25C/speed.json
+
 # Prints each PMOS's stress margin at all six corners against the hand sets
 stress-corners: | $(VENV)/installed
 	$(PY) -m pytest -q -s tests/test_stress.py -k classification_same_at_every_corner
@@ -187,10 +214,10 @@ stress-corners: | $(VENV)/installed
 typ-samples: typ
 	cp $(foreach library,$(TYP_SAMPLES),$(TYP_OUT)/lib/$(library).lib) libraries/
 
-tests: | $(VENV)/installed
+tests: | $(VENV)/installed $(PEER_VENV)/installed
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/sample.toml
 
-check: sample merge readers sta size checks tests signoff
+check: sample merge readers sta size peer checks tests signoff

@@ -39,7 +39,7 @@ class StageFigures:
         return 1.0 - self.cpu_seconds / (self.seconds * self.jobs)
 
 
-def _number(value, what: str) -> float:
+def number(value, what: str) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise BenchError(f"{what} is {value!r}, not a finite number")
     if value < 0:
@@ -72,10 +72,10 @@ def stage_figures(report: dict) -> list:
         name = stage["name"]
         figure = StageFigures(
             name=name,
-            tasks=int(_number(stage["tasks"], f"stage {name} tasks")),
-            transients=int(_number(stage["transients"], f"stage {name} transients")),
-            seconds=_number(stage["seconds"], f"stage {name} seconds"),
-            cpu_seconds=_number(stage["cpu_seconds"], f"stage {name} cpu_seconds"),
+            tasks=int(number(stage["tasks"], f"stage {name} tasks")),
+            transients=int(number(stage["transients"], f"stage {name} transients")),
+            seconds=number(stage["seconds"], f"stage {name} seconds"),
+            cpu_seconds=number(stage["cpu_seconds"], f"stage {name} cpu_seconds"),
             # Stress and leakage run one operating point deck at a time
             jobs=1 if name in ("stress", "leakage") else jobs)
         _check_cpu(f"stage {name}", figure.cpu_seconds, figure.seconds, figure.jobs)
@@ -118,13 +118,14 @@ def _table(header: list, rows: list) -> list:
             *[line(row) for row in rows]]
 
 
-def document(report: dict, command: str, build_command: str, rows_of_run: list) -> str:
+def document(report: dict, command: str, build_command: str, rows_of_run: list,
+             peer: dict | None = None) -> str:
     figures = stage_figures(report)
-    seconds = _number(report.get("seconds"), "build seconds")
+    seconds = number(report.get("seconds"), "build seconds")
     jobs = report["jobs"]
 
     # Stages run one after another inside the build's clock
-    staged = sum(_number(stage["seconds"], f"stage {stage['name']} seconds")
+    staged = sum(number(stage["seconds"], f"stage {stage['name']} seconds")
                  for stage in report["stages"])
     if staged > seconds:
         raise BenchError(f"the stages take {staged:.2f} s of wall, more than the build's "
@@ -167,11 +168,90 @@ def document(report: dict, command: str, build_command: str, rows_of_run: list) 
             ["Job overhead of the whole build", f"{100 * OVERHEAD_TARGET:.0f}%",
              f"{100 * overhead:.2f}%", "met" if overhead < OVERHEAD_TARGET else "missed"]]
     lines += _table(["Target", "Limit", "Measured", "Verdict"], rows)
+    if peer is not None:
+        lines += peer_section(peer, seconds)
     return "\n".join(lines) + "\n"
 
 
+# -- CharLib side by side -----------------------------------------------------
+
+@dataclass
+class ToolSpeed:
+    tool:       str
+    transients: int
+    wall:       float      # s, summed over jobs
+    cpu:        float      # s
+    note:       str
+
+    @property
+    def wall_each(self) -> float:
+        return self.wall / self.transients
+
+    @property
+    def cpu_each(self) -> float:
+        return self.cpu / self.transients
+
+
+def read_peer(path, report_path, report: dict) -> dict:
+    """Speed record of a peer run, held to the build report that the benchmark reads."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"peer speed record {path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"peer speed record {path} cannot be read: {error}") from None
+    source = record.get("build_report")
+    if source is None or Path(source).resolve() != Path(report_path).resolve():
+        raise BenchError(f"peer speed record {path} was taken against {source}, not "
+                         f"{report_path}")
+    if record.get("corner") != report.get("corner") or record.get("jobs") != report.get("jobs"):
+        raise BenchError(f"peer speed record {path} ran at {record.get('corner')} on "
+                         f"{record.get('jobs')} jobs, the build at {report.get('corner')} on "
+                         f"{report.get('jobs')}")
+    tools = {}
+    for item in record.get("tools") or []:
+        name = item.get("tool")
+        transients = item.get("transients")
+        if isinstance(transients, bool) or not isinstance(transients, int) or transients < 1:
+            raise BenchError(f"peer speed record {path}: {name} ran {transients!r} transients")
+        speed = ToolSpeed(name, transients, number(item.get("wall"), f"{name} wall"),
+                          number(item.get("cpu"), f"{name} CPU"), str(item.get("note")))
+        if speed.wall <= 0.0 or speed.cpu <= 0.0:
+            raise BenchError(f"peer speed record {path}: {name} took no time")
+        tools[name] = speed
+    if set(tools) != {"CharLib", "project"}:
+        raise BenchError(f"peer speed record {path} holds {sorted(tools)}, not CharLib and "
+                         f"project")
+    number(record.get("charlib_wall"), "CharLib wall")
+    return {**record, "tools": tools}
+
+
+def peer_section(peer: dict, build_seconds: float) -> list:
+    charlib, project = peer["tools"]["CharLib"], peer["tools"]["project"]
+    cells = peer.get("cells") or []
+    rows = [[speed.tool, speed.transients, f"{1e3 * speed.wall_each:.1f}",
+             f"{1e3 * speed.cpu_each:.1f}", speed.note] for speed in (charlib, project)]
+    lines = ["", "## 4 CharLib side by side", "",
+             f"`{peer['command']}` ran CharLib on the same {len(cells)} cells at "
+             f"{peer['corner']} on the kit grid, after this build and on the same "
+             f"{peer['jobs']} jobs. The time of one transient of each tool is given below. Wall "
+             f"time is summed over jobs. CharLib's CPU time is its whole process, the "
+             f"project's that of ngspice alone.", ""]
+    lines += _table(["Tool", "Transients", "Wall a transient, ms", "CPU a transient, ms",
+                     "Unit of work"], rows)
+    lines += ["",
+              f"A CharLib transient took {charlib.wall_each / project.wall_each:.2f} times the "
+              f"project's wall time and {charlib.cpu_each / project.cpu_each:.2f} times its "
+              f"CPU time. The project refines its grid, so it ran {project.transients} "
+              f"transients and operating points where CharLib ran {charlib.transients}. The "
+              f"whole build took {build_seconds:.1f} s and CharLib "
+              f"{number(peer['charlib_wall'], 'CharLib wall'):.1f} s of wall time."]
+    return lines
+
+
 def write_benchmark(report_path, out, command: str, build_command: str,
-                    rows_of_run: list) -> Path:
+                    rows_of_run: list, peer_path=None) -> Path:
     path = Path(report_path)
     if not path.is_file():
         raise BenchError(f"build report {path} is missing")
@@ -179,7 +259,8 @@ def write_benchmark(report_path, out, command: str, build_command: str,
         report = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise BenchError(f"build report {path} cannot be read: {error}") from None
-    text = document(report, command, build_command, rows_of_run)
+    peer = read_peer(peer_path, path, report) if peer_path is not None else None
+    text = document(report, command, build_command, rows_of_run, peer)
     target = Path(out) / "benchmark.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

@@ -137,9 +137,23 @@ def parser() -> argparse.ArgumentParser:
     size_report.add_argument("--out", default="reports",
                              help="folder for the report (default %(default)s)")
 
+    peer = commands.add_parser("peer", help="run CharLib on the fresh kit netlists and compare "
+                                            "its tables with a fresh library of the project")
+    peer.add_argument("--corner", default=kit.DEFAULT_CORNER)
+    peer.add_argument("--cells", nargs="+", required=True)
+    peer.add_argument("--lib", required=True, help="the project's fresh library of the corner")
+    peer.add_argument("--build", required=True,
+                      help="build folder holding the build report of that library")
+    peer.add_argument("--out", default="build",
+                      help="folder for peer/<corner>/ (default %(default)s)")
+    peer.add_argument("--report", help="folder for peer.md and its histograms")
+    peer.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                      help="CharLib processes and ngspice workers")
+
     bench = commands.add_parser("bench", help="write reports/benchmark.md from a build's stages")
     bench.add_argument("--build", required=True, help="build folder of one corner")
     bench.add_argument("--out", default="reports", help="folder for the report (default %(default)s)")
+    bench.add_argument("--peer", help="speed record of a peer run against the same build")
     return top
 
 
@@ -375,8 +389,10 @@ def _bench(args) -> int:
         print(f"hence-aged: {build / 'report'} holds {len(reports)} build reports, not one",
               file=sys.stderr)
         return 1
-    command = " ".join(shlex.quote(word) for word in
-                       ["hence-aged", "bench", "--build", args.build, "--out", args.out])
+    words = ["hence-aged", "bench", "--build", args.build, "--out", args.out]
+    if args.peer:
+        words += ["--peer", args.peer]
+    command = " ".join(shlex.quote(word) for word in words)
     try:
         corner = report.chosen_corners(build, None)[0]
         fresh = build / "lib" / f"{kit.LIBRARY_PREFIX}_{corner}_fresh.lib"
@@ -384,12 +400,18 @@ def _bench(args) -> int:
         commit, changed = report.git_state(Path.cwd(), report.output_folder(args.out, Path.cwd()))
         path = bench.write_benchmark(reports[0], args.out, command, build_command,
                                      bench.run_rows(build_command, commit, changed,
-                                                    datetime.date.today()))
+                                                    datetime.date.today()), args.peer)
     except (bench.BenchError, report.ReportError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path}")
     return 0
+
+
+def _peer(args) -> int:
+    from hence_aged import peer
+
+    return peer.run_command(args)
 
 
 def main(argv=None) -> int:
@@ -419,6 +441,8 @@ def main(argv=None) -> int:
             return _size_report(args)
         if args.command == "bench":
             return _bench(args)
+        if args.command == "peer":
+            return _peer(args)
     except (ProfileError, kit.KitError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 2

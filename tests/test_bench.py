@@ -197,3 +197,68 @@ def test_missing_and_garbled_report_files(tmp_path):
     good.write_text(json.dumps(hand_report()))
     path = bench.write_benchmark(good, tmp_path / "reports", "hence-aged bench", "b", RUN)
     assert path.read_text().startswith("# Build benchmark\n")
+
+
+# -- CharLib side by side -----------------------------------------------------
+
+def peer_record(report_path, **changes) -> dict:
+    record = {"command": "hence-aged peer --corner typ_1p20V_25C", "corner": "typ_1p20V_25C",
+              "cells": ["sg13g2_inv_1"], "jobs": 8, "charlib_wall": 60.0,
+              "build_report": str(report_path), "build_seconds": 12.5,
+              "tools": [{"tool": "CharLib", "transients": 100, "wall": 50.0, "cpu": 40.0,
+                         "note": "one PySpice transient"},
+                        {"tool": "project", "transients": 400, "wall": 40.0, "cpu": 32.0,
+                         "note": "one index point"}]}
+    record.update(changes)
+    return record
+
+
+def peer_files(tmp_path, **changes):
+    report = tmp_path / "typ_1p20V_25C_aged_10y_uniform.json"
+    report.write_text(json.dumps(hand_report()))
+    speed = tmp_path / "speed.json"
+    speed.write_text(json.dumps(peer_record(report, **changes)))
+    return report, speed
+
+
+def test_peer_ratio_by_hand(tmp_path):
+    report, speed = peer_files(tmp_path)
+    text = bench.write_benchmark(report, tmp_path / "out", "c", "b", RUN, speed).read_text()
+    assert "## 4 CharLib side by side" in text
+    # CharLib 0.5 s wall and 0.4 s CPU a transient, the project 0.1 s and 0.08 s
+    assert "took 5.00 times the project's wall time and 5.00 times its CPU time" in text
+    assert "| CharLib | 100        | 500.0" in text
+
+
+def test_peer_record_of_another_build_is_refused(tmp_path):
+    report, speed = peer_files(tmp_path, build_report=str(tmp_path / "other.json"))
+    with pytest.raises(BenchError, match="was taken against"):
+        bench.write_benchmark(report, tmp_path, "c", "b", RUN, speed)
+
+
+def test_peer_record_on_other_jobs_is_refused(tmp_path):
+    report, speed = peer_files(tmp_path, jobs=4)
+    with pytest.raises(BenchError, match="on 4 jobs, the build at typ_1p20V_25C on 8"):
+        bench.write_benchmark(report, tmp_path, "c", "b", RUN, speed)
+
+
+def test_peer_record_without_time_or_tool_is_refused(tmp_path):
+    report, speed = peer_files(tmp_path)
+    record = json.loads(speed.read_text())
+    record["tools"][1]["cpu"] = 0.0
+    speed.write_text(json.dumps(record))
+    with pytest.raises(BenchError, match="project took no time"):
+        bench.write_benchmark(report, tmp_path, "c", "b", RUN, speed)
+    record["tools"] = record["tools"][:1]
+    speed.write_text(json.dumps(record))
+    with pytest.raises(BenchError, match="not CharLib and project"):
+        bench.write_benchmark(report, tmp_path, "c", "b", RUN, speed)
+
+
+def test_missing_and_garbled_peer_record(tmp_path):
+    report, speed = peer_files(tmp_path)
+    with pytest.raises(BenchError, match="none.json is missing"):
+        bench.write_benchmark(report, tmp_path, "c", "b", RUN, tmp_path / "none.json")
+    speed.write_text("{ tools")
+    with pytest.raises(BenchError, match="cannot be read"):
+        bench.write_benchmark(report, tmp_path, "c", "b", RUN, speed)
