@@ -279,8 +279,8 @@ the architecture as written. The table below gives the outcome of each.
 4 Findings from the use case 2 review
 =====================================
 
-A review of the merge, of the timing of mapped designs and of PMOS sizing
-raised four more findings. The table below gives them in the form of the first two sections.
+A review of the merge, the timing of mapped designs, PMOS sizing and the
+CharLib comparison raised five more findings. The table below gives them in the form of the first two sections.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +339,22 @@ raised four more findings. The table below gives them in the form of the first t
        grid runs from 0.957 to 1.449, and the factors at the grid corners are
        1.582, 1.199 and 1.230, with none within 3 at the largest slew and the
        smallest load.
+   * - R19
+     - CharLib turns ``!`` into Python's ``not``, which binds more loosely
+       than ``&``. Given sg13g2_mux2_1's function as the kit writes it,
+       CharLib reads ``!S&A0`` as ``not (S&A0)``, gets X wrong in three of the
+       eight rows and never simulates A0 with S = 0.
+     - medium
+     - The configuration writer puts every negation and every operation in
+       parentheses, ``((!S)&A0)|(S&A1)``, and checks the expression against
+       the kit function on every row before the run. Inside the peer
+       environment, CharLib's own evaluation and test vectors are checked
+       again against the kit truth table and its sensitising side states,
+       and a mismatch stops the run before any simulation.
+     - ``tests/test_peer.py::test_mux2_plain_form_fails_in_three_rows``,
+       ``test_charlib_reads_mux2_as_the_kit_only_when_bracketed`` and
+       ``test_every_mission_cell_reads_the_same_in_charlib``, and ``make
+       peer-report``, which runs CharLib on mux2_1.
    * - R20
      - ``read_liberty -max`` and ``-min`` on two files whose library groups
        share one name draw OpenSTA's Warning 1140, library already exists.

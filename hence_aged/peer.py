@@ -661,23 +661,9 @@ def _verdict(arc: ArcComparison, names: list, results: dict, vdd: float) -> Verd
 # -- Speed --------------------------------------------------------------------
 
 @dataclass
-class Speed:
-    tool:       str
-    transients: int
-    wall:       float      # s, summed over jobs
-    cpu:        float      # s
-    jobs:       int
-    note:       str
-    source:     str | None   = None
-    whole:      float | None = None      # s, the whole build's wall time
-
-    @property
-    def wall_each(self) -> float:
-        return self.wall / self.transients
-
-    @property
-    def cpu_each(self) -> float:
-        return self.cpu / self.transients
+class Speed(bench.ToolSpeed):
+    source: str | None   = None      # build report of the project's figure
+    whole:  float | None = None      # s, the whole build's wall time
 
 
 def charlib_speed(runs: dict) -> Speed:
@@ -686,7 +672,7 @@ def charlib_speed(runs: dict) -> Speed:
         raise PeerError("CharLib ran no transient")
     ac_runs = sum(len(run.record["capacitance_runs"]) for run in runs.values() if run.record)
     return Speed("CharLib", len(transients), sum(item["wall"] for item in transients),
-                 sum(item["cpu"] for item in transients), 1,
+                 sum(item["cpu"] for item in transients),
                  f"one PySpice transient, Python and ngspice in one process, its {ac_runs} "
                  f"AC capacitance runs left out")
 
@@ -722,7 +708,7 @@ def project_speed(build: Path, corner: str) -> Speed:
         raise PeerError(f"build report {paths[0]} has no stage that ran transients")
     return Speed("project", sum(stage.transients for stage in stages),
                  sum(stage.seconds * stage.jobs for stage in stages),
-                 sum(stage.cpu_seconds for stage in stages), stages[0].jobs,
+                 sum(stage.cpu_seconds for stage in stages),
                  f"one index point of a multi-point ngspice deck, from {paths[0]}",
                  str(paths[0]), whole)
 

@@ -313,26 +313,27 @@ def test_garbled_charlib_output_names_the_file(tmp_path):
         peer.read_charlib(output_run(tmp_path, garbled))
 
 
-def test_garbled_record_names_the_file(tmp_path):
+def run_fake_runner(tmp_path, script: str) -> Path:
+    """run_cell with a shell script in place of the peer Python; returns the cell folder."""
     fake = tmp_path / "python"
-    fake.write_text("#!/bin/sh\necho 'not json' > \"$5\"\n")
+    fake.write_text("#!/bin/sh\n" + script + "\n")
     fake.chmod(0o755)
     folder = tmp_path / "sg13g2_inv_1"
     folder.mkdir()
-    with pytest.raises(PeerError, match=str(folder / "record.json")):
-        peer.run_cell(fake, "sg13g2_inv_1", folder, tmp_path / "models.spi",
-                      tmp_path / "expected.json")
+    peer.run_cell(fake, "sg13g2_inv_1", folder, tmp_path / "models.spi",
+                  tmp_path / "expected.json")
+    return folder
+
+
+def test_garbled_record_names_the_file(tmp_path):
+    record = tmp_path / "sg13g2_inv_1" / "record.json"
+    with pytest.raises(PeerError, match=str(record)):
+        run_fake_runner(tmp_path, "echo 'not json' > \"$5\"")
 
 
 def test_missing_record_names_the_file_and_log(tmp_path):
-    fake = tmp_path / "python"
-    fake.write_text("#!/bin/sh\nexit 4\n")
-    fake.chmod(0o755)
-    folder = tmp_path / "sg13g2_inv_1"
-    folder.mkdir()
     with pytest.raises(PeerError, match="exited with code 4 and wrote no record"):
-        peer.run_cell(fake, "sg13g2_inv_1", folder, tmp_path / "models.spi",
-                      tmp_path / "expected.json")
+        run_fake_runner(tmp_path, "exit 4")
 
 
 def test_missing_peer_python_fails(tmp_path):
@@ -388,8 +389,8 @@ def test_project_speed_without_a_build_report_fails(tmp_path):
 
 def hand_result() -> peer.PeerResult:
     comparison = hand_comparison()
-    speeds = [peer.Speed("CharLib", 8, 4.0, 3.9, 1, "one PySpice transient"),
-              peer.Speed("project", 400, 40.0, 36.0, 8, "one index point")]
+    speeds = [peer.Speed("CharLib", 8, 4.0, 3.9, "one PySpice transient"),
+              peer.Speed("project", 400, 40.0, 36.0, "one index point")]
     slews, loads = peer.kit_grid(CORNER, "sg13g2_nand2_1")
     setup = {"thresholds": {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5,
                             "swing_share": 0.6},

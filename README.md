@@ -13,12 +13,13 @@ Two commands do all set-up. Both create the virtual environment `.venv` and inst
 | Command        | What it does |
 |----------------|--------------|
 | `make library` | Builds fresh and aged Liberty for the eight cells at typ_1p20V_25C under the embedded default profile `profiles/10y_uniform.toml` |
-| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, times designs/compare4.v on them and checks its paths in ngspice, sizes sg13g2_nor3_1, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
+| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, times designs/compare4.v on them and checks its paths in ngspice, sizes sg13g2_nor3_1, runs CharLib on sg13g2_inv_1 and sg13g2_nand2_1 and prints the comparison, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
 
 `make check` is what `.ci/run` calls. `JOBS=N` sets the number of worker processes, one per
 core by default. On the CI sample, `make merge` writes the late and early libraries, `make
 readers` reads them with Yosys and OpenSTA, `make sta` times designs/compare4.v and checks its
-longest and shortest paths, `make size` sizes sg13g2_nor3_1, `make checks` runs the power and
+longest and shortest paths, `make size` sizes sg13g2_nor3_1, `make peer` runs CharLib on
+sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C, `make checks` runs the power and
 capacitance checks, `make reference` the aged reference check and `make chain` the inverter
 chain check of Section 3. `make sample-report` writes `reports/sample/<corner>.md` after
 `signoff run signoff/sample.toml`.
@@ -44,6 +45,7 @@ have targets of their own, which CI does not run. The following table lists them
 | `make typ-report`      | Merges, then writes `reports/typ_1p20V_25C_profiles.md` and its histograms from that build and sign-off |
 | `make typ-samples`     | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
 | `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench` and writes `reports/benchmark.md` |
+| `make peer-report`     | Builds as `make bench` does, runs CharLib on the eight cells on the same jobs, writes `reports/peer.md` and its histograms, and writes `reports/benchmark.md` with both tools' time a transient |
 
 `make stress-corners` classifies every PMOS of the eight cells at all six kit corners against
 the hand-derived stressed sets of `tests/cases/stressed_sets.toml` and prints each device's
@@ -134,6 +136,23 @@ factor costs, and checks the factor a second way, with the fresh kit netlist who
 threshold shifts are set by `alter` and delvto, within the specification's 5% or 2 ps. A miss
 fails. CI runs it on sg13g2_nor3_1 at typ_1p20V_25C under `profiles/10y_skewed.toml`.
 
+`hence-aged peer --corner C --cells ... --lib LIB --build DIR` runs CharLib on the same fresh
+kit netlists, model section, supply, temperature, thresholds and kit index grid as the project,
+and compares its tables with the project's fresh library `LIB`. CharLib's slew is the whole 0%
+to 100% ramp, so the kit's 20% to 80% slew index is given to it divided by 0.6. Every negation
+and operation of a cell function is put in parentheses, because CharLib reads `!` as Python's
+`not`, and CharLib's reading is checked against the kit function on every row before the run.
+Each cell runs in a CharLib process of its own on one ngspice thread, `--jobs` at a time. The
+comparison takes each CharLib entry against the project's default arc at the same kit index
+point, which the refined grid holds, and prints the median and worst relative difference per
+arc type. Every arc whose median difference exceeds 10%, and every arc whose worst entry alone
+does, is listed by name with the side state each tool used and run once more in ngspice at its
+worst entry under both side states, which says whose figure the netlist gives. CharLib's
+figures pass or fail nothing. A CharLib that cannot run, an output that is missing or garbled,
+and a cell function that CharLib reads differently from the kit all fail the command. The
+times a transient of both tools go to `DIR/peer/<corner>/speed.json`, which `hence-aged bench
+--peer` writes into `reports/benchmark.md`.
+
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
 `profiles/10y_skewed.toml` at typ_1p20V_25C and at slow_1p08V_125C and fast_1p65V_m40C, the
 corners of the lowest and the highest supply, built into `build/sample`. Its six libraries and
@@ -175,6 +194,15 @@ and lark), tqdm 4.70.2, and pandas 3.1.2 and matplotlib 3.11.2 for the report, a
 import pytest 9.2.0, each pinned in `pyproject.toml` and installed from PyPI by name. A package
 joins `pyproject.toml` only with the code that imports it, so scipy comes with the fitting
 stages.
+
+The peer comparison runs CharLib 1.0.0 and PySpice 1.5 in a virtual environment of its own,
+`.venv-peer`, which `make peer` creates from the pinned `peer-requirements.txt`. CharLib pins
+its own numpy and liberty-parser, which differ from the project's, so the two environments
+share no package and the project starts CharLib as a separate process. Two files in
+`hence_aged/peer/` mend what stopped CharLib on this machine. `models.spi` loads the kit's OSDI
+models into CharLib's shared ngspice, which reads no `.spiceinit`. `pyspice_patch.py` reads
+the measurement lines that ngspice 45 prints, where PySpice 1.5 finds no result, and lets
+ngspice's notes on standard error pass.
 
 Every source and configuration file opens with a ruled banner, except
 `signoff/sample.limits.toml` and `signoff/library.limits.toml`. Those are copies of the locked
