@@ -165,7 +165,8 @@ def charlib_timestep(slews: list, swing_share: float) -> float:
     return min(max(min(slews) / swing_share / 10.0, STEP_MIN_NS), STEP_MAX_NS)
 
 
-def configuration(corner: str, cell: str, netlist_file: Path, results_dir: Path) -> dict:
+def configuration(corner: str, cell: str, netlist_file: Path, models_file: Path,
+                  results_dir: Path) -> dict:
     """CharLib's settings and cell entry for one cell of the kit."""
     conditions = kit.corner(corner)
     share = thresholds(corner)
@@ -213,7 +214,7 @@ def configuration(corner: str, cell: str, netlist_file: Path, results_dir: Path)
     # Cell entry
     entry = {
         "netlist":             str(netlist_file),
-        "models":              [f"{kit.models_path()} {conditions.section}"],
+        "models":              [str(models_file)],
         "inputs":              list(kit_cell.inputs),
         "outputs":             list(kit_cell.outputs),
         "functions":           functions,
@@ -226,10 +227,49 @@ def configuration(corner: str, cell: str, netlist_file: Path, results_dir: Path)
     return {"settings": settings, "cells": {cell: entry}}
 
 
-def models_text(corner: str) -> str:
-    text = resources.files("hence_aged").joinpath("peer", "models.spi").read_text()
+def osdi_text() -> str:
+    text = resources.files("hence_aged").joinpath("peer", "osdi.spi").read_text()
     osdi = kit.kit_root() / "libs.tech" / "ngspice" / "osdi"
     return text.format(psp103=osdi / "psp103.osdi", psp103_nqs=osdi / "psp103_nqs.osdi")
+
+
+def section_text(corner: str, library: Path | None = None) -> str:
+    """The corner's section of the kit MOS library, flat, with its includes made absolute.
+
+    The ngspice 45 shared library takes longer over each .lib call than over
+    the one before, and CharLib loads one deck a point, so its decks include
+    this file in place of .lib.
+    """
+    library = Path(library or kit.models_path())
+    section = kit.corner(corner).section
+    if not library.is_file():
+        raise PeerError(f"kit model library {library} is missing")
+    body, state = [], "before"
+    for number, line in enumerate(library.read_text().splitlines(), start=1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if state == "before":
+            if keyword == ".lib" and words[1:] == [section]:
+                state = "inside"
+            continue
+        if keyword == ".endl":
+            if words[1:] not in ([], [section]):
+                raise PeerError(f"{library}:{number}: {line.strip()} closes no section {section}")
+            state = "closed"
+            break
+        if keyword == ".lib":
+            raise PeerError(f"{library}:{number}: section {section} calls {line.strip()}, "
+                            f"which the flat copy does not follow")
+        if keyword == ".include":
+            target = library.parent / words[1].strip("'\"")
+            if not target.is_file():
+                raise PeerError(f"{library}:{number}: included {target} is missing")
+            line = f".include {target.resolve()}"
+        body.append(line)
+    if state != "closed":
+        raise PeerError(f"kit model library {library} has no closed section {section}")
+    head = f"* Section {section} of {library}, flat, for CharLib's decks"
+    return "\n".join([head, *body]) + "\n"
 
 
 def runner_path() -> Path:
@@ -270,13 +310,13 @@ def check_peer_python(python: Path) -> None:
                         f"peer-requirements.txt")
 
 
-def prepare_cell(corner: str, cell: str, folder: Path) -> Path:
+def prepare_cell(corner: str, cell: str, folder: Path, models_file: Path) -> Path:
     cell_folder = folder / cell
     cell_folder.mkdir(parents=True)
     netlist_file = netlist.write_netlist(folder / "netlists" / f"{cell}.sp",
                                          netlist.fresh_copy(cell),
                                          f"{cell} fresh, unchanged kit subcircuit, for CharLib")
-    config = configuration(corner, cell, netlist_file.resolve(),
+    config = configuration(corner, cell, netlist_file.resolve(), models_file.resolve(),
                            (cell_folder / "results").resolve())
 
     # JSON is YAML, and CharLib reads its configuration with a YAML reader
@@ -284,13 +324,13 @@ def prepare_cell(corner: str, cell: str, folder: Path) -> Path:
     return cell_folder
 
 
-def run_cell(python: Path, cell: str, cell_folder: Path, models: Path,
+def run_cell(python: Path, cell: str, cell_folder: Path, setup: Path,
              expected: Path) -> CellRun:
     record_file = cell_folder / "record.json"
     log = cell_folder / "charlib.log"
     with open(log, "w") as handle:
         completed = subprocess.run([str(python), str(runner_path()), str(cell_folder.resolve()),
-                                    str(models.resolve()), str(expected.resolve()),
+                                    str(setup.resolve()), str(expected.resolve()),
                                     str(record_file.resolve())],
                                    cwd=cell_folder, env=peer_environment(), stdout=handle,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -326,18 +366,19 @@ def run_charlib(corner: str, cells: list, folder: Path, jobs: int,
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    models_file = folder / "models.spi"
-    models_file.write_text(models_text(corner))
+    setup = folder / "osdi.spi"
+    setup.write_text(osdi_text())
+    models = folder / f"models_{kit.corner(corner).section}.spi"
+    models.write_text(section_text(corner))
     expected = folder / "expected.json"
     expected.write_text(json.dumps(expected_functions(corner, cells), indent=1) + "\n")
-    prepared = {cell: prepare_cell(corner, cell, folder) for cell in cells}
+    prepared = {cell: prepare_cell(corner, cell, folder, models) for cell in cells}
 
     # The largest cells start first, so the last to finish is not the largest
     order = sorted(cells, key=lambda cell: -count_side_states(corner, cell))
     start = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {cell: pool.submit(run_cell, python, cell, prepared[cell], models_file,
-                                     expected)
+        futures = {cell: pool.submit(run_cell, python, cell, prepared[cell], setup, expected)
                    for cell in order}
         runs = {cell: futures[cell].result() for cell in cells}
     return runs, time.monotonic() - start
@@ -932,8 +973,8 @@ def document(result: PeerResult, command: str, figure: str, commit: str, changed
         f"{result.jobs} at a time. Its settings are given below.",
         "",
         *markdown_table(["Setting", "Value"], [
-            ("Models", f"kit OSDI PSP models loaded before parsing, then `.lib cornerMOSlv.lib "
-                       f"{conditions.section}`"),
+            ("Models", f"kit OSDI PSP models loaded once a process, and section "
+                       f"{conditions.section} of cornerMOSlv.lib included flat in every deck"),
             ("Supply and temperature", f"{conditions.vdd:g} V, {conditions.temp:g} C"),
             ("Delay thresholds", f"{100 * share['input']:g}% in, {100 * share['output']:g}% out"),
             ("Slew thresholds", f"{100 * share['lower']:g}% and {100 * share['upper']:g}%"),
@@ -1058,9 +1099,9 @@ def _speed_section(result: PeerResult) -> list:
              ""]
     growth = charlib_growth(result.runs)
     if growth:
-        lines += [f"A CharLib transient costs more the more decks its process has loaded. The "
-                  f"mean CPU time of the first and the last {GROWTH_RUNS} transients of each "
-                  f"cell is given below.",
+        lines += [f"The mean CPU time of the first and the last {GROWTH_RUNS} transients of "
+                  f"each cell is given below. A last figure well above the first would show a "
+                  f"transient costing more the more decks its process has loaded.",
                   "",
                   *markdown_table(["Cell", "Transients", "First, ms", "Last, ms", "Process wall"],
                                   [(cell, count, f"{1e3 * first:.0f}", f"{1e3 * last:.0f}",

@@ -51,9 +51,10 @@ def by_name(comparison) -> dict:
 # -- Configuration ------------------------------------------------------------
 
 def test_inv_1_configuration_against_hand_expectation(tmp_path):
-    paths = {"netlist": tmp_path / "sg13g2_inv_1.sp", "results": tmp_path / "results",
-             "kit": kit.kit_root()}
-    written = peer.configuration(CORNER, "sg13g2_inv_1", paths["netlist"], paths["results"])
+    paths = {"netlist": tmp_path / "sg13g2_inv_1.sp", "models": tmp_path / "models_mos_tt.spi",
+             "results": tmp_path / "results"}
+    written = peer.configuration(CORNER, "sg13g2_inv_1", paths["netlist"], paths["models"],
+                                 paths["results"])
     text = (CASES / "inv_1_charlib.json").read_text()
     for name, path in paths.items():
         text = text.replace(f"{{{name}}}", str(path))
@@ -80,7 +81,8 @@ def assert_same(got, wanted, where: str) -> None:
 
 def test_slews_are_full_ramps_of_the_kit_index():
     slews, loads = peer.kit_grid(CORNER, "sg13g2_inv_1")
-    written = peer.configuration(CORNER, "sg13g2_inv_1", Path("n.sp"), Path("r"))["cells"]["sg13g2_inv_1"]
+    written = peer.configuration(CORNER, "sg13g2_inv_1", Path("n.sp"), Path("m.spi"),
+                                 Path("r"))["cells"]["sg13g2_inv_1"]
     assert [ramp * 0.6 for ramp in written["slews"]] == pytest.approx(slews)
     assert written["loads"] == loads
     assert written["slews"][0] == pytest.approx(0.031)
@@ -93,18 +95,62 @@ def test_units_follow_the_kit_header():
     assert units["voltage"] == "V"
 
 
-def test_models_wrapper_loads_osdi_and_one_thread():
-    text = peer.models_text(CORNER)
-    lines = [line for line in text.splitlines() if line and not line.startswith("*")]
+def test_osdi_set_up_loads_both_models_and_one_thread():
+    lines = [line for line in peer.osdi_text().splitlines() if line and not line.startswith("*")]
     assert lines[0] == ".control"
     assert lines[1].startswith("osdi ") and lines[1].endswith("psp103.osdi")
     assert lines[2].startswith("osdi ") and lines[2].endswith("psp103_nqs.osdi")
     assert lines[3:] == ["set num_threads=1", ".endc"]
 
 
-def test_models_entry_names_the_corner_section():
-    written = peer.configuration(CORNER, "sg13g2_inv_1", Path("n.sp"), Path("r"))["cells"]["sg13g2_inv_1"]
-    assert written["models"] == [f"{kit.models_path()} mos_tt"]
+MODELS = CASES / "models"
+
+
+def test_flat_section_of_the_corner_with_its_include_made_absolute():
+    text = peer.section_text(CORNER, MODELS / "corner_hand.lib")
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    assert lines[0].startswith("* Section mos_tt of ")
+    assert lines[1:] == [".param hand_nmos_vfbo = 1.0",
+                         f".include {(MODELS / 'hand_mod.lib').resolve()}"]
+    slow = peer.section_text("slow_1p08V_125C", MODELS / "corner_hand.lib")
+    assert ".param hand_nmos_vfbo = 0.9" in slow
+
+
+def test_flat_section_of_the_kit_holds_no_lib_call():
+    text = peer.section_text(CORNER)
+    includes = [line.split()[1] for line in text.splitlines() if line.strip().startswith(".include")]
+    assert includes == [str((kit.models_path().parent / "sg13g2_moslv_mod.lib").resolve())]
+    assert not any(line.strip().lower().startswith((".lib", ".endl")) for line in text.splitlines())
+
+
+def edited_library(tmp_path, old: str, new: str) -> Path:
+    text = (MODELS / "corner_hand.lib").read_text()
+    assert old in text
+    (tmp_path / "hand_mod.lib").write_text((MODELS / "hand_mod.lib").read_text())
+    path = tmp_path / "corner_hand.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".LIB mos_tt", ".LIB mos_tx", "has no closed section mos_tt"),
+    (".ENDL mos_tt\n\n.LIB mos_ss\n  .param hand_nmos_vfbo = 0.9\n  .include hand_mod.lib\n"
+     ".ENDL mos_ss\n", "", "has no closed section mos_tt"),
+    (".ENDL mos_tt", "", "calls .LIB mos_ss"),
+    (".ENDL mos_tt", ".ENDL mos_ss", "closes no section mos_tt"),
+    ("  .include hand_mod.lib\n.ENDL mos_tt", "  .lib other.lib mos_tt\n.ENDL mos_tt",
+     "which the flat copy does not follow"),
+    ("  .include hand_mod.lib\n.ENDL mos_tt", "  .include gone.lib\n.ENDL mos_tt",
+     "gone.lib is missing"),
+])
+def test_broken_model_library_is_refused(tmp_path, old, new, message):
+    with pytest.raises(PeerError, match=message):
+        peer.section_text(CORNER, edited_library(tmp_path, old, new))
+
+
+def test_missing_model_library_is_refused(tmp_path):
+    with pytest.raises(PeerError, match="cornerMOSlv.lib is missing"):
+        peer.section_text(CORNER, tmp_path / "cornerMOSlv.lib")
 
 
 # -- Functions ----------------------------------------------------------------
@@ -320,7 +366,7 @@ def run_fake_runner(tmp_path, script: str) -> Path:
     fake.chmod(0o755)
     folder = tmp_path / "sg13g2_inv_1"
     folder.mkdir()
-    peer.run_cell(fake, "sg13g2_inv_1", folder, tmp_path / "models.spi",
+    peer.run_cell(fake, "sg13g2_inv_1", folder, tmp_path / "osdi.spi",
                   tmp_path / "expected.json")
     return folder
 
@@ -426,11 +472,13 @@ def test_report_sections_and_figure(tmp_path):
 
 def test_charlib_runs_inv_1_on_two_by_two(tmp_path):
     peer.check_peer_python(peer.PEER_PYTHON)
-    models = tmp_path / "models.spi"
-    models.write_text(peer.models_text(CORNER))
+    setup = tmp_path / "osdi.spi"
+    setup.write_text(peer.osdi_text())
+    models = tmp_path / "models_mos_tt.spi"
+    models.write_text(peer.section_text(CORNER))
     expected = tmp_path / "expected.json"
     expected.write_text(json.dumps(peer.expected_functions(CORNER, ["sg13g2_inv_1"])))
-    folder = peer.prepare_cell(CORNER, "sg13g2_inv_1", tmp_path)
+    folder = peer.prepare_cell(CORNER, "sg13g2_inv_1", tmp_path, models)
 
     # Two slews and two loads keep the run to eight transients
     config_file = folder / "charlib.yml"
@@ -439,7 +487,7 @@ def test_charlib_runs_inv_1_on_two_by_two(tmp_path):
     entry["slews"], entry["loads"] = [entry["slews"][0], entry["slews"][3]], [0.001, 0.0648]
     config_file.write_text(json.dumps(config))
 
-    run = peer.run_cell(peer.PEER_PYTHON, "sg13g2_inv_1", folder, models, expected)
+    run = peer.run_cell(peer.PEER_PYTHON, "sg13g2_inv_1", folder, setup, expected)
     assert run.error is None, (run.error, run.log.read_text()[-2000:])
     assert len(run.transients) == 8
     assert {item["vector"] for item in run.record["harnesses"]} == {"A=01 Y=10", "A=10 Y=01"}

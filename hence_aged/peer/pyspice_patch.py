@@ -109,10 +109,10 @@ def _exec_command(self, command, join_lines=True):
         raise NgSpiceCommandError(f"{error}: {shown}" if shown else str(error)) from None
 
 
-# -- Models -------------------------------------------------------------------
+# -- Set-up -------------------------------------------------------------------
 
-def load_models(path) -> None:
-    """Source the model set-up once into the instance CharLib's simulators share."""
+def load_setup(path) -> None:
+    """Source the OSDI set-up once into the instance CharLib's simulators share."""
     NgSpiceShared.new_instance().exec_command(f"source {path}")
 
 

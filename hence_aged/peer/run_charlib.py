@@ -150,7 +150,7 @@ def install_hooks(record: dict, expected: dict) -> None:
 def main() -> int:
     parser = argparse.ArgumentParser(description="run CharLib on one configuration folder")
     parser.add_argument("folder", help="folder holding the CharLib YAML")
-    parser.add_argument("models", help="ngspice set-up sourced once before CharLib's decks")
+    parser.add_argument("setup", help="ngspice set-up sourced once before CharLib's decks")
     parser.add_argument("expected", help="kit truth tables and sensitising states, JSON")
     parser.add_argument("record", help="JSON file for timings, harnesses and the outcome")
     args = parser.parse_args()
@@ -164,7 +164,7 @@ def main() -> int:
     try:
         import charlib.characterizer.run as charlib_run
         pyspice_patch.apply()
-        pyspice_patch.load_models(Path(args.models))
+        pyspice_patch.load_setup(Path(args.setup))
         install_hooks(record, json.loads(Path(args.expected).read_text()))
         charlib_run.run_charlib(argparse.Namespace(library=args.folder, debug=False,
                                                    multithreaded=False, comparewith=""))

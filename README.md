@@ -199,10 +199,13 @@ The peer comparison runs CharLib 1.0.0 and PySpice 1.5 in a virtual environment 
 `.venv-peer`, which `make peer` creates from the pinned `peer-requirements.txt`. CharLib pins
 its own numpy and liberty-parser, which differ from the project's, so the two environments
 share no package and the project starts CharLib as a separate process. Two files in
-`hence_aged/peer/` mend what stopped CharLib on this machine. `models.spi` loads the kit's OSDI
+`hence_aged/peer/` mend what stopped CharLib on this machine. `osdi.spi` loads the kit's OSDI
 models into CharLib's shared ngspice, which reads no `.spiceinit`. `pyspice_patch.py` reads
 the measurement lines that ngspice 45 prints, where PySpice 1.5 finds no result, and lets
-ngspice's notes on standard error pass.
+ngspice's notes on standard error pass. The corner's section of the kit's `cornerMOSlv.lib` is
+given to CharLib as a flat file with absolute includes, written into the run folder, because
+the ngspice 45 shared library takes longer over each `.lib` call than over the one before and
+CharLib loads one deck a point.
 
 Every source and configuration file opens with a ruled banner, except
 `signoff/sample.limits.toml` and `signoff/library.limits.toml`. Those are copies of the locked
