@@ -48,14 +48,14 @@ venv: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 # CharLib pins its own numpy and liberty-parser, so it lives in an environment
 # of its own that the project's package never imports from.
 $(PEER_VENV)/installed: peer-requirements.txt
 	$(PYTHON) -m venv $(PEER_VENV)
-	$(PEER_VENV)/bin/python -m pip install --quiet -r peer-requirements.txt
+	$(PEER_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r peer-requirements.txt
 	touch $@
 
 # -- Main job -----------------------------------------------------------------
