@@ -52,10 +52,12 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # CharLib pins its own numpy and liberty-parser, so it lives in an environment
-# of its own that the project's package never imports from.
+# of its own that the project's package never imports from. PYTHONPATH is
+# cleared for pip, which would otherwise find the project's egg-info there.
 $(PEER_VENV)/installed: peer-requirements.txt
 	$(PYTHON) -m venv $(PEER_VENV)
-	$(PEER_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r peer-requirements.txt
+	env -u PYTHONPATH $(PEER_VENV)/bin/python -m pip install --quiet \
+		--disable-pip-version-check -r peer-requirements.txt
 	touch $@
 
 # -- Main job -----------------------------------------------------------------
