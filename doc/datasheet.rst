@@ -648,8 +648,81 @@ sg13g2_nor3_1 the sized over fresh rise ratio over the kit grid runs from
 3 is enough. The report therefore also gives the factor at the four corners
 of the kit grid.
 
-9 Special cases
-===============
+9 CharLib comparison
+====================
+
+``hence-aged peer`` runs CharLib 1.0.0 on the same fresh kit netlists, model
+section, supply, temperature, thresholds and kit index grid as the project,
+and compares its tables with the project's fresh library entry by entry at
+the kit's index points. CharLib's figures pass or fail nothing. The figures
+of this section come from ``make peer-report`` with the code of commit
+0ae464f, which built the eight cells at typ_1p20V_25C from the kit grids on 8
+jobs and then ran CharLib on the same 8 jobs. ``reports/peer.md`` names commit
+fbc0803, whose code of the run is the same, and gives every figure in full.
+The following table gives the relative difference, CharLib less the project
+over the project, by arc type.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - Arc type
+     - Entries
+     - Median magnitude
+     - Worst
+   * - cell_rise
+     - 1029
+     - 0.00%
+     - -27.97%
+   * - cell_fall
+     - 1029
+     - 0.00%
+     - -44.32%
+   * - rise_transition
+     - 1029
+     - 0.00%
+     - -60.79%
+   * - fall_transition
+     - 1029
+     - 0.00%
+     - -58.08%
+   * - Pin capacitance
+     - 21
+     - 26.57%
+     - -40.34%
+
+Both tools run ngspice 45 on the same netlists with the same thresholds, so
+the timing tables agree in the median of every arc type. No timing arc has a
+median difference above 10%. Twelve arcs have a worst entry beyond 10%, all
+of sg13g2_a221oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1, whose pins have more
+than one sensitising side state. CharLib writes one side state into each
+default arc, the project the slowest of them. A direct ngspice run at each
+worst entry gave both tools' figures within 5% or 2 ps under their own side
+states, so each difference is that choice. The largest is sg13g2_mux2_1 S to
+X rise_transition at 2.5074 ns and 1 fF, 0.0240 ns from CharLib with A0 high
+and S falling against 0.0612 ns from the project with A1 high and S rising.
+
+CharLib's pin capacitance lies below the project's on all 21 input pins, by
+7% to 40%, and 20 pins differ by more than 10%. The difference is one of
+definition. CharLib takes the slope of the pin's AC admittance with the pin at
+0 V, and the project the whole charge into the pin over an arc run divided by
+the supply, as Section 3 gives it. A direct
+run of each definition gave both figures within 5% on 18 of the 20 pins. On
+sg13g2_mux2_1 A0 and A1 an AC run at one frequency with the other inputs low
+gave 2.556 fF and 2.420 fF against CharLib's 2.355 fF and 2.099 fF. CharLib
+fits its slope over a sweep from 10 Hz to 10 GHz with every other pin on 1 pF
+and 10 GOhm to ground, which that run does not copy.
+
+A CharLib transient took 406.7 ms of wall time and 406.0 ms of CPU time, and
+a project transient 188.7 ms and 183.3 ms, so CharLib took 2.16 times the
+wall time and 2.21 times the CPU time a transient. The project ran 25648
+transients and operating points for its refined grids where CharLib ran 4116
+on the kit grid. The project's build took 611.7 s and CharLib 922.3 s of wall
+time. ``reports/benchmark.md`` gives the same figures beside the build's
+stages.
+
+10 Special cases
+================
 
 A failed ngspice run leaves its cell out of every state's library, because
 the states share the cell's grid and none was checked. The deck and log are
