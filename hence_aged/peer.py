@@ -1170,4 +1170,10 @@ def run_command(args) -> int:
             netlist.NetlistError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 1
+
+    # The route is known to work, so a cell that CharLib did not characterise fails the run
+    if result.failures:
+        print(f"hence-aged: CharLib did not characterise {', '.join(result.failures)}",
+              file=sys.stderr)
+        return 1
     return 0

@@ -3,6 +3,7 @@
 # CharLib configuration, function reading and comparison
 # -----------------------------------------------------------------------------
 
+import argparse
 import itertools
 import json
 import re
@@ -466,6 +467,27 @@ def test_report_sections_and_figure(tmp_path):
                      r"RuntimeError: no delay", text)
     assert paths[1].is_file() and paths[1].stat().st_size > 0
     assert f"]({paths[1].name})" in text
+
+
+def peer_arguments(tmp_path) -> argparse.Namespace:
+    (tmp_path / "peer" / CORNER).mkdir(parents=True)
+    return argparse.Namespace(corner=CORNER, cells=["nand2_1"], lib="lib", build="build",
+                              out=str(tmp_path), report=None, jobs=1)
+
+
+def test_a_cell_charlib_could_not_characterise_fails_the_command(tmp_path, monkeypatch,
+                                                                 capsys):
+    monkeypatch.setattr(peer, "run_peer", lambda *args: hand_result())
+    assert peer.run_command(peer_arguments(tmp_path)) == 1
+    assert "CharLib did not characterise sg13g2_xnor2_1" in capsys.readouterr().err
+
+
+def test_every_cell_characterised_passes_the_command(tmp_path, monkeypatch):
+    result = hand_result()
+    result.failures = {}
+    monkeypatch.setattr(peer, "run_peer", lambda *args: result)
+    assert peer.run_command(peer_arguments(tmp_path)) == 0
+    assert (tmp_path / "peer" / CORNER / "speed.json").is_file()
 
 
 # -- CharLib run --------------------------------------------------------------

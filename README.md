@@ -149,7 +149,9 @@ arc type. Every arc whose median difference exceeds 10%, and every arc whose wor
 does, is listed by name with the side state each tool used and run once more in ngspice at its
 worst entry under both side states, which says whose figure the netlist gives. CharLib's
 figures pass or fail nothing. A CharLib that cannot run, an output that is missing or garbled,
-and a cell function that CharLib reads differently from the kit all fail the command. The
+and a cell function that CharLib reads differently from the kit all fail the command. A cell
+that CharLib does not characterise is listed with CharLib's message, and the command then
+fails. The
 times a transient of both tools go to `DIR/peer/<corner>/speed.json`, which `hence-aged bench
 --peer` writes into `reports/benchmark.md`.
 
