@@ -173,6 +173,15 @@ def document(report: dict, command: str, build_command: str, rows_of_run: list,
     return "\n".join(lines) + "\n"
 
 
+def read_json(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise BenchError(f"{what} {path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{what} {path} cannot be read: {error}") from None
+
+
 # -- CharLib side by side -----------------------------------------------------
 
 @dataclass
@@ -195,12 +204,7 @@ class ToolSpeed:
 def read_peer(path, report_path, report: dict) -> dict:
     """Speed record of a peer run, held to the build report that the benchmark reads."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"peer speed record {path} is missing")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BenchError(f"peer speed record {path} cannot be read: {error}") from None
+    record = read_json(path, "peer speed record")
     source = record.get("build_report")
     if source is None or Path(source).resolve() != Path(report_path).resolve():
         raise BenchError(f"peer speed record {path} was taken against {source}, not "
@@ -253,12 +257,7 @@ def peer_section(peer: dict, build_seconds: float) -> list:
 def write_benchmark(report_path, out, command: str, build_command: str,
                     rows_of_run: list, peer_path=None) -> Path:
     path = Path(report_path)
-    if not path.is_file():
-        raise BenchError(f"build report {path} is missing")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BenchError(f"build report {path} cannot be read: {error}") from None
+    report = read_json(path, "build report")
     peer = read_peer(peer_path, path, report) if peer_path is not None else None
     text = document(report, command, build_command, rows_of_run, peer)
     target = Path(out) / "benchmark.md"
