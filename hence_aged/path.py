@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hence_aged import characterize, kit, netlist, spice, stress
-from hence_aged.characterize import SideState, Task, output_edge
+from hence_aged.characterize import SideState, Task, output_edge, pin_runs
 from hence_aged.stapath import EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError
 
 DECK           = "path.sp"
@@ -511,7 +511,6 @@ def side_candidates(kit_cell, input_pin: str, output_pin: str, in_edge: str, out
         raise PathError(f"{kit_cell.name} has no input {input_pin}")
     if output_pin not in kit_cell.functions:
         raise PathError(f"{kit_cell.name} has no output {output_pin}")
-    function = kit.boolean(kit_cell.functions[output_pin])
     try:
         condition = kit.boolean(when) if when else None
     except kit.KitError as error:
@@ -519,15 +518,14 @@ def side_candidates(kit_cell, input_pin: str, output_pin: str, in_edge: str, out
     if condition is not None and input_pin in condition.pins():
         raise PathError(f"{kit_cell.name} when {when!r} names the moving pin {input_pin}")
 
-    others = [pin for pin in kit_cell.inputs if pin != input_pin]
     candidates = []
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        levels = dict(zip(others, bits))
+    for side in pin_runs(kit_cell, input_pin, output_pin)[out_edge]:
+        levels = dict(side.levels)
         try:
             allowed = condition is None or condition(levels)
         except kit.KitError as error:
             raise PathError(f"{kit_cell.name} when {when!r}: {error}") from None
-        if allowed and output_edge(function, input_pin, levels, in_edge) == out_edge:
+        if allowed and side.in_edge == in_edge:
             candidates.append(levels)
     return candidates
 
