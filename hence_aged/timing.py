@@ -798,8 +798,9 @@ def overwritten_iopaths(path: Path) -> list:
     return found
 
 
-def _chunks(text: str, start: int, end: int) -> list:
-    """Balanced parenthesised entries between two offsets, each with its leading space."""
+def _chunks(text: str, start: int, end: int) -> tuple:
+    """Balanced parenthesised entries between two offsets, each with its leading space,
+    and the white space after the last."""
     chunks, depth, begin, last = [], 0, None, start
     for index in range(start, end):
         if text[index] == "(":
