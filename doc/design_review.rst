@@ -305,8 +305,8 @@ CharLib comparison raised five more findings. The table below gives them in the 
      - ``make paths`` on designs/xnor_chain8.v at typ_1p20V_25C, run on
        2026-12-20 for ``reports/paths.md``: the design's longest arrival is
        864.9 ps fresh, the path-based arrival 688.4 ps and ngspice 690.5 ps.
-       ``tests/test_pathsta.py`` checks the library copy and the chain, and
-       ``tests/test_path.py`` the side states.
+       ``tests/test_sta_sensitised.py`` checks the library copy and the chain, and
+       ``tests/test_sta_transistor.py`` the side states.
    * - R17
      - SDF read back does not keep arrivals, because an IOPATH holds one value
        per output edge for both input edges of a non-unate arc.
@@ -319,7 +319,7 @@ CharLib comparison raised five more findings. The table below gives them in the 
        The eight-stage xnor2_1 chain still grows by 7.04% fresh, which stands
        in ``signoff/pending`` as ``hence-aged:sdf``.
      - ``make sta`` in CI on designs/compare4.v at three corners, and
-       ``tests/test_timing.py`` (``test_sdf_as_written_loses_the_conditional_delays``,
+       ``tests/test_sta_opensta.py`` (``test_sdf_as_written_loses_the_conditional_delays``,
        ``test_sdf_round_trip_through_an_xnor``, and the listed miss
        ``test_sdf_round_trip_through_eight_xnor_stages``).
    * - R18
@@ -364,5 +364,5 @@ CharLib comparison raised five more findings. The table below gives them in the 
      - ``make readers`` in CI, which maps designs/compare4.v onto every late
        sample library with Yosys and links it in one OpenSTA run with the
        late library read ``-max`` and the early one ``-min``, failing on any
-       error or warning. ``tests/test_timing.py::test_same_library_twice_fails``
+       error or warning. ``tests/test_sta_opensta.py::test_same_library_twice_fails``
        gives the same file as both and finds the warning.

@@ -289,15 +289,16 @@ def _merge(args) -> int:
 
 
 def _readers(args) -> int:
-    from hence_aged import merge, timing
+    from hence_aged import merge
+    from hence_aged.sta import opensta
 
     profile = load_profile(args.profile).state[len("aged_"):]
     pairs = [(merge.merged_path(Path(args.build), corner, "late", profile),
               merge.merged_path(Path(args.build), corner, "early", profile))
              for corner in args.corner]
     try:
-        lines = timing.read_all(pairs, Path(args.build) / "runs" / "readers")
-    except timing.TimingError as error:
+        lines = opensta.read_all(pairs, Path(args.build) / "runs" / "readers")
+    except opensta.TimingError as error:
         print("\n".join(error.lines or [str(error)]))
         return 1
     print("\n".join(lines))
@@ -305,33 +306,34 @@ def _readers(args) -> int:
 
 
 def _sta(args) -> int:
-    from hence_aged import paths, timing
-    from hence_aged.stapath import PathError
+    from hence_aged.sta import design, opensta
+    from hence_aged.sta.reported import PathError
 
     if args.jobs < 1:
         raise SystemExit("hence-aged: --jobs must be at least 1")
     state = load_profile(args.profile).state
     passed = True
     for corner in args.corner:
-        for design in args.design:
+        for name in args.design:
             command = " ".join(shlex.quote(word) for word in
-                               ["hence-aged", "sta", "--design", design, "--build", args.build,
+                               ["hence-aged", "sta", "--design", name, "--build", args.build,
                                 "--corner", corner, "--profile", _shown_path(args.profile)])
             try:
-                summary = paths.run_design(design, Path(args.build), corner, state,
+                summary = design.run_design(name, Path(args.build), corner, state,
                                            Path(args.build) / "runs" / "sta", args.jobs, command)
-            except (paths.PathsError, PathError, timing.TimingError) as error:
-                print(f"STA FAIL {corner} {design}: {error}")
+            except (design.PathsError, PathError, opensta.TimingError) as error:
+                print(f"STA FAIL {corner} {name}: {error}")
                 passed = False
                 continue
-            print("\n".join(paths.summary_lines(summary)))
-            print(f"wrote {paths.write_summary(summary, Path(args.build))}")
+            print("\n".join(design.summary_lines(summary)))
+            print(f"wrote {design.write_summary(summary, Path(args.build))}")
             passed = passed and summary["passed"]
     return 0 if passed else 1
 
 
 def _paths_report(args) -> int:
-    from hence_aged import paths_report, report
+    from hence_aged import report
+    from hence_aged.sta import report as paths_report
 
     command = " ".join(shlex.quote(word) for word in
                        ["hence-aged", "paths-report", "--build", *args.build, "--out", args.out])

@@ -109,7 +109,7 @@ def map_design(liberty_path, workdir, design=DESIGN, top: str = TOP) -> MappingR
     for stale in (netlist, json_netlist, log):
         stale.unlink(missing_ok=True)
 
-    template = resources.files("hence_aged").joinpath("sta", "map.ys").read_text()
+    template = resources.files("hence_aged").joinpath("yosys", "map.ys").read_text()
     script = workdir / "map.ys"
     script.write_text(Template(template).substitute(
         design=_script_path(design, "design"),

@@ -228,7 +228,7 @@ def configuration(corner: str, cell: str, netlist_file: Path, models_file: Path,
 
 
 def osdi_text() -> str:
-    text = resources.files("hence_aged").joinpath("peer", "osdi.spi").read_text()
+    text = resources.files("hence_aged").joinpath("charlib", "osdi.spi").read_text()
     osdi = kit.kit_root() / "libs.tech" / "ngspice" / "osdi"
     return text.format(psp103=osdi / "psp103.osdi", psp103_nqs=osdi / "psp103_nqs.osdi")
 
@@ -273,7 +273,7 @@ def section_text(corner: str, library: Path | None = None) -> str:
 
 
 def runner_path() -> Path:
-    return Path(str(resources.files("hence_aged").joinpath("peer", "run_charlib.py")))
+    return Path(str(resources.files("hence_aged").joinpath("charlib", "run_charlib.py")))
 
 
 # -- CharLib runs -------------------------------------------------------------

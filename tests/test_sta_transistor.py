@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_path.py
+# test_sta_transistor.py
 # Transistor-level runs of timed paths
 # -----------------------------------------------------------------------------
 
@@ -9,11 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from hence_aged import characterize, kit, mapping, netlist, path
+from hence_aged import characterize, kit, mapping, netlist
+from hence_aged.sta import transistor
 from hence_aged.characterize import SideState, Task, output_edge
-from hence_aged.path import (PathError, Reader, choose_sides, early_reference, late_reference,
+from hence_aged.sta.transistor import (PathError, Reader, choose_sides, early_reference, late_reference,
                              read_netlist, side_candidates, simulate_path, within_bound)
-from hence_aged.stapath import INPUT_TRANSITION_NS, Stage, TimedPath
+from hence_aged.sta.reported import INPUT_TRANSITION_NS, Stage, TimedPath
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases" / "path"
@@ -205,7 +206,7 @@ def fake_delays(monkeypatch, delays: dict) -> list:
         assert task.points == [(0.06, 0.005)]
         calls.append(task.side.levels)
         return delays[task.side.levels]
-    monkeypatch.setattr(path, "arc_delay", fake)
+    monkeypatch.setattr(transistor, "arc_delay", fake)
     return calls
 
 
@@ -263,14 +264,14 @@ def test_a221oi_sides_from_runs(tmp_path):
     candidates = side_candidates(kit_cell("sg13g2_a221oi_1"), "C1", "Y", "rise", "fall")
     assert late in candidates and early in candidates and late != early
 
-    cell = path.cell_netlist(netlists, CORNER, "sg13g2_a221oi_1")
+    cell = transistor.cell_netlist(netlists, CORNER, "sg13g2_a221oi_1")
     delays = []
     for levels in (late, early):
         task = Task(name=f"check_{len(delays)}", cell=first.cell, ports=cell.ports,
                     netlist=str(cell.path), corner=kit.corner(CORNER), pin="C1", output="Y",
                     side=SideState(tuple(sorted(levels.items())), "rise"), out_edge="fall",
                     points=[(0.06, 0.005)], thresholds=characterize.thresholds(CORNER))
-        delays.append(path.arc_delay(task, tmp_path / "check"))
+        delays.append(transistor.arc_delay(task, tmp_path / "check"))
     print(f"a221oi_1 C1 late {late} {delays[0]:.5f} ns, early {early} {delays[1]:.5f} ns")
     assert delays[0] > delays[1]
 
@@ -313,7 +314,7 @@ def test_three_stage_path(tmp_path):
 
     # First stage against a single-cell arc run at the same slew and load
     first = three_path().stages[0]
-    cell = path.cell_netlist(netlists, CORNER, "sg13g2_inv_1")
+    cell = transistor.cell_netlist(netlists, CORNER, "sg13g2_inv_1")
     point = (INPUT_TRANSITION_NS, first.load_pf)
     task = Task(name="inv_1_check", cell=first.cell, ports=cell.ports, netlist=str(cell.path),
                 corner=kit.corner(CORNER), pin="A", output="Y", side=SideState((), "rise"),

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# timing.py
+# opensta.py
 # OpenSTA library reads, path timing and SDF
 # -----------------------------------------------------------------------------
 
@@ -12,7 +12,7 @@ from pathlib import Path
 
 from hence_aged import kit, libread, mapping
 from hence_aged.mapping import MappingError
-from hence_aged.stapath import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF,
+from hence_aged.sta.reported import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF,
                                 PathError, Stage, TimedPath)
 
 STA         = "sta"
@@ -76,7 +76,7 @@ def tcl_word(value, what: str) -> str:
 
 
 def script_text(late: Path, early: Path, netlist: Path, top: str) -> str:
-    template = resources.files("hence_aged").joinpath("sta", SCRIPT).read_text()
+    template = resources.files("hence_aged").joinpath("sta", "tcl", SCRIPT).read_text()
     call = " ".join(["read_libraries", tcl_word(late, "late Liberty path"),
                      tcl_word(early, "early Liberty path"), tcl_word(netlist, "netlist path"),
                      tcl_word(top, "top module")])
@@ -442,7 +442,7 @@ def non_unate_stages(path: TimedPath, liberty: libread.Liberty) -> list:
 # -- Script -------------------------------------------------------------------
 
 def time_script(modes: list, netlist: Path, top: str, read_sdf, write_sdf) -> str:
-    template = resources.files("hence_aged").joinpath("sta", TIME_SCRIPT).read_text()
+    template = resources.files("hence_aged").joinpath("sta", "tcl", TIME_SCRIPT).read_text()
     libraries = " ".join(f"{mode} {tcl_word(path, f'{mode} Liberty path')}"
                          for mode, path in modes)
     calls = [

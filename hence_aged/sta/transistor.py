@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# path.py
+# transistor.py
 # Transistor-level ngspice run of one timed path
 # -----------------------------------------------------------------------------
 
@@ -11,7 +11,7 @@ from pathlib import Path
 
 from hence_aged import characterize, kit, netlist, spice, stress
 from hence_aged.characterize import SideState, Task, output_edge, pin_runs
-from hence_aged.stapath import EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError
+from hence_aged.sta.reported import EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError
 
 DECK           = "path.sp"
 ANALYSES       = ("late", "early")

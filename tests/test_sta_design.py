@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_paths.py
+# test_sta_design.py
 # Path checks and their report
 # -----------------------------------------------------------------------------
 
@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from hence_aged import libread, paths, paths_report
-from hence_aged.paths import PathCheck, PathsError, Setting
-from hence_aged.paths_report import PathsReportError
-from hence_aged.stapath import Stage, TimedPath
+from hence_aged import libread
+from hence_aged.sta import design, report
+from hence_aged.sta.design import PathCheck, PathsError, Setting
+from hence_aged.sta.report import PathsReportError
+from hence_aged.sta.reported import Stage, TimedPath
 
 ROOT  = Path(__file__).resolve().parent.parent
 EIGHT = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
@@ -27,13 +28,13 @@ def stage(cell: str, input_pin: str, output_pin: str, index: int = 0) -> Stage:
 def test_stage_group_follows_the_side_state():
     library = libread.read_liberty(EIGHT)
     xnor = library.cells["sg13g2_xnor2_1"]
-    assert paths.stage_group(xnor, stage("sg13g2_xnor2_1", "B", "Y"), {"A": 0}) == ("B", "Y", "!A")
-    assert paths.stage_group(xnor, stage("sg13g2_xnor2_1", "B", "Y"), {"A": 1}) == ("B", "Y", "A")
-    assert paths.stage_group(xnor, stage("sg13g2_xnor2_1", "A", "Y"), {"B": 1}) == ("A", "Y", "B")
+    assert design.stage_group(xnor, stage("sg13g2_xnor2_1", "B", "Y"), {"A": 0}) == ("B", "Y", "!A")
+    assert design.stage_group(xnor, stage("sg13g2_xnor2_1", "B", "Y"), {"A": 1}) == ("B", "Y", "A")
+    assert design.stage_group(xnor, stage("sg13g2_xnor2_1", "A", "Y"), {"B": 1}) == ("A", "Y", "B")
     nand = library.cells["sg13g2_nand2_1"]
-    assert paths.stage_group(nand, stage("sg13g2_nand2_1", "A", "Y"), {"B": 1}) == ("A", "Y", None)
+    assert design.stage_group(nand, stage("sg13g2_nand2_1", "A", "Y"), {"B": 1}) == ("A", "Y", None)
     with pytest.raises(PathsError, match="sg13g2_nand2_1 has no timing group from C to Y"):
-        paths.stage_group(nand, stage("sg13g2_nand2_1", "C", "Y"), {"A": 1, "B": 1})
+        design.stage_group(nand, stage("sg13g2_nand2_1", "C", "Y"), {"A": 1, "B": 1})
 
 
 # -- Bound --------------------------------------------------------------------
@@ -70,9 +71,9 @@ class Arrival:
 def test_late_and_early_references_in_both_orders(monkeypatch, tmp_path, kind, order):
     totals = dict(zip(("fresh", "aged_10y_skewed"), order))
     sides = {"fresh": [{"B": 1}], "aged_10y_skewed": [{"B": 0}]}
-    monkeypatch.setattr(paths.path, "choose_sides",
+    monkeypatch.setattr(design.transistor, "choose_sides",
                         lambda timed, corner, directory, analysis, folder, jobs: sides[directory])
-    monkeypatch.setattr(paths.path, "simulate_path",
+    monkeypatch.setattr(design.transistor, "simulate_path",
                         lambda timed, netlist, corner, directory, chosen, folder, name:
                         Run(totals[directory]))
     kept = {}
@@ -81,15 +82,15 @@ def test_late_and_early_references_in_both_orders(monkeypatch, tmp_path, kind, o
         kept["levels"] = levels
         return "A", "Y", None
 
-    monkeypatch.setattr(paths, "stage_group", group)
-    monkeypatch.setattr(paths.pathsta, "path_library", lambda *args, **kwargs: tmp_path / "c.lib")
-    monkeypatch.setattr(paths.pathsta, "path_netlist", lambda *args, **kwargs: tmp_path / "c.v")
-    monkeypatch.setattr(paths.pathsta, "path_arrival", lambda *args, **kwargs: Arrival())
-    monkeypatch.setattr(paths, "stage_fanouts", lambda timed, netlist: [[]])
+    monkeypatch.setattr(design, "stage_group", group)
+    monkeypatch.setattr(design.sensitised, "path_library", lambda *args, **kwargs: tmp_path / "c.lib")
+    monkeypatch.setattr(design.sensitised, "path_netlist", lambda *args, **kwargs: tmp_path / "c.v")
+    monkeypatch.setattr(design.sensitised, "path_arrival", lambda *args, **kwargs: Arrival())
+    monkeypatch.setattr(design, "stage_fanouts", lambda timed, netlist: [[]])
 
     timed = TimedPath(kind, "a", "y", "rise", 0.5, [stage("sg13g2_nand2_1", "A", "Y")])
     setting = Setting("typ_1p20V_25C", None, {}, tmp_path, 1)
-    result = paths.check_path(setting, "late" if kind == "max" else "early", timed, EIGHT,
+    result = design.check_path(setting, "late" if kind == "max" else "early", timed, EIGHT,
                               {state: state for state in totals})
     expected = max(order) if kind == "max" else min(order)
     assert result.reference_ns == expected
@@ -106,15 +107,15 @@ def hand_summary() -> dict:
                           ("aged", "shortest"), ("late", "longest"), ("early", "shortest")):
         item = check(0.52, 0.5, 0.53)
         item.library, item.path = library, kind
-        item.rows = [paths.StageRow("u0", "sg13g2_inv_1", "A rise -> Y fall", "none", "default",
+        item.rows = [design.StageRow("u0", "sg13g2_inv_1", "A rise -> Y fall", "none", "default",
                                     0.53, 0.52, 0.5)]
         checks.append(item.to_json())
     return {"corner": "typ_1p20V_25C", "design": "compare4", "profile": "aged_10y_skewed",
             "command": "hence-aged sta --design compare4",
             "libraries": {"fresh": "build/sample/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib"},
             "sta": {run: {"longest": 0.6, "shortest": 0.1, "longest_path": "a -> y", "stages": 3}
-                    for run in paths.RUNS},
-            "sdf": {run: {"lines": ["0.6 -> 0.6 ns"], "passed": True} for run in paths.RUNS},
+                    for run in design.RUNS},
+            "sdf": {run: {"lines": ["0.6 -> 0.6 ns"], "passed": True} for run in design.RUNS},
             "checks": checks, "aged_over_fresh": 1.0973,
             "merge_pessimism_ns": {"late": 0.0064, "early": -0.0002}, "passed": True}
 
@@ -128,7 +129,7 @@ def write(folder: Path, data) -> Path:
 
 def test_report_of_a_hand_summary(tmp_path):
     path = write(tmp_path, hand_summary())
-    text = paths_report.document(paths_report.summaries([tmp_path]), "hence-aged paths-report",
+    text = report.document(report.summaries([tmp_path]), "hence-aged paths-report",
                                  "0000000", False, "2026-12-20")
     assert "| fresh   | longest  | a rise to y" in text
     assert "+4.00" in text and "met" in text
@@ -150,12 +151,12 @@ def test_garbled_summary_refused(tmp_path, change, message):
     change(data)
     write(tmp_path, data)
     with pytest.raises(PathsReportError, match=message):
-        paths_report.summaries([tmp_path])
+        report.summaries([tmp_path])
 
 
 def test_missing_and_unreadable_summaries_refused(tmp_path):
     with pytest.raises(PathsReportError, match="holds no path summary; run hence-aged sta"):
-        paths_report.summaries([tmp_path])
+        report.summaries([tmp_path])
     write(tmp_path, "{ not json")
     with pytest.raises(PathsReportError, match="is not JSON"):
-        paths_report.summaries([tmp_path])
+        report.summaries([tmp_path])

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_pathsta.py
+# test_sta_sensitised.py
 # Path-based OpenSTA arrival of one sensitised path
 # -----------------------------------------------------------------------------
 
@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from hence_aged import libread, pathsta, timing
-from hence_aged.stapath import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError,
+from hence_aged import libread
+from hence_aged.sta import sensitised, opensta
+from hence_aged.sta.reported import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError,
                                 Stage)
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -55,7 +56,7 @@ def graph_arrival(library: Path, netlist: Path, folder: Path, stages, sides, sta
     folder.mkdir(parents=True, exist_ok=True)
     original = folder / "graph.v"
     original.write_text(re.sub(r"\b(sg13g2_\w+?)_stage\d+\b", r"\1", netlist.read_text()))
-    cases = "\n".join(f"set_case_analysis {level} [get_ports {pathsta.side_port(index, pin)}]"
+    cases = "\n".join(f"set_case_analysis {level} [get_ports {sensitised.side_port(index, pin)}]"
                       for index, state in enumerate(sides) for pin, level in state.items())
     end_edge = stages[-1].out_edge
     script = folder / "graph.tcl"
@@ -63,50 +64,50 @@ def graph_arrival(library: Path, netlist: Path, folder: Path, stages, sides, sta
 read_verilog {original}
 link_design path
 create_clock -name path_clock -period {CLOCK_PERIOD_NS}
-set_input_delay 0 -clock path_clock [get_ports {pathsta.START_PORT}]
-set_output_delay 0 -clock path_clock [get_ports {pathsta.END_PORT}]
-set_input_transition {INPUT_TRANSITION_NS} [get_ports {pathsta.START_PORT}]
-set_load {OUTPUT_LOAD_PF} [get_ports {pathsta.END_PORT}]
+set_input_delay 0 -clock path_clock [get_ports {sensitised.START_PORT}]
+set_output_delay 0 -clock path_clock [get_ports {sensitised.END_PORT}]
+set_input_transition {INPUT_TRANSITION_NS} [get_ports {sensitised.START_PORT}]
+set_load {OUTPUT_LOAD_PF} [get_ports {sensitised.END_PORT}]
 {cases}
 set ends [find_timing_paths -path_delay {kind} \\
-  -{start_edge}_from [get_ports {pathsta.START_PORT}] -{end_edge}_to [get_ports {pathsta.END_PORT}]]
+  -{start_edge}_from [get_ports {sensitised.START_PORT}] -{end_edge}_to [get_ports {sensitised.END_PORT}]]
 puts "graph paths [llength $ends]"
 puts "graph arrival [[lindex $ends 0] data_arrival_time]"
 """)
-    output = subprocess.run([timing.STA, *timing.STA_OPTIONS, str(script)],
+    output = subprocess.run([opensta.STA, *opensta.STA_OPTIONS, str(script)],
                             capture_output=True, text=True, timeout=60).stdout
-    assert timing.problem_lines(output, pathsta.REPORT_LINES) == []
+    assert opensta.problem_lines(output, sensitised.REPORT_LINES) == []
     lines = output.split("\n")
     assert "graph paths 1" in lines, output
     (arrival,) = [line.split()[-1] for line in lines if line.startswith("graph arrival ")]
-    return float(arrival) / pathsta.TIME_UNIT
+    return float(arrival) / sensitised.TIME_UNIT
 
 
 def run_path(tmp_path, library, stages, sides, groups, fanouts, kind="max",
              netlist_library=None, name="path_copy"):
-    copy = pathsta.path_library(library, stages, groups, tmp_path / f"{name}.lib")
-    netlist = pathsta.path_netlist(stages, sides, fanouts, tmp_path / f"{name}.v",
+    copy = sensitised.path_library(library, stages, groups, tmp_path / f"{name}.lib")
+    netlist = sensitised.path_netlist(stages, sides, fanouts, tmp_path / f"{name}.v",
                                    library=netlist_library)
-    result = pathsta.path_arrival(copy, netlist, stages, sides, tmp_path / f"{name}_{kind}",
+    result = sensitised.path_arrival(copy, netlist, stages, sides, tmp_path / f"{name}_{kind}",
                                   stages[0].in_edge, kind)
     return result, netlist
 
 
 def fake_sta(monkeypatch, folder: Path, body: str) -> None:
     """Executable standing in for OpenSTA, which runs the real one wherever the body says STA."""
-    real = shutil.which(timing.STA)
-    assert real is not None, f"{timing.STA} is not on PATH"
+    real = shutil.which(opensta.STA)
+    assert real is not None, f"{opensta.STA} is not on PATH"
     path = folder / "fake_sta"
     path.write_text("#!/bin/sh\n" + body.replace("STA", real) + "\n")
     path.chmod(0o755)
-    monkeypatch.setattr(timing, "STA", str(path))
+    monkeypatch.setattr(opensta, "STA", str(path))
 
 
 # -- Library copy -------------------------------------------------------------
 
 def test_copy_keeps_one_group_per_stage(tmp_path):
     stages, _, groups = xnor_chain()
-    copy = pathsta.path_library(TYP, stages, groups, tmp_path / "xnor_path.lib")
+    copy = sensitised.path_library(TYP, stages, groups, tmp_path / "xnor_path.lib")
     source, written = libread.read_liberty(TYP), libread.read_liberty(copy)
 
     assert written.name == "xnor_path"
@@ -124,7 +125,7 @@ def test_copy_keeps_one_group_per_stage(tmp_path):
 def test_copy_of_default_and_spaced_when_groups(tmp_path):
     stages = chain([("sg13g2_mux2_1", "S", "X")] * 3, inverting=False)
     groups = [("S", "X", None), ("S", "X", "(A0*!A1)"), ("S", "X", "( !A0 * A1 )")]
-    written = libread.read_liberty(pathsta.path_library(TYP, stages, groups,
+    written = libread.read_liberty(sensitised.path_library(TYP, stages, groups,
                                                         tmp_path / "mux_path.lib"))
     picked = [[(arc.when, arc.timing_sense) for arc in written.cells[f"sg13g2_mux2_1_stage{k}"]
                .timing] for k in range(3)]
@@ -138,7 +139,7 @@ def test_missing_group_is_refused(tmp_path):
     with pytest.raises(PathError, match=r"stage 3 \(u3, sg13g2_xnor2_1\): sg13g2_xnor2_1 has no "
                                         r"timing groups B->Y when '!B' \(held: when 'A', "
                                         r"default, when '!A'\)"):
-        pathsta.path_library(TYP, stages, groups, tmp_path / "bad.lib")
+        sensitised.path_library(TYP, stages, groups, tmp_path / "bad.lib")
     assert not (tmp_path / "bad.lib").exists()
 
 
@@ -147,27 +148,27 @@ def test_group_of_other_pin_is_refused(tmp_path):
     groups[5] = ("A", "Y", "!B")
     with pytest.raises(PathError, match=r"stage 5 \(u5, sg13g2_xnor2_1\) runs from B to Y but "
                                         r"its timing group is A->Y"):
-        pathsta.path_library(TYP, stages, groups, tmp_path / "bad.lib")
+        sensitised.path_library(TYP, stages, groups, tmp_path / "bad.lib")
 
 
 def test_cell_missing_from_library_is_refused(tmp_path):
     stages = chain([(INV, "A", "Y"), (XNOR, "B", "Y")])
     with pytest.raises(PathError, match=r"stage 1 \(u1, sg13g2_xnor2_1\): library .*sample.* "
                                         r"has no cell sg13g2_xnor2_1"):
-        pathsta.path_library(SAMPLE, stages, [("A", "Y", None), ("B", "Y", "!A")],
+        sensitised.path_library(SAMPLE, stages, [("A", "Y", None), ("B", "Y", "!A")],
                              tmp_path / "bad.lib")
 
 
 def test_group_count_must_match_stages(tmp_path):
     stages, _, groups = xnor_chain()
     with pytest.raises(PathError, match="7 timing groups for 8 stages"):
-        pathsta.path_library(TYP, stages, groups[:7], tmp_path / "bad.lib")
+        sensitised.path_library(TYP, stages, groups[:7], tmp_path / "bad.lib")
 
 
 def test_copy_file_name_must_be_a_name(tmp_path):
     stages, _, groups = xnor_chain()
     with pytest.raises(PathError, match="library copy file name 'xnor.path'"):
-        pathsta.path_library(TYP, stages, groups, tmp_path / "xnor.path.lib")
+        sensitised.path_library(TYP, stages, groups, tmp_path / "xnor.path.lib")
 
 
 def test_garbled_library_is_refused(tmp_path):
@@ -175,10 +176,10 @@ def test_garbled_library_is_refused(tmp_path):
     text = SAMPLE.read_text()
     garbled.write_text(text.replace("cell (sg13g2_inv_1) {", "cell (sg13g2_inv_1) ", 1))
     with pytest.raises(PathError, match="cannot be parsed"):
-        pathsta.path_library(garbled, chain([(INV, "A", "Y")]), [("A", "Y", None)],
+        sensitised.path_library(garbled, chain([(INV, "A", "Y")]), [("A", "Y", None)],
                              tmp_path / "copy.lib")
     with pytest.raises(PathError, match="is missing"):
-        pathsta.path_library(tmp_path / "none.lib", chain([(INV, "A", "Y")]),
+        sensitised.path_library(tmp_path / "none.lib", chain([(INV, "A", "Y")]),
                              [("A", "Y", None)], tmp_path / "copy.lib")
 
 
@@ -186,7 +187,7 @@ def test_copy_over_its_source_is_refused(tmp_path):
     source = tmp_path / "source.lib"
     source.write_text(SAMPLE.read_text())
     with pytest.raises(PathError, match="would overwrite its source"):
-        pathsta.path_library(source, chain([(INV, "A", "Y")]), [("A", "Y", None)], source)
+        sensitised.path_library(source, chain([(INV, "A", "Y")]), [("A", "Y", None)], source)
     assert source.read_text() == SAMPLE.read_text()
 
 
@@ -194,14 +195,14 @@ def test_side_state_must_be_a_dict(tmp_path):
     stages, sides, _ = xnor_chain()
     sides[1] = [("A", 0)]
     with pytest.raises(PathError, match=r"stage 1 .* side state \[\('A', 0\)\] is not a dict"):
-        pathsta.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
 
 
 # -- Path netlist -------------------------------------------------------------
 
 def test_netlist_of_the_xnor_chain(tmp_path):
     stages, sides, _ = xnor_chain()
-    netlist = pathsta.path_netlist(stages, sides, next_loads(stages), tmp_path / "chain.v")
+    netlist = sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "chain.v")
     lines = netlist.read_text().splitlines()
     assert lines[1] == ("module path (path_start, path_end, "
                         + ", ".join(f"side{k}_A" for k in range(8)) + ");")
@@ -213,7 +214,7 @@ def test_netlist_of_the_xnor_chain(tmp_path):
 def test_netlist_fanout_with_library_ports(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
     fanouts = next_loads(stages, {0: [(NAND2, "A")], 1: [(NAND2, "B"), (INV, "A")]})
-    netlist = pathsta.path_netlist(stages, [{}, {}], fanouts, tmp_path / "inv.v",
+    netlist = sensitised.path_netlist(stages, [{}, {}], fanouts, tmp_path / "inv.v",
                                    library=SAMPLE)
     text = netlist.read_text()
     assert "  sg13g2_nand2_1 load0_0 (.A(net0), .B(load0_0_B));" in text
@@ -226,13 +227,13 @@ def test_netlist_fanout_without_next_stage_is_refused(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
     with pytest.raises(PathError, match=r"stage 0 \(u0, sg13g2_inv_1\) net n0 lists no "
                                         r"sg13g2_inv_1 pin A of the next stage"):
-        pathsta.path_netlist(stages, [{}, {}], [[(NAND2, "A")], []], tmp_path / "bad.v")
+        sensitised.path_netlist(stages, [{}, {}], [[(NAND2, "A")], []], tmp_path / "bad.v")
 
 
 def test_netlist_fanout_pin_not_in_library_is_refused(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
     with pytest.raises(PathError, match=r"fanout sg13g2_nand2_1 pin Y is no input pin"):
-        pathsta.path_netlist(stages, [{}, {}], next_loads(stages, {0: [(NAND2, "Y")]}),
+        sensitised.path_netlist(stages, [{}, {}], next_loads(stages, {0: [(NAND2, "Y")]}),
                              tmp_path / "bad.v", library=SAMPLE)
 
 
@@ -246,7 +247,7 @@ def test_bad_side_state_is_refused(tmp_path, state, message):
     stages, sides, _ = xnor_chain()
     sides = sides[:2] + [state] + sides[3:]
     with pytest.raises(PathError, match=rf"stage 2 \(u2, sg13g2_xnor2_1\) {message}"):
-        pathsta.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
 
 
 def test_broken_chain_is_refused(tmp_path):
@@ -254,12 +255,12 @@ def test_broken_chain_is_refused(tmp_path):
     stages[4].input_net = "elsewhere"
     with pytest.raises(PathError, match=r"stage 4 \(u4, sg13g2_xnor2_1\) is driven by net "
                                         r"elsewhere, not by net n3"):
-        pathsta.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
     stages, sides, _ = xnor_chain()
     stages[4].in_edge = "fall"
     with pytest.raises(PathError, match=r"stage 4 .* takes a fall edge but the stage before "
                                         r"gives a rise edge"):
-        pathsta.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
 
 
 # -- Path arrival -------------------------------------------------------------
@@ -341,14 +342,14 @@ def test_missing_side_pin_is_refused(tmp_path):
 
 def test_start_edge_must_match_first_stage(tmp_path):
     stages, sides, groups = xnor_chain("rise")
-    copy = pathsta.path_library(TYP, stages, groups, tmp_path / "copy.lib")
-    netlist = pathsta.path_netlist(stages, sides, next_loads(stages), tmp_path / "copy.v")
+    copy = sensitised.path_library(TYP, stages, groups, tmp_path / "copy.lib")
+    netlist = sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "copy.v")
     with pytest.raises(PathError, match="takes a rise edge but the path starts with a fall"):
-        pathsta.path_arrival(copy, netlist, stages, sides, tmp_path / "run", "fall")
+        sensitised.path_arrival(copy, netlist, stages, sides, tmp_path / "run", "fall")
     with pytest.raises(PathError, match="path kind 'late' is neither max nor min"):
-        pathsta.path_arrival(copy, netlist, stages, sides, tmp_path / "run", "rise", "late")
+        sensitised.path_arrival(copy, netlist, stages, sides, tmp_path / "run", "rise", "late")
     with pytest.raises(PathError, match=r"path netlist .*none\.v is missing"):
-        pathsta.path_arrival(copy, tmp_path / "none.v", stages, sides, tmp_path / "run", "rise")
+        sensitised.path_arrival(copy, tmp_path / "none.v", stages, sides, tmp_path / "run", "rise")
 
 
 # -- OpenSTA output -----------------------------------------------------------
@@ -356,14 +357,14 @@ def test_start_edge_must_match_first_stage(tmp_path):
 @pytest.fixture
 def inverter_inputs(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
-    copy = pathsta.path_library(SAMPLE, stages, [("A", "Y", None)] * 2, tmp_path / "inv.lib")
-    netlist = pathsta.path_netlist(stages, [{}, {}], next_loads(stages), tmp_path / "inv.v")
+    copy = sensitised.path_library(SAMPLE, stages, [("A", "Y", None)] * 2, tmp_path / "inv.lib")
+    netlist = sensitised.path_netlist(stages, [{}, {}], next_loads(stages), tmp_path / "inv.v")
     return copy, netlist, stages
 
 
 def arrival(inputs, folder):
     copy, netlist, stages = inputs
-    return pathsta.path_arrival(copy, netlist, stages, [{}, {}], folder, "rise")
+    return sensitised.path_arrival(copy, netlist, stages, [{}, {}], folder, "rise")
 
 
 @pytest.mark.parametrize("body, message", [
@@ -402,6 +403,6 @@ def test_unfaked_report_passes(tmp_path, monkeypatch, inverter_inputs):
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch, inverter_inputs):
-    monkeypatch.setattr(timing, "STA", str(tmp_path / "no_sta"))
+    monkeypatch.setattr(opensta, "STA", str(tmp_path / "no_sta"))
     with pytest.raises(PathError, match="no_sta is not on PATH"):
         arrival(inverter_inputs, tmp_path / "run")

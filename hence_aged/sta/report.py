@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# paths_report.py
+# report.py
 # reports/paths.md from the path summaries
 # -----------------------------------------------------------------------------
 
@@ -9,9 +9,9 @@ import math
 from pathlib import Path
 
 from hence_aged import report
-from hence_aged.paths import BOUND, RUNS, THESIS_C432
+from hence_aged.sta.design import BOUND, RUNS, THESIS_C432
 from hence_aged.report import markdown_table
-from hence_aged.stapath import CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF
+from hence_aged.sta.reported import CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF
 
 LIBRARIES = ("fresh", "aged", "late", "early")
 CHECK_KEYS = ("library", "path", "startpoint", "endpoint", "start_edge", "stages", "design_ns",

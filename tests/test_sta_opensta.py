@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_timing.py
+# test_sta_opensta.py
 # OpenSTA library reads, path timing and SDF
 # -----------------------------------------------------------------------------
 
@@ -10,9 +10,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from hence_aged import libread, mapping, timing
-from hence_aged.stapath import INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, Stage, TimedPath
-from hence_aged.timing import TimingError
+from hence_aged import libread, mapping
+from hence_aged.sta import opensta
+from hence_aged.sta.reported import INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, Stage, TimedPath
+from hence_aged.sta.opensta import TimingError
 
 ROOT   = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "libraries" / "sample"
@@ -32,8 +33,8 @@ HAND_NS    = 0.5e-3     # 0.5 ps
 
 def wrapper(folder: Path, body: str) -> str:
     """Executable standing in for OpenSTA, which runs the real one inside the body."""
-    real = shutil.which(timing.STA)
-    assert real is not None, f"{timing.STA} is not on PATH"
+    real = shutil.which(opensta.STA)
+    assert real is not None, f"{opensta.STA} is not on PATH"
     path = folder / "fake_sta"
     path.write_text("#!/bin/sh\n" + body.replace("STA", real) + "\n")
     path.chmod(0o755)
@@ -56,14 +57,14 @@ def without_cell(source: Path, cell: str, path: Path) -> Path:
 # -- Sample pair --------------------------------------------------------------
 
 def test_sample_pair_is_read(tmp_path):
-    result = timing.read_check(LATE, EARLY, tmp_path / "read")
+    result = opensta.read_check(LATE, EARLY, tmp_path / "read")
     assert result.corner == CORNER
     assert result.late_library == f"sg13g2_stdcell_{CORNER}_fresh"
     assert result.early_library == f"sg13g2_stdcell_{CORNER}_aged_10y_skewed"
     assert result.instances == result.mapped_cells == sum(result.mapped.values()) > 20
     assert set(result.mapped) <= mapping.library_cells(LATE)
     assert result.log.is_file() and result.netlist.is_file()
-    assert (tmp_path / "read" / timing.SCRIPT).is_file()
+    assert (tmp_path / "read" / opensta.SCRIPT).is_file()
     assert result.describe() == (
         f"READ PASS {CORNER}: late sg13g2_stdcell_{CORNER}_fresh "
         f"(Yosys {result.mapped_cells} cells), early sg13g2_stdcell_{CORNER}_aged_10y_skewed, "
@@ -73,22 +74,22 @@ def test_sample_pair_is_read(tmp_path):
 def test_relative_folder_is_read(tmp_path, monkeypatch):
     # Yosys runs inside the folder, so a relative log path would be taken from there
     monkeypatch.chdir(tmp_path)
-    lines = timing.read_all([(LATE, EARLY)], Path("runs") / "readers")
+    lines = opensta.read_all([(LATE, EARLY)], Path("runs") / "readers")
     assert lines[-1] == "READERS PASS: 2 libraries"
 
 
 def test_read_all_passes(tmp_path):
-    lines = timing.read_all([(LATE, EARLY)], tmp_path)
+    lines = opensta.read_all([(LATE, EARLY)], tmp_path)
     assert lines[0].startswith(f"READ PASS {CORNER}: ")
     assert lines[-1] == "READERS PASS: 2 libraries"
-    assert (tmp_path / timing.SUMMARY).read_text().splitlines() == lines
+    assert (tmp_path / opensta.SUMMARY).read_text().splitlines() == lines
 
 
 # -- OpenSTA warnings ---------------------------------------------------------
 
 def test_same_library_twice_fails(tmp_path):
     with pytest.raises(TimingError) as error:
-        timing.read_check(LATE, LATE, tmp_path)
+        opensta.read_check(LATE, LATE, tmp_path)
     assert re.search(rf"Warning 1140: {re.escape(str(LATE))} line 8, library "
                      rf"sg13g2_stdcell_{CORNER}_fresh already exists\.", str(error.value))
 
@@ -98,14 +99,14 @@ def test_bad_unit_fails(tmp_path):
     early.write_text(EARLY.read_text().replace('time_unit : "1ns";', 'time_unit : "1nz";'))
     with pytest.raises(TimingError, match=r"Warning 1152: .*bad_unit\.lib line \d+, "
                                           r"unknown unit suffix z"):
-        timing.read_check(LATE, early, tmp_path / "read")
+        opensta.read_check(LATE, early, tmp_path / "read")
 
 
 def test_early_library_lacking_a_cell_fails(tmp_path):
     early = without_cell(EARLY, "sg13g2_nor3_1", tmp_path / "no_nor3.lib")
     with pytest.raises(TimingError, match=f"sg13g2_stdcell_{CORNER}_aged_10y_skewed "
                                           "lacks sg13g2_nor3_1"):
-        timing.read_check(LATE, early, tmp_path / "read")
+        opensta.read_check(LATE, early, tmp_path / "read")
 
 
 def test_problem_lines():
@@ -115,7 +116,7 @@ def test_problem_lines():
         "Error: 1398 nosuch is not a verilog module.",
         "read_libraries instances 47",
     ])
-    assert timing.problem_lines(output) == [
+    assert opensta.problem_lines(output) == [
         "Warning 1140: a.lib line 8, library lib_a already exists.",
         "Error: 1398 nosuch is not a verilog module.",
     ]
@@ -125,65 +126,65 @@ def test_problem_lines():
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(TimingError, match=r"late Liberty .*none\.lib is missing"):
-        timing.read_check(tmp_path / "none.lib", EARLY, tmp_path / "read")
+        opensta.read_check(tmp_path / "none.lib", EARLY, tmp_path / "read")
     with pytest.raises(TimingError, match=r"early Liberty .*none\.lib is missing"):
-        timing.read_check(LATE, tmp_path / "none.lib", tmp_path / "read")
+        opensta.read_check(LATE, tmp_path / "none.lib", tmp_path / "read")
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", "nokit-sta")
+    monkeypatch.setattr(opensta, "STA", "nokit-sta")
     with pytest.raises(TimingError, match="nokit-sta is not on PATH"):
-        timing.read_check(LATE, EARLY, tmp_path)
+        opensta.read_check(LATE, EARLY, tmp_path)
 
 
 def test_unquotable_path_fails(tmp_path):
     late = tmp_path / "brace{.lib"
     shutil.copy(LATE, late)
     with pytest.raises(TimingError, match="cannot be quoted in a Tcl script"):
-        timing.read_check(late, EARLY, tmp_path / "read")
+        opensta.read_check(late, EARLY, tmp_path / "read")
 
 
 def test_read_all_without_pairs_fails(tmp_path):
     with pytest.raises(TimingError, match="READERS FAIL: no late and early library pair"):
-        timing.read_all([], tmp_path)
+        opensta.read_all([], tmp_path)
 
 
 def test_read_all_reads_every_pair_before_failing(tmp_path):
     with pytest.raises(TimingError) as error:
-        timing.read_all([(LATE, LATE), (LATE, EARLY)], tmp_path)
+        opensta.read_all([(LATE, LATE), (LATE, EARLY)], tmp_path)
     lines = error.value.lines
     assert lines[0].startswith(f"READ FAIL {CORNER}: OpenSTA reported errors or warnings")
     assert "Warning 1140" in lines[1]
     assert lines[2].startswith(f"READ PASS {CORNER}: ")
     assert lines[-1] == f"READERS FAIL: 1 of 2 runs failed ({CORNER})"
-    assert (tmp_path / timing.SUMMARY).read_text().splitlines() == lines
+    assert (tmp_path / opensta.SUMMARY).read_text().splitlines() == lines
 
 
 # -- Garbled OpenSTA runs -----------------------------------------------------
 
 def test_missing_closing_line_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, 'STA "$@" | sed "/instances/d"'))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, 'STA "$@" | sed "/instances/d"'))
     with pytest.raises(TimingError, match="no closing instance count line"):
-        timing.read_check(LATE, EARLY, tmp_path / "read")
+        opensta.read_check(LATE, EARLY, tmp_path / "read")
 
 
 def test_unexpected_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, 'echo "garbled 47"\nSTA "$@"'))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, 'echo "garbled 47"\nSTA "$@"'))
     with pytest.raises(TimingError, match="does not expect.*\ngarbled 47"):
-        timing.read_check(LATE, EARLY, tmp_path / "read")
+        opensta.read_check(LATE, EARLY, tmp_path / "read")
 
 
 def test_instance_count_differing_from_yosys_fails(tmp_path, monkeypatch):
     body = 'STA "$@" | sed "s/instances [0-9]*/instances 3/"'
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
     with pytest.raises(TimingError, match=r"linked 3 instances but Yosys mapped \d+ cells"):
-        timing.read_check(LATE, EARLY, tmp_path / "read")
+        opensta.read_check(LATE, EARLY, tmp_path / "read")
 
 
 def test_non_zero_exit_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, 'STA "$@"\nexit 3'))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, 'STA "$@"\nexit 3'))
     with pytest.raises(TimingError, match="exit 3"):
-        timing.read_check(LATE, EARLY, tmp_path / "read")
+        opensta.read_check(LATE, EARLY, tmp_path / "read")
 
 
 # -- Path timing of compare4 --------------------------------------------------
@@ -191,14 +192,14 @@ def test_non_zero_exit_fails(tmp_path, monkeypatch):
 @pytest.fixture(scope="module")
 def compare4(tmp_path_factory):
     """Timing and SDF round trip of compare4 mapped onto the fresh sample."""
-    return timing.run_sta(mapping.DESIGN, mapping.TOP, {"both": FRESH},
+    return opensta.run_sta(mapping.DESIGN, mapping.TOP, {"both": FRESH},
                           tmp_path_factory.mktemp("compare4"))
 
 
 @pytest.fixture(scope="module")
 def compare4_eight(tmp_path_factory):
     """The same on the eight-cell library, which maps the larger operand onto mux2_1."""
-    return timing.run_sta(mapping.DESIGN, mapping.TOP, {"both": EIGHT},
+    return opensta.run_sta(mapping.DESIGN, mapping.TOP, {"both": EIGHT},
                           tmp_path_factory.mktemp("compare4_eight"))
 
 
@@ -240,13 +241,13 @@ def test_compare4_paths(compare4):
 
 def test_late_and_early_libraries_bound_the_fresh_paths(compare4, tmp_path):
     fresh, _ = compare4
-    bounded = timing.time_design(fresh.netlist, mapping.TOP,
+    bounded = opensta.time_design(fresh.netlist, mapping.TOP,
                                  {"max": LATE_10Y, "min": EARLY_10Y}, tmp_path)
     assert bounded.libraries == {"max": LATE_10Y, "min": EARLY_10Y}
     assert bounded.label == f"{CORNER} late_10y_skewed (max) early_10y_skewed (min)"
     assert bounded.longest.arrival_ns >= fresh.longest.arrival_ns
     assert bounded.shortest.arrival_ns <= fresh.shortest.arrival_ns
-    script = (tmp_path / timing.TIME_SCRIPT).read_text()
+    script = (tmp_path / opensta.TIME_SCRIPT).read_text()
     assert f"max {{{LATE_10Y}}} min {{{EARLY_10Y}}}" in script
 
 
@@ -316,10 +317,10 @@ def by_hand(library, analysis: str, start_edge: str, slew: float, load: float) -
     (2.0, 0.25),        # stage 1 in the last slew interval, stage 2 in the last load interval
 ])
 def test_inverter_pair_against_the_tables(tmp_path, monkeypatch, slew, load):
-    monkeypatch.setattr(timing, "INPUT_TRANSITION_NS", slew)
-    monkeypatch.setattr(timing, "OUTPUT_LOAD_PF", load)
+    monkeypatch.setattr(opensta, "INPUT_TRANSITION_NS", slew)
+    monkeypatch.setattr(opensta, "OUTPUT_LOAD_PF", load)
     library = parse_liberty(FRESH.read_text())
-    result = timing.time_design(PAIR, "inverter_pair", {"both": FRESH}, tmp_path)
+    result = opensta.time_design(PAIR, "inverter_pair", {"both": FRESH}, tmp_path)
 
     for path, analysis, pick in ((result.longest, "max", max), (result.shortest, "min", min)):
         hand = {edge: by_hand(library, analysis, edge, slew, load) for edge in ("rise", "fall")}
@@ -384,7 +385,7 @@ def test_sdf_round_trip_through_a_mux_select(compare4_eight):
 
 
 def test_sdf_round_trip_through_an_xnor(tmp_path):
-    sdf = timing.sdf_round_trip(XNOR, "xnor_path", {"both": EIGHT}, tmp_path)
+    sdf = opensta.sdf_round_trip(XNOR, "xnor_path", {"both": EIGHT}, tmp_path)
     assert sdf.longest.passed and sdf.shortest.passed and sdf.overwritten == []
     assert sdf.longest.non_unate and sdf.shortest.non_unate
     assert abs(sdf.shortest.after_ns - sdf.shortest.before_ns) <= sdf.shortest.tolerance_ns
@@ -394,12 +395,12 @@ def test_sdf_as_written_loses_the_conditional_delays(tmp_path):
     # The SDF as OpenSTA wrote it, read back without reordering, sets the
     # conditional arcs of xnor2_1 to the default arc's values and moves the
     # shortest path by 12.8%. This is why the round trip reorders the IOPATHs.
-    sdf = timing.sdf_round_trip(XNOR, "xnor_path", {"both": EIGHT}, tmp_path / "trip")
+    sdf = opensta.sdf_round_trip(XNOR, "xnor_path", {"both": EIGHT}, tmp_path / "trip")
     written = tmp_path / "trip" / "xnor_path.written.sdf"
-    assert timing.overwritten_iopaths(written) == ["compare A->Y", "compare B->Y"]
-    raw = timing.time_design(XNOR, "xnor_path", {"both": EIGHT}, tmp_path / "raw",
+    assert opensta.overwritten_iopaths(written) == ["compare A->Y", "compare B->Y"]
+    raw = opensta.time_design(XNOR, "xnor_path", {"both": EIGHT}, tmp_path / "raw",
                              read_sdf=written)
-    check = timing.arrival_check("shortest", sdf.before.shortest, raw.shortest,
+    check = opensta.arrival_check("shortest", sdf.before.shortest, raw.shortest,
                                  sdf.shortest.non_unate)
     assert not check.passed
     assert raw.shortest.arrival_ns / sdf.before.shortest.arrival_ns == pytest.approx(1.1276,
@@ -410,14 +411,14 @@ def test_order_iopaths_puts_the_default_first(tmp_path):
     path = tmp_path / "order.sdf"
     for first, second in ((SDF_COND, SDF_DEFAULT), (SDF_DEFAULT, SDF_COND)):
         path.write_text(SDF_CELL.format(first=first, second=second))
-        moved = timing.order_iopaths(path)
+        moved = opensta.order_iopaths(path)
         assert moved == (2 if first == SDF_COND else 0)
         text = path.read_text()
         assert text.index(SDF_DEFAULT) < text.index(SDF_COND)
-        assert timing.overwritten_iopaths(path) == []
+        assert opensta.overwritten_iopaths(path) == []
     path.write_text("(DELAYFILE (CELL (DELAY (ABSOLUTE (IOPATH A Y (0.1::0.2))")
     with pytest.raises(TimingError, match="unclosed ABSOLUTE block"):
-        timing.order_iopaths(path)
+        opensta.order_iopaths(path)
 
 
 def timed(arrival: float, stages: int) -> TimedPath:
@@ -441,16 +442,16 @@ def test_arrival_check_limits():
         (["x at u1"],             0.5 - tolerance - 1e-9,        False),
     ]
     for non_unate, after, passed in cases:
-        check = timing.arrival_check("longest", before, timed(after, 4), non_unate)
+        check = opensta.arrival_check("longest", before, timed(after, 4), non_unate)
         assert check.passed is passed, (non_unate, after)
-    failed = timing.arrival_check("longest", before, timed(0.52, 4), [])
+    failed = opensta.arrival_check("longest", before, timed(0.52, 4), [])
     assert failed.failure() == ("longest path arrival moves from 0.500000 to 0.520000 ns "
                                 "(+0.020000 ns, +4.00%), outside 0.499997 to 0.500003 ns "
                                 "(unate, within 3.0e-06 ns)")
 
     # Tolerance from the longer path, in either order
     for first, second in ((3, 7), (7, 3)):
-        check = timing.arrival_check("shortest", timed(0.2, first), timed(0.2, second), [])
+        check = opensta.arrival_check("shortest", timed(0.2, first), timed(0.2, second), [])
         assert check.stages == 7 and check.tolerance_ns == pytest.approx(1e-6 + 7 * 0.5e-6)
 
 
@@ -460,16 +461,16 @@ def arc(related: str, sense, kind="combinational") -> libread.TimingArc:
 
 def test_arc_sense():
     library = libread.read_liberty(EIGHT)
-    assert timing.arc_sense(library.cells["sg13g2_xnor2_1"], "A", "Y") == "non_unate"
-    assert timing.arc_sense(library.cells["sg13g2_mux2_1"], "S", "X") == "non_unate"
-    assert timing.arc_sense(library.cells["sg13g2_mux2_1"], "A0", "X") == "unate"
-    assert timing.arc_sense(library.cells["sg13g2_inv_1"], "A", "Y") == "unate"
+    assert opensta.arc_sense(library.cells["sg13g2_xnor2_1"], "A", "Y") == "non_unate"
+    assert opensta.arc_sense(library.cells["sg13g2_mux2_1"], "S", "X") == "non_unate"
+    assert opensta.arc_sense(library.cells["sg13g2_mux2_1"], "A0", "X") == "unate"
+    assert opensta.arc_sense(library.cells["sg13g2_inv_1"], "A", "Y") == "unate"
 
     # A non-unate group decides the arc wherever it stands
     for senses in (("non_unate", "positive_unate"), ("positive_unate", "non_unate")):
         cell = libread.Cell("nokit_cell", None, {}, [arc("A", sense) for sense in senses],
                             [], [], None)
-        assert timing.arc_sense(cell, "A", "Y") == "non_unate"
+        assert opensta.arc_sense(cell, "A", "Y") == "non_unate"
 
     refusals = [
         ([arc("B", "positive_unate")],                 "has no timing arc from A to Y"),
@@ -480,7 +481,7 @@ def test_arc_sense():
     for arcs, message in refusals:
         cell = libread.Cell("nokit_cell", None, {}, arcs, [], [], None)
         with pytest.raises(TimingError, match=message):
-            timing.arc_sense(cell, "A", "Y")
+            opensta.arc_sense(cell, "A", "Y")
 
 
 SDF_CELL = """(DELAYFILE
@@ -499,33 +500,33 @@ SDF_COND    = "(COND (B == 1'b1) (IOPATH A Y (0.1::0.2) (0.3::0.4)))"
 def test_overwritten_iopaths(tmp_path):
     path = tmp_path / "order.sdf"
     path.write_text(SDF_CELL.format(first=SDF_DEFAULT, second=SDF_COND))
-    assert timing.overwritten_iopaths(path) == []
+    assert opensta.overwritten_iopaths(path) == []
     path.write_text(SDF_CELL.format(first=SDF_COND, second=SDF_DEFAULT))
-    assert timing.overwritten_iopaths(path) == ["u1 A->Y"]
+    assert opensta.overwritten_iopaths(path) == ["u1 A->Y"]
 
     for text, message in (("(DELAYFILE (CELL", "not one closed DELAYFILE group"),
                           ("(DELAYFILE))", "closes a group it never opened"),
                           ('(DELAYFILE (DESIGN "x))', "unclosed quote")):
         path.write_text(text)
         with pytest.raises(TimingError, match=message):
-            timing.overwritten_iopaths(path)
+            opensta.overwritten_iopaths(path)
 
 
 # -- Refused timing runs ------------------------------------------------------
 
-def time_pair(folder: Path, **options) -> timing.StaResult:
-    return timing.time_design(PAIR, "inverter_pair", {"both": FRESH}, folder, **options)
+def time_pair(folder: Path, **options) -> opensta.StaResult:
+    return opensta.time_design(PAIR, "inverter_pair", {"both": FRESH}, folder, **options)
 
 
 def test_truncated_report_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, 'STA "$@" | head -n 40'))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, 'STA "$@" | head -n 40'))
     with pytest.raises(TimingError, match="no closing line, so the script stopped early"):
         time_pair(tmp_path / "run")
 
 
 def test_garbled_stage_line_fails(tmp_path, monkeypatch):
     body = r'STA "$@" | sed "s|first/Y (sg13g2_inv_1)|first/Y sg13g2_inv_1|"'
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
     with pytest.raises(TimingError, match=r"OpenSTA max path report has an unparsed line where "
                                           r"its cell output pin line belongs .*\n.* v first/Y "
                                           r"sg13g2_inv_1$"):
@@ -533,7 +534,7 @@ def test_garbled_stage_line_fails(tmp_path, monkeypatch):
 
 
 def test_missing_net_line_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, r'STA "$@" | sed "/^ *middle (net)/d"'))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, r'STA "$@" | sed "/^ *middle (net)/d"'))
     with pytest.raises(TimingError, match=r"has an unparsed line where its cell output net "
                                           r"line belongs .*\n.* second/A \(sg13g2_inv_1\)$"):
         time_pair(tmp_path / "run")
@@ -543,7 +544,7 @@ def test_stage_arrival_off_its_delay_fails(tmp_path, monkeypatch):
     # Input arrival 0.037566 plus delay 0.046320 is 0.083886, and 0.083888 lies
     # past the rounding of the three printed figures
     body = r'STA "$@" | sed "s|0.083886 ^ second/Y|0.083888 ^ second/Y|"'
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
     with pytest.raises(TimingError, match=r"gives second arrival 0\.083888 ns, not its input "
                                           r"arrival 0\.037566 ns plus its delay 0\.046320 ns"):
         time_pair(tmp_path / "run")
@@ -551,21 +552,21 @@ def test_stage_arrival_off_its_delay_fails(tmp_path, monkeypatch):
 
 def test_missing_path_section_fails(tmp_path, monkeypatch):
     body = 'STA "$@" | sed "/time_design begin path min/,/time_design end path min/d"'
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
     with pytest.raises(TimingError, match="OpenSTA output has no path min section"):
         time_pair(tmp_path / "run")
 
 
 def test_warning_line_fails(tmp_path, monkeypatch):
     body = 'STA "$@"\necho "Warning 9: nokit.lib line 3, unused attribute."'
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
     with pytest.raises(TimingError, match=r"errors or warnings \(exit 0, log .*\):\n"
                                           r"Warning 9: nokit\.lib line 3"):
         time_pair(tmp_path / "run")
 
 
 def test_missing_sta_fails_the_timing(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "STA", "nokit-sta")
+    monkeypatch.setattr(opensta, "STA", "nokit-sta")
     with pytest.raises(TimingError, match="OpenSTA binary nokit-sta is not on PATH"):
         time_pair(tmp_path)
 
@@ -579,15 +580,15 @@ def test_applied_wire_load_fails(tmp_path, monkeypatch):
                        "  }\n" + text[start:])
     body = "sed -i '/^time_design_wires$/i set_wire_load_model -name nokit_small' \"$4\"\n" \
            'STA "$@"'
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
     with pytest.raises(TimingError, match=r"wire capacitance up to 0\.002000 pF on the 3 "
                                           r"nets, but the timing takes no wire load model"):
-        timing.time_design(PAIR, "inverter_pair", {"both": library}, tmp_path / "run")
+        opensta.time_design(PAIR, "inverter_pair", {"both": library}, tmp_path / "run")
 
 
 def test_unwritten_sdf_fails(tmp_path, monkeypatch):
     body = "sed -i '/^time_design_write_sdf /d' \"$4\"\n" 'STA "$@"'
-    monkeypatch.setattr(timing, "STA", wrapper(tmp_path, body))
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
     with pytest.raises(TimingError, match=r"OpenSTA wrote no SDF .*inverter_pair\.sdf"):
         time_pair(tmp_path / "run", write_sdf=tmp_path / "inverter_pair.sdf")
 
@@ -621,19 +622,19 @@ def test_garbled_sdf_fails(tmp_path):
 ])
 def test_bad_libraries_fail(tmp_path, libraries, message):
     with pytest.raises(TimingError, match=message):
-        timing.time_design(PAIR, "inverter_pair", libraries, tmp_path)
+        opensta.time_design(PAIR, "inverter_pair", libraries, tmp_path)
 
 
 def test_missing_netlist_and_sdf_fail(tmp_path):
     with pytest.raises(TimingError, match=r"netlist .*none\.v is missing"):
-        timing.time_design(CASES / "none.v", "none", {"both": FRESH}, tmp_path)
+        opensta.time_design(CASES / "none.v", "none", {"both": FRESH}, tmp_path)
     with pytest.raises(TimingError, match=r"SDF .*none\.sdf is missing"):
         time_pair(tmp_path, read_sdf=tmp_path / "none.sdf")
 
 
 def test_unknown_top_fails(tmp_path):
     with pytest.raises(TimingError, match="errors or warnings"):
-        timing.time_design(PAIR, "nokit_top", {"both": FRESH}, tmp_path)
+        opensta.time_design(PAIR, "nokit_top", {"both": FRESH}, tmp_path)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss hence-aged:sdf: the longest path of "
@@ -643,15 +644,15 @@ def test_sdf_round_trip_through_eight_xnor_stages(tmp_path):
     # value per output edge, and over eight stages the longest path grows past
     # the 2% allowed. The round trip that is not strict gives the same miss.
     chain = Path(__file__).resolve().parent.parent / "designs" / "xnor_chain8.v"
-    loose = timing.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "loose",
+    loose = opensta.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "loose",
                                   strict=False)
     assert "SDF MISS" not in loose.describe()
-    timing.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "strict")
+    opensta.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "strict")
 
 
 def test_loose_round_trip_returns_its_miss(tmp_path):
     chain = Path(__file__).resolve().parent.parent / "designs" / "xnor_chain8.v"
-    loose = timing.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path,
+    loose = opensta.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path,
                                   strict=False)
     assert not loose.passed and not loose.longest.passed
     assert loose.longest.after_ns > loose.longest.upper_ns

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# paths.py
+# design.py
 # Timed paths of a design against ngspice
 # -----------------------------------------------------------------------------
 
@@ -7,11 +7,12 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from hence_aged import kit, libread, mapping, path, pathsta, timing
+from hence_aged import kit, libread, mapping
+from hence_aged.sta import opensta, sensitised, transistor
 from hence_aged.build import NETLIST_ROOT
 from hence_aged.liberty import library_name
 from hence_aged.merge import merged_path
-from hence_aged.stapath import PathError, TimedPath
+from hence_aged.sta.reported import PathError, TimedPath
 
 # -- Designs ------------------------------------------------------------------
 
@@ -28,7 +29,7 @@ DESIGNS = {
 # c432 critical path after ageing, in two predictive processes
 THESIS_C432 = (1.089, 1.108)
 
-BOUND = path.BOUND_SHARE
+BOUND = transistor.BOUND_SHARE
 RUNS  = ("fresh", "aged", "late_early")
 
 
@@ -71,7 +72,7 @@ class PathCheck:
 
     @property
     def passed(self) -> bool:
-        return path.within_bound(self.path_ns, self.reference_ns)
+        return transistor.within_bound(self.path_ns, self.reference_ns)
 
     @property
     def pessimism_ns(self) -> float:
@@ -155,12 +156,12 @@ def check_path(setting: Setting, label: str, timed: TimedPath, library: Path,
     folder = setting.folder / f"{label}_{timed.kind}"
     runs, sides_of = {}, {}
     for state, directory in states.items():
-        sides_of[state] = path.choose_sides(timed, setting.corner, directory, analysis,
+        sides_of[state] = transistor.choose_sides(timed, setting.corner, directory, analysis,
                                             folder / f"sides_{state}", jobs=setting.jobs)
-        runs[state] = path.simulate_path(timed, setting.netlist, setting.corner, directory,
+        runs[state] = transistor.simulate_path(timed, setting.netlist, setting.corner, directory,
                                          sides_of[state], folder / f"spice_{state}",
                                          name=f"path_{label}_{timed.kind}_{state}")
-    pick = path.late_reference if timed.kind == "max" else path.early_reference
+    pick = transistor.late_reference if timed.kind == "max" else transistor.early_reference
     if len(runs) == 2:
         first, second = runs.values()
         reference_ns = pick(first.total_ns, second.total_ns)
@@ -173,10 +174,10 @@ def check_path(setting: Setting, label: str, timed: TimedPath, library: Path,
     liberty = libread.read_liberty(library)
     groups = [stage_group(liberty.cells[stage.cell], stage, levels)
               for stage, levels in zip(timed.stages, sides)]
-    copy = pathsta.path_library(liberty, timed.stages, groups, folder / "path_copy.lib")
-    path_netlist = pathsta.path_netlist(timed.stages, sides, stage_fanouts(timed, setting.netlist),
+    copy = sensitised.path_library(liberty, timed.stages, groups, folder / "path_copy.lib")
+    path_netlist = sensitised.path_netlist(timed.stages, sides, stage_fanouts(timed, setting.netlist),
                                         folder / "path.v", library=liberty)
-    arrival = pathsta.path_arrival(copy, path_netlist, timed.stages, sides, folder / "sta",
+    arrival = sensitised.path_arrival(copy, path_netlist, timed.stages, sides, folder / "sta",
                                    timed.start_edge, timed.kind)
 
     rows = [StageRow(stage.instance, stage.cell,
@@ -228,9 +229,9 @@ def run_design(design: str, build, corner: str, aged_state: str, folder, jobs: i
             mapped = mapping.map_design(libs.get("both", libs.get("max")), target / "map",
                                         design=source, top=design)
             netlist_file = mapped.netlist
-        result = timing.sdf_round_trip(netlist_file, design, libs, target / "sdf", strict=False)
+        result = opensta.sdf_round_trip(netlist_file, design, libs, target / "sdf", strict=False)
         sta[run], sdf[run] = result.before, result
-        netlists[run] = path.read_netlist(netlist_file, design, corner)
+        netlists[run] = transistor.read_netlist(netlist_file, design, corner)
 
     # Path checks
     fresh_dir, aged_dir = netlist_dir(corner, "fresh"), netlist_dir(corner, aged_state)

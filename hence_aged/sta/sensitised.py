@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# pathsta.py
+# sensitised.py
 # Path-based OpenSTA arrival of one sensitised path
 # -----------------------------------------------------------------------------
 
@@ -10,11 +10,12 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from hence_aged import kit, libread, timing
+from hence_aged import kit, libread
+from hence_aged.sta import opensta
 from hence_aged.libread import LibertyReadError
-from hence_aged.stapath import (CLOCK_PERIOD_NS, EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF,
+from hence_aged.sta.reported import (CLOCK_PERIOD_NS, EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF,
                                 PathError)
-from hence_aged.timing import TimingError, tcl_word
+from hence_aged.sta.opensta import TimingError, tcl_word
 
 SCRIPT  = "path_arrival.tcl"
 STA_LOG = "path_arrival.log"
@@ -334,7 +335,7 @@ def path_netlist(stages, sides, fanouts, out, top="path", library=None) -> Path:
 
 def script_text(library: Path, netlist: Path, top: str, kind: str, start_edge: str,
                 stages: list, sides: list) -> str:
-    template = resources.files("hence_aged").joinpath("sta", SCRIPT).read_text()
+    template = resources.files("hence_aged").joinpath("sta", "tcl", SCRIPT).read_text()
     side_list = " ".join(f"{{{side_port(index, pin)} {level}}}"
                          for index, state in enumerate(sides) for pin, level in state.items())
     throughs = " ".join(f"{{{instance_name(index)}/{stage.output_pin} {stage.out_edge}}}"
@@ -367,7 +368,7 @@ def parse_output(output: str, log: Path) -> tuple:
         elif match := _PATHS.match(stripped):
             paths = int(match.group(1))
         elif match := _POINT.match(stripped):
-            points.append((match.group(1), timing.EDGE_NAMES[match.group(2)],
+            points.append((match.group(1), opensta.EDGE_NAMES[match.group(2)],
                            _seconds(match.group(3), f"arrival at {match.group(1)}", log)))
         elif match := _ARRIVAL.match(stripped):
             arrivals.append(_seconds(match.group(1), "path arrival", log))
@@ -443,8 +444,8 @@ def path_arrival(library_copy, netlist, stages, sides, folder, start_edge, kind=
     try:
         script.write_text(script_text(library_copy, netlist, top, kind, start_edge, stages,
                                       sides))
-        exit_status, output = timing.run_opensta(script, log)
-        timing.check_run(output, exit_status, log, REPORT_LINES)
+        exit_status, output = opensta.run_opensta(script, log)
+        opensta.check_run(output, exit_status, log, REPORT_LINES)
     except TimingError as error:
         raise PathError(str(error)) from None
     units, paths, points, arrivals = parse_output(output, log)

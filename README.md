@@ -201,7 +201,7 @@ The peer comparison runs CharLib 1.0.0 and PySpice 1.5 in a virtual environment 
 `.venv-peer`, which `make peer` creates from the pinned `peer-requirements.txt`. CharLib pins
 its own numpy and liberty-parser, which differ from the project's, so the two environments
 share no package and the project starts CharLib as a separate process. Two files in
-`hence_aged/peer/` mend what stopped CharLib on this machine. `osdi.spi` loads the kit's OSDI
+`hence_aged/charlib/` mend what stopped CharLib on this machine. `osdi.spi` loads the kit's OSDI
 models into CharLib's shared ngspice, which reads no `.spiceinit`. `pyspice_patch.py` reads
 the measurement lines that ngspice 45 prints, where PySpice 1.5 finds no result, and lets
 ngspice's notes on standard error pass. The corner's section of the kit's `cornerMOSlv.lib` is
