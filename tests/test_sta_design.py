@@ -160,3 +160,130 @@ def test_missing_and_unreadable_summaries_refused(tmp_path):
     write(tmp_path, "{ not json")
     with pytest.raises(PathsReportError, match="is not JSON"):
         report.summaries([tmp_path])
+
+
+# -- Report of stored verdicts ------------------------------------------------
+
+FIGURES = ("library", "path", "startpoint", "endpoint", "start_edge", "stages", "design_ns",
+           "path_ns", "spice_ns", "reference_ns")
+STATES  = ("fresh", "aged_10y_skewed")
+
+
+def restate(check: dict, **figures) -> dict:
+    """New figures of a check, with the error, pessimism and verdict that the writer gives them."""
+    check.update(figures)
+    item = PathCheck(**{key: check[key] for key in FIGURES})
+    check.update(error=item.error, pessimism_ns=item.pessimism_ns, passed=item.passed)
+    return check
+
+
+def two_run_summary(late_runs=(0.50, 0.52), early_runs=(0.50, 0.48)) -> dict:
+    data = hand_summary()
+    for check, runs in zip(data["checks"][4:], (late_runs, early_runs)):
+        pick = max if check["path"] == "longest" else min
+        restate(check, spice_ns=dict(zip(STATES, runs)), reference_ns=pick(runs))
+    return data
+
+
+def refused(tmp_path: Path, data: dict, message: str) -> None:
+    write(tmp_path, data)
+    with pytest.raises(PathsReportError, match=message):
+        report.summaries([tmp_path])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["checks"][0].update(error=0.0),
+     r"compare4_10y_skewed\.json fresh longest error is 0\.0, not 0\.04"),
+    (lambda data: data["checks"][0].update(path_ns=0.2, spice_ns={"fresh": 0.1},
+                                           reference_ns=0.1, error=0.0, pessimism_ns=0.53 - 0.2,
+                                           passed=True),
+     r"fresh longest error is 0\.0, not 1\.0"),
+    (lambda data: data["checks"][3].update(pessimism_ns=0.0),
+     r"aged shortest pessimism_ns is 0\.0, not 0\.01"),
+    (lambda data: restate(data["checks"][0], path_ns=0.6).update(passed=True),
+     r"fresh longest passed is True, but path-based 0\.6 ns against ngspice 0\.5 ns is "
+     r"\+20\.00%, outside the 10% bound"),
+    (lambda data: data["checks"][1].update(passed=False),
+     r"fresh shortest passed is False, but .* is \+4\.00%, within the 10% bound"),
+    (lambda data: data["checks"][2].update(passed="yes"),
+     r"aged longest passed is 'yes'"),
+    (lambda data: data.update(passed=False),
+     r"compare4_10y_skewed\.json passed is False, but its path checks and SDF runs give True"),
+    (lambda data: restate(data["checks"][0], path_ns=0.6),
+     r"passed is True, but its path checks and SDF runs give False"),
+    (lambda data: data["sdf"]["aged"].update(passed=False),
+     r"passed is True, but its path checks and SDF runs give False"),
+    (lambda data: data["sdf"]["aged"].pop("passed"),
+     r"sdf aged is .*, not its lines and a passed flag"),
+    (lambda data: restate(data["checks"][0], reference_ns=0.51),
+     r"fresh longest reference_ns is 0\.51 ns, not the one ngspice run 0\.5 ns"),
+    (lambda data: data["checks"][4].update(spice_ns={}),
+     r"late longest spice_ns is \{\}, not one or two ngspice runs"),
+    (lambda data: data["checks"][4].update(spice_ns={"fresh": 0.5, "aged": 0.5, "other": 0.5}),
+     r"late longest spice_ns is .*, not one or two ngspice runs"),
+    (lambda data: data["checks"][5]["spice_ns"].update(fresh=None),
+     r"early shortest spice_ns fresh is None, not a finite number"),
+    (lambda data: data["checks"][0].update(spice_ns={"fresh": 0.0}, reference_ns=0.0),
+     r"fresh longest reference_ns: ngspice path delay 0 ns is not positive"),
+], ids=["error", "error of a miss", "pessimism", "passed on a miss", "missed on a pass",
+        "passed not a flag", "summary missed", "summary passed on a miss",
+        "summary passed on an SDF miss", "SDF without flag", "one run", "no run", "three runs",
+        "run not a number", "zero run"])
+def test_report_refuses_stored_figures_that_do_not_follow(tmp_path, change, message):
+    data = two_run_summary()
+    change(data)
+    refused(tmp_path, data, message)
+
+
+@pytest.mark.parametrize("order", [(0.50, 0.55), (0.55, 0.50)], ids=["aged larger",
+                                                                   "fresh larger"])
+def test_report_refuses_a_late_reference_not_the_larger_run(tmp_path, order):
+    data = two_run_summary(late_runs=order)
+    restate(data["checks"][4], reference_ns=0.50)
+    refused(tmp_path, data, r"late longest reference_ns is 0\.5 ns, not the larger ngspice run "
+                            r"0\.55 ns")
+
+
+@pytest.mark.parametrize("order", [(0.50, 0.45), (0.45, 0.50)], ids=["aged smaller",
+                                                                   "fresh smaller"])
+def test_report_refuses_an_early_reference_not_the_smaller_run(tmp_path, order):
+    data = two_run_summary(early_runs=order)
+    restate(data["checks"][5], reference_ns=0.50)
+    refused(tmp_path, data, r"early shortest reference_ns is 0\.5 ns, not the smaller ngspice "
+                            r"run 0\.45 ns")
+
+
+@pytest.mark.parametrize("path_ns, shown", [(0.5501, "+10.02"), (0.4499, "-10.02")],
+                         ids=["above", "below"])
+def test_report_recomputes_a_path_just_past_the_bound_as_missed(tmp_path, path_ns, shown):
+    data = two_run_summary()
+    data["checks"][0].update(path_ns=path_ns, error=(path_ns - 0.5) / 0.5,
+                             pessimism_ns=0.53 - path_ns, passed=True)
+    refused(tmp_path, data, r"fresh longest passed is True, but .* outside the 10% bound")
+
+    data["checks"][0]["passed"] = False
+    refused(tmp_path, data, r"passed is True, but its path checks and SDF runs give False")
+
+    data["passed"] = False
+    write(tmp_path, data)
+    text = report.document(report.summaries([tmp_path]), "hence-aged paths-report", "0000000",
+                           False, "2026-12-20")
+    row = next(line for line in text.splitlines() if line.startswith("| fresh   | longest "))
+    assert shown in row and "missed" in row
+
+
+@pytest.mark.parametrize("late_runs, early_runs", [((0.50, 0.52), (0.50, 0.48)),
+                                                   ((0.52, 0.50), (0.48, 0.50))],
+                         ids=["aged worse", "fresh worse"])
+def test_report_accepts_a_sound_summary_in_both_orders(tmp_path, late_runs, early_runs):
+    data = two_run_summary(late_runs, early_runs)
+    restate(data["checks"][1], path_ns=0.5499)
+    write(tmp_path, data)
+    (_, read), = report.summaries([tmp_path])
+    assert read == data
+    assert [check["passed"] for check in read["checks"]] == [True] * 6
+    text = report.document([(tmp_path, read)], "hence-aged paths-report", "0000000", False,
+                           "2026-12-20")
+    late = next(line for line in text.splitlines() if line.startswith("| late "))
+    assert f"fresh {1e3 * late_runs[0]:.1f}, aged_10y_skewed {1e3 * late_runs[1]:.1f}" in late
+    assert "missed" not in text

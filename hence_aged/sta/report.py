@@ -3,21 +3,27 @@
 # reports/paths.md from the path summaries
 # -----------------------------------------------------------------------------
 
+import dataclasses
 import datetime
 import json
 import math
 from pathlib import Path
 
 from hence_aged import report
-from hence_aged.sta.design import BOUND, RUNS, THESIS_C432
+from hence_aged.sta import transistor
+from hence_aged.sta.design import BOUND, RUNS, THESIS_C432, PathCheck
 from hence_aged.report import markdown_table
-from hence_aged.sta.reported import CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF
+from hence_aged.sta.reported import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF,
+                                     PathError)
 
 LIBRARIES = ("fresh", "aged", "late", "early")
 CHECK_KEYS = ("library", "path", "startpoint", "endpoint", "start_edge", "stages", "design_ns",
               "path_ns", "spice_ns", "reference_ns", "error", "passed", "pessimism_ns", "rows")
 SUMMARY_KEYS = ("corner", "design", "profile", "command", "libraries", "sta", "sdf", "checks",
                 "aged_over_fresh", "merge_pessimism_ns", "passed")
+FIGURE_KEYS  = tuple(item.name for item in dataclasses.fields(PathCheck) if item.name != "rows")
+REFERENCES   = {"longest":  ("larger",  transistor.late_reference),
+                "shortest": ("smaller", transistor.early_reference)}
 
 
 class PathsReportError(RuntimeError):
@@ -68,7 +74,65 @@ def read_summary(path: Path) -> dict:
     _number(data["aged_over_fresh"], f"{path} aged_over_fresh")
     for key in ("late", "early"):
         _number(data["merge_pessimism_ns"].get(key), f"{path} merge_pessimism_ns {key}")
+
+    # Stored verdicts against their own figures
+    met = [recheck(path, check) for check in data["checks"]]
+    met += [sdf_verdict(path, data["sdf"], run) for run in RUNS]
+    if data["passed"] is not all(met):
+        raise PathsReportError(f"path summary {path} passed is {data['passed']!r}, but its path "
+                               f"checks and SDF runs give {all(met)}")
     return data
+
+
+def check_reference(path: Path, check: dict) -> None:
+    """Reference is the one ngspice run, or the larger (longest) or smaller (shortest) of two."""
+    what = f"path summary {path} {check['library']} {check['path']}"
+    runs = check["spice_ns"]
+    if not isinstance(runs, dict) or len(runs) not in (1, 2):
+        raise PathsReportError(f"{what} spice_ns is {runs!r}, not one or two ngspice runs")
+    values = [_number(value, f"{path} {check['library']} {check['path']} spice_ns {state}")
+              for state, value in runs.items()]
+    if len(values) == 1:
+        word, reference_ns = "one", values[0]
+    else:
+        word, pick = REFERENCES[check["path"]]
+        reference_ns = pick(*values)
+    if check["reference_ns"] != reference_ns:
+        raise PathsReportError(f"{what} reference_ns is {check['reference_ns']!r} ns, not the "
+                               f"{word} ngspice run {reference_ns!r} ns")
+
+
+def recheck(path: Path, check: dict) -> bool:
+    """Verdict of one check worked out again from its path-based and ngspice figures."""
+    what = f"path summary {path} {check['library']} {check['path']}"
+    check_reference(path, check)
+    figures = PathCheck(**{key: check[key] for key in FIGURE_KEYS})
+    try:
+        passed = figures.passed
+    except PathError as error:
+        raise PathsReportError(f"{what} reference_ns: {error}") from None
+
+    # The writer stores these very properties and JSON keeps every bit of a
+    # float, so a stored figure must match exactly.
+    for key in ("error", "pessimism_ns"):
+        if check[key] != getattr(figures, key):
+            raise PathsReportError(f"{what} {key} is {check[key]!r}, not "
+                                   f"{getattr(figures, key)!r} from its figures")
+    if check["passed"] is not passed:
+        raise PathsReportError(f"{what} passed is {check['passed']!r}, but path-based "
+                               f"{figures.path_ns!r} ns against ngspice "
+                               f"{figures.reference_ns!r} ns is {100 * figures.error:+.2f}%, "
+                               f"{'within' if passed else 'outside'} the {100 * BOUND:g}% bound")
+    return passed
+
+
+def sdf_verdict(path: Path, sdf, run: str) -> bool:
+    entry = sdf.get(run) if isinstance(sdf, dict) else None
+    if not isinstance(entry, dict) or not isinstance(entry.get("passed"), bool) or \
+            not isinstance(entry.get("lines"), list):
+        raise PathsReportError(f"path summary {path} sdf {run} is {entry!r}, not its lines and "
+                               f"a passed flag")
+    return entry["passed"]
 
 
 def summaries(builds: list) -> list:
