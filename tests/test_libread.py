@@ -137,6 +137,16 @@ def test_single_load_table_read_as_arrays_alone(tmp_path):
 
 # -- Refused libraries --------------------------------------------------------
 
+def test_input_pin_power_of_two_rows_refused(tmp_path):
+    path = edited(tmp_path, 'values ("-0.000398, -0.000421");',
+                  'values ("-0.000398, -0.000421", "-0.000398, -0.000421");',
+                  CASES / "input_power.lib")
+    with pytest.raises(LibertyReadError, match=r"edited\.lib sg13g2_inv_1 A input pin fall_power "
+                                               r"cannot be read: values are not one row of 2, "
+                                               r"as index_1 gives"):
+        read_liberty(path)
+
+
 def test_missing_file_refused(tmp_path):
     with pytest.raises(LibertyReadError, match=r"library .*none\.lib is missing"):
         read_liberty(tmp_path / "none.lib")

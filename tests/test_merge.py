@@ -257,6 +257,39 @@ def test_swapped_min_and_max_fail_the_rules(tmp_path):
     assert "2 failed" in completed.stdout
 
 
+def test_equal_tables_count_as_equal(tmp_path):
+    build = tmp_path / "build"
+    for state in ("fresh", PROFILE):
+        records = []
+        for cell in CELLS:
+            record = hand_record(cell, "fresh")
+            record["state"] = state
+            records.append(record)
+        write_state(build, state, records)
+
+    summary = merge.merge_build(build, CORNER, PROFILE, "hence-aged merge (test)")
+    for name in merge.DELAY_TABLES:
+        counts = summary["tables"][name]
+        assert counts["entries"] > 0, name
+        assert (counts["late_fresh"], counts["late_equal"]) == (0, counts["entries"]), name
+        assert (counts["early_aged"], counts["early_equal"]) == (0, counts["entries"]), name
+
+
+def test_summary_lines_pass_over_a_table_without_entries():
+    where = "sg13g2_inv_1 A->Y:default cell_rise at slew 0.1 ns load 0.01 pF"
+    summary = {"libraries": {"late": "late.lib", "early": "early.lib"},
+               "left_out": ["sg13g2_mux2_1: left out, not in the aged_10y_hand library"],
+               "tables": {"cell_rise": {"entries": 4, "late_fresh": 1, "late_equal": 1,
+                                        "early_aged": 3, "early_equal": 0,
+                                        "largest_gap": 0.0125, "where": where},
+                          "cell_fall": vars(merge.Counts())}}
+    assert merge.summary_lines(summary) == [
+        "wrote late.lib", "wrote early.lib",
+        f"cell_rise: 4 entries, late from fresh 25.0%, early from aged 75.0%, largest gap "
+        f"12.50 ps at {where}",
+        "left out of both: sg13g2_mux2_1: left out, not in the aged_10y_hand library"]
+
+
 # -- Cells in one state and refused inputs ------------------------------------
 
 def test_cell_in_one_state_left_out_of_both(tmp_path):
