@@ -28,8 +28,14 @@ FACTOR_HIGH = 3.0          # largest factor tried
 TOLERANCE   = 0.005        # on the factor
 MAX_STEPS   = 8            # bisection steps after the two ends
 
-JUNCTION = ("ad", "as", "pd", "ps")
-SCALED   = ("w",) + JUNCTION
+JUNCTION  = ("ad", "as", "pd", "ps")
+SCALED    = ("w",) + JUNCTION
+TERMINALS = {"drain": ("ad", "pd"), "source": ("as", "ps")}
+
+# Diffusion lengths z1 and z2 of the kit's pre-layout MOS subcircuits
+END_LENGTH     = 0.34e-6   # outer diffusion of a finger row
+SHARED_LENGTH  = 0.38e-6   # diffusion between two fingers
+JUNCTION_SHARE = 1e-3      # kit junction figure against the rule
 
 PARAMETER_SHARE    = 1e-6  # printed instance value against the written one
 DELVTO_TOLERANCE_V = 1e-6
@@ -110,8 +116,70 @@ def check_factor(factor: float) -> float:
     return float(factor)
 
 
+def finger_count(line: str) -> int:
+    name = line.split()[0]
+    given = [token.split("=", 1)[1] for token in line.split()[1:]
+             if token.lower().startswith("ng=")]
+    if not given:
+        raise SizingError(f"{name} gives no ng, so its junctions cannot be scaled")
+    if len(given) > 1:
+        raise SizingError(f"{name} gives ng twice")
+    if not given[0].isdigit() or int(given[0]) < 1:
+        raise SizingError(f"{name} has ng = {given[0]!r}, which is not a finger count")
+    return int(given[0])
+
+
+def diffusions(fingers: int) -> dict:
+    """Diffusion regions of each terminal as (count, summed length in m)."""
+    # An odd row gives each terminal one outer region, an even row gives both to the source
+    if fingers % 2:
+        shared = (fingers - 1) // 2
+        side = (shared + 1, END_LENGTH + shared * SHARED_LENGTH)
+        return {"drain": side, "source": side}
+    half = fingers // 2
+    return {"drain":  (half, half * SHARED_LENGTH),
+            "source": (half + 1, 2 * END_LENGTH + (half - 1) * SHARED_LENGTH)}
+
+
+def junction_rule(width: float, fingers: int) -> dict:
+    """ad, as, pd and ps of the kit's rule, each region a full finger wide."""
+    finger = width / fingers
+    rule = {}
+    for terminal, (area, perimeter) in TERMINALS.items():
+        count, length = diffusions(fingers)[terminal]
+        rule[area] = finger * length
+        rule[perimeter] = 2.0 * (count * finger + length)
+    return rule
+
+
+def kit_junctions(line: str) -> tuple:
+    """Width and junction figures of a device that follows the kit's rule, and its fingers."""
+    name = line.split()[0]
+    found = device_parameters(line)
+    fingers = finger_count(line)
+    for key, value in junction_rule(found["w"], fingers).items():
+        if abs(found[key] - value) > JUNCTION_SHARE * value:
+            raise SizingError(f"{name} has {key} = {found[key]:.4g} where the kit's junction "
+                              f"rule gives {value:.4g} for w = {found['w']:.4g} in {fingers} "
+                              f"fingers, so its junctions cannot be scaled")
+    return found, fingers
+
+
+def scaled_junctions(line: str, factor: float) -> dict:
+    """Width and areas times the factor, perimeters by the kit's rule at the wider finger."""
+    factor = check_factor(factor)
+    found, fingers = kit_junctions(line)
+    added = (factor - 1.0) * found["w"] / fingers
+    scaled = {"w": factor * found["w"]}
+    for terminal, (area, perimeter) in TERMINALS.items():
+        count, _ = diffusions(fingers)[terminal]
+        scaled[area] = factor * found[area]
+        scaled[perimeter] = found[perimeter] + 2.0 * count * added
+    return scaled
+
+
 def scale_devices(text: str, devices: list, factor: float) -> str:
-    """Text with the width and junction figures of the named devices times the factor."""
+    """Text with the width and junction figures of the named devices scaled by the factor."""
     factor = check_factor(factor)
     names = {device.name for device in devices}
     seen = []
@@ -120,7 +188,7 @@ def scale_devices(text: str, devices: list, factor: float) -> str:
         tokens = line.split()
         if tokens and tokens[0] in names:
             seen.append(tokens[0])
-            scaled = {key: value * factor for key, value in device_parameters(line).items()}
+            scaled = scaled_junctions(line, factor)
             for index, token in enumerate(tokens[1:], 1):
                 key = token.split("=", 1)[0].lower() if "=" in token else None
                 if key in scaled:
@@ -148,7 +216,15 @@ def pmos_values(cell: str, factor: float, shifts: dict) -> dict:
     factor = check_factor(factor)
     values = {}
     for device in netlist.kit_subcircuit(cell).pmos:
-        scaled = {key: value * factor for key, value in device_parameters(device.line).items()}
+        found, fingers = kit_junctions(device.line)
+        finger = found["w"] / fingers
+        scaled = {"w": factor * found["w"]}
+
+        # Region count from the terminal's own area and perimeter, not from the finger row
+        for area, perimeter in TERMINALS.values():
+            count = round((found[perimeter] - 2.0 * found[area] / finger) / (2.0 * finger))
+            scaled[area] = factor * found[area]
+            scaled[perimeter] = found[perimeter] + 2.0 * count * (factor - 1.0) * finger
         scaled["delvto"] = shifts.get(device.name, (0.0, 0.0))[1]
         values[device.name] = scaled
     return values
@@ -947,11 +1023,17 @@ def method_section() -> list:
     tolerance, low, high = TOLERANCE, FACTOR_LOW, FACTOR_HIGH
     return [
         "## 1 Sized cell", "",
-        "The sized cell is a copy of the kit subcircuit in which every PMOS width, drain and "
-        "source area and drain and source perimeter is multiplied by one factor. The copy is "
-        "then aged like the aged libraries' netlists, with a series gate source on each "
-        "stressed PMOS carrying its threshold shift. The shifts come from one run of the "
-        "stress stage on the fresh cell, since the duty cycles do not depend on width.", "",
+        "The sized cell is a copy of the kit subcircuit in which every PMOS width and drain "
+        "and source area is multiplied by one factor. The copy is then aged like the aged "
+        "libraries' netlists, with a series gate source on each stressed PMOS carrying its "
+        "threshold shift. The shifts come from one run of the stress stage on the fresh cell, "
+        "since the duty cycles do not depend on width.", "",
+        "The drain and source perimeters follow the junction rule of the kit's netlists and "
+        "MOS subcircuits at the wider finger. Each diffusion region is one finger wide, "
+        "0.34 um long at the ends of the finger row and 0.38 um long between two fingers, and "
+        "its perimeter is twice its width plus twice its length. A perimeter therefore grows "
+        "by twice the added finger width for each of its regions and is not multiplied by the "
+        "factor. A PMOS whose kit figures do not follow the rule is refused.", "",
         f"The factor is found by bisection between {low:g} and {high:g}, to {tolerance:g}, "
         f"where the cell's worst aged rise delay equals its worst fresh rise delay at factor 1. "
         f"The worst is taken over every rise arc and every side state that sensitises it. The "
@@ -1026,8 +1108,10 @@ def cost_section(summaries: list) -> list:
 def check_section(summaries: list) -> list:
     lines = ["## 5 Check by alter", "",
              f"The centre factor is simulated a second way. The fresh kit netlist is run with "
-             f"each PMOS's width and junction figures set by alter to the factor times their "
-             f"values and its shift set as the model's delvto. Its worst rise delay must meet "
+             f"each PMOS's width and junction areas set by alter to the factor times their "
+             f"values, its perimeters to the kit's rule at the wider finger with the region "
+             f"count taken from its own area and perimeter, and its shift set as the model's "
+             f"delvto. Its worst rise delay must meet "
              f"the fresh rise delay within {100 * LIMIT_SHARE:g}% or {1e3 * LIMIT_NS:g} ps, "
              f"and every instance value that the run prints must be the one set. The sized "
              f"netlist's own delay stands beside it.", ""]

@@ -56,11 +56,16 @@ def test_every_pmos_width_and_junction_scaled_and_nmos_untouched():
     subcircuit = netlist.parse_subcircuit(text)
     sized = sizing.scale_devices(text, subcircuit.pmos, 1.25)
     before, after = device_lines(text), device_lines(sized)
-    for name in ("XP0", "XP1"):
+
+    # Fingers of 1.25 um, outer diffusions 0.34 um, shared ones 0.38 um
+    expected = {"XP0": {"w": 1.25e-6, "ad": 4.25e-13, "as": 4.25e-13, "pd": 3.18e-6,
+                        "ps": 3.18e-6},
+                "XP1": {"w": 2.5e-6, "ad": 4.75e-13, "as": 8.5e-13, "pd": 3.26e-6,
+                        "ps": 6.36e-6}}
+    for name, values in expected.items():
         old, new = parameters(before[name]), parameters(after[name])
-        for key in ("w", "ad", "as", "pd", "ps"):
-            assert sizing.spice_value(new[key]) == pytest.approx(
-                1.25 * sizing.spice_value(old[key]), rel=1e-12), (name, key)
+        for key, value in values.items():
+            assert sizing.spice_value(new[key]) == pytest.approx(value, rel=1e-9), (name, key)
         for key in ("l", "ng", "m"):
             assert new[key] == old[key]
         assert before[name].split()[:6] == after[name].split()[:6]
@@ -78,7 +83,7 @@ def test_sized_copy_ages_the_scaled_subcircuit(monkeypatch):
     assert "VNBTI_XP0 nbti_XP0 A DC 0.08" in sized
     assert "VNBTI_XP1" not in sized
     assert sizing.spice_value(parameters(lines["XP0"])["w"]) == pytest.approx(1.5e-6)
-    assert sizing.spice_value(parameters(lines["XP1"])["ps"]) == pytest.approx(1.5 * 5.36e-6)
+    assert sizing.spice_value(parameters(lines["XP1"])["ps"]) == pytest.approx(7.36e-6)
     original = device_lines(case("nokit_nand2_1.sp"))
     assert lines["XN0"] == original["XN0"] and lines["XN1"] == original["XN1"]
     assert sized.rstrip().endswith(".ends")
@@ -91,6 +96,57 @@ def test_alter_values_match_the_sized_netlist(monkeypatch):
     assert values["XP1"]["as"] == pytest.approx(1.5 * 6.8e-13)
     assert values["XP1"]["delvto"] == pytest.approx(0.060)
     assert values["XP0"]["delvto"] == 0.0
+
+
+# At 1.285 a kit finger of 1.12 um becomes 1.4392 um. Outer diffusions are
+# 0.34 um long and those shared by two fingers 0.38 um.
+@pytest.mark.parametrize("cell, device, expected", [
+    ("sg13g2_inv_1", "XP0", {"w": 1.4392e-6, "ad": 4.89328e-13, "as": 4.89328e-13,
+                             "pd": 3.5584e-6, "ps": 3.5584e-6}),
+    ("sg13g2_buf_8", "XP0", {"w": 4.3176e-6, "ad": 1.036224e-12, "as": 1.036224e-12,
+                             "pd": 7.1968e-6, "ps": 7.1968e-6}),
+    ("sg13g2_buf_8", "XP1", {"w": 11.5136e-6, "ad": 2.18707e-12, "as": 2.61883e-12,
+                             "pd": 14.5536e-6, "ps": 18.032e-6}),
+], ids=["inv_1 XP0 one finger", "buf_8 XP0 three fingers", "buf_8 XP1 eight fingers"])
+def test_sized_junctions_follow_the_kit_rule(cell, device, expected):
+    # pd of inv_1 XP0 is 2 (1.4392 + 0.34) um. buf_8 XP1 has four shared drains,
+    # so pd is 8 (1.4392 + 0.38) um, and two outer and three shared sources, so
+    # ps is 4 (1.4392 + 0.34) + 6 (1.4392 + 0.38) um. Areas are the kit's times 1.285.
+    sized = parameters(device_lines(sizing.sized_copy(cell, 1.285, {}))[device])
+    altered = sizing.pmos_values(cell, 1.285, {})[device]
+    for key, value in expected.items():
+        assert sizing.spice_value(sized[key]) == pytest.approx(value, rel=1e-8), key
+        assert altered[key] == pytest.approx(value, rel=1e-8), key
+
+
+def test_pmos_whose_perimeter_breaks_the_kit_rule_is_refused(monkeypatch):
+    text = case("off_rule_perimeter.sp")
+    message = r"XP0 has pd = 3\.752e-06 where the kit's junction rule gives 2\.92e-06"
+    with pytest.raises(SizingError, match=message):
+        sizing.scale_devices(text, netlist.parse_subcircuit(text).pmos, 1.285)
+    monkeypatch.setattr(kit, "subcircuit_text", lambda cell: text)
+    with pytest.raises(SizingError, match=message):
+        sizing.pmos_values("nokit_inv_1", 1.285, {})
+
+
+# The kit prints its junction figures to four digits
+@pytest.mark.parametrize("share, refused", [(0.9e-3, False), (1.1e-3, True), (-0.9e-3, False),
+                                            (-1.1e-3, True)])
+def test_junction_rule_share_just_inside_and_outside(share, refused):
+    line = (f"XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 "
+            f"pd=2.92e-06 ps={2.92e-6 * (1.0 + share):.9g} m=1")
+    if refused:
+        with pytest.raises(SizingError, match="XP0 has ps = .* where the kit's junction rule"):
+            sizing.scaled_junctions(line, 1.285)
+    else:
+        assert sizing.scaled_junctions(line, 1.285)["ps"] == pytest.approx(
+            2.92e-6 * (1.0 + share) + 2 * 0.285 * 1.12e-6, rel=1e-8)
+
+
+def test_pmos_without_a_finger_count_fails():
+    text = case("missing_fingers.sp")
+    with pytest.raises(SizingError, match="XP0 gives no ng"):
+        sizing.scale_devices(text, netlist.parse_subcircuit(text).pmos, 1.2)
 
 
 def test_pmos_without_a_junction_figure_fails():
@@ -268,6 +324,7 @@ def test_alter_values_printed_off_are_mismatches():
     assert len(found) == 2 and "XP0 w" in found[0] and "XP0 delvto" in found[1]
 
 
+
 # -- Cost figures -------------------------------------------------------------
 
 def test_leakage_rows_and_mean():
@@ -412,22 +469,25 @@ def test_summary_lines_name_the_check():
 
 # -- ngspice ------------------------------------------------------------------
 
-def test_alter_route_matches_the_sized_netlist(tmp_path):
-    cell, factor = "sg13g2_nor3_1", 1.3
-    shifts = {"XP0": (0.9, 0.10), "XP1": (0.1, 0.05)}
+@pytest.mark.parametrize("cell, output, shifts", [
+    ("sg13g2_nor3_1", "Y", {"XP0": (0.9, 0.10), "XP1": (0.1, 0.05)}),
+    ("sg13g2_buf_8",  "X", {"XP0": (0.5, 0.08), "XP1": (0.5, 0.08)}),
+], ids=["nor3_1 one finger", "buf_8 three and eight fingers"])
+def test_alter_route_matches_the_sized_netlist(tmp_path, cell, output, shifts):
+    factor = 1.3
     corner = kit.corner(CORNER)
     kit_cell = kit.kit_cell(CORNER, cell)
     subcircuit = netlist.kit_subcircuit(cell)
     limits = thresholds(CORNER)
-    side = pin_runs(kit_cell, "A", "Y")["rise"][0]
+    side = pin_runs(kit_cell, "A", output)["rise"][0]
     slews, loads = sizing.kit_grid(kit_cell)
     point = (slews[3], loads[3])
     path = netlist.write_netlist(tmp_path / "netlists" / "sized.sp",
                                  sizing.sized_copy(cell, factor, shifts), "sized")
-    task = Task("sized", cell, subcircuit.ports, str(path), corner, "A", "Y", side, "rise",
+    task = Task("sized", cell, subcircuit.ports, str(path), corner, "A", output, side, "rise",
                 [point], limits)
     values = sizing.pmos_values(cell, factor, shifts)
-    check = sizing.AlterTask("alter", cell, subcircuit.ports, corner, limits, "A", "Y", side,
+    check = sizing.AlterTask("alter", cell, subcircuit.ports, corner, limits, "A", output, side,
                              point, values, {device.name: device.model
                                              for device in subcircuit.pmos})
     by_netlist = task.run(tmp_path)[point]["delay"]

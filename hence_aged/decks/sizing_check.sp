@@ -21,7 +21,8 @@ CLOAD {output} 0 'cload'
 XDUT {ports} {cell}
 
 .control
-* PMOS width and junction figures times the factor, NBTI shift as delvto
+* PMOS widths and junction areas times the factor, perimeters at the wider
+* finger, NBTI shift as delvto
 {alters}
 stop when v({output}) {stop_relation} {stop_level} when time > {ramp_end}
 tran {tmax} {tstop} 0 {tmax}
