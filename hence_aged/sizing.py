@@ -39,6 +39,7 @@ JUNCTION_SHARE = 1e-3      # kit junction figure against the rule
 
 PARAMETER_SHARE    = 1e-6  # printed instance value against the written one
 DELVTO_TOLERANCE_V = 1e-6
+VERDICT_SHARE      = 1e-9  # stored check figure against the one recomputed
 
 # Grid points by (slew index, load index), "middle" being the fourth of seven
 POINTS = {
@@ -968,6 +969,59 @@ def summary_lines(summary: dict) -> list:
 
 # -- Report -------------------------------------------------------------------
 
+def _verdict(value, what: str) -> bool:
+    if not isinstance(value, bool):
+        raise SizingError(f"{what} is {value!r}, not true or false")
+    return value
+
+
+def recomputed_check(check: dict, where: str) -> dict:
+    """Error, limit and verdict of a stored check, from its delays and mismatches."""
+    if not isinstance(check, dict):
+        raise SizingError(f"{where} check is not a table")
+    missing = [key for key in ("factor", "passed") if key not in check]
+    if check.get("factor") is not None:
+        missing += [key for key in ("fresh_ns", "sized_ns", "error", "limit_ns", "mismatches")
+                    if key not in check]
+    if missing:
+        raise SizingError(f"{where} check lacks {', '.join(missing)}")
+    if check["factor"] is None:
+        return {"passed": False}
+
+    fresh = _finite(check["fresh_ns"], f"{where} check fresh_ns")
+    sized = _finite(check["sized_ns"], f"{where} check sized_ns")
+    if fresh <= 0.0:
+        raise SizingError(f"{where} check fresh_ns {fresh:g} is not above zero")
+    if not isinstance(check["mismatches"], list):
+        raise SizingError(f"{where} check mismatches is {check['mismatches']!r}, not a list")
+    comparison = Check(fresh, sized)
+    return {"error": comparison.error, "limit_ns": comparison.limit_ns,
+            "passed": comparison.passed and not check["mismatches"]}
+
+
+def verify_verdicts(data: dict, where: str) -> None:
+    """Refuse a summary whose stored error, limit or verdicts differ from its own figures."""
+    recomputed = False
+    if not data.get("failed"):
+        check = data["check"]
+        found = recomputed_check(check, where)
+        for key in ("error", "limit_ns"):
+            if key not in found:
+                continue
+            stored = _finite(check[key], f"{where} check {key}")
+            if not math.isclose(stored, found[key], rel_tol=VERDICT_SHARE):
+                raise SizingError(f"{where} check stored {key} {stored:.6g}, "
+                                  f"recomputed {found[key]:.6g}")
+        stored = _verdict(check["passed"], f"{where} check passed")
+        if stored != found["passed"]:
+            raise SizingError(f"{where} check stored passed {stored}, "
+                              f"recomputed {found['passed']}")
+        recomputed = found["passed"]
+    stored = _verdict(data["passed"], f"{where} passed")
+    if stored != recomputed:
+        raise SizingError(f"{where} stored passed {stored}, recomputed {recomputed}")
+
+
 def read_summaries(folder) -> list:
     paths = sorted((Path(folder) / "report").glob("sizing_*.json"))
     if not paths:
@@ -987,6 +1041,7 @@ def read_summaries(folder) -> list:
             raise SizingError(f"sizing summary {path} lacks {', '.join(missing)}")
         if not data.get("failed") and sorted(data["points"]) != sorted(POINTS):
             raise SizingError(f"sizing summary {path} has points {sorted(data['points'])}")
+        verify_verdicts(data, f"sizing summary {path}")
         data["path"] = str(path)
         summaries.append(data)
     return summaries

@@ -430,6 +430,88 @@ def test_summaries_missing_a_key_or_garbled_fail(tmp_path):
     assert [item["cell"] for item in sizing.read_summaries(tmp_path)] == ["nokit_nor2_1"]
 
 
+def written(tmp_path, data: dict) -> Path:
+    folder = tmp_path / "report"
+    folder.mkdir(exist_ok=True)
+    (folder / "sizing_a.json").write_text(json.dumps(data))
+    return tmp_path
+
+
+def garbled_check(**changes) -> dict:
+    data = summary()
+    data["check"].update(changes)
+    return data
+
+
+# 1.25 ns fresh gives a limit of 62.5 ps, exact in binary
+@pytest.mark.parametrize("sized_ns, passed", [(1.3124, True), (1.3126, False), (1.1876, True),
+                                              (1.1874, False)])
+def test_summary_verdict_recomputed_just_inside_and_outside(tmp_path, sized_ns, passed):
+    data = garbled_check(fresh_ns=1.25, sized_ns=sized_ns, limit_ns=0.0625,
+                         error=(sized_ns - 1.25) / 1.25, passed=passed)
+    data["passed"] = passed
+    assert sizing.read_summaries(written(tmp_path, data))[0]["passed"] is passed
+    data["check"]["passed"] = data["passed"] = not passed
+    with pytest.raises(SizingError, match=f"stored passed {not passed}, recomputed {passed}"):
+        sizing.read_summaries(written(tmp_path, data))
+
+
+@pytest.mark.parametrize("data, message", [
+    (garbled_check(sized_ns=0.53, error=0.06), "check stored passed True, recomputed False"),
+    (garbled_check(mismatches=["A->Y XP0 w: printed 1.5e-06, set 1.4e-06"]),
+     "check stored passed True, recomputed False"),
+    (garbled_check(error=0.02), "check stored error 0.02, recomputed 0.002"),
+    (garbled_check(error=-0.002), "check stored error -0.002, recomputed 0.002"),
+    (garbled_check(limit_ns=0.002), "check stored limit_ns 0.002, recomputed 0.025"),
+    (garbled_check(sized_ns=None), "check sized_ns is None, not a finite number"),
+    (garbled_check(fresh_ns="0.5"), "check fresh_ns is '0.5', not a finite number"),
+    (garbled_check(fresh_ns=0.0), "check fresh_ns 0 is not above zero"),
+    (garbled_check(error=None), "check error is None, not a finite number"),
+    (garbled_check(passed="yes"), "check passed is 'yes', not true or false"),
+], ids=["passed with a delay miss", "passed with a mismatch", "error off", "error sign",
+        "limit off", "sized delay null", "fresh delay text", "fresh delay zero", "error null",
+        "passed text"])
+def test_summary_with_a_stored_verdict_that_differs_fails(tmp_path, data, message):
+    with pytest.raises(SizingError, match=re.escape(message)):
+        sizing.read_summaries(written(tmp_path, data))
+
+
+@pytest.mark.parametrize("key", ["fresh_ns", "sized_ns", "error", "limit_ns", "passed",
+                                 "mismatches"])
+def test_summary_check_missing_a_figure_fails(tmp_path, key):
+    data = summary()
+    del data["check"][key]
+    with pytest.raises(SizingError, match=f"check lacks {key}"):
+        sizing.read_summaries(written(tmp_path, data))
+
+
+def test_summary_passed_that_differs_from_its_check_fails(tmp_path):
+    data = summary()
+    data["passed"] = False
+    with pytest.raises(SizingError, match="stored passed False, recomputed True"):
+        sizing.read_summaries(written(tmp_path, data))
+
+
+def test_summary_without_a_factor_stored_as_passed_fails(tmp_path):
+    data = summary(factor=None)
+    data.update(sized=None, cost=None, passed=True,
+                check={"factor": None, "passed": True, "reason": "no factor"})
+    with pytest.raises(SizingError, match="check stored passed True, recomputed False"):
+        sizing.read_summaries(written(tmp_path, data))
+    data["check"]["passed"] = False
+    with pytest.raises(SizingError, match="stored passed True, recomputed False"):
+        sizing.read_summaries(written(tmp_path, data))
+    data["passed"] = False
+    assert sizing.read_summaries(written(tmp_path, data))[0]["passed"] is False
+
+
+def test_failed_summary_stored_as_passed_fails(tmp_path):
+    data = {"cell": "nokit_nor2_1", "corner": CORNER, "profile": "10y_skewed",
+            "profile_path": "p.toml", "command": "size", "failed": "SpiceError", "passed": True}
+    with pytest.raises(SizingError, match="stored passed True, recomputed False"):
+        sizing.read_summaries(written(tmp_path, data))
+
+
 def test_failed_run_replaces_the_earlier_summary(tmp_path, monkeypatch):
     profile = Path(__file__).resolve().parent.parent / "profiles" / "10y_skewed.toml"
     path = sizing.summary_path(tmp_path, CORNER, "10y_skewed", "sg13g2_nor3_1")
