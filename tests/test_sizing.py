@@ -324,6 +324,21 @@ def test_alter_values_printed_off_are_mismatches():
     assert len(found) == 2 and "XP0 w" in found[0] and "XP0 delvto" in found[1]
 
 
+# Near zero both figures and their difference are exact, so the printed value
+# lies exactly one tolerance from the set one
+@pytest.mark.parametrize("printed, mismatched", [
+    (1e-6,                         False),
+    (-1e-6,                        False),
+    (math.nextafter(1e-6, 1.0),    True),
+    (math.nextafter(-1e-6, -1.0),  True),
+], ids=["at the tolerance above", "at the tolerance below", "just past above",
+        "just past below"])
+def test_delvto_exactly_at_the_tolerance_is_no_mismatch(printed, mismatched):
+    assert abs(printed - 0.0) == sizing.DELVTO_TOLERANCE_V or mismatched
+    values = {"XP1": {"w": 1.12e-6, "delvto": 0.0}}
+    found = sizing.parameter_mismatches("A", values, {"XP1": {"w": 1.12e-6, "delvto": printed}})
+    assert (found != []) == mismatched
+
 
 # -- Cost figures -------------------------------------------------------------
 
@@ -532,6 +547,40 @@ def test_failed_run_replaces_the_earlier_summary(tmp_path, monkeypatch):
     assert "The runs below failed and give no figures" in text
     assert "- typ_1p20V_25C sg13g2_nor3_1 under 10y_skewed: SpiceError" in text
     assert "sg13g2_nor3_1" not in text.split("## 2 ")[1]
+
+
+class SlowPool:
+    """Stand-in for the ngspice pool whose sized cell stays slower than fresh up to factor 3."""
+
+    delays = {"fresh_grid": 0.5, "end_f1p": 0.6, "end_f3p": 0.55}
+
+    def __init__(self, jobs, runs_root):
+        self.child_seconds = 0.0
+
+    def run(self, tasks):
+        for task in tasks:
+            delay = next(value for tag, value in self.delays.items() if f"_{tag}_" in task.name)
+            yield task, {point: {"delay": delay} for point in task.points}, None
+
+    def close(self):
+        pass
+
+
+def test_cell_without_a_factor_gives_a_failing_summary(tmp_path, monkeypatch):
+    def stress(self):
+        self.cpu = 0.0
+        self.fresh_leakage = []
+        self.shifts = {"XP0": (0.5, 0.08), "XP1": (0.5, 0.07), "XP2": (0.5, 0.06)}
+    monkeypatch.setattr(sizing.Sizing, "stress", stress)
+    monkeypatch.setattr(sizing, "Pool", SlowPool)
+    profile = Path(__file__).resolve().parent.parent / "profiles" / "10y_skewed.toml"
+    found = sizing.size_cell("sg13g2_nor3_1", CORNER, profile, tmp_path, 1)
+    assert found["cell"] == "sg13g2_nor3_1" and found["passed"] is False
+    assert found["factor"] is None and found["check"]["passed"] is False
+    assert found["check"]["reason"].startswith("no factor at the centre")
+    assert found["points"]["centre"]["crossing"]["refusal"] == "high"
+    assert sizing.summary_lines(found)[-2].startswith("CHECK FAIL no factor at the centre")
+    assert [item["cell"] for item in sizing.read_summaries(tmp_path)] == ["sg13g2_nor3_1"]
 
 
 def test_jobs_below_one_refused():
