@@ -26,8 +26,11 @@ FRESH      = SAMPLE / f"sg13g2_stdcell_{CORNER}_fresh.lib"
 LATE_10Y   = SAMPLE / f"sg13g2_stdcell_{CORNER}_late_10y_skewed.lib"
 EARLY_10Y  = SAMPLE / f"sg13g2_stdcell_{CORNER}_early_10y_skewed.lib"
 EIGHT      = ROOT / "libraries" / f"sg13g2_stdcell_{CORNER}_fresh.lib"
+EIGHT_AGED = ROOT / "libraries" / f"sg13g2_stdcell_{CORNER}_aged_10y_skewed.lib"
+CHAIN      = ROOT / "designs" / "xnor_chain8.v"
 PAIR       = CASES / "inverter_pair.v"
 XNOR       = CASES / "xnor_path.v"
+EDGE_PAIR  = CASES / "edge_pair"
 HAND_NS    = 0.5e-3     # 0.5 ps
 
 
@@ -359,7 +362,7 @@ def test_sdf_round_trip_keeps_unate_paths(compare4):
         assert check.tolerance_ns == pytest.approx(1e-6 + 0.5e-6 * len(before.stages))
         assert abs(after.arrival_ns - before.arrival_ns) <= check.tolerance_ns
         assert (after.startpoint, after.endpoint) == (before.startpoint, before.endpoint)
-    assert sdf.overwritten == []
+    assert sdf.overwritten == [] and sdf.paired == 0
     assert sdf.describe() == (
         f"SDF PASS {CORNER} fresh: {total} of {total} cell arcs annotated, "
         f"longest {result.longest.arrival_ns:.6f} -> {sdf.after.longest.arrival_ns:.6f} ns "
@@ -376,12 +379,19 @@ def test_sdf_round_trip_through_a_mux_select(compare4_eight):
     assert result.non_unate["max"] == [f"sg13g2_mux2_1 S->X at {select[0].instance}"]
     check = sdf.longest
     assert check.passed and check.non_unate == result.non_unate["max"]
+    assert check.tolerance_ns == pytest.approx(1e-6 + 0.5e-6 * check.stages)
     assert check.lower_ns == pytest.approx(check.before_ns - check.tolerance_ns)
-    assert check.upper_ns == pytest.approx(1.02 * check.before_ns + check.tolerance_ns)
-    assert check.reason == (f"non-unate through {check.non_unate[0]}, where one IOPATH value "
-                            f"per output edge serves both input edges, so no faster and at "
-                            f"most 2% slower")
+    assert check.upper_ns == pytest.approx(check.before_ns + check.tolerance_ns)
+    assert check.reason == (f"non-unate through {check.non_unate[0]}, within "
+                            f"{check.tolerance_ns:.1e} ns")
     assert check.reason in sdf.describe()
+    default = re.compile(r"^    \(IOPATH S X ", re.MULTILINE)
+    written = (sdf.sdf.parent / "compare4.written.sdf").read_text()
+    paired = sdf.sdf.read_text()
+    muxes = re.findall(r"^\s*sg13g2_mux2_1\s", result.netlist.read_text(), re.MULTILINE)
+    assert sdf.paired == len(muxes) > 0
+    assert default.search(written) and not default.search(paired)
+    assert "(IOPATH (posedge S) X " in paired and "(IOPATH (negedge S) X " in paired
 
 
 def test_sdf_round_trip_through_an_xnor(tmp_path):
@@ -389,6 +399,7 @@ def test_sdf_round_trip_through_an_xnor(tmp_path):
     assert sdf.longest.passed and sdf.shortest.passed and sdf.overwritten == []
     assert sdf.longest.non_unate and sdf.shortest.non_unate
     assert abs(sdf.shortest.after_ns - sdf.shortest.before_ns) <= sdf.shortest.tolerance_ns
+    assert sdf.paired == 2
 
 
 def test_sdf_as_written_loses_the_conditional_delays(tmp_path):
@@ -432,18 +443,14 @@ def test_arrival_check_limits():
     before = timed(0.5, 4)
     tolerance = 1e-6 + 4 * 0.5e-6
     cases = [
-        ([],                      0.5 + tolerance - 1e-9,        True),
-        ([],                      0.5 + tolerance + 1e-9,        False),
-        ([],                      0.5 - tolerance + 1e-9,        True),
-        ([],                      0.5 - tolerance - 1e-9,        False),
-        (["x at u1"],             0.5 * 1.02 + tolerance - 1e-9, True),
-        (["x at u1"],             0.5 * 1.02 + tolerance + 1e-9, False),
-        (["x at u1"],             0.5 - tolerance + 1e-9,        True),
-        (["x at u1"],             0.5 - tolerance - 1e-9,        False),
+        (0.5 + tolerance - 1e-9,  True),
+        (0.5 + tolerance + 1e-9,  False),
+        (0.5 - tolerance + 1e-9,  True),
+        (0.5 - tolerance - 1e-9,  False),
     ]
-    for non_unate, after, passed in cases:
-        check = opensta.arrival_check("longest", before, timed(after, 4), non_unate)
-        assert check.passed is passed, (non_unate, after)
+    for after, passed in cases:
+        check = opensta.arrival_check("longest", before, timed(after, 4), [])
+        assert check.passed is passed, after
     failed = opensta.arrival_check("longest", before, timed(0.52, 4), [])
     assert failed.failure() == ("longest path arrival moves from 0.500000 to 0.520000 ns "
                                 "(+0.020000 ns, +4.00%), outside 0.499997 to 0.500003 ns "
@@ -453,6 +460,26 @@ def test_arrival_check_limits():
     for first, second in ((3, 7), (7, 3)):
         check = opensta.arrival_check("shortest", timed(0.2, first), timed(0.2, second), [])
         assert check.stages == 7 and check.tolerance_ns == pytest.approx(1e-6 + 7 * 0.5e-6)
+
+
+def test_arrival_check_holds_non_unate_paths_to_the_printed_precision():
+    before = timed(0.5, 4)
+    tolerance = 1e-6 + 4 * 0.5e-6
+    cases = [
+        (0.5 + tolerance,         True),
+        (0.5 + tolerance + 1e-9,  False),
+        (0.5 - tolerance,         True),
+        (0.5 - tolerance - 1e-9,  False),
+        (0.5 * 1.01,              False),
+    ]
+    for after, passed in cases:
+        check = opensta.arrival_check("longest", before, timed(after, 4), ["x at u1"])
+        assert check.passed is passed, after
+        assert check.upper_ns - check.lower_ns == pytest.approx(2 * tolerance)
+    failed = opensta.arrival_check("longest", before, timed(0.505, 4), ["x at u1"])
+    assert failed.failure() == ("longest path arrival moves from 0.500000 to 0.505000 ns "
+                                "(+0.005000 ns, +1.00%), outside 0.499997 to 0.500003 ns "
+                                "(non-unate through x at u1, within 3.0e-06 ns)")
 
 
 def arc(related: str, sense, kind="combinational") -> libread.TimingArc:
@@ -637,23 +664,115 @@ def test_unknown_top_fails(tmp_path):
         opensta.time_design(PAIR, "nokit_top", {"both": FRESH}, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss hence-aged:sdf: the longest path of "
-                   "designs/xnor_chain8.v grows 7.0% on SDF read-back, bound 2%")
-def test_sdf_round_trip_through_eight_xnor_stages(tmp_path):
-    # Each default xnor2_1 arc collapses its two input edges into one IOPATH
-    # value per output edge, and over eight stages the longest path grows past
-    # the 2% allowed. The round trip that is not strict gives the same miss.
-    chain = Path(__file__).resolve().parent.parent / "designs" / "xnor_chain8.v"
-    loose = opensta.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "loose",
-                                  strict=False)
-    assert "SDF MISS" not in loose.describe()
-    opensta.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path / "strict")
+@pytest.mark.parametrize("library", [EIGHT, EIGHT_AGED], ids=["fresh", "aged"])
+def test_sdf_round_trip_through_eight_xnor_stages(tmp_path, library):
+    sdf = opensta.sdf_round_trip(CHAIN, "xnor_chain8", {"both": library}, tmp_path)
+    assert sdf.passed and sdf.paired == 16 and sdf.overwritten == []
+    assert sdf.after.annotation["cell arcs"] == (48, 48)
+    check = sdf.longest
+    assert check.stages == 8 and len(check.non_unate) == 8
+    assert abs(check.after_ns - check.before_ns) <= check.tolerance_ns == pytest.approx(5e-6)
+    assert sdf.describe().startswith(f"SDF PASS {CORNER} ")
 
 
-def test_loose_round_trip_returns_its_miss(tmp_path):
-    chain = Path(__file__).resolve().parent.parent / "designs" / "xnor_chain8.v"
-    loose = opensta.sdf_round_trip(chain, "xnor_chain8", {"both": EIGHT}, tmp_path,
+def test_loose_round_trip_returns_its_miss(tmp_path, monkeypatch):
+    # Left as OpenSTA wrote them, the IOPATHs of the chain hold one value per
+    # output edge and the longest path reads back about 7% slow
+    monkeypatch.setattr(opensta, "pair_iopaths", lambda path, arc_sets: 0)
+    loose = opensta.sdf_round_trip(CHAIN, "xnor_chain8", {"both": EIGHT}, tmp_path / "loose",
                                   strict=False)
     assert not loose.passed and not loose.longest.passed
     assert loose.longest.after_ns > loose.longest.upper_ns
+    assert loose.longest.after_ns / loose.longest.before_ns == pytest.approx(1.0704, abs=1e-3)
     assert loose.describe().startswith("SDF MISS ")
+    with pytest.raises(TimingError, match=r"SDF FAIL .* longest path arrival moves from "
+                                          r"0\.864946 to 0\.925860 ns"):
+        opensta.sdf_round_trip(CHAIN, "xnor_chain8", {"both": EIGHT}, tmp_path / "strict")
+
+
+# -- Edge pairs ---------------------------------------------------------------
+
+def edge_pair_case(folder: Path, sdf_edit=None, arcs_edit=None) -> tuple:
+    """The small SDF case in the folder, and its arc dump parsed, each edited first."""
+    sdf = folder / "edge_pair.sdf"
+    text = EDGE_PAIR.with_suffix(".sdf").read_text()
+    sdf.write_text(sdf_edit(text) if sdf_edit else text)
+    lines = EDGE_PAIR.with_suffix(".arcs").read_text()
+    lines = (arcs_edit(lines) if arcs_edit else lines).splitlines()
+    return sdf, opensta.parse_arcs(lines, folder / "sta.log")
+
+
+def test_pair_iopaths_splits_non_unate_sets(tmp_path):
+    sdf, arc_sets = edge_pair_case(tmp_path)
+    assert [(arc_set.name, arc_set.sense, arc_set.default) for arc_set in arc_sets] == [
+        ("compare A->Y", "negative_unate", False),
+        ("compare A->Y", "non_unate",      True),
+        ("compare A->Y", "positive_unate", False),
+        ("last A->Y",    "negative_unate", True),
+    ]
+    assert opensta.pair_iopaths(sdf, arc_sets) == 1
+    assert opensta.order_iopaths(sdf) == 3
+    assert sdf.read_text() == Path(f"{EDGE_PAIR}.paired.sdf").read_text()
+    assert opensta.overwritten_iopaths(sdf) == []
+
+
+@pytest.mark.parametrize("sdf_edit, arcs_edit, message", [
+    (None, lambda text: text.replace("8.8e-11 9.6e-11", "8.8e-11 9.7e-11"),
+     r"gives compare A->Y rise \(0\.088000::0\.096000\), which is none of the dumped arcs "
+     r"into rise \(input edge and value: fall \(0\.088000::0\.097000\), rise "
+     r"\(0\.085000::0\.105000\)\)"),
+    (None, lambda text: text.replace("arc fall rise 8.8e-11 9.6e-11\n", ""),
+     r"non_unate arc set compare A->Y gives 3 of its 4 arcs"),
+    (None, lambda text: text.replace("non_unate default", "non_unate when"),
+     r"compare A->Y is a non_unate arc set with a when"),
+    (None, lambda text: text[:text.index("set last")],
+     r"gives IOPATH A Y without COND at last, where the arc dump"),
+    (None, lambda text: text.replace("positive_unate when", "positive_unate default"),
+     r"the arc dump gives compare A->Y twice without a when"),
+    (None, lambda text: text.replace("set compare A Y negative_unate when\n"
+                                     "arc rise fall 7.5e-11 7.9e-11\n"
+                                     "arc fall rise 8.9e-11 9.5e-11\n", ""),
+     r"differ in the arc sets with a when at compare A->Y \(1 dumped, 2 written\)"),
+    (lambda text: text.replace("(INSTANCE last)", "(INSTANCE first)"), None,
+     r"gives IOPATH A Y without COND at first"),
+    (lambda text: text.replace("    (IOPATH A Y (0.030000::0.031000) (0.020000::0.021000))\n",
+                               ""), None,
+     r"gives no IOPATH without COND for last A->Y"),
+    (lambda text: text.replace("(IOPATH A Y (0.030000", "(IOPATH (posedge A) Y (0.030000"),
+     None, r"has an IOPATH at last that the round trip does not parse"),
+    (lambda text: text.replace("(TIMESCALE 1ns)", "(TIMESCALE 1ps)"), None,
+     r"gives no TIMESCALE of 1ns"),
+    (lambda text: text[:-3], None, r"is not one closed DELAYFILE group"),
+])
+def test_pair_iopaths_refuses_a_mismatch(tmp_path, sdf_edit, arcs_edit, message):
+    sdf, arc_sets = edge_pair_case(tmp_path, sdf_edit, arcs_edit)
+    before = sdf.read_text()
+    with pytest.raises(TimingError, match=message):
+        opensta.pair_iopaths(sdf, arc_sets)
+    assert sdf.read_text() == before
+
+
+@pytest.mark.parametrize("arcs_edit, message", [
+    (lambda text: text.replace("9.6e-11", "garbled"),       r"has an unparsed line .*\n"
+                                                            r"arc fall rise 8\.8e-11 garbled$"),
+    (lambda text: text.replace("9.6e-11", "nan"),           r"has an unparsed line"),
+    (lambda text: text.replace(" 9.6e-11", ""),             r"has an unparsed line"),
+    (lambda text: text.replace("positive_unate", "unate"),  r"has an unparsed line .*\n"
+                                                            r"set compare A Y unate when$"),
+    (lambda text: text[text.index("arc "):],                r"gives an arc before any arc set"),
+    (lambda text: text.replace("arc fall fall", "arc rise rise"),
+     r"gives arc rise -> rise of compare A->Y twice"),
+    (lambda text: text[:text.index("arc rise fall 2e-11")], r"gives no arc for last A->Y"),
+    (lambda text: "",                                       r"lists no arc set"),
+])
+def test_garbled_arc_dump_fails(tmp_path, arcs_edit, message):
+    with pytest.raises(TimingError, match=f"OpenSTA arc dump {message}"):
+        edge_pair_case(tmp_path, arcs_edit=arcs_edit)
+
+
+def test_garbled_arc_dump_fails_the_round_trip(tmp_path, monkeypatch):
+    body = r'STA "$@" | sed "s/^\(arc rise fall [^ ]*\) .*/\1 garbled/"'
+    monkeypatch.setattr(opensta, "STA", wrapper(tmp_path, body))
+    with pytest.raises(TimingError, match=r"OpenSTA arc dump has an unparsed line .*\n"
+                                          r"arc rise fall \S+ garbled$"):
+        opensta.sdf_round_trip(PAIR, "inverter_pair", {"both": FRESH}, tmp_path / "trip")

@@ -5,7 +5,9 @@
 
 import re
 import shutil
+import struct
 import subprocess
+from collections import Counter
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -238,16 +240,22 @@ def read_all(pairs, folder) -> list:
 TIME_SCRIPT      = "time_design.tcl"
 TIME_LOG         = "time_design.log"
 PRINTED_NS       = 1e-6     # last digit of the report and of the SDF
-NON_UNATE_GROWTH = 0.02     # largest growth of a non-unate path through SDF
+SDF_DIGITS       = 6
 MODES            = ({"both"}, {"max", "min"})
 EDGE_NAMES       = {"^": "rise", "v": "fall"}
 UNATE_SENSES     = ("positive_unate", "negative_unate")
+SDF_EDGES        = {"rise": "posedge", "fall": "negedge"}
+
+# OpenSTA holds the library time unit as a single-precision float and divides
+# by it when it writes SDF, so the arc dump is scaled by that same number. With
+# 1e-9 itself, 6.42254999e-11 s prints as 0.064225 where the SDF has 0.064226.
+NS_AS_FLOAT = struct.unpack("f", struct.pack("f", 1e-9))[0]
 
 _N    = r"(-?\d+\.\d+)"
 _EDGE = r"([\^v])"
 _PIN  = r"(\S+)/([^/\s]+) \((\S+)\)"
 
-_SECTION = re.compile(r"^time_design (begin|end) (units|path max|path min|annotation)$")
+_SECTION = re.compile(r"^time_design (begin|end) (units|path max|path min|annotation|arcs)$")
 _TIMED   = re.compile(r"^time_design instances (\d+)$")
 _WIRES   = re.compile(r"^time_design wires (\d+) (\S+)$")
 _DONE    = "time_design done"
@@ -295,6 +303,25 @@ _ANNOTATION_ROW   = re.compile(r"^([a-z][a-z ]*[a-z])\s+(\d+)\s+(\d+)\s+(\d+)$")
 _ANNOTATION_SUM   = re.compile(r"^(\d+)\s+(\d+)\s+(\d+)$")
 _UNANNOTATED      = re.compile(r"^([a-z][a-z ]*[a-z])\s+(\S+ -> \S+.*)$")
 
+_SECONDS  = r"(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)"
+_ARC_SET  = re.compile(r"^set (\S+) (\S+) (\S+) (positive_unate|negative_unate|non_unate) "
+                       r"(default|when)$")
+_ARC      = re.compile(rf"^arc (rise|fall) (rise|fall) {_SECONDS} {_SECONDS}$")
+
+
+@dataclass
+class ArcSet:
+    instance: str
+    input:    str
+    output:   str
+    sense:    str
+    default:  bool          # no when, so written as an IOPATH without COND
+    delays:   dict          # (input edge, output edge) to (min, max) in ns
+
+    @property
+    def name(self) -> str:
+        return f"{self.instance} {self.input}->{self.output}"
+
 
 @dataclass
 class StaResult:
@@ -307,6 +334,7 @@ class StaResult:
     shortest:   TimedPath
     non_unate:  dict          # path kind to its stages through a non-unate arc
     annotation: dict | None   # delay type to (total, annotated) after read_sdf
+    arcs:       list | None   # ArcSet of every combinational arc set with write_sdf
     sdf:        Path | None   # SDF written by, or read into, the run
     script:     Path
     log:        Path
@@ -336,11 +364,8 @@ class ArrivalCheck:
 
     @property
     def reason(self) -> str:
-        if not self.non_unate:
-            return f"unate, within {self.tolerance_ns:.1e} ns"
-        return (f"non-unate through {', '.join(self.non_unate)}, where one IOPATH value per "
-                f"output edge serves both input edges, so no faster and at most "
-                f"{NON_UNATE_GROWTH:.0%} slower")
+        sense = f"non-unate through {', '.join(self.non_unate)}" if self.non_unate else "unate"
+        return f"{sense}, within {self.tolerance_ns:.1e} ns"
 
     def describe(self) -> str:
         return f"{self.before_ns:.6f} -> {self.after_ns:.6f} ns ({self.reason})"
@@ -361,6 +386,7 @@ class SdfResult:
     after:       StaResult
     longest:     ArrivalCheck
     shortest:    ArrivalCheck
+    paired:      int          # IOPATHs of non_unate groups split by input edge
     overwritten: list         # IOPATHs without COND that follow a COND one
 
     @property
@@ -458,7 +484,8 @@ def time_script(modes: list, netlist: Path, top: str, read_sdf, write_sdf) -> st
     if read_sdf is not None:
         calls.append("time_design_annotation")
     if write_sdf is not None:
-        calls.append(f"time_design_write_sdf {tcl_word(write_sdf, 'SDF path')}")
+        calls.append(f"time_design_write_sdf {tcl_word(write_sdf, 'SDF path')} {SDF_DIGITS}")
+        calls.append("time_design_arcs")
     calls.append("time_design_done")
     return template + "\n" + "\n".join(calls) + "\n"
 
@@ -633,6 +660,33 @@ def parse_annotation(lines: list, log: Path) -> dict:
     return rows
 
 
+def parse_arcs(lines: list, log: Path) -> list:
+    """Arc sets of the arc dump, each with the min and max delay of its arcs in ns."""
+    what = "OpenSTA arc dump"
+    sets = []
+    for line in (line.strip() for line in lines if line.strip()):
+        if match := _ARC_SET.match(line):
+            instance, input_pin, output_pin, sense, group = match.groups()
+            sets.append(ArcSet(instance, input_pin, output_pin, sense, group == "default", {}))
+        elif match := _ARC.match(line):
+            if not sets:
+                raise TimingError(f"{what} gives an arc before any arc set (log {log}):\n{line}")
+            arc_set, edges = sets[-1], match.group(1, 2)
+            if edges in arc_set.delays:
+                raise TimingError(f"{what} gives arc {edges[0]} -> {edges[1]} of "
+                                  f"{arc_set.name} twice (log {log})")
+            arc_set.delays[edges] = (float(match.group(3)) / NS_AS_FLOAT,
+                                     float(match.group(4)) / NS_AS_FLOAT)
+        else:
+            raise TimingError(f"{what} has an unparsed line (log {log}):\n{line}")
+    if not sets:
+        raise TimingError(f"{what} lists no arc set (log {log})")
+    empty = [arc_set.name for arc_set in sets if not arc_set.delays]
+    if empty:
+        raise TimingError(f"{what} gives no arc for {', '.join(empty)} (log {log})")
+    return sets
+
+
 def split_output(output: str, exit_status: int, log: Path) -> tuple:
     """Sections, instance count and wire figures of a time_design run."""
     check_run(output, exit_status, log)
@@ -705,7 +759,9 @@ def time_design(netlist, top: str, libraries, folder, *, write_sdf=None,
     sections, instances, (nets, wire_farad) = split_output(output, exit_status, log)
 
     # Sections
-    for name in ("units", "path max", "path min", *(["annotation"] if read_sdf else [])):
+    wanted = ["units", "path max", "path min", *(["annotation"] if read_sdf else []),
+              *(["arcs"] if write_sdf else [])]
+    for name in wanted:
         if name not in sections:
             raise TimingError(f"OpenSTA output has no {name} section (log {log})")
     parse_units(sections["units"], log)
@@ -716,6 +772,7 @@ def time_design(netlist, top: str, libraries, folder, *, write_sdf=None,
     longest = parse_path(sections["path max"], "max", log)
     shortest = parse_path(sections["path min"], "min", log)
     annotation = parse_annotation(sections["annotation"], log) if read_sdf else None
+    arcs = parse_arcs(sections["arcs"], log) if write_sdf else None
     if write_sdf is not None:
         if not write_sdf.is_file() or not write_sdf.read_text().startswith("(DELAYFILE"):
             raise TimingError(f"OpenSTA wrote no SDF {write_sdf} (log {log})")
@@ -732,7 +789,7 @@ def time_design(netlist, top: str, libraries, folder, *, write_sdf=None,
                  for path in (longest, shortest)}
 
     return StaResult(library_label(modes), dict(modes), top, netlist, instances, longest,
-                     shortest, non_unate, annotation, write_sdf or read_sdf, script, log)
+                     shortest, non_unate, annotation, arcs, write_sdf or read_sdf, script, log)
 
 
 # -- SDF round trip -----------------------------------------------------------
@@ -853,21 +910,177 @@ def order_iopaths(path: Path) -> int:
     return moved
 
 
+# -- Edge pairs ---------------------------------------------------------------
+
+_TUPLE       = r"\((-?\d+\.\d+)::(-?\d+\.\d+)\)"
+_PLAIN       = re.compile(rf"^\(IOPATH\s+([^\s()]+)\s+([^\s()]+)\s+{_TUPLE}(?:\s+{_TUPLE})?\s*\)$")
+_CONDITIONAL = re.compile(r"^\(COND\s.*\(IOPATH\s+([^\s()]+)\s+([^\s()]+)\s", re.DOTALL)
+_CELL        = re.compile(r"\(CELL\s")
+_ABSOLUTE    = re.compile(r"\(ABSOLUTE\s")
+_INSTANCE    = re.compile(r"\(INSTANCE\s*([^\s()]*)\s*\)")
+_TIMESCALE   = re.compile(r"\(TIMESCALE\s+1\s*ns\s*\)")
+_BOTH_EDGES  = {(first, second) for first in SDF_EDGES for second in SDF_EDGES}
+
+
+def _plain_name(name: str) -> str:
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def _group_end(text: str, start: int, path: Path) -> int:
+    """Offset just past the group that opens at start."""
+    depth = 0
+    for index in range(start, len(text)):
+        if text[index] == "(":
+            depth += 1
+        elif text[index] == ")":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    raise TimingError(f"SDF {path} has a group at offset {start} that never closes")
+
+
+def sdf_tuple(delays: tuple) -> str:
+    low, high = delays
+    return f"({low:.{SDF_DIGITS}f}::{high:.{SDF_DIGITS}f})"
+
+
+def edge_pair(arc_set: ArcSet, input_port: str, output_port: str, lead: str) -> str:
+    """One IOPATH for each input edge of a non_unate arc set, rise then fall output."""
+    entries = []
+    for input_edge, sdf_edge in SDF_EDGES.items():
+        values = " ".join(sdf_tuple(arc_set.delays[(input_edge, output_edge)])
+                          for output_edge in SDF_EDGES)
+        entries.append(f"{lead}(IOPATH ({sdf_edge} {input_port}) {output_port} {values})")
+    return "".join(entries)
+
+
+def check_written(arc_set: ArcSet, written: dict, path: Path) -> None:
+    """Each written output edge value is one of the dumped arcs into that edge."""
+    for output_edge, value in written.items():
+        arcs = {edges: delays for edges, delays in arc_set.delays.items()
+                if edges[1] == output_edge}
+        # Allow the rounding of the six printed digits, and no more
+        if not any(all(abs(shown - dumped) <= PRINTED_NS / 2 + 1e-12
+                       for shown, dumped in zip(value, delays)) for delays in arcs.values()):
+            dumped = ", ".join(f"{first} {sdf_tuple(delays)}" for (first, _), delays in
+                               sorted(arcs.items())) or "none"
+            raise TimingError(f"SDF {path} gives {arc_set.name} {output_edge} "
+                              f"{sdf_tuple(value)}, which is none of the dumped arcs into "
+                              f"{output_edge} (input edge and value: {dumped})")
+
+
+def pair_iopaths(path: Path, arc_sets: list) -> int:
+    """Replace each IOPATH without COND of a non_unate arc set by one per input edge.
+
+    OpenSTA 3.1.0 writes one value per output edge of an arc set, that of the
+    last arc into the edge, while a non_unate set holds one for each input
+    edge, and the two input edges reach a stage with different slews. Each
+    IOPATH without COND has to match one arc set of the dump taken in the same
+    run, and its values one of that set's arcs. Gives the number replaced.
+    """
+    path = Path(path)
+    sdf_tree(path)
+    text = path.read_text()
+    if not _TIMESCALE.search(text):
+        raise TimingError(f"SDF {path} gives no TIMESCALE of 1ns, the unit of the arc dump")
+
+    # Arc sets by instance and pins
+    defaults, conditional = {}, Counter()
+    for arc_set in arc_sets:
+        key = (_plain_name(arc_set.instance), arc_set.input, arc_set.output)
+        if arc_set.sense == "non_unate" and not arc_set.default:
+            raise TimingError(f"{arc_set.name} is a non_unate arc set with a when, whose COND "
+                              f"IOPATH the round trip cannot split by input edge")
+        if arc_set.sense == "non_unate" and set(arc_set.delays) != _BOTH_EDGES:
+            raise TimingError(f"non_unate arc set {arc_set.name} gives "
+                              f"{len(arc_set.delays)} of its 4 arcs in the arc dump")
+        if not arc_set.default:
+            conditional[key] += 1
+        elif key in defaults:
+            raise TimingError(f"the arc dump gives {arc_set.name} twice without a when")
+        else:
+            defaults[key] = arc_set
+
+    # IOPATHs of every cell
+    edits, seen, seen_conditional, paired = [], Counter(), Counter(), 0
+    for cell in _CELL.finditer(text):
+        cell_end = _group_end(text, cell.start(), path)
+        instance = _INSTANCE.search(text, cell.start(), cell_end)
+        if instance is None:
+            raise TimingError(f"SDF {path} has a CELL without INSTANCE at offset {cell.start()}")
+        name = _plain_name(instance.group(1))
+        for block in _ABSOLUTE.finditer(text, cell.start(), cell_end):
+            body, close = block.start() + len("(ABSOLUTE"), _group_end(text, block.start(), path)
+            chunks, tail = _chunks(text, body, close - 1)
+            entries = []
+            for chunk in chunks:
+                entry = chunk.strip()
+                lead = chunk[:len(chunk) - len(chunk.lstrip())]
+                if match := _PLAIN.match(entry):
+                    input_port, output_port = match.group(1, 2)
+                    key = (name, _plain_name(input_port), _plain_name(output_port))
+                    if key not in defaults:
+                        raise TimingError(f"SDF {path} gives IOPATH {input_port} {output_port} "
+                                          f"without COND at {name or 'top'}, where the arc "
+                                          f"dump of combinational arc sets has no set "
+                                          f"without a when")
+                    arc_set = defaults[key]
+                    seen[key] += 1
+                    values = [float(value) for value in match.groups()[2:] if value is not None]
+                    tuples = [tuple(values[index:index + 2]) for index in range(0, len(values), 2)]
+                    if len(tuples) == 2:
+                        written = dict(zip(SDF_EDGES, tuples))
+                    else:
+                        # OpenSTA writes one tuple where rise and fall agree
+                        written = {edges[1]: tuples[0] for edges in arc_set.delays}
+                    check_written(arc_set, written, path)
+                    if arc_set.sense == "non_unate":
+                        chunk = edge_pair(arc_set, input_port, output_port, lead)
+                        paired += 1
+                elif entry.startswith("(IOPATH"):
+                    raise TimingError(f"SDF {path} has an IOPATH at {name or 'top'} that the "
+                                      f"round trip does not parse:\n{entry}")
+                elif match := _CONDITIONAL.match(entry):
+                    seen_conditional[(name, *map(_plain_name, match.group(1, 2)))] += 1
+                entries.append(chunk)
+            edits.append((body, close - 1, "".join(entries) + tail))
+
+    # Every arc set written once
+    twice = [defaults[key].name for key, count in seen.items() if count > 1]
+    if twice:
+        raise TimingError(f"SDF {path} gives more than one IOPATH without COND for "
+                          f"{', '.join(twice)}")
+    unwritten = [arc_set.name for key, arc_set in defaults.items() if key not in seen]
+    if unwritten:
+        raise TimingError(f"SDF {path} gives no IOPATH without COND for {', '.join(unwritten)}")
+    uneven = [f"{key[0]} {key[1]}->{key[2]} ({conditional[key]} dumped, "
+              f"{seen_conditional[key]} written)"
+              for key in sorted(set(conditional) | set(seen_conditional))
+              if conditional[key] != seen_conditional[key]]
+    if uneven:
+        raise TimingError(f"SDF {path} and the arc dump differ in the arc sets with a when at "
+                          f"{', '.join(uneven)}")
+
+    for start, end, replacement in reversed(edits):
+        text = text[:start] + replacement + text[end:]
+    path.write_text(text)
+    return paired
+
+
+# -- Read-back check ----------------------------------------------------------
+
 def arrival_check(name: str, before: TimedPath, after: TimedPath, non_unate: list) -> ArrivalCheck:
     """Bounds on one path arrival read back from SDF.
 
     Both arrivals are printed to 1e-6 ns and every stage delay of the SDF is
-    rounded to 1e-6 ns, so a unate path keeps its arrival within 1e-6 ns plus
-    half of 1e-6 ns per stage of the longer of the two paths. A non-unate path
-    may grow by 2% more, and never get faster.
+    rounded to 1e-6 ns, so a path keeps its arrival within 1e-6 ns plus half
+    of 1e-6 ns per stage of the longer of the two paths. This holds through a
+    non-unate stage as well, because its IOPATHs carry one value per input edge.
     """
     stages = max(len(before.stages), len(after.stages))
     tolerance = PRINTED_NS + PRINTED_NS / 2 * stages
-    lower = before.arrival_ns - tolerance
-    growth = NON_UNATE_GROWTH * before.arrival_ns if non_unate else 0.0
-    upper = before.arrival_ns + growth + tolerance
     return ArrivalCheck(name, before.arrival_ns, after.arrival_ns, stages, list(non_unate),
-                        tolerance, lower, upper)
+                        tolerance, before.arrival_ns - tolerance, before.arrival_ns + tolerance)
 
 
 def sdf_round_trip(netlist, top: str, libraries, folder, strict: bool = True) -> SdfResult:
@@ -881,6 +1094,7 @@ def sdf_round_trip(netlist, top: str, libraries, folder, strict: bool = True) ->
     sdf = folder / f"{top}.sdf"
     before = time_design(netlist, top, libraries, folder / "write", write_sdf=sdf)
     shutil.copy(sdf, folder / f"{top}.written.sdf")
+    paired = pair_iopaths(sdf, before.arcs)
     order_iopaths(sdf)
     after = time_design(netlist, top, libraries, folder / "read", read_sdf=sdf)
     overwritten = overwritten_iopaths(sdf)
@@ -889,7 +1103,7 @@ def sdf_round_trip(netlist, top: str, libraries, folder, strict: bool = True) ->
     for name, kind in (("longest", "max"), ("shortest", "min")):
         stages = list(dict.fromkeys(before.non_unate[kind] + after.non_unate[kind]))
         checks.append(arrival_check(name, getattr(before, name), getattr(after, name), stages))
-    result = SdfResult(before.label, sdf, before, after, *checks, overwritten)
+    result = SdfResult(before.label, sdf, before, after, *checks, paired, overwritten)
 
     failed = [check for check in checks if not check.passed]
     if failed and strict:

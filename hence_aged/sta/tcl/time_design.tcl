@@ -74,8 +74,35 @@ proc time_design_annotation {} {
   puts "time_design end annotation"
 }
 
-proc time_design_write_sdf {sdf} {
-  write_sdf -digits 6 -no_timestamp $sdf
+proc time_design_write_sdf {sdf digits} {
+  write_sdf -digits $digits -no_timestamp $sdf
+}
+
+# -- Arc delays ---------------------------------------------------------------
+
+# write_sdf keeps one value per output edge of an arc set, so the delay of
+# every arc of every combinational arc set goes out beside the SDF. A set
+# line names the pins, sense and group, and its arc lines follow it. OpenSTA
+# holds the delays in seconds.
+proc time_design_arcs {} {
+  set scene [sta::cmd_scene]
+  puts "time_design begin arcs"
+  foreach instance [get_cells *] {
+    set name [get_full_name $instance]
+    foreach edge [sta::instance_edges $instance] {
+      if {[$edge role] != "combinational"} {
+        continue
+      }
+      set group [expr {[$edge cond] == "" ? "default" : "when"}]
+      puts "set $name [[$edge from_pin] port_name] [[$edge to_pin] port_name]\
+            [$edge sense] $group"
+      foreach arc [$edge timing_arcs] {
+        puts "arc [$arc from_edge_name] [$arc to_edge_name]\
+              [$edge arc_delay $arc $scene min] [$edge arc_delay $arc $scene max]"
+      }
+    }
+  }
+  puts "time_design end arcs"
 }
 
 # -- Closing line -------------------------------------------------------------
