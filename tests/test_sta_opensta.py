@@ -717,32 +717,35 @@ def test_pair_iopaths_splits_non_unate_sets(tmp_path):
 
 
 @pytest.mark.parametrize("sdf_edit, arcs_edit, message", [
-    (None, lambda text: text.replace("8.8e-11 9.6e-11", "8.8e-11 9.7e-11"),
-     r"gives compare A->Y rise \(0\.088000::0\.096000\), which is none of the dumped arcs "
-     r"into rise \(input edge and value: fall \(0\.088000::0\.097000\), rise "
-     r"\(0\.085000::0\.105000\)\)"),
-    (None, lambda text: text.replace("arc fall rise 8.8e-11 9.6e-11\n", ""),
-     r"non_unate arc set compare A->Y gives 3 of its 4 arcs"),
-    (None, lambda text: text.replace("non_unate default", "non_unate when"),
-     r"compare A->Y is a non_unate arc set with a when"),
-    (None, lambda text: text[:text.index("set last")],
-     r"gives IOPATH A Y without COND at last, where the arc dump"),
-    (None, lambda text: text.replace("positive_unate when", "positive_unate default"),
-     r"the arc dump gives compare A->Y twice without a when"),
-    (None, lambda text: text.replace("set compare A Y negative_unate when\n"
-                                     "arc rise fall 7.5e-11 7.9e-11\n"
-                                     "arc fall rise 8.9e-11 9.5e-11\n", ""),
-     r"differ in the arc sets with a when at compare A->Y \(1 dumped, 2 written\)"),
-    (lambda text: text.replace("(INSTANCE last)", "(INSTANCE first)"), None,
-     r"gives IOPATH A Y without COND at first"),
-    (lambda text: text.replace("    (IOPATH A Y (0.030000::0.031000) (0.020000::0.021000))\n",
-                               ""), None,
-     r"gives no IOPATH without COND for last A->Y"),
-    (lambda text: text.replace("(IOPATH A Y (0.030000", "(IOPATH (posedge A) Y (0.030000"),
-     None, r"has an IOPATH at last that the round trip does not parse"),
-    (lambda text: text.replace("(TIMESCALE 1ns)", "(TIMESCALE 1ps)"), None,
-     r"gives no TIMESCALE of 1ns"),
-    (lambda text: text[:-3], None, r"is not one closed DELAYFILE group"),
+    pytest.param(None, lambda text: text.replace("8.8e-11 9.6e-11", "8.8e-11 9.7e-11"),
+                 r"gives compare A->Y rise \(0\.088000::0\.096000\), which is none of the "
+                 r"dumped arcs into rise \(input edge and value: fall \(0\.088000::0\.097000\), "
+                 r"rise \(0\.085000::0\.105000\)\)", id="value_off"),
+    pytest.param(None, lambda text: text.replace("arc fall rise 8.8e-11 9.6e-11\n", ""),
+                 r"non_unate arc set compare A->Y gives 3 of its 4 arcs", id="three_arcs"),
+    pytest.param(None, lambda text: text.replace("non_unate default", "non_unate when"),
+                 r"compare A->Y is a non_unate arc set with a when", id="non_unate_when"),
+    pytest.param(None, lambda text: text[:text.index("set last")],
+                 r"gives IOPATH A Y without COND at last, where the arc dump", id="set_missing"),
+    pytest.param(None, lambda text: text.replace("positive_unate when", "positive_unate default"),
+                 r"the arc dump gives compare A->Y twice without a when", id="default_twice"),
+    pytest.param(None, lambda text: text.replace("set compare A Y negative_unate when\n"
+                                                 "arc rise fall 7.5e-11 7.9e-11\n"
+                                                 "arc fall rise 8.9e-11 9.5e-11\n", ""),
+                 r"differ in the arc sets with a when at compare A->Y \(1 dumped, 2 written\)",
+                 id="when_count"),
+    pytest.param(lambda text: text.replace("(INSTANCE last)", "(INSTANCE first)"), None,
+                 r"gives IOPATH A Y without COND at first", id="other_instance"),
+    pytest.param(lambda text: text.replace("    (IOPATH A Y (0.030000::0.031000) "
+                                           "(0.020000::0.021000))\n", ""), None,
+                 r"gives no IOPATH without COND for last A->Y", id="iopath_missing"),
+    pytest.param(lambda text: text.replace("(IOPATH A Y (0.030000",
+                                           "(IOPATH (posedge A) Y (0.030000"), None,
+                 r"has an IOPATH at last that the round trip does not parse", id="edge_written"),
+    pytest.param(lambda text: text.replace("(TIMESCALE 1ns)", "(TIMESCALE 1ps)"), None,
+                 r"gives no TIMESCALE of 1ns", id="timescale"),
+    pytest.param(lambda text: text[:-3], None, r"is not one closed DELAYFILE group",
+                 id="unclosed"),
 ])
 def test_pair_iopaths_refuses_a_mismatch(tmp_path, sdf_edit, arcs_edit, message):
     sdf, arc_sets = edge_pair_case(tmp_path, sdf_edit, arcs_edit)
@@ -753,17 +756,21 @@ def test_pair_iopaths_refuses_a_mismatch(tmp_path, sdf_edit, arcs_edit, message)
 
 
 @pytest.mark.parametrize("arcs_edit, message", [
-    (lambda text: text.replace("9.6e-11", "garbled"),       r"has an unparsed line .*\n"
-                                                            r"arc fall rise 8\.8e-11 garbled$"),
-    (lambda text: text.replace("9.6e-11", "nan"),           r"has an unparsed line"),
-    (lambda text: text.replace(" 9.6e-11", ""),             r"has an unparsed line"),
-    (lambda text: text.replace("positive_unate", "unate"),  r"has an unparsed line .*\n"
-                                                            r"set compare A Y unate when$"),
-    (lambda text: text[text.index("arc "):],                r"gives an arc before any arc set"),
-    (lambda text: text.replace("arc fall fall", "arc rise rise"),
-     r"gives arc rise -> rise of compare A->Y twice"),
-    (lambda text: text[:text.index("arc rise fall 2e-11")], r"gives no arc for last A->Y"),
-    (lambda text: "",                                       r"lists no arc set"),
+    pytest.param(lambda text: text.replace("9.6e-11", "garbled"),
+                 r"has an unparsed line .*\narc fall rise 8\.8e-11 garbled$", id="word"),
+    pytest.param(lambda text: text.replace("9.6e-11", "nan"),
+                 r"has an unparsed line .*\narc fall rise 8\.8e-11 nan$", id="nan"),
+    pytest.param(lambda text: text.replace(" 9.6e-11", ""),
+                 r"has an unparsed line .*\narc fall rise 8\.8e-11$", id="value_missing"),
+    pytest.param(lambda text: text.replace("positive_unate", "unate"),
+                 r"has an unparsed line .*\nset compare A Y unate when$", id="sense"),
+    pytest.param(lambda text: text[text.index("arc "):],
+                 r"gives an arc before any arc set", id="arc_first"),
+    pytest.param(lambda text: text.replace("arc fall fall", "arc rise rise"),
+                 r"gives arc rise -> rise of compare A->Y twice", id="arc_twice"),
+    pytest.param(lambda text: text[:text.index("arc rise fall 2e-11")],
+                 r"gives no arc for last A->Y", id="set_without_arcs"),
+    pytest.param(lambda text: "", r"lists no arc set", id="empty"),
 ])
 def test_garbled_arc_dump_fails(tmp_path, arcs_edit, message):
     with pytest.raises(TimingError, match=f"OpenSTA arc dump {message}"):
