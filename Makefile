@@ -144,11 +144,19 @@ corners-report: corners-merge
 
 # -- Benchmark ----------------------------------------------------------------
 
-# The build starts from the kit grids, so a stored grid from an earlier run is removed
-bench: | $(VENV)/installed
-	rm -rf build/bench/grid build/bench/report
+# The benchmark judges the build only against CharLib, so the build, CharLib and
+# the benchmark run one after the other on the same jobs. The build starts from
+# the kit grids, so a stored grid from an earlier run is removed.
+bench: | $(VENV)/installed $(PEER_VENV)/installed
+	rm -rf build/bench/grid build/bench/report build/bench/peer
 	$(PY) -m hence_aged build --out build/bench --jobs $(JOBS)
-	$(PY) -m hence_aged bench --build build/bench --out reports
+	$(PY) -m hence_aged peer --corner typ_1p20V_25C --cells $(PEER_CELLS) \
+		--lib build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib --build build/bench \
+		--out build/bench --report reports --jobs $(JOBS)
+	$(PY) -m hence_aged bench --build build/bench --out reports \
+		--peer build/bench/peer/typ_1p20V_25C/speed.json
+
+peer-report: bench
 
 # -- Eight cells at typ -------------------------------------------------------
 
@@ -197,17 +205,6 @@ paths-report: | $(VENV)/installed
 typ-report: typ-merge
 	$(PY) -m hence_aged report --build $(TYP_OUT) --signoff build/signoff/typ \
 		--name typ_1p20V_25C_profiles --out reports
-
-# The project's build and CharLib run one after the other on the same jobs, so
-# their times a transient are comparable. The build starts from the kit grids.
-peer-report: | $(VENV)/installed $(PEER_VENV)/installed
-	rm -rf build/bench/grid build/bench/report build/bench/peer
-	$(PY) -m hence_aged build --out build/bench --jobs $(JOBS)
-	$(PY) -m hence_aged peer --corner typ_1p20V_25C --cells $(PEER_CELLS) \
-		--lib build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib --build build/bench \
-		--out build/bench --report reports --jobs $(JOBS)
-	$(PY) -m hence_aged bench --build build/bench --out reports \
-		--peer build/bench/peer/typ_1p20V_25C/speed.json
 
 # Prints each PMOS's stress margin at all six corners against the hand sets
 stress-corners: | $(VENV)/installed

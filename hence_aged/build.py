@@ -11,7 +11,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from hence_aged import kit, liberty, netlist, power, spice, stress
+from hence_aged import bench, kit, liberty, netlist, power, spice, stress
 from hence_aged.liberty import library_name
 from hence_aged.nbti import ShiftError
 from hence_aged.profile import ProfileError
@@ -49,6 +49,7 @@ class BuildReport:
     ageing:    list  = field(default_factory=list)
     libraries: dict  = field(default_factory=dict)
     seconds:   float = 0.0
+    machine:   dict  = field(default_factory=dict)
 
     def to_json(self) -> dict:
         return {
@@ -57,6 +58,7 @@ class BuildReport:
             "mode":      self.mode,
             "jobs":      self.jobs,
             "seconds":   self.seconds,
+            "machine":   self.machine,
             "stages":    [vars(stage) for stage in self.stages],
             "grids":     self.grids,
             "misses":    self.misses,
@@ -466,6 +468,7 @@ class Builder:
         now = time.monotonic()
         self.report.stages.append(Stage("records and Liberty", seconds=now - start))
         self.report.seconds = now - self.began
+        self.report.machine = bench.machine_state()
         _write_json(report_path(self.out, self.corner.name, self.aged_states), self.report.to_json())
 
     def _stress_report(self, state: str, records: list) -> None:

@@ -150,10 +150,12 @@ def parser() -> argparse.ArgumentParser:
     peer.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                       help="CharLib processes and ngspice workers")
 
-    bench = commands.add_parser("bench", help="write reports/benchmark.md from a build's stages")
+    bench = commands.add_parser("bench", help="write reports/benchmark.md from a build and a "
+                                              "CharLib run")
     bench.add_argument("--build", required=True, help="build folder of one corner")
     bench.add_argument("--out", default="reports", help="folder for the report (default %(default)s)")
-    bench.add_argument("--peer", help="speed record of a peer run against the same build")
+    bench.add_argument("--peer", help="speed record of the peer run against the same build, "
+                                      "without which the benchmark fails")
     return top
 
 
@@ -400,13 +402,21 @@ def _bench(args) -> int:
         fresh = build / "lib" / f"{kit.LIBRARY_PREFIX}_{corner}_fresh.lib"
         build_command = report.library_command(fresh)
         commit, changed = report.git_state(Path.cwd(), report.output_folder(args.out, Path.cwd()))
-        path = bench.write_benchmark(reports[0], args.out, command, build_command,
-                                     bench.run_rows(build_command, commit, changed,
-                                                    datetime.date.today()), args.peer)
+        result = bench.write_benchmark(reports[0], args.out, command, build_command,
+                                       bench.run_rows(build_command, commit, changed,
+                                                      datetime.date.today()), args.peer)
     except (bench.BenchError, report.ReportError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {path}")
+    print(f"wrote {result.path}")
+    print("\n".join(result.summary()))
+    rows = result.pending_rows(bench.run_label(commit, changed, args.build))
+    if rows:
+        print("missed ratios as rows for signoff/pending:")
+        print("\n".join(rows))
+        print(f"hence-aged: {len(rows)} of {len(result.ratios)} benchmark ratios missed",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1133,6 +1133,7 @@ def speed_record(result: PeerResult, command: str) -> dict:
     return {"command": command, "corner": result.corner, "cells": result.cells,
             "jobs": result.jobs, "charlib_wall": result.wall,
             "build_report": project.source, "build_seconds": project.whole,
+            "machine": bench.machine_state(),
             "tools": [{"tool": speed.tool, "transients": speed.transients, "wall": speed.wall,
                        "cpu": speed.cpu, "note": speed.note} for speed in result.speeds]}
 
