@@ -108,7 +108,9 @@ def parser() -> argparse.ArgumentParser:
                                           "libraries, round-trip its SDF and check its longest "
                                           "and shortest paths in ngspice")
     sta.add_argument("--design", nargs="+", default=["compare4"],
-                     help="designs of designs/ (default %(default)s)")
+                     help="Verilog file of each design, or compare4, mission_path or "
+                          "xnor_chain8 of designs/ (default %(default)s)")
+    sta.add_argument("--top", help="top module of the design (default: the file's stem)")
     sta.add_argument("--build", default="build", help="build folder holding lib/ and report/")
     sta.add_argument("--corner", nargs="+", default=[kit.DEFAULT_CORNER])
     sta.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
@@ -312,17 +314,25 @@ def _sta(args) -> int:
     if args.jobs < 1:
         raise SystemExit("hence-aged: --jobs must be at least 1")
     state = load_profile(args.profile).state
+    try:
+        designs = design.resolve_designs(args.design, args.top)
+    except design.PathsError as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 2
+
     passed = True
     for corner in args.corner:
-        for name in args.design:
+        for item in designs:
+            top = ["--top", args.top] if args.top else []
             command = " ".join(shlex.quote(word) for word in
-                               ["hence-aged", "sta", "--design", name, "--build", args.build,
-                                "--corner", corner, "--profile", _shown_path(args.profile)])
+                               ["hence-aged", "sta", "--design", item.given, *top,
+                                "--build", args.build, "--corner", corner,
+                                "--profile", _shown_path(args.profile)])
             try:
-                summary = design.run_design(name, Path(args.build), corner, state,
+                summary = design.run_design(item, Path(args.build), corner, state,
                                            Path(args.build) / "runs" / "sta", args.jobs, command)
             except (design.PathsError, PathError, opensta.TimingError) as error:
-                print(f"STA FAIL {corner} {name}: {error}")
+                print(f"STA FAIL {corner} {item.name}: {error}")
                 passed = False
                 continue
             print("\n".join(design.summary_lines(summary)))

@@ -80,6 +80,17 @@ def short_tmpdir() -> str:
     return folder
 
 
+def refuse_foreign(what: str, counts, liberty_path: Path, cells: set = None,
+                   log: Path = None) -> None:
+    """Fail on any cell type of the netlist that the library does not hold."""
+    cells = library_cells(liberty_path) if cells is None else cells
+    foreign = sorted(name for name in counts if name not in cells)
+    if foreign:
+        where = f" (log {log})" if log is not None else ""
+        raise MappingError(f"{what} holds cells that are not in {liberty_path}: "
+                           f"{', '.join(foreign)}{where}")
+
+
 # -- Yosys run ----------------------------------------------------------------
 
 def problem_lines(text: str) -> list:
@@ -145,13 +156,67 @@ def map_design(liberty_path, workdir, design=DESIGN, top: str = TOP) -> MappingR
     counts = Counter(cell["type"] for cell in modules[top].get("cells", {}).values())
     if not counts:
         raise MappingError(f"mapped netlist {json_netlist} holds no cell")
-    foreign = sorted(name for name in counts if name not in cells)
-    if foreign:
-        raise MappingError(f"mapped netlist of {top} holds cells that are not in "
-                           f"{liberty_path}: {', '.join(foreign)} (log {log})")
+    refuse_foreign(f"mapped netlist of {top}", counts, liberty_path, cells, log)
 
     # Area from stat
     match = _AREA.search(log.read_text())
     if match is None:
         raise MappingError(f"Yosys log {log} has no chip area line from stat -liberty")
     return MappingResult(dict(sorted(counts.items())), float(match.group(2)), netlist, log)
+
+
+# -- Modules of a design file -------------------------------------------------
+
+# Read and proc only. proc turns always blocks into cells, and an instance of
+# a module the file does not define stays a cell of that type.
+READ_SCRIPT = Template("""read_verilog "${design}"
+proc
+write_json "${json}"
+""")
+
+
+@dataclass
+class Module:
+    name:     str
+    cells:    dict
+    blackbox: bool
+
+
+# Yosys writes an attribute's value as a string of binary digits
+def _attribute_set(value) -> bool:
+    return value is not None and str(value).strip("0") != ""
+
+
+def read_modules(design) -> dict:
+    """Modules of a Verilog file as Yosys reads them, with the cell types of each."""
+    design = Path(design)
+    if not design.is_file():
+        raise MappingError(f"design {design} is missing")
+    if shutil.which(YOSYS) is None:
+        raise MappingError(f"{YOSYS} is not on PATH")
+
+    tmpdir = short_tmpdir()
+    try:
+        script, json_path = Path(tmpdir) / "read.ys", Path(tmpdir) / "design.json"
+        script.write_text(READ_SCRIPT.substitute(design=_script_path(design, "design"),
+                                                 json=_script_path(json_path, "netlist")))
+        completed = subprocess.run([YOSYS, "-Q", "-q", "-s", str(script)], cwd=tmpdir,
+                                   env=environment(tmpdir), stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        problems = problem_lines(completed.stdout)
+        if completed.returncode != 0 or problems:
+            shown = "\n".join(dict.fromkeys(problems)) or completed.stdout.strip()[-2000:]
+            raise MappingError(f"Yosys cannot read {design} (exit {completed.returncode}):\n"
+                               f"{shown}")
+        if not json_path.is_file():
+            raise MappingError(f"Yosys wrote no netlist of {design}")
+        data = json.loads(json_path.read_text())
+    finally:
+        shutil.rmtree(tmpdir, ignore_errors=True)
+
+    modules = {}
+    for name, module in data.get("modules", {}).items():
+        counts = Counter(cell["type"] for cell in module.get("cells", {}).values())
+        modules[name] = Module(name, dict(sorted(counts.items())),
+                               _attribute_set(module.get("attributes", {}).get("blackbox")))
+    return modules

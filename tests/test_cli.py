@@ -39,3 +39,10 @@ def test_unknown_command_exits_with_usage(capsys):
         cli.main(["characterise"])
     assert stopped.value.code == 2
     assert "invalid choice: 'characterise'" in capsys.readouterr().err
+
+
+def test_sta_takes_design_files_and_a_top():
+    args = cli.parser().parse_args(["sta", "--design", "rtl/adder.v", "compare4", "--top", "adder"])
+    assert args.design == ["rtl/adder.v", "compare4"] and args.top == "adder"
+    args = cli.parser().parse_args(["sta"])
+    assert args.design == ["compare4"] and args.top is None

@@ -16,13 +16,13 @@ from hence_aged.sta.reported import PathError, TimedPath
 
 # -- Designs ------------------------------------------------------------------
 
-DESIGNS_ROOT = Path(__file__).resolve().parents[1] / "designs"
+DESIGNS_ROOT = Path(__file__).resolve().parents[2] / "designs"
 
-# A structural design names library cells already and is timed as written
+# Short names of the designs of designs/
 DESIGNS = {
-    "compare4":     ("compare4.v",     False),
-    "mission_path": ("mission_path.v", True),
-    "xnor_chain8":  ("xnor_chain8.v",  True),
+    "compare4":     "compare4.v",
+    "mission_path": "mission_path.v",
+    "xnor_chain8":  "xnor_chain8.v",
 }
 
 # Countering Aging Effects through Field Gate Sizing, Section 2.1: the ISCAS
@@ -192,6 +192,70 @@ def check_path(setting: Setting, label: str, timed: TimedPath, library: Path,
                      {state: run.total_ns for state, run in runs.items()}, reference_ns, rows)
 
 
+# -- Design files -------------------------------------------------------------
+
+@dataclass
+class Design:
+    """A design to time, keyed by its top module."""
+    given:      str
+    source:     Path
+    top:        str
+    structural: bool
+    cells:      dict
+
+    @property
+    def name(self) -> str:
+        return self.top
+
+    @property
+    def file(self) -> str:
+        """The file as given, or its place in the project for a short name."""
+        return f"designs/{DESIGNS[self.given]}" if self.given in DESIGNS else self.given
+
+
+def is_structural(module: mapping.Module, modules: dict) -> bool:
+    """A module is structural when it holds cells and each one instantiates a module
+    that the file leaves undefined or declares as a black box."""
+    defined = {name for name, item in modules.items() if not item.blackbox}
+    return bool(module.cells) and not any(cell.startswith("$") or cell in defined
+                                          for cell in module.cells)
+
+
+def resolve_design(given: str, top: str = None) -> Design:
+    """The Verilog file, top module and kind of a design named on the command line.
+
+    A short name of designs/ stands for its file there. The top module is the
+    file's stem unless one is named.
+    """
+    source = DESIGNS_ROOT / DESIGNS[given] if given in DESIGNS else Path(given)
+    top = top or source.stem
+    if not source.is_file():
+        raise PathsError(f"design file {given} is missing")
+    try:
+        modules = mapping.read_modules(source)
+    except mapping.MappingError as error:
+        raise PathsError(str(error)) from None
+    defined = [name for name, module in modules.items() if not module.blackbox]
+    if top not in defined:
+        raise PathsError(f"design file {given} has no module {top}; it defines "
+                         f"{', '.join(defined) or 'none'}")
+    module = modules[top]
+    return Design(given, source, top, is_structural(module, modules), module.cells)
+
+
+def resolve_designs(given: list, top: str = None) -> list:
+    """Each named design, refusing two that would share a summary and run folder."""
+    designs, keys = [], {}
+    for name in given:
+        design = resolve_design(name, top)
+        if design.name in keys:
+            raise PathsError(f"designs {keys[design.name]} and {name} share the top module "
+                             f"{design.name}, which keys their summaries and run folders")
+        keys[design.name] = name
+        designs.append(design)
+    return designs
+
+
 # -- One design at one corner -------------------------------------------------
 
 def design_libraries(build: Path, corner: str, aged_state: str) -> dict:
@@ -206,32 +270,56 @@ def design_libraries(build: Path, corner: str, aged_state: str) -> dict:
     return libraries
 
 
-def run_design(design: str, build, corner: str, aged_state: str, folder, jobs: int = 1,
-               command: str = "hence-aged sta") -> dict:
+def run_libraries(libraries: dict) -> dict:
+    return {"fresh":      {"both": libraries["fresh"]},
+            "aged":       {"both": libraries["aged"]},
+            "late_early": {"max": libraries["late"], "min": libraries["early"]}}
+
+
+def refuse_foreign_cells(design: Design, libraries: dict) -> None:
+    """A structural design may name only cells that every library of its runs holds."""
+    if not design.structural:
+        return
+    for library in dict.fromkeys(libraries.values()):
+        try:
+            mapping.refuse_foreign(f"netlist {design.file} of {design.top}", design.cells,
+                                   library)
+        except mapping.MappingError as error:
+            raise PathsError(str(error)) from None
+
+
+def timed_runs(design: Design, libraries: dict, corner: str, folder: Path) -> tuple:
+    """Netlist, OpenSTA timing and SDF round trip of each library run."""
+    sta, sdf, netlists = {}, {}, {}
+    for run, libs in run_libraries(libraries).items():
+        target = Path(folder) / run
+        if design.structural:
+            netlist_file = design.source
+        else:
+            try:
+                mapped = mapping.map_design(libs.get("both", libs.get("max")), target / "map",
+                                            design=design.source, top=design.top)
+            except mapping.MappingError as error:
+                raise PathsError(str(error)) from None
+            netlist_file = mapped.netlist
+        result = opensta.sdf_round_trip(netlist_file, design.top, libs, target / "sdf",
+                                        strict=False)
+        sta[run], sdf[run] = result.before, result
+        netlists[run] = transistor.read_netlist(netlist_file, design.top, corner)
+    return sta, sdf, netlists
+
+
+def run_design(design, build, corner: str, aged_state: str, folder, jobs: int = 1,
+               command: str = "hence-aged sta", top: str = None) -> dict:
     """Time the design on the fresh, aged and late with early libraries and check its paths."""
-    if design not in DESIGNS:
-        raise PathsError(f"design {design} is not one of {', '.join(DESIGNS)}")
-    file_name, structural = DESIGNS[design]
-    source = DESIGNS_ROOT / file_name
-    build, folder = Path(build), Path(folder).resolve() / corner / design
+    if not isinstance(design, Design):
+        design = resolve_design(design, top)
+    build, folder = Path(build), Path(folder).resolve() / corner / design.name
     libraries = design_libraries(build, corner, aged_state)
-    modes = {"fresh":      {"both": libraries["fresh"]},
-             "aged":       {"both": libraries["aged"]},
-             "late_early": {"max": libraries["late"], "min": libraries["early"]}}
+    refuse_foreign_cells(design, libraries)
 
     # Timing runs and SDF
-    sta, sdf, netlists = {}, {}, {}
-    for run, libs in modes.items():
-        target = folder / run
-        if structural:
-            netlist_file = source
-        else:
-            mapped = mapping.map_design(libs.get("both", libs.get("max")), target / "map",
-                                        design=source, top=design)
-            netlist_file = mapped.netlist
-        result = opensta.sdf_round_trip(netlist_file, design, libs, target / "sdf", strict=False)
-        sta[run], sdf[run] = result.before, result
-        netlists[run] = transistor.read_netlist(netlist_file, design, corner)
+    sta, sdf, netlists = timed_runs(design, libraries, corner, folder)
 
     # Path checks
     fresh_dir, aged_dir = netlist_dir(corner, "fresh"), netlist_dir(corner, aged_state)
@@ -253,7 +341,8 @@ def run_design(design: str, build, corner: str, aged_state: str, folder, jobs: i
     shortest = {run: sta[run].shortest.arrival_ns for run in RUNS}
     return {
         "corner":    corner,
-        "design":    design,
+        "design":    design.name,
+        "file":      design.file,
         "profile":   aged_state,
         "command":   command,
         "libraries": {name: str(library) for name, library in libraries.items()},
