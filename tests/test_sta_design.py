@@ -4,18 +4,22 @@
 # -----------------------------------------------------------------------------
 
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from hence_aged import libread
-from hence_aged.sta import design, report
+from hence_aged.sta import design, opensta, report, transistor
 from hence_aged.sta.design import PathCheck, PathsError, Setting
 from hence_aged.sta.report import PathsReportError
-from hence_aged.sta.reported import Stage, TimedPath
+from hence_aged.sta.reported import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, Stage,
+                                     TimedPath)
 
-ROOT  = Path(__file__).resolve().parent.parent
-EIGHT = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+ROOT    = Path(__file__).resolve().parent.parent
+EIGHT   = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
+CASES   = ROOT / "tests" / "cases" / "path"
+CORNER  = "typ_1p20V_25C"
 
 
 def stage(cell: str, input_pin: str, output_pin: str, index: int = 0) -> Stage:
@@ -56,14 +60,25 @@ def test_path_bound_just_inside_and_outside_both_signs():
 # -- References of the late and early paths -----------------------------------
 
 class Run:
-    def __init__(self, total_ns: float):
+    def __init__(self, total_ns: float, stage_delays_ns=None):
         self.total_ns = total_ns
-        self.stage_delays_ns = [total_ns]
+        self.stage_delays_ns = stage_delays_ns or [total_ns]
 
 
 class Arrival:
-    arrival_ns = 0.5
-    stage_delays_ns = [0.5]
+    def __init__(self, arrival_ns: float = 0.5, stage_delays_ns=None):
+        self.arrival_ns = arrival_ns
+        self.stage_delays_ns = stage_delays_ns or [arrival_ns]
+
+
+class Unconnected:
+    """Design netlist in which no path net has a fanout cell or an output port."""
+
+    def fanouts(self, net: str) -> list:
+        return []
+
+    def output_ports(self, net: str) -> list:
+        return []
 
 
 @pytest.mark.parametrize("kind", ["max", "min"])
@@ -86,10 +101,9 @@ def test_late_and_early_references_in_both_orders(monkeypatch, tmp_path, kind, o
     monkeypatch.setattr(design.sensitised, "path_library", lambda *args, **kwargs: tmp_path / "c.lib")
     monkeypatch.setattr(design.sensitised, "path_netlist", lambda *args, **kwargs: tmp_path / "c.v")
     monkeypatch.setattr(design.sensitised, "path_arrival", lambda *args, **kwargs: Arrival())
-    monkeypatch.setattr(design, "stage_fanouts", lambda timed, netlist: [[]])
 
     timed = TimedPath(kind, "a", "y", "rise", 0.5, [stage("sg13g2_nand2_1", "A", "Y")])
-    setting = Setting("typ_1p20V_25C", None, {}, tmp_path, 1)
+    setting = Setting("typ_1p20V_25C", Unconnected(), {}, tmp_path, 1)
     result = design.check_path(setting, "late" if kind == "max" else "early", timed, EIGHT,
                               {state: state for state in totals})
     expected = max(order) if kind == "max" else min(order)
@@ -97,6 +111,92 @@ def test_late_and_early_references_in_both_orders(monkeypatch, tmp_path, kind, o
     reference = next(state for state, total in totals.items() if total == expected)
     assert kept["levels"] == sides[reference][0]
     assert result.spice_ns == totals
+
+
+# -- Primary output in the middle of a path -----------------------------------
+
+def three_path() -> TimedPath:
+    """Path a -> u1 -> u2 -> u3 -> u5 -> z[2] of three.v, whose net y is also an output."""
+    stages = [Stage("u1", "sg13g2_inv_1", "A", "Y", "a", "n1", "rise", "fall", 0, 0, 0, 0),
+              Stage("u2", "sg13g2_nand2_1", "A", "Y", "n1", "n2", "fall", "rise", 0, 0, 0, 0),
+              Stage("u3", "sg13g2_inv_1", "A", "Y", "n2", "y", "rise", "fall", 0, 0, 0, 0),
+              Stage("u5", "sg13g2_xnor2_1", "B", "Y", "y", "z[2]", "fall", "rise", 0, 0, 0, 0)]
+    return TimedPath("max", "a", "z[2]", "rise", 0.25, stages)
+
+
+THREE_SIDES = [{}, {"B": 1}, {}, {"A": 0}]
+
+
+def design_stage_delays(folder: Path) -> dict:
+    """Stage delays in ns of three.v timed whole in OpenSTA, as the design run constrains it.
+
+    OpenSTA keeps the slew of the B arc of u2 on its output although B is
+    held by case analysis, so that arc is disabled as well, which leaves the
+    circuit that the path rebuild carries.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "three.tcl"
+    script.write_text(f"""read_liberty {EIGHT}
+read_verilog {CASES / "three.v"}
+link_design three
+create_clock -name vclk -period {CLOCK_PERIOD_NS}
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition {INPUT_TRANSITION_NS} [all_inputs]
+set_load {OUTPUT_LOAD_PF} [all_outputs]
+set_case_analysis 1 [get_ports {{b[1]}}]
+set_case_analysis 0 [get_ports {{b[0]}}]
+set_disable_timing -from B -to Y [get_cells u2]
+set ends [find_timing_paths -path_delay max -rise_from [get_ports a] \\
+  -through [get_pins u3/Y] -to [get_ports {{z[2]}}]]
+puts "three paths [llength $ends]"
+foreach point [get_property [lindex $ends 0] points] {{
+  puts "three point [get_full_name [$point pin]] [$point arrival]"
+}}
+""")
+    output = subprocess.run([opensta.STA, *opensta.STA_OPTIONS, str(script)],
+                            capture_output=True, text=True, timeout=60).stdout
+    assert "three paths 1" in output.splitlines(), output
+    times = {}
+    for line in output.splitlines():
+        if line.startswith("three point "):
+            _, _, pin, seconds = line.split()
+            times[pin] = float(seconds) * 1e9
+    return {instance: times[f"{instance}/Y"] - times[f"{instance}/{pin}"]
+            for instance, pin in (("u1", "A"), ("u2", "A"), ("u3", "A"))}
+
+
+def test_primary_output_in_the_middle_is_loaded(monkeypatch, tmp_path):
+    monkeypatch.setattr(design.transistor, "choose_sides",
+                        lambda timed, corner, directory, analysis, folder, jobs: THREE_SIDES)
+    monkeypatch.setattr(design.transistor, "simulate_path",
+                        lambda timed, netlist, corner, directory, chosen, folder, name:
+                        Run(0.25, [0.04, 0.04, 0.06, 0.11]))
+    netlist = transistor.read_netlist(CASES / "three.v", "three")
+    setting = Setting(CORNER, netlist, {}, tmp_path / "paths", 1)
+    check = design.check_path(setting, "fresh", three_path(), EIGHT, {"fresh": "fresh"})
+    whole = design_stage_delays(tmp_path / "whole")
+    path = {row.instance: row.sta_ns for row in check.rows}
+    print(f"\nu3 driving y: path-based {path['u3'] * 1e3:.2f} ps, design {whole['u3'] * 1e3:.2f} "
+          f"ps; arrival at z[2] {check.path_ns * 1e3:.2f} ps")
+
+    for instance in ("u1", "u2", "u3"):
+        assert path[instance] == pytest.approx(whole[instance], abs=1e-6)
+    text = (tmp_path / "paths" / "fresh_max" / "path.v").read_text()
+    assert "  assign out2_0 = net2;" in text
+
+
+def test_output_ports_of_the_wrong_path_are_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(design.transistor, "choose_sides",
+                        lambda timed, corner, directory, analysis, folder, jobs: THREE_SIDES)
+    monkeypatch.setattr(design.transistor, "simulate_path",
+                        lambda timed, netlist, corner, directory, chosen, folder, name:
+                        Run(0.25, [0.04, 0.04, 0.06, 0.11]))
+    netlist = transistor.read_netlist(CASES / "three.v", "three")
+    monkeypatch.setattr(design, "stage_outputs", lambda timed, netlist: [[], [], ["y"]])
+    setting = Setting(CORNER, netlist, {}, tmp_path / "paths", 1)
+    with pytest.raises(design.PathError, match="3 output port lists for 4 stages"):
+        design.check_path(setting, "fresh", three_path(), EIGHT, {"fresh": "fresh"})
 
 
 # -- Report -------------------------------------------------------------------

@@ -43,6 +43,13 @@ def next_loads(stages, extra=None) -> list:
     return [loads[index] + extra.get(index, []) for index in range(len(stages))]
 
 
+def end_ports(stages, extra=None) -> list:
+    """Output ports of the design on every stage output net, the end port y and any extra."""
+    extra = extra or {}
+    ports = [[] for _ in stages[:-1]] + [["y"]]
+    return [ports[index] + extra.get(index, []) for index in range(len(stages))]
+
+
 def xnor_chain(start_edge="rise"):
     stages = chain([(XNOR, "B", "Y")] * 8, start_edge)
     sides = [{"A": 0}] * 8
@@ -51,13 +58,14 @@ def xnor_chain(start_edge="rise"):
 
 
 def graph_arrival(library: Path, netlist: Path, folder: Path, stages, sides, start_edge: str,
-                  kind: str) -> float:
+                  kind: str, loaded=(sensitised.END_PORT,)) -> float:
     """Ordinary OpenSTA arrival of the path netlist with its original cells."""
     folder.mkdir(parents=True, exist_ok=True)
     original = folder / "graph.v"
     original.write_text(re.sub(r"\b(sg13g2_\w+?)_stage\d+\b", r"\1", netlist.read_text()))
     cases = "\n".join(f"set_case_analysis {level} [get_ports {sensitised.side_port(index, pin)}]"
                       for index, state in enumerate(sides) for pin, level in state.items())
+    loads = "\n".join(f"set_load {OUTPUT_LOAD_PF} [get_ports {port}]" for port in loaded)
     end_edge = stages[-1].out_edge
     script = folder / "graph.tcl"
     script.write_text(f"""read_liberty {library}
@@ -67,7 +75,7 @@ create_clock -name path_clock -period {CLOCK_PERIOD_NS}
 set_input_delay 0 -clock path_clock [get_ports {sensitised.START_PORT}]
 set_output_delay 0 -clock path_clock [get_ports {sensitised.END_PORT}]
 set_input_transition {INPUT_TRANSITION_NS} [get_ports {sensitised.START_PORT}]
-set_load {OUTPUT_LOAD_PF} [get_ports {sensitised.END_PORT}]
+{loads}
 {cases}
 set ends [find_timing_paths -path_delay {kind} \\
   -{start_edge}_from [get_ports {sensitised.START_PORT}] -{end_edge}_to [get_ports {sensitised.END_PORT}]]
@@ -84,12 +92,13 @@ puts "graph arrival [[lindex $ends 0] data_arrival_time]"
 
 
 def run_path(tmp_path, library, stages, sides, groups, fanouts, kind="max",
-             netlist_library=None, name="path_copy"):
+             netlist_library=None, name="path_copy", outputs=None):
+    outputs = end_ports(stages) if outputs is None else outputs
     copy = sensitised.path_library(library, stages, groups, tmp_path / f"{name}.lib")
-    netlist = sensitised.path_netlist(stages, sides, fanouts, tmp_path / f"{name}.v",
-                                   library=netlist_library)
-    result = sensitised.path_arrival(copy, netlist, stages, sides, tmp_path / f"{name}_{kind}",
-                                  stages[0].in_edge, kind)
+    netlist = sensitised.path_netlist(stages, sides, fanouts, outputs, tmp_path / f"{name}.v",
+                                      library=netlist_library)
+    result = sensitised.path_arrival(copy, netlist, stages, sides, outputs,
+                                     tmp_path / f"{name}_{kind}", stages[0].in_edge, kind)
     return result, netlist
 
 
@@ -195,14 +204,16 @@ def test_side_state_must_be_a_dict(tmp_path):
     stages, sides, _ = xnor_chain()
     sides[1] = [("A", 0)]
     with pytest.raises(PathError, match=r"stage 1 .* side state \[\('A', 0\)\] is not a dict"):
-        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), end_ports(stages),
+                                tmp_path / "bad.v")
 
 
 # -- Path netlist -------------------------------------------------------------
 
 def test_netlist_of_the_xnor_chain(tmp_path):
     stages, sides, _ = xnor_chain()
-    netlist = sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "chain.v")
+    netlist = sensitised.path_netlist(stages, sides, next_loads(stages), end_ports(stages),
+                                      tmp_path / "chain.v")
     lines = netlist.read_text().splitlines()
     assert lines[1] == ("module path (path_start, path_end, "
                         + ", ".join(f"side{k}_A" for k in range(8)) + ");")
@@ -214,8 +225,8 @@ def test_netlist_of_the_xnor_chain(tmp_path):
 def test_netlist_fanout_with_library_ports(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
     fanouts = next_loads(stages, {0: [(NAND2, "A")], 1: [(NAND2, "B"), (INV, "A")]})
-    netlist = sensitised.path_netlist(stages, [{}, {}], fanouts, tmp_path / "inv.v",
-                                   library=SAMPLE)
+    netlist = sensitised.path_netlist(stages, [{}, {}], fanouts, end_ports(stages),
+                                      tmp_path / "inv.v", library=SAMPLE)
     text = netlist.read_text()
     assert "  sg13g2_nand2_1 load0_0 (.A(net0), .B(load0_0_B));" in text
     assert "  sg13g2_nand2_1 load1_0 (.B(path_end), .A(load1_0_A));" in text
@@ -223,18 +234,62 @@ def test_netlist_fanout_with_library_ports(tmp_path):
     assert "  input  load0_0_B;" in text and "  input  load1_0_A;" in text
 
 
+def test_netlist_output_ports_on_path_nets(tmp_path):
+    stages = chain([(INV, "A", "Y")] * 3)
+    outputs = end_ports(stages, {0: ["w[0]"], 2: ["y_copy"]})
+    netlist = sensitised.path_netlist(stages, [{}] * 3, next_loads(stages), outputs,
+                                      tmp_path / "inv.v")
+    lines = netlist.read_text().splitlines()
+    assert lines[1] == "module path (path_start, path_end, out0_0, out2_1);"
+    assert "  output out0_0;" in lines and "  output out2_1;" in lines
+    assert "  assign out0_0 = net0;" in lines
+    assert "  assign out2_1 = path_end;" in lines
+    assert not any("out1_" in line for line in lines)
+
+
+@pytest.mark.parametrize("outputs, message", [
+    ([[], ["y"]],
+     r"2 output port lists for 3 stages"),
+    ([[], [], ["y"], []],
+     r"4 output port lists for 3 stages"),
+    ([[], [], []],
+     r"stage 2 \(u2, sg13g2_inv_1\) drives the end of the path, but its net n2 lists no "
+     r"output port"),
+    ([[], "w", ["y"]],
+     r"stage 1 \(u1, sg13g2_inv_1\) output ports 'w' are not a list of port names"),
+    ([[], [None], ["y"]],
+     r"stage 1 \(u1, sg13g2_inv_1\) output port None is not a port name"),
+    ([["y"], [], ["y"]],
+     r"stage 2 \(u2, sg13g2_inv_1\) output port y is listed on two path nets"),
+])
+def test_garbled_output_ports_are_refused(tmp_path, outputs, message):
+    stages = chain([(INV, "A", "Y")] * 3)
+    with pytest.raises(PathError, match=message):
+        sensitised.path_netlist(stages, [{}] * 3, next_loads(stages), outputs,
+                                tmp_path / "bad.v")
+    assert not (tmp_path / "bad.v").exists()
+    copy = sensitised.path_library(SAMPLE, stages, [("A", "Y", None)] * 3, tmp_path / "inv.lib")
+    netlist = sensitised.path_netlist(stages, [{}] * 3, next_loads(stages), end_ports(stages),
+                                      tmp_path / "inv.v")
+    with pytest.raises(PathError, match=message):
+        sensitised.path_arrival(copy, netlist, stages, [{}] * 3, outputs, tmp_path / "run",
+                                "rise")
+    assert not (tmp_path / "run").exists()
+
+
 def test_netlist_fanout_without_next_stage_is_refused(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
     with pytest.raises(PathError, match=r"stage 0 \(u0, sg13g2_inv_1\) net n0 lists no "
                                         r"sg13g2_inv_1 pin A of the next stage"):
-        sensitised.path_netlist(stages, [{}, {}], [[(NAND2, "A")], []], tmp_path / "bad.v")
+        sensitised.path_netlist(stages, [{}, {}], [[(NAND2, "A")], []], end_ports(stages),
+                                tmp_path / "bad.v")
 
 
 def test_netlist_fanout_pin_not_in_library_is_refused(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
     with pytest.raises(PathError, match=r"fanout sg13g2_nand2_1 pin Y is no input pin"):
         sensitised.path_netlist(stages, [{}, {}], next_loads(stages, {0: [(NAND2, "Y")]}),
-                             tmp_path / "bad.v", library=SAMPLE)
+                                end_ports(stages), tmp_path / "bad.v", library=SAMPLE)
 
 
 @pytest.mark.parametrize("state, message", [
@@ -247,7 +302,8 @@ def test_bad_side_state_is_refused(tmp_path, state, message):
     stages, sides, _ = xnor_chain()
     sides = sides[:2] + [state] + sides[3:]
     with pytest.raises(PathError, match=rf"stage 2 \(u2, sg13g2_xnor2_1\) {message}"):
-        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), end_ports(stages),
+                                tmp_path / "bad.v")
 
 
 def test_broken_chain_is_refused(tmp_path):
@@ -255,12 +311,14 @@ def test_broken_chain_is_refused(tmp_path):
     stages[4].input_net = "elsewhere"
     with pytest.raises(PathError, match=r"stage 4 \(u4, sg13g2_xnor2_1\) is driven by net "
                                         r"elsewhere, not by net n3"):
-        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), end_ports(stages),
+                                tmp_path / "bad.v")
     stages, sides, _ = xnor_chain()
     stages[4].in_edge = "fall"
     with pytest.raises(PathError, match=r"stage 4 .* takes a fall edge but the stage before "
                                         r"gives a rise edge"):
-        sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "bad.v")
+        sensitised.path_netlist(stages, sides, next_loads(stages), end_ports(stages),
+                                tmp_path / "bad.v")
 
 
 # -- Path arrival -------------------------------------------------------------
@@ -315,6 +373,34 @@ def test_fanout_load_slows_the_stage(tmp_path):
     assert loaded.arrival_ns == pytest.approx(graph, abs=1e-6)
 
 
+def test_output_port_load_slows_its_stage(tmp_path):
+    stages = chain([(INV, "A", "Y")] * 2)
+    groups = [("A", "Y", None)] * 2
+    bare, _ = run_path(tmp_path, SAMPLE, stages, [{}, {}], groups, next_loads(stages),
+                       name="bare")
+    middle, middle_netlist = run_path(tmp_path, SAMPLE, stages, [{}, {}], groups,
+                                      next_loads(stages), name="middle",
+                                      outputs=end_ports(stages, {0: ["w"]}))
+    doubled, doubled_netlist = run_path(tmp_path, SAMPLE, stages, [{}, {}], groups,
+                                        next_loads(stages), name="doubled",
+                                        outputs=end_ports(stages, {1: ["y_copy"]}))
+    print(f"\ninv_1 x2: bare {bare.arrival_ns * 1e3:.1f} ps, port in the middle "
+          f"{middle.arrival_ns * 1e3:.1f} ps, two ports at the end "
+          f"{doubled.arrival_ns * 1e3:.1f} ps")
+
+    assert middle.stage_delays_ns[0] > bare.stage_delays_ns[0]
+    assert doubled.stage_delays_ns[0] == pytest.approx(bare.stage_delays_ns[0], abs=1e-9)
+    assert doubled.stage_delays_ns[1] > bare.stage_delays_ns[1]
+    loaded = [sensitised.END_PORT, sensitised.output_port(0, 0)]
+    assert middle.arrival_ns == pytest.approx(
+        graph_arrival(SAMPLE, middle_netlist, tmp_path / "graph_middle", stages, [{}, {}],
+                      "rise", "max", loaded), abs=1e-6)
+    loaded = [sensitised.END_PORT, sensitised.output_port(1, 1)]
+    assert doubled.arrival_ns == pytest.approx(
+        graph_arrival(SAMPLE, doubled_netlist, tmp_path / "graph_doubled", stages, [{}, {}],
+                      "rise", "max", loaded), abs=1e-6)
+
+
 def test_side_inputs_match_graph_for_unate_cells(tmp_path):
     stages = chain([(NAND2, "A", "Y"), ("sg13g2_nor3_1", "B", "Y")], "fall")
     sides = [{"B": 1}, {"A": 0, "C": 0}]
@@ -343,13 +429,17 @@ def test_missing_side_pin_is_refused(tmp_path):
 def test_start_edge_must_match_first_stage(tmp_path):
     stages, sides, groups = xnor_chain("rise")
     copy = sensitised.path_library(TYP, stages, groups, tmp_path / "copy.lib")
-    netlist = sensitised.path_netlist(stages, sides, next_loads(stages), tmp_path / "copy.v")
+    netlist = sensitised.path_netlist(stages, sides, next_loads(stages), end_ports(stages),
+                                      tmp_path / "copy.v")
+    outputs = end_ports(stages)
     with pytest.raises(PathError, match="takes a rise edge but the path starts with a fall"):
-        sensitised.path_arrival(copy, netlist, stages, sides, tmp_path / "run", "fall")
+        sensitised.path_arrival(copy, netlist, stages, sides, outputs, tmp_path / "run", "fall")
     with pytest.raises(PathError, match="path kind 'late' is neither max nor min"):
-        sensitised.path_arrival(copy, netlist, stages, sides, tmp_path / "run", "rise", "late")
+        sensitised.path_arrival(copy, netlist, stages, sides, outputs, tmp_path / "run", "rise",
+                                "late")
     with pytest.raises(PathError, match=r"path netlist .*none\.v is missing"):
-        sensitised.path_arrival(copy, tmp_path / "none.v", stages, sides, tmp_path / "run", "rise")
+        sensitised.path_arrival(copy, tmp_path / "none.v", stages, sides, outputs,
+                                tmp_path / "run", "rise")
 
 
 # -- OpenSTA output -----------------------------------------------------------
@@ -358,13 +448,15 @@ def test_start_edge_must_match_first_stage(tmp_path):
 def inverter_inputs(tmp_path):
     stages = chain([(INV, "A", "Y")] * 2)
     copy = sensitised.path_library(SAMPLE, stages, [("A", "Y", None)] * 2, tmp_path / "inv.lib")
-    netlist = sensitised.path_netlist(stages, [{}, {}], next_loads(stages), tmp_path / "inv.v")
+    netlist = sensitised.path_netlist(stages, [{}, {}], next_loads(stages), end_ports(stages),
+                                      tmp_path / "inv.v")
     return copy, netlist, stages
 
 
 def arrival(inputs, folder):
     copy, netlist, stages = inputs
-    return sensitised.path_arrival(copy, netlist, stages, [{}, {}], folder, "rise")
+    return sensitised.path_arrival(copy, netlist, stages, [{}, {}], end_ports(stages), folder,
+                                   "rise")
 
 
 @pytest.mark.parametrize("body, message", [

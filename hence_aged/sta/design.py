@@ -124,6 +124,11 @@ def stage_fanouts(timed: TimedPath, netlist) -> list:
             for stage in timed.stages]
 
 
+def stage_outputs(timed: TimedPath, netlist) -> list:
+    """Output ports of the design on each stage's output net."""
+    return [netlist.output_ports(stage.output_net) for stage in timed.stages]
+
+
 def state_text(levels: dict) -> str:
     return " ".join(f"{pin}={level}" for pin, level in levels.items()) or "none"
 
@@ -175,10 +180,12 @@ def check_path(setting: Setting, label: str, timed: TimedPath, library: Path,
     groups = [stage_group(liberty.cells[stage.cell], stage, levels)
               for stage, levels in zip(timed.stages, sides)]
     copy = sensitised.path_library(liberty, timed.stages, groups, folder / "path_copy.lib")
-    path_netlist = sensitised.path_netlist(timed.stages, sides, stage_fanouts(timed, setting.netlist),
-                                        folder / "path.v", library=liberty)
-    arrival = sensitised.path_arrival(copy, path_netlist, timed.stages, sides, folder / "sta",
-                                   timed.start_edge, timed.kind)
+    outputs = stage_outputs(timed, setting.netlist)
+    path_netlist = sensitised.path_netlist(timed.stages, sides,
+                                           stage_fanouts(timed, setting.netlist), outputs,
+                                           folder / "path.v", library=liberty)
+    arrival = sensitised.path_arrival(copy, path_netlist, timed.stages, sides, outputs,
+                                      folder / "sta", timed.start_edge, timed.kind)
 
     rows = [StageRow(stage.instance, stage.cell,
                      f"{stage.input_pin} {stage.in_edge} -> {stage.output_pin} {stage.out_edge}",

@@ -58,6 +58,10 @@ def side_port(index: int, pin: str) -> str:
     return f"side{index}_{pin}"
 
 
+def output_port(index: int, number: int) -> str:
+    return f"out{index}_{number}"
+
+
 def _label(index: int, stage) -> str:
     return f"stage {index} ({stage.instance}, {stage.cell})"
 
@@ -272,28 +276,61 @@ def _loads(fanouts, stages) -> list:
     return loads
 
 
-def path_netlist(stages, sides, fanouts, out, top="path", library=None) -> Path:
-    """Verilog of the path alone, with its stage cells, side inputs and fanout loads.
+def loaded_ports(outputs, stages) -> list:
+    """Ports of the path netlist that stand for the design's output ports on each stage net."""
+    outputs = _per_stage(outputs, stages, "output port lists")
+    ports, seen = [], set()
+    for index, (stage, entries) in enumerate(zip(stages, outputs)):
+        label = _label(index, stage)
+        if isinstance(entries, (str, bytes)) or not isinstance(entries, (list, tuple)):
+            raise PathError(f"{label} output ports {entries!r} are not a list of port names")
+        for entry in entries:
+            if not isinstance(entry, str) or not entry.strip():
+                raise PathError(f"{label} output port {entry!r} is not a port name")
+            if entry in seen:
+                raise PathError(f"{label} output port {entry} is listed on two path nets")
+            seen.add(entry)
+        names = [output_port(index, number) for number in range(len(entries))]
+        if index == len(stages) - 1:
+            if not entries:
+                raise PathError(f"{label} drives the end of the path, but its net "
+                                f"{stage.output_net} lists no output port")
+            names[0] = END_PORT
+        ports.append(names)
+    return ports
+
+
+def path_netlist(stages, sides, fanouts, outputs, out, top="path", library=None) -> Path:
+    """Verilog of the path alone, with its stage cells, side inputs, fanout and port loads.
 
     fanouts[k] lists every (cell, pin) on the output net of stage k as the
     design has it, the next stage included. Each load other than the next
     stage becomes an instance of its original cell. With the library given,
     the other inputs of a load become input ports of their own, else they are
-    left open, which gives the net the same load.
+    left open, which gives the net the same load. outputs[k] lists the
+    design's output ports on that net, and each becomes an output port of
+    the path, the end port standing for the first one on the last net.
     """
     stages = check_stages(stages)
     sides = check_sides(sides, stages)
     loads = _loads(fanouts, stages)
+    port_loads = loaded_ports(outputs, stages)
     top = _checked_name(top, "top module")
     cells = None if library is None else _library(library).cells
 
     ports = [("input", START_PORT), ("output", END_PORT)]
-    wires, instances = [], []
+    wires, assigns, instances = [], [], []
     driver = START_PORT
     for index, (stage, state) in enumerate(zip(stages, sides)):
         net = END_PORT if index == len(stages) - 1 else f"net{index}"
         if net != END_PORT:
             wires.append(net)
+
+        # Output ports on the stage net
+        for port in port_loads[index]:
+            if port != END_PORT:
+                ports.append(("output", port))
+                assigns.append((port, net))
 
         # Stage cell
         pins = [(stage.input_pin, driver), (stage.output_pin, net)]
@@ -321,6 +358,7 @@ def path_netlist(stages, sides, fanouts, out, top="path", library=None) -> Path:
              f"module {top} ({', '.join(name for _, name in ports)});"]
     lines += [f"  {direction:<6} {name};" for direction, name in ports]
     lines += [f"  wire   {name};" for name in wires]
+    lines += [f"  assign {port} = {net};" for port, net in assigns]
     for cell, name, pins in instances:
         connections = ", ".join(f".{pin}({net})" for pin, net in pins)
         lines.append(f"  {cell} {name} ({connections});")
@@ -334,16 +372,18 @@ def path_netlist(stages, sides, fanouts, out, top="path", library=None) -> Path:
 # -- OpenSTA script and output ------------------------------------------------
 
 def script_text(library: Path, netlist: Path, top: str, kind: str, start_edge: str,
-                stages: list, sides: list) -> str:
+                stages: list, sides: list, port_loads: list) -> str:
     template = resources.files("hence_aged").joinpath("sta", "tcl", SCRIPT).read_text()
     side_list = " ".join(f"{{{side_port(index, pin)} {level}}}"
                          for index, state in enumerate(sides) for pin, level in state.items())
     throughs = " ".join(f"{{{instance_name(index)}/{stage.output_pin} {stage.out_edge}}}"
                         for index, stage in enumerate(stages))
+    loaded = " ".join(port for ports in port_loads for port in ports)
     call = " ".join(["path_arrival", tcl_word(library, "library path"),
                      tcl_word(netlist, "netlist path"), top, kind, START_PORT, END_PORT,
                      start_edge, "{" + side_list + "}", "{" + throughs + "}",
-                     repr(CLOCK_PERIOD_NS), repr(INPUT_TRANSITION_NS), repr(OUTPUT_LOAD_PF)])
+                     "{" + loaded + "}", repr(CLOCK_PERIOD_NS), repr(INPUT_TRANSITION_NS),
+                     repr(OUTPUT_LOAD_PF)])
     return f"{template}\n{call}\n"
 
 
@@ -420,16 +460,19 @@ def _check_library(source, stages, sides) -> None:
                             f"other inputs {', '.join(sorted(others)) or 'none'}")
 
 
-def path_arrival(library_copy, netlist, stages, sides, folder, start_edge, kind="max",
+def path_arrival(library_copy, netlist, stages, sides, outputs, folder, start_edge, kind="max",
                  top="path") -> PathArrival:
     """Arrival at the end port through every stage, with the sides held by case analysis.
 
     kind max gives the late (setup) arrival and min the early (hold) one.
+    outputs are the design's output ports of each stage net, as given to
+    path_netlist, and each of their ports takes the output load.
     """
     if kind not in KINDS:
         raise PathError(f"path kind {kind!r} is neither max nor min")
     stages = check_stages(stages, start_edge)
     sides = check_sides(sides, stages)
+    port_loads = loaded_ports(outputs, stages)
     top = _checked_name(top, "top module")
     library_copy, netlist = Path(library_copy).resolve(), Path(netlist).resolve()
     folder = Path(folder).resolve()
@@ -443,7 +486,7 @@ def path_arrival(library_copy, netlist, stages, sides, folder, start_edge, kind=
     log.unlink(missing_ok=True)
     try:
         script.write_text(script_text(library_copy, netlist, top, kind, start_edge, stages,
-                                      sides))
+                                      sides, port_loads))
         exit_status, output = opensta.run_opensta(script, log)
         opensta.check_run(output, exit_status, log, REPORT_LINES)
     except TimingError as error:

@@ -4,7 +4,7 @@
 # -----------------------------------------------------------------------------
 
 proc path_arrival {library netlist top kind start end start_edge sides throughs \
-                   period transition load} {
+                   loaded period transition load} {
 
   # -- Library and netlist ----------------------------------------------------
   read_liberty $library
@@ -17,7 +17,13 @@ proc path_arrival {library netlist top kind start end start_edge sides throughs 
   set_input_delay 0 -clock path_clock [get_ports $start]
   set_output_delay 0 -clock path_clock [get_ports $end]
   set_input_transition $transition [get_ports $start]
-  set_load $load [get_ports $end]
+
+  # -- Output loads -----------------------------------------------------------
+  # Every output port of the design on a path net takes the load, the end port
+  # and any primary output in the middle of the path alike.
+  foreach port $loaded {
+    set_load $load [get_ports $port]
+  }
 
   # -- Side state -------------------------------------------------------------
   foreach side $sides {
