@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import json
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,7 +20,11 @@ from hence_aged.sta.reported import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPU
 ROOT    = Path(__file__).resolve().parent.parent
 EIGHT   = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
 CASES   = ROOT / "tests" / "cases" / "path"
+FASTEST = CASES / "fastest"
 CORNER  = "typ_1p20V_25C"
+MUX     = "sg13g2_mux2_1"
+NAMES   = {"fresh": "sg13g2_stdcell_typ_1p20V_25C_fresh",
+           "aged":  "sg13g2_stdcell_typ_1p20V_25C_aged_10y_skewed"}
 
 
 def stage(cell: str, input_pin: str, output_pin: str, index: int = 0) -> Stage:
@@ -197,6 +202,153 @@ def test_output_ports_of_the_wrong_path_are_refused(monkeypatch, tmp_path):
     setting = Setting(CORNER, netlist, {}, tmp_path / "paths", 1)
     with pytest.raises(design.PathError, match="3 output port lists for 4 stages"):
         design.check_path(setting, "fresh", three_path(), EIGHT, {"fresh": "fresh"})
+
+
+# -- Fastest side state tables ------------------------------------------------
+
+def mux_path(kind: str) -> TimedPath:
+    """mux2_1 A0 to X on a default group, then S to X on the when group (!A0*A1)."""
+    stages = [Stage("u0", MUX, "A0", "X", "a", "n0", "rise", "rise", 0.05, 0.004, 0.1, 0.1),
+              Stage("u1", MUX, "S", "X", "n0", "y", "rise", "rise", 0.06, 0.01, 0.2, 0.3)]
+    return TimedPath(kind, "a", "y", "rise", 0.3, stages)
+
+
+MUX_SIDES = [{"A1": 1, "S": 0}, {"A0": 0, "A1": 1}]
+
+
+def case_build(tmp_path: Path) -> Path:
+    build = tmp_path / "build"
+    shutil.copytree(FASTEST, build, ignore=shutil.ignore_patterns("*.py"))
+    return build
+
+
+def case_record(build: Path, state: str) -> Path:
+    return build / "data" / NAMES[state] / f"{MUX}.json"
+
+
+def copy_of_check(monkeypatch, tmp_path: Path, label: str, kind: str, library: Path):
+    """The library copy that check_path writes, with ngspice and OpenSTA stood in for."""
+    monkeypatch.setattr(design.transistor, "choose_sides",
+                        lambda timed, corner, directory, analysis, folder, jobs: MUX_SIDES)
+    monkeypatch.setattr(design.transistor, "simulate_path",
+                        lambda timed, netlist, corner, directory, chosen, folder, name:
+                        Run(0.3, [0.1, 0.2]))
+    monkeypatch.setattr(design.sensitised, "path_netlist", lambda *args, **kwargs: tmp_path / "c.v")
+    monkeypatch.setattr(design.sensitised, "path_arrival",
+                        lambda *args, **kwargs: Arrival(0.3, [0.1, 0.2]))
+    setting = Setting(CORNER, Unconnected(), {}, tmp_path / "paths", 1)
+    check = design.check_path(setting, label, mux_path(kind), library, {"fresh": "fresh"})
+    copy = libread.read_liberty(tmp_path / "paths" / f"{label}_{kind}" / "path_copy.lib")
+    return copy, check
+
+
+def copied_tables(copy, index: int) -> dict:
+    (arc,) = copy.cells[f"{MUX}_stage{index}"].timing
+    return {name: table.values for name, table in arc.tables.items()}
+
+
+@pytest.mark.parametrize("label, state", [("fresh", "fresh"), ("aged", "aged")])
+def test_shortest_path_copy_takes_the_fastest_tables(monkeypatch, tmp_path, label, state):
+    build = case_build(tmp_path)
+    library = build / "lib" / f"{NAMES[state]}.lib"
+    record = json.loads(case_record(build, state).read_text())
+    fastest = {name: table["values"] for name, table in record["arcs"][0]["fastest"].items()}
+    written = libread.read_liberty(library).cells[MUX].timing
+    slowest = {name: table.values for name, table in written[0].tables.items()}
+    select = {name: table.values for name, table in written[1].tables.items()}
+    assert all(fast != slow for name in fastest
+               for fast_row, slow_row in zip(fastest[name], slowest[name])
+               for fast, slow in zip(fast_row, slow_row))
+
+    early, check = copy_of_check(monkeypatch, tmp_path / "min", label, "min", library)
+    assert copied_tables(early, 0) == fastest
+    assert copied_tables(early, 1) == select
+    assert [row.group for row in check.rows] == ["default, fastest state", "(!A0*A1)"]
+
+    late, check = copy_of_check(monkeypatch, tmp_path / "max", label, "max", library)
+    assert copied_tables(late, 0) == slowest
+    assert copied_tables(late, 1) == select
+    assert [row.group for row in check.rows] == ["default", "(!A0*A1)"]
+
+
+@pytest.mark.parametrize("label, kind", [("late", "max"), ("early", "min")])
+def test_merged_libraries_keep_their_written_groups(monkeypatch, tmp_path, label, kind):
+    library = tmp_path / f"{label}.lib"
+    shutil.copy(FASTEST / "lib" / f"{NAMES['fresh']}.lib", library)
+    slowest = {name: table.values
+               for name, table in libread.read_liberty(library).cells[MUX].timing[0].tables.items()}
+    copy, check = copy_of_check(monkeypatch, tmp_path, label, kind, library)
+    assert copied_tables(copy, 0) == slowest
+    assert check.rows[0].group == "default"
+
+
+@pytest.mark.parametrize("label, kind", [("late", "min"), ("early", "max"), ("typical", "max")])
+def test_library_of_the_other_path_kind_is_refused(monkeypatch, tmp_path, label, kind):
+    library = FASTEST / "lib" / f"{NAMES['fresh']}.lib"
+    with pytest.raises(PathsError, match=f"the {label} library does not time a {kind} path"):
+        copy_of_check(monkeypatch, tmp_path, label, kind, library)
+
+
+def drop_record(record: Path) -> None:
+    record.unlink()
+
+
+def drop_fastest(record: Path) -> None:
+    data = json.loads(record.read_text())
+    del data["arcs"][0]["fastest"]
+    record.write_text(json.dumps(data))
+
+
+def drop_arc(record: Path) -> None:
+    data = json.loads(record.read_text())
+    del data["arcs"][0]
+    record.write_text(json.dumps(data))
+
+
+def garble_record(record: Path) -> None:
+    record.write_text(record.read_text()[:200])
+
+
+def list_record(record: Path) -> None:
+    record.write_text("[]\n")
+
+
+def aged_record(record: Path) -> None:
+    shutil.copy(record.parents[1] / NAMES["aged"] / record.name, record)
+
+
+def bent_fastest(record: Path) -> None:
+    data = json.loads(record.read_text())
+    data["arcs"][0]["fastest"]["cell_rise"]["index_2"] = [0.001, 0.02]
+    record.write_text(json.dumps(data))
+
+
+STAGE = r"fresh library, stage 1 \(u0\) sg13g2_mux2_1 A0->X:default"
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_record,   STAGE + r": stored record .*sg13g2_mux2_1\.json is missing"),
+    (drop_fastest,  STAGE + r" on the shortest path: .* holds no fastest side state tables"),
+    (drop_arc,      STAGE + r" on the shortest path: .* is written but not in the stored record"),
+    (garble_record, STAGE + r" on the shortest path: stored record .* cannot be read"),
+    (list_record,   STAGE + r": stored record .* holds no record of a cell"),
+    (aged_record,   STAGE + r": stored record .* does not hold the written default group"),
+    (bent_fastest,  STAGE + r" on the shortest path: .* cell_rise of the record and the library "
+                            r"has another grid"),
+])
+def test_bad_record_fails_with_cell_and_arc(monkeypatch, tmp_path, change, message):
+    build = case_build(tmp_path)
+    change(case_record(build, "fresh"))
+    library = build / "lib" / f"{NAMES['fresh']}.lib"
+    with pytest.raises(PathsError, match=message):
+        copy_of_check(monkeypatch, tmp_path, "fresh", "min", library)
+
+
+def test_library_outside_a_build_is_refused(monkeypatch, tmp_path):
+    library = tmp_path / f"{NAMES['fresh']}.lib"
+    shutil.copy(FASTEST / "lib" / library.name, library)
+    with pytest.raises(PathsError, match="is not in the lib folder of a build"):
+        copy_of_check(monkeypatch, tmp_path, "fresh", "min", library)
 
 
 # -- Report -------------------------------------------------------------------

@@ -14,6 +14,7 @@ from hence_aged import libread
 from hence_aged.sta import sensitised, opensta
 from hence_aged.sta.reported import (CLOCK_PERIOD_NS, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError,
                                 Stage)
+from hence_aged.table import Table
 
 ROOT   = Path(__file__).resolve().parents[1]
 TYP    = ROOT / "libraries" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
@@ -140,6 +141,63 @@ def test_copy_of_default_and_spaced_when_groups(tmp_path):
                .timing] for k in range(3)]
     assert picked == [[(None, "non_unate")], [("(A0 * !A1)", "negative_unate")],
                       [("(!A0 * A1)", "positive_unate")]]
+
+
+def scaled(arc, share: float) -> dict:
+    """Tables of an arc on its own grid, every entry scaled, so each corner differs."""
+    return {name: Table(table.index_1, table.index_2,
+                        [[float(f"{value * share:.5g}") for value in row] for row in table.values])
+            for name, table in arc.tables.items()}
+
+
+def test_copy_takes_the_given_tables(tmp_path):
+    stages = chain([(NAND2, "A", "Y")] * 2)
+    (arc,) = [arc for arc in libread.read_liberty(SAMPLE).cells[NAND2].timing
+              if arc.related_pin == "A"]
+    given = scaled(arc, 0.9)
+    copy = sensitised.path_library(SAMPLE, stages, [("A", "Y", None)] * 2,
+                                   tmp_path / "nand_path.lib", [given, None])
+    written = libread.read_liberty(copy)
+    (first,) = written.cells[f"{NAND2}_stage0"].timing
+    (second,) = written.cells[f"{NAND2}_stage1"].timing
+    assert {name: table.values for name, table in first.tables.items()} == \
+        {name: table.values for name, table in given.items()}
+    assert second.tables == arc.tables
+    assert written.cells[NAND2] == libread.read_liberty(SAMPLE).cells[NAND2]
+    assert " * Given tables replace the written ones in sg13g2_nand2_1_stage0.\n" in \
+        copy.read_text()
+
+
+def other_grid(arc) -> dict:
+    tables = scaled(arc, 1.0)
+    tables["cell_rise"] = Table([value * 2 for value in tables["cell_rise"].index_1],
+                                tables["cell_rise"].index_2, tables["cell_rise"].values)
+    return tables
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: {**scaled(arc, 0.9), "cell_rise": None},
+     r"A->Y:default cell_rise given is no table of slew and load"),
+    (lambda arc: {name: table for name, table in scaled(arc, 0.9).items()
+                  if name != "fall_transition"},
+     r"tables \['cell_fall', 'cell_rise', 'rise_transition'\] given for A->Y:default are not "
+     r"its cell_fall, cell_rise, fall_transition, rise_transition"),
+    (lambda arc: [0.1, 0.2],
+     r"tables \[0.1, 0.2\] given for A->Y:default are not its"),
+    (other_grid,
+     r"A->Y:default cell_rise given is on another grid than the library's"),
+])
+def test_garbled_given_tables_are_refused(tmp_path, change, message):
+    stages = chain([(NAND2, "A", "Y")])
+    (arc,) = [arc for arc in libread.read_liberty(SAMPLE).cells[NAND2].timing
+              if arc.related_pin == "A"]
+    with pytest.raises(PathError, match=r"stage 0 \(u0, sg13g2_nand2_1\): " + message):
+        sensitised.path_library(SAMPLE, stages, [("A", "Y", None)], tmp_path / "bad.lib",
+                                [change(arc)])
+    with pytest.raises(PathError, match="2 table sets for 1 stages"):
+        sensitised.path_library(SAMPLE, stages, [("A", "Y", None)], tmp_path / "bad.lib",
+                                [None, None])
+    assert not (tmp_path / "bad.lib").exists()
 
 
 def test_missing_group_is_refused(tmp_path):

@@ -9,10 +9,11 @@ from pathlib import Path
 
 from hence_aged import kit, libread, mapping
 from hence_aged.sta import opensta, sensitised, transistor
-from hence_aged.build import NETLIST_ROOT
-from hence_aged.liberty import library_name
-from hence_aged.merge import merged_path
+from hence_aged.build import NETLIST_ROOT, record_path
+from hence_aged.liberty import library_name, number
+from hence_aged.merge import MergeError, State, fastest_tables, merged_path
 from hence_aged.sta.reported import PathError, TimedPath
+from hence_aged.table import Table, TableError
 
 # -- Designs ------------------------------------------------------------------
 
@@ -133,6 +134,91 @@ def state_text(levels: dict) -> str:
     return " ".join(f"{pin}={level}" for pin, level in levels.items()) or "none"
 
 
+# -- Fastest side state tables ------------------------------------------------
+
+# Path kinds that each library of a design run times
+LIBRARY_KINDS = {"fresh": ("max", "min"), "aged": ("max", "min"), "late": ("max",),
+                 "early": ("min",)}
+
+
+def _printed(table: Table) -> tuple:
+    return ([number(value) for value in table.index_1],
+            [number(value) for value in table.index_2],
+            [[number(value) for value in row] for row in table.values])
+
+
+def _holds_written(entry: dict, arc) -> bool:
+    """Whether a record's slowest tables print as the library's written ones."""
+    stored = entry.get("tables")
+    if not isinstance(stored, dict) or set(stored) != set(arc.tables):
+        return False
+    try:
+        return all(_printed(Table.from_json(stored[name])) == _printed(table)
+                   for name, table in arc.tables.items())
+    except (KeyError, TypeError, TableError):
+        return False
+
+
+def _default_arc(cell: libread.Cell, group: tuple):
+    related, output, _ = group
+    return next(arc for arc in cell.timing
+                if arc.related_pin == related and arc.output == output and arc.when is None)
+
+
+def stage_tables(label: str, kind: str, library: Path, liberty: libread.Liberty, stages,
+                 groups) -> list:
+    """Tables that replace a stage's written timing group in the path copy, None where it stands.
+
+    A written default group holds the slowest side state, while the ngspice
+    run of a shortest path takes the fastest. On a shortest path through the
+    fresh or the aged library, each stage on a default group therefore takes
+    the fastest side state tables from the build's stored record of that
+    library. The merged early library holds them in its default groups
+    already, so its stages keep their written groups.
+    """
+    if kind not in LIBRARY_KINDS.get(label, ()):
+        raise PathsError(f"the {label} library does not time a {kind} path")
+    if kind == "max" or label == "early":
+        return [None] * len(stages)
+    library = Path(library)
+    if library.parent.name != "lib":
+        raise PathsError(f"{label} library {library} is not in the lib folder of a build, so "
+                         f"its stored records cannot be found")
+    state = State(name=label, path=library, library=liberty, records={}, command="",
+                  build=library.parent.parent)
+
+    tables = []
+    for index, (stage, group) in enumerate(zip(stages, groups), 1):
+        if group[2] is not None:
+            tables.append(None)
+            continue
+        arc = _default_arc(liberty.cells[stage.cell], group)
+        what = f"stage {index} ({stage.instance}) {stage.cell} {arc.key}"
+        stored = record_path(state.build, liberty.name, stage.cell)
+        try:
+            record = state.record(stage.cell)
+            if record is None:
+                raise PathsError(f"{label} library, {what}: stored record {stored} is missing, "
+                                 f"so the shortest path has no fastest side state tables")
+            if not isinstance(record, dict):
+                raise PathsError(f"{label} library, {what}: stored record {stored} holds no "
+                                 f"record of a cell")
+            fastest = fastest_tables(state, stage.cell, arc)
+        except MergeError as error:
+            raise PathsError(f"{label} library, {what} on the shortest path: {error}") from None
+
+        # A record whose slowest tables differ from the written group is another build's
+        entry = next(item for item in record["arcs"]
+                     if item.get("related_pin") == arc.related_pin
+                     and item.get("output") == arc.output and item.get("when") is None)
+        if not _holds_written(entry, arc):
+            raise PathsError(f"{label} library, {what}: stored record {stored} does not hold "
+                             f"the written default group, so it is not the record of this "
+                             f"library")
+        tables.append(fastest)
+    return tables
+
+
 # -- One path -----------------------------------------------------------------
 
 @dataclass
@@ -179,7 +265,9 @@ def check_path(setting: Setting, label: str, timed: TimedPath, library: Path,
     liberty = libread.read_liberty(library)
     groups = [stage_group(liberty.cells[stage.cell], stage, levels)
               for stage, levels in zip(timed.stages, sides)]
-    copy = sensitised.path_library(liberty, timed.stages, groups, folder / "path_copy.lib")
+    tables = stage_tables(label, timed.kind, library, liberty, timed.stages, groups)
+    copy = sensitised.path_library(liberty, timed.stages, groups, folder / "path_copy.lib",
+                                   tables)
     outputs = stage_outputs(timed, setting.netlist)
     path_netlist = sensitised.path_netlist(timed.stages, sides,
                                            stage_fanouts(timed, setting.netlist), outputs,
@@ -189,9 +277,11 @@ def check_path(setting: Setting, label: str, timed: TimedPath, library: Path,
 
     rows = [StageRow(stage.instance, stage.cell,
                      f"{stage.input_pin} {stage.in_edge} -> {stage.output_pin} {stage.out_edge}",
-                     state_text(levels), group[2] or "default", stage.delay_ns, sta_ns, spice_ns)
-            for stage, levels, group, sta_ns, spice_ns in
-            zip(timed.stages, sides, groups, arrival.stage_delays_ns,
+                     state_text(levels),
+                     group[2] or ("default" if replaced is None else "default, fastest state"),
+                     stage.delay_ns, sta_ns, spice_ns)
+            for stage, levels, group, replaced, sta_ns, spice_ns in
+            zip(timed.stages, sides, groups, tables, arrival.stage_delays_ns,
                 runs[reference].stage_delays_ns)]
     return PathCheck(label, "longest" if timed.kind == "max" else "shortest",
                      timed.startpoint, timed.endpoint, timed.start_edge, len(timed.stages),

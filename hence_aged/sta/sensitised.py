@@ -10,12 +10,16 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
+from liberty.types import EscapedString
+
 from hence_aged import kit, libread
+from hence_aged.liberty import number as liberty_number
 from hence_aged.sta import opensta
 from hence_aged.libread import LibertyReadError
 from hence_aged.sta.reported import (CLOCK_PERIOD_NS, EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF,
                                 PathError)
 from hence_aged.sta.opensta import TimingError, tcl_word
+from hence_aged.table import Table
 
 SCRIPT  = "path_arrival.tcl"
 STA_LOG = "path_arrival.log"
@@ -162,7 +166,29 @@ def _cell_group(source, name: str):
     raise PathError(f"library {source.path} has no cell group {name}")
 
 
-def _stage_cell(source, index: int, stage, group) -> str:
+def _checked_tables(label: str, arc, tables) -> dict:
+    if not isinstance(tables, dict) or set(tables) != set(arc.tables):
+        shown = sorted(tables) if isinstance(tables, dict) else repr(tables)
+        raise PathError(f"{label}: tables {shown} given for {arc.key} are not its "
+                        f"{', '.join(sorted(arc.tables))}")
+    for name, table in tables.items():
+        own = arc.tables[name]
+        if not isinstance(table, Table):
+            raise PathError(f"{label}: {arc.key} {name} given is no table of slew and load")
+        if (table.index_1, table.index_2) != (own.index_1, own.index_2):
+            raise PathError(f"{label}: {arc.key} {name} given is on another grid than the "
+                            f"library's")
+    return tables
+
+
+def _replace_tables(timing, tables: dict) -> None:
+    for child in timing.groups:
+        if child.group_name in tables:
+            child["values"] = [EscapedString(", ".join(liberty_number(value) for value in row))
+                               for row in tables[child.group_name].values]
+
+
+def _stage_cell(source, index: int, stage, group, tables=None) -> str:
     label = _label(index, stage)
     try:
         related, output, when = group
@@ -189,6 +215,8 @@ def _stage_cell(source, index: int, stage, group) -> str:
         count = "no" if not matches else f"{len(matches)}"
         raise PathError(f"{label}: {stage.cell} has {count} timing groups {related}->{output} "
                         f"{_when_text(when)} (held: {held})")
+    if tables is not None:
+        tables = _checked_tables(label, matches[0], tables)
 
     # Cell copy with that group alone
     duplicate = copy.deepcopy(_cell_group(source, stage.cell))
@@ -205,6 +233,8 @@ def _stage_cell(source, index: int, stage, group) -> str:
                         and kit.unquote(child.get_attributes("related_pin")[0]) == related
                         and _same_when(child_when, when)):
                     continue
+                if tables is not None:
+                    _replace_tables(child, tables)
                 kept += 1
             children.append(child)
         pin.groups = children
@@ -213,24 +243,31 @@ def _stage_cell(source, index: int, stage, group) -> str:
     return "\n".join(f"  {line}" for line in str(duplicate).splitlines())
 
 
-def path_library(library, stages, groups, out) -> Path:
+def path_library(library, stages, groups, out, tables=None) -> Path:
     """Copy of the library with a cell of its own for each stage, holding its one timing group.
 
     Stage k becomes cell <cell>_stage<k>, which keeps only the timing group of
     groups[k], given as (related pin, output pin, when text or None for the
-    default group). The original cells stay as they are for the fanout cells,
-    and the library takes the name of the written file.
+    default group). tables[k], where given and not None, maps each delay and
+    transition table name of that group to a Table on the group's own grid,
+    whose values replace the written ones. The original cells stay as they
+    are for the fanout cells, and the library takes the name of the written
+    file.
     """
     source = _library(library)
     stages = check_stages(stages)
     groups = _per_stage(groups, stages, "timing groups")
+    tables = [None] * len(stages) if tables is None else _per_stage(tables, stages,
+                                                                    "table sets")
     out = Path(out)
     name = _checked_name(out.stem, "library copy file name")
     if out.resolve() == Path(source.path).resolve():
         raise PathError(f"library copy {out} would overwrite its source")
 
-    copies = [_stage_cell(source, index, stage, group)
-              for index, (stage, group) in enumerate(zip(stages, groups))]
+    copies = [_stage_cell(source, index, stage, group, replaced)
+              for index, (stage, group, replaced) in enumerate(zip(stages, groups, tables))]
+    swapped = [copy_name(stage.cell, index)
+               for index, (stage, item) in enumerate(zip(stages, tables)) if item is not None]
 
     # Renamed header and cells before the closing brace
     text = Path(source.path).read_text()
@@ -245,8 +282,10 @@ def path_library(library, stages, groups, out) -> Path:
     if not body.endswith("}"):
         raise PathError(f"library {source.path} does not end with the closing brace of its "
                         f"library group")
+    note = (f" * Given tables replace the written ones in {', '.join(swapped)}.\n"
+            if swapped else "")
     banner = (f"/*\n * {name}\n * Path copy of {Path(source.path).name} with one cell for "
-              f"each of the {len(stages)} path stages.\n */\n\n")
+              f"each of the {len(stages)} path stages.\n{note} */\n\n")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(banner + body[:-1].rstrip() + "\n" + "\n".join(copies) + "\n}\n")
     return out
