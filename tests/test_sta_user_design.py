@@ -212,8 +212,10 @@ def sample_run(folder: Path, key: str, *words) -> tuple:
     assert not missing, (f"{', '.join(missing)} missing from {BUILT.relative_to(ROOT)}; "
                          "build the sample first (make check)")
 
-    # Transistor netlists are found under build/netlists of the working folder
+    # Transistor netlists are found under build/netlists of the working folder, and
+    # the shortest paths read the stored records beside the libraries
     build = build_of(folder, BUILT)
+    (build / "data").symlink_to(BUILT.parent / "data")
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
         status = cli.main(sta(build, *words))
@@ -239,22 +241,11 @@ def test_user_design_timed_on_the_sample_build(adder_run):
         assert summary["sta"][run]["longest_path"].endswith(" -> sum[1]")
 
 
-class PathMiss(AssertionError):
-    pass
-
-
-# Only a path miss is the listed one; a run that cannot start still fails.
-@pytest.mark.xfail(strict=True, raises=PathMiss,
-                   reason="listed miss: the path-based arrival of a longest path through the "
-                          "output port carry_mid leaves out that port's 10 fF load and falls "
-                          "11% to 12% short of ngspice, bound 10% (signoff/pending row "
-                          "hence-aged:paths:port-load)")
 def test_user_design_paths_pass_on_the_sample_build(adder_run):
     status, summary = adder_run
     missed = [f"{check['library']} {check['path']}" for check in summary["checks"]
               if not check["passed"]]
-    if missed or not summary["passed"] or status != 0:
-        raise PathMiss(f"missed {', '.join(missed) or 'none'}, status {status}")
+    assert not missed and summary["passed"] and status == 0, f"missed {', '.join(missed)}"
 
 
 def test_structural_design_timed_on_the_sample_build(tmp_path):
