@@ -7,7 +7,7 @@ The runs that made it are given below.
 | Item                                            | Value                                                                                                                  |
 |-------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|
 | Report                                          | `hence-aged size-report --build build/sizing --out reports`                                                            |
-| Commit                                          | `cba2f3eabe4b161ea455f1ef860d5f7f7f8f768c`                                                                             |
+| Commit                                          | `0b5f3efdd3b88592a5e8367a7a9371c5df059a46`                                                                             |
 | Report date                                     | 2026-12-20                                                                                                             |
 | typ_1p20V_25C sg13g2_a221oi_1 under 10y_skewed  | `hence-aged size --cell sg13g2_a221oi_1 --corner typ_1p20V_25C --profile profiles/10y_skewed.toml --out build/sizing`  |
 | typ_1p20V_25C sg13g2_nor3_1 under 10y_skewed    | `hence-aged size --cell sg13g2_nor3_1 --corner typ_1p20V_25C --profile profiles/10y_skewed.toml --out build/sizing`    |
@@ -24,7 +24,9 @@ The runs that made it are given below.
 
 ## 1 Sized cell
 
-The sized cell is a copy of the kit subcircuit in which every PMOS width, drain and source area and drain and source perimeter is multiplied by one factor. The copy is then aged like the aged libraries' netlists, with a series gate source on each stressed PMOS carrying its threshold shift. The shifts come from one run of the stress stage on the fresh cell, since the duty cycles do not depend on width.
+The sized cell is a copy of the kit subcircuit in which every PMOS width and drain and source area is multiplied by one factor. The copy is then aged like the aged libraries' netlists, with a series gate source on each stressed PMOS carrying its threshold shift. The shifts come from one run of the stress stage on the fresh cell, since the duty cycles do not depend on width.
+
+The drain and source perimeters follow the junction rule of the kit's netlists and MOS subcircuits at the wider finger. Each diffusion region is one finger wide, 0.34 um long at the ends of the finger row and 0.38 um long between two fingers, and its perimeter is twice its width plus twice its length. A perimeter therefore grows by twice the added finger width for each of its regions and is not multiplied by the factor. A PMOS whose kit figures do not follow the rule is refused.
 
 The factor is found by bisection between 1 and 3, to 0.005, where the cell's worst aged rise delay equals its worst fresh rise delay at factor 1. The worst is taken over every rise arc and every side state that sensitises it. The factor is solved at the centre of the kit's grid, the fourth slew and the fourth load of seven, and, as information, at the grid's four corners. A point whose bracket holds no crossing is given both end values and no factor.
 
@@ -34,18 +36,18 @@ The factor solved at each point is given below for each run. The centre factor i
 
 | Corner        | Profile     | Cell            | Centre | Least slew, least load                 | Least slew, greatest load | Greatest slew, least load              | Greatest slew, greatest load | Centre steps |
 |---------------|-------------|-----------------|--------|----------------------------------------|---------------------------|----------------------------------------|------------------------------|-------------:|
-| typ_1p20V_25C | 10y_skewed  | sg13g2_a221oi_1 | 1.285  | 1.457                                  | 1.215                     | none, slower at 3 (599.0 and 417.5 ps) | 1.254                        |            8 |
-| typ_1p20V_25C | 10y_skewed  | sg13g2_nor3_1   | 1.223  | 1.512                                  | 1.152                     | none, slower at 3 (460.4 and 311.7 ps) | 1.176                        |            8 |
-| typ_1p20V_25C | 10y_skewed  | sg13g2_mux2_1   | 1.543  | none, slower at 3 (121.0 and 162.3 ps) | 1.223                     | none, slower at 3 (538.8 and 585.7 ps) | 1.316                        |            8 |
-| typ_1p20V_25C | 10y_skewed  | sg13g2_xnor2_1  | 1.262  | none, slower at 3 (77.0 and 115.3 ps)  | 1.207                     | none, slower at 3 (449.1 and 503.4 ps) | 1.270                        |            8 |
-| typ_1p20V_25C | 10y_skewed  | sg13g2_nand4_1  | 1.301  | 1.480                                  | 1.207                     | 2.965                                  | 1.371                        |            8 |
-| typ_1p20V_25C | 10y_skewed  | sg13g2_buf_8    | 1.285  | none, slower at 3 (46.9 and 70.7 ps)   | 1.207                     | none, faster at 1 (268.5 and 478.5 ps) | 1.137                        |            8 |
-| typ_1p20V_25C | 10y_uniform | sg13g2_a221oi_1 | 1.285  | 1.457                                  | 1.215                     | none, slower at 3 (599.0 and 417.5 ps) | 1.254                        |            8 |
-| typ_1p20V_25C | 10y_uniform | sg13g2_nor3_1   | 1.254  | 1.582                                  | 1.199                     | none, slower at 3 (449.3 and 288.8 ps) | 1.230                        |            8 |
-| typ_1p20V_25C | 10y_uniform | sg13g2_mux2_1   | 1.543  | none, slower at 3 (121.0 and 162.3 ps) | 1.223                     | none, slower at 3 (538.8 and 585.7 ps) | 1.316                        |            8 |
-| typ_1p20V_25C | 10y_uniform | sg13g2_xnor2_1  | 1.262  | none, slower at 3 (77.0 and 115.3 ps)  | 1.207                     | none, slower at 3 (449.1 and 503.4 ps) | 1.270                        |            8 |
-| typ_1p20V_25C | 10y_uniform | sg13g2_nand4_1  | 1.301  | 1.480                                  | 1.207                     | 2.965                                  | 1.371                        |            8 |
-| typ_1p20V_25C | 10y_uniform | sg13g2_buf_8    | 1.285  | none, slower at 3 (46.9 and 70.7 ps)   | 1.207                     | none, faster at 1 (268.5 and 478.5 ps) | 1.137                        |            8 |
+| typ_1p20V_25C | 10y_skewed  | sg13g2_a221oi_1 | 1.285  | 1.449                                  | 1.215                     | none, slower at 3 (599.0 and 414.2 ps) | 1.254                        |            8 |
+| typ_1p20V_25C | 10y_skewed  | sg13g2_nor3_1   | 1.223  | 1.496                                  | 1.152                     | none, slower at 3 (460.4 and 309.1 ps) | 1.176                        |            8 |
+| typ_1p20V_25C | 10y_skewed  | sg13g2_mux2_1   | 1.535  | none, slower at 3 (121.0 and 161.3 ps) | 1.223                     | none, slower at 3 (538.8 and 583.1 ps) | 1.316                        |            8 |
+| typ_1p20V_25C | 10y_skewed  | sg13g2_xnor2_1  | 1.262  | none, slower at 3 (77.0 and 114.6 ps)  | 1.207                     | none, slower at 3 (449.1 and 501.1 ps) | 1.270                        |            8 |
+| typ_1p20V_25C | 10y_skewed  | sg13g2_nand4_1  | 1.301  | 1.473                                  | 1.199                     | 2.926                                  | 1.371                        |            8 |
+| typ_1p20V_25C | 10y_skewed  | sg13g2_buf_8    | 1.285  | none, slower at 3 (46.9 and 70.6 ps)   | 1.207                     | none, faster at 1 (268.5 and 477.9 ps) | 1.137                        |            8 |
+| typ_1p20V_25C | 10y_uniform | sg13g2_a221oi_1 | 1.285  | 1.449                                  | 1.215                     | none, slower at 3 (599.0 and 414.2 ps) | 1.254                        |            8 |
+| typ_1p20V_25C | 10y_uniform | sg13g2_nor3_1   | 1.254  | 1.559                                  | 1.199                     | none, slower at 3 (449.3 and 286.2 ps) | 1.230                        |            8 |
+| typ_1p20V_25C | 10y_uniform | sg13g2_mux2_1   | 1.535  | none, slower at 3 (121.0 and 161.3 ps) | 1.223                     | none, slower at 3 (538.8 and 583.1 ps) | 1.316                        |            8 |
+| typ_1p20V_25C | 10y_uniform | sg13g2_xnor2_1  | 1.262  | none, slower at 3 (77.0 and 114.6 ps)  | 1.207                     | none, slower at 3 (449.1 and 501.1 ps) | 1.270                        |            8 |
+| typ_1p20V_25C | 10y_uniform | sg13g2_nand4_1  | 1.301  | 1.473                                  | 1.199                     | 2.926                                  | 1.371                        |            8 |
+| typ_1p20V_25C | 10y_uniform | sg13g2_buf_8    | 1.285  | none, slower at 3 (46.9 and 70.6 ps)   | 1.207                     | none, faster at 1 (268.5 and 477.9 ps) | 1.137                        |            8 |
 
 ## 3 Rise delays
 
@@ -53,66 +55,66 @@ The worst rise delay at each point is given below fresh, aged at factor 1 and si
 
 | Profile     | Cell            | Point                        | Slew, ns | Load, fF | Fresh, ps | Aged, ps | Sized, ps | Sized over fresh |
 |-------------|-----------------|------------------------------|---------:|---------:|----------:|---------:|----------:|-----------------:|
-| 10y_skewed  | sg13g2_a221oi_1 | centre                       |   0.3294 |     64.8 |     777.3 |    941.8 |     776.9 |           0.9996 |
-| 10y_skewed  | sg13g2_a221oi_1 | least slew, least load       |   0.0186 |        1 |     123.3 |    148.3 |     130.6 |           1.0592 |
-| 10y_skewed  | sg13g2_a221oi_1 | least slew, greatest load    |   0.0186 |      300 |    2735.6 |   3299.0 |    2594.6 |           0.9485 |
-| 10y_skewed  | sg13g2_a221oi_1 | greatest slew, least load    |   2.5074 |        1 |     390.7 |    599.0 |     544.9 |           1.3946 |
+| 10y_skewed  | sg13g2_a221oi_1 | centre                       |   0.3294 |     64.8 |     777.3 |    941.8 |     776.6 |           0.9991 |
+| 10y_skewed  | sg13g2_a221oi_1 | least slew, least load       |   0.0186 |        1 |     123.3 |    148.3 |     130.3 |           1.0571 |
+| 10y_skewed  | sg13g2_a221oi_1 | least slew, greatest load    |   0.0186 |      300 |    2735.6 |   3299.0 |    2594.3 |           0.9484 |
+| 10y_skewed  | sg13g2_a221oi_1 | greatest slew, least load    |   2.5074 |        1 |     390.7 |    599.0 |     544.1 |           1.3926 |
 | 10y_skewed  | sg13g2_a221oi_1 | greatest slew, greatest load |   2.5074 |      300 |    3530.5 |   4179.9 |    3472.8 |           0.9837 |
-| 10y_skewed  | sg13g2_nor3_1   | centre                       |   0.3294 |     64.8 |     727.2 |    847.8 |     726.1 |           0.9984 |
-| 10y_skewed  | sg13g2_nor3_1   | least slew, least load       |   0.0186 |        1 |      80.5 |     93.6 |      86.5 |           1.0750 |
-| 10y_skewed  | sg13g2_nor3_1   | least slew, greatest load    |   0.0186 |      300 |    2691.1 |   3090.8 |    2547.7 |           0.9467 |
-| 10y_skewed  | sg13g2_nor3_1   | greatest slew, least load    |   2.5074 |        1 |     283.7 |    460.4 |     424.5 |           1.4964 |
-| 10y_skewed  | sg13g2_nor3_1   | greatest slew, greatest load |   2.5074 |      300 |    3499.8 |   3949.0 |    3402.7 |           0.9722 |
-| 10y_skewed  | sg13g2_mux2_1   | centre                       |   0.3294 |     64.8 |     380.1 |    451.0 |     379.8 |           0.9993 |
-| 10y_skewed  | sg13g2_mux2_1   | least slew, least load       |   0.0186 |        1 |     111.1 |    121.0 |     128.4 |           1.1553 |
-| 10y_skewed  | sg13g2_mux2_1   | least slew, greatest load    |   0.0186 |      300 |     944.0 |   1114.8 |     784.6 |           0.8311 |
-| 10y_skewed  | sg13g2_mux2_1   | greatest slew, least load    |   2.5074 |        1 |     381.0 |    538.8 |     479.4 |           1.2581 |
-| 10y_skewed  | sg13g2_mux2_1   | greatest slew, greatest load |   2.5074 |      300 |    1263.4 |   1535.6 |    1138.4 |           0.9011 |
-| 10y_skewed  | sg13g2_xnor2_1  | centre                       |   0.3294 |     64.8 |     532.2 |    630.3 |     533.3 |           1.0021 |
-| 10y_skewed  | sg13g2_xnor2_1  | least slew, least load       |   0.0186 |        1 |      72.6 |     77.0 |      81.4 |           1.1199 |
-| 10y_skewed  | sg13g2_xnor2_1  | least slew, greatest load    |   0.0186 |      300 |    1774.5 |   2121.7 |    1695.6 |           0.9556 |
-| 10y_skewed  | sg13g2_xnor2_1  | greatest slew, least load    |   2.5074 |        1 |     346.7 |    449.1 |     400.8 |           1.1561 |
-| 10y_skewed  | sg13g2_xnor2_1  | greatest slew, greatest load |   2.5074 |      300 |    2695.9 |   3133.4 |    2704.9 |           1.0033 |
-| 10y_skewed  | sg13g2_nand4_1  | centre                       |   0.3294 |     64.8 |     351.8 |    406.4 |     352.1 |           1.0008 |
-| 10y_skewed  | sg13g2_nand4_1  | least slew, least load       |   0.0186 |        1 |      34.8 |     41.4 |      36.7 |           1.0543 |
-| 10y_skewed  | sg13g2_nand4_1  | least slew, greatest load    |   0.0186 |      300 |     865.4 |   1034.0 |     803.1 |           0.9281 |
-| 10y_skewed  | sg13g2_nand4_1  | greatest slew, least load    |   2.5074 |        1 |     260.9 |    465.4 |     406.1 |           1.5566 |
-| 10y_skewed  | sg13g2_nand4_1  | greatest slew, greatest load |   2.5074 |      300 |    1947.2 |   2228.2 |    1989.1 |           1.0215 |
-| 10y_skewed  | sg13g2_buf_8    | centre                       |   0.3294 |    518.4 |     328.5 |    365.0 |     328.7 |           1.0007 |
-| 10y_skewed  | sg13g2_buf_8    | least slew, least load       |   0.0186 |        1 |      44.3 |     46.9 |      50.1 |           1.1304 |
+| 10y_skewed  | sg13g2_nor3_1   | centre                       |   0.3294 |     64.8 |     727.2 |    847.8 |     725.9 |           0.9981 |
+| 10y_skewed  | sg13g2_nor3_1   | least slew, least load       |   0.0186 |        1 |      80.5 |     93.6 |      86.4 |           1.0732 |
+| 10y_skewed  | sg13g2_nor3_1   | least slew, greatest load    |   0.0186 |      300 |    2691.1 |   3090.8 |    2547.6 |           0.9467 |
+| 10y_skewed  | sg13g2_nor3_1   | greatest slew, least load    |   2.5074 |        1 |     283.7 |    460.4 |     424.0 |           1.4948 |
+| 10y_skewed  | sg13g2_nor3_1   | greatest slew, greatest load |   2.5074 |      300 |    3499.8 |   3949.0 |    3402.6 |           0.9722 |
+| 10y_skewed  | sg13g2_mux2_1   | centre                       |   0.3294 |     64.8 |     380.1 |    451.0 |     380.0 |           0.9998 |
+| 10y_skewed  | sg13g2_mux2_1   | least slew, least load       |   0.0186 |        1 |     111.1 |    121.0 |     127.9 |           1.1512 |
+| 10y_skewed  | sg13g2_mux2_1   | least slew, greatest load    |   0.0186 |      300 |     944.0 |   1114.8 |     787.2 |           0.8340 |
+| 10y_skewed  | sg13g2_mux2_1   | greatest slew, least load    |   2.5074 |        1 |     381.0 |    538.8 |     479.3 |           1.2579 |
+| 10y_skewed  | sg13g2_mux2_1   | greatest slew, greatest load |   2.5074 |      300 |    1263.4 |   1535.6 |    1141.5 |           0.9035 |
+| 10y_skewed  | sg13g2_xnor2_1  | centre                       |   0.3294 |     64.8 |     532.2 |    630.3 |     533.2 |           1.0019 |
+| 10y_skewed  | sg13g2_xnor2_1  | least slew, least load       |   0.0186 |        1 |      72.6 |     77.0 |      81.2 |           1.1182 |
+| 10y_skewed  | sg13g2_xnor2_1  | least slew, greatest load    |   0.0186 |      300 |    1774.5 |   2121.7 |    1695.5 |           0.9555 |
+| 10y_skewed  | sg13g2_xnor2_1  | greatest slew, least load    |   2.5074 |        1 |     346.7 |    449.1 |     400.4 |           1.1550 |
+| 10y_skewed  | sg13g2_xnor2_1  | greatest slew, greatest load |   2.5074 |      300 |    2695.9 |   3133.4 |    2704.8 |           1.0033 |
+| 10y_skewed  | sg13g2_nand4_1  | centre                       |   0.3294 |     64.8 |     351.8 |    406.4 |     352.0 |           1.0006 |
+| 10y_skewed  | sg13g2_nand4_1  | least slew, least load       |   0.0186 |        1 |      34.8 |     41.4 |      36.6 |           1.0523 |
+| 10y_skewed  | sg13g2_nand4_1  | least slew, greatest load    |   0.0186 |      300 |     865.4 |   1034.0 |     803.1 |           0.9280 |
+| 10y_skewed  | sg13g2_nand4_1  | greatest slew, least load    |   2.5074 |        1 |     260.9 |    465.4 |     405.7 |           1.5548 |
+| 10y_skewed  | sg13g2_nand4_1  | greatest slew, greatest load |   2.5074 |      300 |    1947.2 |   2228.2 |    1989.0 |           1.0215 |
+| 10y_skewed  | sg13g2_buf_8    | centre                       |   0.3294 |    518.4 |     328.5 |    365.0 |     328.7 |           1.0005 |
+| 10y_skewed  | sg13g2_buf_8    | least slew, least load       |   0.0186 |        1 |      44.3 |     46.9 |      50.1 |           1.1298 |
 | 10y_skewed  | sg13g2_buf_8    | least slew, greatest load    |   0.0186 |     2400 |     876.4 |   1040.7 |     829.0 |           0.9459 |
-| 10y_skewed  | sg13g2_buf_8    | greatest slew, least load    |   2.5074 |        1 |     332.0 |    268.5 |     309.7 |           0.9328 |
-| 10y_skewed  | sg13g2_buf_8    | greatest slew, greatest load |   2.5074 |     2400 |    1219.7 |   1312.9 |    1145.9 |           0.9395 |
-| 10y_uniform | sg13g2_a221oi_1 | centre                       |   0.3294 |     64.8 |     777.3 |    941.8 |     776.9 |           0.9996 |
-| 10y_uniform | sg13g2_a221oi_1 | least slew, least load       |   0.0186 |        1 |     123.3 |    148.3 |     130.6 |           1.0592 |
-| 10y_uniform | sg13g2_a221oi_1 | least slew, greatest load    |   0.0186 |      300 |    2735.6 |   3299.0 |    2594.6 |           0.9485 |
-| 10y_uniform | sg13g2_a221oi_1 | greatest slew, least load    |   2.5074 |        1 |     390.7 |    599.0 |     544.9 |           1.3946 |
+| 10y_skewed  | sg13g2_buf_8    | greatest slew, least load    |   2.5074 |        1 |     332.0 |    268.5 |     309.6 |           0.9324 |
+| 10y_skewed  | sg13g2_buf_8    | greatest slew, greatest load |   2.5074 |     2400 |    1219.7 |   1312.9 |    1145.8 |           0.9394 |
+| 10y_uniform | sg13g2_a221oi_1 | centre                       |   0.3294 |     64.8 |     777.3 |    941.8 |     776.6 |           0.9991 |
+| 10y_uniform | sg13g2_a221oi_1 | least slew, least load       |   0.0186 |        1 |     123.3 |    148.3 |     130.3 |           1.0571 |
+| 10y_uniform | sg13g2_a221oi_1 | least slew, greatest load    |   0.0186 |      300 |    2735.6 |   3299.0 |    2594.3 |           0.9484 |
+| 10y_uniform | sg13g2_a221oi_1 | greatest slew, least load    |   2.5074 |        1 |     390.7 |    599.0 |     544.1 |           1.3926 |
 | 10y_uniform | sg13g2_a221oi_1 | greatest slew, greatest load |   2.5074 |      300 |    3530.5 |   4179.9 |    3472.8 |           0.9837 |
-| 10y_uniform | sg13g2_nor3_1   | centre                       |   0.3294 |     64.8 |     727.2 |    869.2 |     728.8 |           1.0022 |
-| 10y_uniform | sg13g2_nor3_1   | least slew, least load       |   0.0186 |        1 |      80.5 |     95.2 |      87.1 |           1.0817 |
-| 10y_uniform | sg13g2_nor3_1   | least slew, greatest load    |   0.0186 |      300 |    2691.1 |   3202.2 |    2575.8 |           0.9572 |
-| 10y_uniform | sg13g2_nor3_1   | greatest slew, least load    |   2.5074 |        1 |     283.7 |    449.3 |     400.7 |           1.4124 |
+| 10y_uniform | sg13g2_nor3_1   | centre                       |   0.3294 |     64.8 |     727.2 |    869.2 |     728.6 |           1.0019 |
+| 10y_uniform | sg13g2_nor3_1   | least slew, least load       |   0.0186 |        1 |      80.5 |     95.2 |      86.9 |           1.0797 |
+| 10y_uniform | sg13g2_nor3_1   | least slew, greatest load    |   0.0186 |      300 |    2691.1 |   3202.2 |    2575.7 |           0.9571 |
+| 10y_uniform | sg13g2_nor3_1   | greatest slew, least load    |   2.5074 |        1 |     283.7 |    449.3 |     400.2 |           1.4106 |
 | 10y_uniform | sg13g2_nor3_1   | greatest slew, greatest load |   2.5074 |      300 |    3499.8 |   4085.2 |    3455.3 |           0.9873 |
-| 10y_uniform | sg13g2_mux2_1   | centre                       |   0.3294 |     64.8 |     380.1 |    451.0 |     379.8 |           0.9993 |
-| 10y_uniform | sg13g2_mux2_1   | least slew, least load       |   0.0186 |        1 |     111.1 |    121.0 |     128.4 |           1.1553 |
-| 10y_uniform | sg13g2_mux2_1   | least slew, greatest load    |   0.0186 |      300 |     944.0 |   1114.8 |     784.6 |           0.8311 |
-| 10y_uniform | sg13g2_mux2_1   | greatest slew, least load    |   2.5074 |        1 |     381.0 |    538.8 |     479.4 |           1.2581 |
-| 10y_uniform | sg13g2_mux2_1   | greatest slew, greatest load |   2.5074 |      300 |    1263.4 |   1535.6 |    1138.4 |           0.9011 |
-| 10y_uniform | sg13g2_xnor2_1  | centre                       |   0.3294 |     64.8 |     532.2 |    630.3 |     533.3 |           1.0021 |
-| 10y_uniform | sg13g2_xnor2_1  | least slew, least load       |   0.0186 |        1 |      72.6 |     77.0 |      81.4 |           1.1199 |
-| 10y_uniform | sg13g2_xnor2_1  | least slew, greatest load    |   0.0186 |      300 |    1774.5 |   2121.7 |    1695.6 |           0.9556 |
-| 10y_uniform | sg13g2_xnor2_1  | greatest slew, least load    |   2.5074 |        1 |     346.7 |    449.1 |     400.8 |           1.1561 |
-| 10y_uniform | sg13g2_xnor2_1  | greatest slew, greatest load |   2.5074 |      300 |    2695.9 |   3133.4 |    2704.9 |           1.0033 |
-| 10y_uniform | sg13g2_nand4_1  | centre                       |   0.3294 |     64.8 |     351.8 |    406.4 |     352.1 |           1.0008 |
-| 10y_uniform | sg13g2_nand4_1  | least slew, least load       |   0.0186 |        1 |      34.8 |     41.4 |      36.7 |           1.0543 |
-| 10y_uniform | sg13g2_nand4_1  | least slew, greatest load    |   0.0186 |      300 |     865.4 |   1034.0 |     803.1 |           0.9281 |
-| 10y_uniform | sg13g2_nand4_1  | greatest slew, least load    |   2.5074 |        1 |     260.9 |    465.4 |     406.1 |           1.5566 |
-| 10y_uniform | sg13g2_nand4_1  | greatest slew, greatest load |   2.5074 |      300 |    1947.2 |   2228.2 |    1989.1 |           1.0215 |
-| 10y_uniform | sg13g2_buf_8    | centre                       |   0.3294 |    518.4 |     328.5 |    365.0 |     328.7 |           1.0007 |
-| 10y_uniform | sg13g2_buf_8    | least slew, least load       |   0.0186 |        1 |      44.3 |     46.9 |      50.1 |           1.1304 |
+| 10y_uniform | sg13g2_mux2_1   | centre                       |   0.3294 |     64.8 |     380.1 |    451.0 |     380.0 |           0.9998 |
+| 10y_uniform | sg13g2_mux2_1   | least slew, least load       |   0.0186 |        1 |     111.1 |    121.0 |     127.9 |           1.1512 |
+| 10y_uniform | sg13g2_mux2_1   | least slew, greatest load    |   0.0186 |      300 |     944.0 |   1114.8 |     787.2 |           0.8340 |
+| 10y_uniform | sg13g2_mux2_1   | greatest slew, least load    |   2.5074 |        1 |     381.0 |    538.8 |     479.3 |           1.2579 |
+| 10y_uniform | sg13g2_mux2_1   | greatest slew, greatest load |   2.5074 |      300 |    1263.4 |   1535.6 |    1141.5 |           0.9035 |
+| 10y_uniform | sg13g2_xnor2_1  | centre                       |   0.3294 |     64.8 |     532.2 |    630.3 |     533.2 |           1.0019 |
+| 10y_uniform | sg13g2_xnor2_1  | least slew, least load       |   0.0186 |        1 |      72.6 |     77.0 |      81.2 |           1.1182 |
+| 10y_uniform | sg13g2_xnor2_1  | least slew, greatest load    |   0.0186 |      300 |    1774.5 |   2121.7 |    1695.5 |           0.9555 |
+| 10y_uniform | sg13g2_xnor2_1  | greatest slew, least load    |   2.5074 |        1 |     346.7 |    449.1 |     400.4 |           1.1550 |
+| 10y_uniform | sg13g2_xnor2_1  | greatest slew, greatest load |   2.5074 |      300 |    2695.9 |   3133.4 |    2704.8 |           1.0033 |
+| 10y_uniform | sg13g2_nand4_1  | centre                       |   0.3294 |     64.8 |     351.8 |    406.4 |     352.0 |           1.0006 |
+| 10y_uniform | sg13g2_nand4_1  | least slew, least load       |   0.0186 |        1 |      34.8 |     41.4 |      36.6 |           1.0523 |
+| 10y_uniform | sg13g2_nand4_1  | least slew, greatest load    |   0.0186 |      300 |     865.4 |   1034.0 |     803.1 |           0.9280 |
+| 10y_uniform | sg13g2_nand4_1  | greatest slew, least load    |   2.5074 |        1 |     260.9 |    465.4 |     405.7 |           1.5548 |
+| 10y_uniform | sg13g2_nand4_1  | greatest slew, greatest load |   2.5074 |      300 |    1947.2 |   2228.2 |    1989.0 |           1.0215 |
+| 10y_uniform | sg13g2_buf_8    | centre                       |   0.3294 |    518.4 |     328.5 |    365.0 |     328.7 |           1.0005 |
+| 10y_uniform | sg13g2_buf_8    | least slew, least load       |   0.0186 |        1 |      44.3 |     46.9 |      50.1 |           1.1298 |
 | 10y_uniform | sg13g2_buf_8    | least slew, greatest load    |   0.0186 |     2400 |     876.4 |   1040.7 |     829.0 |           0.9459 |
-| 10y_uniform | sg13g2_buf_8    | greatest slew, least load    |   2.5074 |        1 |     332.0 |    268.5 |     309.7 |           0.9328 |
-| 10y_uniform | sg13g2_buf_8    | greatest slew, greatest load |   2.5074 |     2400 |    1219.7 |   1312.9 |    1145.9 |           0.9395 |
+| 10y_uniform | sg13g2_buf_8    | greatest slew, least load    |   2.5074 |        1 |     332.0 |    268.5 |     309.6 |           0.9324 |
+| 10y_uniform | sg13g2_buf_8    | greatest slew, greatest load |   2.5074 |     2400 |    1219.7 |   1312.9 |    1145.8 |           0.9394 |
 
 ## 4 Cost of the sized cell
 
@@ -120,37 +122,37 @@ The sized aged cell against the fresh cell is given below as ratios. Leakage is 
 
 | Profile     | Cell            | Factor | Mean leakage | Leakage by state | Internal energy                   | Input capacitance | Fall delay       | Area, um2          | Area ratio |
 |-------------|-----------------|-------:|-------------:|------------------|-----------------------------------|-------------------|------------------|--------------------|-----------:|
-| 10y_skewed  | sg13g2_a221oi_1 |  1.285 |       0.8095 | 0.4705 to 1.0279 | 0.8169 to 1.1681, 1 without ratio | 1.1337 to 1.1442  | 1.0037 to 1.0191 | 14.5152 to 18.1440 |     1.2500 |
-| 10y_skewed  | sg13g2_nor3_1   |  1.223 |       0.8000 | 0.4597 to 1.0135 | 1.0847 to 1.1345, 2 without ratio | 1.0999 to 1.1141  | 1.0031 to 1.0078 | 9.0720 to 10.8864  |     1.2000 |
-| 10y_skewed  | sg13g2_mux2_1   |  1.543 |       0.7667 | 0.6349 to 0.8886 | 1.2169 to 1.3009                  | 1.2708 to 1.2753  | 1.0490 to 1.0515 | 18.1440 to 25.4016 |     1.4000 |
-| 10y_skewed  | sg13g2_xnor2_1  |  1.262 |       0.6841 | 0.5956 to 1.0125 | 1.0992 to 1.1480                  | 1.1243 to 1.1252  | 1.0625 to 1.0706 | 14.5152 to 18.1440 |     1.2500 |
-| 10y_skewed  | sg13g2_nand4_1  |  1.301 |       0.8931 | 0.4432 to 1.0410 | 1.1116 to 1.4072                  | 1.1517 to 1.1565  | 1.0152 to 1.0156 | 10.8864 to 14.5152 |     1.3333 |
-| 10y_skewed  | sg13g2_buf_8    |  1.285 |       0.6367 | 0.5365 to 0.7728 | 1.1055 to 1.1221                  | 1.1461 to 1.1461  | 1.0831 to 1.0831 | 23.5872 to 29.0304 |     1.2308 |
-| 10y_uniform | sg13g2_a221oi_1 |  1.285 |       0.8095 | 0.4705 to 1.0279 | 0.8169 to 1.1681, 1 without ratio | 1.1337 to 1.1442  | 1.0037 to 1.0191 | 14.5152 to 18.1440 |     1.2500 |
-| 10y_uniform | sg13g2_nor3_1   |  1.254 |       0.7888 | 0.4766 to 1.0115 | 0.9455 to 1.1458, 2 without ratio | 1.1154 to 1.1267  | 1.0033 to 1.0083 | 9.0720 to 10.8864  |     1.2000 |
-| 10y_uniform | sg13g2_mux2_1   |  1.543 |       0.7667 | 0.6349 to 0.8886 | 1.2169 to 1.3009                  | 1.2708 to 1.2753  | 1.0490 to 1.0515 | 18.1440 to 25.4016 |     1.4000 |
-| 10y_uniform | sg13g2_xnor2_1  |  1.262 |       0.6841 | 0.5956 to 1.0125 | 1.0992 to 1.1480                  | 1.1243 to 1.1252  | 1.0625 to 1.0706 | 14.5152 to 18.1440 |     1.2500 |
-| 10y_uniform | sg13g2_nand4_1  |  1.301 |       0.8931 | 0.4432 to 1.0410 | 1.1116 to 1.4072                  | 1.1517 to 1.1565  | 1.0152 to 1.0156 | 10.8864 to 14.5152 |     1.3333 |
-| 10y_uniform | sg13g2_buf_8    |  1.285 |       0.6367 | 0.5365 to 0.7728 | 1.1055 to 1.1221                  | 1.1461 to 1.1461  | 1.0831 to 1.0831 | 23.5872 to 29.0304 |     1.2308 |
+| 10y_skewed  | sg13g2_a221oi_1 |  1.285 |       0.8095 | 0.4705 to 1.0279 | 0.7114 to 1.1681, 1 without ratio | 1.1337 to 1.1442  | 1.0037 to 1.0188 | 14.5152 to 18.1440 |     1.2500 |
+| 10y_skewed  | sg13g2_nor3_1   |  1.223 |       0.8000 | 0.4597 to 1.0135 | 1.0180 to 1.1345, 2 without ratio | 1.0997 to 1.1141  | 1.0031 to 1.0077 | 9.0720 to 10.8864  |     1.2000 |
+| 10y_skewed  | sg13g2_mux2_1   |  1.535 |       0.7649 | 0.6334 to 0.8860 | 1.2120 to 1.2905                  | 1.2667 to 1.2710  | 1.0475 to 1.0507 | 18.1440 to 25.4016 |     1.4000 |
+| 10y_skewed  | sg13g2_xnor2_1  |  1.262 |       0.6841 | 0.5956 to 1.0125 | 1.0964 to 1.1468                  | 1.1242 to 1.1252  | 1.0621 to 1.0701 | 14.5152 to 18.1440 |     1.2500 |
+| 10y_skewed  | sg13g2_nand4_1  |  1.301 |       0.8931 | 0.4432 to 1.0410 | 1.1116 to 1.3449                  | 1.1517 to 1.1566  | 1.0149 to 1.0153 | 10.8864 to 14.5152 |     1.3333 |
+| 10y_skewed  | sg13g2_buf_8    |  1.285 |       0.6367 | 0.5365 to 0.7728 | 1.1045 to 1.1215                  | 1.1461 to 1.1461  | 1.0830 to 1.0830 | 23.5872 to 29.0304 |     1.2308 |
+| 10y_uniform | sg13g2_a221oi_1 |  1.285 |       0.8095 | 0.4705 to 1.0279 | 0.7114 to 1.1681, 1 without ratio | 1.1337 to 1.1442  | 1.0037 to 1.0188 | 14.5152 to 18.1440 |     1.2500 |
+| 10y_uniform | sg13g2_nor3_1   |  1.254 |       0.7888 | 0.4766 to 1.0115 | 0.8575 to 1.1458, 2 without ratio | 1.1154 to 1.1267  | 1.0033 to 1.0082 | 9.0720 to 10.8864  |     1.2000 |
+| 10y_uniform | sg13g2_mux2_1   |  1.535 |       0.7649 | 0.6334 to 0.8860 | 1.2120 to 1.2905                  | 1.2667 to 1.2710  | 1.0475 to 1.0507 | 18.1440 to 25.4016 |     1.4000 |
+| 10y_uniform | sg13g2_xnor2_1  |  1.262 |       0.6841 | 0.5956 to 1.0125 | 1.0964 to 1.1468                  | 1.1242 to 1.1252  | 1.0621 to 1.0701 | 14.5152 to 18.1440 |     1.2500 |
+| 10y_uniform | sg13g2_nand4_1  |  1.301 |       0.8931 | 0.4432 to 1.0410 | 1.1116 to 1.3449                  | 1.1517 to 1.1566  | 1.0149 to 1.0153 | 10.8864 to 14.5152 |     1.3333 |
+| 10y_uniform | sg13g2_buf_8    |  1.285 |       0.6367 | 0.5365 to 0.7728 | 1.1045 to 1.1215                  | 1.1461 to 1.1461  | 1.0830 to 1.0830 | 23.5872 to 29.0304 |     1.2308 |
 
 ## 5 Check by alter
 
-The centre factor is simulated a second way. The fresh kit netlist is run with each PMOS's width and junction figures set by alter to the factor times their values and its shift set as the model's delvto. Its worst rise delay must meet the fresh rise delay within 5% or 2 ps, and every instance value that the run prints must be the one set. The sized netlist's own delay stands beside it.
+The centre factor is simulated a second way. The fresh kit netlist is run with each PMOS's width and junction areas set by alter to the factor times their values, its perimeters to the kit's rule at the wider finger with the region count taken from its own area and perimeter, and its shift set as the model's delvto. Its worst rise delay must meet the fresh rise delay within 5% or 2 ps, and every instance value that the run prints must be the one set. The sized netlist's own delay stands beside it.
 
 | Profile     | Cell            | Factor | Fresh, ps | By alter, ps | Sized netlist, ps | Error, % | Limit, ps | Check | Values       |
 |-------------|-----------------|--------|----------:|-------------:|------------------:|---------:|----------:|-------|--------------|
-| 10y_skewed  | sg13g2_a221oi_1 | 1.285  |     777.3 |        778.8 |             776.9 |    +0.19 |      38.9 | met   | 0 mismatches |
-| 10y_skewed  | sg13g2_nor3_1   | 1.223  |     727.2 |        727.3 |             726.1 |    +0.01 |      36.4 | met   | 0 mismatches |
-| 10y_skewed  | sg13g2_mux2_1   | 1.543  |     380.1 |        380.9 |             379.8 |    +0.23 |      19.0 | met   | 0 mismatches |
-| 10y_skewed  | sg13g2_xnor2_1  | 1.262  |     532.2 |        534.3 |             533.3 |    +0.39 |      26.6 | met   | 0 mismatches |
-| 10y_skewed  | sg13g2_nand4_1  | 1.301  |     351.8 |        352.6 |             352.1 |    +0.23 |      17.6 | met   | 0 mismatches |
-| 10y_skewed  | sg13g2_buf_8    | 1.285  |     328.5 |        329.5 |             328.7 |    +0.32 |      16.4 | met   | 0 mismatches |
-| 10y_uniform | sg13g2_a221oi_1 | 1.285  |     777.3 |        778.8 |             776.9 |    +0.19 |      38.9 | met   | 0 mismatches |
-| 10y_uniform | sg13g2_nor3_1   | 1.254  |     727.2 |        730.3 |             728.8 |    +0.42 |      36.4 | met   | 0 mismatches |
-| 10y_uniform | sg13g2_mux2_1   | 1.543  |     380.1 |        380.9 |             379.8 |    +0.23 |      19.0 | met   | 0 mismatches |
-| 10y_uniform | sg13g2_xnor2_1  | 1.262  |     532.2 |        534.3 |             533.3 |    +0.39 |      26.6 | met   | 0 mismatches |
-| 10y_uniform | sg13g2_nand4_1  | 1.301  |     351.8 |        352.6 |             352.1 |    +0.23 |      17.6 | met   | 0 mismatches |
-| 10y_uniform | sg13g2_buf_8    | 1.285  |     328.5 |        329.5 |             328.7 |    +0.32 |      16.4 | met   | 0 mismatches |
+| 10y_skewed  | sg13g2_a221oi_1 | 1.285  |     777.3 |        778.4 |             776.6 |    +0.15 |      38.9 | met   | 0 mismatches |
+| 10y_skewed  | sg13g2_nor3_1   | 1.223  |     727.2 |        727.1 |             725.9 |    -0.01 |      36.4 | met   | 0 mismatches |
+| 10y_skewed  | sg13g2_mux2_1   | 1.535  |     380.1 |        381.1 |             380.0 |    +0.27 |      19.0 | met   | 0 mismatches |
+| 10y_skewed  | sg13g2_xnor2_1  | 1.262  |     532.2 |        534.2 |             533.2 |    +0.37 |      26.6 | met   | 0 mismatches |
+| 10y_skewed  | sg13g2_nand4_1  | 1.301  |     351.8 |        352.5 |             352.0 |    +0.21 |      17.6 | met   | 0 mismatches |
+| 10y_skewed  | sg13g2_buf_8    | 1.285  |     328.5 |        329.5 |             328.7 |    +0.31 |      16.4 | met   | 0 mismatches |
+| 10y_uniform | sg13g2_a221oi_1 | 1.285  |     777.3 |        778.4 |             776.6 |    +0.15 |      38.9 | met   | 0 mismatches |
+| 10y_uniform | sg13g2_nor3_1   | 1.254  |     727.2 |        730.0 |             728.6 |    +0.39 |      36.4 | met   | 0 mismatches |
+| 10y_uniform | sg13g2_mux2_1   | 1.535  |     380.1 |        381.1 |             380.0 |    +0.27 |      19.0 | met   | 0 mismatches |
+| 10y_uniform | sg13g2_xnor2_1  | 1.262  |     532.2 |        534.2 |             533.2 |    +0.37 |      26.6 | met   | 0 mismatches |
+| 10y_uniform | sg13g2_nand4_1  | 1.301  |     351.8 |        352.5 |             352.0 |    +0.21 |      17.6 | met   | 0 mismatches |
+| 10y_uniform | sg13g2_buf_8    | 1.285  |     328.5 |        329.5 |             328.7 |    +0.31 |      16.4 | met   | 0 mismatches |
 
 ## 6 One factor over the grid
 
@@ -158,18 +160,18 @@ One factor does not compensate the whole grid. The least and greatest ratio of s
 
 | Profile     | Cell            | Factor | Least ratio | At                | Greatest ratio | At              |
 |-------------|-----------------|--------|------------:|-------------------|---------------:|-----------------|
-| 10y_skewed  | sg13g2_a221oi_1 | 1.285  |      0.9485 | 0.0186 ns, 300 fF |         1.3946 | 2.5074 ns, 1 fF |
-| 10y_skewed  | sg13g2_nor3_1   | 1.223  |      0.9467 | 0.0186 ns, 300 fF |         1.5126 | 1.263 ns, 1 fF  |
-| 10y_skewed  | sg13g2_mux2_1   | 1.543  |      0.8311 | 0.0186 ns, 300 fF |         1.2593 | 1.263 ns, 1 fF  |
-| 10y_skewed  | sg13g2_xnor2_1  | 1.262  |      0.9556 | 0.0186 ns, 300 fF |         1.1561 | 2.5074 ns, 1 fF |
-| 10y_skewed  | sg13g2_nand4_1  | 1.301  |      0.9281 | 0.0186 ns, 300 fF |         1.5566 | 2.5074 ns, 1 fF |
-| 10y_skewed  | sg13g2_buf_8    | 1.285  |      0.9328 | 2.5074 ns, 1 fF   |         1.1304 | 0.0186 ns, 1 fF |
-| 10y_uniform | sg13g2_a221oi_1 | 1.285  |      0.9485 | 0.0186 ns, 300 fF |         1.3946 | 2.5074 ns, 1 fF |
-| 10y_uniform | sg13g2_nor3_1   | 1.254  |      0.9572 | 0.0186 ns, 300 fF |         1.4486 | 1.263 ns, 1 fF  |
-| 10y_uniform | sg13g2_mux2_1   | 1.543  |      0.8311 | 0.0186 ns, 300 fF |         1.2593 | 1.263 ns, 1 fF  |
-| 10y_uniform | sg13g2_xnor2_1  | 1.262  |      0.9556 | 0.0186 ns, 300 fF |         1.1561 | 2.5074 ns, 1 fF |
-| 10y_uniform | sg13g2_nand4_1  | 1.301  |      0.9281 | 0.0186 ns, 300 fF |         1.5566 | 2.5074 ns, 1 fF |
-| 10y_uniform | sg13g2_buf_8    | 1.285  |      0.9328 | 2.5074 ns, 1 fF   |         1.1304 | 0.0186 ns, 1 fF |
+| 10y_skewed  | sg13g2_a221oi_1 | 1.285  |      0.9484 | 0.0186 ns, 300 fF |         1.3926 | 2.5074 ns, 1 fF |
+| 10y_skewed  | sg13g2_nor3_1   | 1.223  |      0.9467 | 0.0186 ns, 300 fF |         1.5106 | 1.263 ns, 1 fF  |
+| 10y_skewed  | sg13g2_mux2_1   | 1.535  |      0.8340 | 0.0186 ns, 300 fF |         1.2583 | 1.263 ns, 1 fF  |
+| 10y_skewed  | sg13g2_xnor2_1  | 1.262  |      0.9555 | 0.0186 ns, 300 fF |         1.1550 | 2.5074 ns, 1 fF |
+| 10y_skewed  | sg13g2_nand4_1  | 1.301  |      0.9280 | 0.0186 ns, 300 fF |         1.5548 | 2.5074 ns, 1 fF |
+| 10y_skewed  | sg13g2_buf_8    | 1.285  |      0.9324 | 2.5074 ns, 1 fF   |         1.1298 | 0.0186 ns, 1 fF |
+| 10y_uniform | sg13g2_a221oi_1 | 1.285  |      0.9484 | 0.0186 ns, 300 fF |         1.3926 | 2.5074 ns, 1 fF |
+| 10y_uniform | sg13g2_nor3_1   | 1.254  |      0.9571 | 0.0186 ns, 300 fF |         1.4464 | 1.263 ns, 1 fF  |
+| 10y_uniform | sg13g2_mux2_1   | 1.535  |      0.8340 | 0.0186 ns, 300 fF |         1.2583 | 1.263 ns, 1 fF  |
+| 10y_uniform | sg13g2_xnor2_1  | 1.262  |      0.9555 | 0.0186 ns, 300 fF |         1.1550 | 2.5074 ns, 1 fF |
+| 10y_uniform | sg13g2_nand4_1  | 1.301  |      0.9280 | 0.0186 ns, 300 fF |         1.5548 | 2.5074 ns, 1 fF |
+| 10y_uniform | sg13g2_buf_8    | 1.285  |      0.9324 | 2.5074 ns, 1 fF   |         1.1298 | 0.0186 ns, 1 fF |
 
 ## 7 Field sizing in the literature
 
@@ -223,24 +225,24 @@ Each cost item of the cell sized by 1.285 is given below against the fresh cell.
 | leakage           | A1&A2&B1&B2&C1      |   0.1367 nW |   0.1263 nW |   0.9241 |
 | leakage           | mean                |   0.1514 nW |   0.1226 nW |   0.8095 |
 | internal energy   | A1->Y rise          |  12.9616 fJ |  15.1404 fJ |   1.1681 |
-| internal energy   | A2->Y rise          |  14.6516 fJ |  16.8251 fJ |   1.1483 |
+| internal energy   | A2->Y rise          |  14.6516 fJ |  16.8252 fJ |   1.1484 |
 | internal energy   | B1->Y rise          |   9.7469 fJ |  11.1345 fJ |   1.1424 |
-| internal energy   | B2->Y rise          |  11.4356 fJ |  12.8186 fJ |   1.1209 |
-| internal energy   | C1->Y rise          |   7.7166 fJ |   8.3880 fJ |   1.0870 |
-| internal energy   | A1->Y fall          |   1.2780 fJ |   1.4555 fJ |   1.1389 |
-| internal energy   | A2->Y fall          |   1.2856 fJ |   1.4843 fJ |   1.1545 |
-| internal energy   | B1->Y fall          |   0.2166 fJ |   0.1770 fJ |   0.8169 |
-| internal energy   | B2->Y fall          |   0.2133 fJ |   0.1987 fJ |   0.9313 |
-| internal energy   | C1->Y fall          |  -0.5986 fJ |  -0.8394 fJ | no ratio |
-| input capacitance | A1                  |   3.5926 fF |   4.0731 fF |   1.1337 |
-| input capacitance | A2                  |   3.4898 fF |   3.9705 fF |   1.1377 |
+| internal energy   | B2->Y rise          |  11.4356 fJ |  12.8187 fJ |   1.1209 |
+| internal energy   | C1->Y rise          |   7.7166 fJ |   8.3879 fJ |   1.0870 |
+| internal energy   | A1->Y fall          |   1.2780 fJ |   1.4158 fJ |   1.1079 |
+| internal energy   | A2->Y fall          |   1.2856 fJ |   1.4446 fJ |   1.1236 |
+| internal energy   | B1->Y fall          |   0.2166 fJ |   0.1541 fJ |   0.7114 |
+| internal energy   | B2->Y fall          |   0.2133 fJ |   0.1758 fJ |   0.8242 |
+| internal energy   | C1->Y fall          |  -0.5986 fJ |  -0.8476 fJ | no ratio |
+| input capacitance | A1                  |   3.5926 fF |   4.0729 fF |   1.1337 |
+| input capacitance | A2                  |   3.4898 fF |   3.9703 fF |   1.1377 |
 | input capacitance | B1                  |   3.6046 fF |   4.0869 fF |   1.1338 |
-| input capacitance | B2                  |   3.5020 fF |   3.9847 fF |   1.1378 |
-| input capacitance | C1                  |   3.7439 fF |   4.2838 fF |   1.1442 |
-| fall delay        | A1->Y fall          |    444.8 ps |    453.1 ps |   1.0186 |
-| fall delay        | A2->Y fall          |    441.6 ps |    450.1 ps |   1.0191 |
-| fall delay        | B1->Y fall          |    430.7 ps |    435.8 ps |   1.0119 |
-| fall delay        | B2->Y fall          |    427.4 ps |    432.7 ps |   1.0124 |
+| input capacitance | B2                  |   3.5020 fF |   3.9848 fF |   1.1378 |
+| input capacitance | C1                  |   3.7439 fF |   4.2837 fF |   1.1442 |
+| fall delay        | A1->Y fall          |    444.8 ps |    453.0 ps |   1.0183 |
+| fall delay        | A2->Y fall          |    441.6 ps |    449.9 ps |   1.0188 |
+| fall delay        | B1->Y fall          |    430.7 ps |    435.8 ps |   1.0117 |
+| fall delay        | B2->Y fall          |    427.4 ps |    432.6 ps |   1.0122 |
 | fall delay        | C1->Y fall          |    305.9 ps |    307.0 ps |   1.0037 |
 | area              | cell                | 14.5152 um2 | 18.1440 um2 |   1.2500 |
 
@@ -248,13 +250,13 @@ The ratio of sized aged to fresh worst rise delay at every point of the kit's gr
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.0592 |  0.9876 | 0.9744 |  0.9642 | 0.9567 | 0.9517 | 0.9485 |
-| 0.0966   | 1.0848 |  1.0043 | 0.9872 |  0.9733 | 0.9629 | 0.9557 | 0.9510 |
-| 0.174    | 1.1106 |  1.0213 | 1.0004 |  0.9829 | 0.9695 | 0.9600 | 0.9537 |
-| 0.3294   | 1.1641 |  1.0489 | 1.0226 |  0.9996 | 0.9812 | 0.9678 | 0.9587 |
-| 0.6408   | 1.2516 |  1.0765 | 1.0444 |  1.0176 | 0.9948 | 0.9774 | 0.9651 |
-| 1.263    | 1.3827 |  1.0817 | 1.0422 |  1.0192 | 1.0033 | 0.9870 | 0.9731 |
-| 2.5074   | 1.3946 |  1.1212 | 1.0736 |  1.0430 | 1.0189 | 0.9997 | 0.9837 |
+| 0.0186   | 1.0571 |  0.9868 | 0.9739 |  0.9638 | 0.9565 | 0.9516 | 0.9484 |
+| 0.0966   | 1.0830 |  1.0035 | 0.9866 |  0.9729 | 0.9627 | 0.9556 | 0.9509 |
+| 0.174    | 1.1089 |  1.0205 | 0.9998 |  0.9825 | 0.9692 | 0.9598 | 0.9536 |
+| 0.3294   | 1.1624 |  1.0481 | 1.0220 |  0.9991 | 0.9809 | 0.9676 | 0.9586 |
+| 0.6408   | 1.2497 |  1.0757 | 1.0438 |  1.0172 | 0.9945 | 0.9772 | 0.9650 |
+| 1.263    | 1.3806 |  1.0813 | 1.0420 |  1.0191 | 1.0031 | 0.9869 | 0.9731 |
+| 2.5074   | 1.3926 |  1.1209 | 1.0734 |  1.0429 | 1.0189 | 0.9997 | 0.9837 |
 
 ### 8.2 sg13g2_nor3_1 at typ_1p20V_25C under 10y_skewed
 
@@ -274,73 +276,73 @@ Each cost item of the cell sized by 1.223 is given below against the fresh cell.
 | leakage           | A&B&C     |  0.0860 nW |   0.0802 nW |   0.9329 |
 | leakage           | mean      |  0.0901 nW |   0.0721 nW |   0.8000 |
 | internal energy   | A->Y rise | 10.4250 fJ |  11.8273 fJ |   1.1345 |
-| internal energy   | B->Y rise |  8.5644 fJ |   9.5713 fJ |   1.1176 |
-| internal energy   | C->Y rise |  6.5941 fJ |   7.1525 fJ |   1.0847 |
-| internal energy   | A->Y fall |  0.2888 fJ |   0.3147 fJ |   1.0898 |
-| internal energy   | B->Y fall | -0.0843 fJ |  -0.1552 fJ | no ratio |
-| internal energy   | C->Y fall | -0.5484 fJ |  -0.7250 fJ | no ratio |
-| input capacitance | A         |  3.6644 fF |   4.0305 fF |   1.0999 |
+| internal energy   | B->Y rise |  8.5644 fJ |   9.5714 fJ |   1.1176 |
+| internal energy   | C->Y rise |  6.5941 fJ |   7.1526 fJ |   1.0847 |
+| internal energy   | A->Y fall |  0.2888 fJ |   0.2940 fJ |   1.0180 |
+| internal energy   | B->Y fall | -0.0843 fJ |  -0.1694 fJ | no ratio |
+| internal energy   | C->Y fall | -0.5484 fJ |  -0.7314 fJ | no ratio |
+| input capacitance | A         |  3.6644 fF |   4.0297 fF |   1.0997 |
 | input capacitance | B         |  3.6812 fF |   4.0681 fF |   1.1051 |
 | input capacitance | C         |  3.8104 fF |   4.2451 fF |   1.1141 |
-| fall delay        | A->Y fall |   306.3 ps |    308.7 ps |   1.0078 |
-| fall delay        | B->Y fall |   303.0 ps |    304.8 ps |   1.0059 |
-| fall delay        | C->Y fall |   298.7 ps |    299.7 ps |   1.0031 |
+| fall delay        | A->Y fall |   306.3 ps |    308.6 ps |   1.0077 |
+| fall delay        | B->Y fall |   303.0 ps |    304.8 ps |   1.0058 |
+| fall delay        | C->Y fall |   298.7 ps |    299.6 ps |   1.0031 |
 | area              | cell      | 9.0720 um2 | 10.8864 um2 |   1.2000 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.0750 |  0.9809 | 0.9684 |  0.9594 | 0.9532 | 0.9492 | 0.9467 |
-| 0.0966   | 1.1217 |  1.0052 | 0.9858 |  0.9713 | 0.9610 | 0.9541 | 0.9497 |
-| 0.174    | 1.1757 |  1.0273 | 1.0022 |  0.9827 | 0.9685 | 0.9590 | 0.9528 |
-| 0.3294   | 1.2679 |  1.0540 | 1.0235 |  0.9984 | 0.9794 | 0.9661 | 0.9573 |
-| 0.6408   | 1.4128 |  1.0520 | 1.0259 |  1.0060 | 0.9864 | 0.9714 | 0.9610 |
-| 1.263    | 1.5126 |  1.0551 | 1.0161 |  0.9981 | 0.9877 | 0.9760 | 0.9657 |
-| 2.5074   | 1.4964 |  1.0943 | 1.0427 |  1.0089 | 0.9904 | 0.9808 | 0.9722 |
+| 0.0186   | 1.0732 |  0.9804 | 0.9681 |  0.9592 | 0.9531 | 0.9491 | 0.9467 |
+| 0.0966   | 1.1202 |  1.0047 | 0.9855 |  0.9710 | 0.9608 | 0.9540 | 0.9497 |
+| 0.174    | 1.1743 |  1.0267 | 1.0018 |  0.9824 | 0.9684 | 0.9589 | 0.9527 |
+| 0.3294   | 1.2663 |  1.0534 | 1.0231 |  0.9981 | 0.9792 | 0.9660 | 0.9572 |
+| 0.6408   | 1.4110 |  1.0516 | 1.0256 |  1.0058 | 0.9862 | 0.9713 | 0.9609 |
+| 1.263    | 1.5106 |  1.0547 | 1.0159 |  0.9979 | 0.9876 | 0.9760 | 0.9656 |
+| 2.5074   | 1.4948 |  1.0939 | 1.0426 |  1.0088 | 0.9904 | 0.9807 | 0.9722 |
 
 ### 8.3 sg13g2_mux2_1 at typ_1p20V_25C under 10y_skewed
 
 The figures below come from `hence-aged size --cell sg13g2_mux2_1 --corner typ_1p20V_25C --profile profiles/10y_skewed.toml --out build/sizing`, read from `build/sizing/report/sizing_typ_1p20V_25C_10y_skewed_sg13g2_mux2_1.json`. The shifts are XP0 79.9 mV, XP1 79.9 mV, XP2 76.3 mV, XP3 79.9 mV, XP4 76.3 mV, XP5 79.9 mV.
 
-Each cost item of the cell sized by 1.543 is given below against the fresh cell.
+Each cost item of the cell sized by 1.535 is given below against the fresh cell.
 
 | Item              | Of         |       Fresh |       Sized |  Ratio |
 |-------------------|------------|------------:|------------:|-------:|
-| leakage           | !A0&!A1&!S |   0.2129 nW |   0.1892 nW | 0.8886 |
-| leakage           | !A0&!A1&S  |   0.2445 nW |   0.1828 nW | 0.7477 |
-| leakage           | !A0&A1&!S  |   0.2065 nW |   0.1778 nW | 0.8608 |
-| leakage           | !A0&A1&S   |   0.2607 nW |   0.1655 nW | 0.6349 |
-| leakage           | A0&!A1&!S  |   0.2292 nW |   0.1719 nW | 0.7503 |
-| leakage           | A0&!A1&S   |   0.2381 nW |   0.1713 nW | 0.7198 |
-| leakage           | A0&A1&!S   |   0.2253 nW |   0.1924 nW | 0.8538 |
-| leakage           | A0&A1&S    |   0.2568 nW |   0.1859 nW | 0.7240 |
-| leakage           | mean       |   0.2342 nW |   0.1796 nW | 0.7667 |
-| internal energy   | A0->X rise |   4.8316 fJ |   6.0925 fJ | 1.2610 |
-| internal energy   | A1->X rise |   4.6229 fJ |   5.8021 fJ | 1.2551 |
-| internal energy   | S->X rise  |  10.7454 fJ |  13.9787 fJ | 1.3009 |
-| internal energy   | A0->X fall |  11.8848 fJ |  14.6124 fJ | 1.2295 |
-| internal energy   | A1->X fall |  12.1480 fJ |  15.0112 fJ | 1.2357 |
-| internal energy   | S->X fall  |  15.2620 fJ |  18.5728 fJ | 1.2169 |
-| input capacitance | A0         |   3.5179 fF |   4.4707 fF | 1.2708 |
-| input capacitance | A1         |   3.5173 fF |   4.4705 fF | 1.2710 |
-| input capacitance | S          |   5.7580 fF |   7.3433 fF | 1.2753 |
-| fall delay        | A0->X fall |    368.0 ps |    387.0 ps | 1.0515 |
-| fall delay        | A1->X fall |    368.0 ps |    387.0 ps | 1.0515 |
-| fall delay        | S->X fall  |    381.1 ps |    399.7 ps | 1.0490 |
+| leakage           | !A0&!A1&!S |   0.2129 nW |   0.1887 nW | 0.8860 |
+| leakage           | !A0&!A1&S  |   0.2445 nW |   0.1823 nW | 0.7457 |
+| leakage           | !A0&A1&!S  |   0.2065 nW |   0.1774 nW | 0.8587 |
+| leakage           | !A0&A1&S   |   0.2607 nW |   0.1651 nW | 0.6334 |
+| leakage           | A0&!A1&!S  |   0.2292 nW |   0.1715 nW | 0.7483 |
+| leakage           | A0&!A1&S   |   0.2381 nW |   0.1710 nW | 0.7183 |
+| leakage           | A0&A1&!S   |   0.2253 nW |   0.1919 nW | 0.8518 |
+| leakage           | A0&A1&S    |   0.2568 nW |   0.1855 nW | 0.7225 |
+| leakage           | mean       |   0.2342 nW |   0.1792 nW | 0.7649 |
+| internal energy   | A0->X rise |   4.8316 fJ |   6.0304 fJ | 1.2481 |
+| internal energy   | A1->X rise |   4.6229 fJ |   5.7410 fJ | 1.2419 |
+| internal energy   | S->X rise  |  10.7454 fJ |  13.8672 fJ | 1.2905 |
+| internal energy   | A0->X fall |  11.8848 fJ |  14.5528 fJ | 1.2245 |
+| internal energy   | A1->X fall |  12.1480 fJ |  14.9495 fJ | 1.2306 |
+| internal energy   | S->X fall  |  15.2620 fJ |  18.4983 fJ | 1.2120 |
+| input capacitance | A0         |   3.5179 fF |   4.4561 fF | 1.2667 |
+| input capacitance | A1         |   3.5173 fF |   4.4563 fF | 1.2670 |
+| input capacitance | S          |   5.7580 fF |   7.3186 fF | 1.2710 |
+| fall delay        | A0->X fall |    368.0 ps |    386.7 ps | 1.0507 |
+| fall delay        | A1->X fall |    368.0 ps |    386.7 ps | 1.0507 |
+| fall delay        | S->X fall  |    381.1 ps |    399.2 ps | 1.0475 |
 | area              | cell       | 18.1440 um2 | 25.4016 um2 | 1.4000 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.1553 |  1.0361 | 0.9891 |  0.9400 | 0.8949 | 0.8582 | 0.8311 |
-| 0.0966   | 1.1458 |  1.0472 | 1.0041 |  0.9564 | 0.9100 | 0.8704 | 0.8401 |
-| 0.174    | 1.1552 |  1.0631 | 1.0209 |  0.9728 | 0.9244 | 0.8819 | 0.8484 |
-| 0.3294   | 1.1783 |  1.0908 | 1.0488 |  0.9993 | 0.9476 | 0.9004 | 0.8620 |
-| 0.6408   | 1.2174 |  1.1322 | 1.0900 |  1.0383 | 0.9819 | 0.9280 | 0.8826 |
-| 1.263    | 1.2593 |  1.1128 | 1.0780 |  1.0360 | 0.9870 | 0.9370 | 0.8919 |
-| 2.5074   | 1.2581 |  1.0949 | 1.0633 |  1.0290 | 0.9882 | 0.9438 | 0.9011 |
+| 0.0186   | 1.1512 |  1.0346 | 0.9886 |  0.9405 | 0.8963 | 0.8604 | 0.8340 |
+| 0.0966   | 1.1426 |  1.0460 | 1.0036 |  0.9568 | 0.9113 | 0.8726 | 0.8428 |
+| 0.174    | 1.1525 |  1.0620 | 1.0205 |  0.9733 | 0.9257 | 0.8840 | 0.8511 |
+| 0.3294   | 1.1762 |  1.0898 | 1.0485 |  0.9998 | 0.9489 | 0.9024 | 0.8646 |
+| 0.6408   | 1.2158 |  1.1315 | 1.0898 |  1.0388 | 0.9831 | 0.9300 | 0.8851 |
+| 1.263    | 1.2583 |  1.1125 | 1.0782 |  1.0366 | 0.9883 | 0.9389 | 0.8944 |
+| 2.5074   | 1.2579 |  1.0952 | 1.0639 |  1.0299 | 0.9896 | 0.9457 | 0.9035 |
 
 ### 8.4 sg13g2_xnor2_1 at typ_1p20V_25C under 10y_skewed
 
@@ -355,27 +357,27 @@ Each cost item of the cell sized by 1.262 is given below against the fresh cell.
 | leakage           | A&!B      |   0.2015 nW |   0.1214 nW | 0.6023 |
 | leakage           | A&B       |   0.2172 nW |   0.1472 nW | 0.6778 |
 | leakage           | mean      |   0.1849 nW |   0.1265 nW | 0.6841 |
-| internal energy   | A->Y rise |   6.0118 fJ |   6.9013 fJ | 1.1480 |
-| internal energy   | B->Y rise |   6.0233 fJ |   6.7135 fJ | 1.1146 |
-| internal energy   | A->Y fall |   6.9395 fJ |   7.6277 fJ | 1.0992 |
-| internal energy   | B->Y fall |   5.5800 fJ |   6.1406 fJ | 1.1005 |
+| internal energy   | A->Y rise |   6.0118 fJ |   6.8941 fJ | 1.1468 |
+| internal energy   | B->Y rise |   6.0233 fJ |   6.7072 fJ | 1.1136 |
+| internal energy   | A->Y fall |   6.9395 fJ |   7.6081 fJ | 1.0964 |
+| internal energy   | B->Y fall |   5.5800 fJ |   6.1209 fJ | 1.0969 |
 | input capacitance | A         |   5.7412 fF |   6.4598 fF | 1.1252 |
-| input capacitance | B         |   5.0642 fF |   5.6936 fF | 1.1243 |
-| fall delay        | A->Y fall |    433.6 ps |    460.7 ps | 1.0625 |
-| fall delay        | B->Y fall |    420.1 ps |    449.7 ps | 1.0706 |
+| input capacitance | B         |   5.0642 fF |   5.6933 fF | 1.1242 |
+| fall delay        | A->Y fall |    433.6 ps |    460.5 ps | 1.0621 |
+| fall delay        | B->Y fall |    420.1 ps |    449.5 ps | 1.0701 |
 | area              | cell      | 14.5152 um2 | 18.1440 um2 | 1.2500 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.1199 |  0.9857 | 0.9748 |  0.9669 | 0.9614 | 0.9578 | 0.9556 |
-| 0.0966   | 1.0857 |  1.0132 | 0.9951 |  0.9810 | 0.9708 | 0.9638 | 0.9593 |
-| 0.174    | 1.0800 |  1.0324 | 1.0104 |  0.9923 | 0.9785 | 0.9689 | 0.9625 |
-| 0.3294   | 1.0768 |  1.0392 | 1.0204 |  1.0021 | 0.9864 | 0.9746 | 0.9663 |
-| 0.6408   | 1.0663 |  1.0536 | 1.0285 |  1.0101 | 0.9945 | 0.9813 | 0.9713 |
-| 1.263    | 1.0988 |  1.0967 | 1.0647 |  1.0370 | 1.0148 | 0.9984 | 0.9844 |
-| 2.5074   | 1.1561 |  1.1550 | 1.1120 |  1.0769 | 1.0465 | 1.0211 | 1.0033 |
+| 0.0186   | 1.1182 |  0.9851 | 0.9744 |  0.9666 | 0.9612 | 0.9577 | 0.9555 |
+| 0.0966   | 1.0845 |  1.0126 | 0.9948 |  0.9808 | 0.9706 | 0.9637 | 0.9592 |
+| 0.174    | 1.0789 |  1.0319 | 1.0100 |  0.9920 | 0.9784 | 0.9688 | 0.9625 |
+| 0.3294   | 1.0757 |  1.0388 | 1.0201 |  1.0019 | 0.9863 | 0.9745 | 0.9663 |
+| 0.6408   | 1.0651 |  1.0534 | 1.0284 |  1.0100 | 0.9944 | 0.9813 | 0.9713 |
+| 1.263    | 1.0975 |  1.0965 | 1.0645 |  1.0369 | 1.0148 | 0.9984 | 0.9843 |
+| 2.5074   | 1.1550 |  1.1547 | 1.1119 |  1.0769 | 1.0464 | 1.0211 | 1.0033 |
 
 ### 8.5 sg13g2_nand4_1 at typ_1p20V_25C under 10y_skewed
 
@@ -402,35 +404,35 @@ Each cost item of the cell sized by 1.301 is given below against the fresh cell.
 | leakage           | A&B&C&!D    |   0.0378 nW |   0.0387 nW | 1.0237 |
 | leakage           | A&B&C&D     |   0.3181 nW |   0.1410 nW | 0.4432 |
 | leakage           | mean        |   0.0868 nW |   0.0776 nW | 0.8931 |
-| internal energy   | A->Y rise   |   6.9822 fJ |   8.2892 fJ | 1.1872 |
-| internal energy   | B->Y rise   |   8.6758 fJ |   9.9820 fJ | 1.1506 |
+| internal energy   | A->Y rise   |   6.9822 fJ |   8.2891 fJ | 1.1872 |
+| internal energy   | B->Y rise   |   8.6758 fJ |   9.9811 fJ | 1.1505 |
 | internal energy   | C->Y rise   |  10.2055 fJ |  11.5101 fJ | 1.1278 |
-| internal energy   | D->Y rise   |  11.6370 fJ |  12.9361 fJ | 1.1116 |
-| internal energy   | A->Y fall   |   0.5567 fJ |   0.7417 fJ | 1.3322 |
-| internal energy   | B->Y fall   |   0.5760 fJ |   0.7936 fJ | 1.3776 |
-| internal energy   | C->Y fall   |   0.5635 fJ |   0.7895 fJ | 1.4009 |
-| internal energy   | D->Y fall   |   0.5603 fJ |   0.7885 fJ | 1.4072 |
-| input capacitance | A           |   3.7393 fF |   4.3065 fF | 1.1517 |
-| input capacitance | B           |   3.6311 fF |   4.1978 fF | 1.1561 |
-| input capacitance | C           |   3.6213 fF |   4.1872 fF | 1.1563 |
-| input capacitance | D           |   3.6170 fF |   4.1832 fF | 1.1565 |
-| fall delay        | A->Y fall   |    664.6 ps |    674.7 ps | 1.0152 |
-| fall delay        | B->Y fall   |    678.1 ps |    688.6 ps | 1.0155 |
-| fall delay        | C->Y fall   |    679.9 ps |    690.5 ps | 1.0155 |
-| fall delay        | D->Y fall   |    679.8 ps |    690.4 ps | 1.0156 |
+| internal energy   | D->Y rise   |  11.6370 fJ |  12.9362 fJ | 1.1116 |
+| internal energy   | A->Y fall   |   0.5567 fJ |   0.7068 fJ | 1.2695 |
+| internal energy   | B->Y fall   |   0.5760 fJ |   0.7587 fJ | 1.3171 |
+| internal energy   | C->Y fall   |   0.5635 fJ |   0.7546 fJ | 1.3390 |
+| internal energy   | D->Y fall   |   0.5603 fJ |   0.7536 fJ | 1.3449 |
+| input capacitance | A           |   3.7393 fF |   4.3067 fF | 1.1517 |
+| input capacitance | B           |   3.6311 fF |   4.1969 fF | 1.1558 |
+| input capacitance | C           |   3.6213 fF |   4.1873 fF | 1.1563 |
+| input capacitance | D           |   3.6170 fF |   4.1833 fF | 1.1566 |
+| fall delay        | A->Y fall   |    664.6 ps |    674.5 ps | 1.0149 |
+| fall delay        | B->Y fall   |    678.1 ps |    688.4 ps | 1.0152 |
+| fall delay        | C->Y fall   |    679.9 ps |    690.3 ps | 1.0153 |
+| fall delay        | D->Y fall   |    679.8 ps |    690.2 ps | 1.0153 |
 | area              | cell        | 10.8864 um2 | 14.5152 um2 | 1.3333 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.0543 |  0.9663 | 0.9532 |  0.9432 | 0.9361 | 0.9312 | 0.9281 |
-| 0.0966   | 1.0844 |  0.9981 | 0.9797 |  0.9635 | 0.9505 | 0.9409 | 0.9343 |
-| 0.174    | 1.1253 |  1.0171 | 0.9977 |  0.9788 | 0.9624 | 0.9494 | 0.9400 |
-| 0.3294   | 1.1820 |  1.0463 | 1.0209 |  1.0008 | 0.9811 | 0.9639 | 0.9504 |
-| 0.6408   | 1.2628 |  1.0917 | 1.0586 |  1.0295 | 1.0061 | 0.9856 | 0.9674 |
-| 1.263    | 1.3781 |  1.1537 | 1.1106 |  1.0726 | 1.0399 | 1.0128 | 0.9915 |
-| 2.5074   | 1.5566 |  1.2382 | 1.1810 |  1.1309 | 1.0876 | 1.0515 | 1.0215 |
+| 0.0186   | 1.0523 |  0.9656 | 0.9528 |  0.9429 | 0.9359 | 0.9311 | 0.9280 |
+| 0.0966   | 1.0833 |  0.9977 | 0.9794 |  0.9633 | 0.9503 | 0.9408 | 0.9342 |
+| 0.174    | 1.1240 |  1.0167 | 0.9974 |  0.9786 | 0.9622 | 0.9493 | 0.9400 |
+| 0.3294   | 1.1807 |  1.0460 | 1.0206 |  1.0006 | 0.9809 | 0.9638 | 0.9503 |
+| 0.6408   | 1.2614 |  1.0913 | 1.0584 |  1.0294 | 1.0060 | 0.9855 | 0.9673 |
+| 1.263    | 1.3765 |  1.1533 | 1.1103 |  1.0724 | 1.0398 | 1.0128 | 0.9915 |
+| 2.5074   | 1.5548 |  1.2378 | 1.1807 |  1.1307 | 1.0875 | 1.0514 | 1.0215 |
 
 ### 8.6 sg13g2_buf_8 at typ_1p20V_25C under 10y_skewed
 
@@ -443,23 +445,23 @@ Each cost item of the cell sized by 1.285 is given below against the fresh cell.
 | leakage           | !A        |   0.7617 nW |   0.4086 nW | 0.5365 |
 | leakage           | A         |   0.5612 nW |   0.4337 nW | 0.7728 |
 | leakage           | mean      |   0.6614 nW |   0.4212 nW | 0.6367 |
-| internal energy   | A->X rise |  27.2862 fJ |  30.6182 fJ | 1.1221 |
-| internal energy   | A->X fall |  40.2545 fJ |  44.4995 fJ | 1.1055 |
-| input capacitance | A         |   9.6879 fF |  11.1033 fF | 1.1461 |
-| fall delay        | A->X fall |    304.7 ps |    330.0 ps | 1.0831 |
+| internal energy   | A->X rise |  27.2862 fJ |  30.6002 fJ | 1.1215 |
+| internal energy   | A->X fall |  40.2545 fJ |  44.4626 fJ | 1.1045 |
+| input capacitance | A         |   9.6879 fF |  11.1032 fF | 1.1461 |
+| fall delay        | A->X fall |    304.7 ps |    330.0 ps | 1.0830 |
 | area              | cell      | 23.5872 um2 | 29.0304 um2 | 1.2308 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 187.2 fF | 312 fF | 518.4 fF | 864 fF | 1440 fF | 2400 fF |
 |----------|-------:|---------:|-------:|---------:|-------:|--------:|--------:|
-| 0.0186   | 1.1304 |   1.0232 | 0.9994 |   0.9793 | 0.9639 |  0.9531 |  0.9459 |
-| 0.0966   | 1.0826 |   1.0210 | 1.0018 |   0.9837 | 0.9683 |  0.9566 |  0.9484 |
-| 0.174    | 1.0833 |   1.0283 | 1.0102 |   0.9917 | 0.9750 |  0.9617 |  0.9519 |
-| 0.3294   | 1.0801 |   1.0351 | 1.0188 |   1.0007 | 0.9830 |  0.9680 |  0.9565 |
-| 0.6408   | 1.0612 |   1.0321 | 1.0195 |   1.0040 | 0.9875 |  0.9722 |  0.9599 |
-| 1.263    | 1.0151 |   1.0075 | 1.0007 |   0.9904 | 0.9787 |  0.9672 |  0.9572 |
-| 2.5074   | 0.9328 |   0.9522 | 0.9525 |   0.9498 | 0.9456 |  0.9420 |  0.9395 |
+| 0.0186   | 1.1298 |   1.0230 | 0.9992 |   0.9792 | 0.9638 |  0.9530 |  0.9459 |
+| 0.0966   | 1.0822 |   1.0208 | 1.0017 |   0.9836 | 0.9682 |  0.9566 |  0.9484 |
+| 0.174    | 1.0829 |   1.0281 | 1.0101 |   0.9916 | 0.9749 |  0.9616 |  0.9519 |
+| 0.3294   | 1.0797 |   1.0349 | 1.0187 |   1.0005 | 0.9829 |  0.9679 |  0.9564 |
+| 0.6408   | 1.0608 |   1.0319 | 1.0193 |   1.0038 | 0.9873 |  0.9722 |  0.9598 |
+| 1.263    | 1.0148 |   1.0073 | 1.0005 |   0.9903 | 0.9785 |  0.9670 |  0.9571 |
+| 2.5074   | 0.9324 |   0.9519 | 0.9523 |   0.9496 | 0.9454 |  0.9419 |  0.9394 |
 
 ### 8.7 sg13g2_a221oi_1 at typ_1p20V_25C under 10y_uniform
 
@@ -503,24 +505,24 @@ Each cost item of the cell sized by 1.285 is given below against the fresh cell.
 | leakage           | A1&A2&B1&B2&C1      |   0.1367 nW |   0.1263 nW |   0.9241 |
 | leakage           | mean                |   0.1514 nW |   0.1226 nW |   0.8095 |
 | internal energy   | A1->Y rise          |  12.9616 fJ |  15.1404 fJ |   1.1681 |
-| internal energy   | A2->Y rise          |  14.6516 fJ |  16.8251 fJ |   1.1483 |
+| internal energy   | A2->Y rise          |  14.6516 fJ |  16.8252 fJ |   1.1484 |
 | internal energy   | B1->Y rise          |   9.7469 fJ |  11.1345 fJ |   1.1424 |
-| internal energy   | B2->Y rise          |  11.4356 fJ |  12.8186 fJ |   1.1209 |
-| internal energy   | C1->Y rise          |   7.7166 fJ |   8.3880 fJ |   1.0870 |
-| internal energy   | A1->Y fall          |   1.2780 fJ |   1.4555 fJ |   1.1389 |
-| internal energy   | A2->Y fall          |   1.2856 fJ |   1.4843 fJ |   1.1545 |
-| internal energy   | B1->Y fall          |   0.2166 fJ |   0.1770 fJ |   0.8169 |
-| internal energy   | B2->Y fall          |   0.2133 fJ |   0.1987 fJ |   0.9313 |
-| internal energy   | C1->Y fall          |  -0.5986 fJ |  -0.8394 fJ | no ratio |
-| input capacitance | A1                  |   3.5926 fF |   4.0731 fF |   1.1337 |
-| input capacitance | A2                  |   3.4898 fF |   3.9705 fF |   1.1377 |
+| internal energy   | B2->Y rise          |  11.4356 fJ |  12.8187 fJ |   1.1209 |
+| internal energy   | C1->Y rise          |   7.7166 fJ |   8.3879 fJ |   1.0870 |
+| internal energy   | A1->Y fall          |   1.2780 fJ |   1.4158 fJ |   1.1079 |
+| internal energy   | A2->Y fall          |   1.2856 fJ |   1.4446 fJ |   1.1236 |
+| internal energy   | B1->Y fall          |   0.2166 fJ |   0.1541 fJ |   0.7114 |
+| internal energy   | B2->Y fall          |   0.2133 fJ |   0.1758 fJ |   0.8242 |
+| internal energy   | C1->Y fall          |  -0.5986 fJ |  -0.8476 fJ | no ratio |
+| input capacitance | A1                  |   3.5926 fF |   4.0729 fF |   1.1337 |
+| input capacitance | A2                  |   3.4898 fF |   3.9703 fF |   1.1377 |
 | input capacitance | B1                  |   3.6046 fF |   4.0869 fF |   1.1338 |
-| input capacitance | B2                  |   3.5020 fF |   3.9847 fF |   1.1378 |
-| input capacitance | C1                  |   3.7439 fF |   4.2838 fF |   1.1442 |
-| fall delay        | A1->Y fall          |    444.8 ps |    453.1 ps |   1.0186 |
-| fall delay        | A2->Y fall          |    441.6 ps |    450.1 ps |   1.0191 |
-| fall delay        | B1->Y fall          |    430.7 ps |    435.8 ps |   1.0119 |
-| fall delay        | B2->Y fall          |    427.4 ps |    432.7 ps |   1.0124 |
+| input capacitance | B2                  |   3.5020 fF |   3.9848 fF |   1.1378 |
+| input capacitance | C1                  |   3.7439 fF |   4.2837 fF |   1.1442 |
+| fall delay        | A1->Y fall          |    444.8 ps |    453.0 ps |   1.0183 |
+| fall delay        | A2->Y fall          |    441.6 ps |    449.9 ps |   1.0188 |
+| fall delay        | B1->Y fall          |    430.7 ps |    435.8 ps |   1.0117 |
+| fall delay        | B2->Y fall          |    427.4 ps |    432.6 ps |   1.0122 |
 | fall delay        | C1->Y fall          |    305.9 ps |    307.0 ps |   1.0037 |
 | area              | cell                | 14.5152 um2 | 18.1440 um2 |   1.2500 |
 
@@ -528,13 +530,13 @@ The ratio of sized aged to fresh worst rise delay at every point of the kit's gr
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.0592 |  0.9876 | 0.9744 |  0.9642 | 0.9567 | 0.9517 | 0.9485 |
-| 0.0966   | 1.0848 |  1.0043 | 0.9872 |  0.9733 | 0.9629 | 0.9557 | 0.9510 |
-| 0.174    | 1.1106 |  1.0213 | 1.0004 |  0.9829 | 0.9695 | 0.9600 | 0.9537 |
-| 0.3294   | 1.1641 |  1.0489 | 1.0226 |  0.9996 | 0.9812 | 0.9678 | 0.9587 |
-| 0.6408   | 1.2516 |  1.0765 | 1.0444 |  1.0176 | 0.9948 | 0.9774 | 0.9651 |
-| 1.263    | 1.3827 |  1.0817 | 1.0422 |  1.0192 | 1.0033 | 0.9870 | 0.9731 |
-| 2.5074   | 1.3946 |  1.1212 | 1.0736 |  1.0430 | 1.0189 | 0.9997 | 0.9837 |
+| 0.0186   | 1.0571 |  0.9868 | 0.9739 |  0.9638 | 0.9565 | 0.9516 | 0.9484 |
+| 0.0966   | 1.0830 |  1.0035 | 0.9866 |  0.9729 | 0.9627 | 0.9556 | 0.9509 |
+| 0.174    | 1.1089 |  1.0205 | 0.9998 |  0.9825 | 0.9692 | 0.9598 | 0.9536 |
+| 0.3294   | 1.1624 |  1.0481 | 1.0220 |  0.9991 | 0.9809 | 0.9676 | 0.9586 |
+| 0.6408   | 1.2497 |  1.0757 | 1.0438 |  1.0172 | 0.9945 | 0.9772 | 0.9650 |
+| 1.263    | 1.3806 |  1.0813 | 1.0420 |  1.0191 | 1.0031 | 0.9869 | 0.9731 |
+| 2.5074   | 1.3926 |  1.1209 | 1.0734 |  1.0429 | 1.0189 | 0.9997 | 0.9837 |
 
 ### 8.8 sg13g2_nor3_1 at typ_1p20V_25C under 10y_uniform
 
@@ -555,15 +557,15 @@ Each cost item of the cell sized by 1.254 is given below against the fresh cell.
 | leakage           | mean      |  0.0901 nW |   0.0711 nW |   0.7888 |
 | internal energy   | A->Y rise | 10.4250 fJ |  11.9447 fJ |   1.1458 |
 | internal energy   | B->Y rise |  8.5644 fJ |   9.6732 fJ |   1.1295 |
-| internal energy   | C->Y rise |  6.5941 fJ |   7.1965 fJ |   1.0914 |
-| internal energy   | A->Y fall |  0.2888 fJ |   0.2731 fJ |   0.9455 |
-| internal energy   | B->Y fall | -0.0843 fJ |  -0.1828 fJ | no ratio |
-| internal energy   | C->Y fall | -0.5484 fJ |  -0.7549 fJ | no ratio |
-| input capacitance | A         |  3.6644 fF |   4.0873 fF |   1.1154 |
+| internal energy   | C->Y rise |  6.5941 fJ |   7.1965 fJ |   1.0913 |
+| internal energy   | A->Y fall |  0.2888 fJ |   0.2476 fJ |   0.8575 |
+| internal energy   | B->Y fall | -0.0843 fJ |  -0.1988 fJ | no ratio |
+| internal energy   | C->Y fall | -0.5484 fJ |  -0.7622 fJ | no ratio |
+| input capacitance | A         |  3.6644 fF |   4.0874 fF |   1.1154 |
 | input capacitance | B         |  3.6812 fF |   4.1109 fF |   1.1167 |
 | input capacitance | C         |  3.8104 fF |   4.2932 fF |   1.1267 |
-| fall delay        | A->Y fall |   306.3 ps |    308.8 ps |   1.0083 |
-| fall delay        | B->Y fall |   303.0 ps |    305.0 ps |   1.0064 |
+| fall delay        | A->Y fall |   306.3 ps |    308.8 ps |   1.0082 |
+| fall delay        | B->Y fall |   303.0 ps |    304.9 ps |   1.0063 |
 | fall delay        | C->Y fall |   298.7 ps |    299.7 ps |   1.0033 |
 | area              | cell      | 9.0720 um2 | 10.8864 um2 |   1.2000 |
 
@@ -571,56 +573,56 @@ The ratio of sized aged to fresh worst rise delay at every point of the kit's gr
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.0817 |  0.9902 | 0.9781 |  0.9694 | 0.9635 | 0.9596 | 0.9572 |
-| 0.0966   | 1.1199 |  1.0113 | 0.9933 |  0.9798 | 0.9702 | 0.9639 | 0.9598 |
-| 0.174    | 1.1664 |  1.0302 | 1.0074 |  0.9896 | 0.9768 | 0.9681 | 0.9624 |
-| 0.3294   | 1.2456 |  1.0510 | 1.0242 |  1.0022 | 0.9855 | 0.9738 | 0.9661 |
-| 0.6408   | 1.3718 |  1.0615 | 1.0373 |  1.0175 | 0.9977 | 0.9825 | 0.9719 |
-| 1.263    | 1.4486 |  1.0823 | 1.0405 |  1.0170 | 1.0043 | 0.9908 | 0.9791 |
-| 2.5074   | 1.4124 |  1.1270 | 1.0770 |  1.0389 | 1.0175 | 1.0008 | 0.9873 |
+| 0.0186   | 1.0797 |  0.9897 | 0.9777 |  0.9692 | 0.9633 | 0.9595 | 0.9571 |
+| 0.0966   | 1.1182 |  1.0108 | 0.9929 |  0.9795 | 0.9701 | 0.9638 | 0.9598 |
+| 0.174    | 1.1647 |  1.0296 | 1.0070 |  0.9893 | 0.9766 | 0.9679 | 0.9624 |
+| 0.3294   | 1.2438 |  1.0504 | 1.0238 |  1.0019 | 0.9853 | 0.9737 | 0.9660 |
+| 0.6408   | 1.3698 |  1.0612 | 1.0371 |  1.0173 | 0.9975 | 0.9824 | 0.9718 |
+| 1.263    | 1.4464 |  1.0821 | 1.0403 |  1.0169 | 1.0042 | 0.9907 | 0.9790 |
+| 2.5074   | 1.4106 |  1.1268 | 1.0768 |  1.0389 | 1.0175 | 1.0008 | 0.9873 |
 
 ### 8.9 sg13g2_mux2_1 at typ_1p20V_25C under 10y_uniform
 
 The figures below come from `hence-aged size --cell sg13g2_mux2_1 --corner typ_1p20V_25C --profile profiles/10y_uniform.toml --out build/sizing`, read from `build/sizing/report/sizing_typ_1p20V_25C_10y_uniform_sg13g2_mux2_1.json`. The shifts are XP0 79.9 mV, XP1 79.9 mV, XP2 76.3 mV, XP3 79.9 mV, XP4 76.3 mV, XP5 79.9 mV.
 
-Each cost item of the cell sized by 1.543 is given below against the fresh cell.
+Each cost item of the cell sized by 1.535 is given below against the fresh cell.
 
 | Item              | Of         |       Fresh |       Sized |  Ratio |
 |-------------------|------------|------------:|------------:|-------:|
-| leakage           | !A0&!A1&!S |   0.2129 nW |   0.1892 nW | 0.8886 |
-| leakage           | !A0&!A1&S  |   0.2445 nW |   0.1828 nW | 0.7477 |
-| leakage           | !A0&A1&!S  |   0.2065 nW |   0.1778 nW | 0.8608 |
-| leakage           | !A0&A1&S   |   0.2607 nW |   0.1655 nW | 0.6349 |
-| leakage           | A0&!A1&!S  |   0.2292 nW |   0.1719 nW | 0.7503 |
-| leakage           | A0&!A1&S   |   0.2381 nW |   0.1713 nW | 0.7198 |
-| leakage           | A0&A1&!S   |   0.2253 nW |   0.1924 nW | 0.8538 |
-| leakage           | A0&A1&S    |   0.2568 nW |   0.1859 nW | 0.7240 |
-| leakage           | mean       |   0.2342 nW |   0.1796 nW | 0.7667 |
-| internal energy   | A0->X rise |   4.8316 fJ |   6.0925 fJ | 1.2610 |
-| internal energy   | A1->X rise |   4.6229 fJ |   5.8021 fJ | 1.2551 |
-| internal energy   | S->X rise  |  10.7454 fJ |  13.9787 fJ | 1.3009 |
-| internal energy   | A0->X fall |  11.8848 fJ |  14.6124 fJ | 1.2295 |
-| internal energy   | A1->X fall |  12.1480 fJ |  15.0112 fJ | 1.2357 |
-| internal energy   | S->X fall  |  15.2620 fJ |  18.5728 fJ | 1.2169 |
-| input capacitance | A0         |   3.5179 fF |   4.4707 fF | 1.2708 |
-| input capacitance | A1         |   3.5173 fF |   4.4705 fF | 1.2710 |
-| input capacitance | S          |   5.7580 fF |   7.3433 fF | 1.2753 |
-| fall delay        | A0->X fall |    368.0 ps |    387.0 ps | 1.0515 |
-| fall delay        | A1->X fall |    368.0 ps |    387.0 ps | 1.0515 |
-| fall delay        | S->X fall  |    381.1 ps |    399.7 ps | 1.0490 |
+| leakage           | !A0&!A1&!S |   0.2129 nW |   0.1887 nW | 0.8860 |
+| leakage           | !A0&!A1&S  |   0.2445 nW |   0.1823 nW | 0.7457 |
+| leakage           | !A0&A1&!S  |   0.2065 nW |   0.1774 nW | 0.8587 |
+| leakage           | !A0&A1&S   |   0.2607 nW |   0.1651 nW | 0.6334 |
+| leakage           | A0&!A1&!S  |   0.2292 nW |   0.1715 nW | 0.7483 |
+| leakage           | A0&!A1&S   |   0.2381 nW |   0.1710 nW | 0.7183 |
+| leakage           | A0&A1&!S   |   0.2253 nW |   0.1919 nW | 0.8518 |
+| leakage           | A0&A1&S    |   0.2568 nW |   0.1855 nW | 0.7225 |
+| leakage           | mean       |   0.2342 nW |   0.1792 nW | 0.7649 |
+| internal energy   | A0->X rise |   4.8316 fJ |   6.0304 fJ | 1.2481 |
+| internal energy   | A1->X rise |   4.6229 fJ |   5.7410 fJ | 1.2419 |
+| internal energy   | S->X rise  |  10.7454 fJ |  13.8672 fJ | 1.2905 |
+| internal energy   | A0->X fall |  11.8848 fJ |  14.5528 fJ | 1.2245 |
+| internal energy   | A1->X fall |  12.1480 fJ |  14.9495 fJ | 1.2306 |
+| internal energy   | S->X fall  |  15.2620 fJ |  18.4983 fJ | 1.2120 |
+| input capacitance | A0         |   3.5179 fF |   4.4561 fF | 1.2667 |
+| input capacitance | A1         |   3.5173 fF |   4.4563 fF | 1.2670 |
+| input capacitance | S          |   5.7580 fF |   7.3186 fF | 1.2710 |
+| fall delay        | A0->X fall |    368.0 ps |    386.7 ps | 1.0507 |
+| fall delay        | A1->X fall |    368.0 ps |    386.7 ps | 1.0507 |
+| fall delay        | S->X fall  |    381.1 ps |    399.2 ps | 1.0475 |
 | area              | cell       | 18.1440 um2 | 25.4016 um2 | 1.4000 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.1553 |  1.0361 | 0.9891 |  0.9400 | 0.8949 | 0.8582 | 0.8311 |
-| 0.0966   | 1.1458 |  1.0472 | 1.0041 |  0.9564 | 0.9100 | 0.8704 | 0.8401 |
-| 0.174    | 1.1552 |  1.0631 | 1.0209 |  0.9728 | 0.9244 | 0.8819 | 0.8484 |
-| 0.3294   | 1.1783 |  1.0908 | 1.0488 |  0.9993 | 0.9476 | 0.9004 | 0.8620 |
-| 0.6408   | 1.2174 |  1.1322 | 1.0900 |  1.0383 | 0.9819 | 0.9280 | 0.8826 |
-| 1.263    | 1.2593 |  1.1128 | 1.0780 |  1.0360 | 0.9870 | 0.9370 | 0.8919 |
-| 2.5074   | 1.2581 |  1.0949 | 1.0633 |  1.0290 | 0.9882 | 0.9438 | 0.9011 |
+| 0.0186   | 1.1512 |  1.0346 | 0.9886 |  0.9405 | 0.8963 | 0.8604 | 0.8340 |
+| 0.0966   | 1.1426 |  1.0460 | 1.0036 |  0.9568 | 0.9113 | 0.8726 | 0.8428 |
+| 0.174    | 1.1525 |  1.0620 | 1.0205 |  0.9733 | 0.9257 | 0.8840 | 0.8511 |
+| 0.3294   | 1.1762 |  1.0898 | 1.0485 |  0.9998 | 0.9489 | 0.9024 | 0.8646 |
+| 0.6408   | 1.2158 |  1.1315 | 1.0898 |  1.0388 | 0.9831 | 0.9300 | 0.8851 |
+| 1.263    | 1.2583 |  1.1125 | 1.0782 |  1.0366 | 0.9883 | 0.9389 | 0.8944 |
+| 2.5074   | 1.2579 |  1.0952 | 1.0639 |  1.0299 | 0.9896 | 0.9457 | 0.9035 |
 
 ### 8.10 sg13g2_xnor2_1 at typ_1p20V_25C under 10y_uniform
 
@@ -635,27 +637,27 @@ Each cost item of the cell sized by 1.262 is given below against the fresh cell.
 | leakage           | A&!B      |   0.2015 nW |   0.1214 nW | 0.6023 |
 | leakage           | A&B       |   0.2172 nW |   0.1472 nW | 0.6778 |
 | leakage           | mean      |   0.1849 nW |   0.1265 nW | 0.6841 |
-| internal energy   | A->Y rise |   6.0118 fJ |   6.9013 fJ | 1.1480 |
-| internal energy   | B->Y rise |   6.0233 fJ |   6.7135 fJ | 1.1146 |
-| internal energy   | A->Y fall |   6.9395 fJ |   7.6277 fJ | 1.0992 |
-| internal energy   | B->Y fall |   5.5800 fJ |   6.1406 fJ | 1.1005 |
+| internal energy   | A->Y rise |   6.0118 fJ |   6.8941 fJ | 1.1468 |
+| internal energy   | B->Y rise |   6.0233 fJ |   6.7072 fJ | 1.1136 |
+| internal energy   | A->Y fall |   6.9395 fJ |   7.6081 fJ | 1.0964 |
+| internal energy   | B->Y fall |   5.5800 fJ |   6.1209 fJ | 1.0969 |
 | input capacitance | A         |   5.7412 fF |   6.4598 fF | 1.1252 |
-| input capacitance | B         |   5.0642 fF |   5.6936 fF | 1.1243 |
-| fall delay        | A->Y fall |    433.6 ps |    460.7 ps | 1.0625 |
-| fall delay        | B->Y fall |    420.1 ps |    449.7 ps | 1.0706 |
+| input capacitance | B         |   5.0642 fF |   5.6933 fF | 1.1242 |
+| fall delay        | A->Y fall |    433.6 ps |    460.5 ps | 1.0621 |
+| fall delay        | B->Y fall |    420.1 ps |    449.5 ps | 1.0701 |
 | area              | cell      | 14.5152 um2 | 18.1440 um2 | 1.2500 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.1199 |  0.9857 | 0.9748 |  0.9669 | 0.9614 | 0.9578 | 0.9556 |
-| 0.0966   | 1.0857 |  1.0132 | 0.9951 |  0.9810 | 0.9708 | 0.9638 | 0.9593 |
-| 0.174    | 1.0800 |  1.0324 | 1.0104 |  0.9923 | 0.9785 | 0.9689 | 0.9625 |
-| 0.3294   | 1.0768 |  1.0392 | 1.0204 |  1.0021 | 0.9864 | 0.9746 | 0.9663 |
-| 0.6408   | 1.0663 |  1.0536 | 1.0285 |  1.0101 | 0.9945 | 0.9813 | 0.9713 |
-| 1.263    | 1.0988 |  1.0967 | 1.0647 |  1.0370 | 1.0148 | 0.9984 | 0.9844 |
-| 2.5074   | 1.1561 |  1.1550 | 1.1120 |  1.0769 | 1.0465 | 1.0211 | 1.0033 |
+| 0.0186   | 1.1182 |  0.9851 | 0.9744 |  0.9666 | 0.9612 | 0.9577 | 0.9555 |
+| 0.0966   | 1.0845 |  1.0126 | 0.9948 |  0.9808 | 0.9706 | 0.9637 | 0.9592 |
+| 0.174    | 1.0789 |  1.0319 | 1.0100 |  0.9920 | 0.9784 | 0.9688 | 0.9625 |
+| 0.3294   | 1.0757 |  1.0388 | 1.0201 |  1.0019 | 0.9863 | 0.9745 | 0.9663 |
+| 0.6408   | 1.0651 |  1.0534 | 1.0284 |  1.0100 | 0.9944 | 0.9813 | 0.9713 |
+| 1.263    | 1.0975 |  1.0965 | 1.0645 |  1.0369 | 1.0148 | 0.9984 | 0.9843 |
+| 2.5074   | 1.1550 |  1.1547 | 1.1119 |  1.0769 | 1.0464 | 1.0211 | 1.0033 |
 
 ### 8.11 sg13g2_nand4_1 at typ_1p20V_25C under 10y_uniform
 
@@ -682,35 +684,35 @@ Each cost item of the cell sized by 1.301 is given below against the fresh cell.
 | leakage           | A&B&C&!D    |   0.0378 nW |   0.0387 nW | 1.0237 |
 | leakage           | A&B&C&D     |   0.3181 nW |   0.1410 nW | 0.4432 |
 | leakage           | mean        |   0.0868 nW |   0.0776 nW | 0.8931 |
-| internal energy   | A->Y rise   |   6.9822 fJ |   8.2892 fJ | 1.1872 |
-| internal energy   | B->Y rise   |   8.6758 fJ |   9.9820 fJ | 1.1506 |
+| internal energy   | A->Y rise   |   6.9822 fJ |   8.2891 fJ | 1.1872 |
+| internal energy   | B->Y rise   |   8.6758 fJ |   9.9811 fJ | 1.1505 |
 | internal energy   | C->Y rise   |  10.2055 fJ |  11.5101 fJ | 1.1278 |
-| internal energy   | D->Y rise   |  11.6370 fJ |  12.9361 fJ | 1.1116 |
-| internal energy   | A->Y fall   |   0.5567 fJ |   0.7417 fJ | 1.3322 |
-| internal energy   | B->Y fall   |   0.5760 fJ |   0.7936 fJ | 1.3776 |
-| internal energy   | C->Y fall   |   0.5635 fJ |   0.7895 fJ | 1.4009 |
-| internal energy   | D->Y fall   |   0.5603 fJ |   0.7885 fJ | 1.4072 |
-| input capacitance | A           |   3.7393 fF |   4.3065 fF | 1.1517 |
-| input capacitance | B           |   3.6311 fF |   4.1978 fF | 1.1561 |
-| input capacitance | C           |   3.6213 fF |   4.1872 fF | 1.1563 |
-| input capacitance | D           |   3.6170 fF |   4.1832 fF | 1.1565 |
-| fall delay        | A->Y fall   |    664.6 ps |    674.7 ps | 1.0152 |
-| fall delay        | B->Y fall   |    678.1 ps |    688.6 ps | 1.0155 |
-| fall delay        | C->Y fall   |    679.9 ps |    690.5 ps | 1.0155 |
-| fall delay        | D->Y fall   |    679.8 ps |    690.4 ps | 1.0156 |
+| internal energy   | D->Y rise   |  11.6370 fJ |  12.9362 fJ | 1.1116 |
+| internal energy   | A->Y fall   |   0.5567 fJ |   0.7068 fJ | 1.2695 |
+| internal energy   | B->Y fall   |   0.5760 fJ |   0.7587 fJ | 1.3171 |
+| internal energy   | C->Y fall   |   0.5635 fJ |   0.7546 fJ | 1.3390 |
+| internal energy   | D->Y fall   |   0.5603 fJ |   0.7536 fJ | 1.3449 |
+| input capacitance | A           |   3.7393 fF |   4.3067 fF | 1.1517 |
+| input capacitance | B           |   3.6311 fF |   4.1969 fF | 1.1558 |
+| input capacitance | C           |   3.6213 fF |   4.1873 fF | 1.1563 |
+| input capacitance | D           |   3.6170 fF |   4.1833 fF | 1.1566 |
+| fall delay        | A->Y fall   |    664.6 ps |    674.5 ps | 1.0149 |
+| fall delay        | B->Y fall   |    678.1 ps |    688.4 ps | 1.0152 |
+| fall delay        | C->Y fall   |    679.9 ps |    690.3 ps | 1.0153 |
+| fall delay        | D->Y fall   |    679.8 ps |    690.2 ps | 1.0153 |
 | area              | cell        | 10.8864 um2 | 14.5152 um2 | 1.3333 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 23.4 fF |  39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |----------|-------:|--------:|-------:|--------:|-------:|-------:|-------:|
-| 0.0186   | 1.0543 |  0.9663 | 0.9532 |  0.9432 | 0.9361 | 0.9312 | 0.9281 |
-| 0.0966   | 1.0844 |  0.9981 | 0.9797 |  0.9635 | 0.9505 | 0.9409 | 0.9343 |
-| 0.174    | 1.1253 |  1.0171 | 0.9977 |  0.9788 | 0.9624 | 0.9494 | 0.9400 |
-| 0.3294   | 1.1820 |  1.0463 | 1.0209 |  1.0008 | 0.9811 | 0.9639 | 0.9504 |
-| 0.6408   | 1.2628 |  1.0917 | 1.0586 |  1.0295 | 1.0061 | 0.9856 | 0.9674 |
-| 1.263    | 1.3781 |  1.1537 | 1.1106 |  1.0726 | 1.0399 | 1.0128 | 0.9915 |
-| 2.5074   | 1.5566 |  1.2382 | 1.1810 |  1.1309 | 1.0876 | 1.0515 | 1.0215 |
+| 0.0186   | 1.0523 |  0.9656 | 0.9528 |  0.9429 | 0.9359 | 0.9311 | 0.9280 |
+| 0.0966   | 1.0833 |  0.9977 | 0.9794 |  0.9633 | 0.9503 | 0.9408 | 0.9342 |
+| 0.174    | 1.1240 |  1.0167 | 0.9974 |  0.9786 | 0.9622 | 0.9493 | 0.9400 |
+| 0.3294   | 1.1807 |  1.0460 | 1.0206 |  1.0006 | 0.9809 | 0.9638 | 0.9503 |
+| 0.6408   | 1.2614 |  1.0913 | 1.0584 |  1.0294 | 1.0060 | 0.9855 | 0.9673 |
+| 1.263    | 1.3765 |  1.1533 | 1.1103 |  1.0724 | 1.0398 | 1.0128 | 0.9915 |
+| 2.5074   | 1.5548 |  1.2378 | 1.1807 |  1.1307 | 1.0875 | 1.0514 | 1.0215 |
 
 ### 8.12 sg13g2_buf_8 at typ_1p20V_25C under 10y_uniform
 
@@ -723,20 +725,20 @@ Each cost item of the cell sized by 1.285 is given below against the fresh cell.
 | leakage           | !A        |   0.7617 nW |   0.4086 nW | 0.5365 |
 | leakage           | A         |   0.5612 nW |   0.4337 nW | 0.7728 |
 | leakage           | mean      |   0.6614 nW |   0.4212 nW | 0.6367 |
-| internal energy   | A->X rise |  27.2862 fJ |  30.6182 fJ | 1.1221 |
-| internal energy   | A->X fall |  40.2545 fJ |  44.4995 fJ | 1.1055 |
-| input capacitance | A         |   9.6879 fF |  11.1033 fF | 1.1461 |
-| fall delay        | A->X fall |    304.7 ps |    330.0 ps | 1.0831 |
+| internal energy   | A->X rise |  27.2862 fJ |  30.6002 fJ | 1.1215 |
+| internal energy   | A->X fall |  40.2545 fJ |  44.4626 fJ | 1.1045 |
+| input capacitance | A         |   9.6879 fF |  11.1032 fF | 1.1461 |
+| fall delay        | A->X fall |    304.7 ps |    330.0 ps | 1.0830 |
 | area              | cell      | 23.5872 um2 | 29.0304 um2 | 1.2308 |
 
 The ratio of sized aged to fresh worst rise delay at every point of the kit's grid is given below, slews down and loads across.
 
 | Slew, ns |   1 fF | 187.2 fF | 312 fF | 518.4 fF | 864 fF | 1440 fF | 2400 fF |
 |----------|-------:|---------:|-------:|---------:|-------:|--------:|--------:|
-| 0.0186   | 1.1304 |   1.0232 | 0.9994 |   0.9793 | 0.9639 |  0.9531 |  0.9459 |
-| 0.0966   | 1.0826 |   1.0210 | 1.0018 |   0.9837 | 0.9683 |  0.9566 |  0.9484 |
-| 0.174    | 1.0833 |   1.0283 | 1.0102 |   0.9917 | 0.9750 |  0.9617 |  0.9519 |
-| 0.3294   | 1.0801 |   1.0351 | 1.0188 |   1.0007 | 0.9830 |  0.9680 |  0.9565 |
-| 0.6408   | 1.0612 |   1.0321 | 1.0195 |   1.0040 | 0.9875 |  0.9722 |  0.9599 |
-| 1.263    | 1.0151 |   1.0075 | 1.0007 |   0.9904 | 0.9787 |  0.9672 |  0.9572 |
-| 2.5074   | 0.9328 |   0.9522 | 0.9525 |   0.9498 | 0.9456 |  0.9420 |  0.9395 |
+| 0.0186   | 1.1298 |   1.0230 | 0.9992 |   0.9792 | 0.9638 |  0.9530 |  0.9459 |
+| 0.0966   | 1.0822 |   1.0208 | 1.0017 |   0.9836 | 0.9682 |  0.9566 |  0.9484 |
+| 0.174    | 1.0829 |   1.0281 | 1.0101 |   0.9916 | 0.9749 |  0.9616 |  0.9519 |
+| 0.3294   | 1.0797 |   1.0349 | 1.0187 |   1.0005 | 0.9829 |  0.9679 |  0.9564 |
+| 0.6408   | 1.0608 |   1.0319 | 1.0193 |   1.0038 | 0.9873 |  0.9722 |  0.9598 |
+| 1.263    | 1.0148 |   1.0073 | 1.0005 |   0.9903 | 0.9785 |  0.9670 |  0.9571 |
+| 2.5074   | 0.9324 |   0.9519 | 0.9523 |   0.9496 | 0.9454 |  0.9419 |  0.9394 |
