@@ -44,8 +44,8 @@ have targets of their own, which CI does not run. The following table lists them
 | `make sizing-report`   | Writes `reports/sizing.md` from the sizing summaries |
 | `make typ-report`      | Merges, then writes `reports/typ_1p20V_25C_profiles.md` and its histograms from that build and sign-off |
 | `make typ-samples`     | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
-| `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench` and writes `reports/benchmark.md` |
-| `make peer-report`     | Builds as `make bench` does, runs CharLib on the eight cells on the same jobs, writes `reports/peer.md` and its histograms, and writes `reports/benchmark.md` with both tools' time a transient |
+| `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench`, runs CharLib on them on the same jobs, writes `reports/peer.md` and `reports/benchmark.md`, and fails when a ratio target is missed |
+| `make peer-report`     | The same as `make bench` |
 
 `make stress-corners` classifies every PMOS of the eight cells at all six kit corners against
 the hand-derived stressed sets of `tests/cases/stressed_sets.toml` and prints each device's
@@ -107,31 +107,47 @@ each late library with Yosys and links it in OpenSTA with the late library read 
 early one `-min`, and fails on any error or warning. signoff judges no merged library, because
 none is a model of one netlist.
 
-`hence-aged sta --design D ... --build DIR --corner C ... --profile P` times each design of
-`designs/` in OpenSTA three times, with the fresh library, with the aged library, and with the
-late library read `-max` and the early one `-min`. An RTL design is mapped by Yosys onto the
-library first, and a structural one is timed as written. Each run sets a virtual clock of
-10 ns, zero input and output delays, a 50 ps input transition, a 10 fF output load and no wire
-load, and reports the longest and the shortest path. OpenSTA then writes SDF with six digits,
-reads it back onto the same netlist and times the design again. Every arc must be annotated, a
-path of unate cells must keep its arrival within the printed precision, and a path through a
-non-unate cell must not get faster and must stay within 2%. Any error or warning from either
-tool fails.
+`hence-aged sta --design D ... [--top T] --build DIR --corner C ... --profile P` times each
+design in OpenSTA three times, with the fresh library, with the aged library, and with the late
+library read `-max` and the early one `-min`. D is a Verilog file, or compare4, mission_path or
+xnor_chain8 of `designs/`. Its top module is the file's stem unless `--top` names another. A
+top module whose instances are all cells that the file does not define is timed as written, and
+any other is mapped by Yosys onto the library first. A missing file, a top module that the file
+lacks, two designs with one top module, and a structural netlist naming a cell that a library
+lacks are refused before any run. Each run sets a virtual clock of 10 ns, zero input and output
+delays, a 50 ps input transition, a 10 fF output load and no wire load, and reports the longest
+and the shortest path. OpenSTA then writes SDF with six digits and prints the delay of every
+arc in the same run. Each IOPATH without COND of a non_unate group is replaced by one IOPATH
+per input edge, `(posedge B)` and `(negedge B)`, with the values that OpenSTA printed for that
+edge, because an IOPATH without an edge holds one value per output edge where OpenSTA's
+non-unate arc holds one per input edge as well. Entries without COND stay ahead of the COND
+entries. The SDF is read back onto the same netlist and the design is timed again. Every arc
+must be annotated, and every path, unate or not, must keep its arrival within the printed
+precision. Any error or warning from either tool fails.
 
 Each longest and shortest path is then rebuilt in ngspice from the transistor netlists of its
-cells, fresh or aged as the library is, with every net loaded by its real fanout cells and the
-side inputs at the slowest state that keeps the path's edges for a longest path and the fastest
-for a shortest one. OpenSTA times the same path alone, with its side inputs held by case
-analysis and one timing group kept per stage, and that arrival must lie within the
-specification's 10% for whole timed paths of the ngspice delay. The late path is held to the
+cells, fresh or aged as the library is, with every net loaded by its real fanout cells and
+the 10 fF of every output port on it, and the side inputs at the slowest state that keeps the
+path's edges for a longest path and the fastest for a shortest one. OpenSTA times the same
+circuit alone, each path net with the same fanout cells and output-port loads, a primary output
+in the middle of the path included, with its side inputs held by case analysis and one timing
+group kept per stage. On a shortest path through the fresh or the aged library, a stage on a
+default group takes the fastest side state's tables from the build's stored records, because
+the written group holds the slowest. The early library holds them already. That arrival must
+lie within the specification's 10% for whole timed paths of the ngspice delay. The late path is held to the
 larger of its fresh and aged runs and the early path to the smaller. A miss fails. The figures
-go to `DIR/report/paths_<corner>_<design>_<profile>.json`, and `hence-aged paths-report` writes
-them into `reports/paths.md`.
+go to `DIR/report/paths_<corner>_<top>_<profile>.json`, which also records the design's file,
+and `hence-aged paths-report` writes them into `reports/paths.md`. It works out every stored
+error and verdict again from the stored figures, checks that each reference is the larger or
+the smaller of the ngspice runs, and refuses a summary that differs.
 
 `hence-aged size --cell NAME --corner C --profile P` finds by bisection, to 0.005, the factor
-on every PMOS width, with its junction areas and perimeters, at which the cell's worst aged rise
+on every PMOS width and junction area at which the cell's worst aged rise
 delay over its rise arcs and side states equals its fresh rise delay at the centre of the kit
-grid. It reports the leakage, internal energy, input capacitance, fall delays and area that the
+grid. The junction perimeters follow the kit's rule at the wider finger (each diffusion region
+one finger wide and 0.34 um long at the row's ends or 0.38 um between fingers), so they grow by
+twice the added finger width a region and are not multiplied. A PMOS whose kit figures do not
+follow that rule is refused. It reports the leakage, internal energy, input capacitance, fall delays and area that the
 factor costs, and checks the factor a second way, with the fresh kit netlist whose widths and
 threshold shifts are set by `alter` and delvto, within the specification's 5% or 2 ps. A miss
 fails. CI runs it on sg13g2_nor3_1 at typ_1p20V_25C under `profiles/10y_skewed.toml`.
@@ -151,9 +167,18 @@ worst entry under both side states, which says whose figure the netlist gives. C
 figures pass or fail nothing. A CharLib that cannot run, an output that is missing or garbled,
 and a cell function that CharLib reads differently from the kit all fail the command. A cell
 that CharLib does not characterise is listed with CharLib's message, and the command then
-fails. The
-times a transient of both tools go to `DIR/peer/<corner>/speed.json`, which `hence-aged bench
---peer` writes into `reports/benchmark.md`.
+fails. The times a transient of both tools go to `DIR/peer/<corner>/speed.json`, which
+`hence-aged bench --peer` needs to judge its ratios.
+
+`hence-aged bench --build DIR --out reports --peer SPEED` judges the build's speed only by
+ratios taken in one run, because this machine is shared and an absolute time of one build moved
+by 2.6 times between two runs. The job overhead, one less the summed ngspice CPU time over the
+wall time times the jobs, must stay below 5%. The eight-cell fresh and aged build must take at
+most 0.5 of CharLib's wall time for the fresh eight cells on the same jobs, and a project
+transient at most 0.4 of a CharLib transient in CPU time. The absolute times, the points a run
+against the kit grid's 49, and the machine's cores and load are printed as information. A
+missing or garbled CharLib figure fails the benchmark. Each missed ratio is printed as a row for
+`signoff/pending`, and the command then ends with status 1.
 
 The CI sample is sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_buf_8 under
 `profiles/10y_skewed.toml` at typ_1p20V_25C and at slow_1p08V_125C and fast_1p65V_m40C, the
