@@ -7,7 +7,7 @@ The runs that made it are given below.
 | Item                                        | Value                                                                                                               |
 |---------------------------------------------|---------------------------------------------------------------------------------------------------------------------|
 | Report                                      | `hence-aged paths-report --build build/sample build/typ --out reports`                                              |
-| Commit                                      | `60e65543647b0a48a4cfd55d7d4a51c8d910ba1a`                                                                          |
+| Commit                                      | `7cc7c19e8cd4fffeb1be4623512d2231404906b6`                                                                          |
 | Report date                                 | 2026-12-20                                                                                                          |
 | fast_1p65V_m40C compare4 aged_10y_skewed    | `hence-aged sta --design compare4 --build build/sample --corner fast_1p65V_m40C --profile profiles/10y_skewed.toml` |
 | slow_1p08V_125C compare4 aged_10y_skewed    | `hence-aged sta --design compare4 --build build/sample --corner slow_1p08V_125C --profile profiles/10y_skewed.toml` |
@@ -239,57 +239,57 @@ typ_1p20V_25C compare4 in build/sample under aged_10y_skewed:
 
 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed:
 
-- fresh, met: longest 0.679612 -> 0.679611 ns (non-unate through sg13g2_mux2_1 S->X at _57_, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- fresh, met: longest 0.679612 -> 0.679611 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - fresh, met: shortest 0.086254 -> 0.086254 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.741689 -> 0.741689 ns (non-unate through sg13g2_mux2_1 S->X at _57_, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- aged, met: longest 0.741689 -> 0.741689 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - aged, met: shortest 0.093447 -> 0.093447 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.746484 -> 0.746484 ns (non-unate through sg13g2_mux2_1 S->X at _57_, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- late_early, met: longest 0.746484 -> 0.746484 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - late_early, met: shortest 0.086066 -> 0.086066 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform:
 
-- fresh, met: longest 0.679612 -> 0.679611 ns (non-unate through sg13g2_mux2_1 S->X at _57_, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- fresh, met: longest 0.679612 -> 0.679611 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - fresh, met: shortest 0.086254 -> 0.086254 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.741615 -> 0.741615 ns (non-unate through sg13g2_mux2_1 S->X at _57_, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- aged, met: longest 0.741615 -> 0.741615 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - aged, met: shortest 0.093447 -> 0.093447 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.746484 -> 0.746484 ns (non-unate through sg13g2_mux2_1 S->X at _57_, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- late_early, met: longest 0.746484 -> 0.746484 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - late_early, met: shortest 0.086066 -> 0.086066 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed:
 
-- fresh, met: longest 0.692444 -> 0.692444 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- fresh, met: longest 0.692444 -> 0.692444 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
 - fresh, met: shortest 0.135119 -> 0.135119 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.769458 -> 0.769457 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- aged, met: longest 0.769458 -> 0.769457 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
 - aged, met: shortest 0.152896 -> 0.152896 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.774228 -> 0.774227 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- late_early, met: longest 0.774228 -> 0.774227 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
 - late_early, met: shortest 0.134411 -> 0.134411 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform:
 
-- fresh, met: longest 0.692444 -> 0.692444 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- fresh, met: longest 0.692444 -> 0.692444 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
 - fresh, met: shortest 0.135119 -> 0.135119 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.769047 -> 0.769047 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- aged, met: longest 0.769047 -> 0.769047 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
 - aged, met: shortest 0.152896 -> 0.152896 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.774228 -> 0.774227 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- late_early, met: longest 0.774228 -> 0.774227 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
 - late_early, met: shortest 0.134411 -> 0.134411 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C xnor_chain8 in build/typ under aged_10y_skewed:
 
-- fresh, missed: longest 0.864946 -> 0.925860 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- fresh, missed: shortest 0.098284 -> 0.098284 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- aged, missed: longest 0.962551 -> 1.035344 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- aged, missed: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- late_early, missed: longest 0.966800 -> 1.039750 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- late_early, missed: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- fresh, met: longest 0.864946 -> 0.864944 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, within 5.0e-06 ns)
+- fresh, met: shortest 0.098284 -> 0.098284 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, within 1.5e-06 ns)
+- aged, met: longest 0.962551 -> 0.962552 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, within 5.0e-06 ns)
+- aged, met: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, within 1.5e-06 ns)
+- late_early, met: longest 0.966800 -> 0.966799 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, within 5.0e-06 ns)
+- late_early, met: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, within 1.5e-06 ns)
 
 typ_1p20V_25C xnor_chain8 in build/typ under aged_10y_uniform:
 
-- fresh, missed: longest 0.864946 -> 0.925860 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- fresh, missed: shortest 0.098284 -> 0.098284 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- aged, missed: longest 0.962551 -> 1.035344 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- aged, missed: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- late_early, missed: longest 0.966800 -> 1.039750 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
-- late_early, missed: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, where one IOPATH value per output edge serves both input edges, so no faster and at most 2% slower)
+- fresh, met: longest 0.864946 -> 0.864944 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, within 5.0e-06 ns)
+- fresh, met: shortest 0.098284 -> 0.098284 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, within 1.5e-06 ns)
+- aged, met: longest 0.962551 -> 0.962552 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, within 5.0e-06 ns)
+- aged, met: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, within 1.5e-06 ns)
+- late_early, met: longest 0.966800 -> 0.966799 ns (non-unate through sg13g2_xnor2_1 A->Y at x0, sg13g2_xnor2_1 B->Y at x1, sg13g2_xnor2_1 B->Y at x2, sg13g2_xnor2_1 B->Y at x3, sg13g2_xnor2_1 B->Y at x4, sg13g2_xnor2_1 B->Y at x5, sg13g2_xnor2_1 B->Y at x6, sg13g2_xnor2_1 B->Y at x7, within 5.0e-06 ns)
+- late_early, met: shortest 0.098026 -> 0.098026 ns (non-unate through sg13g2_xnor2_1 A->Y at x7, within 1.5e-06 ns)
 
 ## 6 Stages
 
@@ -311,10 +311,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.2 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       24.2 |           24.2 |        22.2 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       21.0 |           22.9 |        23.8 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       24.2 |           24.2 |        22.2 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       21.0 |           22.9 |        23.8 |
 
 ### 6.3 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, aged longest
 
@@ -332,10 +332,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.4 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, aged shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       27.6 |           27.6 |        25.6 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       21.3 |           22.8 |        23.7 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       27.6 |           27.6 |        25.6 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       21.3 |           22.8 |        23.7 |
 
 ### 6.5 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, late longest
 
@@ -374,10 +374,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.8 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       56.3 |           56.3 |        51.8 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       68.5 |           68.5 |        74.6 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       56.3 |           56.3 |        51.8 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       68.5 |           68.5 |        74.6 |
 
 ### 6.9 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, aged longest
 
@@ -395,10 +395,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.10 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, aged shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       66.2 |           66.2 |        60.5 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       71.9 |           71.9 |        78.5 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       66.2 |           66.2 |        60.5 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       71.9 |           71.9 |        78.5 |
 
 ### 6.11 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, late longest
 
@@ -437,10 +437,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.14 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       42.9 |           42.9 |        40.2 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       43.3 |           43.3 |        45.9 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       42.9 |           42.9 |        40.2 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       43.3 |           43.3 |        45.9 |
 
 ### 6.15 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, aged longest
 
@@ -458,10 +458,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.16 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, aged shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       49.1 |           49.1 |        45.7 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.3 |           44.3 |        47.6 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       49.1 |           49.1 |        45.7 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       44.3 |           44.3 |        47.6 |
 
 ### 6.17 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, late longest
 
@@ -499,10 +499,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.20 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, fresh shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       42.9 |           42.9 |        40.2 |
-| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       43.3 |           43.3 |        45.9 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       42.9 |           42.9 |        40.2 |
+| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       43.3 |           43.3 |        45.9 |
 
 ### 6.21 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, aged longest
 
@@ -519,10 +519,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.22 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, aged shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       49.1 |           49.1 |        45.7 |
-| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.3 |           44.3 |        47.6 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       49.1 |           49.1 |        45.7 |
+| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       44.3 |           44.3 |        47.6 |
 
 ### 6.23 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, late longest
 
@@ -559,10 +559,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.26 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, fresh shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       42.9 |           42.9 |        40.2 |
-| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       43.3 |           43.3 |        45.9 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       42.9 |           42.9 |        40.2 |
+| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       43.3 |           43.3 |        45.9 |
 
 ### 6.27 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, aged longest
 
@@ -579,10 +579,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.28 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, aged shortest
 
-| Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       49.1 |           49.1 |        45.7 |
-| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.3 |           44.3 |        47.6 |
+| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       49.1 |           49.1 |        45.7 |
+| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       44.3 |           44.3 |        47.6 |
 
 ### 6.29 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, late longest
 
@@ -617,10 +617,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.32 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed, fresh shortest
 
-| Instance | Cell           | Arc              | Side state  | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|-------------|---------|-----------:|---------------:|------------:|
-| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default |       69.7 |           69.7 |        62.5 |
-| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default |       65.4 |           67.6 |        75.0 |
+| Instance | Cell           | Arc              | Side state  | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|-------------|------------------------|-----------:|---------------:|------------:|
+| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default, fastest state |       69.7 |           69.7 |        62.5 |
+| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default, fastest state |       65.4 |           67.6 |        75.0 |
 
 ### 6.33 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed, aged longest
 
@@ -635,10 +635,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.34 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed, aged shortest
 
-| Instance | Cell           | Arc              | Side state  | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|-------------|---------|-----------:|---------------:|------------:|
-| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default |       80.5 |           80.5 |        72.3 |
-| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default |       72.4 |           74.7 |        82.5 |
+| Instance | Cell           | Arc              | Side state  | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|-------------|------------------------|-----------:|---------------:|------------:|
+| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default, fastest state |       80.5 |           80.5 |        72.3 |
+| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default, fastest state |       72.4 |           74.7 |        82.5 |
 
 ### 6.35 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed, late longest
 
@@ -671,10 +671,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.38 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform, fresh shortest
 
-| Instance | Cell           | Arc              | Side state  | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|-------------|---------|-----------:|---------------:|------------:|
-| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default |       69.7 |           69.7 |        62.5 |
-| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default |       65.4 |           67.6 |        75.0 |
+| Instance | Cell           | Arc              | Side state  | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|-------------|------------------------|-----------:|---------------:|------------:|
+| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default, fastest state |       69.7 |           69.7 |        62.5 |
+| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default, fastest state |       65.4 |           67.6 |        75.0 |
 
 ### 6.39 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform, aged longest
 
@@ -689,10 +689,10 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 ### 6.40 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform, aged shortest
 
-| Instance | Cell           | Arc              | Side state  | Group   | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|-------------|---------|-----------:|---------------:|------------:|
-| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default |       80.5 |           80.5 |        72.3 |
-| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default |       72.4 |           74.7 |        82.5 |
+| Instance | Cell           | Arc              | Side state  | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|----------------|------------------|-------------|------------------------|-----------:|---------------:|------------:|
+| u_nand   | sg13g2_nand4_1 | B fall -> Y rise | A=1 C=1 D=1 | default, fastest state |       80.5 |           80.5 |        72.3 |
+| u_buf    | sg13g2_buf_8   | A rise -> X rise | none        | default, fastest state |       72.4 |           74.7 |        82.5 |
 
 ### 6.41 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform, late longest
 
