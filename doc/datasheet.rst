@@ -264,8 +264,8 @@ corner.
      - 68.5 mV
 
 The fresh kit median is signoff's, over every written entry, against the
-specification's 25%. The aged figure is the report's median of |aged - kit| /
-kit over the kit's own grid points, which signoff does not judge because the
+specification's 25%. The aged figure is the report's median of ``|aged - kit| /
+kit`` over the kit's own grid points, which signoff does not judge because the
 aged states differ from the kit by design. The least stress margin is the
 smallest distance of any PMOS from the half-supply stress threshold, held by
 sg13g2_a221oi_1 XP1 and XP4 at every corner. The grid column gives the most
@@ -502,23 +502,35 @@ warning fails.
 7 Timed paths
 =============
 
-``hence-aged sta`` times a design of ``designs/`` in OpenSTA with the fresh
-library, with the aged library, and with the late library read ``-max`` and
-the early one ``-min``, against a virtual clock of 10 ns with a 50 ps input
-transition, a 10 fF output load and no wire load. Each longest and shortest
-path is rebuilt from its cells' transistor netlists in ngspice, and OpenSTA's
-arrival of that path alone, with its side inputs held by case analysis and
-one timing group per stage, is held to the specification's 10% for whole
-timed paths. The late path is held to the larger of its fresh and aged runs
-and the early path to the smaller, with the slowest and the fastest side
-states.
+``hence-aged sta`` times a Verilog design, one of ``designs/`` or a file of
+the user's with ``--top``, in OpenSTA with the fresh library, with the aged
+library, and with the late library read ``-max`` and the early one ``-min``,
+against a virtual clock of 10 ns with a 50 ps input transition, a 10 fF
+output load and no wire load. Each longest and shortest path is rebuilt from
+its cells' transistor netlists in ngspice, and OpenSTA's arrival of that path
+alone, with its side inputs held by case analysis and one timing group per
+stage, is held to the specification's 10% for whole timed paths. Both
+rebuilds carry the same circuit, every fanout cell and every output-port load
+of each path net included. The late path is held to the larger of its fresh
+and aged runs and the early path to the smaller, with the slowest and the
+fastest side states. On a shortest path through the fresh or the aged
+library, a stage on a default group is timed with the fastest side state's
+tables from the build's records, because the written group holds the
+slowest.
+
+OpenSTA writes SDF with six digits and prints every arc's delay in the same
+run. Each IOPATH without COND of a non_unate group is then replaced by one
+IOPATH per input edge with those values, because an IOPATH without an edge
+holds one value per output edge for both input edges. Read back onto the same
+netlist, every path must keep its arrival within the printed precision.
 
 The following table gives the worst path error of each design, the longest
 arrival aged over fresh, and the graph-based pessimism of the fresh longest
 path, the design's arrival less the path-based one. The figures come from
-``make sta`` (the CI sample, designs/compare4.v) and ``make paths`` (the
-eight cells) at commit cce7c5c under ``profiles/10y_skewed.toml``, and
-``reports/paths.md`` gives every path, stage by stage, under both profiles.
+``make sta`` (the CI sample, designs/compare4.v) at commit f3f4b7c and
+``make paths`` (the eight cells) at commit 0b5f3ef, whose path code is the
+same, under ``profiles/10y_skewed.toml``, and ``reports/paths.md`` gives every
+path, stage by stage, under both profiles.
 
 .. list-table::
    :header-rows: 1
@@ -558,7 +570,7 @@ eight cells) at commit cce7c5c under ``profiles/10y_skewed.toml``, and
      - +0.71%, late longest
      - 1.1128
      - 176.5 ps
-     - missed, +7.04%
+     - met
 
 Countering Aging Effects through Field Gate Sizing, Section 2.1, gives 8.9%
 and 10.8% more delay on the ISCAS c432 critical path after ageing in two
@@ -566,25 +578,38 @@ predictive processes. The ratios above lie in the same range on another
 process and ageing model. designs/mission_path.v takes every mission cell on
 its longest path, and designs/xnor_chain8.v shows the pessimism of
 graph-based timing on non-unate stages, where each pin carries the other
-state's slew. Its SDF read-back misses the 2% bound, because each default
-xnor2_1 arc holds one IOPATH value per output edge for both input edges, and
-stands in ``signoff/pending``.
+state's slew. Its SDF read back 0.864944 ns against 0.864946 ns fresh and
+0.962552 ns against 0.962551 ns aged, with all 48 arcs annotated. Before the
+IOPATHs were split by input edge, the same read-back grew by 7.04% fresh and
+7.56% aged.
+
+A design of the user's whose longest path passes an output port mid-way,
+``tests/cases/user_design/adder2.v`` on the CI sample at typ_1p20V_25C, gave
+a fresh path-based arrival of 0.517593 ns against 0.512028 ns in ngspice
+(+1.09%). Without the port's 10 fF in the OpenSTA copy the same path came to
+0.450688 ns (-11.98%).
 
 8 PMOS sizing
 =============
 
-``hence-aged size`` finds the factor on every PMOS width, with its junction
-areas and perimeters, at which a cell's worst aged rise delay equals its fresh
-rise delay at the centre of the kit grid (slew 0.3294 ns, load 0.0648 pF at
-typ_1p20V_25C). A second simulation of the fresh kit netlist, with each PMOS
-width and junction figure set by ``alter`` and the shift set as delvto, must
-meet the fresh rise delay within the specification's 5% or 2 ps at that
-point. The following table gives, for the six mission cells at
-typ_1p20V_25C under ``profiles/10y_uniform.toml``, the factor, the costs of
-the sized aged cell against the fresh cell as ratios, and the check. The
-figures come from ``make sizing`` with the code of commit 51aba89, and
-``reports/sizing.md`` gives both profiles in full. The 10y_skewed profile
-moves only sg13g2_nor3_1, to a factor of 1.223.
+``hence-aged size`` finds the factor on every PMOS width and junction area at
+which a cell's worst aged rise delay equals its fresh rise delay at the
+centre of the kit grid (slew 0.3294 ns, load 0.0648 pF at typ_1p20V_25C).
+The junction perimeters follow the kit's own rule at the wider finger. Each
+diffusion region is one finger wide and 0.34 um long at the ends of the
+finger row or 0.38 um long between two fingers, so a perimeter grows by twice
+the added finger width for each of its regions and is not multiplied by the
+factor. A second simulation of the fresh kit netlist, with each PMOS width,
+area and perimeter set by ``alter`` and the shift set as delvto, must meet
+the fresh rise delay within the specification's 5% or 2 ps at that point.
+The following table gives, for the six mission cells at typ_1p20V_25C under
+``profiles/10y_uniform.toml``, the factor, the costs of the sized aged cell
+against the fresh cell as ratios, and the check. The figures come from
+``make sizing`` at commit 93fa333, and ``reports/sizing.md`` gives both
+profiles in full. The 10y_skewed profile moves only sg13g2_nor3_1, to a
+factor of 1.223. Against the earlier rule, which multiplied the perimeters
+too, the centre factor of sg13g2_mux2_1 fell from 1.543 to 1.535, and the
+others kept theirs.
 
 .. list-table::
    :header-rows: 1
@@ -600,51 +625,51 @@ moves only sg13g2_nor3_1, to a factor of 1.223.
    * - sg13g2_a221oi_1
      - 1.285
      - 0.81
-     - 0.82 to 1.17
+     - 0.71 to 1.17
      - 1.13 to 1.14
      - 1.004 to 1.019
-     - +0.19%
+     - +0.15%
    * - sg13g2_nor3_1
      - 1.254
      - 0.79
-     - 0.95 to 1.15
+     - 0.86 to 1.15
      - 1.12 to 1.13
      - 1.003 to 1.008
-     - +0.42%
+     - +0.39%
    * - sg13g2_mux2_1
-     - 1.543
-     - 0.77
-     - 1.22 to 1.30
-     - 1.27 to 1.28
-     - 1.049 to 1.052
-     - +0.23%
+     - 1.535
+     - 0.76
+     - 1.21 to 1.29
+     - 1.27
+     - 1.048 to 1.051
+     - +0.27%
    * - sg13g2_xnor2_1
      - 1.262
      - 0.68
      - 1.10 to 1.15
      - 1.12 to 1.13
-     - 1.063 to 1.071
-     - +0.39%
+     - 1.062 to 1.070
+     - +0.37%
    * - sg13g2_nand4_1
      - 1.301
      - 0.89
-     - 1.11 to 1.41
+     - 1.11 to 1.34
      - 1.15 to 1.16
-     - 1.015 to 1.016
-     - +0.23%
+     - 1.015
+     - +0.21%
    * - sg13g2_buf_8
      - 1.285
      - 0.64
-     - 1.11 to 1.12
+     - 1.10 to 1.12
      - 1.15
      - 1.083
-     - +0.32%
+     - +0.31%
 
 The leakage of the sized aged cell lies below that of the fresh cell,
 because the threshold shifts lower the PMOS leakage more than the wider
 devices raise it. One factor does not compensate the whole grid. For
 sg13g2_nor3_1 the sized over fresh rise ratio over the kit grid runs from
-0.957 to 1.449, and at the largest slew and the smallest load no factor up to
+0.957 to 1.446, and at the largest slew and the smallest load no factor up to
 3 is enough. The report therefore also gives the factor at the four corners
 of the kit grid.
 

@@ -84,7 +84,8 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - ``tests/test_refine.py::test_points_are_not_simulated_twice``. The build
        report ``build/<out>/report/<corner>_<states>.json`` gives runs,
        transients, wall time and ngspice CPU time per stage, and ``make
-       bench`` writes them with the job overhead into ``reports/benchmark.md``.
+       bench`` writes them with the job overhead and the two CharLib ratios
+       into ``reports/benchmark.md``.
        CI's own duration is in each closing note.
    * - R6
      - One 1 fJ internal energy figure cannot hold for sg13g2_buf_8.
@@ -316,12 +317,13 @@ CharLib comparison raised five more findings. The table below gives them in the 
        collapse named. OpenSTA 3.1.0 also writes the IOPATH of a default group
        after the COND IOPATHs of its pins and reads it onto every arc, so the
        written SDF has its IOPATHs without COND moved first before it is read.
-       The eight-stage xnor2_1 chain still grows by 7.04% fresh, which stands
-       in ``signoff/pending`` as ``hence-aged:sdf``.
+       The eight-stage xnor2_1 chain grew by 7.04% fresh until R21 replaced
+       the 2% allowance.
      - ``make sta`` in CI on designs/compare4.v at three corners, and
        ``tests/test_sta_opensta.py`` (``test_sdf_as_written_loses_the_conditional_delays``,
-       ``test_sdf_round_trip_through_an_xnor``, and the listed miss
-       ``test_sdf_round_trip_through_eight_xnor_stages``).
+       ``test_sdf_round_trip_through_an_xnor``, and
+       ``test_sdf_round_trip_through_eight_xnor_stages``, a listed miss until
+       R21).
    * - R18
      - One PMOS width factor does not compensate the whole grid. A factor
        solved at the grid centre leaves the sized aged cell slower than fresh
@@ -336,8 +338,8 @@ CharLib comparison raised five more findings. The table below gives them in the 
      - ``make size`` in CI on sg13g2_nor3_1 under 10y_skewed, and ``make
        sizing`` for ``reports/sizing.md``. On nor3_1 under 10y_uniform the
        centre factor is 1.254, the sized over fresh rise ratio over the kit
-       grid runs from 0.957 to 1.449, and the factors at the grid corners are
-       1.582, 1.199 and 1.230, with none within 3 at the largest slew and the
+       grid runs from 0.957 to 1.446, and the factors at the grid corners are
+       1.559, 1.199 and 1.230 (``make sizing`` at 93fa333), with none within 3 at the largest slew and the
        smallest load.
    * - R19
      - CharLib turns ``!`` into Python's ``not``, which binds more loosely
@@ -366,3 +368,162 @@ CharLib comparison raised five more findings. The table below gives them in the 
        late library read ``-max`` and the early one ``-min``, failing on any
        error or warning. ``tests/test_sta_opensta.py::test_same_library_twice_fails``
        gives the same file as both and finds the warning.
+
+5 Findings from the fourth review
+=================================
+
+A review of what had landed up to commit 26ec80c ran CI on a clean clone,
+timed a design that the project had not seen, read the code added since
+ee67f53 and studied the SDF read-back. R21 to R25 changed the architecture.
+The other findings, F1 to F4, were repairs within it. Each test named below
+fails on the code at 26ec80c and passes after the change, except where the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R21
+     - ``write_sdf`` keeps one IOPATH value per output edge for both input
+       edges of a non-unate arc. The xnor_chain8 longest path read back at
+       0.925860 ns against 0.864946 ns fresh (+7.04%) and 1.035344 ns
+       against 0.962551 ns aged (+7.56%).
+     - high
+     - The write run prints every arc's delay. Each IOPATH without COND of a
+       non_unate group becomes a ``(posedge B)`` and ``(negedge B)`` pair with
+       those values, entries without COND ahead of the COND entries, and the
+       rewrite refuses a value that matches no printed arc. Every path is
+       held to the printed precision and the 2% allowance is gone. The
+       chain now reads back 0.864944 ns fresh and 0.962552 ns aged, 48 of 48
+       arcs annotated.
+     - ``tests/test_sta_opensta.py::test_sdf_round_trip_through_eight_xnor_stages``,
+       ``test_arrival_check_holds_non_unate_paths_to_the_printed_precision``,
+       ``test_pair_iopaths_splits_non_unate_sets``,
+       ``test_pair_iopaths_refuses_a_mismatch``,
+       ``test_garbled_arc_dump_fails`` and
+       ``test_garbled_arc_dump_fails_the_round_trip``, and ``make paths`` at
+       0b5f3ef on all three designs, fresh, aged and late with early, under
+       both profiles.
+   * - R22
+     - The same eight-cell build took 235.2 s and 611.7 s in two runs, so an
+       absolute wall target passed and missed with no change of code.
+     - medium
+     - The benchmark judges three ratios taken in one run, job overhead below
+       5%, the whole build at most 0.5 of CharLib's wall time and a project
+       transient at most 0.4 of a CharLib transient in CPU time. Times,
+       cores and load are information. A missing CharLib figure fails the
+       benchmark, and each missed ratio stands in ``signoff/pending`` with
+       its figures and run.
+     - ``tests/test_bench.py::test_overhead_either_side_of_five_percent``,
+       ``test_library_ratio_either_side_of_half``,
+       ``test_transient_ratio_either_side_of_0_4``, ``test_ratios_by_hand``,
+       ``test_benchmark_without_charlib_record_fails``,
+       ``test_missing_charlib_figure_fails``,
+       ``test_missed_ratios_as_pending_rows``, and ``make bench``.
+   * - R23
+     - The ngspice rebuild of a path loads every path net that is a primary
+       output with 10 fF and the OpenSTA copy did not. On
+       ``tests/cases/path/three.v`` the path a to z[2] gave 221.25 ps
+       without the load on net y and 253.15 ps with it.
+     - high
+     - The design's output ports on each path net pass to the path netlist,
+       which drives each through an output port of its own, and the path
+       script sets the same load on every one.
+     - ``tests/test_sta_design.py::test_primary_output_in_the_middle_is_loaded``,
+       ``test_output_ports_of_the_wrong_path_are_refused``,
+       ``tests/test_sta_sensitised.py::test_netlist_output_ports_on_path_nets``,
+       ``test_output_port_load_slows_its_stage``,
+       ``test_garbled_output_ports_are_refused``, and
+       ``tests/test_sta_user_design.py::test_user_design_paths_pass_on_the_sample_build``,
+       whose longest path passes the output carry_mid and went from -11.98%
+       to +1.09% fresh.
+   * - R24
+     - On a shortest path through the fresh or aged library, a stage on a
+       default group kept the written group, the slowest side state, while
+       ngspice ran the fastest. sg13g2_mux2_1 A0 to X read 117.682 ps
+       against 116.129 ps in ngspice.
+     - medium
+     - Such a stage takes the fastest side state's tables from the build's
+       records, read by the merge's reader and checked against the written
+       group. A missing or foreign record fails with the cell and arc. The
+       early library, which holds them already, is not swapped. The mux2_1
+       case now reads 115.738 ps.
+     - ``tests/test_sta_design.py::test_shortest_path_copy_takes_the_fastest_tables``,
+       ``test_library_of_the_other_path_kind_is_refused``,
+       ``test_bad_record_fails_with_cell_and_arc``,
+       ``test_library_outside_a_build_is_refused``,
+       ``tests/test_sta_sensitised.py::test_copy_takes_the_given_tables`` and
+       ``test_garbled_given_tables_are_refused``.
+   * - R25
+     - Sizing multiplied the junction perimeters by the factor. At f = 1.285
+       sg13g2_inv_1 XP0 got ps 3.752 um against the kit rule's 3.558 um, and
+       the alter check scaled the same way.
+     - medium
+     - Areas scale by f and each perimeter grows by twice the added finger
+       width for each of its diffusion regions, in the sized netlist and in
+       the alter check, which counts the regions from the device's own
+       figures. A PMOS off the kit's rule is refused. ``make sizing`` at
+       93fa333 moved the mux2_1 centre factor from 1.543 to 1.535.
+     - ``tests/test_sizing.py::test_sized_junctions_follow_the_kit_rule``,
+       ``test_pmos_whose_perimeter_breaks_the_kit_rule_is_refused``,
+       ``test_pmos_without_a_finger_count_fails``, and ``make sizing`` with
+       ``make sizing-report``.
+   * - F1
+     - The paths report and the sizing report printed the stored error and
+       verdict without working them out again. A path summary of 0.2 ns
+       against a reference of 0.1 ns, error 0 and passed true printed as met.
+     - medium
+     - Both readers work out every error and verdict from the stored figures
+       and refuse a mismatch. The paths reader also checks that each
+       reference is the larger or the smaller of the ngspice runs.
+     - ``tests/test_sta_design.py::test_report_refuses_stored_figures_that_do_not_follow``,
+       ``test_report_refuses_a_late_reference_not_the_larger_run``,
+       ``test_report_refuses_an_early_reference_not_the_smaller_run``,
+       ``test_report_recomputes_a_path_just_past_the_bound_as_missed``,
+       ``tests/test_sizing.py::test_summary_verdict_recomputed_just_inside_and_outside``,
+       ``test_summary_with_a_stored_verdict_that_differs_fails`` and
+       ``test_summary_check_missing_a_figure_fails``.
+   * - F2
+     - ``hence-aged sta --design`` took only the three designs of
+       ``designs/``.
+     - medium
+     - ``--design`` takes a Verilog file and ``--top`` a module. A top whose
+       instances are all cells that the file does not define is timed as
+       written, any other is mapped. A missing file, an unknown top, a shared
+       top and a cell that a library lacks are refused before any run.
+     - ``tests/test_sta_user_design.py`` on ``tests/cases/user_design/``
+       (``test_rtl_design_is_mapped_under_its_file_stem``,
+       ``test_structural_design_under_a_named_top``,
+       ``test_design_refused_before_any_run``,
+       ``test_structural_cell_outside_the_library_refused`` and
+       ``test_user_design_timed_on_the_sample_build``), and
+       ``tests/test_cli.py::test_sta_takes_design_files_and_a_top``.
+   * - F3
+     - Use case 2 had grown six modules whose names differ by a letter, and
+       the CharLib scripts sat in a folder named like the peer module.
+     - low
+     - The modules moved into the package ``hence_aged/sta/`` (design,
+       opensta, reported, sensitised, transistor, report and ``tcl/``) and
+       the CharLib scripts into ``hence_aged/charlib/``, with no change of
+       behaviour.
+     - The tests moved with their modules as ``tests/test_sta_*.py`` and
+       pass unchanged. No test fails before this move.
+   * - F4
+     - A mutation draw left five survivors: a negated entry count in the
+       merge summary, a dropped refusal of a two-row passive power table,
+       ``return None`` where sizing finds no factor, ``>=`` for the delvto
+       tolerance and ``>=`` in the merge's late count.
+     - medium
+     - A test for each. Sizing already returned a failing summary and the
+       other code was right, so these tests fail on the mutants, not on the
+       code at 26ec80c.
+     - ``tests/test_merge.py::test_summary_lines_pass_over_a_table_without_entries``,
+       ``tests/test_libread.py::test_input_pin_power_of_two_rows_refused``,
+       ``tests/test_sizing.py::test_cell_without_a_factor_gives_a_failing_summary``,
+       ``test_delvto_exactly_at_the_tolerance_is_no_mismatch`` and
+       ``tests/test_merge.py::test_equal_tables_count_as_equal``.
