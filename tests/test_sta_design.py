@@ -171,14 +171,19 @@ foreach point [get_property [lindex $ends 0] points] {{
             for instance, pin in (("u1", "A"), ("u2", "A"), ("u3", "A"))}
 
 
-def test_primary_output_in_the_middle_is_loaded(monkeypatch, tmp_path):
+def three_setting(monkeypatch, tmp_path) -> Setting:
+    """three.v with its ngspice side stood in, so only the OpenSTA copy runs."""
     monkeypatch.setattr(design.transistor, "choose_sides",
                         lambda timed, corner, directory, analysis, folder, jobs: THREE_SIDES)
     monkeypatch.setattr(design.transistor, "simulate_path",
                         lambda timed, netlist, corner, directory, chosen, folder, name:
                         Run(0.25, [0.04, 0.04, 0.06, 0.11]))
     netlist = transistor.read_netlist(CASES / "three.v", "three")
-    setting = Setting(CORNER, netlist, {}, tmp_path / "paths", 1)
+    return Setting(CORNER, netlist, {}, tmp_path / "paths", 1)
+
+
+def test_primary_output_in_the_middle_is_loaded(monkeypatch, tmp_path):
+    setting = three_setting(monkeypatch, tmp_path)
     check = design.check_path(setting, "fresh", three_path(), EIGHT, {"fresh": "fresh"})
     whole = design_stage_delays(tmp_path / "whole")
     path = {row.instance: row.sta_ns for row in check.rows}
@@ -192,14 +197,8 @@ def test_primary_output_in_the_middle_is_loaded(monkeypatch, tmp_path):
 
 
 def test_output_ports_of_the_wrong_path_are_refused(monkeypatch, tmp_path):
-    monkeypatch.setattr(design.transistor, "choose_sides",
-                        lambda timed, corner, directory, analysis, folder, jobs: THREE_SIDES)
-    monkeypatch.setattr(design.transistor, "simulate_path",
-                        lambda timed, netlist, corner, directory, chosen, folder, name:
-                        Run(0.25, [0.04, 0.04, 0.06, 0.11]))
-    netlist = transistor.read_netlist(CASES / "three.v", "three")
+    setting = three_setting(monkeypatch, tmp_path)
     monkeypatch.setattr(design, "stage_outputs", lambda timed, netlist: [[], [], ["y"]])
-    setting = Setting(CORNER, netlist, {}, tmp_path / "paths", 1)
     with pytest.raises(design.PathError, match="3 output port lists for 4 stages"):
         design.check_path(setting, "fresh", three_path(), EIGHT, {"fresh": "fresh"})
 

@@ -14,6 +14,7 @@ from hence_aged import libread, mapping
 from hence_aged.sta import opensta
 from hence_aged.sta.reported import INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, Stage, TimedPath
 from hence_aged.sta.opensta import TimingError
+from liberty_cases import without_cell
 
 ROOT   = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "libraries" / "sample"
@@ -42,19 +43,6 @@ def wrapper(folder: Path, body: str) -> str:
     path.write_text("#!/bin/sh\n" + body.replace("STA", real) + "\n")
     path.chmod(0o755)
     return str(path)
-
-
-def without_cell(source: Path, cell: str, path: Path) -> Path:
-    text = source.read_text()
-    start = text.index(f"  cell ({cell})")
-    depth, index = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[index], 0)
-        if depth == 0:
-            break
-        index += 1
-    path.write_text(text[:start] + text[index + 1:])
-    return path
 
 
 # -- Sample pair --------------------------------------------------------------

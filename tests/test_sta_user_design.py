@@ -11,6 +11,7 @@ import pytest
 from hence_aged import cli, mapping
 from hence_aged.sta import design
 from hence_aged.sta.design import PathCheck, PathsError
+from liberty_cases import without_cell
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).parent / "cases" / "user_design"
@@ -171,19 +172,6 @@ def test_structural_cell_outside_the_library_refused(tmp_path, capsys):
                        f"that are not in {library}: sg13g2_xnor2_1\n")
     assert not (build / "runs" / "sta" / CORNER / "xnor_pair").exists()
     assert not (build / "report").exists()
-
-
-def without_cell(source: Path, cell: str, path: Path) -> Path:
-    text = source.read_text()
-    start = text.index(f"  cell ({cell})")
-    depth, index = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[index], 0)
-        if depth == 0:
-            break
-        index += 1
-    path.write_text(text[:start] + text[index + 1:])
-    return path
 
 
 def test_structural_cell_missing_from_one_library_refused(tmp_path):
