@@ -680,10 +680,11 @@ of the kit grid.
 section, supply, temperature, thresholds and kit index grid as the project,
 and compares its tables with the project's fresh library entry by entry at
 the kit's index points. CharLib's figures pass or fail nothing. The figures
-of this section come from ``make peer-report`` with the code of commit
-0ae464f, which built the eight cells at typ_1p20V_25C from the kit grids on 8
-jobs and then ran CharLib on the same 8 jobs. ``reports/peer.md`` names commit
-fbc0803, whose code of the run is the same, and gives every figure in full.
+of this section come from ``make bench`` at commit a0793d1, which built the
+eight cells at typ_1p20V_25C from the kit grids on 6 jobs and then ran CharLib
+on the same 6 jobs, and ``reports/peer.md`` gives every figure in full. The
+differences by arc type are the same as those of the earlier run at commit
+fbc0803 on 8 jobs.
 The following table gives the relative difference, CharLib less the project
 over the project, by arc type.
 
@@ -738,13 +739,40 @@ gave 2.556 fF and 2.420 fF against CharLib's 2.355 fF and 2.099 fF. CharLib
 fits its slope over a sweep from 10 Hz to 10 GHz with every other pin on 1 pF
 and 10 GOhm to ground, which that run does not copy.
 
-A CharLib transient took 406.7 ms of wall time and 406.0 ms of CPU time, and
-a project transient 188.7 ms and 183.3 ms, so CharLib took 2.16 times the
-wall time and 2.21 times the CPU time a transient. The project ran 25648
+A CharLib transient took 370.2 ms of wall time and 369.6 ms of CPU time, and
+a project transient 159.5 ms and 155.8 ms, so CharLib took 2.32 times the
+wall time and 2.37 times the CPU time a transient. The project ran 25648
 transients and operating points for its refined grids where CharLib ran 4116
-on the kit grid. The project's build took 611.7 s and CharLib 922.3 s of wall
-time. ``reports/benchmark.md`` gives the same figures beside the build's
-stages.
+on the kit grid. The project's build, fresh and aged, took 690.0 s and
+CharLib 831.7 s of wall time for the fresh cells, of which its
+sg13g2_a221oi_1 process alone took 13.8 min. That run ran on cores 2 to 7
+while a CI run held cores 0 and 1.
+
+The benchmark judges speed by three ratios of one run, because an absolute
+time of the same build moved by 2.6 times between two runs on this shared
+machine. The following table gives the specification's targets and the
+ratios of that run, from ``reports/benchmark.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - Target
+     - Limit
+     - Ratio
+     - Verdict
+   * - Job overhead
+     - below 5%
+     - 3.43%
+     - met
+   * - Whole build over CharLib's wall time
+     - at most 0.5
+     - 0.830
+     - missed, in ``signoff/pending``
+   * - Project transient over CharLib's, CPU time
+     - at most 0.4
+     - 0.422
+     - missed, in ``signoff/pending``
 
 10 Special cases
 ================

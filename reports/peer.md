@@ -10,12 +10,12 @@ The run that made it is given below.
 | Project library | `build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib`                                                                                                                                                                                                                                |
 | CharLib         | 1.0.0                                                                                                                                                                                                                                                                                   |
 | PySpice         | 1.5                                                                                                                                                                                                                                                                                     |
-| Commit          | `fbc0803ee6675f0b48b105c3dce6a5cab8f6b4a5`                                                                                                                                                                                                                                              |
+| Commit          | `a0793d1b2731b3f1f7196b77081ebcf3bc14328c`                                                                                                                                                                                                                                              |
 | Report date     | 2026-12-20                                                                                                                                                                                                                                                                              |
 
 ## 1 Set-up
 
-CharLib characterised sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8 at typ_1p20V_25C from the same fresh kit netlists, each cell in its own process on one ngspice thread, 8 at a time. Its settings are given below.
+CharLib characterised sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8 at typ_1p20V_25C from the same fresh kit netlists, each cell in its own process on one ngspice thread, 6 at a time. Its settings are given below.
 
 | Setting                | Value                                                                                                        |
 |------------------------|--------------------------------------------------------------------------------------------------------------|
@@ -133,23 +133,23 @@ Every arc and pin capacitance was found in both libraries and compared.
 
 ## 6 Speed
 
-The cost of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone. CharLib took 15.4 min of wall time for sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8.
+The cost of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone. CharLib took 13.9 min of wall time for sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8.
 
 | Tool    | Transients | Wall a transient, ms | CPU a transient, ms | Unit of work                                                                                               |
 |---------|-----------:|---------------------:|--------------------:|------------------------------------------------------------------------------------------------------------|
-| CharLib |       4116 |                406.7 |               406.0 | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
-| project |      25648 |                188.7 |               183.3 | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
+| CharLib |       4116 |                370.2 |               369.6 | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
+| project |      25648 |                159.5 |               155.8 | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
 
 The mean CPU time of the first and the last 49 transients of each cell is given below. A last figure well above the first would show a transient costing more the more decks its process has loaded.
 
 | Cell            | Transients | First, ms | Last, ms | Process wall |
 |-----------------|-----------:|----------:|---------:|-------------:|
-| sg13g2_inv_1    |         98 |       193 |      142 |       18.9 s |
-| sg13g2_nand2_1  |        196 |       245 |      226 |       47.5 s |
-| sg13g2_nor3_1   |        294 |       283 |      324 |       93.7 s |
-| sg13g2_a221oi_1 |       2058 |       404 |      534 |     15.3 min |
-| sg13g2_mux2_1   |        588 |       412 |      458 |      4.3 min |
-| sg13g2_xnor2_1  |        392 |       464 |      397 |      2.8 min |
-| sg13g2_nand4_1  |        392 |       516 |      294 |      2.7 min |
-| sg13g2_buf_8    |         98 |       237 |      196 |       23.7 s |
+| sg13g2_inv_1    |         98 |       160 |      190 |       19.4 s |
+| sg13g2_nand2_1  |        196 |       209 |      212 |       45.0 s |
+| sg13g2_nor3_1   |        294 |       236 |      340 |       91.8 s |
+| sg13g2_a221oi_1 |       2058 |       315 |      527 |     13.8 min |
+| sg13g2_mux2_1   |        588 |       378 |      402 |      3.9 min |
+| sg13g2_xnor2_1  |        392 |       408 |      257 |      2.3 min |
+| sg13g2_nand4_1  |        392 |       445 |      280 |      2.6 min |
+| sg13g2_buf_8    |         98 |       210 |      207 |       22.9 s |
 
