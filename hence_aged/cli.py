@@ -158,7 +158,61 @@ def parser() -> argparse.ArgumentParser:
     bench.add_argument("--out", default="reports", help="folder for the report (default %(default)s)")
     bench.add_argument("--peer", help="speed record of the peer run against the same build, "
                                       "without which the benchmark fails")
+    pads = commands.add_parser("io", help="stress and leakage of the IO cells on two supplies, "
+                                          "fresh and aged, from flat netlists")
+    pads.add_argument("--corner", default=kit.DEFAULT_IO_CORNER,
+                      help="kit IO corner (default %(default)s)")
+    pads.add_argument("--profile", default=str(DEFAULT_PROFILE), help="mission profile TOML")
+    pads.add_argument("--cells", nargs="+", help="IO cells (default every cell of the kit's "
+                                                 "IO Liberty)")
+    pads.add_argument("--out", default=str(Path("build") / "io"),
+                      help="folder for <corner>/ (default %(default)s)")
+    pads.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="worker processes")
+
+    pads_report = commands.add_parser("io-report", help="write reports/io.md from an IO record")
+    pads_report.add_argument("--record", required=True, help="record written by hence-aged io")
+    pads_report.add_argument("--out", default=str(Path("reports") / "io.md"),
+                             help="report file (default %(default)s)")
     return top
+
+
+def _io(args) -> int:
+    from hence_aged.pads import flat, report, stress
+    from hence_aged.spice import SpiceError
+
+    if args.jobs < 1:
+        raise SystemExit("hence-aged: --jobs must be at least 1")
+    kit.check_io_corner(args.corner)
+    cells = [_cell_name(cell) for cell in args.cells] if args.cells else kit.io_cells(args.corner)
+    for cell in cells:
+        kit.io_cell(args.corner, cell)
+    profile = load_profile(args.profile)
+    words = ["hence-aged", "io", "--corner", args.corner, "--profile", _shown_path(args.profile),
+             "--out", args.out]
+    if args.cells:
+        words += ["--cells", *cells]
+    try:
+        path = report.run(cells, args.corner, profile, Path(args.out), args.jobs,
+                          " ".join(shlex.quote(word) for word in words))
+    except (report.IOReportError, stress.PadError, flat.FlatError, SpiceError) as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+def _io_report(args) -> int:
+    from hence_aged.pads import report, stress
+    from hence_aged.power import PowerError
+    from hence_aged.report import ReportError
+
+    try:
+        path = report.write_report(Path(args.record), Path(args.out))
+    except (report.IOReportError, stress.PadError, PowerError, ReportError) as error:
+        print(f"hence-aged: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
 
 
 def _build(args) -> int:
@@ -465,6 +519,10 @@ def main(argv=None) -> int:
             return _bench(args)
         if args.command == "peer":
             return _peer(args)
+        if args.command == "io":
+            return _io(args)
+        if args.command == "io-report":
+            return _io_report(args)
     except (ProfileError, kit.KitError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 2

@@ -236,6 +236,151 @@ def kit_cell(corner: str, cell: str) -> KitCell:
     return KitCell(cell, group, inputs, outputs, functions, timing, power)
 
 
+# -- IO library ---------------------------------------------------------------
+
+IO_PREFIX = "sg13g2_io"
+
+# Model sections of each IO corner: MOS (cornerMOSlv and cornerMOShv), resistor
+# and diode. The slow corner takes the worst-case resistors, the fast the best.
+IO_CORNER_SECTIONS = {
+    "typ_1p2V_3p3V_25C":    ("mos_tt", "res_typ", "dio_tt"),
+    "typ_1p5V_3p3V_25C":    ("mos_tt", "res_typ", "dio_tt"),
+    "slow_1p08V_3p0V_125C": ("mos_ss", "res_wcs", "dio_ss"),
+    "slow_1p35V_3p0V_125C": ("mos_ss", "res_wcs", "dio_ss"),
+    "fast_1p32V_3p6V_m40C": ("mos_ff", "res_bcs", "dio_ff"),
+    "fast_1p65V_3p6V_m40C": ("mos_ff", "res_bcs", "dio_ff"),
+}
+
+DEFAULT_IO_CORNER = "typ_1p2V_3p3V_25C"
+IO_SUPPLIES       = ("vdd", "iovdd")
+IO_GROUNDS        = ("vss", "iovss")
+IO_PAD_PIN        = "pad"
+
+
+@dataclass(frozen=True)
+class IOCorner:
+    name:        str
+    mos_section: str
+    res_section: str
+    dio_section: str
+    vdd:         float
+    iovdd:       float
+    temp:        float
+
+    def supply(self, net: str) -> float:
+        if net == "vdd":
+            return self.vdd
+        if net == "iovdd":
+            return self.iovdd
+        if net in IO_GROUNDS:
+            return 0.0
+        raise KitError(f"{net} is not a supply or ground of the IO library")
+
+
+@dataclass
+class IOPin:
+    name:        str
+    direction:   str
+    power:       str | None
+    ground:      str | None
+    three_state: str | None
+
+
+@dataclass
+class IOLeakage:
+    when:    str | None
+    pg_pin:  str
+    value:   float
+
+
+@dataclass
+class IOCell:
+    name:    str
+    pins:    list
+    pg_pins: list
+    leakage: list
+
+    def pin(self, name: str) -> IOPin:
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KitError(f"{self.name} has no pin {name}")
+
+
+def check_io_corner(corner: str) -> None:
+    if corner not in IO_CORNER_SECTIONS:
+        known = ", ".join(IO_CORNER_SECTIONS)
+        raise KitError(f"unknown IO corner {corner!r}; the kit ships {known}")
+
+
+def io_liberty_path(corner: str) -> Path:
+    check_io_corner(corner)
+    return _existing(kit_root() / "libs.ref" / IO_PREFIX / "lib" / f"{IO_PREFIX}_{corner}.lib",
+                     "kit IO Liberty")
+
+
+def io_spice_path() -> Path:
+    return _existing(kit_root() / "libs.ref" / IO_PREFIX / "spice" / f"{IO_PREFIX}.spi",
+                     "kit IO netlist")
+
+
+@functools.lru_cache(maxsize=None)
+def read_io_liberty(corner: str):
+    return parse_liberty(io_liberty_path(corner).read_text())
+
+
+def io_corner(name: str) -> IOCorner:
+    check_io_corner(name)
+    library = read_io_liberty(name)
+    voltages = {}
+    for entry in library.get_attributes("voltage_map"):
+        if len(entry) != 2:
+            raise KitError(f"kit IO Liberty of {name} has voltage_map {entry!r}")
+        voltages[str(entry[0])] = float(entry[1])
+    missing = [net for net in IO_SUPPLIES if net not in voltages]
+    if missing:
+        raise KitError(f"kit IO Liberty of {name} has no voltage_map for {', '.join(missing)}")
+    conditions = library.get_groups("operating_conditions")
+    if not conditions or conditions[0].get("temperature") is None:
+        raise KitError(f"kit IO Liberty of {name} has no operating temperature")
+    mos, res, dio = IO_CORNER_SECTIONS[name]
+    return IOCorner(name, mos, res, dio, voltages["vdd"], voltages["iovdd"],
+                    float(conditions[0].get("temperature")))
+
+
+def io_cells(corner: str = DEFAULT_IO_CORNER) -> list:
+    return [group.args[0] for group in read_io_liberty(corner).get_groups("cell")]
+
+
+@functools.lru_cache(maxsize=None)
+def io_cell(corner: str, cell: str) -> IOCell:
+    group = next((candidate for candidate in read_io_liberty(corner).get_groups("cell")
+                  if candidate.args[0] == cell), None)
+    if group is None:
+        raise KitError(f"unknown cell {cell!r}: not in the kit IO Liberty of {corner}")
+
+    pins = []
+    for pin in group.get_groups("pin"):
+        direction = unquote(pin.get("direction"))
+        if direction not in ("input", "output", "inout"):
+            raise KitError(f"{cell} pin {pin.args[0]} has direction {direction}")
+        power, ground, three_state = (pin.get(key) for key in
+                                      ("related_power_pin", "related_ground_pin", "three_state"))
+        pins.append(IOPin(pin.args[0], direction,
+                          unquote(power) if power is not None else None,
+                          unquote(ground) if ground is not None else None,
+                          unquote(three_state) if three_state is not None else None))
+
+    leakage = []
+    for entry in group.get_groups("leakage_power"):
+        pg_pin, value, when = entry.get("related_pg_pin"), entry.get("value"), entry.get("when")
+        if pg_pin is None or value is None:
+            raise KitError(f"{cell} has a leakage_power group without related_pg_pin or value")
+        leakage.append(IOLeakage(unquote(when) if when is not None else None,
+                                 unquote(pg_pin), float(value)))
+    return IOCell(cell, pins, [pg.args[0] for pg in group.get_groups("pg_pin")], leakage)
+
+
 # -- Netlists -----------------------------------------------------------------
 
 @functools.lru_cache(maxsize=None)

@@ -36,6 +36,10 @@ class Profile:
 
 
 def _kit_inputs(cell: str) -> list:
+    """Pins that a profile may hold: a standard cell's inputs, or an IO cell's held pins."""
+    if cell in kit.io_cells():
+        return [pin.name for pin in kit.io_cell(kit.DEFAULT_IO_CORNER, cell).pins
+                if pin.direction == "input" or pin.name == kit.IO_PAD_PIN]
     return kit.kit_cell(kit.DEFAULT_CORNER, cell).inputs
 
 
