@@ -38,7 +38,7 @@ export TMPDIR     := /tmp
         paths paths-report sample-report tests signoff samples typ typ-checks typ-merge \
         typ-signoff typ-report typ-samples stress-corners corners corners-checks \
         corners-signoff corners-merge corners-report bench size sizing \
-        sizing-report peer peer-report
+        sizing-report peer peer-report io io-report
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -213,10 +213,24 @@ stress-corners: | $(VENV)/installed
 typ-samples: typ
 	cp $(foreach library,$(TYP_SAMPLES),$(TYP_OUT)/lib/$(library).lib) libraries/
 
+# -- IO cells -----------------------------------------------------------------
+
+IO_OUT     := build/io
+IO_CORNER  := typ_1p2V_3p3V_25C
+IO_PROFILE := profiles/10y_uniform.toml
+
+io: | $(VENV)/installed
+	$(PY) -m hence_aged io --corner $(IO_CORNER) --profile $(IO_PROFILE) --out $(IO_OUT) \
+		--jobs $(JOBS)
+
+io-report: io
+	$(PY) -m hence_aged io-report --record $(IO_OUT)/$(IO_CORNER)/io_10y_uniform.json \
+		--out reports/io.md
+
 tests: | $(VENV)/installed $(PEER_VENV)/installed
 	$(PY) -m pytest -q
 
 signoff:
 	signoff run signoff/sample.toml
 
-check: sample merge readers sta size peer checks tests signoff
+check: sample merge readers sta size peer io checks tests signoff
