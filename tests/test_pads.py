@@ -396,3 +396,37 @@ def test_mean_weights_each_state_by_its_probability(first, second):
     states = [{"probability": 0.25, "watts": {"vdd": first}},
               {"probability": 0.75, "watts": {"vdd": second}}]
     assert report.mean_watts(states, "vdd") == pytest.approx(0.25 * first + 0.75 * second)
+
+
+def _state(levels, vdd_pw, iovdd_pw, bare_iovdd_pw=0.0):
+    fresh = {"held": {"pad": levels["pad"]}, "levels": levels, "probability": 0.5,
+             "watts": {"vdd": vdd_pw * 1e-12, "iovdd": iovdd_pw * 1e-12, "pad": 0.0}}
+    bare = dict(fresh, watts={"vdd": vdd_pw * 1e-12, "iovdd": bare_iovdd_pw * 1e-12, "pad": 0.0})
+    return fresh, bare
+
+
+@pytest.mark.parametrize("low_vdd, high_vdd, worst", [
+    (306.047 * 1.01, 209.155 * 0.97, ("pad&p2c", -0.03)),
+    (306.047 * 0.97, 209.155 * 1.01, ("!pad&!p2c", -0.03)),
+])
+def test_agreement_picks_the_worst_vdd_state_in_either_order(low_vdd, high_vdd, worst):
+    low, low_bare = _state({"pad": 0, "p2c": 0}, low_vdd, 100.0, 20.0)
+    high, high_bare = _state({"pad": 1, "p2c": 1}, high_vdd, 0.0, 0.0)
+    record = {"corner": TYP, "cells": [{"cell": "sg13g2_IOPadIn", "fresh": [low, high],
+                                        "no_diodes": [low_bare, high_bare]}]}
+    found = report.agreement(record, 1e-12)
+    error, cell, state = found["worst"]
+    assert (state, cell) == (worst[0], "sg13g2_IOPadIn")
+    assert error == pytest.approx(worst[1])
+    # iovdd mean 50 pW fresh against 10 pW bare: the diodes draw 80%
+    assert found["least_share"][0] == pytest.approx(0.8)
+    # the kit's 0 pW lies between bare and fresh at pad high only
+    assert found["between"] == (1, 2)
+
+
+def test_agreement_without_a_comparable_state_fails():
+    low, low_bare = _state({"pad": 0, "p2c": 0}, 300.0, 100.0)
+    record = {"corner": TYP, "cells": [{"cell": "sg13g2_IOPadIn", "fresh": [low],
+                                        "no_diodes": [None]}]}
+    with pytest.raises(report.IOReportError, match="no state to compare"):
+        report.agreement(record, 1e-12)

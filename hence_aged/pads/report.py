@@ -20,6 +20,7 @@ REPORT_NAME = "io.md"
 GROUPS      = ("vdd", "iovdd")
 COPIES      = ("fresh", "aged", "no_diodes")
 FAILED      = "failed"
+MIN_KIT_PW  = 10.0       # smaller figures are compared by eye only
 RECORD_KEYS = ("command", "corner", "profile", "lifetime_s", "commit", "changed", "cells")
 
 
@@ -179,6 +180,37 @@ def leakage_rows(record: dict, unit: float) -> tuple[list, list]:
     return means, states
 
 
+def agreement(record: dict, unit: float) -> dict:
+    """Worst vdd state against the kit, and the diodes' share of iovdd, from the fresh runs."""
+    worst, shares, between = None, [], [0, 0]
+    for cell in record["cells"]:
+        kit_cell = kit.io_cell(record["corner"], cell["cell"])
+        for state in cell["fresh"]:
+            figure = stress.kit_leakage(kit_cell, state["levels"], "vdd")
+            if figure is None or figure < MIN_KIT_PW:
+                continue
+            error = state["watts"]["vdd"] / unit / figure - 1.0
+            if worst is None or abs(error) > abs(worst[0]):
+                worst = (error, cell["cell"], when_text(state["levels"]))
+        if not kit_cell.pins:
+            continue
+        for fresh, bare in zip(cell["fresh"], cell["no_diodes"]):
+            figure = stress.kit_leakage(kit_cell, fresh["levels"], "iovdd")
+            if figure is None or bare is None:
+                continue
+            between[1] += 1
+            low, high = sorted((bare["watts"]["iovdd"] / unit, fresh["watts"]["iovdd"] / unit))
+            between[0] += low <= figure <= high
+        if all(state is not None for state in cell["no_diodes"]):
+            fresh = mean_watts(cell["fresh"], "iovdd")
+            if fresh / unit >= MIN_KIT_PW:
+                shares.append((1.0 - mean_watts(cell["no_diodes"], "iovdd") / fresh, cell["cell"]))
+    if worst is None or not shares or not between[1]:
+        raise IOReportError("IO record gives no state to compare with the kit")
+    return {"worst": worst, "least_share": min(shares), "most_share": max(shares),
+            "between": tuple(between)}
+
+
 def device_rows(record: dict, cell_name: str) -> list:
     cell = next((cell for cell in record["cells"] if cell["cell"] == cell_name), None)
     if cell is None:
@@ -193,6 +225,11 @@ def write_report(record_path, out_path, day: datetime.date | None = None) -> Pat
     unit = power.unit_watts(kit.read_io_liberty(record["corner"]).get("leakage_power_unit"))
     corner = kit.io_corner(record["corner"])
     means, states = leakage_rows(record, unit)
+    found = agreement(record, unit)
+    worst_error, worst_cell, worst_state = found["worst"]
+    least, least_cell = found["least_share"]
+    most, most_cell = found["most_share"]
+    inside, compared = found["between"]
     revision = revision_rows(record["commit"], record["changed"], day or datetime.date.today())
     years = record["lifetime_s"] / (365.25 * 86400.0)
 
@@ -265,6 +302,20 @@ def write_report(record_path, out_path, day: datetime.date | None = None) -> Pat
         "",
         *_table(["Cell", "State", "vdd fresh", "vdd aged", "vdd bare", "vdd kit",
                  "iovdd fresh", "iovdd aged", "iovdd bare", "iovdd kit", "pad"], states),
+        "",
+        "## 5 Agreement with the kit",
+        "",
+        f"Over every state whose kit vdd figure is at least {MIN_KIT_PW:g} pW, the fresh vdd "
+        f"leakage lies within {abs(worst_error) * 100:.1f}% of the kit's, the worst being "
+        f"{worst_cell} at {worst_state} ({worst_error * 100:+.1f}%). The iovdd leakage does not "
+        "agree. In the signal pads whose diagnosis copy ran in every state and whose mean "
+        f"iovdd leakage is at least {MIN_KIT_PW:g} pW, the protection diodes draw between "
+        f"{least * 100:.0f}% ({least_cell}) and {most * 100:.0f}% ({most_cell}) of it, through "
+        "the reverse current of the kit's dantenna and dpantenna models at the IO supply. In "
+        f"{inside} of the {compared} signal pad states that have both a kit iovdd figure and a "
+        "diagnosis result, the kit's figure lies between the bare and the fresh one. This "
+        "report does not settle which share of the diode current the kit's characterisation "
+        "carried.",
         "",
     ]
     out_path = Path(out_path)
