@@ -15,7 +15,14 @@ from hence_aged import kit
 
 NGSPICE = "ngspice"
 
-_RESULT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+# Every transient is stopped at this count of accepted time points and its run
+# fails, so a stalled transient ends as an error instead of holding the build.
+POINT_LIMIT = 500000
+
+_RESULT    = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+_COUNT_MET = re.compile(r"condition met:\s*stop\s+after\s+(\d+)", re.IGNORECASE)
+_INTERP    = re.compile(r"^\s*\.?opt(?:ions?)?\s.*\binterp\b", re.IGNORECASE)
+_NUMBER    = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)[a-z]*", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -82,6 +89,47 @@ def environment() -> dict:
     return env
 
 
+# -- Point bound --------------------------------------------------------------
+
+def _start_time(words: list, deck: Path | None) -> None:
+    """Refuse a tran command whose start time is not zero."""
+    if len(words) < 4 or words[3].lower() == "uic":
+        return
+    match = _NUMBER.fullmatch(words[3])
+    if match is None:
+        raise SpiceError(f"tran start time {words[3]!r} is not a number", deck)
+    # ngspice counts only the points it records, none before the start time
+    if float(match.group(1)) != 0.0:
+        raise SpiceError(f"tran starts recording at {words[3]}, and the point bound would not "
+                         f"count the steps before it", deck)
+
+
+def bound_transients(deck_text: str, limit: int, deck: Path | None = None) -> str:
+    """Set a stop after the point limit just before every tran command of the deck."""
+    if limit < 1:
+        raise SpiceError(f"point limit {limit} is below one", deck)
+    lines, inside = [], False
+    for line in deck_text.splitlines(keepends=True):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".control":
+            inside = True
+        elif first == ".endc":
+            inside = False
+        elif first == ".tran":
+            raise SpiceError("deck has a .tran card, which runs outside the control section "
+                             "where no point bound can be set", deck)
+        elif _INTERP.match(line):
+            raise SpiceError("deck sets interp, under which ngspice counts interpolated points "
+                             "instead of time steps", deck)
+        elif inside and first == "tran":
+            _start_time(words, deck)
+            indent = line[:len(line) - len(line.lstrip())]
+            lines.append(f"{indent}stop after {limit}\n")
+        lines.append(line)
+    return "".join(lines)
+
+
 # -- Batch runs ---------------------------------------------------------------
 
 def parse_results(text: str, expected, deck: Path | None = None, log: Path | None = None) -> dict:
@@ -110,12 +158,17 @@ def parse_results(text: str, expected, deck: Path | None = None, log: Path | Non
     return found
 
 
-def run_deck(folder: Path, name: str, deck_text: str, expected) -> dict:
+def run_deck(folder: Path, name: str, deck_text: str, expected,
+             point_limit: int | None = None) -> dict:
     """Write a deck into a prepared run folder, run ngspice on it and parse it."""
     folder = prepare_folder(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    limit = POINT_LIMIT if point_limit is None else point_limit
+
+    # The deck as given stays on disk when it is refused
     deck.write_text(deck_text)
+    deck.write_text(bound_transients(deck_text, limit, deck))
     if shutil.which(NGSPICE) is None:
         raise SpiceError(f"{NGSPICE} is not on PATH", deck)
     # Standard error goes to its own file because ngspice writes it unbuffered,
@@ -130,6 +183,10 @@ def run_deck(folder: Path, name: str, deck_text: str, expected) -> dict:
     if completed.returncode != 0:
         raise SpiceError(f"ngspice exited with code {completed.returncode}, standard error "
                          f"in {errors.name}", deck, log)
+    met = _COUNT_MET.search(error_text) or _COUNT_MET.search(text)
+    if met is not None:
+        raise SpiceError(f"a transient reached the bound of {met.group(1)} accepted time points "
+                         f"and was stopped, see {errors.name}", deck, log)
     fatal = [line for line in (text + "\n" + error_text).splitlines()
              if re.search(r"fatal|Could not find|couldn't be loaded|unknown subckt|"
                           r"Unable to find definition", line, re.IGNORECASE)]
