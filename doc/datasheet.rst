@@ -57,6 +57,10 @@ The following table lists what is built and signed off today.
    * - Timing
      - OpenSTA timing, SDF read-back and transistor-level path checks of
        designs/compare4.v in CI, and of three designs on the eight cells
+   * - IO cells
+     - stress duty and fresh and aged leakage per state and per
+       related_pg_pin of the 15 cells of sg13g2_io at typ_1p2V_3p3V_25C,
+       from flat netlists, with no arcs (section 10)
 
 Everything else the library is meant to hold stands in ``signoff/pending``
 with its reason.
@@ -774,7 +778,103 @@ ratios of that run, from ``reports/benchmark.md``.
      - 0.422
      - missed, in ``signoff/pending``
 
-10 Special cases
+10 IO cells
+===========
+
+10.1 Netlists, corners and supplies
+-----------------------------------
+
+The kit's IO library sg13g2_io holds the only cells with thick-oxide
+devices. ``hence-aged io`` flattens each of its 15 cells from the kit's IO
+netlist, every device named by its instance path, so that each PMOS gets its
+own series gate source ``VNBTI.<path>`` in the aged copy. The rppd resistors'
+local third terminal ``sub!`` is tied to iovss in the fresh and the aged copy.
+Every IO deck loads the corner's MOS section from cornerMOSlv and cornerMOShv
+and the matching sections of cornerRES and cornerDIO, and powers vdd and iovdd
+from the kit IO Liberty's voltage_map. The following table gives the six IO
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Corner
+     - MOS
+     - Resistor
+     - Diode
+     - vdd, V
+     - iovdd, V
+   * - typ_1p2V_3p3V_25C
+     - mos_tt
+     - res_typ
+     - dio_tt
+     - 1.2
+     - 3.3
+   * - typ_1p5V_3p3V_25C
+     - mos_tt
+     - res_typ
+     - dio_tt
+     - 1.5
+     - 3.3
+   * - slow_1p08V_3p0V_125C
+     - mos_ss
+     - res_wcs
+     - dio_ss
+     - 1.08
+     - 3.0
+   * - slow_1p35V_3p0V_125C
+     - mos_ss
+     - res_wcs
+     - dio_ss
+     - 1.35
+     - 3.0
+   * - fast_1p32V_3p6V_m40C
+     - mos_ff
+     - res_bcs
+     - dio_ff
+     - 1.32
+     - 3.6
+   * - fast_1p65V_3p6V_m40C
+     - mos_ff
+     - res_bcs
+     - dio_ff
+     - 1.65
+     - 3.6
+
+A core pin is held at its related supply and the pad at iovdd. The pad of a
+bidirectional or three-state pad is held only while its driver is off, and
+follows c2p while it is on. An operating point after which ngspice reports a
+singular matrix, gmin stepping, source stepping or its transient fallback
+fails the run. The level shifters need more than ngspice's default 100 Newton
+iterations from the zero start, so the IO decks set ``itl1`` to 500.
+
+10.2 Stress and leakage
+-----------------------
+
+Every PMOS, thin or thick oxide, is under stress in a state where its
+source-to-gate voltage exceeds half of the supply that its bulk ties to.
+sg13g2_LevelDown's thick-oxide Xp_hvinv sits on vdd and is stressed while the
+pad is low. Leakage is given per related_pg_pin from the current of its own
+supply, with a core input held high counted in its supply's group and the
+pad's own power apart.
+
+``make io-report`` (``hence-aged io --corner typ_1p2V_3p3V_25C --profile
+profiles/10y_uniform.toml`` at commit c83db5e) wrote ``reports/io.md``. The
+vdd leakage of every state whose kit figure is at least 10 pW lies within
+2.5% of the kit's, IOPadIn at 300.8 pW and 203.9 pW against 306.0 pW and
+209.2 pW. The iovdd leakage does not agree with the kit. A diagnosis copy
+without the dantenna and dpantenna protection diodes shows that they draw
+between 37% and 100% of it in the signal pads, and the kit's figure lies
+between the two copies in 14 of 38 states. The shift equation's b and n were
+fitted for thin-oxide devices and are used for the thick-oxide devices as
+well. Thick-oxide NBTI is not modelled apart.
+
+10.3 Transients
+---------------
+
+IO_TRANSIENTS
+
+11 Special cases
 ================
 
 A failed ngspice run leaves its cell out of every state's library, because

@@ -527,3 +527,82 @@ row says otherwise.
        ``tests/test_sizing.py::test_cell_without_a_factor_gives_a_failing_summary``,
        ``test_delvto_exactly_at_the_tolerance_is_no_mismatch`` and
        ``tests/test_merge.py::test_equal_tables_count_as_equal``.
+
+6 Findings R36 to R40
+=====================
+
+The review of the thick-oxide plan raised five findings on the IO cells of
+sg13g2_io, the only cells of the kit with cornerMOShv devices. The table below
+gives each in the same form. R39 and R40 concern IO arcs, which wait for a
+transient route.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R36
+     - No IO pad transient finished in ngspice 45 with the kit's models.
+       sg13g2_IOPadOut4mA at typ_1p2V_3p3V_25C with 1 pF stopped with
+       "Timestep too small" on the darea gate diode of its N clamp, and
+       signoff's own deck ran 9.5 minutes without an end.
+     - high
+     - Every ngspice transient of the project stops after a count of
+       accepted time points and fails with its deck and log named. The IO
+       work started as a study with the smallest failing deck, a bounded
+       list of remedies that keep the kit's models, and the darea variants
+       as a diagnosis. STUDY_OUTCOME
+     - COUNT_TESTS, ``tests/test_pad_study.py`` and ``make io-study``
+       (``doc/io_study.rst``).
+   * - R37
+     - With the rppd resistors' local ``sub!`` left floating, the IOPadIn
+       operating point was singular at xleveldown.xsecondprot.sub! and
+       ngspice's fallback gave about 1,300 times the kit's leakage.
+     - high
+     - The flat IO netlists tie every ``sub!`` to iovss, where the P guard
+       rings beside the resistors are tapped, in the fresh and the aged copy.
+       An operating point after which ngspice reports a singular matrix, gmin
+       stepping, source stepping or its transient fallback fails the run.
+       ``make io`` gives IOPadIn 300.8 pW and 203.9 pW on vdd against the
+       kit's 306.0 pW and 209.2 pW.
+     - ``tests/test_pads.py::test_every_io_cell_flattens_with_sub_tied_to_iovss``,
+       ``test_operating_point_that_needed_the_fallback_is_an_error``,
+       ``test_each_fallback_note_fails_the_run``,
+       ``test_iopadin_leakage_against_a_second_netlist``, and
+       ``make io`` with ``reports/io.md``.
+   * - R38
+     - sg13g2_LevelDown's Xp_hvinv is a thick-oxide PMOS on vdd. Against
+       half of iovdd it is never stressed, though its gate sits at 0 V below
+       a 1.2 V source for a low pad.
+     - high
+     - Each PMOS, thick or thin, is judged against half of the supply that
+       its bulk ties to, and a bulk off vdd and iovdd is refused.
+       Xleveldown.Xp_hvinv is stressed at pad 0 with a margin of +600 mV.
+     - ``tests/test_pads.py::test_iopadin_hand_classification_at_pad_low_and_high``,
+       ``test_vdd_device_threshold_is_half_of_vdd``,
+       ``test_iovdd_device_threshold_is_half_of_iovdd`` and
+       ``test_bulk_off_the_supplies_is_refused``.
+   * - R39
+     - A planted fault that shifts only thin-oxide PMOS moved IOPadOut4mA c2p
+       to pad cell_rise by +2.34% to +4.71%, inside the bound, so it cannot
+       miss on an output pad.
+     - medium
+     - The fault is to name IOPadIn pad to p2c cell_fall, where the
+       thick-oxide Xp_hvinv acts, and CI is to build IOPadIn. Waiting for a
+       transient route, since no IO library is written.
+     - Open with the IO arcs in ``signoff/pending``
+       (``hence-aged:devices:cornerMOShv``).
+   * - R40
+     - Subtracting the load's charge at the core supply would leave about
+       9.45 pJ per pF in an iovdd energy table whose kit figure is about
+       3 pJ.
+     - medium
+     - The load's charge is to be subtracted at the pin's own output voltage
+       in the group of the supply that charges it, with an IO energy class
+       figure. Waiting for a transient route, since no IO arc is measured.
+     - Open with the IO arcs in ``signoff/pending``
+       (``hence-aged:devices:cornerMOShv``).

@@ -220,7 +220,7 @@ def test_missing_net_voltage_is_refused():
         stress.classify([_device()], corner, [("s", 1.0, {"out": 0.0, "vdd": 1.2})], 1.0)
 
 
-def test_iopadin_classified_by_hand_at_pad_low_and_high(tmp_path):
+def test_iopadin_hand_classification_at_pad_low_and_high(tmp_path):
     # Pad low: padres at 0 V puts Xp_hvinv's gate 1.2 V below its vdd source,
     # 0.6 V past half of vdd; padres_n high turns Xp_lvinv off. Pad high: the
     # other way round, with Xp_hvinv's gate at 3.3 V far above its source.
@@ -249,7 +249,7 @@ def test_iopadin_classified_by_hand_at_pad_low_and_high(tmp_path):
     assert not any("sub!" in card for card in cards)
 
 
-def test_iopadin_leakage_against_a_hand_flattened_netlist(tmp_path):
+def test_iopadin_leakage_against_a_second_netlist(tmp_path):
     corner = kit.io_corner(TYP)
     record = stress.cell_record("sg13g2_IOPadIn", corner, load_profile(UNIFORM), tmp_path / "a")
     netlist = CASES / "iopadin_hand.sp"

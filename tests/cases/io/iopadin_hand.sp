@@ -1,11 +1,12 @@
-* sg13g2_IOPadIn flattened by hand from the kit's IO netlist, sub! on iovss
+* sg13g2_IOPadIn as one flat subcircuit, sub! on iovss
 * -----------------------------------------------------------------------------
 * iopadin_hand.sp
 * Second netlist for the IO leakage check
 * -----------------------------------------------------------------------------
-* Typed from sg13g2_IOPadIn, sg13g2_DCNDiode, sg13g2_DCPDiode, sg13g2_LevelDown
-* and sg13g2_SecondaryProtection of the kit's sg13g2_io.spi. The guard ring
-* subcircuits are empty and left out.
+* Written from sg13g2_IOPadIn, sg13g2_DCNDiode, sg13g2_DCPDiode,
+* sg13g2_LevelDown and sg13g2_SecondaryProtection of the kit's sg13g2_io.spi
+* without the project's flattener, with short names of its own. The guard
+* ring subcircuits are empty and left out.
 .subckt iopadin_hand vss vdd iovss iovdd p2c pad
 
 * pad diodes
