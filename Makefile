@@ -38,7 +38,7 @@ export TMPDIR     := /tmp
         paths paths-report sample-report tests signoff samples typ typ-checks typ-merge \
         typ-signoff typ-report typ-samples stress-corners corners corners-checks \
         corners-signoff corners-merge corners-report bench size sizing \
-        sizing-report peer peer-report io io-report
+        sizing-report peer peer-report io io-report io-study
 
 # -- Set-up -------------------------------------------------------------------
 
@@ -226,6 +226,10 @@ io: | $(VENV)/installed
 io-report: io
 	$(PY) -m hence_aged io-report --record $(IO_OUT)/$(IO_CORNER)/io_10y_uniform.json \
 		--out reports/io.md
+
+# Transient study of the pads on the kit's diode models, record in build/io_study
+io-study: | $(VENV)/installed
+	$(PY) -m hence_aged.pads.study --jobs $(JOBS) --out build/io_study
 
 tests: | $(VENV)/installed $(PEER_VENV)/installed
 	$(PY) -m pytest -q
