@@ -798,7 +798,8 @@ def evaluate(outcomes: dict, points: dict) -> tuple:
 
 
 def run_study(out: Path, jobs: int) -> int:
-    out = Path(out)
+    # Decks name the flat netlists by path from their own run folders
+    out = Path(out).resolve()
     try:
         commit, changed = report.git_state(ROOT, report.output_folder(out, ROOT))
     except report.ReportError as error:
