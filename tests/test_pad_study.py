@@ -77,9 +77,19 @@ def test_failed_variant_gets_no_default(status):
         study.variant_delays(outcomes)
 
 
-@pytest.mark.parametrize("value", [None, math.nan, math.inf, 0.0, -1e-9, "1e-9"])
+@pytest.mark.parametrize("order", [(-0.62e-9, -0.60e-9), (-0.60e-9, -0.62e-9)])
+def test_spread_of_negative_delays_over_the_size_of_the_mean(order):
+    assert study.spread(dict(zip(study.VARIANTS, order))) == pytest.approx(0.02 / 0.61)
+
+
+def test_spread_with_a_zero_mean_refused():
+    with pytest.raises(StudyError, match="mean is zero"):
+        study.spread({"nbv": -1e-12, "tt": 1e-12})
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, "1e-9", True])
 def test_garbled_delay_refused(value):
-    with pytest.raises(StudyError, match="is not a positive number"):
+    with pytest.raises(StudyError, match="is not a number"):
         study.spread({"nbv": 1e-9, "tt": value, "rs": 1.1e-9})
 
 
@@ -107,11 +117,28 @@ def test_plausible_margin_is_at_least_the_absolute_bound():
     assert not study.plausible(20e-12 - 1.61e-12, delays)
 
 
+def test_plausible_about_negative_delays():
+    delays = {"nbv": -0.62e-9, "tt": -0.60e-9}
+    margin = 0.04 * 0.61e-9
+    assert study.plausible(-0.60e-9 + margin * 0.999, delays)
+    assert not study.plausible(-0.60e-9 + margin * 1.001, delays)
+    assert not study.plausible(-0.62e-9 - margin * 1.001, delays)
+
+
 def test_plausible_refuses_a_missing_delay():
     with pytest.raises(StudyError):
         study.plausible(None, {"nbv": 1e-9})
     with pytest.raises(StudyError, match="no variant delays"):
         study.plausible(1e-9, {})
+
+
+def test_converged_run_is_judged_against_the_variants():
+    reference = {"delays_ns": {"nbv": 74.02e-3, "tt": 74.02e-3, "rs": 74.52e-3}}
+    assert study._judged(converged(74.0e-12), reference)["plausible"] is True
+    assert study._judged(converged(70.48e-12), reference)["plausible"] is False
+    assert study._judged(converged(74.0e-12), {"delays_ns": None})["plausible"] is None
+    stalled = Outcome("run", BOUND, "a.sp", "a.log", 100, 1e-9, 0.1)
+    assert "plausible" not in study._judged(stalled, reference)
 
 
 # -- darea variants -----------------------------------------------------------

@@ -662,17 +662,24 @@ def variant_delays(outcomes: dict, variants=VARIANTS) -> dict:
 def _check_delays(values) -> None:
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise StudyError(f"delay {value!r} is not a positive number")
+                or not math.isfinite(value):
+            raise StudyError(f"delay {value!r} is not a number")
 
 
 def spread(delays: dict) -> float:
-    """Largest less smallest delay, over their mean."""
+    """Largest less smallest delay, over the size of their mean.
+
+    A slow pad ramp can put the output's middle crossing before the input's,
+    so a delay may be negative, and the mean is taken by its size.
+    """
     if len(delays) < 2:
         raise StudyError(f"a spread needs two delays or more, not {len(delays)}")
     values = list(delays.values())
     _check_delays(values)
-    return (max(values) - min(values)) / (sum(values) / len(values))
+    mean = sum(values) / len(values)
+    if mean == 0:
+        raise StudyError("the delays' mean is zero, so their spread has no scale")
+    return (max(values) - min(values)) / abs(mean)
 
 
 def plausible(delay: float, delays: dict) -> bool:
@@ -684,7 +691,7 @@ def plausible(delay: float, delays: dict) -> bool:
     values = list(delays.values())
     _check_delays(values)
     low, high = min(values), max(values)
-    margin = max(PLAUSIBLE_SHARE * (low + high) / 2, PLAUSIBLE_S)
+    margin = max(PLAUSIBLE_SHARE * abs(low + high) / 2, PLAUSIBLE_S)
     return low - margin <= delay <= high + margin
 
 
@@ -716,12 +723,32 @@ def study_runs(corner: kit.IOCorner, netlists: dict, tables: dict) -> tuple:
                                      corner, netlists[cell], point,
                                      files={variant_file(variant): variant_models(models, variant)},
                                      diode_include=variant_file(variant)))
+            runs.append(edge_run(f"kit_{cell}_{point.edge}_{point.label}", corner,
+                                 netlists[cell], point))
         for remedy in REMEDIES:
             for point in points[cell]:
-                if point.label == "first":
-                    runs.append(edge_run(f"remedy_{remedy.name}_{cell}_{point.edge}", corner,
+                if remedy != KIT_DEFAULTS and point.label == "first":
+                    runs.append(edge_run(remedy_run(remedy, cell, point.edge), corner,
                                          netlists[cell], point, remedy))
     return runs, points
+
+
+def remedy_run(remedy: Remedy, cell: str, edge: str) -> str:
+    """Remedies run at the first index point, where the kit's models run as well."""
+    if remedy == KIT_DEFAULTS:
+        return f"kit_{cell}_{edge}_first"
+    return f"remedy_{remedy.name}_{cell}_{edge}"
+
+
+def _judged(outcome: Outcome, reference: dict) -> dict:
+    """A run's record, with a converged delay judged against the variants."""
+    entry = asdict(outcome)
+    if outcome.status == CONVERGED:
+        entry["plausible"] = None
+        if reference["delays_ns"] is not None:
+            delays = {name: value * 1e-9 for name, value in reference["delays_ns"].items()}
+            entry["plausible"] = plausible(outcome.delay, delays)
+    return entry
 
 
 def evaluate(outcomes: dict, points: dict) -> tuple:
@@ -770,31 +797,36 @@ def evaluate(outcomes: dict, points: dict) -> tuple:
                 problems.append(f"{cell} {point.edge} {point.label}: {error}")
             variants.append(entry)
 
-    # Remedies
+    def reference(cell, edge, label):
+        return next(item for item in variants
+                    if (item["cell"], item["edge"], item["label"]) == (cell, edge, label))
+
+    # Kit models at every point
+    reproduction = []
+    for cell, cell_points in points.items():
+        for point in cell_points:
+            outcome = outcomes[f"kit_{cell}_{point.edge}_{point.label}"]
+            reproduction.append({"cell": cell, "label": point.label, "edge": point.edge,
+                                 "slew_ns": point.slew, "load_pf": point.load,
+                                 "run": _judged(outcome, reference(cell, point.edge,
+                                                                   point.label))})
+
+    # Remedies at the first point
     remedies, converging = [], []
     for remedy in REMEDIES:
         entry = {"name": remedy.name, "what": remedy.what, "pads": {}}
         for cell in PADS:
-            found = {edge: outcomes[f"remedy_{remedy.name}_{cell}_{edge}"] for edge in EDGES}
-            pad_entry = {edge: asdict(outcome) for edge, outcome in found.items()}
+            found = {edge: outcomes[remedy_run(remedy, cell, edge)] for edge in EDGES}
+            pad_entry = {edge: _judged(outcome, reference(cell, edge, "first"))
+                         for edge, outcome in found.items()}
             pad_entry["converged"] = all(outcome.status == CONVERGED for outcome in found.values())
-            for edge, outcome in found.items():
-                if outcome.status != CONVERGED:
-                    continue
-                reference = next(item for item in variants if item["cell"] == cell
-                                 and item["edge"] == edge and item["label"] == "first")
-                if reference["delays_ns"] is None:
-                    pad_entry[edge]["plausible"] = None
-                    continue
-                delays = {name: value * 1e-9 for name, value in reference["delays_ns"].items()}
-                pad_entry[edge]["plausible"] = plausible(outcome.delay, delays)
             if pad_entry["converged"]:
                 converging.append(f"{remedy.name} on {cell}")
             entry["pads"][cell] = pad_entry
         remedies.append(entry)
 
     return {"reduction": reduction, "smallest": smallest, "variants": variants,
-            "remedies": remedies, "converging": converging}, problems
+            "reproduction": reproduction, "remedies": remedies, "converging": converging}, problems
 
 
 def run_study(out: Path, jobs: int) -> int:
