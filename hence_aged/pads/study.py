@@ -92,13 +92,13 @@ LIMIT_MARGIN  = 1000
 SETTLED_SHARE = 0.02
 END_SHARE     = 1e-6
 
-STEP_STOP_S  = 8e-9
-CORE_RAMP_S  = 25e-12
-GATE_RAMP_S  = 100e-12
-LONG_LIMIT   = 1_000_000
+STEP_STOP_S   = 8e-9
+CORE_RAMP_S   = 25e-12
+GATE_RAMP_S   = 100e-12
+LONG_LIMIT    = 1_000_000
 
-# A converging remedy's delay may leave the variants' range by the delay bound
-# of the grid refinement
+# A converging remedy's delay may lie outside the variants' range by the delay
+# bound of the grid refinement.
 PLAUSIBLE_SHARE = 0.04
 PLAUSIBLE_S     = 1.6e-12
 
