@@ -448,9 +448,13 @@ def step_runs(steps, corner: kit.IOCorner) -> list:
 
 
 def case_text(corner: kit.IOCorner) -> str:
-    """The smallest failing deck, as committed among the test cases."""
+    """The smallest failing deck, as committed among the test cases, under its own banner."""
     step = next(step for step in STEPS if step.name == CASE_STEP)
-    return step_text(step, CASE_DIRECTION, corner, CASE_ORIGIN)
+    text = step_text(step, CASE_DIRECTION, corner, CASE_ORIGIN)
+    banner = "* pad_study_step.sp\n* One step in reducing the stalled IO pad deck\n"
+    if banner not in text:
+        raise StudyError("the step template's banner has changed; the stall case cannot be named")
+    return text.replace(banner, f"* {CASE_DECK.name}\n* Smallest deck that stalls on darea\n")
 
 
 def fails_same_way(rising: Outcome, falling: Outcome) -> bool:

@@ -1,7 +1,7 @@
 * hence-aged IO study darea_ramp gate rising
 * -----------------------------------------------------------------------------
-* pad_study_step.sp
-* One step in reducing the stalled IO pad deck
+* darea_ramp.sp
+* Smallest deck that stalls on darea
 * -----------------------------------------------------------------------------
 * Written by python -m hence_aged.pads.study --write-case
 .lib cornerDIO.lib dio_tt
