@@ -872,7 +872,18 @@ well. Thick-oxide NBTI is not modelled apart.
 10.3 Transients
 ---------------
 
-IO_TRANSIENTS
+No IO arc is written. ``doc/io_study.rst`` gives the study that stands in
+their place (``make io-study`` at 7b618ad). With the kit's model cards and
+netlists, one of twelve pad edges at three index points converged. The
+others stopped with a too small timestep at the internal node of a darea
+junction, or crawled into their count of accepted time points. The smallest
+failing deck is one darea junction of the N clamp's gate diode on a 3.3 V
+ramp, ``tests/cases/io_stall/darea_ramp.sp``, which needs 309,761 accepted
+points for 8 ns. None of 30 remedies that keep the kit's models converged on
+both edges of either pad. With any one of darea's nbv, tt or rs taken out, in
+a diagnosis copy that no library uses, every run converged, and the three
+variants' delays differ by at most 0.76%. The IO arcs stay in
+``signoff/pending`` with this reason.
 
 11 Special cases
 ================

@@ -555,7 +555,11 @@ transient route.
        accepted time points and fails with its deck and log named. The IO
        work started as a study with the smallest failing deck, a bounded
        list of remedies that keep the kit's models, and the darea variants
-       as a diagnosis. STUDY_OUTCOME
+       as a diagnosis. In ``make io-study`` at 7b618ad none of 30 remedies
+       converged on both edges of either pad, and with any one of nbv, tt or
+       rs taken out of darea all 36 variant runs converged, their delays
+       within 0.76% of each other. The IO arcs stay in ``signoff/pending``
+       with this reason.
      - COUNT_TESTS, ``tests/test_pad_study.py`` and ``make io-study``
        (``doc/io_study.rst``).
    * - R37

@@ -13,7 +13,7 @@ Two commands do all set-up. Both create the virtual environment `.venv` and inst
 | Command        | What it does |
 |----------------|--------------|
 | `make library` | Builds fresh and aged Liberty for the eight cells at typ_1p20V_25C under the embedded default profile `profiles/10y_uniform.toml` |
-| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, times designs/compare4.v on them and checks its paths in ngspice, sizes sg13g2_nor3_1, runs CharLib on sg13g2_inv_1 and sg13g2_nand2_1 and prints the comparison, runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
+| `make check`   | Builds the CI sample and its late and early libraries, reads them with Yosys and OpenSTA, times designs/compare4.v on them and checks its paths in ngspice, sizes sg13g2_nor3_1, runs CharLib on sg13g2_inv_1 and sg13g2_nand2_1 and prints the comparison, gives the stress and leakage of the 15 IO cells (`make io`), runs the own power and capacitance checks and the test suite, and runs `signoff run signoff/sample.toml` |
 
 `make check` is what `.ci/run` calls. `JOBS=N` sets the number of worker processes, one per
 core by default. On the CI sample, `make merge` writes the late and early libraries, `make
@@ -46,6 +46,8 @@ have targets of their own, which CI does not run. The following table lists them
 | `make typ-samples`     | Builds and copies the fresh and `aged_10y_skewed` libraries into `libraries/` |
 | `make bench`           | Builds the eight cells at typ_1p20V_25C from the kit grids into `build/bench`, runs CharLib on them on the same jobs, writes `reports/peer.md` and `reports/benchmark.md`, and fails when a ratio target is missed |
 | `make peer-report`     | The same as `make bench` |
+| `make io-report`       | Runs `make io` and writes `reports/io.md`, the stress and leakage of the 15 IO cells at typ_1p2V_3p3V_25C against the kit |
+| `make io-study`        | Runs the IO pad transient study of `doc/io_study.rst` into `build/io_study` |
 
 `make stress-corners` classifies every PMOS of the eight cells at all six kit corners against
 the hand-derived stressed sets of `tests/cases/stressed_sets.toml` and prints each device's
@@ -187,6 +189,22 @@ their six late and early libraries are committed in `libraries/sample/` by `make
 signoff checks them against each CI build. The eight-cell libraries in `libraries/` come from `make typ-samples`, and `make typ-signoff`
 checks them against its build.
 
+The IO cells of the kit's sg13g2_io library have no arcs yet, because no pad transient
+converges in ngspice 45 with the kit's diode models (`doc/io_study.rst`). `hence-aged io
+[--corner C] [--profile P] [--cells ...] [--jobs N] [--out DIR]` gives what needs no
+transient. It flattens each IO cell with every device named by its instance path and the rppd
+resistors' `sub!` tied to iovss, classifies every PMOS against half of the supply its bulk ties
+to, and runs the operating points of every held state in the fresh copy, the aged copy and a
+diagnosis copy without the protection diodes. `DIR` defaults to `build/io`, and
+`DIR/<corner>/io_<profile>.json` holds the record, `DIR/<corner>/stress_<profile>.csv` the
+duty cycles, and `DIR/<corner>/runs/w<N>/<cell>/` the flat netlists, decks and logs. An
+operating point that needed ngspice's gmin or source stepping fails its cell.
+`hence-aged io-report --record FILE` writes `reports/io.md` from the record.
+
+Every ngspice transient of the project stops after POINT_LIMIT_TEXT accepted time points, and a run
+that reaches that count fails with its deck and log named, so a stalled transient cannot hold
+a build or CI.
+
 ## 3 Sign-off
 
 The project needs the machine's `signoff` command, which judges the written libraries against
@@ -242,3 +260,5 @@ limits, which `signoff lock` requires to be unchanged.
 
 `doc/datasheet.rst` describes the libraries, their measurement and their measured accuracy.
 `doc/design_review.rst` lists the review findings and where each is handled.
+`doc/io_study.rst` gives the IO pad transient study, its smallest failing deck, the remedies tried
+and the darea variants' spread.
