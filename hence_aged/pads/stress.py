@@ -14,9 +14,9 @@ from hence_aged import kit, nbti, spice
 from hence_aged import stress as cell_stress
 from hence_aged.pads import flat
 
-DECK      = "pad_operating_point.sp"
-PAD_PIN   = kit.IO_PAD_PIN
-PAD_RAIL  = "iovdd"
+DECK           = "pad_operating_point.sp"
+PAD_PIN        = kit.IO_PAD_PIN
+PAD_RAIL       = "iovdd"
 SUPPLY_SOURCES = {"vdd": "Vvdd", "iovdd": "Viovdd"}
 
 # ngspice falls back to gmin and source stepping when Newton fails on the
@@ -52,19 +52,19 @@ class StatePoint:
 
 @dataclass
 class PadStress:
-    device:           str
-    model:            str
-    supply:           str
-    gate_net:         str
-    alpha:            float
-    shift_v:          float
-    margin_v:         float
-    stressed_states:  list = field(default_factory=list)
+    device:          str
+    model:           str
+    supply:          str
+    gate_net:        str
+    alpha:           float
+    shift_v:         float
+    margin_v:        float
+    stressed_states: list = field(default_factory=list)
 
 
 # -- States -------------------------------------------------------------------
 
-def driver_off(cell: kit.IOCell, pin: kit.IOPin, levels: dict) -> bool:
+def driver_off(pin: kit.IOPin, levels: dict) -> bool:
     if pin.three_state is None:
         return True
     return kit.boolean(pin.three_state)(levels)
@@ -94,7 +94,7 @@ def states(cell: kit.IOCell, profile) -> list:
     found = []
     for levels in itertools.product((0, 1), repeat=len(inputs)):
         core = dict(zip((pin.name for pin in inputs), levels))
-        free = [pin for pin in pads if driver_off(cell, pin, core)]
+        free = [pin for pin in pads if driver_off(pin, core)]
         for pad_levels in itertools.product((0, 1), repeat=len(free)):
             held = dict(core)
             held.update(zip((pin.name for pin in free), pad_levels))
@@ -289,7 +289,7 @@ def output_levels(cell: kit.IOCell, corner: kit.IOCorner, point: StatePoint) -> 
             continue
         if pin.direction == "input":
             raise PadError(f"{cell.name}: input {pin.name} is not held at {point.state.text}")
-        if pin.three_state is not None and driver_off(cell, pin, point.state.held):
+        if pin.three_state is not None and driver_off(pin, point.state.held):
             continue
         half = 0.5 * pin_level_volts(corner, pin)
         levels[pin.name] = 1 if point.volts[pin.name] > half else 0
