@@ -179,6 +179,7 @@ def parser() -> argparse.ArgumentParser:
 def _io(args) -> int:
     from hence_aged.pads import flat, report, stress
     from hence_aged.spice import SpiceError
+    from hence_aged.stress import StressError
 
     if args.jobs < 1:
         raise SystemExit("hence-aged: --jobs must be at least 1")
@@ -194,7 +195,8 @@ def _io(args) -> int:
     try:
         path = report.run(cells, args.corner, profile, Path(args.out), args.jobs,
                           " ".join(shlex.quote(word) for word in words))
-    except (report.IOReportError, stress.PadError, flat.FlatError, SpiceError) as error:
+    except (report.IOReportError, stress.PadError, flat.FlatError, SpiceError,
+            StressError) as error:
         print(f"hence-aged: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path}")

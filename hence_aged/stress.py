@@ -222,8 +222,8 @@ def duty_cycles(cell: str, corner, profile, folder, netlist_path=None) -> list[D
 
 # -- Stress report ------------------------------------------------------------
 
-def write_stress_report(path, rows) -> Path:
-    """CSV of (cell, DeviceStress) rows."""
+def write_table(path, columns: list, rows) -> Path:
+    """CSV with a header row, refused when it would hold no row."""
     rows = list(rows)
     if not rows:
         raise StressError(f"stress report {path} has no rows")
@@ -231,14 +231,14 @@ def write_stress_report(path, rows) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(REPORT_COLUMNS)
-        for cell, stress in rows:
-            writer.writerow([
-                cell,
-                stress.device,
-                stress.gate_net,
-                f"{stress.alpha:.6f}",
-                f"{stress.shift_v * 1e3:.3f}",
-                f"{stress.margin_v * 1e3:.1f}",
-            ])
+        writer.writerow(columns)
+        writer.writerows(rows)
     return path
+
+
+def write_stress_report(path, rows) -> Path:
+    """CSV of (cell, DeviceStress) rows."""
+    return write_table(path, REPORT_COLUMNS, [
+        [cell, stress.device, stress.gate_net, f"{stress.alpha:.6f}",
+         f"{stress.shift_v * 1e3:.3f}", f"{stress.margin_v * 1e3:.1f}"]
+        for cell, stress in rows])

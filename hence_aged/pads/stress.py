@@ -3,7 +3,6 @@
 # IO cell states, stress duty and leakage per supply
 # -----------------------------------------------------------------------------
 
-import csv
 import itertools
 import math
 import re
@@ -338,19 +337,10 @@ def kit_default_leakage(cell: kit.IOCell, pg_pin: str):
 
 def write_stress_report(path, rows) -> Path:
     """CSV of (cell, PadStress) rows."""
-    rows = list(rows)
-    if not rows:
-        raise PadError(f"stress report {path} has no rows")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(REPORT_COLUMNS)
-        for cell, stress in rows:
-            writer.writerow([cell, stress.device, stress.model, stress.supply, stress.gate_net,
-                             f"{stress.alpha:.6f}", f"{stress.shift_v * 1e3:.3f}",
-                             f"{stress.margin_v * 1e3:.1f}"])
-    return path
+    return cell_stress.write_table(path, REPORT_COLUMNS, [
+        [cell, stress.device, stress.model, stress.supply, stress.gate_net,
+         f"{stress.alpha:.6f}", f"{stress.shift_v * 1e3:.3f}", f"{stress.margin_v * 1e3:.1f}"]
+        for cell, stress in rows])
 
 
 # -- One cell -----------------------------------------------------------------
