@@ -17,7 +17,10 @@ NGSPICE = "ngspice"
 
 # Every transient is stopped at this count of accepted time points and its run
 # fails, so a stalled transient ends as an error instead of holding the build.
-POINT_LIMIT = 500000
+# The count is about six times the largest of the present builds, 32298 points of a
+# buf_8 arc point that ran its whole 100 ns window at the 3.1 ps step (make
+# sample, typ, reference, chain, sta, paths, size and peer at 4a75042).
+POINT_LIMIT = 200000
 
 _RESULT    = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 _COUNT_MET = re.compile(r"condition met:\s*stop\s+after\s+(\d+)", re.IGNORECASE)
@@ -183,6 +186,9 @@ def run_deck(folder: Path, name: str, deck_text: str, expected,
     if completed.returncode != 0:
         raise SpiceError(f"ngspice exited with code {completed.returncode}, standard error "
                          f"in {errors.name}", deck, log)
+
+    # A count met on the last point of a transient also cuts the next transient
+    # of the deck to one point without a message, so the whole deck fails here
     met = _COUNT_MET.search(error_text) or _COUNT_MET.search(text)
     if met is not None:
         raise SpiceError(f"a transient reached the bound of {met.group(1)} accepted time points "
