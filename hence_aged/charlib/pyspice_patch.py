@@ -9,6 +9,9 @@
 # The simulator's run is wrapped here to read the measurement lines it printed
 # and hand them to the analysis by name.
 #
+# Each transient is stopped at a count of accepted time points, as every
+# ngspice run of the project is, and a run that reaches the count fails.
+#
 # PySpice also counts every standard error line that is not a warning as an
 # error and fails the command after it. ngspice writes its notes there too,
 # which report no fault, so lines opening with "Note:" are let through here.
@@ -26,14 +29,23 @@ from PySpice.Spice.Simulation import CircuitSimulator
 
 PYSPICE_VERSION = "1.5"
 
+# The project's spice.POINT_LIMIT, repeated because this environment imports
+# nothing of hence_aged
+POINT_LIMIT = 200000
+
 _HEADER      = re.compile(r"^\s*Measurements for ")
 _MEASUREMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)"
                           r"(?:[eE][-+]?\d+)?)(?:\s|$)")
+_COUNT_MET   = re.compile(r"condition met:\s*stop\s+after\s+(\d+)", re.IGNORECASE)
 
 _logger = logging.getLogger(__name__)
 
 # Notes let through, kept for the run record
 notes = []
+
+
+class PointLimitError(RuntimeError):
+    pass
 
 
 # -- Measurement lines --------------------------------------------------------
@@ -60,12 +72,38 @@ def _get_item(self, name):
     return _plain_get_item(self, name)
 
 
+# -- Point bound --------------------------------------------------------------
+
+def count_met(shared) -> None:
+    """Fail the run when its stop after breakpoint was met."""
+    for line in [*shared._stderr, *shared._stdout]:
+        match = _COUNT_MET.search(line)
+        if match is not None:
+            raise PointLimitError(f"a transient reached the bound of {match.group(1)} accepted "
+                                  f"time points and was stopped")
+
+
+# -- Runs ---------------------------------------------------------------------
+
 def _run(self, analysis_method, *args, **kwargs):
     CircuitSimulator._run(self, analysis_method, *args, **kwargs)
     shared = self._ngspice_shared
     shared.destroy()
     shared.load_circuit(str(self))
-    shared.run()
+
+    # ngspice keeps breakpoints with the circuit, so the one just loaded starts
+    # without any and each transient gets its own bound
+    if analysis_method == "transient":
+        shared.exec_command(f"stop after {POINT_LIMIT}")
+
+    # A count met on the last point of a transient leaves a pause pending that
+    # stops the next transient at its first point, so the whole run fails here
+    try:
+        shared.run()
+    except NgSpiceCommandError:
+        count_met(shared)
+        raise
+    count_met(shared)
     printed = list(shared._stdout)
     self.reset_analysis()
 
