@@ -888,6 +888,14 @@ variants' delays differ by at most 0.76%. The IO arcs stay in
 11 Special cases
 ================
 
+Every ngspice transient of the project stops after 200,000 accepted time
+points, and a run that reaches that count fails with its deck and log named.
+The largest transient of the present cells took 32,298 points, an arc point
+of sg13g2_buf_8 that ran its whole 100 ns window without meeting its settled
+stop (``make sample``, ``typ``, ``reference``, ``chain``, ``sta``, ``paths``,
+``size`` and ``peer`` at 4a75042 with every count recorded). CharLib's
+transients stop at the same count.
+
 A failed ngspice run leaves its cell out of every state's library, because
 the states share the cell's grid and none was checked. The deck and log are
 named on the terminal and in the build report, and the other cells are

@@ -560,7 +560,10 @@ transient route.
        rs taken out of darea all 36 variant runs converged, their delays
        within 0.76% of each other. The IO arcs stay in ``signoff/pending``
        with this reason.
-     - COUNT_TESTS, ``tests/test_pad_study.py`` and ``make io-study``
+     - ``tests/test_count_bound.py`` (a stalled deck, limits just under and
+       past, several transients in one deck, refused decks and CharLib),
+       ``tests/test_pad_study.py::test_stall_case_ends_at_the_project_bound``
+       and ``make io-study``
        (``doc/io_study.rst``).
    * - R37
      - With the rppd resistors' local ``sub!`` left floating, the IOPadIn

@@ -279,6 +279,11 @@ at 7b618ad).
      - 309,761
      - 20.9
 
+Under the project's own count of 200,000 points, which every build runs
+with, the case fails as well, because it needs more than that.
+``tests/test_pad_study.py::test_stall_case_ends_at_the_project_bound`` holds
+it to that, and took 15.2 s in its first run.
+
 Without its count the stall case ends after 309,761 accepted points, 380
 times the 814 that the dperim and dcorner controls need for the same ramp.
 The full pad's falling edge was not run past its count, so whether it would

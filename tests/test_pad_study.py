@@ -47,6 +47,18 @@ def test_stall_case_ends_at_the_count_bound(tmp_path):
     assert "Timestep too small" not in message
 
 
+def test_stall_case_ends_at_the_project_bound(tmp_path):
+    # Without a count the case needs 309,761 accepted points for its 8 ns, past
+    # the project's bound, so the bound every build runs under stops it.
+    assert spice.POINT_LIMIT < 309761
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.run_deck(tmp_path / "w0", "darea_ramp", CASE.read_text(), ["points", "end_time"])
+    message = str(caught.value)
+    assert f"bound of {spice.POINT_LIMIT} accepted time points" in message
+    assert str(tmp_path / "w0" / "darea_ramp.log") in message
+    assert "Timestep too small" not in message
+
+
 # -- Spread -------------------------------------------------------------------
 
 def converged(delay: float) -> Outcome:

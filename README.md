@@ -201,9 +201,11 @@ duty cycles, and `DIR/<corner>/runs/w<N>/<cell>/` the flat netlists, decks and l
 operating point that needed ngspice's gmin or source stepping fails its cell.
 `hence-aged io-report --record FILE` writes `reports/io.md` from the record.
 
-Every ngspice transient of the project stops after POINT_LIMIT_TEXT accepted time points, and a run
+Every ngspice transient of the project, CharLib's included, stops after 200,000 accepted time
+points (`spice.POINT_LIMIT`), about six times the largest run of the present cells, and a run
 that reaches that count fails with its deck and log named, so a stalled transient cannot hold
-a build or CI.
+a build or CI. A deck whose transient the count cannot hold, a `.tran` card, a transient that
+starts recording late or the `interp` option, is refused before it runs.
 
 ## 3 Sign-off
 
