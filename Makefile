@@ -43,13 +43,15 @@ export TMPDIR     := /tmp
 # -- Set-up -------------------------------------------------------------------
 
 # Targets need the environment only to exist, so a copy of the project with
-# newer file times does not reinstall it. Run make venv after a dependency change.
-venv: $(VENV)/installed
-
-$(VENV)/installed: pyproject.toml
+# newer file times does not reinstall it. make venv installs it again, which a
+# dependency change needs.
+venv:
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
-	touch $@
+	touch $(VENV)/installed
+
+$(VENV)/installed:
+	$(MAKE) venv
 
 # CharLib pins its own numpy and liberty-parser, so it lives in an environment
 # of its own that the project's package never imports from. PYTHONPATH is
