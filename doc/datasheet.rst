@@ -848,6 +848,14 @@ singular matrix, gmin stepping, source stepping or its transient fallback
 fails the run. The level shifters need more than ngspice's default 100 Newton
 iterations from the zero start, so the IO decks set ``itl1`` to 500.
 
+``make io`` runs typ_1p2V_3p3V_25C only. In trial runs of ``hence-aged io``
+at the five other IO corners (commit 3aa8120), the plain operating point of
+21 cells did not converge from the zero start and needed gmin stepping, which
+fails them: one cell at typ_1p5V_3p3V_25C, one at slow_1p08V_3p0V_125C, nine
+at slow_1p35V_3p0V_125C, four at fast_1p32V_3p6V_m40C and six at
+fast_1p65V_3p6V_m40C, all of them pads with a driver. Those corners stand in
+``signoff/pending`` as ``hence-aged:io:corners``.
+
 10.2 Stress and leakage
 -----------------------
 
