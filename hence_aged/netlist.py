@@ -35,19 +35,21 @@ class Device:
     def is_nmos(self) -> bool:
         return self.model in NMOS_MODELS
 
+    @property
+    def nodes(self) -> list:
+        return [self.drain, self.gate, self.source, self.bulk]
 
-@dataclass
-class Subcircuit:
-    name:    str
-    ports:   list
-    devices: list = field(default_factory=list)
-    text:    str  = ""
 
-    def device(self, name: str) -> Device:
+class DeviceSet:
+    """Lookups shared by a kit subcircuit and a flat IO cell, each with name, ports and devices."""
+
+    missing_error = NetlistError
+
+    def device(self, name: str):
         for device in self.devices:
             if device.name == name:
                 return device
-        raise NetlistError(f"{self.name} has no device {name}")
+        raise self.missing_error(f"{self.name} has no device {name}")
 
     @property
     def pmos(self) -> list:
@@ -57,8 +59,16 @@ class Subcircuit:
     def nets(self) -> set:
         nets = set(self.ports)
         for device in self.devices:
-            nets.update((device.drain, device.gate, device.source, device.bulk))
+            nets.update(device.nodes)
         return nets
+
+
+@dataclass
+class Subcircuit(DeviceSet):
+    name:    str
+    ports:   list
+    devices: list = field(default_factory=list)
+    text:    str  = ""
 
 
 # -- Parsing ------------------------------------------------------------------

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hence_aged import kit
-from hence_aged.netlist import NMOS_MODELS, PMOS_MODELS
+from hence_aged.netlist import NMOS_MODELS, PMOS_MODELS, DeviceSet
 
 SEPARATOR      = "."
 SUBSTRATE_NET  = "sub!"
@@ -69,27 +69,12 @@ class FlatDevice:
 
 
 @dataclass
-class FlatCell:
+class FlatCell(DeviceSet):
     name:    str
     ports:   list
     devices: list
 
-    def device(self, name: str) -> FlatDevice:
-        for device in self.devices:
-            if device.name == name:
-                return device
-        raise FlatError(f"{self.name} has no device {name}")
-
-    @property
-    def pmos(self) -> list:
-        return [device for device in self.devices if device.is_pmos]
-
-    @property
-    def nets(self) -> set:
-        nets = set(self.ports)
-        for device in self.devices:
-            nets.update(device.nodes)
-        return nets
+    missing_error = FlatError
 
 
 # -- Library parsing ----------------------------------------------------------
