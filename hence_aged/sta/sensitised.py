@@ -411,7 +411,8 @@ def path_netlist(stages, sides, fanouts, outputs, out, top="path", library=None)
 # -- OpenSTA script and output ------------------------------------------------
 
 def script_text(library: Path, netlist: Path, top: str, kind: str, start_edge: str,
-                stages: list, sides: list, port_loads: list) -> str:
+                stages: list, sides: list, port_loads: list,
+                transition_ns: float = INPUT_TRANSITION_NS) -> str:
     template = resources.files("hence_aged").joinpath("sta", "tcl", SCRIPT).read_text()
     side_list = " ".join(f"{{{side_port(index, pin)} {level}}}"
                          for index, state in enumerate(sides) for pin, level in state.items())
@@ -421,7 +422,7 @@ def script_text(library: Path, netlist: Path, top: str, kind: str, start_edge: s
     call = " ".join(["path_arrival", tcl_word(library, "library path"),
                      tcl_word(netlist, "netlist path"), top, kind, START_PORT, END_PORT,
                      start_edge, "{" + side_list + "}", "{" + throughs + "}",
-                     "{" + loaded + "}", repr(CLOCK_PERIOD_NS), repr(INPUT_TRANSITION_NS),
+                     "{" + loaded + "}", repr(CLOCK_PERIOD_NS), repr(transition_ns),
                      repr(OUTPUT_LOAD_PF)])
     return f"{template}\n{call}\n"
 
@@ -500,7 +501,7 @@ def _check_library(source, stages, sides) -> None:
 
 
 def path_arrival(library_copy, netlist, stages, sides, outputs, folder, start_edge, kind="max",
-                 top="path") -> PathArrival:
+                 top="path", transition_ns: float = INPUT_TRANSITION_NS) -> PathArrival:
     """Arrival at the end port through every stage, with the sides held by case analysis.
 
     kind max gives the late (setup) arrival and min the early (hold) one.
@@ -509,6 +510,8 @@ def path_arrival(library_copy, netlist, stages, sides, outputs, folder, start_ed
     """
     if kind not in KINDS:
         raise PathError(f"path kind {kind!r} is neither max nor min")
+    if not (math.isfinite(transition_ns) and transition_ns > 0.0):
+        raise PathError(f"input transition {transition_ns} ns is not positive")
     stages = check_stages(stages, start_edge)
     sides = check_sides(sides, stages)
     port_loads = loaded_ports(outputs, stages)
@@ -525,7 +528,7 @@ def path_arrival(library_copy, netlist, stages, sides, outputs, folder, start_ed
     log.unlink(missing_ok=True)
     try:
         script.write_text(script_text(library_copy, netlist, top, kind, start_edge, stages,
-                                      sides, port_loads))
+                                      sides, port_loads, transition_ns))
         exit_status, output = opensta.run_opensta(script, log)
         opensta.check_run(output, exit_status, log, REPORT_LINES)
     except TimingError as error:

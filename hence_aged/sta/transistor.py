@@ -541,6 +541,27 @@ def moving_state(kit_cell, pin: str) -> dict:
     raise PathError(f"{kit_cell.name} pin {pin} moves no output in any state")
 
 
+def reader_state(kit_cell, reader: Reader, netlist: Netlist) -> dict:
+    """Levels of a fanout cell's other inputs: the design's constant ties, else a moving state.
+
+    A reader whose other inputs the design ties to constants keeps those levels,
+    so a cell that they hold loads its net as held. A reader with any other input
+    left to the design's logic takes the first state that moves an output.
+    """
+    instance = netlist.instances[reader.instance]
+    ties = {}
+    for other in kit_cell.inputs:
+        if other == reader.pin:
+            continue
+        bit = instance.pins.get(other)
+        net = bit if bit in CONSTANT_BITS.values() else netlist.canonical.get(bit)
+        if net in (CONSTANT_BITS["0"], CONSTANT_BITS["1"]):
+            ties[other] = int(net == CONSTANT_BITS["1"])
+    if len(ties) == len(kit_cell.inputs) - 1:
+        return ties
+    return moving_state(kit_cell, reader.pin)
+
+
 def stage_label(index: int, stage) -> str:
     return (f"stage {index} ({stage.instance} {stage.cell} {stage.input_pin} {stage.in_edge} "
             f"to {stage.output_pin} {stage.out_edge})")
@@ -744,8 +765,11 @@ def tied(levels: dict, rails: tuple) -> dict:
 
 
 def simulate_path(path, netlist: Netlist, corner: str, netlist_dir, sides: list, folder,
-                  min_load_pf: float = MIN_LOAD_PF, name: str | None = None) -> PathRun:
+                  min_load_pf: float = MIN_LOAD_PF, name: str | None = None,
+                  transition_ns: float = INPUT_TRANSITION_NS) -> PathRun:
     """Run the path in ngspice and return its delay and stage delays in ns."""
+    if not (math.isfinite(transition_ns) and transition_ns > 0.0):
+        raise PathError(f"input transition {transition_ns} ns is not positive")
     if len(sides) != len(path.stages):
         raise PathError(f"{len(sides)} side states for {len(path.stages)} stages")
     corner_values = kit.corner(corner)
@@ -794,7 +818,7 @@ def simulate_path(path, netlist: Netlist, corner: str, netlist_dir, sides: list,
                    or (reader.instance, reader.pin) != (following.instance, following.input_pin)]
         for number, reader in enumerate(readers):
             cell = cell_of(reader.cell)
-            levels = moving_state(cell.kit_cell, reader.pin)
+            levels = reader_state(cell.kit_cell, reader, netlist)
             nodes = {reader.pin: node(index), **tied(levels, rails)}
             nodes.update({pin: f"l{index}_{number}_{pin}" for pin in cell.kit_cell.outputs})
             side_text = " ".join(f"{pin}={level}" for pin, level in levels.items()) or "none"
@@ -818,7 +842,7 @@ def simulate_path(path, netlist: Netlist, corner: str, netlist_dir, sides: list,
     measures.append("print " + " ".join(f"level_{index}" for index in range(1, len(nets))))
 
     # Run length from the STA arrival, bounded by a step count
-    ramp_ns = INPUT_TRANSITION_NS / limits["swing_share"]
+    ramp_ns = transition_ns / limits["swing_share"]
     stop_ns = characterize.T_HOLD_NS + ramp_ns + ARRIVAL_MARGIN * path.arrival_ns + TAIL_NS
     step_ns = min(max(ramp_ns / 10.0, characterize.STEP_MIN_NS), characterize.STEP_MAX_NS)
     step_ns = max(step_ns, stop_ns / MAX_STEPS)
@@ -832,7 +856,7 @@ def simulate_path(path, netlist: Netlist, corner: str, netlist_dir, sides: list,
         section=corner_values.section,
         includes="\n".join(f".include {cell.path}" for cell in cells.values()),
         temp=spice.number(corner_values.temp),
-        slew=spice.number(INPUT_TRANSITION_NS * 1e-9),
+        slew=spice.number(transition_ns * 1e-9),
         vdd_port=rails[0],
         vss_port=rails[1],
         vdd=spice.number(vdd),

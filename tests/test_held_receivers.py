@@ -1,0 +1,239 @@
+# -----------------------------------------------------------------------------
+# test_held_receivers.py
+# Whole paths whose fan-out receivers are held or switch
+# -----------------------------------------------------------------------------
+
+from functools import cache
+from pathlib import Path
+
+import pytest
+
+from hence_aged import kit, libread, netlist, profile, stress
+from hence_aged.sta import sensitised, transistor
+from hence_aged.characterize import output_edge
+from hence_aged.sta.design import stage_group
+from hence_aged.sta.reported import Stage, TimedPath
+
+ROOT    = Path(__file__).resolve().parent.parent
+TYP     = "typ_1p20V_25C"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p65V_m40C")
+PROFILE = ROOT / "profiles" / "10y_skewed.toml"
+STATES  = ("fresh", "aged")
+
+TRANSITIONS_NS = (0.03, 0.5)
+EDGES          = ("rise", "fall")
+
+
+def library_path(name: str, corner: str, state: str) -> Path:
+    """The committed eight-cell library at typ, or the committed CI sample library."""
+    suffix = "fresh" if state == "fresh" else "aged_10y_skewed"
+    folder = ROOT / "libraries" if name in EIGHT_CELL else ROOT / "libraries" / "sample"
+    return folder / f"sg13g2_stdcell_{corner}_{suffix}.lib"
+
+
+# -- Paths --------------------------------------------------------------------
+
+# Each stage drives the next and three more receivers of the next stage's cell
+# on the same pin. A receiver is held when its other inputs fix its output,
+# and switches when they sensitise its pin.
+STAGES = [
+    ("sg13g2_nand2_1", "A", {"B": 1}),
+    ("sg13g2_nor3_1",  "C", {"A": 0, "B": 0}),
+    ("sg13g2_nand4_1", "A", {"B": 1, "C": 1, "D": 1}),
+    ("sg13g2_nand2_1", "B", {"A": 1}),
+    ("sg13g2_nor3_1",  "A", {"B": 0, "C": 0}),
+    ("sg13g2_nand4_1", "D", {"A": 1, "B": 1, "C": 1}),
+]
+HOLDING = [
+    {"A": 0, "B": 1},
+    {"B": 0, "C": 0, "D": 0},
+    {"A": 0},
+    {"B": 0, "C": 1},
+    {"A": 0, "B": 0, "C": 0},
+]
+SWITCHING = [sides for _, _, sides in STAGES[1:]]
+
+INVERTERS = [("sg13g2_inv_1", "A", {})] * 6
+
+# The same kind of path on the cells of the CI sample, which is built at all
+# three corners
+SAMPLE_STAGES = [
+    ("sg13g2_nand2_1", "A", {"B": 1}),
+    ("sg13g2_nor3_1",  "A", {"B": 0, "C": 0}),
+    ("sg13g2_nand2_1", "B", {"A": 1}),
+    ("sg13g2_nor3_1",  "B", {"A": 0, "C": 0}),
+    ("sg13g2_nand2_1", "A", {"B": 1}),
+    ("sg13g2_nor3_1",  "C", {"A": 0, "B": 0}),
+]
+SAMPLE_HOLDING = [
+    {"B": 1, "C": 0},
+    {"A": 0},
+    {"A": 0, "C": 1},
+    {"B": 0},
+    {"A": 1, "B": 0},
+]
+SAMPLE_SWITCHING = [sides for _, _, sides in SAMPLE_STAGES[1:]]
+
+# Stages and the receiver levels after each of the first five stages, by path
+PATHS = {
+    "held":              (STAGES, HOLDING),
+    "half":              (STAGES, [SWITCHING[0], HOLDING[1], HOLDING[2], SWITCHING[3],
+                                   HOLDING[4]]),
+    "switching":         (STAGES, SWITCHING),
+    "inverters":         (INVERTERS, [{}] * 5),
+    "sample_held":       (SAMPLE_STAGES, SAMPLE_HOLDING),
+    "sample_switching":  (SAMPLE_STAGES, SAMPLE_SWITCHING),
+}
+EIGHT_CELL = ("held", "half", "switching", "inverters")
+CASES = ([(name, TYP) for name in EIGHT_CELL]
+         + [(name, corner) for corner in CORNERS for name in ("sample_held", "sample_switching")])
+
+
+def design_text(name: str) -> str:
+    stages, receivers = PATHS[name]
+    lines = [f"module {name} (a, y);", "  input a;", "  output y;"]
+    lines += [f"  wire n{index};" for index in range(1, len(stages))]
+    driver = "a"
+    for index, (cell, pin, sides) in enumerate(stages, 1):
+        net = "y" if index == len(stages) else f"n{index}"
+        pins = {pin: driver, **{other: f"1'b{level}" for other, level in sides.items()},
+                "Y": net}
+        lines.append(f"  {cell} u{index} ({pin_list(pins)});")
+        if index < len(stages):
+            cell_after, pin_after, _ = stages[index]
+            for number in range(3):
+                pins = {pin_after: net,
+                        **{other: f"1'b{level}" for other, level in receivers[index - 1].items()},
+                        "Y": ""}
+                lines.append(f"  {cell_after} r{index}_{number} ({pin_list(pins)});")
+        driver = net
+    return "\n".join(lines + ["endmodule"]) + "\n"
+
+
+def pin_list(pins: dict) -> str:
+    return ", ".join(f".{pin}({net})" for pin, net in pins.items())
+
+
+def timed_path(name: str, start_edge: str, arrival_ns: float = 1.0) -> TimedPath:
+    stages, edge = [], start_edge
+    count = len(PATHS[name][0])
+    for index, (cell, pin, _) in enumerate(PATHS[name][0], 1):
+        out_edge = "fall" if edge == "rise" else "rise"
+        stages.append(Stage(f"u{index}", cell, pin, "Y", "a" if index == 1 else f"n{index - 1}",
+                            "y" if index == count else f"n{index}", edge, out_edge,
+                            0.0, 0.0, 0.0, 0.0))
+        edge = out_edge
+    return TimedPath("max", "a", "y", start_edge, arrival_ns, stages)
+
+
+# -- Netlists -----------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """Folder of the fresh or aged cell netlists at a corner, written once."""
+    root = tmp_path_factory.mktemp("held_netlists")
+    cells = sorted({cell for stages, _ in PATHS.values() for cell, _, _ in stages})
+    aged_profile = profile.load_profile(PROFILE)
+
+    @cache
+    def folder(state: str, corner: str) -> Path:
+        target = root / corner / state
+        for cell in cells:
+            if state == "fresh":
+                text, note = netlist.fresh_copy(cell), f"{cell} fresh, kit subcircuit"
+            else:
+                rows = stress.duty_cycles(cell, kit.corner(corner), aged_profile,
+                                          root / corner / "stress")
+                shifts = {row.device: (row.alpha, row.shift_v) for row in rows}
+                text, note = netlist.aged_copy(cell, shifts), f"{cell} aged under {aged_profile.name}"
+            netlist.write_netlist(target / f"{cell}.sp", text, note)
+        return target
+
+    return folder
+
+
+@cache
+def liberty(path: Path) -> libread.Liberty:
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    return libread.read_liberty(path)
+
+
+# -- Path against ngspice -----------------------------------------------------
+
+def path_error(name: str, corner: str, state: str, start_edge: str, transition_ns: float,
+               folder: Path, netlist_dir: Path) -> tuple:
+    design = folder / f"{name}.v"
+    design.write_text(design_text(name))
+    parsed = transistor.read_netlist(design, name, corner)
+    timed = timed_path(name, start_edge)
+    sides = [dict(sides) for _, _, sides in PATHS[name][0]]
+    source = liberty(library_path(name, corner, state))
+
+    # OpenSTA arrival on a path copy
+    groups = [stage_group(source.cells[stage.cell], stage, levels)
+              for stage, levels in zip(timed.stages, sides)]
+    fanouts = [[(reader.cell, reader.pin) for reader in parsed.fanouts(stage.output_net)]
+               for stage in timed.stages]
+    outputs = [parsed.output_ports(stage.output_net) for stage in timed.stages]
+    copy = sensitised.path_library(source, timed.stages, groups, folder / "path_copy.lib")
+    path_netlist = sensitised.path_netlist(timed.stages, sides, fanouts, outputs,
+                                           folder / "path.v", library=source)
+    arrival = sensitised.path_arrival(copy, path_netlist, timed.stages, sides, outputs,
+                                      folder / "sta", start_edge, "max",
+                                      transition_ns=transition_ns)
+
+    # ngspice run of the same path, sized from the STA arrival
+    timed.arrival_ns = arrival.arrival_ns
+    run = transistor.simulate_path(timed, parsed, corner, netlist_dir, sides, folder / "spice",
+                                   name=f"{name}_{state}", transition_ns=transition_ns)
+    return arrival.arrival_ns, run.total_ns
+
+
+@pytest.mark.parametrize("name", ["held", "sample_held"])
+def test_design_holds_the_receivers_as_tabled(name, tmp_path):
+    design = tmp_path / f"{name}.v"
+    design.write_text(design_text(name))
+    parsed = transistor.read_netlist(design, name, TYP)
+    stages, receivers = PATHS[name]
+    for index, levels in enumerate(receivers, 1):
+        cell, pin, _ = stages[index]
+        kit_cell = kit.kit_cell(TYP, cell)
+        readers = [reader for reader in parsed.fanouts(f"n{index}")
+                   if reader.instance.startswith("r")]
+        assert len(readers) == 3
+        for reader in readers:
+            state = transistor.reader_state(kit_cell, reader, parsed)
+            assert state == levels and reader.pin == pin
+            function = kit.boolean(kit_cell.functions["Y"])
+            assert output_edge(function, pin, state, "rise") is None
+
+
+def test_free_receiver_inputs_take_a_moving_state(tmp_path):
+    design = tmp_path / "free.v"
+    design.write_text("module free (a, b, y);\n  input a;\n  input b;\n  output y;\n"
+                      "  wire n1;\n  sg13g2_inv_1 u1 (.A(a), .Y(n1));\n"
+                      "  sg13g2_nand2_1 r1 (.A(b), .B(n1), .Y());\n"
+                      "  sg13g2_nand2_1 r2 (.A(1'b0), .B(n1), .Y());\n"
+                      "  sg13g2_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    parsed = transistor.read_netlist(design, "free", TYP)
+    nand = kit.kit_cell(TYP, "sg13g2_nand2_1")
+    readers = {reader.instance: reader for reader in parsed.fanouts("n1")}
+    assert transistor.reader_state(nand, readers["r1"], parsed) == {"A": 1}
+    assert transistor.reader_state(nand, readers["r2"], parsed) == {"A": 0}
+
+
+@pytest.mark.parametrize("transition_ns", TRANSITIONS_NS)
+@pytest.mark.parametrize("start_edge", EDGES)
+@pytest.mark.parametrize("state", STATES)
+@pytest.mark.parametrize("name, corner", CASES)
+def test_path_within_bound(name, corner, state, start_edge, transition_ns, netlists, tmp_path):
+    sta_ns, spice_ns = path_error(name, corner, state, start_edge, transition_ns, tmp_path,
+                                  netlists(state, corner))
+    error = (sta_ns - spice_ns) / spice_ns
+    print(f"path {name} {corner} {state} {start_edge} {1e3 * transition_ns:g} ps: OpenSTA "
+          f"{sta_ns:.6f} ns, ngspice {spice_ns:.6f} ns, {100 * error:+.2f}%")
+    assert transistor.within_bound(sta_ns, spice_ns), (
+        f"{name} path at {corner}, {state} library, input {start_edge} at "
+        f"{1e3 * transition_ns:g} ps: OpenSTA {sta_ns:.6f} ns against ngspice "
+        f"{spice_ns:.6f} ns, {100 * error:+.2f}%")
