@@ -133,13 +133,25 @@ all points of one arc, side state and output edge. A default timing group
 takes the slowest of all side states that sensitise its arc, counted from the
 cell function. A group with a ``when`` takes its own state.
 
-Pin capacitance is the whole charge into the pin over the arc run divided by
-the supply, at the smallest load and at every index slew and side state.
-``rise_capacitance`` and ``fall_capacitance`` are the means for each input
-edge and the ranges their spread. The written value is about 30% above the
-kit's figure (3.743 fF against 2.867 fF for sg13g2_inv_1 pin A), because the
-kit's figure matches the charge taken during the input ramp alone, while a
-receiver's Miller charge is drawn while its driver is still moving.
+Pin capacitance is the charge into the pin over the supply. The arc runs give
+it with the output switching, at the smallest load and at every index slew and
+side state. A pin that some state of the other inputs holds also runs in each
+such state with the output held, on the starting slews of its arcs. Such a pin
+is written 43% of the way from its mean switching charge to its mean held
+charge, and each range blends the least and the greatest samples of the two.
+A pin with no holding state, such as sg13g2_inv_1 A, keeps its mean switching
+charge and the spread of its samples. ``rise_capacitance`` and
+``fall_capacitance`` are taken for each input edge.
+
+A held receiver loads its driver less than a switching one. On the six-stage
+paths of ``tests/test_held_receivers.py``, where every stage drives three more
+receivers of the next cell, ngspice times the path with held receivers 12% to
+15% faster than the same path with switching receivers, and one figure per pin
+has to serve both. With the whole switching charge written, the held path
+timed 10.6% to 15.7% slow at typ_1p20V_25C. The share of 43% comes from trial
+runs of those paths outside the project, on library copies whose pin
+capacitance was rewritten at shares from 0 to 1. Section 7 gives the paths
+with the libraries built this way.
 
 An arc run ends once the input ramp is over, the output lies within 1% of its
 rail and the currents of the supply and of the input source are below 1 uA.
@@ -149,10 +161,11 @@ with the output condition alone and once with a 5 ns window, read a fall
 energy of 33.2 fJ and 35.8 fJ. The short run had stopped while the first
 stage was still charging. Charge that a cell draws after the stop is left
 out. For sg13g2_nor3_1 pin A rising, the node between XP0 and XP1 drains on
-through XP1 and XP2 in subthreshold and keeps drawing charge through XP0. A
-hand testbench measured 3.68 fF with a 20 ns window against the 3.61 fF
-written, 2.1% more. That charge arrives long after the driver's transition,
-so it does not load the driver's tables.
+through XP1 and XP2 in subthreshold and keeps drawing charge through XP0.
+Hand testbenches of the switching state and the three holding states, blended
+as the build blends them, measured 3.327 fF with a 20 ns window against the
+3.276 fF written, 1.54% more. That charge arrives long after the driver's
+transition, so it does not load the driver's tables.
 
 The internal energy of an output rise (rise_power) is the energy from the VDD
 supply over the arc run, less the initial state's supply current times the
@@ -214,7 +227,9 @@ build --corner all --out build/corners`` at commit 51bb90b, 3630 s of wall
 time and 21038 s of ngspice CPU on 6 workers, no arc or cell left out), and
 ``make corners-checks``, ``signoff run signoff/library.toml`` and ``make
 corners-report`` ran on that build on 2026-12-20. An earlier run of the same
-build took 3008 s and wrote the same figures. The sign-off of all twelve
+build took 3008 s and wrote the same figures. That build predates the held
+runs of Section 3, so its pin capacitance is the whole switching charge and
+its capacitance figures below are those of the earlier definition. The sign-off of all twelve
 libraries ended SIGNOFF PASS, with 4934 of 4934 arc items and the worst delay
 or slew at 0.91 of the specification's 5% or 2 ps. ``reports/<corner>.md``
 gives each corner in full. The following table gives the figures of each
@@ -288,7 +303,12 @@ dd844c4, which keeps the fastest side state of every default group. Against
 the earlier build of 602.7 s on 8 workers, only sg13g2_xnor2_1 gained grid
 points, because its default groups join two side states whose fastest tables
 now take part in the refinement. ``make typ-checks``, ``make typ-merge`` and
-``signoff run signoff/typ.toml`` ran on that build on 2026-12-20. ``reports/typ_1p20V_25C_profiles.md`` gives the kit error per
+``signoff run signoff/typ.toml`` ran on that build on 2026-12-20. On
+2026-12-21 ``make typ`` rebuilt the three libraries with the held runs of
+Section 3 (1698.4 s on 5 workers, no arc left out), and ``make typ-checks``
+ran on the rebuild. The timing tables are those of the earlier build, as the
+held runs change only pin capacitance, and the two capacitance rows below
+come from the rebuild. ``reports/typ_1p20V_25C_profiles.md`` gives the kit error per
 arc type with its histograms, the ageing of each cell and the duty cycle of
 each PMOS under both profiles. The following table gives the figures against
 their limits.
@@ -315,12 +335,13 @@ their limits.
    * - Internal energy, sg13g2_buf_8, off-grid points
      - 3 fJ (specification)
      - 18 points, worst 0.170 fJ
-   * - Pin capacitance against a transient run at an off-grid slew
+   * - Pin capacitance against switching and held transient runs at an
+       off-grid slew, rebuild of 2026-12-21
      - 5% (specification)
      - 126 figures, worst -1.42%
-   * - Pin capacitance against AC at the low rail
+   * - Pin capacitance against AC at the low rail, rebuild of 2026-12-21
      - 40% (specification, screen)
-     - 63 pins, ratios 0.726 to 0.946
+     - 63 pins, ratios 0.735 to 0.946
    * - Leakage of every input state against a second operating point
      - 5% (specification)
      - 228 states, worst 0.0012%
@@ -342,7 +363,10 @@ profiles/10y_skewed.toml --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1
 sg13g2_buf_8 --out build/sample``), and ``make checks``, ``signoff run
 signoff/sample.toml``, ``make reference``, ``make chain`` and
 ``tests/test_hand_power.py`` ran on that build or on its committed
-libraries.
+libraries. On 2026-12-21 ``make sample merge`` rebuilt the sample at its three
+corners with the held runs of Section 3, and the committed libraries were
+replaced. The rows marked with that date come from ``make checks`` and
+``tests/test_hand_power.py`` on the rebuild.
 
 .. list-table::
    :header-rows: 1
@@ -366,12 +390,14 @@ libraries.
    * - Internal energy, sg13g2_buf_8, 12 off-grid points
      - 3 fJ (specification)
      - worst 0.170 fJ
-   * - Pin capacitance against a transient run at an off-grid slew, 28 figures
+   * - Pin capacitance against switching and held transient runs at an
+       off-grid slew, 28 figures, rebuild of 2026-12-21
      - 5% (specification)
-     - worst +0.26%
-   * - Pin capacitance against AC at the low rail, 14 pins
+     - worst -0.24%
+   * - Pin capacitance against AC at the low rail, 14 pins, rebuild of
+       2026-12-21
      - 40% (specification, screen)
-     - ratios 0.727 to 0.772
+     - ratios 0.735 to 0.898
    * - Leakage of every input state against a second operating point, 32 states
      - 5% (specification)
      - worst 0.0004%, ``make checks`` at 681cc49
@@ -385,8 +411,10 @@ libraries.
      - 18 slews, 20 loads
      - 8 x 9 to 10 x 11
 
-The AC screen reads 27% to 23% below the written capacitance because an AC
-analysis at a rail misses the Miller charge taken while the output swings.
+The AC screen reads 26% to 10% below the written capacitance, because an AC
+analysis at a rail misses the charge that moves while the output swings. It
+reads closest on the pins with a holding state, whose written figure takes
+in the held charge.
 The second operating point of the leakage check solves the same circuit as
 the build, with one copy of the cell for each input state in one run, so it
 checks the state, unit and sign of each figure and not the model. The hand testbenches of ``tests/test_hand_power.py`` give the
@@ -419,9 +447,9 @@ independent figures that the following table lists.
      - 40.6588 pW
      - 1%
    * - sg13g2_nor3_1 pin A by charge conservation to the run's stop, rise
-       and fall
-     - 3.593 fF, 3.736 fF
-     - 3.607 fF, 3.736 fF
+       and fall, switching and holding states blended, rebuild of 2026-12-21
+     - 3.271 fF, 3.386 fF
+     - 3.276 fF, 3.387 fF
      - 1.5%
 
 Aged over fresh, cell_rise of every arc of the sample lies between 1.10 and
@@ -531,10 +559,10 @@ netlist, every path must keep its arrival within the printed precision.
 The following table gives the worst path error of each design, the longest
 arrival aged over fresh, and the graph-based pessimism of the fresh longest
 path, the design's arrival less the path-based one. The figures come from
-``make sta`` (the CI sample, designs/compare4.v) at commit f3f4b7c and
-``make paths`` (the eight cells) at commit 0b5f3ef, whose path code is the
-same, under ``profiles/10y_skewed.toml``, and ``reports/paths.md`` gives every
-path, stage by stage, under both profiles.
+``make sta`` (the CI sample, designs/compare4.v) and ``make paths`` (the eight
+cells) on the rebuilds of 2026-12-21 with the pin capacitance of Section 3,
+under ``profiles/10y_skewed.toml``, and ``reports/paths.md`` gives every path,
+stage by stage, under both profiles.
 
 .. list-table::
    :header-rows: 1
@@ -546,35 +574,77 @@ path, stage by stage, under both profiles.
      - Pessimism
      - SDF read-back
    * - typ_1p20V_25C compare4, sample
-     - +2.76%, late longest
-     - 1.0973
-     - 2.2 ps
+     - -3.81%, aged longest
+     - 1.0968
+     - 2.4 ps
      - met
    * - slow_1p08V_125C compare4, sample
-     - +2.57%, late longest
-     - 1.1208
-     - 2.5 ps
+     - -4.01%, aged longest
+     - 1.1204
+     - 2.4 ps
      - met
    * - fast_1p65V_m40C compare4, sample
-     - +4.15%, late longest
-     - 1.0441
-     - 3.8 ps
+     - -2.84%, aged longest
+     - 1.0432
+     - 4.0 ps
      - met
    * - typ_1p20V_25C compare4, eight cells
-     - +1.27%, fresh longest
-     - 1.0913
-     - 0.9 ps
+     - -2.27%, aged longest
+     - 1.0908
+     - 0.7 ps
      - met
    * - typ_1p20V_25C mission_path
-     - +5.04%, late longest
-     - 1.1112
-     - 12.5 ps
+     - +3.18%, late longest
+     - 1.1106
+     - 14.2 ps
      - met
    * - typ_1p20V_25C xnor_chain8
      - +0.71%, late longest
      - 1.1128
      - 176.5 ps
      - met
+
+A fan-out cell of a path net takes the levels that the design ties its other
+inputs to, and a cell with any other input left to the design's logic takes
+its first moving state. ``tests/test_held_receivers.py`` times six-stage
+paths in which every stage drives three more receivers of the next stage's
+cell, held or switching, from an ideal ramp of 30 ps or 500 ps and into
+10 fF, as OpenSTA's path-based arrival against ngspice. Its eight-cell paths
+run on the committed typ_1p20V_25C libraries and its paths of the CI sample
+cells on the committed sample libraries at the three sample corners. The
+following table gives the range of their errors on the rebuilds of
+2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Path, libraries
+     - Receivers held
+     - Receivers switching
+   * - Eight cells, typ_1p20V_25C fresh and aged_10y_skewed
+     - +3.74% to +6.19%
+     - -8.04% to -3.18%
+   * - Eight cells, typ_1p20V_25C aged_10y_uniform (build/typ)
+     - +4.08% to +6.29%
+     - -7.98% to -3.08%
+   * - CI sample cells, three corners, fresh and aged
+     - +1.23% to +7.86%
+     - -12.21% to -3.51%
+   * - CI sample cells, three corners, late and early
+     - -1.95% to +11.20%
+     - -14.97% to -0.51%
+
+Inverters at fan-out 4, whose pins have no holding state, came to -5.63% to
+-1.00%, and the eight-cell path with the receivers of stages 1 and 4 switching
+to -0.21% to +2.05%. On the CI sample cells 11 of 96 cases miss the
+specification's 10% and stand as listed misses of the test and in
+``signoff/pending``. Ten are the switching path with a falling input of 30 ps,
+or 500 ps on the early library at slow_1p08V_125C, at -10.18% to -14.97%, and
+one is the held path on the late library at fast_1p65V_m40C with a rising
+input of 500 ps, at +11.20%. The trial runs behind the share of Section 3
+found no share of the held charge that brings these paths within 10% at all
+three corners together with the eight-cell paths.
 
 Countering Aging Effects through Field Gate Sizing, Section 2.1, gives 8.9%
 and 10.8% more delay on the ISCAS c432 critical path after ageing in two
@@ -589,8 +659,9 @@ IOPATHs were split by input edge, the same read-back grew by 7.04% fresh and
 
 A design of the user's whose longest path passes an output port mid-way,
 ``tests/cases/user_design/adder2.v`` on the CI sample at typ_1p20V_25C, gave
-a fresh path-based arrival of 0.517593 ns against 0.512028 ns in ngspice
-(+1.09%). Without the port's 10 fF in the OpenSTA copy the same path came to
+a fresh path-based arrival of 0.498032 ns against 0.512028 ns in ngspice
+(-2.73%) on the rebuild of 2026-12-21. With the earlier pin capacitance and
+without the port's 10 fF in the OpenSTA copy, the same path came to
 0.450688 ns (-11.98%).
 
 8 PMOS sizing

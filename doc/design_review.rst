@@ -128,7 +128,7 @@ whose part is not built yet names the row of ``signoff/pending`` that holds it.
      - An AC analysis of pin capacitance cannot meet 5% of charge over swing.
      - medium
      - Pin capacitance is measured by charge over swing. ``hence-aged check``
-       compares it within 5% with a direct transient run at an off-grid slew,
+       compares it within 5% with direct transient runs at an off-grid slew,
        and screens it with an AC analysis at the low rail within 40%, which
        catches a factor of 2 only. The screen's report states the measured
        Miller gap as the reason for its width.
@@ -184,9 +184,10 @@ findings. The table below gives each in the same form.
        fast, because a receiver's Miller charge is drawn while its driver
        still moves.
      - high
-     - Pin capacitance stays the whole charge over the swing. A chain of eight
-       sg13g2_inv_1 in ngspice is timed against the sum of the library's table
-       delays, within the specification's 10% for whole timed paths.
+     - Pin capacitance is the charge over the whole run, not over the input
+       ramp alone. A chain of eight sg13g2_inv_1 in ngspice is timed against
+       the sum of the library's table delays, within the specification's 10%
+       for whole timed paths.
      - ``tests/test_chain.py`` and ``make chain``. Run on this tree's CI
        sample at typ_1p20V_25C, the table sum was +0.86% and +0.46% from
        ngspice fresh and +0.93% and +0.72% aged (rising and falling input).
@@ -613,3 +614,25 @@ transient route.
        figure. Waiting for a transient route, since no IO arc is measured.
      - Open with the IO arcs in ``signoff/pending``
        (``hence-aged:devices:cornerMOShv``).
+
+7 Findings from timed paths
+===========================
+
+A path check with held fan-out receivers raised the finding below, given in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R41
+     - Paths with held fan-out receivers timed 12% to 16% slow.
+     - high
+     - A pin that other inputs can hold is written 43% of the way toward its
+       held charge.
+     - ``tests/test_held_receivers.py``

@@ -379,8 +379,7 @@ class Builder:
                 arc["fastest"] = fastest
             record["arcs"].append(arc)
         record["power"], record["power_left_out"] = self._power(kit_cell, state, cell_groups)
-        record["pins"] = capacitances([grid for grid in cell_groups if isinstance(grid, GridGroup)],
-                                      state, self.corner.vdd)
+        record["pins"] = capacitances(cell_groups, state, self.corner.vdd)
         record["leakage"] = self.leakage[(cell, state)]
         return record
 

@@ -14,7 +14,7 @@ from pathlib import Path
 from hence_aged import kit, libread, netlist, power, spice, stress
 from hence_aged.build import netlist_path, record_path
 from hence_aged.characterize import (ENERGY_BOUNDS, POWER_TABLES, SUPPLY, CharacterizationError,
-                                     PinPowerTask, Pool, Task, drive_class, output_edge,
+                                     PinPowerTask, Pool, Task, drive_class, held_blend, output_edge,
                                      pin_power_sides, pin_runs, power_sides, quiet_sides,
                                      side_sources, thresholds)
 from hence_aged.reference import off_grid_points
@@ -741,10 +741,15 @@ def energy_groups(bench: Bench) -> list:
 @dataclass
 class CapacitanceGroup:
     kind = "capacitance"
-    bench: Bench
-    pin:   InputPin
-    point: tuple
-    tasks: list
+    bench:     Bench
+    pin:       InputPin
+    point:     tuple
+    switching: list
+    held:      list
+
+    @property
+    def tasks(self) -> list:
+        return self.switching + self.held
 
     @property
     def label(self) -> str:
@@ -752,21 +757,32 @@ class CapacitanceGroup:
 
     def evaluate(self, results: dict) -> list:
         vdd = self.bench.corner.vdd
-        samples = {"rise": [], "fall": []}
-        for task in self.tasks:
-            charge = results[task.name][self.point]["charge"]
+        samples = {kind: {"rise": [], "fall": []} for kind in ("switching", "held")}
+        runs = ([(task, self.point, "switching") for task in self.switching]
+                + [(task, self.point[0], "held") for task in self.held])
+        for task, point, kind in runs:
+            charge = results[task.name][point]["charge"]
             sign = -1.0 if task.side.in_edge == "rise" else 1.0
-            samples[task.side.in_edge].append(sign * charge / vdd * 1e12)
+            samples[kind][task.side.in_edge].append(sign * charge / vdd * 1e12)
         written = {"rise": self.pin.rise, "fall": self.pin.fall}
         library = self.bench.library
+        direct = {}
+        for edge in ("rise", "fall"):
+            switching = statistics.fmean(samples["switching"][edge])
+            held = samples["held"][edge]
+            direct[edge] = held_blend(switching, statistics.fmean(held)) if held else switching
         return [CapacitanceComparison(library.name, library.state, self.bench.cell.name,
                                       self.pin.name, edge, self.point, written[edge],
-                                      statistics.fmean(samples[edge]))
+                                      direct[edge])
                 for edge in ("rise", "fall")]
 
 
 def capacitance_groups(bench: Bench) -> list:
-    """Charge over swing at one off-grid slew, every side state and input edge of each pin."""
+    """Charge over swing at one off-grid slew, every side state and input edge of each pin.
+
+    A pin that other inputs can hold also runs each holding state at that slew,
+    and the two means are blended as the build blends them.
+    """
     groups = []
     for pin in bench.cell.pins.values():
         point = capacitance_point(pin.slews, pin.loads)
@@ -780,7 +796,13 @@ def capacitance_groups(bench: Bench) -> list:
         if {task.side.in_edge for task in tasks} != {"rise", "fall"}:
             raise CheckError(f"{bench.library.name} {bench.cell.name} pin {pin.name} lacks an "
                              f"input rise or fall that moves an output")
-        groups.append(CapacitanceGroup(bench, pin, point, tasks))
+        held = [PinPowerTask(name=f"{bench.prefix('capacitance')}_{pin.name}_held_"
+                                  f"{side.label()}",
+                             cell=bench.cell.name, ports=bench.ports, netlist=bench.netlist,
+                             corner=bench.corner, pin=pin.name, side=side, points=[point[0]],
+                             thresholds=bench.thresholds)
+                for side in quiet_sides(bench.kit_cell, pin.name)]
+        groups.append(CapacitanceGroup(bench, pin, point, tasks, held))
     return groups
 
 

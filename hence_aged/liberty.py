@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from hence_aged import kit, netlist, power
+from hence_aged.characterize import HELD_SHARE
 from hence_aged.table import SlewTable, Table, TableError
 
 TABLE_NAMES    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -25,9 +26,10 @@ SHAPED_PREFIX = {
     "power_lut_template": "POWER",
 }
 
-CAPACITANCE_NOTE = ("Pin capacitance is the whole charge into the pin over the swing, about 30% "
-                    "above the kit's input-ramp figure, because a receiver's Miller charge is "
-                    "drawn while its driver still moves.")
+CAPACITANCE_NOTE = (f"Pin capacitance is the charge into the pin over the swing. A pin that other "
+                    f"inputs can hold lies {100 * HELD_SHARE:g}% of the way from its charge with "
+                    f"the output switching to its charge with the output held, so that one figure "
+                    f"serves nets whose receivers switch and nets whose receivers are held.")
 
 _STATE = re.compile(r"^(fresh|(aged|late|early)_[A-Za-z0-9][A-Za-z0-9_.-]*)$")
 

@@ -23,9 +23,9 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from hence_aged import bench, checks, kit, libread, netlist, report
-from hence_aged.characterize import (DELAY_BOUND, STEP_MAX_NS, STEP_MIN_NS, Pool, SideState,
-                                     Task, count_side_states, output_edge, pin_runs,
-                                     runs_by_edge, thresholds)
+from hence_aged.characterize import (DELAY_BOUND, STEP_MAX_NS, STEP_MIN_NS, PinPowerTask, Pool,
+                                     SideState, Task, count_side_states, held_blend, output_edge,
+                                     pin_runs, quiet_sides, runs_by_edge, thresholds)
 from hence_aged.report import markdown_table
 
 PROJECT_ROOT    = Path(__file__).resolve().parent.parent
@@ -613,9 +613,11 @@ def direct_tasks(corner, setup: dict, arcs: list, netlists: dict) -> tuple:
             tasks[name] = checks.ScreenTask(name, arc.cell, ports, path, corner, arc.pin,
                                             levels, "VDD", "VSS")
 
-            # The project's figure takes every side state and input edge at the smallest load
+            # The project's figure takes every side state and input edge at the smallest
+            # load, and every holding state at the same slews
             loads = setup[arc.cell]["loads"]
-            points = [(slew, min(loads)) for slew in setup[arc.cell]["slews"]]
+            slews = list(setup[arc.cell]["slews"])
+            points = [(slew, min(loads)) for slew in slews]
             names = []
             for output in kit_cell.outputs:
                 for edge, sides in pin_runs(kit_cell, arc.pin, output).items():
@@ -624,6 +626,12 @@ def direct_tasks(corner, setup: dict, arcs: list, netlists: dict) -> tuple:
                         tasks[name] = _task(name, arc.cell, ports, path, corner, setup, arc.pin,
                                             output, side, edge, points)
                         names.append((side, name))
+            for side in quiet_sides(kit_cell, arc.pin):
+                name = f"peer_{arc.cell}_{arc.pin}_held_{side.label()}_charge"
+                tasks[name] = PinPowerTask(name=name, cell=arc.cell, ports=ports, netlist=path,
+                                           corner=corner, pin=arc.pin, side=side, points=slews,
+                                           thresholds=setup["thresholds"])
+                names.append((side, name))
             keys[arc.name] = names
             continue
         group = next(group for group in kit_cell.timing if group.when is None
@@ -670,12 +678,18 @@ def _verdict(arc: ArcComparison, names: list, results: dict, vdd: float) -> Verd
     # Pin capacitance
     if arc.output is None:
         small_signal = results[f"peer_{arc.cell}_{arc.pin}_ac"] * 1e12
-        samples = {"rise": [], "fall": []}
+        samples = {kind: {"rise": [], "fall": []} for kind in ("switching", "held")}
         for side, name in names:
             sign = -1.0 if side.in_edge == "rise" else 1.0
-            samples[side.in_edge] += [sign * measures["charge"] / vdd * 1e12
-                                      for measures in results[name].values()]
-        charge = 0.5 * (statistics.fmean(samples["rise"]) + statistics.fmean(samples["fall"]))
+            kind = "held" if "_held_" in name else "switching"
+            samples[kind][side.in_edge] += [sign * measures["charge"] / vdd * 1e12
+                                            for measures in results[name].values()]
+        edges = []
+        for edge in ("rise", "fall"):
+            switching = statistics.fmean(samples["switching"][edge])
+            held = samples["held"][edge]
+            edges.append(held_blend(switching, statistics.fmean(held)) if held else switching)
+        charge = statistics.fmean(edges)
         return Verdict(arc, entry, "AC at 0 V, other inputs low", small_signal,
                        f"charge over the swing, {len(names)} runs", charge,
                        abs(entry.charlib - small_signal) <= CAPACITANCE_AGREE * small_signal,
@@ -1060,8 +1074,9 @@ def _direct_section(result: PeerResult) -> list:
         "is the slowest of its side states. A tool is right where its figure lies within 5% "
         "or 2 ps of the run under its own side state. A pin capacitance is run by each tool's "
         f"definition, CharLib's as an AC run at {checks.SCREEN_HZ / 1e6:g} MHz with the pin "
-        "and the other inputs at 0 V and the project's as the charge of every side state and input edge at the smallest "
-        "load, and held to 5%.",
+        "and the other inputs at 0 V and the project's as the charge of every side state and "
+        "input edge at the smallest load, blended with the charge of every holding state as the "
+        "build blends them, and held to 5%.",
         "",
         *markdown_table(["Arc", "CharLib", "Netlist", "CharLib side", "Project", "Netlist",
                          "Project side", "Right", "Note"], rows, right=(1, 2, 4, 5)),

@@ -96,6 +96,11 @@ class PlanePool:
         for task in tasks:
             if progress is not None:
                 progress.update(1)
+            sign = -1.0 if task.side.in_edge == "rise" else 1.0
+            if isinstance(task, characterize.PinPowerTask):
+                yield task, {slew: {"charge": sign * 2.4e-15, "energy": 0.001 + 0.001 * slew}
+                             for slew in task.points}, None
+                continue
             failing = all(getattr(task, key) == value for key, value in FAILING_RUN.items())
             if failing and f"_{FAILING_STATE}_" in task.name:
                 task.netlist = str(self.folder / "absent.sp")
@@ -105,7 +110,6 @@ class PlanePool:
                     yield task, None, str(error)
                     continue
                 raise AssertionError("a run with a missing netlist passed")
-            sign = -1.0 if task.side.in_edge == "rise" else 1.0
             yield task, {(slew, load): {"delay":      0.02 + 0.1 * slew + 3.0 * load,
                                         "transition": 0.01 + 0.2 * slew + 5.0 * load,
                                         "charge":     sign * 4.2e-15,

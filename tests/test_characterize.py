@@ -298,8 +298,8 @@ def test_default_power_group_takes_the_mean_in_both_orders():
 def mux_select_group():
     kit_cell = kit.kit_cell(CORNER, "sg13g2_mux2_1")
     groups = pin_power_groups_of(kit_cell, ["fresh"], {}, check=True)
-    assert [group.pin for group in groups] == ["S"]
-    return groups[0]
+    assert [group.key for group in groups] == ["A0:held", "A1:held", "S:power"]
+    return groups[2]
 
 
 def test_select_pin_moves_no_output_only_with_equal_data():

@@ -527,6 +527,47 @@ def test_inverter_capacitance(netlists, tmp_path):
         assert item.direct == pytest.approx(3.749e-3, rel=0.01)
 
 
+def test_nand_capacitance_runs_the_held_state_and_blends(tmp_path):
+    netlist.write_netlist(build.netlist_path(LIBRARY, NAND, tmp_path / "netlists"),
+                          netlist.fresh_copy(NAND), f"{NAND} fresh, kit subcircuit")
+    library = checks.read_library(FRESH)
+    bench = checks.bench(library, library.cells[NAND], tmp_path / "netlists")
+    groups = checks.capacitance_groups(bench)
+    assert [len(group.held) for group in groups] == [2, 2]
+    assert all(task.points == [group.point[0]] for group in groups for task in group.held)
+
+    report = checks.check_libraries([FRESH], tmp_path / "netlists", tmp_path / "out", 2,
+                                    cells=[NAND], kinds=["capacitance"])
+    print("\n".join(report.lines()))
+    assert report.check_passed("capacitance"), "\n".join(report.lines())
+    assert len(report.comparisons["capacitance"]) == 4
+
+
+@pytest.mark.parametrize("switching, held", [((-4.8e-15, 4.4e-15), (-2.4e-15, 2.8e-15)),
+                                             ((-2.4e-15, 2.8e-15), (-4.8e-15, 4.4e-15))])
+def test_capacitance_group_blends_each_edge(tmp_path, switching, held):
+    netlist.write_netlist(build.netlist_path(LIBRARY, NAND, tmp_path / "netlists"),
+                          netlist.fresh_copy(NAND), f"{NAND} fresh, kit subcircuit")
+    library = checks.read_library(FRESH)
+    group = checks.capacitance_groups(checks.bench(library, library.cells[NAND],
+                                                   tmp_path / "netlists"))[0]
+    results = {}
+    for task in group.switching:
+        charge = switching[0] if task.side.in_edge == "rise" else switching[1]
+        results[task.name] = {group.point: {"charge": charge}}
+    for task in group.held:
+        charge = held[0] if task.side.in_edge == "rise" else held[1]
+        results[task.name] = {group.point[0]: {"charge": charge}}
+    direct = {item.edge: item.direct for item in group.evaluate(results)}
+
+    # Charge over 1.2 V in pF, blended 0.43 of the way to the held figure
+    def blend(first: float, second: float) -> float:
+        return (abs(first) - 0.43 * (abs(first) - abs(second))) / 1.2 * 1e12
+
+    assert direct["rise"] == pytest.approx(blend(switching[0], held[0]))
+    assert direct["fall"] == pytest.approx(blend(switching[1], held[1]))
+
+
 def test_inverter_screen(netlists, tmp_path):
     comparisons = inverter_report(netlists, tmp_path, "screen")
     assert len(comparisons) == 1

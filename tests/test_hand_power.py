@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import re
+import statistics
 from functools import cache
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from hence_aged import kit, netlist, spice
+from hence_aged.characterize import held_blend
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "libraries" / "sample" / "sg13g2_stdcell_typ_1p20V_25C_fresh.lib"
@@ -57,10 +59,9 @@ SELECT_TOLERANCE_PJ = 2e-4
 LEAKAGE_CELL  = "sg13g2_inv_1"
 LEAKAGE_SHARE = 0.01
 
-# nor3_1 pin A writes 3.61 fF rising and 3.74 fF falling, 3.5% apart
+# nor3_1 pin A writes 3.28 fF rising and 3.39 fF falling, 3.4% apart
 CAPACITANCE_CELL    = "sg13g2_nor3_1"
 CAPACITANCE_PIN     = "A"
-CAPACITANCE_SIDES   = ("B", "C")
 CAPACITANCE_SLEW_NS = 0.25
 CAPACITANCE_SHARE   = 0.015
 
@@ -180,10 +181,14 @@ def edge_run(folder: Path, cell: str, pin: str, output: str, in_edge: str, slew_
 
 
 def settling_run(folder: Path, cell: str, pin: str, output: str, in_edge: str, slew_ns: float,
-                 load_pf: float, tied: dict) -> dict:
-    """Charges and output levels of one input ramp, up to the settling of output and currents."""
+                 load_pf: float, tied: dict, output_low: bool | None = None) -> dict:
+    """Charges and output levels of one input ramp, up to the settling of output and currents.
+
+    The output is taken to fall when the input rises, unless output_low names
+    the rail that a held output stays at.
+    """
     values = edge_values(cell, pin, output, in_edge, slew_ns, load_pf, tied)
-    falling = in_edge == "rise"
+    falling = in_edge == "rise" if output_low is None else output_low
     high = vdd()
     deck = render("edge_stop.sp", **values,
                   relation="<" if falling else ">",
@@ -314,7 +319,11 @@ def test_leakage_with_input_low(tmp_path):
 
 CREEP = ("Charge into A keeps rising after the edge, as the stack node between XP0 and XP1 "
          "drains through the subthreshold XP1 and XP2 and couples back through XP0. The 20 ns "
-         "window gives 3.68 fF against the 3.61 fF written at the arc run's stop.")
+         "window gives more than the written figure at the arc run's stop.")
+
+# nor3_1 pin A switches with B and C low and is held low by either of them high
+SWITCHING_TIES = {"B": "VSS", "C": "VSS"}
+HOLDING_TIES   = ({"B": "VDD", "C": "VSS"}, {"B": "VSS", "C": "VDD"}, {"B": "VDD", "C": "VDD"})
 
 
 def pin_capacitance(run: dict, in_edge: str, load_pf: float) -> float:
@@ -325,48 +334,61 @@ def pin_capacitance(run: dict, in_edge: str, load_pf: float) -> float:
     return sign * pin_charge / vdd() * 1e12
 
 
+def written_capacitance() -> dict:
+    pin = pin_group(CAPACITANCE_CELL, CAPACITANCE_PIN)
+    written = {edge: float(pin[f"{edge}_capacitance"]) for edge in ("rise", "fall")}
+    assert abs(written["rise"] - written["fall"]) > CAPACITANCE_SHARE * max(written.values())
+    return written
+
+
+def blended_capacitance(folder: Path, in_edge: str, load_pf: float, settling: bool) -> float:
+    """The pin's charge with the output switching and held, blended as the build blends them.
+
+    Side inputs are tied to the cell's own rail nets, so the supplies and the
+    load hold every path back to ground.
+    """
+    def run(name: str, tied: dict, output_low: bool | None) -> float:
+        if settling:
+            result = settling_run(folder / name, CAPACITANCE_CELL, CAPACITANCE_PIN, "Y",
+                                  in_edge, CAPACITANCE_SLEW_NS, load_pf, tied, output_low)
+            gap = 1.001 * SETTLE_SHARE * vdd()
+        else:
+            result = edge_run(folder / name, CAPACITANCE_CELL, CAPACITANCE_PIN, "Y", in_edge,
+                              CAPACITANCE_SLEW_NS, load_pf, tied)
+            gap = RAIL_GAP_V
+        final_level = 0.0 if output_low or (output_low is None and in_edge == "rise") else vdd()
+        assert abs(result["end_level"] - final_level) <= gap
+        return pin_capacitance(result, in_edge, load_pf)
+
+    switching = run("switching", SWITCHING_TIES, None)
+    held = [run(f"held_{index}", ties, True) for index, ties in enumerate(HOLDING_TIES)]
+    assert all(value < switching for value in held)
+    return held_blend(switching, statistics.fmean(held))
+
+
+def capacitance_load() -> float:
+    tables = arc_tables(CAPACITANCE_CELL, CAPACITANCE_PIN)
+    for _, _, table in tables:
+        assert all(abs(slew - CAPACITANCE_SLEW_NS) > 1e-6 for slew in axis(table, "index_1"))
+    return min(min(axis(table, "index_2")) for _, _, table in tables)
+
+
 @pytest.mark.parametrize("in_edge", [
     pytest.param("rise", marks=pytest.mark.xfail(strict=True, reason=CREEP)),
     "fall",
 ])
 def test_pin_capacitance_by_charge_conservation(tmp_path, in_edge):
-    pin = pin_group(CAPACITANCE_CELL, CAPACITANCE_PIN)
-    written = {edge: float(pin[f"{edge}_capacitance"]) for edge in ("rise", "fall")}
-    assert abs(written["rise"] - written["fall"]) > CAPACITANCE_SHARE * max(written.values())
-
-    tables = arc_tables(CAPACITANCE_CELL, CAPACITANCE_PIN)
-    load_pf = min(min(axis(table, "index_2")) for _, _, table in tables)
-    for _, _, table in tables:
-        assert all(abs(slew - CAPACITANCE_SLEW_NS) > 1e-6 for slew in axis(table, "index_1"))
-
-    # Tie the side inputs to the cell's own VSS net, so the VSS source carries
-    # their current and the supplies and load hold every path back to ground.
-    tied = {side: "VSS" for side in CAPACITANCE_SIDES}
-    run = edge_run(tmp_path, CAPACITANCE_CELL, CAPACITANCE_PIN, "Y", in_edge,
-                   CAPACITANCE_SLEW_NS, load_pf, tied)
-    final_level = 0.0 if in_edge == "rise" else vdd()
-    assert abs(run["end_level"] - final_level) < RAIL_GAP_V
-
-    hand_pf = pin_capacitance(run, in_edge, load_pf)
+    written = written_capacitance()
+    hand_pf = blended_capacitance(tmp_path, in_edge, capacitance_load(), settling=False)
     assert hand_pf == pytest.approx(written[in_edge], rel=CAPACITANCE_SHARE), (
         f"{in_edge}: charge over swing {hand_pf:.6g} pF, library {written[in_edge]:.6g} pF")
 
 
 @pytest.mark.parametrize("in_edge", ["rise", "fall"])
 def test_pin_capacitance_to_the_output_settling(tmp_path, in_edge):
-    pin = pin_group(CAPACITANCE_CELL, CAPACITANCE_PIN)
-    written = {edge: float(pin[f"{edge}_capacitance"]) for edge in ("rise", "fall")}
-    assert abs(written["rise"] - written["fall"]) > CAPACITANCE_SHARE * max(written.values())
-    load_pf = min(min(axis(table, "index_2"))
-                  for _, _, table in arc_tables(CAPACITANCE_CELL, CAPACITANCE_PIN))
+    written = written_capacitance()
 
-    # The window ends as the arc runs end
-    tied = {side: "VSS" for side in CAPACITANCE_SIDES}
-    run = settling_run(tmp_path, CAPACITANCE_CELL, CAPACITANCE_PIN, "Y", in_edge,
-                       CAPACITANCE_SLEW_NS, load_pf, tied)
-    final_level = 0.0 if in_edge == "rise" else vdd()
-    assert abs(run["end_level"] - final_level) <= 1.001 * SETTLE_SHARE * vdd()
-
-    hand_pf = pin_capacitance(run, in_edge, load_pf)
+    # The window ends as the arc runs and the held runs end
+    hand_pf = blended_capacitance(tmp_path, in_edge, capacitance_load(), settling=True)
     assert hand_pf == pytest.approx(written[in_edge], rel=CAPACITANCE_SHARE), (
         f"{in_edge}: charge to the settling {hand_pf:.6g} pF, library {written[in_edge]:.6g} pF")

@@ -326,6 +326,23 @@ def test_direct_run_agreement_just_inside_and_just_outside():
     assert not verdict_for(0.02, 0.01, 0.0221, 0.02).charlib_agrees
 
 
+def test_project_capacitance_verdict_blends_the_held_runs():
+    # nand2_1 A switches with B high and is held with B low: 4.8 fC and 2.4 fC over 1.2 V
+    # give 4.0 fF and 2.0 fF, and 0.43 of the way between them is 3.14 fF
+    arc = peer.ArcComparison("sg13g2_nand2_1", "A", None, "capacitance",
+                             [peer.Entry(None, None, 0.0030, 0.00314)])
+    names = [(SideState((("B", 1),), edge), f"switching_{edge}") for edge in ("rise", "fall")]
+    names += [(SideState((("B", 0),), edge), f"peer_held_{edge}") for edge in ("rise", "fall")]
+    results = {"peer_sg13g2_nand2_1_A_ac": 3.0e-15,
+               "switching_rise": {(0.1, 0.001): {"charge": -4.8e-15}},
+               "switching_fall": {(0.1, 0.001): {"charge": 4.8e-15}},
+               "peer_held_rise": {0.1: {"charge": -2.4e-15}},
+               "peer_held_fall": {0.1: {"charge": 2.4e-15}}}
+    verdict = peer._verdict(arc, names, results, 1.2)
+    assert verdict.project_netlist == pytest.approx(0.00314)
+    assert verdict.project_agrees
+
+
 def test_charlib_side_that_does_not_move_the_output_is_refused():
     arc = peer.ArcComparison("sg13g2_xnor2_1", "A", "Y", "cell_rise",
                              [peer.Entry(0.1, 0.01, 1.0, 1.0)],

@@ -1,7 +1,7 @@
 * hence-aged input-pin power run {title}
 * -----------------------------------------------------------------------------
 * pin_power.sp
-* Input-pin energy testbench with the output unloaded
+* Input-pin energy and charge testbench, output held
 * -----------------------------------------------------------------------------
 .lib cornerMOSlv.lib {section}
 .include {netlist}

@@ -218,7 +218,7 @@ The project's own checks cover what signoff does not simulate, and hold to exact
 signoff compares only within a factor of 1.35. `hence-aged check` compares each written
 library with direct ngspice runs of its own netlists: internal energy at three off-grid points
 of every table within 0.5 fJ for drives _1 and _2 and 3 fJ for drives _4 and up, pin
-capacitance within 5% of a transient run at an off-grid slew, pin capacitance within 40% of an
+capacitance within 5% of transient runs of its switching and holding states at an off-grid slew, pin capacitance within 40% of an
 AC analysis at the low rail as a screen for a factor of 2, and the leakage of every input
 state within 5% of a second operating point. Before any run it holds each cell's internal_power
 groups and tables to the kit cell's, and its leakage states to the input vectors, each once.

@@ -7,8 +7,8 @@ The runs that made it are given below.
 | Item                                        | Value                                                                                                               |
 |---------------------------------------------|---------------------------------------------------------------------------------------------------------------------|
 | Report                                      | `hence-aged paths-report --build build/sample build/typ --out reports`                                              |
-| Commit                                      | `7cc7c19e8cd4fffeb1be4623512d2231404906b6`                                                                          |
-| Report date                                 | 2026-12-20                                                                                                          |
+| Commit                                      | `b0c7d238e79125c305b2ece60793a2d7231ee6e0`                                                                          |
+| Report date                                 | 2026-12-21                                                                                                          |
 | fast_1p65V_m40C compare4 aged_10y_skewed    | `hence-aged sta --design compare4 --build build/sample --corner fast_1p65V_m40C --profile profiles/10y_skewed.toml` |
 | slow_1p08V_125C compare4 aged_10y_skewed    | `hence-aged sta --design compare4 --build build/sample --corner slow_1p08V_125C --profile profiles/10y_skewed.toml` |
 | typ_1p20V_25C compare4 aged_10y_skewed      | `hence-aged sta --design compare4 --build build/sample --corner typ_1p20V_25C --profile profiles/10y_skewed.toml`   |
@@ -25,27 +25,27 @@ Each design is timed by OpenSTA against a virtual clock of 10 ns with zero input
 
 | Corner          | Design       | Build        | Profile          | Libraries  | Longest, ps | Longest path      | Shortest, ps |
 |-----------------|--------------|--------------|------------------|------------|------------:|-------------------|-------------:|
-| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  | fresh      |       322.4 | b[3] -> larger[0] |         45.2 |
-| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  | aged       |       336.6 | b[3] -> larger[0] |         48.9 |
-| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  | late_early |       340.2 | b[3] -> larger[0] |         45.0 |
-| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  | fresh      |      1037.6 | b[3] -> larger[0] |        124.8 |
-| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  | aged       |      1162.9 | b[3] -> larger[0] |        138.1 |
-| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  | late_early |      1173.2 | b[3] -> larger[0] |        124.4 |
-| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  | fresh      |       668.2 | b[3] -> larger[0] |         86.3 |
-| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  | aged       |       733.2 | b[3] -> larger[0] |         93.4 |
-| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  | late_early |       739.6 | b[3] -> larger[0] |         86.1 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  | fresh      |       679.6 | b[0] -> larger[0] |         86.3 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  | aged       |       741.7 | b[0] -> larger[0] |         93.4 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  | late_early |       746.5 | b[0] -> larger[0] |         86.1 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform | fresh      |       679.6 | b[0] -> larger[0] |         86.3 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform | aged       |       741.6 | b[0] -> larger[0] |         93.4 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform | late_early |       746.5 | b[0] -> larger[0] |         86.1 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  | fresh      |       692.4 | a2 -> out         |        135.1 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  | aged       |       769.5 | a2 -> out         |        152.9 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  | late_early |       774.2 | a2 -> out         |        134.4 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform | fresh      |       692.4 | a2 -> out         |        135.1 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform | aged       |       769.0 | a2 -> out         |        152.9 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform | late_early |       774.2 | a2 -> out         |        134.4 |
+| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  | fresh      |       304.7 | b[3] -> larger[0] |         45.0 |
+| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  | aged       |       317.9 | b[3] -> larger[0] |         48.8 |
+| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  | late_early |       321.3 | b[3] -> larger[0] |         44.9 |
+| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  | fresh      |       980.2 | b[3] -> larger[0] |        124.8 |
+| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  | aged       |      1098.2 | b[3] -> larger[0] |        137.4 |
+| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  | late_early |      1108.2 | b[3] -> larger[0] |        124.4 |
+| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  | fresh      |       631.4 | b[3] -> larger[0] |         86.3 |
+| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  | aged       |       692.5 | b[3] -> larger[0] |         93.4 |
+| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  | late_early |       697.8 | b[3] -> larger[0] |         86.1 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  | fresh      |       660.4 | b[0] -> larger[0] |         86.3 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  | aged       |       720.4 | b[0] -> larger[0] |         93.4 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  | late_early |       724.8 | b[0] -> larger[0] |         86.1 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform | fresh      |       660.4 | b[0] -> larger[0] |         86.3 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform | aged       |       720.3 | b[0] -> larger[0] |         93.3 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform | late_early |       724.8 | b[0] -> larger[0] |         86.1 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  | fresh      |       682.6 | a2 -> out         |        135.1 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  | aged       |       758.1 | a2 -> out         |        152.9 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  | late_early |       762.5 | a2 -> out         |        134.4 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform | fresh      |       682.6 | a2 -> out         |        135.1 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform | aged       |       757.8 | a2 -> out         |        152.9 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform | late_early |       762.5 | a2 -> out         |        134.4 |
 | typ_1p20V_25C   | xnor_chain8  | build/typ    | aged_10y_skewed  | fresh      |       864.9 | side[0] -> finish |         98.3 |
 | typ_1p20V_25C   | xnor_chain8  | build/typ    | aged_10y_skewed  | aged       |       962.6 | side[0] -> finish |         98.0 |
 | typ_1p20V_25C   | xnor_chain8  | build/typ    | aged_10y_skewed  | late_early |       966.8 | side[0] -> finish |         98.0 |
@@ -63,12 +63,12 @@ The figures below come from `hence-aged sta --design compare4 --build build/samp
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                        | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[3] rise to larger[0] |      9 |      322.4 |          318.6 | fresh 308.9                        |    +3.15 | met   |           3.8 |
-| fresh   | shortest | enable fall to equal   |      2 |       45.2 |           47.0 | fresh 46.0                         |    +2.24 | met   |          -1.9 |
-| aged    | longest  | b[3] rise to larger[0] |      9 |      336.6 |          333.2 | aged_10y_skewed 323.3              |    +3.05 | met   |           3.4 |
-| aged    | shortest | enable fall to equal   |      2 |       48.9 |           50.5 | aged_10y_skewed 49.4               |    +2.21 | met   |          -1.6 |
-| late    | longest  | b[3] rise to larger[0] |      9 |      340.2 |          336.7 | fresh 308.9, aged_10y_skewed 323.3 |    +4.15 | met   |           3.5 |
-| early   | shortest | enable fall to equal   |      2 |       45.0 |           46.9 | fresh 46.0, aged_10y_skewed 49.4   |    +1.96 | met   |          -1.8 |
+| fresh   | longest  | b[3] rise to larger[0] |      9 |      304.7 |          300.7 | fresh 308.9                        |    -2.66 | met   |           4.0 |
+| fresh   | shortest | enable fall to equal   |      2 |       45.0 |           47.0 | fresh 46.0                         |    +2.24 | met   |          -2.0 |
+| aged    | longest  | b[3] rise to larger[0] |      9 |      317.9 |          314.1 | aged_10y_skewed 323.3              |    -2.84 | met   |           3.8 |
+| aged    | shortest | enable fall to equal   |      2 |       48.8 |           50.5 | aged_10y_skewed 49.4               |    +2.21 | met   |          -1.7 |
+| late    | longest  | b[3] rise to larger[0] |      9 |      321.3 |          317.4 | fresh 308.9, aged_10y_skewed 323.3 |    -1.82 | met   |           3.8 |
+| early   | shortest | enable fall to equal   |      2 |       44.9 |           46.9 | fresh 46.0, aged_10y_skewed 49.4   |    +1.96 | met   |          -2.0 |
 
 ### slow_1p08V_125C compare4 in build/sample under aged_10y_skewed
 
@@ -76,11 +76,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/samp
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                          | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|--------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[3] rise to larger[0] |      9 |     1037.6 |         1035.1 | fresh 1017.6                         |    +1.72 | met   |           2.5 |
+| fresh   | longest  | b[3] rise to larger[0] |      9 |      980.2 |          977.7 | fresh 1017.6                         |    -3.92 | met   |           2.4 |
 | fresh   | shortest | enable fall to equal   |      2 |      124.8 |          124.8 | fresh 126.5                          |    -1.31 | met   |           0.0 |
-| aged    | longest  | b[3] rise to larger[0] |      9 |     1162.9 |         1159.9 | aged_10y_skewed 1140.9               |    +1.67 | met   |           3.0 |
-| aged    | shortest | enable fall to equal   |      2 |      138.1 |          138.1 | aged_10y_skewed 139.1                |    -0.70 | met   |          -0.0 |
-| late    | longest  | b[3] rise to larger[0] |      9 |     1173.2 |         1170.2 | fresh 1017.6, aged_10y_skewed 1140.9 |    +2.57 | met   |           3.0 |
+| aged    | longest  | b[3] rise to larger[0] |      9 |     1098.2 |         1095.1 | aged_10y_skewed 1140.9               |    -4.01 | met   |           3.1 |
+| aged    | shortest | enable fall to less    |      2 |      137.4 |          137.5 | aged_10y_skewed 142.2                |    -3.32 | met   |          -0.0 |
+| late    | longest  | b[3] rise to larger[0] |      9 |     1108.2 |         1105.1 | fresh 1017.6, aged_10y_skewed 1140.9 |    -3.14 | met   |           3.1 |
 | early   | shortest | enable fall to equal   |      2 |      124.4 |          124.4 | fresh 126.5, aged_10y_skewed 139.1   |    -1.59 | met   |           0.0 |
 
 ### typ_1p20V_25C compare4 in build/sample under aged_10y_skewed
@@ -89,11 +89,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/samp
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                        | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[3] rise to larger[0] |      9 |      668.2 |          666.0 | fresh 653.0                        |    +1.99 | met   |           2.2 |
+| fresh   | longest  | b[3] rise to larger[0] |      9 |      631.4 |          629.0 | fresh 653.0                        |    -3.67 | met   |           2.4 |
 | fresh   | shortest | enable fall to equal   |      2 |       86.3 |           86.3 | fresh 86.1                         |    +0.15 | met   |           0.0 |
-| aged    | longest  | b[3] rise to larger[0] |      9 |      733.2 |          731.0 | aged_10y_skewed 717.5              |    +1.88 | met   |           2.2 |
+| aged    | longest  | b[3] rise to larger[0] |      9 |      692.5 |          690.2 | aged_10y_skewed 717.5              |    -3.81 | met   |           2.3 |
 | aged    | shortest | enable fall to equal   |      2 |       93.4 |           93.4 | aged_10y_skewed 93.3               |    +0.17 | met   |          -0.0 |
-| late    | longest  | b[3] rise to larger[0] |      9 |      739.6 |          737.3 | fresh 653.0, aged_10y_skewed 717.5 |    +2.76 | met   |           2.2 |
+| late    | longest  | b[3] rise to larger[0] |      9 |      697.8 |          695.5 | fresh 653.0, aged_10y_skewed 717.5 |    -3.07 | met   |           2.3 |
 | early   | shortest | enable fall to equal   |      2 |       86.1 |           86.1 | fresh 86.1, aged_10y_skewed 93.3   |    -0.07 | met   |           0.0 |
 
 ### typ_1p20V_25C compare4 in build/typ under aged_10y_skewed
@@ -102,11 +102,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/typ 
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                        | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[0] fall to larger[0] |      8 |      679.6 |          678.7 | fresh 670.2                        |    +1.27 | met   |           0.9 |
+| fresh   | longest  | b[0] fall to larger[0] |      8 |      660.4 |          659.7 | fresh 670.2                        |    -1.57 | met   |           0.7 |
 | fresh   | shortest | enable fall to equal   |      2 |       86.3 |           86.3 | fresh 86.1                         |    +0.15 | met   |           0.0 |
-| aged    | longest  | b[0] fall to larger[0] |      8 |      741.7 |          740.2 | aged_10y_skewed 735.9              |    +0.58 | met   |           1.5 |
+| aged    | longest  | b[0] fall to larger[0] |      8 |      720.4 |          719.2 | aged_10y_skewed 735.9              |    -2.27 | met   |           1.2 |
 | aged    | shortest | enable fall to equal   |      2 |       93.4 |           93.4 | aged_10y_skewed 93.3               |    +0.17 | met   |          -0.0 |
-| late    | longest  | b[0] fall to larger[0] |      8 |      746.5 |          744.9 | fresh 670.2, aged_10y_skewed 735.9 |    +1.22 | met   |           1.6 |
+| late    | longest  | b[0] fall to larger[0] |      8 |      724.8 |          723.6 | fresh 670.2, aged_10y_skewed 735.9 |    -1.67 | met   |           1.2 |
 | early   | shortest | enable fall to equal   |      2 |       86.1 |           86.1 | fresh 86.1, aged_10y_skewed 93.3   |    -0.07 | met   |           0.0 |
 
 ### typ_1p20V_25C compare4 in build/typ under aged_10y_uniform
@@ -115,11 +115,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/typ 
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                         | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|-------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[0] fall to larger[0] |      8 |      679.6 |          678.7 | fresh 670.2                         |    +1.27 | met   |           0.9 |
+| fresh   | longest  | b[0] fall to larger[0] |      8 |      660.4 |          659.7 | fresh 670.2                         |    -1.57 | met   |           0.7 |
 | fresh   | shortest | enable fall to equal   |      2 |       86.3 |           86.3 | fresh 86.1                          |    +0.15 | met   |           0.0 |
-| aged    | longest  | b[0] fall to larger[0] |      8 |      741.6 |          740.1 | aged_10y_uniform 735.8              |    +0.58 | met   |           1.5 |
-| aged    | shortest | enable fall to equal   |      2 |       93.4 |           93.4 | aged_10y_uniform 93.3               |    +0.17 | met   |          -0.0 |
-| late    | longest  | b[0] fall to larger[0] |      8 |      746.5 |          744.9 | fresh 670.2, aged_10y_uniform 735.8 |    +1.23 | met   |           1.6 |
+| aged    | longest  | b[0] fall to larger[0] |      8 |      720.3 |          719.1 | aged_10y_uniform 735.8              |    -2.27 | met   |           1.2 |
+| aged    | shortest | enable fall to less    |      2 |       93.3 |           93.3 | aged_10y_uniform 95.3               |    -2.01 | met   |          -0.0 |
+| late    | longest  | b[0] fall to larger[0] |      8 |      724.8 |          723.6 | fresh 670.2, aged_10y_uniform 735.8 |    -1.66 | met   |           1.2 |
 | early   | shortest | enable fall to equal   |      2 |       86.1 |           86.1 | fresh 86.1, aged_10y_uniform 93.3   |    -0.07 | met   |           0.0 |
 
 ### typ_1p20V_25C mission_path in build/typ under aged_10y_skewed
@@ -128,11 +128,11 @@ The figures below come from `hence-aged sta --design mission_path --build build/
 
 | Library | Path     | From and to    | Stages | Design, ps | Path-based, ps | ngspice, ps                        | Error, % | Bound | Pessimism, ps |
 |---------|----------|----------------|-------:|-----------:|---------------:|------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | a2 fall to out |      6 |      692.4 |          679.9 | fresh 651.7                        |    +4.32 | met   |          12.5 |
+| fresh   | longest  | a2 fall to out |      6 |      682.6 |          668.4 | fresh 651.7                        |    +2.56 | met   |          14.2 |
 | fresh   | shortest | d1 fall to out |      2 |      135.1 |          137.2 | fresh 137.5                        |    -0.20 | met   |          -2.1 |
-| aged    | longest  | a2 fall to out |      6 |      769.5 |          763.6 | aged_10y_skewed 731.6              |    +4.36 | met   |           5.9 |
+| aged    | longest  | a2 fall to out |      6 |      758.1 |          750.5 | aged_10y_skewed 731.6              |    +2.58 | met   |           7.6 |
 | aged    | shortest | d1 fall to out |      2 |      152.9 |          155.2 | aged_10y_skewed 154.8              |    +0.26 | met   |          -2.3 |
-| late    | longest  | a2 fall to out |      6 |      774.2 |          768.5 | fresh 651.7, aged_10y_skewed 731.6 |    +5.04 | met   |           5.7 |
+| late    | longest  | a2 fall to out |      6 |      762.5 |          754.9 | fresh 651.7, aged_10y_skewed 731.6 |    +3.18 | met   |           7.6 |
 | early   | shortest | d1 fall to out |      2 |      134.4 |          136.5 | fresh 137.5, aged_10y_skewed 154.8 |    -0.71 | met   |          -2.1 |
 
 ### typ_1p20V_25C mission_path in build/typ under aged_10y_uniform
@@ -141,11 +141,11 @@ The figures below come from `hence-aged sta --design mission_path --build build/
 
 | Library | Path     | From and to    | Stages | Design, ps | Path-based, ps | ngspice, ps                         | Error, % | Bound | Pessimism, ps |
 |---------|----------|----------------|-------:|-----------:|---------------:|-------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | a2 fall to out |      6 |      692.4 |          679.9 | fresh 651.7                         |    +4.32 | met   |          12.5 |
+| fresh   | longest  | a2 fall to out |      6 |      682.6 |          668.4 | fresh 651.7                         |    +2.56 | met   |          14.2 |
 | fresh   | shortest | d1 fall to out |      2 |      135.1 |          137.2 | fresh 137.5                         |    -0.20 | met   |          -2.1 |
-| aged    | longest  | a2 fall to out |      6 |      769.0 |          763.1 | aged_10y_uniform 731.2              |    +4.36 | met   |           5.9 |
+| aged    | longest  | a2 fall to out |      6 |      757.8 |          750.1 | aged_10y_uniform 731.2              |    +2.58 | met   |           7.6 |
 | aged    | shortest | d1 fall to out |      2 |      152.9 |          155.2 | aged_10y_uniform 154.8              |    +0.26 | met   |          -2.3 |
-| late    | longest  | a2 fall to out |      6 |      774.2 |          768.5 | fresh 651.7, aged_10y_uniform 731.2 |    +5.09 | met   |           5.7 |
+| late    | longest  | a2 fall to out |      6 |      762.5 |          754.9 | fresh 651.7, aged_10y_uniform 731.2 |    +3.24 | met   |           7.6 |
 | early   | shortest | d1 fall to out |      2 |      134.4 |          136.5 | fresh 137.5, aged_10y_uniform 154.8 |    -0.71 | met   |          -2.1 |
 
 ### typ_1p20V_25C xnor_chain8 in build/typ under aged_10y_skewed
@@ -180,13 +180,13 @@ The longest path's arrival with the aged library over that with the fresh librar
 
 | Corner          | Design       | Build        | Profile          | Fresh, ps | Aged, ps | Aged over fresh |
 |-----------------|--------------|--------------|------------------|----------:|---------:|----------------:|
-| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  |     322.4 |    336.6 |          1.0441 |
-| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  |    1037.6 |   1162.9 |          1.1208 |
-| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  |     668.2 |    733.2 |          1.0973 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  |     679.6 |    741.7 |          1.0913 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform |     679.6 |    741.6 |          1.0912 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  |     692.4 |    769.5 |          1.1112 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform |     692.4 |    769.0 |          1.1106 |
+| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  |     304.7 |    317.9 |          1.0432 |
+| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  |     980.2 |   1098.2 |          1.1204 |
+| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  |     631.4 |    692.5 |          1.0968 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  |     660.4 |    720.4 |          1.0908 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform |     660.4 |    720.3 |          1.0907 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  |     682.6 |    758.1 |          1.1106 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform |     682.6 |    757.8 |          1.1100 |
 | typ_1p20V_25C   | xnor_chain8  | build/typ    | aged_10y_skewed  |     864.9 |    962.6 |          1.1128 |
 | typ_1p20V_25C   | xnor_chain8  | build/typ    | aged_10y_uniform |     864.9 |    962.6 |          1.1128 |
 
@@ -196,13 +196,13 @@ The late library's longest arrival less the larger of the fresh and the aged lon
 
 | Corner          | Design       | Build        | Profile          | Late longest, ps | Late pessimism, ps | Early shortest, ps | Early pessimism, ps |
 |-----------------|--------------|--------------|------------------|-----------------:|-------------------:|-------------------:|--------------------:|
-| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  |            340.2 |                3.6 |               45.0 |                -0.1 |
-| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  |           1173.2 |               10.3 |              124.4 |                -0.4 |
-| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  |            739.6 |                6.4 |               86.1 |                -0.2 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  |            746.5 |                4.8 |               86.1 |                -0.2 |
-| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform |            746.5 |                4.9 |               86.1 |                -0.2 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  |            774.2 |                4.8 |              134.4 |                -0.7 |
-| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform |            774.2 |                5.2 |              134.4 |                -0.7 |
+| fast_1p65V_m40C | compare4     | build/sample | aged_10y_skewed  |            321.3 |                3.4 |               44.9 |                -0.1 |
+| slow_1p08V_125C | compare4     | build/sample | aged_10y_skewed  |           1108.2 |               10.0 |              124.4 |                -0.4 |
+| typ_1p20V_25C   | compare4     | build/sample | aged_10y_skewed  |            697.8 |                5.3 |               86.1 |                -0.2 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_skewed  |            724.8 |                4.5 |               86.1 |                -0.2 |
+| typ_1p20V_25C   | compare4     | build/typ    | aged_10y_uniform |            724.8 |                4.5 |               86.1 |                -0.2 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_skewed  |            762.5 |                4.4 |              134.4 |                -0.7 |
+| typ_1p20V_25C   | mission_path | build/typ    | aged_10y_uniform |            762.5 |                4.7 |              134.4 |                -0.7 |
 | typ_1p20V_25C   | xnor_chain8  | build/typ    | aged_10y_skewed  |            966.8 |                4.2 |               98.0 |                 0.0 |
 | typ_1p20V_25C   | xnor_chain8  | build/typ    | aged_10y_uniform |            966.8 |                4.2 |               98.0 |                 0.0 |
 
@@ -212,66 +212,66 @@ OpenSTA wrote SDF with six digits for each timing run, read it back onto the sam
 
 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed:
 
-- fresh, met: longest 0.322395 -> 0.322394 ns (unate, within 5.5e-06 ns)
-- fresh, met: shortest 0.045151 -> 0.045151 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.336617 -> 0.336619 ns (unate, within 5.5e-06 ns)
-- aged, met: shortest 0.048894 -> 0.048894 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.340226 -> 0.340224 ns (unate, within 5.5e-06 ns)
-- late_early, met: shortest 0.045050 -> 0.045049 ns (unate, within 2.0e-06 ns)
+- fresh, met: longest 0.304738 -> 0.304739 ns (unate, within 5.5e-06 ns)
+- fresh, met: shortest 0.045005 -> 0.045006 ns (unate, within 2.0e-06 ns)
+- aged, met: longest 0.317895 -> 0.317895 ns (unate, within 5.5e-06 ns)
+- aged, met: shortest 0.048773 -> 0.048774 ns (unate, within 2.0e-06 ns)
+- late_early, met: longest 0.321259 -> 0.321259 ns (unate, within 5.5e-06 ns)
+- late_early, met: shortest 0.044911 -> 0.044911 ns (unate, within 2.0e-06 ns)
 
 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed:
 
-- fresh, met: longest 1.037585 -> 1.037585 ns (unate, within 5.5e-06 ns)
+- fresh, met: longest 0.980157 -> 0.980157 ns (unate, within 5.5e-06 ns)
 - fresh, met: shortest 0.124812 -> 0.124812 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 1.162928 -> 1.162929 ns (unate, within 5.5e-06 ns)
-- aged, met: shortest 0.138115 -> 0.138116 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 1.173218 -> 1.173219 ns (unate, within 5.5e-06 ns)
+- aged, met: longest 1.098183 -> 1.098184 ns (unate, within 5.5e-06 ns)
+- aged, met: shortest 0.137450 -> 0.137450 ns (unate, within 2.0e-06 ns)
+- late_early, met: longest 1.108197 -> 1.108196 ns (unate, within 5.5e-06 ns)
 - late_early, met: shortest 0.124449 -> 0.124449 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed:
 
-- fresh, met: longest 0.668195 -> 0.668195 ns (unate, within 5.5e-06 ns)
+- fresh, met: longest 0.631372 -> 0.631372 ns (unate, within 5.5e-06 ns)
 - fresh, met: shortest 0.086254 -> 0.086254 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.733219 -> 0.733219 ns (unate, within 5.5e-06 ns)
+- aged, met: longest 0.692512 -> 0.692511 ns (unate, within 5.5e-06 ns)
 - aged, met: shortest 0.093447 -> 0.093447 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.739574 -> 0.739573 ns (unate, within 5.5e-06 ns)
+- late_early, met: longest 0.697828 -> 0.697828 ns (unate, within 5.5e-06 ns)
 - late_early, met: shortest 0.086066 -> 0.086066 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed:
 
-- fresh, met: longest 0.679612 -> 0.679611 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
+- fresh, met: longest 0.660401 -> 0.660399 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - fresh, met: shortest 0.086254 -> 0.086254 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.741689 -> 0.741689 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
+- aged, met: longest 0.720355 -> 0.720355 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - aged, met: shortest 0.093447 -> 0.093447 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.746484 -> 0.746484 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
+- late_early, met: longest 0.724818 -> 0.724819 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - late_early, met: shortest 0.086066 -> 0.086066 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform:
 
-- fresh, met: longest 0.679612 -> 0.679611 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
+- fresh, met: longest 0.660401 -> 0.660399 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - fresh, met: shortest 0.086254 -> 0.086254 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.741615 -> 0.741615 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
-- aged, met: shortest 0.093447 -> 0.093447 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.746484 -> 0.746484 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
+- aged, met: longest 0.720294 -> 0.720293 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
+- aged, met: shortest 0.093349 -> 0.093349 ns (unate, within 2.0e-06 ns)
+- late_early, met: longest 0.724818 -> 0.724819 ns (non-unate through sg13g2_mux2_1 S->X at _57_, within 5.0e-06 ns)
 - late_early, met: shortest 0.086066 -> 0.086066 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed:
 
-- fresh, met: longest 0.692444 -> 0.692444 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
-- fresh, met: shortest 0.135119 -> 0.135119 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.769458 -> 0.769457 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
-- aged, met: shortest 0.152896 -> 0.152896 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.774228 -> 0.774227 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
-- late_early, met: shortest 0.134411 -> 0.134411 ns (unate, within 2.0e-06 ns)
+- fresh, met: longest 0.682638 -> 0.682638 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
+- fresh, met: shortest 0.135115 -> 0.135115 ns (unate, within 2.0e-06 ns)
+- aged, met: longest 0.758120 -> 0.758120 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
+- aged, met: shortest 0.152892 -> 0.152892 ns (unate, within 2.0e-06 ns)
+- late_early, met: longest 0.762479 -> 0.762480 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
+- late_early, met: shortest 0.134407 -> 0.134407 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform:
 
-- fresh, met: longest 0.692444 -> 0.692444 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
-- fresh, met: shortest 0.135119 -> 0.135119 ns (unate, within 2.0e-06 ns)
-- aged, met: longest 0.769047 -> 0.769047 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
-- aged, met: shortest 0.152896 -> 0.152896 ns (unate, within 2.0e-06 ns)
-- late_early, met: longest 0.774228 -> 0.774227 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
-- late_early, met: shortest 0.134411 -> 0.134411 ns (unate, within 2.0e-06 ns)
+- fresh, met: longest 0.682638 -> 0.682638 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
+- fresh, met: shortest 0.135115 -> 0.135115 ns (unate, within 2.0e-06 ns)
+- aged, met: longest 0.757762 -> 0.757762 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
+- aged, met: shortest 0.152892 -> 0.152892 ns (unate, within 2.0e-06 ns)
+- late_early, met: longest 0.762479 -> 0.762480 ns (non-unate through sg13g2_xnor2_1 B->Y at u_xnor, within 4.0e-06 ns)
+- late_early, met: shortest 0.134407 -> 0.134407 ns (unate, within 2.0e-06 ns)
 
 typ_1p20V_25C xnor_chain8 in build/typ under aged_10y_skewed:
 
@@ -299,78 +299,78 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       28.6 |           28.6 |        24.8 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       18.3 |           18.3 |        17.1 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.6 |           29.9 |        27.0 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       68.3 |           68.2 |        63.1 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       33.7 |           33.7 |        35.8 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       48.7 |           48.7 |        44.7 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       34.5 |           34.5 |        36.3 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       21.8 |           21.8 |        23.3 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.9 |           34.9 |        36.8 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       26.4 |           26.4 |        24.8 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       16.9 |           16.9 |        17.1 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.3 |           27.6 |        27.0 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       65.1 |           64.9 |        63.1 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.1 |           32.1 |        35.8 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       45.8 |           45.8 |        44.7 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       32.3 |           32.3 |        36.3 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       20.2 |           20.2 |        23.3 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.4 |        36.8 |
 
 ### 6.2 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
 | Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
 | _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       24.2 |           24.2 |        22.2 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       21.0 |           22.9 |        23.8 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       20.8 |           22.9 |        23.8 |
 
 ### 6.3 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, aged longest
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       28.2 |           28.1 |        24.1 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       20.0 |           20.0 |        18.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.3 |           29.9 |        26.7 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       74.5 |           74.3 |        69.5 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       33.2 |           33.2 |        35.0 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       53.3 |           53.3 |        49.4 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       34.9 |           34.9 |        36.2 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       24.4 |           24.4 |        26.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.9 |           35.1 |        37.0 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       25.9 |           25.9 |        24.1 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       18.5 |           18.5 |        18.9 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.1 |           27.6 |        26.7 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       70.9 |           70.6 |        69.5 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       31.6 |           31.6 |        35.0 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.2 |           50.2 |        49.4 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       32.6 |           32.6 |        36.2 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       22.6 |           22.6 |        26.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.6 |        37.0 |
 
 ### 6.4 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, aged shortest
 
 | Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
 | _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       27.6 |           27.6 |        25.6 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       21.3 |           22.8 |        23.7 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       21.2 |           22.8 |        23.7 |
 
 ### 6.5 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, late longest
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       28.6 |           28.6 |        24.1 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       20.1 |           20.1 |        18.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.6 |           30.0 |        26.7 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       74.9 |           74.6 |        69.5 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       34.4 |           34.4 |        35.0 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       53.7 |           53.7 |        49.4 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       35.5 |           35.5 |        36.2 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       24.5 |           24.5 |        26.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.9 |           35.2 |        37.0 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       26.4 |           26.4 |        24.1 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       18.6 |           18.6 |        18.9 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.3 |           27.7 |        26.7 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       71.3 |           71.0 |        69.5 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.7 |           32.7 |        35.0 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.5 |           50.5 |        49.4 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       33.2 |           33.2 |        36.2 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       22.7 |           22.7 |        26.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.7 |        37.0 |
 
 ### 6.6 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, early shortest
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
 | _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       24.1 |           24.1 |        22.2 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       21.0 |           22.8 |        23.8 |
+| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       20.8 |           22.8 |        23.8 |
 
 ### 6.7 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, fresh longest
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       62.6 |           62.6 |        53.0 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       53.7 |           53.7 |        52.7 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       96.8 |           94.4 |        86.3 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      235.2 |          235.2 |       218.3 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      126.0 |          126.0 |       131.1 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      153.1 |          153.1 |       141.3 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      119.9 |          119.9 |       125.8 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       72.4 |           72.4 |        83.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      117.9 |          117.9 |       125.2 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.4 |           58.4 |        53.0 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       48.9 |           48.9 |        52.7 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       89.3 |           86.9 |        86.3 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      224.4 |          224.4 |       218.3 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      120.6 |          120.6 |       131.1 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      143.7 |          143.7 |       141.3 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      111.3 |          111.3 |       125.8 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       67.2 |           67.2 |        83.9 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      116.4 |          116.4 |       125.2 |
 
 ### 6.8 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
@@ -383,36 +383,36 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       62.3 |           62.3 |        52.9 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       63.0 |           63.0 |        62.2 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       99.7 |           96.7 |        88.9 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      277.1 |          277.0 |       258.8 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      133.0 |          133.0 |       138.6 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      186.9 |          186.9 |       171.8 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      132.2 |          132.2 |       136.6 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       87.7 |           87.7 |       102.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      121.0 |          121.0 |       128.7 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.2 |           58.2 |        52.9 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       57.4 |           57.4 |        62.2 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       91.9 |           88.9 |        88.9 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      264.1 |          264.0 |       258.8 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      127.0 |          127.0 |       138.6 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      175.3 |          175.3 |       171.8 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      123.5 |          123.5 |       136.6 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       81.4 |           81.4 |       102.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      119.3 |          119.3 |       128.7 |
 
 ### 6.10 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, aged shortest
 
-| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
-| _81_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       66.2 |           66.2 |        60.5 |
-| _82_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       71.9 |           71.9 |        78.5 |
+| Instance | Cell          | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|---------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _48_     | sg13g2_inv_1  | A fall -> Y rise | none       | default, fastest state |       57.8 |           57.8 |        55.4 |
+| _78_     | sg13g2_nor3_1 | A rise -> Y fall | B=0 C=0    | default, fastest state |       79.6 |           79.6 |        86.8 |
 
 ### 6.11 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, late longest
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       62.7 |           62.7 |        52.9 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       63.5 |           63.5 |        62.2 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      100.7 |           97.7 |        88.9 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      279.3 |          279.2 |       258.8 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      134.6 |          134.6 |       138.6 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      189.0 |          189.0 |       171.8 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      133.7 |          133.7 |       136.6 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       88.6 |           88.6 |       102.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      121.2 |          121.2 |       128.7 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.6 |           58.6 |        52.9 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       57.9 |           57.9 |        62.2 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       92.8 |           89.8 |        88.9 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      266.3 |          266.2 |       258.8 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      128.5 |          128.5 |       138.6 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      177.3 |          177.3 |       171.8 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      125.0 |          125.0 |       136.6 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       82.3 |           82.3 |       102.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      119.5 |          119.5 |       128.7 |
 
 ### 6.12 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, early shortest
 
@@ -425,15 +425,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       47.0 |           47.0 |        41.2 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       34.8 |           34.8 |        32.8 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       61.8 |           59.6 |        54.3 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      151.1 |          151.1 |       139.7 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       78.4 |           78.4 |        82.4 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      100.2 |          100.2 |        91.3 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       76.8 |           76.8 |        81.6 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       46.1 |           46.1 |        52.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       72.1 |           72.1 |        76.8 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.2 |           44.2 |        41.2 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       31.9 |           31.9 |        32.8 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       57.1 |           54.7 |        54.3 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      144.0 |          144.0 |       139.7 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       74.6 |           74.6 |        82.4 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       94.0 |           94.0 |        91.3 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       71.9 |           71.9 |        81.6 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       42.8 |           42.8 |        52.9 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       70.9 |           70.9 |        76.8 |
 
 ### 6.14 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
@@ -446,15 +446,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       46.9 |           46.9 |        41.0 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       39.8 |           39.8 |        37.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       62.7 |           60.5 |        55.2 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      174.2 |          174.2 |       162.7 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       81.6 |           81.6 |        85.3 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      118.0 |          118.0 |       107.7 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       82.0 |           82.0 |        86.3 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       54.5 |           54.5 |        62.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       73.6 |           73.6 |        78.4 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.1 |           44.1 |        41.0 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       36.4 |           36.4 |        37.9 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       58.1 |           55.8 |        55.2 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      166.2 |          166.2 |       162.7 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       77.6 |           77.6 |        85.3 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      110.7 |          110.7 |       107.7 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       76.5 |           76.5 |        86.3 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.6 |           50.6 |        62.9 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       72.4 |           72.4 |        78.4 |
 
 ### 6.16 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, aged shortest
 
@@ -467,15 +467,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       47.1 |           47.1 |        41.0 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       40.1 |           40.1 |        37.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       63.2 |           61.0 |        55.2 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      175.5 |          175.5 |       162.7 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       82.8 |           82.8 |        85.3 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      119.2 |          119.2 |       107.7 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       82.9 |           82.9 |        86.3 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       55.0 |           55.0 |        62.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       73.7 |           73.7 |        78.4 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.3 |           44.3 |        41.0 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       36.7 |           36.7 |        37.9 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       58.3 |           56.1 |        55.2 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      167.2 |          167.2 |       162.7 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       78.7 |           78.7 |        85.3 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      111.8 |          111.8 |       107.7 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       77.4 |           77.4 |        86.3 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       51.0 |           51.0 |        62.9 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       72.5 |           72.5 |        78.4 |
 
 ### 6.18 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, early shortest
 
@@ -488,14 +488,14 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state  | Group      | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
-| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.9 |        36.8 |
-| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       64.9 |           64.9 |        57.5 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       41.6 |           41.3 |        39.1 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       49.6 |           49.5 |        50.0 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       40.8 |           40.3 |        40.9 |
-| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      115.1 |          115.1 |       111.0 |
-| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      124.4 |          124.3 |       117.9 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      203.3 |          203.3 |       216.9 |
+| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       38.9 |           38.9 |        36.8 |
+| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.5 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.6 |        39.1 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.6 |           47.5 |        50.0 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       38.9 |           38.7 |        40.9 |
+| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      111.9 |          111.9 |       111.0 |
+| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      118.7 |          118.6 |       117.9 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      201.6 |          201.6 |       216.9 |
 
 ### 6.20 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, fresh shortest
 
@@ -508,14 +508,14 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state  | Group      | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
-| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.8 |           45.8 |        42.4 |
-| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       65.0 |           65.0 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       47.6 |           47.2 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       49.8 |           49.8 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       47.4 |           46.4 |        47.8 |
-| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      116.1 |          116.1 |       112.1 |
-| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      143.2 |          143.1 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      226.8 |          226.8 |       241.3 |
+| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.5 |           44.5 |        42.4 |
+| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.6 |           45.2 |        45.9 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.8 |           47.7 |        51.2 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.0 |           44.5 |        47.8 |
+| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      112.9 |          112.9 |       112.1 |
+| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      136.7 |          136.6 |       137.4 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      224.8 |          224.8 |       241.3 |
 
 ### 6.22 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, aged shortest
 
@@ -528,14 +528,14 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state  | Group      | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
-| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.9 |           45.9 |        42.4 |
-| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       65.5 |           65.5 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       48.1 |           47.7 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       50.2 |           50.2 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       47.8 |           46.7 |        47.8 |
-| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      116.7 |          116.6 |       112.1 |
-| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      144.9 |          144.8 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      227.4 |          227.4 |       241.3 |
+| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.7 |           44.7 |        42.4 |
+| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.5 |           63.5 |        57.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       46.1 |           45.6 |        45.9 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       48.1 |           48.1 |        51.2 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.4 |           44.8 |        47.8 |
+| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      113.4 |          113.4 |       112.1 |
+| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      138.2 |          138.2 |       137.4 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      225.3 |          225.3 |       241.3 |
 
 ### 6.24 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, early shortest
 
@@ -548,14 +548,14 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state  | Group      | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
-| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.9 |        36.8 |
-| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       64.9 |           64.9 |        57.5 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       41.6 |           41.3 |        39.1 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       49.6 |           49.5 |        50.0 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       40.8 |           40.3 |        40.9 |
-| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      115.1 |          115.1 |       111.0 |
-| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      124.4 |          124.3 |       117.9 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      203.3 |          203.3 |       216.9 |
+| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       38.9 |           38.9 |        36.8 |
+| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.5 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.6 |        39.1 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.6 |           47.5 |        50.0 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       38.9 |           38.7 |        40.9 |
+| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      111.9 |          111.9 |       111.0 |
+| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      118.7 |          118.6 |       117.9 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      201.6 |          201.6 |       216.9 |
 
 ### 6.26 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, fresh shortest
 
@@ -568,34 +568,34 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state  | Group      | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
-| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.8 |           45.8 |        42.4 |
-| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       65.0 |           65.0 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       47.6 |           47.2 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       49.8 |           49.8 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       47.4 |           46.4 |        47.8 |
-| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      116.1 |          116.1 |       112.1 |
-| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      143.1 |          143.1 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      226.8 |          226.8 |       241.3 |
+| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.5 |           44.5 |        42.4 |
+| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.6 |           45.2 |        45.9 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.8 |           47.7 |        51.2 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.0 |           44.5 |        47.8 |
+| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      112.9 |          112.9 |       112.1 |
+| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      136.6 |          136.6 |       137.4 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      224.8 |          224.8 |       241.3 |
 
 ### 6.28 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, aged shortest
 
-| Instance | Cell           | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
-|----------|----------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
-| _65_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default, fastest state |       49.1 |           49.1 |        45.7 |
-| _66_     | sg13g2_inv_1   | A rise -> Y fall | none       | default, fastest state |       44.3 |           44.3 |        47.6 |
+| Instance | Cell          | Arc              | Side state | Group                  | Design, ps | Path-based, ps | ngspice, ps |
+|----------|---------------|------------------|------------|------------------------|-----------:|---------------:|------------:|
+| _39_     | sg13g2_inv_1  | A fall -> Y rise | none       | default, fastest state |       44.1 |           44.1 |        42.8 |
+| _62_     | sg13g2_nor3_1 | A rise -> Y fall | B=0 C=0    | default, fastest state |       49.2 |           49.2 |        52.5 |
 
 ### 6.29 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, late longest
 
 | Instance | Cell           | Arc              | Side state  | Group      | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
-| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.9 |           45.9 |        42.4 |
-| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       65.5 |           65.5 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       48.1 |           47.7 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       50.2 |           50.2 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       47.8 |           46.7 |        47.8 |
-| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      116.7 |          116.6 |       112.1 |
-| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      144.9 |          144.8 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      227.4 |          227.4 |       241.3 |
+| _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.7 |           44.7 |        42.4 |
+| _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.5 |           63.5 |        57.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       46.1 |           45.6 |        45.9 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       48.1 |           48.1 |        51.2 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.4 |           44.8 |        47.8 |
+| _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      113.4 |          113.4 |       112.1 |
+| _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      138.2 |          138.2 |       137.4 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      225.3 |          225.3 |       241.3 |
 
 ### 6.30 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, early shortest
 
@@ -608,11 +608,11 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell            | Arc               | Side state          | Group                 | Design, ps | Path-based, ps | ngspice, ps |
 |----------|-----------------|-------------------|---------------------|-----------------------|-----------:|---------------:|------------:|
-| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      159.4 |          159.4 |       152.0 |
-| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       71.3 |           71.3 |        69.0 |
-| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      126.9 |          126.9 |       124.4 |
-| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       85.7 |           73.3 |        65.6 |
-| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      143.0 |          142.9 |       126.0 |
+| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      156.4 |          156.4 |       152.0 |
+| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       68.4 |           68.4 |        69.0 |
+| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      126.3 |          126.3 |       124.4 |
+| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       83.8 |           69.7 |        65.6 |
+| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      141.6 |          141.5 |       126.0 |
 | u_buf    | sg13g2_buf_8    | A fall -> X fall  | none                | default               |      106.2 |          106.2 |       114.7 |
 
 ### 6.32 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed, fresh shortest
@@ -626,11 +626,11 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell            | Arc               | Side state          | Group                 | Design, ps | Path-based, ps | ngspice, ps |
 |----------|-----------------|-------------------|---------------------|-----------------------|-----------:|---------------:|------------:|
-| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      190.1 |          190.1 |       181.7 |
-| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       76.3 |           76.3 |        72.3 |
-| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      144.5 |          144.5 |       141.4 |
-| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       92.9 |           87.0 |        77.6 |
-| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      145.0 |          145.0 |       126.7 |
+| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      186.7 |          186.7 |       181.7 |
+| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       73.1 |           73.1 |        72.3 |
+| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      143.7 |          143.7 |       141.4 |
+| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       90.6 |           83.0 |        77.6 |
+| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      143.4 |          143.4 |       126.7 |
 | u_buf    | sg13g2_buf_8    | A fall -> X fall  | none                | default               |      120.7 |          120.6 |       131.9 |
 
 ### 6.34 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed, aged shortest
@@ -644,11 +644,11 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell            | Arc               | Side state          | Group                 | Design, ps | Path-based, ps | ngspice, ps |
 |----------|-----------------|-------------------|---------------------|-----------------------|-----------:|---------------:|------------:|
-| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      190.9 |          190.9 |       181.7 |
-| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       77.3 |           77.3 |        72.3 |
-| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      145.1 |          145.1 |       141.4 |
-| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       93.2 |           87.5 |        77.6 |
-| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      146.3 |          146.3 |       126.7 |
+| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      187.3 |          187.3 |       181.7 |
+| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       74.0 |           74.0 |        72.3 |
+| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      144.3 |          144.3 |       141.4 |
+| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       90.8 |           83.3 |        77.6 |
+| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      144.7 |          144.7 |       126.7 |
 | u_buf    | sg13g2_buf_8    | A fall -> X fall  | none                | default               |      121.5 |          121.4 |       131.9 |
 
 ### 6.36 typ_1p20V_25C mission_path in build/typ under aged_10y_skewed, early shortest
@@ -662,11 +662,11 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell            | Arc               | Side state          | Group                 | Design, ps | Path-based, ps | ngspice, ps |
 |----------|-----------------|-------------------|---------------------|-----------------------|-----------:|---------------:|------------:|
-| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      159.4 |          159.4 |       152.0 |
-| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       71.3 |           71.3 |        69.0 |
-| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      126.9 |          126.9 |       124.4 |
-| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       85.7 |           73.3 |        65.6 |
-| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      143.0 |          142.9 |       126.0 |
+| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      156.4 |          156.4 |       152.0 |
+| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       68.4 |           68.4 |        69.0 |
+| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      126.3 |          126.3 |       124.4 |
+| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       83.8 |           69.7 |        65.6 |
+| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      141.6 |          141.5 |       126.0 |
 | u_buf    | sg13g2_buf_8    | A fall -> X fall  | none                | default               |      106.2 |          106.2 |       114.7 |
 
 ### 6.38 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform, fresh shortest
@@ -680,11 +680,11 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell            | Arc               | Side state          | Group                 | Design, ps | Path-based, ps | ngspice, ps |
 |----------|-----------------|-------------------|---------------------|-----------------------|-----------:|---------------:|------------:|
-| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      190.1 |          190.1 |       181.7 |
-| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       76.0 |           76.0 |        71.9 |
-| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      144.4 |          144.4 |       141.3 |
-| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       92.9 |           87.0 |        77.6 |
-| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      145.0 |          145.0 |       126.7 |
+| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      186.7 |          186.7 |       181.7 |
+| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       72.8 |           72.8 |        71.9 |
+| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      143.6 |          143.6 |       141.3 |
+| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       90.6 |           83.0 |        77.6 |
+| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      143.4 |          143.4 |       126.7 |
 | u_buf    | sg13g2_buf_8    | A fall -> X fall  | none                | default               |      120.7 |          120.6 |       131.9 |
 
 ### 6.40 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform, aged shortest
@@ -698,11 +698,11 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell            | Arc               | Side state          | Group                 | Design, ps | Path-based, ps | ngspice, ps |
 |----------|-----------------|-------------------|---------------------|-----------------------|-----------:|---------------:|------------:|
-| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      190.9 |          190.9 |       181.7 |
-| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       77.3 |           77.3 |        71.9 |
-| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      145.1 |          145.1 |       141.3 |
-| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       93.2 |           87.5 |        77.6 |
-| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      146.3 |          146.3 |       126.7 |
+| u_aoi    | sg13g2_a221oi_1 | A2 fall -> Y rise | A1=1 B1=1 B2=0 C1=0 | (A1 * B1 * !B2 * !C1) |      187.3 |          187.3 |       181.7 |
+| u_nor    | sg13g2_nor3_1   | A rise -> Y fall  | B=0 C=0             | default               |       74.0 |           74.0 |        71.9 |
+| u_mux    | sg13g2_mux2_1   | A1 fall -> X fall | A0=1 S=1            | default               |      144.3 |          144.3 |       141.3 |
+| u_xnor   | sg13g2_xnor2_1  | B fall -> Y rise  | A=0                 | !A                    |       90.8 |           83.3 |        77.6 |
+| u_nand   | sg13g2_nand4_1  | A rise -> Y fall  | B=1 C=1 D=1         | default               |      144.7 |          144.7 |       126.7 |
 | u_buf    | sg13g2_buf_8    | A fall -> X fall  | none                | default               |      121.5 |          121.4 |       131.9 |
 
 ### 6.42 typ_1p20V_25C mission_path in build/typ under aged_10y_uniform, early shortest
