@@ -317,9 +317,10 @@ def test_leakage_with_input_low(tmp_path):
 
 # -- Pin capacitance ----------------------------------------------------------
 
-CREEP = ("Charge into A keeps rising after the edge, as the stack node between XP0 and XP1 "
-         "drains through the subthreshold XP1 and XP2 and couples back through XP0. The 20 ns "
-         "window gives more than the written figure at the arc run's stop.")
+CREEP = ("listed miss hence-aged:capacitance:sg13g2_nor3_1/A/rise: charge into A keeps rising "
+         "after the edge, as the stack node between XP0 and XP1 drains through the subthreshold "
+         "XP1 and XP2 and couples back through XP0. The 20 ns window gives more than the written "
+         "figure at the arc run's stop.")
 
 # nor3_1 pin A switches with B and C low and is held low by either of them high
 SWITCHING_TIES = {"B": "VSS", "C": "VSS"}

@@ -245,6 +245,22 @@ def test_free_receiver_inputs_take_a_moving_state(tmp_path):
     assert transistor.reader_state(nand, readers["r2"], parsed) == {"A": 0}
 
 
+@pytest.mark.parametrize("transition_ns", [0.0, -0.03, float("nan")])
+def test_transition_that_is_not_positive_is_refused(tmp_path, transition_ns):
+    design = tmp_path / "held.v"
+    design.write_text(design_text("held"))
+    parsed = transistor.read_netlist(design, "held", TYP)
+    timed = timed_path("held", "rise")
+    sides = [dict(sides) for _, _, sides in STAGES]
+    with pytest.raises(transistor.PathError, match="input transition .* is not positive"):
+        transistor.simulate_path(timed, parsed, TYP, tmp_path, sides, tmp_path / "spice",
+                                 transition_ns=transition_ns)
+    with pytest.raises(transistor.PathError, match="input transition .* is not positive"):
+        sensitised.path_arrival(tmp_path / "copy.lib", design, timed.stages, sides,
+                                [[] for _ in STAGES[:-1]] + [["y"]], tmp_path / "sta", "rise",
+                                transition_ns=transition_ns)
+
+
 # Paths of the CI sample cells that miss the bound, listed with the error of
 # their last run. No share of the held charge brings these within 10% at every
 # corner together with the eight-cell paths.
@@ -262,8 +278,8 @@ LISTED = {
     ("sample_held",      "fast_1p65V_m40C", "late",  "rise", 0.5):  "+11.20%",
 }
 
-MISS = ("a single pin capacitance cannot serve this path's switching and held receivers "
-        "together with the eight-cell paths")
+MISS = ("listed miss hence-aged:paths:held_receivers: one pin capacitance cannot serve this "
+        "path's switching and held receivers together with the eight-cell paths")
 
 
 def path_cases() -> list:
