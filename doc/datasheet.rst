@@ -612,6 +612,9 @@ cell, held or switching, from an ideal ramp of 30 ps or 500 ps and into
 10 fF, as OpenSTA's path-based arrival against ngspice. Its eight-cell paths
 run on the committed typ_1p20V_25C libraries and its paths of the CI sample
 cells on the committed sample libraries at the three sample corners. The
+eight-cell paths were also run once on ``hence-aged build --corner C
+--profile profiles/10y_uniform.toml --cells sg13g2_inv_1 sg13g2_nand2_1
+sg13g2_nor3_1 sg13g2_nand4_1`` at the two other sample corners. The
 following table gives the range of their errors on the rebuilds of
 2026-12-21.
 
@@ -628,6 +631,10 @@ following table gives the range of their errors on the rebuilds of
    * - Eight cells, typ_1p20V_25C aged_10y_uniform (build/typ)
      - +4.08% to +6.29%
      - -7.98% to -3.08%
+   * - Eight cells, slow_1p08V_125C and fast_1p65V_m40C, fresh and
+       aged_10y_uniform, builds of the four path cells outside CI
+     - +3.16% to +9.52%
+     - -8.20% to -2.97%
    * - CI sample cells, three corners, fresh and aged
      - +1.23% to +7.86%
      - -12.21% to -3.51%
@@ -635,9 +642,9 @@ following table gives the range of their errors on the rebuilds of
      - -1.95% to +11.20%
      - -14.97% to -0.51%
 
-Inverters at fan-out 4, whose pins have no holding state, came to -5.63% to
--1.00%, and the eight-cell path with the receivers of stages 1 and 4 switching
-to -0.21% to +2.05%. On the CI sample cells 11 of 96 cases miss the
+At typ_1p20V_25C, inverters at fan-out 4, whose pins have no holding state,
+came to -5.63% to -1.00%, and the eight-cell path with the receivers of
+stages 1 and 4 switching to -0.21% to +2.05%. On the CI sample cells 11 of 96 cases miss the
 specification's 10% and stand as listed misses of the test and in
 ``signoff/pending``. Ten are the switching path with a falling input of 30 ps,
 or 500 ps on the early library at slow_1p08V_125C, at -10.18% to -14.97%, and
