@@ -528,6 +528,13 @@ def held_blend(switching: float, held: float) -> float:
     return switching - HELD_SHARE * (switching - held)
 
 
+def edge_capacitance(switching: list, held: list) -> float:
+    """Written figure of one input edge from its switching and held samples."""
+    if held:
+        return held_blend(statistics.fmean(switching), statistics.fmean(held))
+    return statistics.fmean(switching)
+
+
 def capacitances(groups: list, state: str, vdd: float) -> dict:
     """Pin capacitance and its ranges in pF, from the switching and held charges.
 
@@ -543,12 +550,11 @@ def capacitances(groups: list, state: str, vdd: float) -> dict:
             if not switching:
                 raise CharacterizationError(f"pin {pin} lacks a {edge} capacitance sample")
             if held:
-                value = held_blend(statistics.fmean(switching), statistics.fmean(held))
                 span = [held_blend(min(switching), min(held)),
                         held_blend(max(switching), max(held))]
             else:
-                value, span = statistics.fmean(switching), [min(switching), max(switching)]
-            written[edge] = (value, span)
+                span = [min(switching), max(switching)]
+            written[edge] = (edge_capacitance(switching, held), span)
         pins[pin] = {
             "rise_capacitance":       written["rise"][0],
             "fall_capacitance":       written["fall"][0],

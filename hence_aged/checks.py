@@ -14,9 +14,9 @@ from pathlib import Path
 from hence_aged import kit, libread, netlist, power, spice, stress
 from hence_aged.build import netlist_path, record_path
 from hence_aged.characterize import (ENERGY_BOUNDS, POWER_TABLES, SUPPLY, CharacterizationError,
-                                     PinPowerTask, Pool, Task, drive_class, held_blend, output_edge,
-                                     pin_power_sides, pin_runs, power_sides, quiet_sides,
-                                     side_sources, thresholds)
+                                     PinPowerTask, Pool, Task, drive_class, edge_capacitance,
+                                     output_edge, pin_power_sides, pin_runs, power_sides,
+                                     quiet_sides, side_sources, thresholds)
 from hence_aged.reference import off_grid_points
 from hence_aged.table import SlewTable, Table, TableError
 
@@ -766,14 +766,10 @@ class CapacitanceGroup:
             samples[kind][task.side.in_edge].append(sign * charge / vdd * 1e12)
         written = {"rise": self.pin.rise, "fall": self.pin.fall}
         library = self.bench.library
-        direct = {}
-        for edge in ("rise", "fall"):
-            switching = statistics.fmean(samples["switching"][edge])
-            held = samples["held"][edge]
-            direct[edge] = held_blend(switching, statistics.fmean(held)) if held else switching
         return [CapacitanceComparison(library.name, library.state, self.bench.cell.name,
                                       self.pin.name, edge, self.point, written[edge],
-                                      direct[edge])
+                                      edge_capacitance(samples["switching"][edge],
+                                                       samples["held"][edge]))
                 for edge in ("rise", "fall")]
 
 

@@ -24,8 +24,8 @@ from matplotlib.figure import Figure
 
 from hence_aged import bench, checks, kit, libread, netlist, report
 from hence_aged.characterize import (DELAY_BOUND, STEP_MAX_NS, STEP_MIN_NS, PinPowerTask, Pool,
-                                     SideState, Task, count_side_states, held_blend, output_edge,
-                                     pin_runs, quiet_sides, runs_by_edge, thresholds)
+                                     SideState, Task, count_side_states, edge_capacitance,
+                                     output_edge, pin_runs, quiet_sides, runs_by_edge, thresholds)
 from hence_aged.report import markdown_table
 
 PROJECT_ROOT    = Path(__file__).resolve().parent.parent
@@ -684,12 +684,9 @@ def _verdict(arc: ArcComparison, names: list, results: dict, vdd: float) -> Verd
             kind = "held" if "_held_" in name else "switching"
             samples[kind][side.in_edge] += [sign * measures["charge"] / vdd * 1e12
                                             for measures in results[name].values()]
-        edges = []
-        for edge in ("rise", "fall"):
-            switching = statistics.fmean(samples["switching"][edge])
-            held = samples["held"][edge]
-            edges.append(held_blend(switching, statistics.fmean(held)) if held else switching)
-        charge = statistics.fmean(edges)
+        charge = statistics.fmean(edge_capacitance(samples["switching"][edge],
+                                                   samples["held"][edge])
+                                  for edge in ("rise", "fall"))
         return Verdict(arc, entry, "AC at 0 V, other inputs low", small_signal,
                        f"charge over the swing, {len(names)} runs", charge,
                        abs(entry.charlib - small_signal) <= CAPACITANCE_AGREE * small_signal,
