@@ -145,8 +145,8 @@ charge and the spread of its samples. ``rise_capacitance`` and
 
 A held receiver loads its driver less than a switching one. On the six-stage
 paths of ``tests/test_held_receivers.py``, where every stage drives three more
-receivers of the next cell, ngspice times the path with held receivers 12% to
-15% faster than the same path with switching receivers, and one figure per pin
+receivers of the next cell, ngspice times the path with held receivers 8% to
+13% faster than the same path with switching receivers, and one figure per pin
 has to serve both. With the whole switching charge written, the held path
 timed 10.6% to 15.7% slow at typ_1p20V_25C. The share of 43% comes from trial
 runs of those paths outside the project, on library copies whose pin
@@ -762,11 +762,12 @@ of the kit grid.
 section, supply, temperature, thresholds and kit index grid as the project,
 and compares its tables with the project's fresh library entry by entry at
 the kit's index points. CharLib's figures pass or fail nothing. The figures
-of this section come from ``make bench`` at commit a0793d1, which built the
-eight cells at typ_1p20V_25C from the kit grids on 6 jobs and then ran CharLib
-on the same 6 jobs, and ``reports/peer.md`` gives every figure in full. The
-differences by arc type are the same as those of the earlier run at commit
-fbc0803 on 8 jobs.
+of this section come from ``make bench`` at commit eeb95a5 on 2026-12-21,
+which built the eight cells at typ_1p20V_25C from the kit grids on 6 jobs,
+with the held runs of Section 3, and then ran CharLib on the same 6 jobs, and
+``reports/peer.md`` gives every figure in full. The timing differences by arc
+type are the same as those of the earlier runs at commits fbc0803 and
+a0793d1.
 The following table gives the relative difference, CharLib less the project
 over the project, by arc type.
 
@@ -796,8 +797,8 @@ over the project, by arc type.
      - -58.08%
    * - Pin capacitance
      - 21
-     - 26.57%
-     - -40.34%
+     - 17.84%
+     - -27.53%
 
 Both tools run ngspice 45 on the same netlists with the same thresholds, so
 the timing tables agree in the median of every arc type. No timing arc has a
@@ -811,24 +812,28 @@ X rise_transition at 2.5074 ns and 1 fF, 0.0240 ns from CharLib with A0 high
 and S falling against 0.0612 ns from the project with A1 high and S rising.
 
 CharLib's pin capacitance lies below the project's on all 21 input pins, by
-7% to 40%, and 20 pins differ by more than 10%. The difference is one of
+up to 27.5%, and 20 pins differ by more than 10%. The difference is one of
 definition. CharLib takes the slope of the pin's AC admittance with the pin at
-0 V, and the project the whole charge into the pin over an arc run divided by
-the supply, as Section 3 gives it. A direct
-run of each definition gave both figures within 5% on 18 of the 20 pins. On
+0 V, and the project the charge into the pin over the swing, blended with the
+held charge for a pin that other inputs can hold, as Section 3 gives it. The
+pins with a holding state differ by 10.6% to 27.5%. Of the pins with none,
+sg13g2_inv_1 A and sg13g2_buf_8 A differ by 26.4% and 27.1% and
+sg13g2_xnor2_1 A and B by 16.8% and 6.6%. A direct run of each definition
+gave both figures within 5% on 18 of the 20 pins that differ by more than
+10%. On
 sg13g2_mux2_1 A0 and A1 an AC run at one frequency with the other inputs low
 gave 2.556 fF and 2.420 fF against CharLib's 2.355 fF and 2.099 fF. CharLib
 fits its slope over a sweep from 10 Hz to 10 GHz with every other pin on 1 pF
 and 10 GOhm to ground, which that run does not copy.
 
-A CharLib transient took 370.2 ms of wall time and 369.6 ms of CPU time, and
-a project transient 159.5 ms and 155.8 ms, so CharLib took 2.32 times the
-wall time and 2.37 times the CPU time a transient. The project ran 25648
-transients and operating points for its refined grids where CharLib ran 4116
-on the kit grid. The project's build, fresh and aged, took 690.0 s and
-CharLib 831.7 s of wall time for the fresh cells, of which its
-sg13g2_a221oi_1 process alone took 13.8 min. That run ran on cores 2 to 7
-while a CI run held cores 0 and 1.
+A CharLib transient took 331.5 ms of wall time and 331.4 ms of CPU time, and
+a project transient 132.7 ms and 130.3 ms, so CharLib took 2.50 times the
+wall time and 2.54 times the CPU time a transient. The project ran 28912
+transients and operating points for its refined grids and held runs where
+CharLib ran 4116 on the kit grid. The project's build, fresh and aged, took
+643.6 s and CharLib 790.4 s of wall time for the fresh cells. No other run
+shared the machine, and its load averages were 5.68 over one minute at the
+end of the build and 3.89 at the end of CharLib.
 
 The benchmark judges speed by three ratios of one run, because an absolute
 time of the same build moved by 2.6 times between two runs on this shared
@@ -845,16 +850,16 @@ ratios of that run, from ``reports/benchmark.md``.
      - Verdict
    * - Job overhead
      - below 5%
-     - 3.43%
+     - 2.42%
      - met
    * - Whole build over CharLib's wall time
      - at most 0.5
-     - 0.830
+     - 0.814
      - missed, in ``signoff/pending``
    * - Project transient over CharLib's, CPU time
      - at most 0.4
-     - 0.422
-     - missed, in ``signoff/pending``
+     - 0.393
+     - met
 
 10 IO cells
 ===========

@@ -10,8 +10,8 @@ The run that made it is given below.
 | Project library | `build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib`                                                                                                                                                                                                                                |
 | CharLib         | 1.0.0                                                                                                                                                                                                                                                                                   |
 | PySpice         | 1.5                                                                                                                                                                                                                                                                                     |
-| Commit          | `a0793d1b2731b3f1f7196b77081ebcf3bc14328c`                                                                                                                                                                                                                                              |
-| Report date     | 2026-12-20                                                                                                                                                                                                                                                                              |
+| Commit          | `eeb95a5ea05f235b803112bd06af53d26a5ab037`                                                                                                                                                                                                                                              |
+| Report date     | 2026-12-21                                                                                                                                                                                                                                                                              |
 
 ## 1 Set-up
 
@@ -40,7 +40,7 @@ The relative difference (CharLib - project) / project of every entry is summed u
 | cell_fall       |    1029 |            0.00% |        +0.00% | -44.32% |
 | rise_transition |    1029 |            0.00% |        -0.00% | -60.79% |
 | fall_transition |    1029 |            0.00% |        -0.00% | -58.08% |
-| capacitance     |      21 |           26.57% |       -26.57% | -40.34% |
+| capacitance     |      21 |           17.84% |       -17.84% | -27.53% |
 
 ![Differences by arc type](peer_differences.png)
 
@@ -51,24 +51,24 @@ Each arc whose median difference exceeds 10.00% is given below with its worst en
 | Arc                            | Median |   Worst | At  |  CharLib |    Project | CharLib side | Project side          |
 |--------------------------------|-------:|--------:|-----|---------:|-----------:|--------------|-----------------------|
 | sg13g2_inv_1 A capacitance     | 26.40% | -26.40% | pin | 0.002758 | 0.00374704 | AC at 0 V    | charge over the swing |
-| sg13g2_nand2_1 A capacitance   | 30.05% | -30.05% | pin |  0.00262 | 0.00374539 | AC at 0 V    | charge over the swing |
-| sg13g2_nand2_1 B capacitance   | 26.32% | -26.32% | pin |  0.00268 | 0.00363725 | AC at 0 V    | charge over the swing |
-| sg13g2_nor3_1 A capacitance    | 24.10% | -24.10% | pin | 0.002787 | 0.00367184 | AC at 0 V    | charge over the swing |
-| sg13g2_nor3_1 B capacitance    | 24.93% | -24.93% | pin | 0.002765 | 0.00368312 | AC at 0 V    | charge over the swing |
-| sg13g2_nor3_1 C capacitance    | 26.93% | -26.93% | pin | 0.002784 | 0.00380992 | AC at 0 V    | charge over the swing |
-| sg13g2_a221oi_1 A1 capacitance | 27.30% | -27.30% | pin | 0.002615 | 0.00359685 | AC at 0 V    | charge over the swing |
-| sg13g2_a221oi_1 A2 capacitance | 23.45% | -23.45% | pin | 0.002675 | 0.00349443 | AC at 0 V    | charge over the swing |
-| sg13g2_a221oi_1 B1 capacitance | 28.07% | -28.07% | pin | 0.002596 | 0.00360909 | AC at 0 V    | charge over the swing |
-| sg13g2_a221oi_1 B2 capacitance | 24.28% | -24.28% | pin | 0.002656 | 0.00350787 | AC at 0 V    | charge over the swing |
-| sg13g2_a221oi_1 C1 capacitance | 26.57% | -26.57% | pin | 0.002749 | 0.00374348 | AC at 0 V    | charge over the swing |
-| sg13g2_mux2_1 A0 capacitance   | 33.07% | -33.07% | pin | 0.002355 | 0.00351879 | AC at 0 V    | charge over the swing |
-| sg13g2_mux2_1 A1 capacitance   | 40.34% | -40.34% | pin | 0.002099 | 0.00351821 | AC at 0 V    | charge over the swing |
-| sg13g2_mux2_1 S capacitance    | 22.11% | -22.11% | pin | 0.004483 | 0.00575559 | AC at 0 V    | charge over the swing |
+| sg13g2_nand2_1 A capacitance   | 16.47% | -16.47% | pin |  0.00262 | 0.00313667 | AC at 0 V    | charge over the swing |
+| sg13g2_nand2_1 B capacitance   | 18.52% | -18.52% | pin |  0.00268 | 0.00328927 | AC at 0 V    | charge over the swing |
+| sg13g2_nor3_1 A capacitance    | 16.34% | -16.34% | pin | 0.002787 | 0.00333151 | AC at 0 V    | charge over the swing |
+| sg13g2_nor3_1 B capacitance    | 12.44% | -12.44% | pin | 0.002765 | 0.00315783 | AC at 0 V    | charge over the swing |
+| sg13g2_nor3_1 C capacitance    | 10.93% | -10.93% | pin | 0.002784 | 0.00312575 | AC at 0 V    | charge over the swing |
+| sg13g2_a221oi_1 A1 capacitance | 18.73% | -18.73% | pin | 0.002615 | 0.00321775 | AC at 0 V    | charge over the swing |
+| sg13g2_a221oi_1 A2 capacitance | 16.64% | -16.64% | pin | 0.002675 | 0.00320891 | AC at 0 V    | charge over the swing |
+| sg13g2_a221oi_1 B1 capacitance | 17.84% | -17.84% | pin | 0.002596 | 0.00315985 | AC at 0 V    | charge over the swing |
+| sg13g2_a221oi_1 B2 capacitance | 15.74% | -15.74% | pin | 0.002656 | 0.00315202 | AC at 0 V    | charge over the swing |
+| sg13g2_a221oi_1 C1 capacitance | 10.62% | -10.62% | pin | 0.002749 | 0.00307561 | AC at 0 V    | charge over the swing |
+| sg13g2_mux2_1 A0 capacitance   | 18.73% | -18.73% | pin | 0.002355 | 0.00289759 | AC at 0 V    | charge over the swing |
+| sg13g2_mux2_1 A1 capacitance   | 27.53% | -27.53% | pin | 0.002099 | 0.00289643 | AC at 0 V    | charge over the swing |
+| sg13g2_mux2_1 S capacitance    | 20.30% | -20.30% | pin | 0.004483 | 0.00562453 | AC at 0 V    | charge over the swing |
 | sg13g2_xnor2_1 A capacitance   | 16.76% | -16.76% | pin | 0.004782 | 0.00574456 | AC at 0 V    | charge over the swing |
-| sg13g2_nand4_1 A capacitance   | 29.99% | -29.99% | pin | 0.002619 | 0.00374075 | AC at 0 V    | charge over the swing |
-| sg13g2_nand4_1 B capacitance   | 30.05% | -30.05% | pin | 0.002542 | 0.00363406 | AC at 0 V    | charge over the swing |
-| sg13g2_nand4_1 C capacitance   | 29.76% | -29.76% | pin | 0.002545 |  0.0036232 | AC at 0 V    | charge over the swing |
-| sg13g2_nand4_1 D capacitance   | 25.89% | -25.89% | pin | 0.002682 | 0.00361879 | AC at 0 V    | charge over the swing |
+| sg13g2_nand4_1 A capacitance   | 16.78% | -16.78% | pin | 0.002619 |   0.003147 | AC at 0 V    | charge over the swing |
+| sg13g2_nand4_1 B capacitance   | 18.31% | -18.31% | pin | 0.002542 | 0.00311187 | AC at 0 V    | charge over the swing |
+| sg13g2_nand4_1 C capacitance   | 19.73% | -19.73% | pin | 0.002545 |  0.0031707 | AC at 0 V    | charge over the swing |
+| sg13g2_nand4_1 D capacitance   | 18.42% | -18.42% | pin | 0.002682 | 0.00328754 | AC at 0 V    | charge over the swing |
 | sg13g2_buf_8 A capacitance     | 27.07% | -27.07% | pin | 0.007066 | 0.00968828 | AC at 0 V    | charge over the swing |
 
 The arcs below lie within 10.00% by their median, but their worst entry lies beyond it. They are run again in Section 4 as well.
@@ -90,29 +90,29 @@ The arcs below lie within 10.00% by their median, but their worst entry lies bey
 
 ## 4 Direct runs
 
-Each arc of Section 3 was run once more in ngspice from the kit netlist at its worst entry, under CharLib's side state and under the project's, which for a default arc is the slowest of its side states. A tool is right where its figure lies within 5% or 2 ps of the run under its own side state. A pin capacitance is run by each tool's definition, CharLib's as an AC run at 1 MHz with the pin and the other inputs at 0 V and the project's as the charge of every side state and input edge at the smallest load, and held to 5%.
+Each arc of Section 3 was run once more in ngspice from the kit netlist at its worst entry, under CharLib's side state and under the project's, which for a default arc is the slowest of its side states. A tool is right where its figure lies within 5% or 2 ps of the run under its own side state. A pin capacitance is run by each tool's definition, CharLib's as an AC run at 1 MHz with the pin and the other inputs at 0 V and the project's as the charge of every side state and input edge at the smallest load, blended with the charge of every holding state as the build blends them, and held to 5%.
 
 | Arc                                   |  CharLib |    Netlist | CharLib side                    |    Project |    Netlist | Project side                    | Right   | Note                            |
 |---------------------------------------|---------:|-----------:|---------------------------------|-----------:|-----------:|---------------------------------|---------|---------------------------------|
 | sg13g2_inv_1 A capacitance            | 0.002758 | 0.00275462 | AC at 0 V, other inputs low     | 0.00374704 | 0.00374624 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nand2_1 A capacitance          |  0.00262 | 0.00261913 | AC at 0 V, other inputs low     | 0.00374539 | 0.00374511 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nand2_1 B capacitance          |  0.00268 | 0.00267885 | AC at 0 V, other inputs low     | 0.00363725 | 0.00363815 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nor3_1 A capacitance           | 0.002787 | 0.00279134 | AC at 0 V, other inputs low     | 0.00367184 | 0.00367024 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nor3_1 B capacitance           | 0.002765 | 0.00279135 | AC at 0 V, other inputs low     | 0.00368312 | 0.00368279 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nor3_1 C capacitance           | 0.002784 | 0.00279135 | AC at 0 V, other inputs low     | 0.00380992 | 0.00380974 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_a221oi_1 A1 capacitance        | 0.002615 | 0.00261913 | AC at 0 V, other inputs low     | 0.00359685 | 0.00359758 | charge over the swing, 6 runs   | both    | each tool by its own definition |
-| sg13g2_a221oi_1 A2 capacitance        | 0.002675 | 0.00267885 | AC at 0 V, other inputs low     | 0.00349443 | 0.00349532 | charge over the swing, 6 runs   | both    | each tool by its own definition |
-| sg13g2_a221oi_1 B1 capacitance        | 0.002596 | 0.00261913 | AC at 0 V, other inputs low     | 0.00360909 | 0.00360993 | charge over the swing, 6 runs   | both    | each tool by its own definition |
-| sg13g2_a221oi_1 B2 capacitance        | 0.002656 | 0.00267885 | AC at 0 V, other inputs low     | 0.00350787 | 0.00350756 | charge over the swing, 6 runs   | both    | each tool by its own definition |
-| sg13g2_a221oi_1 C1 capacitance        | 0.002749 | 0.00275462 | AC at 0 V, other inputs low     | 0.00374348 | 0.00374314 | charge over the swing, 18 runs  | both    | each tool by its own definition |
-| sg13g2_mux2_1 A0 capacitance          | 0.002355 | 0.00255596 | AC at 0 V, other inputs low     | 0.00351879 | 0.00351865 | charge over the swing, 4 runs   | project | each tool by its own definition |
-| sg13g2_mux2_1 A1 capacitance          | 0.002099 | 0.00242046 | AC at 0 V, other inputs low     | 0.00351821 | 0.00351818 | charge over the swing, 4 runs   | project | each tool by its own definition |
-| sg13g2_mux2_1 S capacitance           | 0.004483 | 0.00453853 | AC at 0 V, other inputs low     | 0.00575559 | 0.00575758 | charge over the swing, 4 runs   | both    | each tool by its own definition |
+| sg13g2_nand2_1 A capacitance          |  0.00262 | 0.00261913 | AC at 0 V, other inputs low     | 0.00313667 | 0.00313643 | charge over the swing, 4 runs   | both    | each tool by its own definition |
+| sg13g2_nand2_1 B capacitance          |  0.00268 | 0.00267885 | AC at 0 V, other inputs low     | 0.00328927 | 0.00329026 | charge over the swing, 4 runs   | both    | each tool by its own definition |
+| sg13g2_nor3_1 A capacitance           | 0.002787 | 0.00279134 | AC at 0 V, other inputs low     | 0.00333151 | 0.00333125 | charge over the swing, 8 runs   | both    | each tool by its own definition |
+| sg13g2_nor3_1 B capacitance           | 0.002765 | 0.00279135 | AC at 0 V, other inputs low     | 0.00315783 |   0.003158 | charge over the swing, 8 runs   | both    | each tool by its own definition |
+| sg13g2_nor3_1 C capacitance           | 0.002784 | 0.00279135 | AC at 0 V, other inputs low     | 0.00312575 | 0.00312531 | charge over the swing, 8 runs   | both    | each tool by its own definition |
+| sg13g2_a221oi_1 A1 capacitance        | 0.002615 | 0.00261913 | AC at 0 V, other inputs low     | 0.00321775 | 0.00321836 | charge over the swing, 32 runs  | both    | each tool by its own definition |
+| sg13g2_a221oi_1 A2 capacitance        | 0.002675 | 0.00267885 | AC at 0 V, other inputs low     | 0.00320891 | 0.00320981 | charge over the swing, 32 runs  | both    | each tool by its own definition |
+| sg13g2_a221oi_1 B1 capacitance        | 0.002596 | 0.00261913 | AC at 0 V, other inputs low     | 0.00315985 | 0.00316064 | charge over the swing, 32 runs  | both    | each tool by its own definition |
+| sg13g2_a221oi_1 B2 capacitance        | 0.002656 | 0.00267885 | AC at 0 V, other inputs low     | 0.00315202 | 0.00315226 | charge over the swing, 32 runs  | both    | each tool by its own definition |
+| sg13g2_a221oi_1 C1 capacitance        | 0.002749 | 0.00275462 | AC at 0 V, other inputs low     | 0.00307561 | 0.00307523 | charge over the swing, 32 runs  | both    | each tool by its own definition |
+| sg13g2_mux2_1 A0 capacitance          | 0.002355 | 0.00255596 | AC at 0 V, other inputs low     | 0.00289759 | 0.00289766 | charge over the swing, 8 runs   | project | each tool by its own definition |
+| sg13g2_mux2_1 A1 capacitance          | 0.002099 | 0.00242046 | AC at 0 V, other inputs low     | 0.00289643 | 0.00289622 | charge over the swing, 8 runs   | project | each tool by its own definition |
+| sg13g2_mux2_1 S capacitance           | 0.004483 | 0.00453853 | AC at 0 V, other inputs low     | 0.00562453 | 0.00562621 | charge over the swing, 8 runs   | both    | each tool by its own definition |
 | sg13g2_xnor2_1 A capacitance          | 0.004782 | 0.00478709 | AC at 0 V, other inputs low     | 0.00574456 | 0.00574455 | charge over the swing, 4 runs   | both    | each tool by its own definition |
-| sg13g2_nand4_1 A capacitance          | 0.002619 |  0.0026177 | AC at 0 V, other inputs low     | 0.00374075 | 0.00374093 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nand4_1 B capacitance          | 0.002542 | 0.00254282 | AC at 0 V, other inputs low     | 0.00363406 | 0.00363467 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nand4_1 C capacitance          | 0.002545 | 0.00254614 | AC at 0 V, other inputs low     |  0.0036232 | 0.00362355 | charge over the swing, 2 runs   | both    | each tool by its own definition |
-| sg13g2_nand4_1 D capacitance          | 0.002682 | 0.00268069 | AC at 0 V, other inputs low     | 0.00361879 |  0.0036193 | charge over the swing, 2 runs   | both    | each tool by its own definition |
+| sg13g2_nand4_1 A capacitance          | 0.002619 |  0.0026177 | AC at 0 V, other inputs low     |   0.003147 | 0.00314695 | charge over the swing, 16 runs  | both    | each tool by its own definition |
+| sg13g2_nand4_1 B capacitance          | 0.002542 | 0.00254282 | AC at 0 V, other inputs low     | 0.00311187 | 0.00311256 | charge over the swing, 16 runs  | both    | each tool by its own definition |
+| sg13g2_nand4_1 C capacitance          | 0.002545 | 0.00254614 | AC at 0 V, other inputs low     |  0.0031707 | 0.00317111 | charge over the swing, 16 runs  | both    | each tool by its own definition |
+| sg13g2_nand4_1 D capacitance          | 0.002682 | 0.00268069 | AC at 0 V, other inputs low     | 0.00328754 |  0.0032882 | charge over the swing, 16 runs  | both    | each tool by its own definition |
 | sg13g2_buf_8 A capacitance            | 0.007066 | 0.00722586 | AC at 0 V, other inputs low     | 0.00968828 | 0.00968912 | charge over the swing, 2 runs   | both    | each tool by its own definition |
 | sg13g2_a221oi_1 A1->Y fall_transition | 0.048028 |  0.0482101 | A2=1 B1=0 B2=0 C1=0, input rise |  0.0601875 |  0.0601875 | A2=1 B1=1 B2=0 C1=0, input rise | both    | side states differ              |
 | sg13g2_a221oi_1 A2->Y fall_transition | 0.046471 |  0.0466376 | A1=1 B1=0 B2=0 C1=0, input rise |  0.0582448 |  0.0582448 | A1=1 B1=1 B2=0 C1=0, input rise | both    | side states differ              |
@@ -133,23 +133,23 @@ Every arc and pin capacitance was found in both libraries and compared.
 
 ## 6 Speed
 
-The cost of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone. CharLib took 13.9 min of wall time for sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8.
+The cost of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone. CharLib took 13.2 min of wall time for sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8.
 
 | Tool    | Transients | Wall a transient, ms | CPU a transient, ms | Unit of work                                                                                               |
 |---------|-----------:|---------------------:|--------------------:|------------------------------------------------------------------------------------------------------------|
-| CharLib |       4116 |                370.2 |               369.6 | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
-| project |      25648 |                159.5 |               155.8 | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
+| CharLib |       4116 |                331.5 |               331.4 | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
+| project |      28912 |                132.7 |               130.3 | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
 
 The mean CPU time of the first and the last 49 transients of each cell is given below. A last figure well above the first would show a transient costing more the more decks its process has loaded.
 
 | Cell            | Transients | First, ms | Last, ms | Process wall |
 |-----------------|-----------:|----------:|---------:|-------------:|
-| sg13g2_inv_1    |         98 |       160 |      190 |       19.4 s |
-| sg13g2_nand2_1  |        196 |       209 |      212 |       45.0 s |
-| sg13g2_nor3_1   |        294 |       236 |      340 |       91.8 s |
-| sg13g2_a221oi_1 |       2058 |       315 |      527 |     13.8 min |
-| sg13g2_mux2_1   |        588 |       378 |      402 |      3.9 min |
-| sg13g2_xnor2_1  |        392 |       408 |      257 |      2.3 min |
-| sg13g2_nand4_1  |        392 |       445 |      280 |      2.6 min |
-| sg13g2_buf_8    |         98 |       210 |      207 |       22.9 s |
+| sg13g2_inv_1    |         98 |       108 |      112 |       12.5 s |
+| sg13g2_nand2_1  |        196 |       215 |      185 |       42.4 s |
+| sg13g2_nor3_1   |        294 |       194 |      273 |       69.1 s |
+| sg13g2_a221oi_1 |       2058 |       263 |      547 |     13.2 min |
+| sg13g2_mux2_1   |        588 |       301 |      376 |      3.2 min |
+| sg13g2_xnor2_1  |        392 |       353 |      296 |      2.1 min |
+| sg13g2_nand4_1  |        392 |       369 |      282 |      2.1 min |
+| sg13g2_buf_8    |         98 |       188 |      185 |       19.8 s |
 
