@@ -245,6 +245,20 @@ def test_free_receiver_inputs_take_a_moving_state(tmp_path):
     assert transistor.reader_state(nand, readers["r2"], parsed) == {"A": 0}
 
 
+@pytest.mark.parametrize("tie, expected", [("1'b0", {"A": 0, "B": 0}), ("1'b1", {"A": 0, "B": 1})])
+def test_partly_tied_receiver_keeps_its_tie(tmp_path, tie, expected):
+    # nor3_1 pin C moves Y only with A and B low, so a B tied high holds it
+    design = tmp_path / "part.v"
+    design.write_text("module part (a, b, y);\n  input a;\n  input b;\n  output y;\n"
+                      "  wire n1;\n  sg13g2_inv_1 u1 (.A(a), .Y(n1));\n"
+                      f"  sg13g2_nor3_1 r1 (.A(b), .B({tie}), .C(n1), .Y());\n"
+                      "  sg13g2_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    parsed = transistor.read_netlist(design, "part", TYP)
+    nor = kit.kit_cell(TYP, "sg13g2_nor3_1")
+    reader = next(item for item in parsed.fanouts("n1") if item.instance == "r1")
+    assert transistor.reader_state(nor, reader, parsed) == expected
+
+
 @pytest.mark.parametrize("transition_ns", [0.0, -0.03, float("nan")])
 def test_transition_that_is_not_positive_is_refused(tmp_path, transition_ns):
     design = tmp_path / "held.v"

@@ -3,6 +3,7 @@
 # Timed paths as OpenSTA reports them
 # -----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 EDGES = ("rise", "fall")
@@ -18,6 +19,13 @@ OUTPUT_LOAD_PF      = 0.01
 
 class PathError(RuntimeError):
     pass
+
+
+def checked_transition(transition_ns: float) -> float:
+    """An input transition in ns, refused unless it is a positive number."""
+    if not (math.isfinite(transition_ns) and transition_ns > 0.0):
+        raise PathError(f"input transition {transition_ns} ns is not positive")
+    return transition_ns
 
 
 @dataclass

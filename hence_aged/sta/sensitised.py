@@ -17,7 +17,7 @@ from hence_aged.liberty import number as liberty_number
 from hence_aged.sta import opensta
 from hence_aged.libread import LibertyReadError
 from hence_aged.sta.reported import (CLOCK_PERIOD_NS, EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF,
-                                PathError)
+                                PathError, checked_transition)
 from hence_aged.sta.opensta import TimingError, tcl_word
 from hence_aged.table import Table
 
@@ -510,8 +510,7 @@ def path_arrival(library_copy, netlist, stages, sides, outputs, folder, start_ed
     """
     if kind not in KINDS:
         raise PathError(f"path kind {kind!r} is neither max nor min")
-    if not (math.isfinite(transition_ns) and transition_ns > 0.0):
-        raise PathError(f"input transition {transition_ns} ns is not positive")
+    checked_transition(transition_ns)
     stages = check_stages(stages, start_edge)
     sides = check_sides(sides, stages)
     port_loads = loaded_ports(outputs, stages)

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from hence_aged import characterize, kit, netlist, spice, stress
 from hence_aged.characterize import SideState, Task, output_edge, pin_runs
-from hence_aged.sta.reported import EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError
+from hence_aged.sta.reported import (EDGES, INPUT_TRANSITION_NS, OUTPUT_LOAD_PF, PathError,
+                                     checked_transition)
 
 DECK           = "path.sp"
 ANALYSES       = ("late", "early")
@@ -542,14 +543,15 @@ def moving_state(kit_cell, pin: str) -> dict:
 
 
 def reader_state(kit_cell, reader: Reader, netlist: Netlist) -> dict:
-    """Levels of a fanout cell's other inputs: the design's constant ties, else a moving state.
+    """Levels of a fanout cell's other inputs, keeping the design's constant ties.
 
-    A reader whose other inputs the design ties to constants keeps those levels,
-    so a cell that they hold loads its net as held. A reader with any other input
-    left to the design's logic takes the first state that moves an output.
+    Inputs that the design ties to constants keep their levels, so a cell that
+    they hold loads its net as held. The inputs left to the design's logic take
+    the first levels, counting up from all low, under which the pin moves an
+    output, or all low where no levels do.
     """
     instance = netlist.instances[reader.instance]
-    ties = {}
+    ties, free = {}, []
     for other in kit_cell.inputs:
         if other == reader.pin:
             continue
@@ -557,9 +559,15 @@ def reader_state(kit_cell, reader: Reader, netlist: Netlist) -> dict:
         net = bit if bit in CONSTANT_BITS.values() else netlist.canonical.get(bit)
         if net in (CONSTANT_BITS["0"], CONSTANT_BITS["1"]):
             ties[other] = int(net == CONSTANT_BITS["1"])
-    if len(ties) == len(kit_cell.inputs) - 1:
-        return ties
-    return moving_state(kit_cell, reader.pin)
+        else:
+            free.append(other)
+    functions = [kit.boolean(kit_cell.functions[output]) for output in kit_cell.outputs]
+    for bits in itertools.product((0, 1), repeat=len(free)):
+        levels = {**ties, **dict(zip(free, bits))}
+        if any(output_edge(function, reader.pin, levels, "rise") is not None
+               for function in functions):
+            return {pin: levels[pin] for pin in kit_cell.inputs if pin != reader.pin}
+    return {pin: ties.get(pin, 0) for pin in kit_cell.inputs if pin != reader.pin}
 
 
 def stage_label(index: int, stage) -> str:
@@ -768,8 +776,7 @@ def simulate_path(path, netlist: Netlist, corner: str, netlist_dir, sides: list,
                   min_load_pf: float = MIN_LOAD_PF, name: str | None = None,
                   transition_ns: float = INPUT_TRANSITION_NS) -> PathRun:
     """Run the path in ngspice and return its delay and stage delays in ns."""
-    if not (math.isfinite(transition_ns) and transition_ns > 0.0):
-        raise PathError(f"input transition {transition_ns} ns is not positive")
+    checked_transition(transition_ns)
     if len(sides) != len(path.stages):
         raise PathError(f"{len(sides)} side states for {len(path.stages)} stages")
     corner_values = kit.corner(corner)
