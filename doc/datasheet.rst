@@ -604,9 +604,9 @@ stage by stage, under both profiles.
      - 176.5 ps
      - met
 
-A fan-out cell of a path net takes the levels that the design ties its other
-inputs to, and a cell with any other input left to the design's logic takes
-its first moving state. ``tests/test_held_receivers.py`` times six-stage
+A fan-out cell of a path net keeps the levels that the design ties its other
+inputs to, and its inputs left to the design's logic take the first levels,
+counting up from all low, under which its pin moves an output. ``tests/test_held_receivers.py`` times six-stage
 paths in which every stage drives three more receivers of the next stage's
 cell, held or switching, from an ideal ramp of 30 ps or 500 ps and into
 10 fF, as OpenSTA's path-based arrival against ngspice. Its eight-cell paths
