@@ -50,6 +50,14 @@ STAGED_CELL         = "sg13g2_buf_8"
 STAGED_POINT        = (0.0186, 0.001)
 STAGED_TOLERANCE_PJ = 5e-4
 
+# nand4_1 pin D falling with A, B and C high: the stack nodes below XN0 go on
+# charging in subthreshold for ns after the output has risen
+STACK_CELL         = "sg13g2_nand4_1"
+STACK_PIN          = "D"
+STACK_SIDES        = {"A": 1, "B": 1, "C": 1}
+STACK_POINT        = (0.0186, 0.001)
+STACK_TOLERANCE_PJ = 5e-4
+
 # mux2_1 pin S with A0 and A1 high moves no output, so its energy is the pin's own
 SELECT_CELL         = "sg13g2_mux2_1"
 SELECT_WHEN         = "(A0 * A1)"
@@ -171,10 +179,16 @@ def edge_values(cell: str, pin: str, output: str, in_edge: str, slew_ns: float,
 
 
 def edge_run(folder: Path, cell: str, pin: str, output: str, in_edge: str, slew_ns: float,
-             load_pf: float, tied: dict | None = None) -> dict:
-    """Charges, currents and output levels of one input ramp over the fixed window."""
+             load_pf: float, tied: dict | None = None, sides: dict | None = None) -> dict:
+    """Charges, currents and output levels of one input ramp over the fixed window.
+
+    Side inputs in sides are held by sources of their own, so that the
+    charge into their gates stays out of the supply.
+    """
     values = edge_values(cell, pin, output, in_edge, slew_ns, load_pf, tied or {})
-    deck = render("edge.sp", **values,
+    side_sources = "\n".join(f"VSIDE_{name} {name} 0 DC {spice.number(vdd() * level)}"
+                             for name, level in (sides or {}).items())
+    deck = render("edge.sp", **values, side_sources=side_sources,
                   t_quiet=spice.number(0.5 * T_HOLD_NS * 1e-9),
                   t_tail=spice.number((T_STOP_NS - T_TAIL_NS) * 1e-9))
     return spice.run_deck(folder, f"edge_{cell}_{pin}_{in_edge}", deck, EDGE_NAMES)
@@ -266,12 +280,40 @@ def test_two_stage_fall_energy_after_the_first_stage_settles(tmp_path):
         f"supply energy {hand_pj:.6g} pJ, library fall_power {written['fall']:.6g} pJ")
 
 
-def select_tables() -> dict:
-    """Slew-only rise_power and fall_power of the S group for SELECT_WHEN."""
+def eight_cell_library():
     if not EIGHT.is_file():
         pytest.fail(f"library {EIGHT} is missing")
-    library = parse_liberty(EIGHT.read_text())
-    cell = library.get_group("cell", SELECT_CELL)
+    return parse_liberty(EIGHT.read_text())
+
+
+def test_stack_rise_energy_over_the_window(tmp_path):
+    cell = eight_cell_library().get_group("cell", STACK_CELL)
+    groups = [group for group in cell.get_group("pin", "Y").get_groups("internal_power")
+              if kit.unquote(group["related_pin"]) == STACK_PIN and group.get("when") is None]
+    if len(groups) != 1:
+        pytest.fail(f"{STACK_CELL} has {len(groups)} default internal_power groups from "
+                    f"{STACK_PIN}")
+    written = {table.group_name: grid_value(table, *STACK_POINT) for table in groups[0].groups}
+
+    # tolerance against a swapped edge and a doubled figure
+    assert STACK_TOLERANCE_PJ < abs(written["rise_power"] - written["fall_power"])
+    assert STACK_TOLERANCE_PJ < 0.5 * abs(written["rise_power"])
+
+    run = edge_run(tmp_path, STACK_CELL, STACK_PIN, "Y", "fall", *STACK_POINT,
+                   sides=STACK_SIDES)
+    assert run["end_level"] > (1 - SETTLE_SHARE) * vdd()
+    drawn = -run["supply_charge"] * vdd()
+    leaked = -run["quiet_current"] * vdd() * T_STOP_NS * 1e-9
+    load = STACK_POINT[1] * 1e-12 * run["end_level"] * vdd()
+    hand_pj = (drawn - leaked - load) * 1e12
+    assert abs(hand_pj - written["rise_power"]) <= STACK_TOLERANCE_PJ, (
+        f"supply energy less load {hand_pj:.6g} pJ, library rise_power "
+        f"{written['rise_power']:.6g} pJ")
+
+
+def select_tables() -> dict:
+    """Slew-only rise_power and fall_power of the S group for SELECT_WHEN."""
+    cell = eight_cell_library().get_group("cell", SELECT_CELL)
     for group in cell.get_group("pin", "S").get_groups("internal_power"):
         if group.get("when") is not None and kit.unquote(group.get("when")) == SELECT_WHEN:
             return {table.group_name: dict(zip(kit.parse_index(table.get("index_1")),

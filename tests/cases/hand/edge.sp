@@ -11,8 +11,9 @@
 VVDD VDD 0 DC {vdd}
 VVSS VSS 0 DC 0
 
-* input ramp
+* input ramp and side inputs
 VIN {pin} 0 PWL(0 {v_from} {t_start} {v_from} {t_end} {v_to})
+{side_sources}
 
 * load and cell
 CLOAD {output} 0 {load}
