@@ -30,6 +30,10 @@ SETTLE_SHARE = 0.01
 # because a first stage can still be charging when a strong output has settled
 SETTLE_CURRENT = 1e-6
 
+# Supply charge counts towards internal energy up to this long after the start
+# of the input ramp, in ns. After its settled stop a run resumes to that time.
+ENERGY_WINDOW_NS = 20.0
+
 # A pin that other inputs can hold is written this share of the way from its
 # charge with the output switching to its charge with the output held. One
 # figure has to serve nets whose receivers switch and nets whose receivers are
@@ -200,6 +204,7 @@ def point_values(vdd: float, thresholds: dict, slew_ns: float, load_pf: float, p
         "ramp_end":      spice.number((T_HOLD_NS + ramp) * 1e-9),
         "tmax":          spice.number(step * 1e-9),
         "tstop":         spice.number((T_HOLD_NS + ramp + T_TAIL_NS) * 1e-9),
+        "window_end":    spice.number((T_HOLD_NS + ENERGY_WINDOW_NS) * 1e-9),
         "v_in_mid":      spice.number(thresholds["input"] * vdd),
         "v_out_mid":     spice.number(thresholds["output"] * vdd),
         "in_edge":       in_edge,
@@ -265,12 +270,12 @@ def expected_names(task: Task) -> list:
 
 def internal_energy(vdd: float, load_pf: float, out_edge: str, supply_charge: float,
                     quiet_current: float, end_time: float, end_level: float) -> float:
-    """Energy from the supply over the window, less leakage and the load's share, in pJ.
+    """Energy from the supply over the run, less leakage and the load's share, in pJ.
 
-    The run stops with the output 1% short of the rail, so on a rise the load's
-    charge at the stop, C * V(end), is taken off instead of C * Vdd. Both give
-    the same figure once the output has settled, and the stopped run does not
-    count the last 1% of the load's charge as internal energy.
+    The run ends at the end of the energy window, or at its settled stop where
+    that comes later. On a rise the load's charge at the end, C * V(end), is
+    taken off, which is C * Vdd once the output has settled. Leakage is the
+    start state's supply current over the whole run.
     """
     drawn = -supply_charge
     leaked = -quiet_current * end_time

@@ -108,7 +108,7 @@ def _start_time(words: list, deck: Path | None) -> None:
 
 
 def bound_transients(deck_text: str, limit: int, deck: Path | None = None) -> str:
-    """Set a stop after the point limit just before every tran command of the deck."""
+    """Set a stop after the point limit just before every tran and resume command of the deck."""
     if limit < 1:
         raise SpiceError(f"point limit {limit} is below one", deck)
     lines, inside = [], False
@@ -125,8 +125,9 @@ def bound_transients(deck_text: str, limit: int, deck: Path | None = None) -> st
         elif _INTERP.match(line):
             raise SpiceError("deck sets interp, under which ngspice counts interpolated points "
                              "instead of time steps", deck)
-        elif inside and first == "tran":
-            _start_time(words, deck)
+        elif inside and first in ("tran", "resume"):
+            if first == "tran":
+                _start_time(words, deck)
             indent = line[:len(line) - len(line.lstrip())]
             lines.append(f"{indent}stop after {limit}\n")
         lines.append(line)

@@ -18,15 +18,19 @@ CASES = ROOT / "tests" / "cases" / "count_bound"
 # Accepted points of counted.sp and of each transient of several.sp
 COUNTED_POINTS = 211
 
+# Accepted points of resumed.sp before its pause and in all
+PAUSED_POINTS  = 112
+RESUMED_POINTS = 214
+
 
 def case(name: str, **values) -> str:
     return (CASES / name).read_text().format_map(values)
 
 
-def bound_lines(text: str) -> list:
+def bound_lines(text: str, command: str = "tran") -> list:
     lines = text.splitlines()
     return [(lines[index - 1].strip(), line.strip()) for index, line in enumerate(lines)
-            if line.split()[:1] == ["tran"]]
+            if line.split()[:1] == [command]]
 
 
 # -- Deck text ----------------------------------------------------------------
@@ -36,6 +40,20 @@ def test_stop_after_precedes_every_tran_on_its_own_line():
     bounded = spice.bound_transients(text, 5000)
     assert bounded == ".control\nop\n  stop after 5000\n  tran 1p 10n\nstop after 5000\n" \
                       "TRAN 1p 20n 0 1p\n.endc\n"
+
+
+def test_stop_after_precedes_every_resume():
+    text = ".control\ntran 1p 10n\ndelete all\nif 1\n  resume\nend\nRESUME\n.endc\n"
+    bounded = spice.bound_transients(text, 5000)
+    assert bounded == ".control\nstop after 5000\ntran 1p 10n\ndelete all\nif 1\n" \
+                      "  stop after 5000\n  resume\nend\nstop after 5000\nRESUME\n.endc\n"
+
+
+@pytest.mark.parametrize("name", ["arc_point.spi", "pin_power_point.spi"])
+def test_point_fragment_bounds_its_resumed_run(name):
+    fragment = spice.template(name)
+    bounded = spice.bound_transients(f".control\n{fragment}{fragment}.endc\n", 5000)
+    assert bound_lines(bounded, "resume") == [("stop after 5000", "resume")] * 2
 
 
 @pytest.mark.parametrize("name", ["arc_point.spi", "pin_power_point.spi", "reference_point.spi"])
@@ -110,6 +128,20 @@ def test_met_stop_when_is_not_an_error(tmp_path):
     assert "condition met: stop  when" in (tmp_path / "w0" / "stop_when.err").read_text()
     deck = (tmp_path / "w0" / "stop_when.sp").read_text()
     assert bound_lines(deck) == [(f"stop after {spice.POINT_LIMIT}", "tran 10p 2n 0 10p")]
+
+
+def test_resumed_transient_just_under_the_bound_passes(tmp_path):
+    values = spice.run_deck(tmp_path / "w0", "resumed", case("resumed.sp"), ["paused", "points"],
+                            point_limit=RESUMED_POINTS + 1)
+    assert values == {"paused": PAUSED_POINTS, "points": RESUMED_POINTS}
+
+
+@pytest.mark.parametrize("limit", [RESUMED_POINTS, PAUSED_POINTS + 1])
+def test_resumed_transient_at_or_past_the_bound_fails(tmp_path, limit):
+    # the pause clears every stop, so the bound holds only if it is set again
+    with pytest.raises(SpiceError, match=f"bound of {limit} accepted time points"):
+        spice.run_deck(tmp_path / "w0", "resumed", case("resumed.sp"), ["paused", "points"],
+                       point_limit=limit)
 
 
 def test_refused_deck_does_not_run(tmp_path):
