@@ -153,24 +153,38 @@ runs of those paths outside the project, on library copies whose pin
 capacitance was rewritten at shares from 0 to 1. Section 7 gives the paths
 with the libraries built this way.
 
-An arc run ends once the input ramp is over, the output lies within 1% of its
-rail and the currents of the supply and of the input source are below 1 uA.
-The current condition matters for cells of two stages. The fresh
-sg13g2_buf_8 fall deck of the CI sample build, run at 18.6 ps and 1 fF once
-with the output condition alone and once with a 5 ns window, read a fall
-energy of 33.2 fJ and 35.8 fJ. The short run had stopped while the first
-stage was still charging. Charge that a cell draws after the stop is left
-out. For sg13g2_nor3_1 pin A rising, the node between XP0 and XP1 drains on
-through XP1 and XP2 in subthreshold and keeps drawing charge through XP0.
-Hand testbenches of the switching state and the three holding states, blended
-as the build blends them, measured 3.327 fF with a 20 ns window against the
-3.276 fF written, 1.54% more. That charge arrives long after the driver's
-transition, so it does not load the driver's tables.
+An arc run takes its delay, slew and pin charge at its settled stop, once
+the input ramp is over, the output lies within 1% of its rail and the
+currents of the supply and of the input source are below 1 uA. The current
+condition holds the stop until the first stage of a cell of two stages, such
+as sg13g2_buf_8, has settled too. Charge that enters the pin after the stop
+is left out. For sg13g2_nor3_1 pin A rising, the node between XP0 and XP1
+drains on through XP1 and XP2 in subthreshold and keeps drawing charge
+through XP0. Hand testbenches of the switching state and the three holding
+states, blended as the build blends them, measured 3.327 fF with a 20 ns
+window against the 3.276 fF written, 1.54% more. That charge arrives long
+after the driver's transition, so it does not load the driver's tables.
+
+For its energy the run then resumes to 20 ns after the start of the input
+ramp, unless the settled stop came later. Stack nodes go on charging in
+subthreshold long after the output has settled, and the supply charge they
+draw grows with the logarithm of time, so no settling rule can end it. For
+sg13g2_nand4_1 D falling with A, B and C high, at 18.6 ps and 1 fF, the
+energy up to the settled stop after 0.35 ns is 11.35 fJ, and the eight-cell
+rebuild at 3014fe4 writes 12.32 fJ for the whole window. The resumed steps
+may grow to a fiftieth of the run's length, about 2 ns. The supply charge is
+summed by the trapezoidal rule over the run's own time points. ngspice
+integrates the circuit by the same rule, so the sum is the charge that the
+run moved, ringing included. ngspice's ``meas integ`` takes Simpson's rule
+over runs of equal steps, which keeps the ringing in its sum, and on the same
+resumed run it read 0.64 fJ low. In trial runs outside the project at
+3014fe4, twelve arcs of seven cells at seven index points each agreed within
+0.004 fJ at typ_1p20V_25C, slow_1p08V_125C and fast_1p65V_m40C with runs
+held to the arc step for the whole 20 ns.
 
 The internal energy of an output rise (rise_power) is the energy from the VDD
-supply over the arc run, less the initial state's supply current times the
-run's length, less the load's charge times the supply. The run stops with the
-output up to 1% short of the rail, so the load's charge is taken at the stop,
+supply over the run, less the initial state's supply current times the
+run's length, less the load's charge at the end of the run times the supply,
 which is C_load * Vdd^2 once the output has settled. The internal energy of an
 output fall (fall_power) is the supply energy less leakage, because the load
 discharges into VSS. The input source's energy is not counted, so fall_power
@@ -182,8 +196,8 @@ a ``when`` takes its own states.
 
 The kit splits each transition's energy about equally between its rise_power
 and fall_power tables, so only the sum of the two compares with the kit. For
-sg13g2_inv_1 at 18.6 ps and 1 fF the CI sample build writes a sum of 3.00 fJ
-and the kit 3.07 fJ.
+sg13g2_inv_1 at 18.6 ps and 1 fF the CI sample rebuild at 3014fe4 writes a
+sum of 3.04 fJ and the kit 3.07 fJ.
 
 Leakage of an input vector is the power delivered at its operating point by
 the VDD supply and by every input held high, whose source feeds the gate
@@ -296,21 +310,17 @@ libraries passed 4332 comparisons, with the worst energy at 0.74 of 0.5 fJ
 5.2 Eight cells at typ_1p20V_25C under both profiles
 ----------------------------------------------------
 
-``make typ`` built the eight cells in three states on one grid (``hence-aged
+``make typ`` builds the eight cells in three states on one grid (``hence-aged
 build --profile profiles/10y_uniform.toml profiles/10y_skewed.toml --out
-build/typ``, 979.2 s on 6 workers, no arc left out) with the code of commit
-dd844c4, which keeps the fastest side state of every default group. Against
-the earlier build of 602.7 s on 8 workers, only sg13g2_xnor2_1 gained grid
-points, because its default groups join two side states whose fastest tables
-now take part in the refinement. ``make typ-checks``, ``make typ-merge`` and
-``signoff run signoff/typ.toml`` ran on that build on 2026-12-20. On
-2026-12-21 ``make typ`` rebuilt the three libraries with the held runs of
-Section 3 (1698.4 s on 5 workers, no arc left out), and ``make typ-checks``
-ran on the rebuild. The timing tables are those of the earlier build, as the
-held runs change only pin capacitance, and the two capacitance rows below
-come from the rebuild. ``reports/typ_1p20V_25C_profiles.md`` gives the kit error per
-arc type with its histograms, the ageing of each cell and the duty cycle of
-each PMOS under both profiles. The following table gives the figures against
+build/typ``). The build of the committed libraries ran at 3014fe4, with the
+held runs and the energy window of Section 3, in 1438.4 s on 5 workers with
+no arc left out. Its grids, timing tables, pin capacitance and leakage equal
+those of the build before the energy window to the last digit, and only the
+energy tables changed. ``make typ-checks``, ``make typ-merge`` and ``signoff
+run signoff/typ.toml`` ran on that build on 2026-12-21.
+``reports/typ_1p20V_25C_profiles.md`` gives the kit error per arc type with
+its histograms, the ageing of each cell and the duty cycle of each PMOS under
+both profiles. The following table gives the figures against
 their limits.
 
 .. list-table::
@@ -334,12 +344,12 @@ their limits.
      - 828 points, worst 0.128 fJ
    * - Internal energy, sg13g2_buf_8, off-grid points
      - 3 fJ (specification)
-     - 18 points, worst 0.170 fJ
+     - 18 points, worst 0.134 fJ
    * - Pin capacitance against switching and held transient runs at an
-       off-grid slew, rebuild of 2026-12-21
+       off-grid slew
      - 5% (specification)
      - 126 figures, worst -1.42%
-   * - Pin capacitance against AC at the low rail, rebuild of 2026-12-21
+   * - Pin capacitance against AC at the low rail
      - 40% (specification, screen)
      - 63 pins, ratios 0.735 to 0.946
    * - Leakage of every input state against a second operating point
@@ -352,9 +362,10 @@ their limits.
 CI builds the sample at typ_1p20V_25C, slow_1p08V_125C and fast_1p65V_m40C.
 On the clean-clone CI run at commit 51bb90b, signoff passed 482 of 482 arc
 items over the six libraries, with kit medians of 4.35% (typ), 3.56% (slow)
-and 3.94% (fast) for the fresh state, and ``make checks`` passed 426
-comparisons, the worst energy at 0.51 of 0.5 fJ (sg13g2_nor3_1 at
-fast_1p65V_m40C) and 0.33 of 3 fJ (sg13g2_buf_8 at fast_1p65V_m40C).
+and 3.94% (fast) for the fresh state. ``make checks`` on the rebuild with
+the energy window of Section 3 (code of 3014fe4) passed 498 comparisons, the
+worst energy at 0.51 of 0.5 fJ (sg13g2_nor3_1 at fast_1p65V_m40C) and 0.33
+of 3 fJ (sg13g2_buf_8 at fast_1p65V_m40C).
 
 The figures below are those of the typ_1p20V_25C corner. They come from runs
 on this tree on 2026-12-20, before the two extreme corners joined the sample.
@@ -364,9 +375,10 @@ sg13g2_buf_8 --out build/sample``), and ``make checks``, ``signoff run
 signoff/sample.toml``, ``make reference``, ``make chain`` and
 ``tests/test_hand_power.py`` ran on that build or on its committed
 libraries. On 2026-12-21 ``make sample merge`` rebuilt the sample at its three
-corners with the held runs of Section 3, and the committed libraries were
-replaced. The rows marked with that date come from ``make checks`` and
-``tests/test_hand_power.py`` on the rebuild.
+corners twice, first with the held runs of Section 3 and then with its energy
+window at 3014fe4, and each time the committed libraries were replaced. The
+second rebuild changed only the energy tables. The rows marked with a rebuild
+come from ``make checks`` and ``tests/test_hand_power.py`` on it.
 
 .. list-table::
    :header-rows: 1
@@ -384,12 +396,13 @@ replaced. The rows marked with that date come from ``make checks`` and
    * - signoff capacitance, leakage and energy, fresh and aged
      - factor of 1.35 (signoff)
      - 49 of 49 items
-   * - Internal energy, drives _1 and _2, 72 off-grid points
+   * - Internal energy, drives _1 and _2, 72 off-grid points, rebuild at
+       3014fe4
      - 0.5 fJ (specification)
      - worst 0.128 fJ
-   * - Internal energy, sg13g2_buf_8, 12 off-grid points
+   * - Internal energy, sg13g2_buf_8, 12 off-grid points, rebuild at 3014fe4
      - 3 fJ (specification)
-     - worst 0.170 fJ
+     - worst 0.134 fJ
    * - Pin capacitance against switching and held transient runs at an
        off-grid slew, 28 figures, rebuild of 2026-12-21
      - 5% (specification)
@@ -429,18 +442,25 @@ independent figures that the following table lists.
      - Library
      - Bound
    * - sg13g2_inv_1 output rise at 0.3294 ns and 0.3 pF, supply energy
-       over 20 ns less C_load * Vdd^2
+       over 20 ns less C_load * Vdd^2, rebuild at 3014fe4
      - 4.735 fJ
-     - 4.733 fJ
+     - 4.739 fJ
      - 0.2 fJ
-   * - sg13g2_inv_1 output fall at the same point, supply energy over 20 ns
+   * - sg13g2_inv_1 output fall at the same point, supply energy over 20 ns,
+       rebuild at 3014fe4
      - -0.767 fJ
-     - -0.772 fJ
+     - -0.767 fJ
      - 0.2 fJ
    * - sg13g2_buf_8 output fall at 18.6 ps and 1 fF, supply energy over
-       20 ns
+       20 ns, rebuild at 3014fe4
      - 35.90 fJ
-     - 35.83 fJ
+     - 35.85 fJ
+     - 0.5 fJ
+   * - sg13g2_nand4_1 output rise at 18.6 ps and 1 fF, D falling with A, B
+       and C high on sources of their own, supply energy over 20 ns less
+       C_load * V(out) * Vdd, eight-cell library, rebuild at 3014fe4
+     - 12.283 fJ
+     - 12.318 fJ
      - 0.5 fJ
    * - sg13g2_inv_1 leakage at !A, supply current times supply
      - 40.6588 pW
@@ -981,6 +1001,7 @@ variants' delays differ by at most 0.76%. The IO arcs stay in
 
 Every ngspice transient of the project stops after 200,000 accepted time
 points, and a run that reaches that count fails with its deck and log named.
+A run resumed for its energy window counts on from its start.
 The largest transient of the present cells took 32,298 points, an arc point
 of sg13g2_buf_8 that ran its whole 100 ns window without meeting its settled
 stop (``make sample``, ``typ``, ``reference``, ``chain``, ``sta``, ``paths``,
@@ -999,6 +1020,8 @@ index, the output unloaded and the other inputs at each state of the group's
 ``when`` under which the pin moves no output. rise_power and fall_power are
 the supply energy less leakage of an input rise and fall, and the slew axis
 is refined against the class figure. For pin S with A0 and A1 high, the sum
-at 18.6 ps is 6.964 fJ in the library and 6.963 fJ in signoff's run. An
+at 18.6 ps is 7.135 fJ in the library and 6.963 fJ in signoff's run, inside
+signoff's factor of 1.35 (``signoff run signoff/typ.toml`` on the build at
+3014fe4). An
 energy table that still misses its class figure after refinement is left out
 of the library and named in the build report.

@@ -615,11 +615,11 @@ transient route.
      - Open with the IO arcs in ``signoff/pending``
        (``hence-aged:devices:cornerMOShv``).
 
-7 Findings from timed paths
-===========================
+7 Findings from timed paths and hand testbenches
+================================================
 
-A path check with held fan-out receivers raised the finding below, given in
-the same form.
+A path check with held fan-out receivers and a hand testbench of a stacked
+cell raised the findings below, given in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -636,3 +636,9 @@ the same form.
      - A pin that other inputs can hold is written 43% of the way toward its
        held charge.
      - ``tests/test_held_receivers.py``
+   * - R42
+     - sg13g2_nand4_1 D rise_power was 0.94 fJ below a 20 ns hand testbench,
+       as its stack nodes charge after the settled stop.
+     - medium
+     - Energy runs resume to 20 ns, summed by the trapezoidal rule.
+     - ``tests/test_hand_power.py``

@@ -6,14 +6,16 @@
 import copy
 import re
 
+import numpy
 import pytest
 
-from hence_aged import kit
-from hence_aged.characterize import (DELAY_BOUND, ENERGY_BOUNDS, CharacterizationError, SideState,
-                                     count_side_states, deck_text, drive_class, grid_groups_of,
-                                     internal_energy, output_edge, pin_power_groups_of,
-                                     pin_power_sides, power_sides, quiet_sides, runs_by_edge,
-                                     sensitising_states, thresholds)
+from hence_aged import kit, netlist, spice
+from hence_aged.characterize import (DELAY_BOUND, ENERGY_BOUNDS, ENERGY_WINDOW_NS, SETTLE_SHARE,
+                                     T_HOLD_NS, CharacterizationError, SideState,
+                                     count_side_states, deck_text, drive_class, expected_names,
+                                     grid_groups_of, internal_energy, output_edge,
+                                     pin_power_groups_of, pin_power_sides, power_sides,
+                                     quiet_sides, runs_by_edge, sensitising_states, thresholds)
 
 CORNER = kit.DEFAULT_CORNER
 
@@ -226,7 +228,7 @@ def test_missing_slew_threshold_refused(monkeypatch):
 
 # -- Internal energy ----------------------------------------------------------
 
-def test_energy_of_a_rise_takes_off_the_load_charge_at_the_stop():
+def test_energy_of_a_rise_takes_off_the_load_charge_at_the_end():
     # 0.1 pF charged to 1.19 V, 4 fC more drawn, 10 pA leaking for 1 ns
     energy = internal_energy(vdd=1.2, load_pf=0.1, out_edge="rise",
                              supply_charge=-(0.1e-12 * 1.19 + 4e-15), quiet_current=-1e-11,
@@ -244,6 +246,51 @@ def test_charge_returned_to_the_supply_gives_negative_energy():
     energy = internal_energy(vdd=1.2, load_pf=0.001, out_edge="fall", supply_charge=1e-15,
                              quiet_current=0.0, end_time=1e-9, end_level=0.0)
     assert energy == pytest.approx(-1.2e-3)
+
+
+# -- Energy window against ngspice ---------------------------------------------
+
+WINDOW_END = (T_HOLD_NS + ENERGY_WINDOW_NS) * 1e-9
+
+
+def inverter_rise(tmp_path, load_pf: float) -> tuple:
+    """Results of one sg13g2_inv_1 output rise at 18.6 ps, and its supply current."""
+    cell = "sg13g2_inv_1"
+    path = netlist.write_netlist(tmp_path / f"{cell}.sp", netlist.fresh_copy(cell), "fresh copy")
+    grid = next(grid for grid in grid_groups_of(kit.kit_cell(CORNER, cell), ["fresh"], {},
+                                                check=True) if grid.out_edge == "rise")
+    task = grid.make_task("window", netlist.kit_subcircuit(cell).ports, str(path),
+                          kit.corner(CORNER), thresholds(CORNER), grid.sides[0],
+                          [(0.0186, load_pf)])
+    printed = "print supply_0 end_time_0 end_level_0\n"
+    deck = deck_text(task)
+    assert printed in deck
+    deck = deck.replace(printed, printed + "wrdata supply.txt i(VVDD)\n")
+    results = spice.run_deck(tmp_path / "run", "window", deck, expected_names(task))
+    return results, numpy.loadtxt(tmp_path / "run" / "supply.txt")
+
+
+def test_energy_run_resumes_to_the_window_end(tmp_path):
+    results, supply = inverter_rise(tmp_path, 0.001)
+    assert results["end_time_0"] == pytest.approx(WINDOW_END, rel=1e-6)
+    assert supply[-1, 0] == pytest.approx(WINDOW_END, rel=1e-6)
+
+    # trapezoidal sum of the written current, which rings at the fast edge
+    time, current = supply[:, 0], supply[:, 1]
+    charge = float(numpy.sum(numpy.diff(time) * (current[1:] + current[:-1]) / 2))
+    assert results["supply_0"] == pytest.approx(charge, rel=1e-5)
+
+
+@pytest.mark.parametrize("load_pf, resumed", [(1.0, True), (1.5, False)])
+def test_energy_run_ends_at_a_settled_stop_past_the_window(tmp_path, load_pf, resumed):
+    # At 1.5 pF the output settles 0.8 ns after the window's end
+    results, _ = inverter_rise(tmp_path, load_pf)
+    vdd = kit.corner(CORNER).vdd
+    if resumed:
+        assert results["end_time_0"] == pytest.approx(WINDOW_END, rel=1e-6)
+    else:
+        assert WINDOW_END < results["end_time_0"] < WINDOW_END + 2e-9
+        assert results["end_level_0"] >= (1 - SETTLE_SHARE) * vdd
 
 
 def test_drive_class_from_the_name():

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner typ_1p20V_25C --profile profiles/10y_uniform.toml profiles/10y_skewed.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/typ` |
 | Sign-off    | `signoff run signoff/typ.toml`                                                                                                                                                                                                                    |
-| Commit      | `dd844c4b486146955d78f6e0ff81a8940433f1f6`                                                                                                                                                                                                        |
-| Report date | 2026-12-20                                                                                                                                                                                                                                        |
+| Commit      | `3014fe4189523fe125df151fe5529be2a807c25c`                                                                                                                                                                                                        |
+| Report date | 2026-12-21                                                                                                                                                                                                                                        |
 
 ## 1 Build
 
-The build characterised 8 cells at corner typ_1p20V_25C in states fresh, aged_10y_uniform and aged_10y_skewed. It took 16.3 min of wall time.
+The build characterised 8 cells at corner typ_1p20V_25C in states fresh, aged_10y_uniform and aged_10y_skewed. It took 24.0 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -26,14 +26,14 @@ Each cell is listed below with its timing arcs in the fresh library, its charact
 
 | Cell            | Timing arcs | Runs | Side states |
 |-----------------|------------:|-----:|------------:|
-| sg13g2_a221oi_1 |          22 |   10 |          21 |
-| sg13g2_nor3_1   |           3 |    6 |           3 |
-| sg13g2_mux2_1   |           5 |    7 |           6 |
+| sg13g2_a221oi_1 |          22 |   15 |          21 |
+| sg13g2_nor3_1   |           3 |    9 |           3 |
+| sg13g2_mux2_1   |           5 |    9 |           6 |
 | sg13g2_xnor2_1  |           6 |    4 |           4 |
-| sg13g2_nand4_1  |           4 |    8 |           4 |
+| sg13g2_nand4_1  |           4 |   12 |           4 |
 | sg13g2_buf_8    |           1 |    2 |           1 |
 | sg13g2_inv_1    |           1 |    2 |           1 |
-| sg13g2_nand2_1  |           2 |    4 |           2 |
+| sg13g2_nand2_1  |           2 |    6 |           2 |
 
 The refined grid of each run, slews by loads, is given below.
 
@@ -49,18 +49,28 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_a221oi_1 | B2->Y:fall | 9x9, 1 rounds, done     |
 | sg13g2_a221oi_1 | C1->Y:rise | 8x9, 0 rounds, done     |
 | sg13g2_a221oi_1 | C1->Y:fall | 10x10, 1 rounds, done   |
+| sg13g2_a221oi_1 | A1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | A2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | C1:held    | 8 slews, 0 rounds, done |
 | sg13g2_nor3_1   | A->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | A->Y:fall  | 10x9, 1 rounds, done    |
 | sg13g2_nor3_1   | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | B->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nor3_1   | C->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | C->Y:fall  | 10x10, 1 rounds, done   |
+| sg13g2_nor3_1   | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | C:held     | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | A0->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A0->X:fall | 8x10, 1 rounds, done    |
 | sg13g2_mux2_1   | A1->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:fall | 8x10, 1 rounds, done    |
 | sg13g2_mux2_1   | S->X:rise  | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:fall  | 8x9, 0 rounds, done     |
+| sg13g2_mux2_1   | A0:held    | 8 slews, 0 rounds, done |
+| sg13g2_mux2_1   | A1:held    | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | S:power    | 8 slews, 0 rounds, done |
 | sg13g2_xnor2_1  | A->Y:rise  | 8x10, 1 rounds, done    |
 | sg13g2_xnor2_1  | A->Y:fall  | 10x12, 2 rounds, done   |
@@ -74,6 +84,10 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand4_1  | C->Y:fall  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | D->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | D->Y:fall  | 8x9, 0 rounds, done     |
+| sg13g2_nand4_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | C:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | D:held     | 8 slews, 0 rounds, done |
 | sg13g2_buf_8    | A->X:rise  | 8x10, 1 rounds, done    |
 | sg13g2_buf_8    | A->X:fall  | 8x9, 0 rounds, done     |
 | sg13g2_inv_1    | A->Y:rise  | 9x10, 1 rounds, done    |
@@ -82,22 +96,24 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | A->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nand2_1  | B->Y:fall  | 8x10, 1 rounds, done    |
+| sg13g2_nand2_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand2_1  | B:held     | 8 slews, 0 rounds, done |
 
-Each stage of the build, from `build/typ/report/typ_1p20V_25C_aged_10y_uniform_aged_10y_skewed.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
+Each stage of the build, from `build/typ/report/typ_1p20V_25C_aged_10y_uniform_aged_10y_skewed.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 5 worker processes.
 
 | Stage               | Runs | Transients | Wall time, s | CPU time, s |
 |---------------------|-----:|-----------:|-------------:|------------:|
-| stress              |    8 |         76 |          1.6 |         1.5 |
-| leakage             |   16 |          0 |          3.4 |         3.3 |
-| grid step 0         |  264 |      18240 |        531.1 |      3119.3 |
-| centres step 1      |  264 |      14196 |        320.1 |      1848.0 |
-| edges step 2        |  111 |        840 |         18.2 |       107.3 |
-| grid step 3         |  111 |       1446 |         30.4 |       179.1 |
-| centres step 4      |  111 |       3480 |         69.6 |       407.9 |
-| edges step 5        |    6 |          6 |          0.5 |         2.3 |
-| grid step 6         |    6 |         42 |          0.9 |         4.5 |
-| centres step 7      |    6 |        108 |          2.8 |        11.0 |
-| records and Liberty |    0 |          0 |          0.5 |         0.0 |
+| stress              |    8 |         76 |          2.2 |         2.1 |
+| leakage             |   16 |          0 |          3.9 |         3.8 |
+| grid step 0         |  876 |      23136 |        813.9 |      3510.1 |
+| centres step 1      |  264 |      14196 |        430.6 |      2118.5 |
+| edges step 2        |  111 |        840 |         26.3 |       128.6 |
+| grid step 3         |  111 |       1446 |         45.6 |       224.8 |
+| centres step 4      |  111 |       3480 |        108.0 |       509.1 |
+| edges step 5        |    6 |          6 |          1.1 |         3.4 |
+| grid step 6         |    6 |         42 |          2.2 |         5.8 |
+| centres step 7      |    6 |        108 |          4.1 |        13.1 |
+| records and Liberty |    0 |          0 |          0.4 |         0.0 |
 
 No arc or cell was left out of any library.
 
