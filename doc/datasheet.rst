@@ -858,7 +858,9 @@ end of the build and 3.89 at the end of CharLib.
 The benchmark judges speed by three ratios of one run, because an absolute
 time of the same build moved by 2.6 times between two runs on this shared
 machine. The following table gives the specification's targets and the
-ratios of that run, from ``reports/benchmark.md``.
+ratios of that run, from ``reports/benchmark.md``. The energy runs of Section
+3 resume past the settled stop since 3014fe4, and the benchmark has not run
+since then.
 
 .. list-table::
    :header-rows: 1
@@ -879,7 +881,7 @@ ratios of that run, from ``reports/benchmark.md``.
    * - Project transient over CharLib's, CPU time
      - at most 0.4
      - 0.393
-     - met
+     - met at eeb95a5, in ``signoff/pending`` as not measured since
 
 10 IO cells
 ===========
