@@ -235,19 +235,18 @@ above that.
 5.1 Eight cells at the six kit corners
 --------------------------------------
 
-``make corners`` built the eight cells at every kit corner in turn, fresh and
-aged under the default profile ``profiles/10y_uniform.toml`` (``hence-aged
-build --corner all --out build/corners`` at commit 51bb90b, 3630 s of wall
-time and 21038 s of ngspice CPU on 6 workers, no arc or cell left out), and
-``make corners-checks``, ``signoff run signoff/library.toml`` and ``make
-corners-report`` ran on that build on 2026-12-20. An earlier run of the same
-build took 3008 s and wrote the same figures. That build predates the held
-runs of Section 3, so its pin capacitance is the whole switching charge and
-its capacitance figures below are those of the earlier definition. The sign-off of all twelve
-libraries ended SIGNOFF PASS, with 4934 of 4934 arc items and the worst delay
-or slew at 0.91 of the specification's 5% or 2 ps. ``reports/<corner>.md``
-gives each corner in full. The following table gives the figures of each
-corner.
+``make corners`` builds the eight cells at every kit corner in turn, fresh
+and aged under the default profile ``profiles/10y_uniform.toml``
+(``hence-aged build --corner all --out build/corners``). The last build ran at
+3014fe4, with the held runs and the energy window of Section 3, in 6006 s of
+wall time and 34803 s of ngspice CPU on 6 workers, with no arc or cell left
+out. During its first three corners a CI run and trial runs shared the
+machine on two cores. ``make corners-checks``, ``signoff run
+signoff/library.toml`` and ``make corners-report`` ran on that build on
+2026-12-21. The sign-off of all twelve libraries ended SIGNOFF PASS, with
+4928 of 4928 arc items and the worst delay or slew at 0.91 of the
+specification's 5% or 2 ps. ``reports/<corner>.md`` gives each corner in
+full. The following table gives the figures of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -260,37 +259,37 @@ corner.
      - Most slews x loads
      - Least stress margin
    * - typ_1p20V_25C
-     - 368
-     - 2.59%
+     - 676
+     - 2.62%
      - 9.04%
-     - 10 x 11
+     - 11 x 12
      - 364.9 mV
    * - slow_1p08V_125C
-     - 550
-     - 2.02%
+     - 886
+     - 2.04%
      - 10.60%
      - 10 x 11
      - 284.0 mV
    * - fast_1p32V_m40C
-     - 448
-     - 3.10%
+     - 1003
+     - 3.15%
      - 7.42%
-     - 11 x 11
+     - 13 x 12
      - 155.5 mV
    * - typ_1p50V_25C
-     - 563
-     - 2.91%
+     - 1043
+     - 2.92%
      - 6.45%
      - 12 x 14
      - 475.0 mV
    * - slow_1p35V_125C
-     - 505
-     - 2.23%
+     - 833
+     - 2.24%
      - 7.40%
      - 10 x 12
      - 381.5 mV
    * - fast_1p65V_m40C
-     - 1195
+     - 1566
      - 2.87%
      - 5.58%
      - 14 x 16
@@ -303,9 +302,10 @@ aged states differ from the kit by design. The least stress margin is the
 smallest distance of any PMOS from the half-supply stress threshold, held by
 sg13g2_a221oi_1 XP1 and XP4 at every corner. The grid column gives the most
 slews and the most loads of any run of the corner. The own checks of the twelve
-libraries passed 4332 comparisons, with the worst energy at 0.74 of 0.5 fJ
-(sg13g2_nand4_1) and 0.33 of 3 fJ (sg13g2_buf_8), the worst capacitance at
--1.11% and AC ratios from 0.688 to 0.971.
+libraries passed 5148 comparisons, with the worst energy at 0.72 of 0.5 fJ
+(sg13g2_nand2_1 at typ_1p50V_25C) and 0.33 of 3 fJ (sg13g2_buf_8 at
+fast_1p65V_m40C), the worst capacitance at -1.42% and AC ratios from 0.701
+to 0.971.
 
 5.2 Eight cells at typ_1p20V_25C under both profiles
 ----------------------------------------------------

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner fast_1p32V_m40C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `615e3c759ebe957e55ed7c71fd6ada6ece8f4da7`                                                                                                                                                                                     |
-| Report date | 2026-12-20                                                                                                                                                                                                                     |
+| Commit      | `3014fe4189523fe125df151fe5529be2a807c25c`                                                                                                                                                                                     |
+| Report date | 2026-12-21                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner fast_1p32V_m40C in states fresh and aged_10y_uniform. It took 7.5 min of wall time.
+The build characterised 8 cells at corner fast_1p32V_m40C in states fresh and aged_10y_uniform. It took 16.7 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -25,14 +25,14 @@ Each cell is listed below with its timing arcs in the fresh library, its charact
 
 | Cell            | Timing arcs | Runs | Side states |
 |-----------------|------------:|-----:|------------:|
-| sg13g2_a221oi_1 |          22 |   10 |          21 |
-| sg13g2_nor3_1   |           3 |    6 |           3 |
-| sg13g2_mux2_1   |           5 |    7 |           6 |
+| sg13g2_a221oi_1 |          22 |   15 |          21 |
+| sg13g2_nor3_1   |           3 |    9 |           3 |
+| sg13g2_mux2_1   |           5 |    9 |           6 |
 | sg13g2_xnor2_1  |           6 |    4 |           4 |
-| sg13g2_nand4_1  |           4 |    8 |           4 |
+| sg13g2_nand4_1  |           4 |   12 |           4 |
 | sg13g2_buf_8    |           1 |    2 |           1 |
 | sg13g2_inv_1    |           1 |    2 |           1 |
-| sg13g2_nand2_1  |           2 |    4 |           2 |
+| sg13g2_nand2_1  |           2 |    6 |           2 |
 
 The refined grid of each run, slews by loads, is given below.
 
@@ -47,24 +47,34 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_a221oi_1 | B2->Y:rise | 9x9, 1 rounds, done     |
 | sg13g2_a221oi_1 | B2->Y:fall | 9x10, 1 rounds, done    |
 | sg13g2_a221oi_1 | C1->Y:rise | 9x9, 1 rounds, done     |
-| sg13g2_a221oi_1 | C1->Y:fall | 11x11, 2 rounds, done   |
+| sg13g2_a221oi_1 | C1->Y:fall | 13x11, 2 rounds, done   |
+| sg13g2_a221oi_1 | A1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | A2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | C1:held    | 8 slews, 0 rounds, done |
 | sg13g2_nor3_1   | A->Y:rise  | 9x9, 1 rounds, done     |
 | sg13g2_nor3_1   | A->Y:fall  | 10x9, 1 rounds, done    |
 | sg13g2_nor3_1   | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | B->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nor3_1   | C->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | C->Y:fall  | 11x11, 2 rounds, done   |
+| sg13g2_nor3_1   | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | C:held     | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | A0->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A0->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:rise  | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:fall  | 8x9, 0 rounds, done     |
+| sg13g2_mux2_1   | A0:held    | 8 slews, 0 rounds, done |
+| sg13g2_mux2_1   | A1:held    | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | S:power    | 8 slews, 0 rounds, done |
 | sg13g2_xnor2_1  | A->Y:rise  | 9x9, 1 rounds, done     |
-| sg13g2_xnor2_1  | A->Y:fall  | 9x10, 1 rounds, done    |
-| sg13g2_xnor2_1  | B->Y:rise  | 9x9, 1 rounds, done     |
-| sg13g2_xnor2_1  | B->Y:fall  | 10x10, 1 rounds, done   |
+| sg13g2_xnor2_1  | A->Y:fall  | 9x11, 2 rounds, done    |
+| sg13g2_xnor2_1  | B->Y:rise  | 9x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | B->Y:fall  | 11x12, 2 rounds, done   |
 | sg13g2_nand4_1  | A->Y:rise  | 9x10, 1 rounds, done    |
 | sg13g2_nand4_1  | A->Y:fall  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | B->Y:rise  | 9x10, 1 rounds, done    |
@@ -73,6 +83,10 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand4_1  | C->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nand4_1  | D->Y:rise  | 9x9, 1 rounds, done     |
 | sg13g2_nand4_1  | D->Y:fall  | 9x9, 1 rounds, done     |
+| sg13g2_nand4_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | C:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | D:held     | 8 slews, 0 rounds, done |
 | sg13g2_buf_8    | A->X:rise  | 8x10, 1 rounds, done    |
 | sg13g2_buf_8    | A->X:fall  | 8x10, 1 rounds, done    |
 | sg13g2_inv_1    | A->Y:rise  | 10x11, 1 rounds, done   |
@@ -81,22 +95,24 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | A->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:rise  | 9x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:fall  | 9x10, 1 rounds, done    |
+| sg13g2_nand2_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand2_1  | B:held     | 8 slews, 0 rounds, done |
 
 Each stage of the build, from `build/corners/report/fast_1p32V_m40C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
 | Stage               | Runs | Transients | Wall time, s | CPU time, s |
 |---------------------|-----:|-----------:|-------------:|------------:|
-| stress              |    8 |         76 |          1.2 |         1.2 |
-| leakage             |   16 |          0 |          2.8 |         2.7 |
-| grid step 0         |  176 |      12160 |        199.5 |      1122.3 |
-| centres step 1      |  176 |       9464 |        135.2 |       783.2 |
-| edges step 2        |  130 |       1156 |         17.8 |       104.0 |
-| grid step 3         |  130 |       1466 |         24.2 |       138.7 |
-| centres step 4      |  130 |       3832 |         59.5 |       350.0 |
-| edges step 5        |   20 |         40 |          1.3 |         7.1 |
-| grid step 6         |   20 |        120 |          1.6 |         8.1 |
-| centres step 7      |   20 |        400 |          4.9 |        24.9 |
-| records and Liberty |    0 |          0 |          0.1 |         0.0 |
+| stress              |    8 |         76 |          2.4 |         2.3 |
+| leakage             |    8 |          0 |          2.7 |         2.6 |
+| grid step 0         |  584 |      15424 |        476.5 |      2725.8 |
+| centres step 1      |  176 |       9464 |        253.8 |      1478.6 |
+| edges step 2        |  130 |       1276 |         45.3 |       265.2 |
+| grid step 3         |  130 |       1606 |         57.5 |       332.6 |
+| centres step 4      |  130 |       4232 |        123.1 |       720.5 |
+| edges step 5        |   28 |         70 |          4.3 |        22.5 |
+| grid step 6         |   28 |        334 |         10.3 |        56.1 |
+| centres step 7      |   28 |        976 |         24.7 |       135.3 |
+| records and Liberty |    0 |          0 |          0.4 |         0.0 |
 
 No arc or cell was left out of any library.
 
@@ -104,31 +120,30 @@ No arc or cell was left out of any library.
 
 ### 2.1 Median per state
 
-The median of |state - kit| / kit is given below for each state. Signoff's figure covers every entry of its reference CSV, one for each written entry. The figures computed here cover the kit's own grid points only, so the fresh state is given on both bases.
+The median of |state - kit| / kit is given below for each state. The fresh figure is signoff's, over every entry of its reference CSV, one for each written entry.
 
 | State            | Figure from | Points              | Entries | Median of magnitude, % |
 |------------------|-------------|---------------------|--------:|-----------------------:|
-| fresh            | signoff     | every written entry |   15120 |                   3.10 |
-| fresh            | this report | kit grid            |    8624 |                   2.61 |
+| fresh            | signoff     | every written entry |   15684 |                   3.15 |
 | aged_10y_uniform | this report | kit grid            |    8624 |                   7.42 |
 
-Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty. They show how far ageing moves the tables from the kit's.
+Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty, at the kit's own grid points only. They show how far ageing moves the tables from the kit's.
 
 ### 2.2 Fresh state per arc type
 
 Signoff's reference check gives sg13g2_stdcell_fast_1p32V_m40C_fresh/plain the status pass, with the text below.
 
-> 3.0985 % (at most 25), the median of 15120 entries; sg13g2_buf_8 is furthest, at 6.42%
+> 3.1459 % (at most 25), the median of 15684 entries; sg13g2_buf_8 is furthest, at 6.42%
 
 The error of an entry is (own - kit) / kit, computed here from `build/signoff/library/models/reference.sg13g2_stdcell_fast_1p32V_m40C_fresh.csv`. Its median per arc type is given below.
 
 | Arc type        | Entries | Median of magnitude, % | Median, % |
 |-----------------|--------:|-----------------------:|----------:|
-| cell_rise       |    3539 |                   2.41 |     -0.88 |
-| cell_fall       |    4021 |                   3.53 |     -1.10 |
-| rise_transition |    3539 |                   2.73 |     -1.43 |
-| fall_transition |    4021 |                   3.62 |     -1.99 |
-| all             |   15120 |                   3.10 |     -1.31 |
+| cell_rise       |    3566 |                   2.41 |     -0.87 |
+| cell_fall       |    4276 |                   3.56 |     -1.00 |
+| rise_transition |    3566 |                   2.75 |     -1.43 |
+| fall_transition |    4276 |                   3.76 |     -1.98 |
+| all             |   15684 |                   3.15 |     -1.26 |
 
 The histograms below show the signed error of each arc type, with its median dashed. The foot of the figure names the run that made it.
 
@@ -144,23 +159,23 @@ The range of the ratios under profile 10y_uniform per arc type, over every entry
 
 | Arc type        | Entries |   Least | Greatest | Aged faster |
 |-----------------|--------:|--------:|---------:|------------:|
-| cell_rise       |    3539 |  0.6461 |  13.0628 |         151 |
-| cell_fall       |    4021 | -0.4846 |   1.7681 |        3186 |
-| rise_transition |    3539 |  0.9073 |   1.1452 |         118 |
-| fall_transition |    4021 |  0.9447 |   1.1984 |        1970 |
+| cell_rise       |    3566 |  0.6461 |  13.0628 |         156 |
+| cell_fall       |    4276 | -0.4846 |   1.7681 |        3362 |
+| rise_transition |    3566 |  0.9073 |   1.1452 |         118 |
+| fall_transition |    4276 |  0.9447 |   1.1984 |        2014 |
 
 The delay ratios of each cell under profile 10y_uniform, over every entry of every arc of the cell, are given below.
 
 | Cell            | Table     | Entries |   Least |   Mean | Greatest | Aged faster |
 |-----------------|-----------|--------:|--------:|-------:|---------:|------------:|
 | sg13g2_a221oi_1 | cell_rise |    1746 |  1.1214 | 1.2313 |   2.1957 |           0 |
-| sg13g2_a221oi_1 | cell_fall |    2094 | -0.1232 | 0.9470 |   1.0004 |        2092 |
+| sg13g2_a221oi_1 | cell_fall |    2226 | -0.1232 | 0.9443 |   1.0004 |        2224 |
 | sg13g2_nor3_1   | cell_rise |     225 |  1.1209 | 1.2113 |   1.8790 |           0 |
 | sg13g2_nor3_1   | cell_fall |     301 | -0.4846 | 0.9350 |   0.9998 |         301 |
 | sg13g2_mux2_1   | cell_rise |     360 |  0.7120 | 1.0953 |   1.6626 |          61 |
 | sg13g2_mux2_1   | cell_fall |     360 |  0.7398 | 1.1154 |   1.5592 |          27 |
-| sg13g2_xnor2_1  | cell_rise |     486 |  0.6461 | 1.1354 |   2.0002 |          63 |
-| sg13g2_xnor2_1  | cell_fall |     570 |  0.3453 | 1.0770 |   1.7681 |         210 |
+| sg13g2_xnor2_1  | cell_rise |     513 |  0.6461 | 1.1352 |   2.0002 |          68 |
+| sg13g2_xnor2_1  | cell_fall |     693 |  0.3453 | 1.0823 |   1.7681 |         254 |
 | sg13g2_nand4_1  | cell_rise |     342 |  1.1218 | 1.3576 |  13.0628 |           0 |
 | sg13g2_nand4_1  | cell_fall |     315 |  0.5666 | 0.9596 |   1.0034 |         279 |
 | sg13g2_buf_8    | cell_rise |      80 |  0.6720 | 1.0149 |   1.1491 |          27 |
@@ -170,11 +185,30 @@ The delay ratios of each cell under profile 10y_uniform, over every entry of eve
 | sg13g2_nand2_1  | cell_rise |     190 |  1.1158 | 1.3367 |   5.6168 |           0 |
 | sg13g2_nand2_1  | cell_fall |     180 |  0.3515 | 0.9339 |   1.0049 |         165 |
 
-## 4 Stress
+## 4 Late and early libraries
+
+The merge writes two libraries from the fresh library and each aged one. The late library holds, entry by entry, the larger of the fresh and the aged value, and in a default timing group the slowest side state. The early library holds the smaller value, and in a default group the fastest side state.
+
+A late entry counts as fresh where the fresh value is strictly the larger, and an early entry counts as aged where the aged value is strictly the smaller. Entries equal in both states count in neither share and have columns of their own. The largest gap is the greatest late entry less its early entry.
+
+### 4.1 aged_10y_uniform
+
+The figures below are read from `build/corners/report/merge_fast_1p32V_m40C_10y_uniform.json`. Merge run `hence-aged merge --build build/corners --corner fast_1p32V_m40C --profile profiles/10y_uniform.toml` made them together with the late library `build/corners/lib/sg13g2_stdcell_fast_1p32V_m40C_late_10y_uniform.lib` and the early library `build/corners/lib/sg13g2_stdcell_fast_1p32V_m40C_early_10y_uniform.lib`.
+
+| Arc type        | Entries | Late from fresh, % | Late equal | Early from aged, % | Early equal | Largest gap, ps | Where                                                                        |
+|-----------------|--------:|-------------------:|-----------:|-------------------:|------------:|----------------:|------------------------------------------------------------------------------|
+| cell_rise       |    3566 |                4.4 |          0 |                6.0 |           0 |         1432.07 | sg13g2_xnor2_1 B->Y:default cell_rise at slew 2.5074 ns load 0.3 pF          |
+| cell_fall       |    4276 |               78.6 |          0 |               80.8 |           0 |          586.37 | sg13g2_xnor2_1 B->Y:default cell_fall at slew 2.5074 ns load 0.3 pF          |
+| rise_transition |    3566 |                3.3 |          0 |                3.4 |           0 |         1131.81 | sg13g2_a221oi_1 C1->Y:default rise_transition at slew 0.0186 ns load 0.3 pF  |
+| fall_transition |    4276 |               47.1 |          6 |               45.9 |           4 |          336.79 | sg13g2_xnor2_1 A->Y:default fall_transition at slew 2.5074 ns load 0.0648 pF |
+
+The merge left no cell or group out of the merged libraries.
+
+## 5 Stress
 
 Each PMOS is listed with its gate net, whether its source is at VDD in the kit netlist, its duty cycle, its threshold shift and its stress margin. The margin is the smallest distance of the stress rule from its half-supply threshold, positive where that vector stresses the device.
 
-### 4.1 aged_10y_uniform
+### 5.1 aged_10y_uniform
 
 The PMOS under profile 10y_uniform are listed below.
 
@@ -209,7 +243,7 @@ The PMOS under profile 10y_uniform are listed below.
 | sg13g2_nand2_1  | XP0  | A    | yes           |   0.500000 |    79.939 |      660.0 |
 | sg13g2_nand2_1  | XP1  | B    | yes           |   0.500000 |    79.939 |      660.0 |
 
-### 4.2 Smallest margin
+### 5.2 Smallest margin
 
 The smallest stress margin of corner fast_1p32V_m40C, the least |margin| over every PMOS of every cell, is 155.5 mV. The PMOS that have it are listed below.
 
@@ -218,7 +252,7 @@ The smallest stress margin of corner fast_1p32V_m40C, the least |margin| over ev
 | sg13g2_a221oi_1 | XP1  | B1   |      155.5 |
 | sg13g2_a221oi_1 | XP4  | B2   |      155.5 |
 
-### 4.3 Stack position of sg13g2_a221oi_1
+### 5.3 Stack position of sg13g2_a221oi_1
 
 Transistor Network Restructuring Against NBTI Degradation, Section 4.1, finds that with equal input probabilities the PMOS at VDD degrade more than those inside the stack. Its AOI221 has two PMOS at VDD in arrangement (a), with an average rise delay degradation of 8.66%, and one in arrangement (b), with 8.17%. In the kit netlist of sg13g2_a221oi_1, 2 of its 5 PMOS, XP0 (gate A1) and XP3 (gate A2), have their source at VDD, which matches arrangement (a).
 
@@ -232,7 +266,7 @@ Under aged_10y_uniform the PMOS of sg13g2_a221oi_1 at VDD shift by 79.9 mV on av
 
 The paper's technology, NBTI model and lifetime differ from this build's. Only the ordering by stack position is compared, not the figures themselves.
 
-## 5 Sign-off
+## 6 Sign-off
 
 Sign-off run library gives the verdict PASS. The verdict covers every corner of the sign-off configuration, not corner fast_1p32V_m40C alone. The status of each check is given below.
 
@@ -248,7 +282,7 @@ Sign-off run library gives the verdict PASS. The verdict covers every corner of 
 | goals     | n/a    |
 | faults    | n/a    |
 
-## 6 Caveats
+## 7 Caveats
 
 The shift follows dVth = b (alpha t)^n with b = 3.9 mV s^-1/6 and n = 0.16. Both constants come from a fit to a predictive technology model in Transistor Network Restructuring Against NBTI Degradation, Section 3, and not from SG13G2 data.
 

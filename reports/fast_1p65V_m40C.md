@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner fast_1p65V_m40C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `615e3c759ebe957e55ed7c71fd6ada6ece8f4da7`                                                                                                                                                                                     |
-| Report date | 2026-12-20                                                                                                                                                                                                                     |
+| Commit      | `3014fe4189523fe125df151fe5529be2a807c25c`                                                                                                                                                                                     |
+| Report date | 2026-12-21                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner fast_1p65V_m40C in states fresh and aged_10y_uniform. It took 19.9 min of wall time.
+The build characterised 8 cells at corner fast_1p65V_m40C in states fresh and aged_10y_uniform. It took 26.1 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -25,22 +25,22 @@ Each cell is listed below with its timing arcs in the fresh library, its charact
 
 | Cell            | Timing arcs | Runs | Side states |
 |-----------------|------------:|-----:|------------:|
-| sg13g2_a221oi_1 |          22 |   10 |          21 |
-| sg13g2_nor3_1   |           3 |    6 |           3 |
-| sg13g2_mux2_1   |           5 |    7 |           6 |
+| sg13g2_a221oi_1 |          22 |   15 |          21 |
+| sg13g2_nor3_1   |           3 |    9 |           3 |
+| sg13g2_mux2_1   |           5 |    9 |           6 |
 | sg13g2_xnor2_1  |           6 |    4 |           4 |
-| sg13g2_nand4_1  |           4 |    8 |           4 |
+| sg13g2_nand4_1  |           4 |   12 |           4 |
 | sg13g2_buf_8    |           1 |    2 |           1 |
 | sg13g2_inv_1    |           1 |    2 |           1 |
-| sg13g2_nand2_1  |           2 |    4 |           2 |
+| sg13g2_nand2_1  |           2 |    6 |           2 |
 
 The refined grid of each run, slews by loads, is given below.
 
 | Cell            | Run        | Grid                    |
 |-----------------|------------|-------------------------|
 | sg13g2_a221oi_1 | A1->Y:rise | 13x14, 3 rounds, done   |
-| sg13g2_a221oi_1 | A1->Y:fall | 13x14, 3 rounds, done   |
-| sg13g2_a221oi_1 | A2->Y:rise | 14x13, 3 rounds, done   |
+| sg13g2_a221oi_1 | A1->Y:fall | 14x14, 3 rounds, done   |
+| sg13g2_a221oi_1 | A2->Y:rise | 14x14, 3 rounds, done   |
 | sg13g2_a221oi_1 | A2->Y:fall | 14x14, 3 rounds, done   |
 | sg13g2_a221oi_1 | B1->Y:rise | 12x14, 3 rounds, done   |
 | sg13g2_a221oi_1 | B1->Y:fall | 13x14, 3 rounds, done   |
@@ -48,31 +48,45 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_a221oi_1 | B2->Y:fall | 13x15, 3 rounds, done   |
 | sg13g2_a221oi_1 | C1->Y:rise | 12x14, 3 rounds, done   |
 | sg13g2_a221oi_1 | C1->Y:fall | 14x16, 2 rounds, done   |
+| sg13g2_a221oi_1 | A1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | A2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | C1:held    | 8 slews, 0 rounds, done |
 | sg13g2_nor3_1   | A->Y:rise  | 14x14, 3 rounds, done   |
 | sg13g2_nor3_1   | A->Y:fall  | 13x15, 2 rounds, done   |
 | sg13g2_nor3_1   | B->Y:rise  | 12x13, 3 rounds, done   |
 | sg13g2_nor3_1   | B->Y:fall  | 13x16, 3 rounds, done   |
 | sg13g2_nor3_1   | C->Y:rise  | 11x13, 2 rounds, done   |
 | sg13g2_nor3_1   | C->Y:fall  | 14x16, 3 rounds, done   |
+| sg13g2_nor3_1   | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | C:held     | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | A0->X:rise | 8x10, 1 rounds, done    |
 | sg13g2_mux2_1   | A0->X:fall | 8x10, 1 rounds, done    |
 | sg13g2_mux2_1   | A1->X:rise | 8x10, 1 rounds, done    |
 | sg13g2_mux2_1   | A1->X:fall | 8x10, 1 rounds, done    |
 | sg13g2_mux2_1   | S->X:rise  | 9x9, 1 rounds, done     |
 | sg13g2_mux2_1   | S->X:fall  | 8x10, 1 rounds, done    |
+| sg13g2_mux2_1   | A0:held    | 8 slews, 0 rounds, done |
+| sg13g2_mux2_1   | A1:held    | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | S:power    | 8 slews, 0 rounds, done |
-| sg13g2_xnor2_1  | A->Y:rise  | 14x14, 2 rounds, done   |
-| sg13g2_xnor2_1  | A->Y:fall  | 14x14, 3 rounds, done   |
-| sg13g2_xnor2_1  | B->Y:rise  | 13x13, 2 rounds, done   |
-| sg13g2_xnor2_1  | B->Y:fall  | 14x15, 3 rounds, done   |
+| sg13g2_xnor2_1  | A->Y:rise  | 14x15, 2 rounds, done   |
+| sg13g2_xnor2_1  | A->Y:fall  | 14x14, 2 rounds, done   |
+| sg13g2_xnor2_1  | B->Y:rise  | 14x14, 2 rounds, done   |
+| sg13g2_xnor2_1  | B->Y:fall  | 14x16, 4 rounds, done   |
 | sg13g2_nand4_1  | A->Y:rise  | 12x16, 3 rounds, done   |
 | sg13g2_nand4_1  | A->Y:fall  | 11x14, 3 rounds, done   |
-| sg13g2_nand4_1  | B->Y:rise  | 12x14, 3 rounds, done   |
+| sg13g2_nand4_1  | B->Y:rise  | 13x14, 3 rounds, done   |
 | sg13g2_nand4_1  | B->Y:fall  | 12x14, 3 rounds, done   |
 | sg13g2_nand4_1  | C->Y:rise  | 13x14, 2 rounds, done   |
 | sg13g2_nand4_1  | C->Y:fall  | 13x14, 3 rounds, done   |
 | sg13g2_nand4_1  | D->Y:rise  | 13x14, 2 rounds, done   |
 | sg13g2_nand4_1  | D->Y:fall  | 14x15, 3 rounds, done   |
+| sg13g2_nand4_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | C:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | D:held     | 8 slews, 0 rounds, done |
 | sg13g2_buf_8    | A->X:rise  | 8x11, 2 rounds, done    |
 | sg13g2_buf_8    | A->X:fall  | 8x11, 2 rounds, done    |
 | sg13g2_inv_1    | A->Y:rise  | 13x14, 2 rounds, done   |
@@ -81,25 +95,30 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | A->Y:fall  | 13x14, 2 rounds, done   |
 | sg13g2_nand2_1  | B->Y:rise  | 13x14, 2 rounds, done   |
 | sg13g2_nand2_1  | B->Y:fall  | 13x15, 2 rounds, done   |
+| sg13g2_nand2_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand2_1  | B:held     | 8 slews, 0 rounds, done |
 
 Each stage of the build, from `build/corners/report/fast_1p65V_m40C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
 | Stage               | Runs | Transients | Wall time, s | CPU time, s |
 |---------------------|-----:|-----------:|-------------:|------------:|
-| stress              |    8 |         76 |          1.7 |         1.6 |
-| leakage             |   16 |          0 |          3.0 |         3.0 |
-| grid step 0         |  176 |      12160 |        225.5 |      1300.7 |
-| centres step 1      |  176 |       9464 |        154.3 |       906.3 |
-| edges step 2        |  168 |       5080 |         78.3 |       462.2 |
-| grid step 3         |  168 |       2802 |         44.9 |       265.6 |
-| centres step 4      |  168 |      10544 |        176.8 |      1038.0 |
-| edges step 5        |  144 |       1848 |         43.0 |       252.0 |
-| grid step 6         |  144 |       4010 |         75.1 |       435.9 |
-| centres step 7      |  144 |      13848 |        253.6 |      1491.3 |
-| edges step 8        |   94 |        280 |         11.7 |        68.2 |
-| grid step 9         |   94 |        736 |         23.0 |       133.8 |
-| centres step 10     |   94 |       3160 |        103.9 |       605.4 |
-| records and Liberty |    0 |          0 |          0.5 |         0.0 |
+| stress              |    8 |         76 |          2.0 |         1.9 |
+| leakage             |    8 |          0 |          1.4 |         1.3 |
+| grid step 0         |  584 |      15424 |        380.7 |      2201.4 |
+| centres step 1      |  176 |       9464 |        165.4 |       967.0 |
+| edges step 2        |  168 |       5172 |        101.2 |       595.1 |
+| grid step 3         |  168 |       2878 |         59.2 |       348.3 |
+| centres step 4      |  168 |      10780 |        209.3 |      1219.0 |
+| edges step 5        |  144 |       1852 |         59.5 |       349.8 |
+| grid step 6         |  144 |       4144 |        106.7 |       635.3 |
+| centres step 7      |  144 |      14236 |        332.3 |      1934.5 |
+| edges step 8        |   90 |        258 |         12.0 |        70.1 |
+| grid step 9         |   90 |        692 |         24.6 |       142.6 |
+| centres step 10     |   90 |       3016 |         99.1 |       574.9 |
+| edges step 11       |    4 |          4 |          0.4 |         1.4 |
+| grid step 12        |    4 |         48 |          7.1 |        15.3 |
+| centres step 13     |    4 |        104 |          2.8 |        10.4 |
+| records and Liberty |    0 |          0 |          0.4 |         0.0 |
 
 No arc or cell was left out of any library.
 
@@ -107,31 +126,30 @@ No arc or cell was left out of any library.
 
 ### 2.1 Median per state
 
-The median of |state - kit| / kit is given below for each state. Signoff's figure covers every entry of its reference CSV, one for each written entry. The figures computed here cover the kit's own grid points only, so the fresh state is given on both bases.
+The median of |state - kit| / kit is given below for each state. The fresh figure is signoff's, over every entry of its reference CSV, one for each written entry.
 
 | State            | Figure from | Points              | Entries | Median of magnitude, % |
 |------------------|-------------|---------------------|--------:|-----------------------:|
-| fresh            | signoff     | every written entry |   30422 |                   2.87 |
-| fresh            | this report | kit grid            |    8624 |                   2.40 |
+| fresh            | signoff     | every written entry |   31004 |                   2.87 |
 | aged_10y_uniform | this report | kit grid            |    8624 |                   5.58 |
 
-Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty. They show how far ageing moves the tables from the kit's.
+Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty, at the kit's own grid points only. They show how far ageing moves the tables from the kit's.
 
 ### 2.2 Fresh state per arc type
 
 Signoff's reference check gives sg13g2_stdcell_fast_1p65V_m40C_fresh/plain the status pass, with the text below.
 
-> 2.8685 % (at most 25), the median of 30422 entries; sg13g2_buf_8 is furthest, at 6.42%
+> 2.8707 % (at most 25), the median of 31004 entries; sg13g2_buf_8 is furthest, at 6.42%
 
 The error of an entry is (own - kit) / kit, computed here from `build/signoff/library/models/reference.sg13g2_stdcell_fast_1p65V_m40C_fresh.csv`. Its median per arc type is given below.
 
 | Arc type        | Entries | Median of magnitude, % | Median, % |
 |-----------------|--------:|-----------------------:|----------:|
-| cell_rise       |    7228 |                   2.52 |     -0.28 |
-| cell_fall       |    7983 |                   2.80 |     -0.97 |
-| rise_transition |    7228 |                   3.07 |     -1.53 |
-| fall_transition |    7983 |                   3.15 |     -1.51 |
-| all             |   30422 |                   2.87 |     -1.14 |
+| cell_rise       |    7421 |                   2.53 |     -0.23 |
+| cell_fall       |    8081 |                   2.80 |     -0.95 |
+| rise_transition |    7421 |                   3.07 |     -1.50 |
+| fall_transition |    8081 |                   3.16 |     -1.51 |
+| all             |   31004 |                   2.87 |     -1.11 |
 
 The histograms below show the signed error of each arc type, with its median dashed. The foot of the figure names the run that made it.
 
@@ -147,24 +165,24 @@ The range of the ratios under profile 10y_uniform per arc type, over every entry
 
 | Arc type        | Entries |    Least | Greatest | Aged faster |
 |-----------------|--------:|---------:|---------:|------------:|
-| cell_rise       |    7228 |   0.3804 |  43.0538 |         388 |
-| cell_fall       |    7983 | -26.6808 |   1.8880 |        6841 |
-| rise_transition |    7228 |   0.9022 |   1.0841 |        1207 |
-| fall_transition |    7983 |   0.8892 |   1.1981 |        5294 |
+| cell_rise       |    7421 |   0.3804 |  43.0538 |         409 |
+| cell_fall       |    8081 | -26.6808 |   1.8880 |        6911 |
+| rise_transition |    7421 |   0.9022 |   1.0841 |        1246 |
+| fall_transition |    8081 |   0.8892 |   1.1981 |        5356 |
 
 The delay ratios of each cell under profile 10y_uniform, over every entry of every arc of the cell, are given below.
 
 | Cell            | Table     | Entries |    Least |   Mean | Greatest | Aged faster |
 |-----------------|-----------|--------:|---------:|-------:|---------:|------------:|
-| sg13g2_a221oi_1 | cell_rise |    3864 |   1.0850 | 1.1771 |   2.4885 |           0 |
-| sg13g2_a221oi_1 | cell_fall |    4364 | -26.6808 | 0.8679 |   0.9998 |        4364 |
+| sg13g2_a221oi_1 | cell_rise |    3920 |   1.0850 | 1.1771 |   2.4885 |           0 |
+| sg13g2_a221oi_1 | cell_fall |    4420 | -26.6808 | 0.8688 |   0.9998 |        4420 |
 | sg13g2_nor3_1   | cell_rise |     495 |   1.0799 | 1.1526 |   1.6266 |           0 |
 | sg13g2_nor3_1   | cell_fall |     627 | -17.9891 | 0.7999 |   0.9999 |         627 |
 | sg13g2_mux2_1   | cell_rise |     403 |   0.4249 | 1.0583 |   1.6279 |         109 |
 | sg13g2_mux2_1   | cell_fall |     400 |   0.5684 | 1.0850 |   1.4672 |          40 |
-| sg13g2_xnor2_1  | cell_rise |    1095 |   0.3804 | 1.0925 |   1.8817 |         236 |
-| sg13g2_xnor2_1  | cell_fall |    1218 |  -7.6924 | 1.0490 |   1.8880 |         540 |
-| sg13g2_nand4_1  | cell_rise |     724 |   1.0843 | 1.5314 |  43.0538 |           0 |
+| sg13g2_xnor2_1  | cell_rise |    1218 |   0.3804 | 1.0944 |   1.8817 |         257 |
+| sg13g2_xnor2_1  | cell_fall |    1260 |  -7.6924 | 1.0518 |   1.8880 |         554 |
+| sg13g2_nand4_1  | cell_rise |     738 |   1.0843 | 1.5262 |  43.0538 |           0 |
 | sg13g2_nand4_1  | cell_fall |     714 |   0.3519 | 0.9302 |   1.0010 |         702 |
 | sg13g2_buf_8    | cell_rise |      88 |   0.4775 | 0.9487 |   1.0929 |          43 |
 | sg13g2_buf_8    | cell_fall |      88 |   1.0056 | 1.1651 |   1.6133 |           0 |
@@ -175,11 +193,30 @@ The delay ratios of each cell under profile 10y_uniform, over every entry of eve
 
 Entries whose fresh delay is at or below zero, where the output crosses its threshold before the input, have no ratio. They count in the entries and in the aged-faster count and are left out of the least, mean and greatest: sg13g2_a221oi_1 cell_fall 41, sg13g2_nor3_1 cell_fall 21, sg13g2_xnor2_1 cell_fall 1, sg13g2_nand4_1 cell_rise 13, sg13g2_nand2_1 cell_rise 2.
 
-## 4 Stress
+## 4 Late and early libraries
+
+The merge writes two libraries from the fresh library and each aged one. The late library holds, entry by entry, the larger of the fresh and the aged value, and in a default timing group the slowest side state. The early library holds the smaller value, and in a default group the fastest side state.
+
+A late entry counts as fresh where the fresh value is strictly the larger, and an early entry counts as aged where the aged value is strictly the smaller. Entries equal in both states count in neither share and have columns of their own. The largest gap is the greatest late entry less its early entry.
+
+### 4.1 aged_10y_uniform
+
+The figures below are read from `build/corners/report/merge_fast_1p65V_m40C_10y_uniform.json`. Merge run `hence-aged merge --build build/corners --corner fast_1p65V_m40C --profile profiles/10y_uniform.toml` made them together with the late library `build/corners/lib/sg13g2_stdcell_fast_1p65V_m40C_late_10y_uniform.lib` and the early library `build/corners/lib/sg13g2_stdcell_fast_1p65V_m40C_early_10y_uniform.lib`.
+
+| Arc type        | Entries | Late from fresh, % | Late equal | Early from aged, % | Early equal | Largest gap, ps | Where                                                                        |
+|-----------------|--------:|-------------------:|-----------:|-------------------:|------------:|----------------:|------------------------------------------------------------------------------|
+| cell_rise       |    7421 |                5.5 |          0 |                9.2 |           0 |         1142.72 | sg13g2_xnor2_1 B->Y:default cell_rise at slew 2.5074 ns load 0.3 pF          |
+| cell_fall       |    8081 |               85.5 |          1 |               87.1 |           1 |          405.76 | sg13g2_xnor2_1 B->Y:default cell_fall at slew 2.5074 ns load 0.3 pF          |
+| rise_transition |    7421 |               16.8 |          0 |               16.8 |           0 |          898.34 | sg13g2_xnor2_1 B->Y:default rise_transition at slew 2.5074 ns load 0.3 pF    |
+| fall_transition |    8081 |               66.3 |          6 |               65.2 |           3 |          329.02 | sg13g2_xnor2_1 A->Y:default fall_transition at slew 2.5074 ns load 0.0864 pF |
+
+The merge left no cell or group out of the merged libraries.
+
+## 5 Stress
 
 Each PMOS is listed with its gate net, whether its source is at VDD in the kit netlist, its duty cycle, its threshold shift and its stress margin. The margin is the smallest distance of the stress rule from its half-supply threshold, positive where that vector stresses the device.
 
-### 4.1 aged_10y_uniform
+### 5.1 aged_10y_uniform
 
 The PMOS under profile 10y_uniform are listed below.
 
@@ -214,7 +251,7 @@ The PMOS under profile 10y_uniform are listed below.
 | sg13g2_nand2_1  | XP0  | A    | yes           |   0.500000 |    79.939 |      825.0 |
 | sg13g2_nand2_1  | XP1  | B    | yes           |   0.500000 |    79.939 |      825.0 |
 
-### 4.2 Smallest margin
+### 5.2 Smallest margin
 
 The smallest stress margin of corner fast_1p65V_m40C, the least |margin| over every PMOS of every cell, is 68.5 mV. The PMOS that have it are listed below.
 
@@ -223,7 +260,7 @@ The smallest stress margin of corner fast_1p65V_m40C, the least |margin| over ev
 | sg13g2_a221oi_1 | XP1  | B1   |       68.5 |
 | sg13g2_a221oi_1 | XP4  | B2   |       68.5 |
 
-### 4.3 Stack position of sg13g2_a221oi_1
+### 5.3 Stack position of sg13g2_a221oi_1
 
 Transistor Network Restructuring Against NBTI Degradation, Section 4.1, finds that with equal input probabilities the PMOS at VDD degrade more than those inside the stack. Its AOI221 has two PMOS at VDD in arrangement (a), with an average rise delay degradation of 8.66%, and one in arrangement (b), with 8.17%. In the kit netlist of sg13g2_a221oi_1, 2 of its 5 PMOS, XP0 (gate A1) and XP3 (gate A2), have their source at VDD, which matches arrangement (a).
 
@@ -231,13 +268,13 @@ Under aged_10y_uniform the PMOS of sg13g2_a221oi_1 at VDD shift by 79.9 mV on av
 
 | Source                                                  | PMOS at VDD | Rise delay change, % |
 |---------------------------------------------------------|------------:|---------------------:|
-| sg13g2_a221oi_1, aged_10y_uniform, mean of 3864 entries |           2 |               +17.71 |
+| sg13g2_a221oi_1, aged_10y_uniform, mean of 3920 entries |           2 |               +17.71 |
 | Paper, AOI221 arrangement (a)                           |           2 |                +8.66 |
 | Paper, AOI221 arrangement (b)                           |           1 |                +8.17 |
 
 The paper's technology, NBTI model and lifetime differ from this build's. Only the ordering by stack position is compared, not the figures themselves.
 
-## 5 Sign-off
+## 6 Sign-off
 
 Sign-off run library gives the verdict PASS. The verdict covers every corner of the sign-off configuration, not corner fast_1p65V_m40C alone. The status of each check is given below.
 
@@ -253,7 +290,7 @@ Sign-off run library gives the verdict PASS. The verdict covers every corner of 
 | goals     | n/a    |
 | faults    | n/a    |
 
-## 6 Caveats
+## 7 Caveats
 
 The shift follows dVth = b (alpha t)^n with b = 3.9 mV s^-1/6 and n = 0.16. Both constants come from a fit to a predictive technology model in Transistor Network Restructuring Against NBTI Degradation, Section 3, and not from SG13G2 data.
 

@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner slow_1p08V_125C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `615e3c759ebe957e55ed7c71fd6ada6ece8f4da7`                                                                                                                                                                                     |
-| Report date | 2026-12-20                                                                                                                                                                                                                     |
+| Commit      | `3014fe4189523fe125df151fe5529be2a807c25c`                                                                                                                                                                                     |
+| Report date | 2026-12-21                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner slow_1p08V_125C in states fresh and aged_10y_uniform. It took 9.2 min of wall time.
+The build characterised 8 cells at corner slow_1p08V_125C in states fresh and aged_10y_uniform. It took 14.8 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -25,14 +25,14 @@ Each cell is listed below with its timing arcs in the fresh library, its charact
 
 | Cell            | Timing arcs | Runs | Side states |
 |-----------------|------------:|-----:|------------:|
-| sg13g2_a221oi_1 |          22 |   10 |          21 |
-| sg13g2_nor3_1   |           3 |    6 |           3 |
-| sg13g2_mux2_1   |           5 |    7 |           6 |
+| sg13g2_a221oi_1 |          22 |   15 |          21 |
+| sg13g2_nor3_1   |           3 |    9 |           3 |
+| sg13g2_mux2_1   |           5 |    9 |           6 |
 | sg13g2_xnor2_1  |           6 |    4 |           4 |
-| sg13g2_nand4_1  |           4 |    8 |           4 |
+| sg13g2_nand4_1  |           4 |   12 |           4 |
 | sg13g2_buf_8    |           1 |    2 |           1 |
 | sg13g2_inv_1    |           1 |    2 |           1 |
-| sg13g2_nand2_1  |           2 |    4 |           2 |
+| sg13g2_nand2_1  |           2 |    6 |           2 |
 
 The refined grid of each run, slews by loads, is given below.
 
@@ -48,23 +48,33 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_a221oi_1 | B2->Y:fall | 8x9, 0 rounds, done     |
 | sg13g2_a221oi_1 | C1->Y:rise | 8x9, 0 rounds, done     |
 | sg13g2_a221oi_1 | C1->Y:fall | 9x10, 1 rounds, done    |
+| sg13g2_a221oi_1 | A1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | A2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | C1:held    | 8 slews, 0 rounds, done |
 | sg13g2_nor3_1   | A->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | A->Y:fall  | 9x9, 1 rounds, done     |
 | sg13g2_nor3_1   | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | B->Y:fall  | 8x10, 1 rounds, done    |
 | sg13g2_nor3_1   | C->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | C->Y:fall  | 9x10, 1 rounds, done    |
+| sg13g2_nor3_1   | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | C:held     | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | A0->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A0->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:rise  | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:fall  | 8x9, 0 rounds, done     |
+| sg13g2_mux2_1   | A0:held    | 8 slews, 0 rounds, done |
+| sg13g2_mux2_1   | A1:held    | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | S:power    | 8 slews, 0 rounds, done |
-| sg13g2_xnor2_1  | A->Y:rise  | 8x9, 0 rounds, done     |
-| sg13g2_xnor2_1  | A->Y:fall  | 8x9, 0 rounds, done     |
+| sg13g2_xnor2_1  | A->Y:rise  | 8x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | A->Y:fall  | 9x9, 1 rounds, done     |
 | sg13g2_xnor2_1  | B->Y:rise  | 8x10, 1 rounds, done    |
-| sg13g2_xnor2_1  | B->Y:fall  | 9x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | B->Y:fall  | 10x10, 1 rounds, done   |
 | sg13g2_nand4_1  | A->Y:rise  | 8x10, 1 rounds, done    |
 | sg13g2_nand4_1  | A->Y:fall  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | B->Y:rise  | 8x9, 0 rounds, done     |
@@ -73,6 +83,10 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand4_1  | C->Y:fall  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | D->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | D->Y:fall  | 8x9, 0 rounds, done     |
+| sg13g2_nand4_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | C:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | D:held     | 8 slews, 0 rounds, done |
 | sg13g2_buf_8    | A->X:rise  | 8x10, 1 rounds, done    |
 | sg13g2_buf_8    | A->X:fall  | 8x9, 0 rounds, done     |
 | sg13g2_inv_1    | A->Y:rise  | 9x10, 1 rounds, done    |
@@ -81,19 +95,21 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | A->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:rise  | 8x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:fall  | 8x10, 1 rounds, done    |
+| sg13g2_nand2_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand2_1  | B:held     | 8 slews, 0 rounds, done |
 
 Each stage of the build, from `build/corners/report/slow_1p08V_125C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
 | Stage               | Runs | Transients | Wall time, s | CPU time, s |
 |---------------------|-----:|-----------:|-------------:|------------:|
-| stress              |    8 |         76 |          1.7 |         1.6 |
-| leakage             |   16 |          0 |          2.7 |         2.6 |
-| grid step 0         |  176 |      12160 |        311.6 |      1843.1 |
-| centres step 1      |  176 |       9464 |        203.1 |      1201.3 |
-| edges step 2        |   54 |        328 |          5.2 |        30.1 |
-| grid step 3         |   54 |        546 |          8.7 |        51.0 |
-| centres step 4      |   54 |       1300 |         16.9 |        97.3 |
-| records and Liberty |    0 |          0 |          0.2 |         0.0 |
+| stress              |    8 |         76 |          1.5 |         1.4 |
+| leakage             |    8 |          0 |          1.5 |         1.5 |
+| grid step 0         |  584 |      15424 |        490.6 |      2918.2 |
+| centres step 1      |  176 |       9464 |        312.7 |      1836.0 |
+| edges step 2        |   62 |        376 |         10.2 |        59.6 |
+| grid step 3         |   62 |        622 |         23.0 |       133.4 |
+| centres step 4      |   62 |       1484 |         44.9 |       262.3 |
+| records and Liberty |    0 |          0 |          0.3 |         0.0 |
 
 No arc or cell was left out of any library.
 
@@ -101,31 +117,30 @@ No arc or cell was left out of any library.
 
 ### 2.1 Median per state
 
-The median of |state - kit| / kit is given below for each state. Signoff's figure covers every entry of its reference CSV, one for each written entry. The figures computed here cover the kit's own grid points only, so the fresh state is given on both bases.
+The median of |state - kit| / kit is given below for each state. The fresh figure is signoff's, over every entry of its reference CSV, one for each written entry.
 
 | State            | Figure from | Points              | Entries | Median of magnitude, % |
 |------------------|-------------|---------------------|--------:|-----------------------:|
-| fresh            | signoff     | every written entry |   13406 |                   2.02 |
-| fresh            | this report | kit grid            |    8624 |                   1.79 |
+| fresh            | signoff     | every written entry |   13568 |                   2.04 |
 | aged_10y_uniform | this report | kit grid            |    8624 |                  10.60 |
 
-Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty. They show how far ageing moves the tables from the kit's.
+Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty, at the kit's own grid points only. They show how far ageing moves the tables from the kit's.
 
 ### 2.2 Fresh state per arc type
 
 Signoff's reference check gives sg13g2_stdcell_slow_1p08V_125C_fresh/plain the status pass, with the text below.
 
-> 2.0186 % (at most 25), the median of 13406 entries; sg13g2_buf_8 is furthest, at 6.24%
+> 2.037 % (at most 25), the median of 13568 entries; sg13g2_buf_8 is furthest, at 6.24%
 
 The error of an entry is (own - kit) / kit, computed here from `build/signoff/library/models/reference.sg13g2_stdcell_slow_1p08V_125C_fresh.csv`. Its median per arc type is given below.
 
 | Arc type        | Entries | Median of magnitude, % | Median, % |
 |-----------------|--------:|-----------------------:|----------:|
-| cell_rise       |    3242 |                   1.82 |     -0.65 |
-| cell_fall       |    3461 |                   2.95 |     -1.39 |
-| rise_transition |    3242 |                   1.24 |     -0.70 |
-| fall_transition |    3461 |                   2.20 |     -1.07 |
-| all             |   13406 |                   2.02 |     -0.91 |
+| cell_rise       |    3266 |                   1.84 |     -0.63 |
+| cell_fall       |    3518 |                   2.99 |     -1.36 |
+| rise_transition |    3266 |                   1.26 |     -0.70 |
+| fall_transition |    3518 |                   2.25 |     -1.07 |
+| all             |   13568 |                   2.04 |     -0.90 |
 
 The histograms below show the signed error of each arc type, with its median dashed. The foot of the figure names the run that made it.
 
@@ -141,10 +156,10 @@ The range of the ratios under profile 10y_uniform per arc type, over every entry
 
 | Arc type        | Entries |  Least | Greatest | Aged faster |
 |-----------------|--------:|-------:|---------:|------------:|
-| cell_rise       |    3242 | 0.9142 |   2.1780 |          33 |
-| cell_fall       |    3461 | 0.5520 |   1.5085 |        2491 |
-| rise_transition |    3242 | 0.9045 |   1.2325 |          64 |
-| fall_transition |    3461 | 0.9336 |   1.1336 |        2234 |
+| cell_rise       |    3266 | 0.9142 |   2.1780 |          34 |
+| cell_fall       |    3518 | 0.5520 |   1.5085 |        2520 |
+| rise_transition |    3266 | 0.9045 |   1.2325 |          64 |
+| fall_transition |    3518 | 0.9336 |   1.1336 |        2246 |
 
 The delay ratios of each cell under profile 10y_uniform, over every entry of every arc of the cell, are given below.
 
@@ -156,8 +171,8 @@ The delay ratios of each cell under profile 10y_uniform, over every entry of eve
 | sg13g2_nor3_1   | cell_fall |     251 | 0.7538 | 0.9846 |   1.0011 |         247 |
 | sg13g2_mux2_1   | cell_rise |     360 | 0.9451 | 1.1520 |   1.4615 |          12 |
 | sg13g2_mux2_1   | cell_fall |     360 | 0.9700 | 1.1277 |   1.4614 |           9 |
-| sg13g2_xnor2_1  | cell_rise |     456 | 0.9142 | 1.1870 |   1.6927 |          13 |
-| sg13g2_xnor2_1  | cell_fall |     486 | 0.8281 | 1.0664 |   1.4949 |         114 |
+| sg13g2_xnor2_1  | cell_rise |     480 | 0.9142 | 1.1868 |   1.6927 |          14 |
+| sg13g2_xnor2_1  | cell_fall |     543 | 0.8281 | 1.0724 |   1.4949 |         143 |
 | sg13g2_nand4_1  | cell_rise |     296 | 1.1587 | 1.2487 |   1.9193 |           0 |
 | sg13g2_nand4_1  | cell_fall |     288 | 0.7954 | 0.9940 |   1.0064 |         219 |
 | sg13g2_buf_8    | cell_rise |      80 | 0.9166 | 1.1114 |   1.2377 |           8 |
@@ -167,11 +182,30 @@ The delay ratios of each cell under profile 10y_uniform, over every entry of eve
 | sg13g2_nand2_1  | cell_rise |     160 | 1.1618 | 1.2602 |   2.0696 |           0 |
 | sg13g2_nand2_1  | cell_fall |     170 | 0.6776 | 0.9849 |   1.0090 |         133 |
 
-## 4 Stress
+## 4 Late and early libraries
+
+The merge writes two libraries from the fresh library and each aged one. The late library holds, entry by entry, the larger of the fresh and the aged value, and in a default timing group the slowest side state. The early library holds the smaller value, and in a default group the fastest side state.
+
+A late entry counts as fresh where the fresh value is strictly the larger, and an early entry counts as aged where the aged value is strictly the smaller. Entries equal in both states count in neither share and have columns of their own. The largest gap is the greatest late entry less its early entry.
+
+### 4.1 aged_10y_uniform
+
+The figures below are read from `build/corners/report/merge_slow_1p08V_125C_10y_uniform.json`. Merge run `hence-aged merge --build build/corners --corner slow_1p08V_125C --profile profiles/10y_uniform.toml` made them together with the late library `build/corners/lib/sg13g2_stdcell_slow_1p08V_125C_late_10y_uniform.lib` and the early library `build/corners/lib/sg13g2_stdcell_slow_1p08V_125C_early_10y_uniform.lib`.
+
+| Arc type        | Entries | Late from fresh, % | Late equal | Early from aged, % | Early equal | Largest gap, ps | Where                                                                        |
+|-----------------|--------:|-------------------:|-----------:|-------------------:|------------:|----------------:|------------------------------------------------------------------------------|
+| cell_rise       |    3266 |                1.0 |          0 |                1.3 |           0 |         2695.84 | sg13g2_xnor2_1 B->Y:default cell_rise at slew 2.5074 ns load 0.3 pF          |
+| cell_fall       |    3518 |               71.6 |          0 |               72.8 |           0 |          549.03 | sg13g2_xnor2_1 B->Y:default cell_fall at slew 2.5074 ns load 0.3 pF          |
+| rise_transition |    3266 |                2.0 |          0 |                2.0 |           0 |         3276.80 | sg13g2_a221oi_1 C1->Y:default rise_transition at slew 0.04239 ns load 0.3 pF |
+| fall_transition |    3518 |               63.8 |          1 |               60.5 |           0 |          340.72 | sg13g2_xnor2_1 A->Y:default fall_transition at slew 2.5074 ns load 0.0234 pF |
+
+The merge left no cell or group out of the merged libraries.
+
+## 5 Stress
 
 Each PMOS is listed with its gate net, whether its source is at VDD in the kit netlist, its duty cycle, its threshold shift and its stress margin. The margin is the smallest distance of the stress rule from its half-supply threshold, positive where that vector stresses the device.
 
-### 4.1 aged_10y_uniform
+### 5.1 aged_10y_uniform
 
 The PMOS under profile 10y_uniform are listed below.
 
@@ -206,7 +240,7 @@ The PMOS under profile 10y_uniform are listed below.
 | sg13g2_nand2_1  | XP0  | A    | yes           |   0.500000 |    79.939 |      540.0 |
 | sg13g2_nand2_1  | XP1  | B    | yes           |   0.500000 |    79.939 |      540.0 |
 
-### 4.2 Smallest margin
+### 5.2 Smallest margin
 
 The smallest stress margin of corner slow_1p08V_125C, the least |margin| over every PMOS of every cell, is 284.0 mV. The PMOS that have it are listed below.
 
@@ -215,7 +249,7 @@ The smallest stress margin of corner slow_1p08V_125C, the least |margin| over ev
 | sg13g2_a221oi_1 | XP1  | B1   |     -284.0 |
 | sg13g2_a221oi_1 | XP4  | B2   |     -284.0 |
 
-### 4.3 Stack position of sg13g2_a221oi_1
+### 5.3 Stack position of sg13g2_a221oi_1
 
 Transistor Network Restructuring Against NBTI Degradation, Section 4.1, finds that with equal input probabilities the PMOS at VDD degrade more than those inside the stack. Its AOI221 has two PMOS at VDD in arrangement (a), with an average rise delay degradation of 8.66%, and one in arrangement (b), with 8.17%. In the kit netlist of sg13g2_a221oi_1, 2 of its 5 PMOS, XP0 (gate A1) and XP3 (gate A2), have their source at VDD, which matches arrangement (a).
 
@@ -229,7 +263,7 @@ Under aged_10y_uniform the PMOS of sg13g2_a221oi_1 at VDD shift by 79.9 mV on av
 
 The paper's technology, NBTI model and lifetime differ from this build's. Only the ordering by stack position is compared, not the figures themselves.
 
-## 5 Sign-off
+## 6 Sign-off
 
 Sign-off run library gives the verdict PASS. The verdict covers every corner of the sign-off configuration, not corner slow_1p08V_125C alone. The status of each check is given below.
 
@@ -245,7 +279,7 @@ Sign-off run library gives the verdict PASS. The verdict covers every corner of 
 | goals     | n/a    |
 | faults    | n/a    |
 
-## 6 Caveats
+## 7 Caveats
 
 The shift follows dVth = b (alpha t)^n with b = 3.9 mV s^-1/6 and n = 0.16. Both constants come from a fit to a predictive technology model in Transistor Network Restructuring Against NBTI Degradation, Section 3, and not from SG13G2 data.
 

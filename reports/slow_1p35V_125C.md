@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner slow_1p35V_125C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                             |
-| Commit      | `615e3c759ebe957e55ed7c71fd6ada6ece8f4da7`                                                                                                                                                                                     |
-| Report date | 2026-12-20                                                                                                                                                                                                                     |
+| Commit      | `3014fe4189523fe125df151fe5529be2a807c25c`                                                                                                                                                                                     |
+| Report date | 2026-12-21                                                                                                                                                                                                                     |
 
 ## 1 Build
 
-The build characterised 8 cells at corner slow_1p35V_125C in states fresh and aged_10y_uniform. It took 8.4 min of wall time.
+The build characterised 8 cells at corner slow_1p35V_125C in states fresh and aged_10y_uniform. It took 13.9 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -25,14 +25,14 @@ Each cell is listed below with its timing arcs in the fresh library, its charact
 
 | Cell            | Timing arcs | Runs | Side states |
 |-----------------|------------:|-----:|------------:|
-| sg13g2_a221oi_1 |          22 |   10 |          21 |
-| sg13g2_nor3_1   |           3 |    6 |           3 |
-| sg13g2_mux2_1   |           5 |    7 |           6 |
+| sg13g2_a221oi_1 |          22 |   15 |          21 |
+| sg13g2_nor3_1   |           3 |    9 |           3 |
+| sg13g2_mux2_1   |           5 |    9 |           6 |
 | sg13g2_xnor2_1  |           6 |    4 |           4 |
-| sg13g2_nand4_1  |           4 |    8 |           4 |
+| sg13g2_nand4_1  |           4 |   12 |           4 |
 | sg13g2_buf_8    |           1 |    2 |           1 |
 | sg13g2_inv_1    |           1 |    2 |           1 |
-| sg13g2_nand2_1  |           2 |    4 |           2 |
+| sg13g2_nand2_1  |           2 |    6 |           2 |
 
 The refined grid of each run, slews by loads, is given below.
 
@@ -48,23 +48,33 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_a221oi_1 | B2->Y:fall | 9x9, 1 rounds, done     |
 | sg13g2_a221oi_1 | C1->Y:rise | 8x9, 0 rounds, done     |
 | sg13g2_a221oi_1 | C1->Y:fall | 10x12, 2 rounds, done   |
-| sg13g2_nor3_1   | A->Y:rise  | 8x9, 0 rounds, done     |
+| sg13g2_a221oi_1 | A1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | A2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | C1:held    | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | A->Y:rise  | 9x9, 1 rounds, done     |
 | sg13g2_nor3_1   | A->Y:fall  | 10x9, 1 rounds, done    |
 | sg13g2_nor3_1   | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | B->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nor3_1   | C->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nor3_1   | C->Y:fall  | 10x12, 2 rounds, done   |
+| sg13g2_nor3_1   | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | C:held     | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | A0->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A0->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:rise  | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:fall  | 8x9, 0 rounds, done     |
+| sg13g2_mux2_1   | A0:held    | 8 slews, 0 rounds, done |
+| sg13g2_mux2_1   | A1:held    | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | S:power    | 8 slews, 0 rounds, done |
-| sg13g2_xnor2_1  | A->Y:rise  | 8x9, 0 rounds, done     |
-| sg13g2_xnor2_1  | A->Y:fall  | 8x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | A->Y:rise  | 9x10, 2 rounds, done    |
+| sg13g2_xnor2_1  | A->Y:fall  | 8x11, 2 rounds, done    |
 | sg13g2_xnor2_1  | B->Y:rise  | 8x10, 1 rounds, done    |
-| sg13g2_xnor2_1  | B->Y:fall  | 10x10, 1 rounds, done   |
+| sg13g2_xnor2_1  | B->Y:fall  | 10x11, 2 rounds, done   |
 | sg13g2_nand4_1  | A->Y:rise  | 8x10, 1 rounds, done    |
 | sg13g2_nand4_1  | A->Y:fall  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | B->Y:rise  | 8x9, 0 rounds, done     |
@@ -73,6 +83,10 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand4_1  | C->Y:fall  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | D->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nand4_1  | D->Y:fall  | 9x9, 1 rounds, done     |
+| sg13g2_nand4_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | C:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | D:held     | 8 slews, 0 rounds, done |
 | sg13g2_buf_8    | A->X:rise  | 8x10, 1 rounds, done    |
 | sg13g2_buf_8    | A->X:fall  | 8x10, 1 rounds, done    |
 | sg13g2_inv_1    | A->Y:rise  | 8x10, 1 rounds, done    |
@@ -81,22 +95,24 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | A->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nand2_1  | B->Y:rise  | 8x9, 0 rounds, done     |
 | sg13g2_nand2_1  | B->Y:fall  | 9x10, 1 rounds, done    |
+| sg13g2_nand2_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand2_1  | B:held     | 8 slews, 0 rounds, done |
 
 Each stage of the build, from `build/corners/report/slow_1p35V_125C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
 | Stage               | Runs | Transients | Wall time, s | CPU time, s |
 |---------------------|-----:|-----------:|-------------:|------------:|
-| stress              |    8 |         76 |          2.2 |         2.1 |
-| leakage             |   16 |          0 |          3.9 |         3.8 |
-| grid step 0         |  176 |      12160 |        246.6 |      1461.9 |
-| centres step 1      |  176 |       9464 |        168.2 |       991.0 |
-| edges step 2        |   78 |        536 |          9.6 |        56.1 |
-| grid step 3         |   78 |        900 |         19.8 |       115.5 |
-| centres step 4      |   78 |       2168 |         38.9 |       224.3 |
-| edges step 5        |   22 |         44 |          1.9 |        10.8 |
-| grid step 6         |   22 |        270 |          3.2 |        17.0 |
-| centres step 7      |   22 |        756 |          9.8 |        52.1 |
-| records and Liberty |    0 |          0 |          0.5 |         0.0 |
+| stress              |    8 |         76 |          2.0 |         2.0 |
+| leakage             |    8 |          0 |          2.9 |         2.8 |
+| grid step 0         |  584 |      15424 |        463.6 |      2756.3 |
+| centres step 1      |  176 |       9464 |        235.6 |      1388.8 |
+| edges step 2        |   84 |        620 |         14.3 |        82.5 |
+| grid step 3         |   84 |        908 |         25.5 |       149.5 |
+| centres step 4      |   84 |       2256 |         55.6 |       320.5 |
+| edges step 5        |   34 |         86 |          4.5 |        24.7 |
+| grid step 6         |   34 |        344 |          7.2 |        40.3 |
+| centres step 7      |   34 |        956 |         19.6 |       111.0 |
+| records and Liberty |    0 |          0 |          0.3 |         0.0 |
 
 No arc or cell was left out of any library.
 
@@ -104,31 +120,30 @@ No arc or cell was left out of any library.
 
 ### 2.1 Median per state
 
-The median of |state - kit| / kit is given below for each state. Signoff's figure covers every entry of its reference CSV, one for each written entry. The figures computed here cover the kit's own grid points only, so the fresh state is given on both bases.
+The median of |state - kit| / kit is given below for each state. The fresh figure is signoff's, over every entry of its reference CSV, one for each written entry.
 
 | State            | Figure from | Points              | Entries | Median of magnitude, % |
 |------------------|-------------|---------------------|--------:|-----------------------:|
-| fresh            | signoff     | every written entry |   14254 |                   2.23 |
-| fresh            | this report | kit grid            |    8624 |                   1.85 |
+| fresh            | signoff     | every written entry |   14488 |                   2.24 |
 | aged_10y_uniform | this report | kit grid            |    8624 |                   7.40 |
 
-Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty. They show how far ageing moves the tables from the kit's.
+Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty, at the kit's own grid points only. They show how far ageing moves the tables from the kit's.
 
 ### 2.2 Fresh state per arc type
 
 Signoff's reference check gives sg13g2_stdcell_slow_1p35V_125C_fresh/plain the status pass, with the text below.
 
-> 2.226 % (at most 25), the median of 14254 entries; sg13g2_buf_8 is furthest, at 6.58%
+> 2.2373 % (at most 25), the median of 14488 entries; sg13g2_buf_8 is furthest, at 6.58%
 
 The error of an entry is (own - kit) / kit, computed here from `build/signoff/library/models/reference.sg13g2_stdcell_slow_1p35V_125C_fresh.csv`. Its median per arc type is given below.
 
 | Arc type        | Entries | Median of magnitude, % | Median, % |
 |-----------------|--------:|-----------------------:|----------:|
-| cell_rise       |    3306 |                   1.88 |     -0.55 |
-| cell_fall       |    3821 |                   2.95 |     -0.68 |
-| rise_transition |    3306 |                   1.45 |     -0.93 |
-| fall_transition |    3821 |                   3.03 |     -1.18 |
-| all             |   14254 |                   2.23 |     -0.84 |
+| cell_rise       |    3369 |                   1.92 |     -0.53 |
+| cell_fall       |    3875 |                   2.92 |     -0.65 |
+| rise_transition |    3369 |                   1.47 |     -0.91 |
+| fall_transition |    3875 |                   3.01 |     -1.17 |
+| all             |   14488 |                   2.24 |     -0.81 |
 
 The histograms below show the signed error of each arc type, with its median dashed. The foot of the figure names the run that made it.
 
@@ -144,10 +159,10 @@ The range of the ratios under profile 10y_uniform per arc type, over every entry
 
 | Arc type        | Entries |   Least | Greatest | Aged faster |
 |-----------------|--------:|--------:|---------:|------------:|
-| cell_rise       |    3306 |  0.7256 |   2.6763 |         102 |
-| cell_fall       |    3821 | -0.3660 |   1.5123 |        2988 |
-| rise_transition |    3306 |  0.9306 |   1.1335 |          87 |
-| fall_transition |    3821 |  0.9461 |   1.1404 |        2022 |
+| cell_rise       |    3369 |  0.7256 |   2.6763 |         113 |
+| cell_fall       |    3875 | -0.3660 |   1.5123 |        3002 |
+| rise_transition |    3369 |  0.9306 |   1.1335 |          88 |
+| fall_transition |    3875 |  0.9461 |   1.1404 |        2043 |
 
 The delay ratios of each cell under profile 10y_uniform, over every entry of every arc of the cell, are given below.
 
@@ -155,12 +170,12 @@ The delay ratios of each cell under profile 10y_uniform, over every entry of eve
 |-----------------|-----------|--------:|--------:|-------:|---------:|------------:|
 | sg13g2_a221oi_1 | cell_rise |    1656 |  1.1209 | 1.1934 |   1.7220 |           0 |
 | sg13g2_a221oi_1 | cell_fall |    1944 |  0.0010 | 0.9564 |   1.0001 |        1943 |
-| sg13g2_nor3_1   | cell_rise |     216 |  1.1129 | 1.1753 |   1.5844 |           0 |
+| sg13g2_nor3_1   | cell_rise |     225 |  1.1129 | 1.1800 |   1.5844 |           0 |
 | sg13g2_nor3_1   | cell_fall |     300 | -0.3660 | 0.9448 |   0.9998 |         300 |
 | sg13g2_mux2_1   | cell_rise |     360 |  0.7953 | 1.0964 |   1.4612 |          44 |
 | sg13g2_mux2_1   | cell_fall |     360 |  0.8191 | 1.0922 |   1.4055 |          18 |
-| sg13g2_xnor2_1  | cell_rise |     456 |  0.7256 | 1.1260 |   1.6484 |          38 |
-| sg13g2_xnor2_1  | cell_fall |     540 |  0.4677 | 1.0583 |   1.5123 |         185 |
+| sg13g2_xnor2_1  | cell_rise |     510 |  0.7256 | 1.1303 |   1.6484 |          49 |
+| sg13g2_xnor2_1  | cell_fall |     594 |  0.4677 | 1.0618 |   1.5123 |         199 |
 | sg13g2_nand4_1  | cell_rise |     296 |  1.1144 | 1.2134 |   2.6763 |           0 |
 | sg13g2_nand4_1  | cell_fall |     297 |  0.6482 | 0.9739 |   1.0023 |         268 |
 | sg13g2_buf_8    | cell_rise |      80 |  0.7296 | 1.0342 |   1.1425 |          20 |
@@ -170,11 +185,30 @@ The delay ratios of each cell under profile 10y_uniform, over every entry of eve
 | sg13g2_nand2_1  | cell_rise |     162 |  1.1162 | 1.2167 |   2.4426 |           0 |
 | sg13g2_nand2_1  | cell_fall |     180 |  0.4130 | 0.9504 |   1.0053 |         164 |
 
-## 4 Stress
+## 4 Late and early libraries
+
+The merge writes two libraries from the fresh library and each aged one. The late library holds, entry by entry, the larger of the fresh and the aged value, and in a default timing group the slowest side state. The early library holds the smaller value, and in a default group the fastest side state.
+
+A late entry counts as fresh where the fresh value is strictly the larger, and an early entry counts as aged where the aged value is strictly the smaller. Entries equal in both states count in neither share and have columns of their own. The largest gap is the greatest late entry less its early entry.
+
+### 4.1 aged_10y_uniform
+
+The figures below are read from `build/corners/report/merge_slow_1p35V_125C_10y_uniform.json`. Merge run `hence-aged merge --build build/corners --corner slow_1p35V_125C --profile profiles/10y_uniform.toml` made them together with the late library `build/corners/lib/sg13g2_stdcell_slow_1p35V_125C_late_10y_uniform.lib` and the early library `build/corners/lib/sg13g2_stdcell_slow_1p35V_125C_early_10y_uniform.lib`.
+
+| Arc type        | Entries | Late from fresh, % | Late equal | Early from aged, % | Early equal | Largest gap, ps | Where                                                                        |
+|-----------------|--------:|-------------------:|-----------:|-------------------:|------------:|----------------:|------------------------------------------------------------------------------|
+| cell_rise       |    3369 |                3.4 |          0 |                5.0 |           0 |         1834.77 | sg13g2_xnor2_1 B->Y:default cell_rise at slew 2.5074 ns load 0.3 pF          |
+| cell_fall       |    3875 |               77.5 |          0 |               80.5 |           0 |          510.34 | sg13g2_xnor2_1 B->Y:default cell_fall at slew 2.5074 ns load 0.3 pF          |
+| rise_transition |    3369 |                2.6 |          0 |                2.8 |           0 |         1844.81 | sg13g2_a221oi_1 C1->Y:default rise_transition at slew 0.3294 ns load 0.3 pF  |
+| fall_transition |    3875 |               52.7 |          0 |               50.3 |           0 |          347.91 | sg13g2_xnor2_1 A->Y:default fall_transition at slew 2.5074 ns load 0.0648 pF |
+
+The merge left no cell or group out of the merged libraries.
+
+## 5 Stress
 
 Each PMOS is listed with its gate net, whether its source is at VDD in the kit netlist, its duty cycle, its threshold shift and its stress margin. The margin is the smallest distance of the stress rule from its half-supply threshold, positive where that vector stresses the device.
 
-### 4.1 aged_10y_uniform
+### 5.1 aged_10y_uniform
 
 The PMOS under profile 10y_uniform are listed below.
 
@@ -209,7 +243,7 @@ The PMOS under profile 10y_uniform are listed below.
 | sg13g2_nand2_1  | XP0  | A    | yes           |   0.500000 |    79.939 |      675.0 |
 | sg13g2_nand2_1  | XP1  | B    | yes           |   0.500000 |    79.939 |      675.0 |
 
-### 4.2 Smallest margin
+### 5.2 Smallest margin
 
 The smallest stress margin of corner slow_1p35V_125C, the least |margin| over every PMOS of every cell, is 381.5 mV. The PMOS that have it are listed below.
 
@@ -218,7 +252,7 @@ The smallest stress margin of corner slow_1p35V_125C, the least |margin| over ev
 | sg13g2_a221oi_1 | XP1  | B1   |     -381.5 |
 | sg13g2_a221oi_1 | XP4  | B2   |     -381.5 |
 
-### 4.3 Stack position of sg13g2_a221oi_1
+### 5.3 Stack position of sg13g2_a221oi_1
 
 Transistor Network Restructuring Against NBTI Degradation, Section 4.1, finds that with equal input probabilities the PMOS at VDD degrade more than those inside the stack. Its AOI221 has two PMOS at VDD in arrangement (a), with an average rise delay degradation of 8.66%, and one in arrangement (b), with 8.17%. In the kit netlist of sg13g2_a221oi_1, 2 of its 5 PMOS, XP0 (gate A1) and XP3 (gate A2), have their source at VDD, which matches arrangement (a).
 
@@ -232,7 +266,7 @@ Under aged_10y_uniform the PMOS of sg13g2_a221oi_1 at VDD shift by 79.9 mV on av
 
 The paper's technology, NBTI model and lifetime differ from this build's. Only the ordering by stack position is compared, not the figures themselves.
 
-## 5 Sign-off
+## 6 Sign-off
 
 Sign-off run library gives the verdict PASS. The verdict covers every corner of the sign-off configuration, not corner slow_1p35V_125C alone. The status of each check is given below.
 
@@ -248,7 +282,7 @@ Sign-off run library gives the verdict PASS. The verdict covers every corner of 
 | goals     | n/a    |
 | faults    | n/a    |
 
-## 6 Caveats
+## 7 Caveats
 
 The shift follows dVth = b (alpha t)^n with b = 3.9 mV s^-1/6 and n = 0.16. Both constants come from a fit to a predictive technology model in Transistor Network Restructuring Against NBTI Degradation, Section 3, and not from SG13G2 data.
 

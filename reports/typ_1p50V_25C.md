@@ -8,12 +8,12 @@ The run that made it is given below.
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner typ_1p50V_25C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/corners` |
 | Sign-off    | `signoff run signoff/library.toml`                                                                                                                                                                                           |
-| Commit      | `615e3c759ebe957e55ed7c71fd6ada6ece8f4da7`                                                                                                                                                                                   |
-| Report date | 2026-12-20                                                                                                                                                                                                                   |
+| Commit      | `3014fe4189523fe125df151fe5529be2a807c25c`                                                                                                                                                                                   |
+| Report date | 2026-12-21                                                                                                                                                                                                                   |
 
 ## 1 Build
 
-The build characterised 8 cells at corner typ_1p50V_25C in states fresh and aged_10y_uniform. It took 9.4 min of wall time.
+The build characterised 8 cells at corner typ_1p50V_25C in states fresh and aged_10y_uniform. It took 17.4 min of wall time.
 
 Each aged state comes from one mission profile, listed below.
 
@@ -25,14 +25,14 @@ Each cell is listed below with its timing arcs in the fresh library, its charact
 
 | Cell            | Timing arcs | Runs | Side states |
 |-----------------|------------:|-----:|------------:|
-| sg13g2_a221oi_1 |          22 |   10 |          21 |
-| sg13g2_nor3_1   |           3 |    6 |           3 |
-| sg13g2_mux2_1   |           5 |    7 |           6 |
+| sg13g2_a221oi_1 |          22 |   15 |          21 |
+| sg13g2_nor3_1   |           3 |    9 |           3 |
+| sg13g2_mux2_1   |           5 |    9 |           6 |
 | sg13g2_xnor2_1  |           6 |    4 |           4 |
-| sg13g2_nand4_1  |           4 |    8 |           4 |
+| sg13g2_nand4_1  |           4 |   12 |           4 |
 | sg13g2_buf_8    |           1 |    2 |           1 |
 | sg13g2_inv_1    |           1 |    2 |           1 |
-| sg13g2_nand2_1  |           2 |    4 |           2 |
+| sg13g2_nand2_1  |           2 |    6 |           2 |
 
 The refined grid of each run, slews by loads, is given below.
 
@@ -41,38 +41,52 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_a221oi_1 | A1->Y:rise | 10x9, 1 rounds, done    |
 | sg13g2_a221oi_1 | A1->Y:fall | 9x9, 1 rounds, done     |
 | sg13g2_a221oi_1 | A2->Y:rise | 10x9, 1 rounds, done    |
-| sg13g2_a221oi_1 | A2->Y:fall | 9x9, 1 rounds, done     |
+| sg13g2_a221oi_1 | A2->Y:fall | 10x9, 1 rounds, done    |
 | sg13g2_a221oi_1 | B1->Y:rise | 9x10, 1 rounds, done    |
 | sg13g2_a221oi_1 | B1->Y:fall | 9x9, 1 rounds, done     |
 | sg13g2_a221oi_1 | B2->Y:rise | 9x9, 1 rounds, done     |
 | sg13g2_a221oi_1 | B2->Y:fall | 9x10, 1 rounds, done    |
 | sg13g2_a221oi_1 | C1->Y:rise | 9x10, 1 rounds, done    |
 | sg13g2_a221oi_1 | C1->Y:fall | 12x11, 2 rounds, done   |
+| sg13g2_a221oi_1 | A1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | A2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B1:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | B2:held    | 8 slews, 0 rounds, done |
+| sg13g2_a221oi_1 | C1:held    | 8 slews, 0 rounds, done |
 | sg13g2_nor3_1   | A->Y:rise  | 10x10, 1 rounds, done   |
 | sg13g2_nor3_1   | A->Y:fall  | 10x11, 2 rounds, done   |
 | sg13g2_nor3_1   | B->Y:rise  | 9x10, 1 rounds, done    |
 | sg13g2_nor3_1   | B->Y:fall  | 11x11, 2 rounds, done   |
 | sg13g2_nor3_1   | C->Y:rise  | 9x10, 1 rounds, done    |
 | sg13g2_nor3_1   | C->Y:fall  | 12x11, 2 rounds, done   |
+| sg13g2_nor3_1   | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nor3_1   | C:held     | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | A0->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A0->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:rise | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | A1->X:fall | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:rise  | 8x9, 0 rounds, done     |
 | sg13g2_mux2_1   | S->X:fall  | 8x9, 0 rounds, done     |
+| sg13g2_mux2_1   | A0:held    | 8 slews, 0 rounds, done |
+| sg13g2_mux2_1   | A1:held    | 8 slews, 0 rounds, done |
 | sg13g2_mux2_1   | S:power    | 8 slews, 0 rounds, done |
-| sg13g2_xnor2_1  | A->Y:rise  | 9x9, 1 rounds, done     |
-| sg13g2_xnor2_1  | A->Y:fall  | 10x11, 2 rounds, done   |
+| sg13g2_xnor2_1  | A->Y:rise  | 9x10, 1 rounds, done    |
+| sg13g2_xnor2_1  | A->Y:fall  | 9x11, 2 rounds, done    |
 | sg13g2_xnor2_1  | B->Y:rise  | 9x10, 1 rounds, done    |
 | sg13g2_xnor2_1  | B->Y:fall  | 10x11, 2 rounds, done   |
 | sg13g2_nand4_1  | A->Y:rise  | 9x10, 1 rounds, done    |
 | sg13g2_nand4_1  | A->Y:fall  | 9x10, 1 rounds, done    |
 | sg13g2_nand4_1  | B->Y:rise  | 9x9, 1 rounds, done     |
 | sg13g2_nand4_1  | B->Y:fall  | 9x10, 1 rounds, done    |
-| sg13g2_nand4_1  | C->Y:rise  | 9x9, 1 rounds, done     |
+| sg13g2_nand4_1  | C->Y:rise  | 9x10, 2 rounds, done    |
 | sg13g2_nand4_1  | C->Y:fall  | 10x10, 1 rounds, done   |
-| sg13g2_nand4_1  | D->Y:rise  | 9x11, 2 rounds, done    |
+| sg13g2_nand4_1  | D->Y:rise  | 10x11, 2 rounds, done   |
 | sg13g2_nand4_1  | D->Y:fall  | 10x10, 1 rounds, done   |
+| sg13g2_nand4_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | B:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | C:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand4_1  | D:held     | 8 slews, 0 rounds, done |
 | sg13g2_buf_8    | A->X:rise  | 8x11, 2 rounds, done    |
 | sg13g2_buf_8    | A->X:fall  | 8x11, 2 rounds, done    |
 | sg13g2_inv_1    | A->Y:rise  | 10x11, 2 rounds, done   |
@@ -80,23 +94,25 @@ The refined grid of each run, slews by loads, is given below.
 | sg13g2_nand2_1  | A->Y:rise  | 9x11, 2 rounds, done    |
 | sg13g2_nand2_1  | A->Y:fall  | 9x11, 2 rounds, done    |
 | sg13g2_nand2_1  | B->Y:rise  | 10x11, 2 rounds, done   |
-| sg13g2_nand2_1  | B->Y:fall  | 10x11, 2 rounds, done   |
+| sg13g2_nand2_1  | B->Y:fall  | 9x10, 1 rounds, done    |
+| sg13g2_nand2_1  | A:held     | 8 slews, 0 rounds, done |
+| sg13g2_nand2_1  | B:held     | 8 slews, 0 rounds, done |
 
 Each stage of the build, from `build/corners/report/typ_1p50V_25C_aged_10y_uniform.json`, is listed below with its runs, its transients and its wall time, and the CPU time summed over its ngspice processes. The build ran 6 worker processes.
 
 | Stage               | Runs | Transients | Wall time, s | CPU time, s |
 |---------------------|-----:|-----------:|-------------:|------------:|
-| stress              |    8 |         76 |          1.2 |         1.2 |
-| leakage             |   16 |          0 |          2.3 |         2.3 |
-| grid step 0         |  176 |      12160 |        197.7 |      1136.0 |
-| centres step 1      |  176 |       9464 |        135.7 |       777.9 |
-| edges step 2        |  144 |       2256 |         52.7 |       308.7 |
-| grid step 3         |  144 |       1466 |         33.9 |       195.6 |
-| centres step 4      |  144 |       4860 |         94.6 |       550.7 |
-| edges step 5        |   50 |        122 |          4.3 |        24.9 |
-| grid step 6         |   50 |        540 |         12.4 |        66.7 |
-| centres step 7      |   50 |       1448 |         27.8 |       156.0 |
-| records and Liberty |    0 |          0 |          0.3 |         0.0 |
+| stress              |    8 |         76 |          2.4 |         2.3 |
+| leakage             |    8 |          0 |          2.3 |         2.2 |
+| grid step 0         |  584 |      15424 |        411.6 |      2407.2 |
+| centres step 1      |  176 |       9464 |        265.9 |      1535.0 |
+| edges step 2        |  144 |       2344 |         87.9 |       517.8 |
+| grid step 3         |  144 |       1564 |         51.9 |       300.2 |
+| centres step 4      |  144 |       5200 |        160.4 |       940.0 |
+| edges step 5        |   50 |        104 |          6.0 |        34.0 |
+| grid step 6         |   50 |        468 |         18.6 |        95.2 |
+| centres step 7      |   50 |       1120 |         33.3 |       179.4 |
+| records and Liberty |    0 |          0 |          0.6 |         0.0 |
 
 No arc or cell was left out of any library.
 
@@ -104,31 +120,30 @@ No arc or cell was left out of any library.
 
 ### 2.1 Median per state
 
-The median of |state - kit| / kit is given below for each state. Signoff's figure covers every entry of its reference CSV, one for each written entry. The figures computed here cover the kit's own grid points only, so the fresh state is given on both bases.
+The median of |state - kit| / kit is given below for each state. The fresh figure is signoff's, over every entry of its reference CSV, one for each written entry.
 
 | State            | Figure from | Points              | Entries | Median of magnitude, % |
 |------------------|-------------|---------------------|--------:|-----------------------:|
-| fresh            | signoff     | every written entry |   16358 |                   2.91 |
-| fresh            | this report | kit grid            |    8624 |                   2.28 |
+| fresh            | signoff     | every written entry |   16418 |                   2.92 |
 | aged_10y_uniform | this report | kit grid            |    8624 |                   6.45 |
 
-Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty. They show how far ageing moves the tables from the kit's.
+Signoff compares only the fresh state with the kit. It does not compare the aged states, which are unlike the kit by design, so their figures are computed here from the aged library and the kit Liberty, at the kit's own grid points only. They show how far ageing moves the tables from the kit's.
 
 ### 2.2 Fresh state per arc type
 
 Signoff's reference check gives sg13g2_stdcell_typ_1p50V_25C_fresh/plain the status pass, with the text below.
 
-> 2.9097 % (at most 25), the median of 16358 entries; sg13g2_buf_8 is furthest, at 5.75%
+> 2.9182 % (at most 25), the median of 16418 entries; sg13g2_buf_8 is furthest, at 5.75%
 
 The error of an entry is (own - kit) / kit, computed here from `build/signoff/library/models/reference.sg13g2_stdcell_typ_1p50V_25C_fresh.csv`. Its median per arc type is given below.
 
 | Arc type        | Entries | Median of magnitude, % | Median, % |
 |-----------------|--------:|-----------------------:|----------:|
-| cell_rise       |    3855 |                   2.33 |     -0.34 |
-| cell_fall       |    4324 |                   3.33 |     -0.74 |
-| rise_transition |    3855 |                   2.48 |     -1.17 |
-| fall_transition |    4324 |                   3.73 |     -1.54 |
-| all             |   16358 |                   2.91 |     -0.95 |
+| cell_rise       |    3902 |                   2.36 |     -0.33 |
+| cell_fall       |    4307 |                   3.34 |     -0.73 |
+| rise_transition |    3902 |                   2.50 |     -1.17 |
+| fall_transition |    4307 |                   3.73 |     -1.54 |
+| all             |   16418 |                   2.92 |     -0.95 |
 
 The histograms below show the signed error of each arc type, with its median dashed. The foot of the figure names the run that made it.
 
@@ -144,39 +159,58 @@ The range of the ratios under profile 10y_uniform per arc type, over every entry
 
 | Arc type        | Entries |   Least | Greatest | Aged faster |
 |-----------------|--------:|--------:|---------:|------------:|
-| cell_rise       |    3855 |  0.5929 |   9.7501 |         174 |
-| cell_fall       |    4324 | -7.1726 |   1.6072 |        3462 |
-| rise_transition |    3855 |  0.9226 |   1.1048 |         230 |
-| fall_transition |    4324 |  0.9189 |   1.1843 |        2397 |
+| cell_rise       |    3902 |  0.5929 |   9.7501 |         179 |
+| cell_fall       |    4307 | -7.1726 |   1.6072 |        3462 |
+| rise_transition |    3902 |  0.9226 |   1.1048 |         232 |
+| fall_transition |    4307 |  0.9189 |   1.1843 |        2405 |
 
 The delay ratios of each cell under profile 10y_uniform, over every entry of every arc of the cell, are given below.
 
 | Cell            | Table     | Entries |   Least |   Mean | Greatest | Aged faster |
 |-----------------|-----------|--------:|--------:|-------:|---------:|------------:|
 | sg13g2_a221oi_1 | cell_rise |    1944 |  1.0991 | 1.1838 |   1.8634 |           0 |
-| sg13g2_a221oi_1 | cell_fall |    2124 | -3.2448 | 0.9201 |   0.9998 |        2124 |
+| sg13g2_a221oi_1 | cell_fall |    2160 | -3.2448 | 0.9205 |   0.9998 |        2160 |
 | sg13g2_nor3_1   | cell_rise |     280 |  1.0958 | 1.1669 |   1.5942 |           0 |
 | sg13g2_nor3_1   | cell_fall |     363 | -7.1726 | 0.8840 |   0.9998 |         363 |
 | sg13g2_mux2_1   | cell_rise |     360 |  0.6458 | 1.0755 |   1.5200 |          69 |
 | sg13g2_mux2_1   | cell_fall |     360 |  0.7066 | 1.0878 |   1.4234 |          27 |
-| sg13g2_xnor2_1  | cell_rise |     513 |  0.5929 | 1.1085 |   1.7111 |          72 |
-| sg13g2_xnor2_1  | cell_fall |     660 | -0.2632 | 1.0637 |   1.6072 |         256 |
-| sg13g2_nand4_1  | cell_rise |     351 |  1.1003 | 1.2853 |   9.7501 |           0 |
+| sg13g2_xnor2_1  | cell_rise |     540 |  0.5929 | 1.1110 |   1.7111 |          77 |
+| sg13g2_xnor2_1  | cell_fall |     627 | -0.2632 | 1.0637 |   1.6072 |         240 |
+| sg13g2_nand4_1  | cell_rise |     371 |  1.1003 | 1.2797 |   9.7501 |           0 |
 | sg13g2_nand4_1  | cell_fall |     380 |  0.4965 | 0.9474 |   1.0017 |         356 |
 | sg13g2_buf_8    | cell_rise |      88 |  0.6065 | 0.9909 |   1.1141 |          33 |
 | sg13g2_buf_8    | cell_fall |      88 |  1.0065 | 1.1497 |   1.5267 |           0 |
 | sg13g2_inv_1    | cell_rise |     110 |  1.1000 | 1.2483 |   2.4122 |           0 |
 | sg13g2_inv_1    | cell_fall |     140 | -0.6542 | 0.8937 |   1.0014 |         136 |
 | sg13g2_nand2_1  | cell_rise |     209 |  1.0967 | 1.2469 |   3.4618 |           0 |
-| sg13g2_nand2_1  | cell_fall |     209 |  0.1870 | 0.9273 |   1.0032 |         200 |
+| sg13g2_nand2_1  | cell_fall |     189 |  0.1870 | 0.9256 |   1.0032 |         180 |
 
 Entries whose fresh delay is at or below zero, where the output crosses its threshold before the input, have no ratio. They count in the entries and in the aged-faster count and are left out of the least, mean and greatest: sg13g2_a221oi_1 cell_fall 2, sg13g2_nor3_1 cell_fall 3.
 
-## 4 Stress
+## 4 Late and early libraries
+
+The merge writes two libraries from the fresh library and each aged one. The late library holds, entry by entry, the larger of the fresh and the aged value, and in a default timing group the slowest side state. The early library holds the smaller value, and in a default group the fastest side state.
+
+A late entry counts as fresh where the fresh value is strictly the larger, and an early entry counts as aged where the aged value is strictly the smaller. Entries equal in both states count in neither share and have columns of their own. The largest gap is the greatest late entry less its early entry.
+
+### 4.1 aged_10y_uniform
+
+The figures below are read from `build/corners/report/merge_typ_1p50V_25C_10y_uniform.json`. Merge run `hence-aged merge --build build/corners --corner typ_1p50V_25C --profile profiles/10y_uniform.toml` made them together with the late library `build/corners/lib/sg13g2_stdcell_typ_1p50V_25C_late_10y_uniform.lib` and the early library `build/corners/lib/sg13g2_stdcell_typ_1p50V_25C_early_10y_uniform.lib`.
+
+| Arc type        | Entries | Late from fresh, % | Late equal | Early from aged, % | Early equal | Largest gap, ps | Where                                                                        |
+|-----------------|--------:|-------------------:|-----------:|-------------------:|------------:|----------------:|------------------------------------------------------------------------------|
+| cell_rise       |    3902 |                4.6 |          0 |                7.0 |           0 |         1452.38 | sg13g2_xnor2_1 B->Y:default cell_rise at slew 2.5074 ns load 0.3 pF          |
+| cell_fall       |    4307 |               80.4 |          0 |               83.1 |           0 |          478.10 | sg13g2_xnor2_1 B->Y:default cell_fall at slew 2.5074 ns load 0.3 pF          |
+| rise_transition |    3902 |                5.9 |          1 |                6.4 |           1 |         1173.26 | sg13g2_a221oi_1 C1->Y:default rise_transition at slew 0.0186 ns load 0.3 pF  |
+| fall_transition |    4307 |               55.8 |          1 |               54.0 |           1 |          332.41 | sg13g2_xnor2_1 A->Y:default fall_transition at slew 2.5074 ns load 0.0648 pF |
+
+The merge left no cell or group out of the merged libraries.
+
+## 5 Stress
 
 Each PMOS is listed with its gate net, whether its source is at VDD in the kit netlist, its duty cycle, its threshold shift and its stress margin. The margin is the smallest distance of the stress rule from its half-supply threshold, positive where that vector stresses the device.
 
-### 4.1 aged_10y_uniform
+### 5.1 aged_10y_uniform
 
 The PMOS under profile 10y_uniform are listed below.
 
@@ -211,7 +245,7 @@ The PMOS under profile 10y_uniform are listed below.
 | sg13g2_nand2_1  | XP0  | A    | yes           |   0.500000 |    79.939 |      750.0 |
 | sg13g2_nand2_1  | XP1  | B    | yes           |   0.500000 |    79.939 |      750.0 |
 
-### 4.2 Smallest margin
+### 5.2 Smallest margin
 
 The smallest stress margin of corner typ_1p50V_25C, the least |margin| over every PMOS of every cell, is 475.0 mV. The PMOS that have it are listed below.
 
@@ -220,7 +254,7 @@ The smallest stress margin of corner typ_1p50V_25C, the least |margin| over ever
 | sg13g2_a221oi_1 | XP1  | B1   |      475.0 |
 | sg13g2_a221oi_1 | XP4  | B2   |      475.0 |
 
-### 4.3 Stack position of sg13g2_a221oi_1
+### 5.3 Stack position of sg13g2_a221oi_1
 
 Transistor Network Restructuring Against NBTI Degradation, Section 4.1, finds that with equal input probabilities the PMOS at VDD degrade more than those inside the stack. Its AOI221 has two PMOS at VDD in arrangement (a), with an average rise delay degradation of 8.66%, and one in arrangement (b), with 8.17%. In the kit netlist of sg13g2_a221oi_1, 2 of its 5 PMOS, XP0 (gate A1) and XP3 (gate A2), have their source at VDD, which matches arrangement (a).
 
@@ -234,7 +268,7 @@ Under aged_10y_uniform the PMOS of sg13g2_a221oi_1 at VDD shift by 79.9 mV on av
 
 The paper's technology, NBTI model and lifetime differ from this build's. Only the ordering by stack position is compared, not the figures themselves.
 
-## 5 Sign-off
+## 6 Sign-off
 
 Sign-off run library gives the verdict PASS. The verdict covers every corner of the sign-off configuration, not corner typ_1p50V_25C alone. The status of each check is given below.
 
@@ -250,7 +284,7 @@ Sign-off run library gives the verdict PASS. The verdict covers every corner of 
 | goals     | n/a    |
 | faults    | n/a    |
 
-## 6 Caveats
+## 7 Caveats
 
 The shift follows dVth = b (alpha t)^n with b = 3.9 mV s^-1/6 and n = 0.16. Both constants come from a fit to a predictive technology model in Transistor Network Restructuring Against NBTI Degradation, Section 3, and not from SG13G2 data.
 
