@@ -782,9 +782,10 @@ of the kit grid.
 section, supply, temperature, thresholds and kit index grid as the project,
 and compares its tables with the project's fresh library entry by entry at
 the kit's index points. CharLib's figures pass or fail nothing. The figures
-of this section come from ``make bench`` at commit eeb95a5 on 2026-12-21,
+of this section come from ``make bench`` at commit eef88c7 on 2026-12-21,
 which built the eight cells at typ_1p20V_25C from the kit grids on 6 jobs,
-with the held runs of Section 3, and then ran CharLib on the same 6 jobs, and
+with the held runs and the energy window of Section 3, and then ran CharLib
+on the same 6 jobs, and
 ``reports/peer.md`` gives every figure in full. The timing differences by arc
 type are the same as those of the earlier runs at commits fbc0803 and
 a0793d1.
@@ -846,21 +847,19 @@ gave 2.556 fF and 2.420 fF against CharLib's 2.355 fF and 2.099 fF. CharLib
 fits its slope over a sweep from 10 Hz to 10 GHz with every other pin on 1 pF
 and 10 GOhm to ground, which that run does not copy.
 
-A CharLib transient took 331.5 ms of wall time and 331.4 ms of CPU time, and
-a project transient 132.7 ms and 130.3 ms, so CharLib took 2.50 times the
-wall time and 2.54 times the CPU time a transient. The project ran 28912
+A CharLib transient took 392.3 ms of wall time and 391.7 ms of CPU time, and
+a project transient 155.9 ms and 152.8 ms, so CharLib took 2.52 times the
+wall time and 2.56 times the CPU time a transient. The project ran 28912
 transients and operating points for its refined grids and held runs where
 CharLib ran 4116 on the kit grid. The project's build, fresh and aged, took
-643.6 s and CharLib 790.4 s of wall time for the fresh cells. No other run
-shared the machine, and its load averages were 5.68 over one minute at the
-end of the build and 3.89 at the end of CharLib.
+758.1 s and CharLib 881.1 s of wall time for the fresh cells. No other run
+shared the machine, and its load averages were 5.58 over one minute at the
+end of the build and 3.49 at the end of CharLib.
 
 The benchmark judges speed by three ratios of one run, because an absolute
 time of the same build moved by 2.6 times between two runs on this shared
 machine. The following table gives the specification's targets and the
-ratios of that run, from ``reports/benchmark.md``. The energy runs of Section
-3 resume past the settled stop since 3014fe4, and the benchmark has not run
-since then.
+ratios of that run, from ``reports/benchmark.md``.
 
 .. list-table::
    :header-rows: 1
@@ -872,16 +871,16 @@ since then.
      - Verdict
    * - Job overhead
      - below 5%
-     - 2.42%
+     - 2.83%
      - met
    * - Whole build over CharLib's wall time
      - at most 0.5
-     - 0.814
+     - 0.860
      - missed, in ``signoff/pending``
    * - Project transient over CharLib's, CPU time
      - at most 0.4
-     - 0.393
-     - met at eeb95a5, in ``signoff/pending`` as not measured since
+     - 0.390
+     - met
 
 10 IO cells
 ===========

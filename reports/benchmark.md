@@ -7,12 +7,12 @@ The run that made it is given below.
 | Item        | Value                                                                                                                                                                                                                      |
 |-------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | Build       | `hence-aged build --corner typ_1p20V_25C --profile profiles/10y_uniform.toml --cells sg13g2_a221oi_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 --out build/bench` |
-| Commit      | `eeb95a5ea05f235b803112bd06af53d26a5ab037`                                                                                                                                                                                 |
+| Commit      | `eef88c7611e1f951f93c0d41f8f09655dfa3f9d1`                                                                                                                                                                                 |
 | Report date | 2026-12-21                                                                                                                                                                                                                 |
 
 ## 1 Build
 
-The build characterised 8 cells at typ_1p20V_25C in states fresh, aged_10y_uniform with 6 jobs, one ngspice process each, in 643.6 s of wall time. When it ended the machine had 8 cores at load averages of 5.68, 5.38 and 4.74 over 1, 5 and 15 minutes. The wall time is information and is not judged.
+The build characterised 8 cells at typ_1p20V_25C in states fresh, aged_10y_uniform with 6 jobs, one ngspice process each, in 758.1 s of wall time. When it ended the machine had 8 cores at load averages of 5.58, 5.60 and 4.64 over 1, 5 and 15 minutes. The wall time is information and is not judged.
 
 ## 2 Stages
 
@@ -20,29 +20,29 @@ Each stage that ran ngspice is given below with its summed ngspice CPU time and 
 
 | Stage          | Runs | Transients | Wall, s | ngspice CPU, s | Jobs | Overhead, % |
 |----------------|------|------------|---------|----------------|------|-------------|
-| stress         | 8    | 76         | 1.4     | 1.3            | 1    | 5.2         |
-| leakage        | 8    | 0          | 1.4     | 1.3            | 1    | 3.2         |
-| grid step 0    | 584  | 15424      | 331.7   | 1969.5         | 6    | 1.0         |
-| centres step 1 | 176  | 9464       | 219.4   | 1290.5         | 6    | 2.0         |
-| edges step 2   | 74   | 560        | 14.1    | 82.7           | 6    | 2.0         |
-| grid step 3    | 74   | 964        | 23.2    | 136.1          | 6    | 2.2         |
-| centres step 4 | 74   | 2320       | 47.8    | 275.6          | 6    | 4.0         |
-| edges step 5   | 4    | 4          | 0.5     | 1.6            | 6    | 46.2        |
-| grid step 6    | 4    | 28         | 0.8     | 3.1            | 6    | 38.6        |
-| centres step 7 | 4    | 72         | 1.7     | 6.6            | 6    | 36.1        |
+| stress         | 8    | 76         | 2.0     | 1.9            | 1    | 2.9         |
+| leakage        | 8    | 0          | 2.4     | 2.3            | 1    | 2.5         |
+| grid step 0    | 584  | 15424      | 400.1   | 2379.0         | 6    | 0.9         |
+| centres step 1 | 176  | 9464       | 246.3   | 1447.9         | 6    | 2.0         |
+| edges step 2   | 74   | 560        | 15.5    | 90.0           | 6    | 3.1         |
+| grid step 3    | 74   | 964        | 27.2    | 153.6          | 6    | 5.7         |
+| centres step 4 | 74   | 2320       | 57.0    | 328.7          | 6    | 3.9         |
+| edges step 5   | 4    | 4          | 0.6     | 2.0            | 6    | 40.8        |
+| grid step 6    | 4    | 28         | 1.2     | 4.3            | 6    | 40.9        |
+| centres step 7 | 4    | 72         | 3.1     | 10.0           | 6    | 46.3        |
 
 The build ran 28912 transients and operating points. Each run of one pin, output edge, side state and state simulated 49.4 points on average over all its rounds, against the 49 grid points of the kit's tables. This count is information and is not judged.
 
 ## 3 CharLib side by side
 
-`hence-aged peer --corner typ_1p20V_25C --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_a221oi_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 --lib build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib --build build/bench --out build/bench --report reports` ran CharLib on the same 8 cells at typ_1p20V_25C on the kit grid, after this build and on the same 6 jobs. When it ended the machine had 8 cores at load averages of 3.89, 2.19 and 3.04 over 1, 5 and 15 minutes. The time of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone.
+`hence-aged peer --corner typ_1p20V_25C --cells sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_a221oi_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_nand4_1 sg13g2_buf_8 --lib build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib --build build/bench --out build/bench --report reports` ran CharLib on the same 8 cells at typ_1p20V_25C on the kit grid, after this build and on the same 6 jobs. When it ended the machine had 8 cores at load averages of 3.49, 2.01 and 2.88 over 1, 5 and 15 minutes. The time of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone.
 
 | Tool    | Transients | Wall a transient, ms | CPU a transient, ms | Unit of work                                                                                               |
 |---------|------------|----------------------|---------------------|------------------------------------------------------------------------------------------------------------|
-| CharLib | 4116       | 331.5                | 331.4               | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
-| project | 28912      | 132.7                | 130.3               | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
+| CharLib | 4116       | 392.3                | 391.7               | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
+| project | 28912      | 155.9                | 152.8               | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
 
-A CharLib transient took 2.50 times the project's wall time and 2.54 times its CPU time. The project refines its grid, so it ran 28912 transients and operating points where CharLib ran 4116. The whole build took 643.6 s and CharLib 790.4 s of wall time.
+A CharLib transient took 2.52 times the project's wall time and 2.56 times its CPU time. The project refines its grid, so it ran 28912 transients and operating points where CharLib ran 4116. The whole build took 758.1 s and CharLib 881.1 s of wall time.
 
 ## 4 Targets
 
@@ -50,8 +50,8 @@ Each target is a ratio of two figures of this run. The targets, the figures and 
 
 | Target                    | Limit       | Figures                                                                     | Ratio  | Verdict |
 |---------------------------|-------------|-----------------------------------------------------------------------------|--------|---------|
-| Job overhead              | below 5%    | 3768.3 s of ngspice CPU in 643.6 s of wall on 6 jobs                        | 2.42%  | met     |
-| Cost of the whole library | at most 0.5 | build 643.6 s against CharLib 790.4 s for the 8 fresh cells, both on 6 jobs | 0.8144 | missed  |
-| Cost of a transient       | at most 0.4 | 130.3 ms of ngspice CPU against 331.4 ms of CharLib's whole process         | 0.3932 | met     |
+| Job overhead              | below 5%    | 4419.8 s of ngspice CPU in 758.1 s of wall on 6 jobs                        | 2.83%  | met     |
+| Cost of the whole library | at most 0.5 | build 758.1 s against CharLib 881.1 s for the 8 fresh cells, both on 6 jobs | 0.8604 | missed  |
+| Cost of a transient       | at most 0.4 | 152.8 ms of ngspice CPU against 391.7 ms of CharLib's whole process         | 0.3901 | met     |
 
 `hence-aged bench` prints each missed ratio as a row for signoff/pending, keyed hence-aged:bench:overhead, hence-aged:bench:library or hence-aged:bench:transient, and then exits with status 1.

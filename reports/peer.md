@@ -10,7 +10,7 @@ The run that made it is given below.
 | Project library | `build/bench/lib/sg13g2_stdcell_typ_1p20V_25C_fresh.lib`                                                                                                                                                                                                                                |
 | CharLib         | 1.0.0                                                                                                                                                                                                                                                                                   |
 | PySpice         | 1.5                                                                                                                                                                                                                                                                                     |
-| Commit          | `eeb95a5ea05f235b803112bd06af53d26a5ab037`                                                                                                                                                                                                                                              |
+| Commit          | `eef88c7611e1f951f93c0d41f8f09655dfa3f9d1`                                                                                                                                                                                                                                              |
 | Report date     | 2026-12-21                                                                                                                                                                                                                                                                              |
 
 ## 1 Set-up
@@ -133,23 +133,23 @@ Every arc and pin capacitance was found in both libraries and compared.
 
 ## 6 Speed
 
-The cost of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone. CharLib took 13.2 min of wall time for sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8.
+The cost of one transient of each tool is given below. Wall time is summed over jobs. CharLib's CPU time is its whole process, the project's that of ngspice alone. CharLib took 14.7 min of wall time for sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand4_1 and sg13g2_buf_8.
 
 | Tool    | Transients | Wall a transient, ms | CPU a transient, ms | Unit of work                                                                                               |
 |---------|-----------:|---------------------:|--------------------:|------------------------------------------------------------------------------------------------------------|
-| CharLib |       4116 |                331.5 |               331.4 | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
-| project |      28912 |                132.7 |               130.3 | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
+| CharLib |       4116 |                392.3 |               391.7 | one PySpice transient, Python and ngspice in one process, its 21 AC capacitance runs left out              |
+| project |      28912 |                155.9 |               152.8 | one index point of a multi-point ngspice deck, from build/bench/report/typ_1p20V_25C_aged_10y_uniform.json |
 
 The mean CPU time of the first and the last 49 transients of each cell is given below. A last figure well above the first would show a transient costing more the more decks its process has loaded.
 
 | Cell            | Transients | First, ms | Last, ms | Process wall |
 |-----------------|-----------:|----------:|---------:|-------------:|
-| sg13g2_inv_1    |         98 |       108 |      112 |       12.5 s |
-| sg13g2_nand2_1  |        196 |       215 |      185 |       42.4 s |
-| sg13g2_nor3_1   |        294 |       194 |      273 |       69.1 s |
-| sg13g2_a221oi_1 |       2058 |       263 |      547 |     13.2 min |
-| sg13g2_mux2_1   |        588 |       301 |      376 |      3.2 min |
-| sg13g2_xnor2_1  |        392 |       353 |      296 |      2.1 min |
-| sg13g2_nand4_1  |        392 |       369 |      282 |      2.1 min |
-| sg13g2_buf_8    |         98 |       188 |      185 |       19.8 s |
+| sg13g2_inv_1    |         98 |       176 |      187 |       20.4 s |
+| sg13g2_nand2_1  |        196 |       254 |      239 |       50.8 s |
+| sg13g2_nor3_1   |        294 |       292 |      315 |       97.0 s |
+| sg13g2_a221oi_1 |       2058 |       412 |      385 |     14.7 min |
+| sg13g2_mux2_1   |        588 |       465 |      352 |      4.0 min |
+| sg13g2_xnor2_1  |        392 |       476 |      323 |      2.7 min |
+| sg13g2_nand4_1  |        392 |       523 |      294 |      2.8 min |
+| sg13g2_buf_8    |         98 |       241 |      189 |       23.5 s |
 
