@@ -696,7 +696,8 @@ without the port's 10 fF in the OpenSTA copy, the same path came to
 
 ``hence-aged size`` finds the factor on every PMOS width and junction area at
 which a cell's worst aged rise delay equals its fresh rise delay at the
-centre of the kit grid (slew 0.3294 ns, load 0.0648 pF at typ_1p20V_25C).
+centre of the kit grid (slew 0.3294 ns and load 0.0648 pF at typ_1p20V_25C,
+0.5184 pF for sg13g2_buf_8).
 The junction perimeters follow the kit's own rule at the wider finger. Each
 diffusion region is one finger wide and 0.34 um long at the ends of the
 finger row or 0.38 um long between two fingers, so a perimeter grows by twice
@@ -769,11 +770,12 @@ others kept theirs.
 
 The leakage of the sized aged cell lies below that of the fresh cell,
 because the threshold shifts lower the PMOS leakage more than the wider
-devices raise it. One factor does not compensate the whole grid. For
-sg13g2_nor3_1 the sized over fresh rise ratio over the kit grid runs from
-0.957 to 1.446, and at the largest slew and the smallest load no factor up to
-3 is enough. The report therefore also gives the factor at the four corners
-of the kit grid.
+devices raise it. One factor does not compensate the whole grid. At
+0.0648 pF the factor of sg13g2_buf_8 leaves its aged rise more than 5% slower
+than fresh. For sg13g2_nor3_1 the sized over fresh rise ratio over the kit
+grid runs from 0.957 to 1.446, and at the largest slew and the smallest load
+no factor up to 3 is enough. The report therefore also gives the factor at
+the four corners of the kit grid.
 
 9 CharLib comparison
 ====================
