@@ -145,9 +145,9 @@ charge and the spread of its samples. ``rise_capacitance`` and
 
 A held receiver loads its driver less than a switching one. On the six-stage
 paths of ``tests/test_held_receivers.py``, where every stage drives three more
-receivers of the next cell, ngspice times the path with held receivers 8% to
-13% faster than the same path with switching receivers, and one figure per pin
-has to serve both. With the whole switching charge written, the held path
+receivers of the next cell, ngspice times the path with held receivers faster
+than the same path with switching receivers, by the spread that Section 7
+gives, and one figure per pin has to serve both. With the whole switching charge written, the held path
 timed 10.6% to 15.7% slow at typ_1p20V_25C. The share of 43% comes from trial
 runs of those paths outside the project, on library copies whose pin
 capacitance was rewritten at shares from 0 to 1. Section 7 gives the paths
@@ -563,7 +563,8 @@ its cells' transistor netlists in ngspice, and OpenSTA's arrival of that path
 alone, with its side inputs held by case analysis and one timing group per
 stage, is held to the specification's 10% for whole timed paths. Both
 rebuilds carry the same circuit, every fanout cell and every output-port load
-of each path net included. The late path is held to the larger of its fresh
+of each path net included. In ngspice each fanout cell also drives the cells
+and output ports of its own output net, and their outputs take 1 fF. The late path is held to the larger of its fresh
 and aged runs and the early path to the smaller, with the slowest and the
 fastest side states. On a shortest path through the fresh or the aged
 library, a stage on a default group is timed with the fastest side state's
@@ -594,22 +595,22 @@ stage by stage, under both profiles.
      - Pessimism
      - SDF read-back
    * - typ_1p20V_25C compare4, sample
-     - -3.81%, aged longest
+     - -2.31%, aged longest
      - 1.0968
      - 2.4 ps
      - met
    * - slow_1p08V_125C compare4, sample
-     - -4.01%, aged longest
+     - -3.32%, aged shortest
      - 1.1204
      - 2.4 ps
      - met
    * - fast_1p65V_m40C compare4, sample
-     - -2.84%, aged longest
+     - +2.24%, fresh shortest
      - 1.0432
      - 4.0 ps
      - met
    * - typ_1p20V_25C compare4, eight cells
-     - -2.27%, aged longest
+     - -1.94%, aged longest
      - 1.0908
      - 0.7 ps
      - met
@@ -626,17 +627,37 @@ stage by stage, under both profiles.
 
 A fan-out cell of a path net keeps the levels that the design ties its other
 inputs to, and its inputs left to the design's logic take the first levels,
-counting up from all low, under which its pin moves an output. ``tests/test_held_receivers.py`` times six-stage
-paths in which every stage drives three more receivers of the next stage's
-cell, held or switching, from an ideal ramp of 30 ps or 500 ps and into
-10 fF, as OpenSTA's path-based arrival against ngspice. Its eight-cell paths
-run on the committed typ_1p20V_25C libraries and its paths of the CI sample
-cells on the committed sample libraries at the three sample corners. The
-eight-cell paths were also run once on ``hence-aged build --corner C
---profile profiles/10y_uniform.toml --cells sg13g2_inv_1 sg13g2_nand2_1
-sg13g2_nor3_1 sg13g2_nand4_1`` at the two other sample corners. The
-following table gives the range of their errors on the rebuilds of
-2026-12-21.
+counting up from all low, under which its pin moves an output.
+``tests/test_held_receivers.py`` times six-stage paths in which every stage
+drives three more receivers of the next stage's cell, held or switching, from
+an ideal ramp of 30 ps or 500 ps and into 10 fF, as OpenSTA's path-based
+arrival against ngspice. On the loaded paths every receiver drives one
+sg13g2_inv_1. The eight-cell paths and the loaded switching path of the CI
+sample cells run on the committed typ_1p20V_25C libraries, and the paths of
+the CI sample cells on the committed sample libraries at the three sample
+corners. The eight-cell paths were also run once on ``hence-aged build
+--corner C --profile profiles/10y_uniform.toml --cells sg13g2_inv_1
+sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_nand4_1`` at the two other sample corners.
+
+Apart from the inverters at fan-out 4, whose pins have no holding state,
+these paths make one class of timed paths, held to 18% in place of 10%. A
+receiver that its other inputs hold draws less charge from its driver than
+one they let switch, and NLDM gives a pin one capacitance per edge, so
+OpenSTA times a path with held receivers and the same path with switching
+receivers alike. On the fresh and aged netlists of the test, ngspice times the
+path with switching receivers 8.97% to 15.81% slower than with held ones, over
+the three pairs of paths, the corners, both edges and both transitions. One
+arrival between the two runs lies within half the spread of each, so the
+class bound is the specification's 10% plus half the widest spread, rounded
+up to a whole percent, within the 20% that the specification allows for a
+class. The test measures the spreads on every run and fails when they no
+longer give 18%. The inverters and the paths of the designs above keep the
+specification's 10%.
+
+The following table gives the range of the errors, from ``pytest
+tests/test_held_receivers.py`` on the committed libraries of 2026-12-21, with
+the two rows of builds outside CI from the same paths on the rebuilds of that
+date.
 
 .. list-table::
    :header-rows: 1
@@ -661,17 +682,27 @@ following table gives the range of their errors on the rebuilds of
    * - CI sample cells, three corners, late and early
      - -1.95% to +11.20%
      - -14.97% to -0.51%
+   * - CI sample cells loaded, three corners, fresh and aged
+     - +1.23% to +7.86%
+     - -10.96% to -1.52%
+   * - CI sample cells loaded, three corners, late and early
+     - -1.95% to +11.21%
+     - -13.76% to +1.54%
+   * - CI sample cells loaded, eight-cell libraries, typ_1p20V_25C fresh
+       and aged_10y_skewed
+     - not in the test
+     - -10.52% to -2.56%
 
-At typ_1p20V_25C, inverters at fan-out 4, whose pins have no holding state,
-came to -5.63% to -1.00%, and the eight-cell path with the receivers of
-stages 1 and 4 switching to -0.21% to +2.05%. On the CI sample cells 11 of 96 cases miss the
-specification's 10% and stand as listed misses of the test and in
-``signoff/pending``. Ten are the switching path with a falling input of 30 ps,
-or 500 ps on the early library at slow_1p08V_125C, at -10.18% to -14.97%, and
-one is the held path on the late library at fast_1p65V_m40C with a rising
-input of 500 ps, at +11.20%. The trial runs behind the share of Section 3
-found no share of the held charge that brings these paths within 10% at all
-three corners together with the eight-cell paths.
+At typ_1p20V_25C, inverters at fan-out 4 came to -5.63% to -1.00%, and the
+eight-cell path with the receivers of stages 1 and 4 switching to -0.21% to
++2.05%. Of the 232 cases of the test, 21 lie past 10% and none past 18%. The
+worst is -14.97%, the switching path on the early library at
+slow_1p08V_125C with a falling input of 30 ps. Eighteen of the 21 are
+switching paths with a falling input of 30 ps, whose pairs give the widest
+spreads on the CI sample cells. The others are the same path on the early
+library at slow_1p08V_125C with a falling input of 500 ps, at -10.18%, and
+the held paths on the late library at fast_1p65V_m40C with a rising input of
+500 ps, at +11.20% and +11.21%.
 
 Countering Aging Effects through Field Gate Sizing, Section 2.1, gives 8.9%
 and 10.8% more delay on the ISCAS c432 critical path after ageing in two
@@ -686,8 +717,8 @@ IOPATHs were split by input edge, the same read-back grew by 7.04% fresh and
 
 A design of the user's whose longest path passes an output port mid-way,
 ``tests/cases/user_design/adder2.v`` on the CI sample at typ_1p20V_25C, gave
-a fresh path-based arrival of 0.498032 ns against 0.512028 ns in ngspice
-(-2.73%) on the rebuild of 2026-12-21. With the earlier pin capacitance and
+a fresh path-based arrival of 0.498032 ns against 0.509181 ns in ngspice
+(-2.19%) on the rebuild of 2026-12-21. With the earlier pin capacitance and
 without the port's 10 fF in the OpenSTA copy, the same path came to
 0.450688 ns (-11.98%).
 

@@ -642,3 +642,9 @@ cell raised the findings below, given in the same form.
      - medium
      - Energy runs resume to 20 ns, summed by the trapezoidal rule.
      - ``tests/test_hand_power.py``
+   * - R43
+     - Fan-out paths with switching receivers timed up to 14.97% fast.
+     - high
+     - One pin capacitance serves held and switching receivers, so that class
+       is held to 18%, 10% plus half the widest measured spread.
+     - ``tests/test_held_receivers.py``

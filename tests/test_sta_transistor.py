@@ -13,7 +13,8 @@ from hence_aged import characterize, kit, mapping, netlist
 from hence_aged.sta import transistor
 from hence_aged.characterize import SideState, Task, output_edge
 from hence_aged.sta.transistor import (PathError, Reader, choose_sides, early_reference, late_reference,
-                             read_netlist, side_candidates, simulate_path, within_bound)
+                             read_netlist, receiver_bound, receiver_spread, side_candidates,
+                             simulate_path, within_bound)
 from hence_aged.sta.reported import INPUT_TRANSITION_NS, Stage, TimedPath
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -310,6 +311,7 @@ def test_three_stage_path(tmp_path):
     assert "XL2_0 l2_0_Y VDD p2 VDD VSS sg13g2_nand2_1" in deck
     assert "XL3_0 l3_0_Y VSS p3 VDD VSS sg13g2_xnor2_1" in deck
     assert "CP3_0 p3 0 1e-14" in deck
+    assert "Cl2_0_Y_P0 l2_0_Y 0 1e-14" in deck and "Cl3_0_Y_P0 l3_0_Y 0 1e-14" in deck
     assert "XP2 p2 p1 VDD VDD VSS sg13g2_nand2_1" in deck
 
     # First stage against a single-cell arc run at the same slew and load
@@ -322,6 +324,29 @@ def test_three_stage_path(tmp_path):
     single = characterize.measure(task, tmp_path / "single")[point]["delay"]
     print(f"inv_1 stage {run.stage_delays_ns[0]:.5f} ns, single cell {single:.5f} ns")
     assert abs(run.stage_delays_ns[0] - single) <= 0.20 * single
+
+
+def test_fanout_cells_carry_the_cells_they_drive(tmp_path):
+    netlists = fresh_netlists(tmp_path / "netlists", THREE_CELLS)
+    design = read_netlist(CASES / "loaded.v", "loaded")
+    stages = [stage("u1", "sg13g2_inv_1", "A", "rise", "fall", input_net="a", output_net="n1"),
+              stage("u2", "sg13g2_inv_1", "A", "fall", "rise", input_net="n1", output_net="y")]
+    run = simulate_path(TimedPath("max", "a", "y", "rise", 0.05, stages), design, CORNER,
+                        netlists, [{}, {}], tmp_path / "run")
+    assert all(delay > 0.0 for delay in run.stage_delays_ns)
+
+    # r1 drives r2 and the held r3, r4 drives nothing, and u2 drives port y
+    deck = run.deck.read_text()
+    assert "XL1_0 l1_0_Y p1 VDD VDD VSS sg13g2_nand2_1" in deck
+    assert "Xl1_0_Y_0 l1_0_Y_0_Y l1_0_Y VDD VSS sg13g2_inv_1" in deck
+    assert "Cl1_0_Y_0_Y l1_0_Y_0_Y 0 1e-15" in deck
+    assert "Xl1_0_Y_1 l1_0_Y_1_Y VSS l1_0_Y VDD VSS sg13g2_nand2_1" in deck
+    assert "Cl1_0_Y_1_Y l1_0_Y_1_Y 0 1e-15" in deck
+    assert "XL1_1 l1_1_Y p1 VDD VSS sg13g2_inv_1" in deck
+    assert "Cl1_1_Y l1_1_Y 0 1e-15" in deck
+    assert "Cl1_0_Y l1_0_Y 0" not in deck
+    assert "CP2_0 p2 0 1e-14" in deck
+    assert deck.count("sg13g2_inv_1\n") + deck.count("sg13g2_nand2_1\n") == 6
 
 
 def test_blocking_side_level_names_stage(tmp_path):
@@ -402,3 +427,42 @@ def test_references_in_both_orders():
     assert late_reference(0.35, 0.31) == 0.35
     assert early_reference(0.31, 0.35) == 0.31
     assert early_reference(0.35, 0.31) == 0.31
+
+
+# -- Receiver class bound -----------------------------------------------------
+
+def test_receiver_spread_over_the_faster_run_in_both_orders():
+    assert receiver_spread(1.0, 1.139) == pytest.approx(0.139, abs=1e-12)
+    assert receiver_spread(1.139, 1.0) == pytest.approx(0.139, abs=1e-12)
+    assert receiver_spread(0.5, 0.5) == 0.0
+
+
+@pytest.mark.parametrize("held_ns, switching_ns", [(0.0, 1.0), (1.0, -0.2), (float("nan"), 1.0),
+                                                   (1.0, float("inf"))])
+def test_receiver_spread_of_a_bad_run_refused(held_ns, switching_ns):
+    with pytest.raises(PathError, match="is not positive"):
+        receiver_spread(held_ns, switching_ns)
+
+
+@pytest.mark.parametrize("spreads", [[0.139, 0.05], [0.05, 0.139]])
+def test_receiver_bound_takes_the_widest_spread_in_both_orders(spreads):
+    # 10% plus half of 13.9% is 16.95%, up to 17%
+    assert receiver_bound(spreads) == 0.17
+
+
+def test_receiver_bound_just_inside_and_past_each_step():
+    assert receiver_bound([0.1398]) == 0.17
+    assert receiver_bound([0.14]) == 0.17
+    assert receiver_bound([0.1402]) == 0.18
+    assert receiver_bound([0.0]) == 0.10
+    assert receiver_bound([0.20]) == 0.20
+    with pytest.raises(PathError, match="bound of 21%, past the 20% allowed"):
+        receiver_bound([0.2002])
+
+
+@pytest.mark.parametrize("spreads, message", [([], "no held and switching pair"),
+                                              ([0.1, float("nan")], "is not a share"),
+                                              ([-0.01], "is not a share")])
+def test_receiver_bound_of_no_or_bad_spread_refused(spreads, message):
+    with pytest.raises(PathError, match=message):
+        receiver_bound(spreads)

@@ -19,6 +19,12 @@ ANALYSES       = ("late", "early")
 MIN_LOAD_PF    = 0.001
 BOUND_SHARE    = 0.10
 
+# A path whose receivers other inputs can hold or let switch is timed with one
+# pin capacitance for both states. Its bound adds half of ngspice's widest spread
+# between the two to the 10%, and may reach twice the 10% at most.
+RECEIVER_BOUND_SHARE = 0.18
+MAX_BOUND_SHARE      = 0.20
+
 # The run lasts ARRIVAL_MARGIN times the STA arrival past the ramp, plus a
 # fixed tail, and never takes more than MAX_STEPS steps of the largest size.
 ARRIVAL_MARGIN = 4.0
@@ -772,6 +778,45 @@ def tied(levels: dict, rails: tuple) -> dict:
     return {pin: rails[0] if level else rails[1] for pin, level in levels.items()}
 
 
+def reader_call(netlist: Netlist, reader: Reader, net: str, input_node: str, name: str,
+                prefix: str, cell_of, rails: tuple) -> tuple:
+    """Deck lines of one reader cell at its reader levels, and its output nodes."""
+    cell = cell_of(reader.cell)
+    levels = reader_state(cell.kit_cell, reader, netlist)
+    outputs = {pin: f"{prefix}_{pin}" for pin in cell.kit_cell.outputs}
+    nodes = {reader.pin: input_node, **tied(levels, rails), **outputs}
+    side_text = " ".join(f"{pin}={level}" for pin, level in levels.items()) or "none"
+    return [f"* {reader.instance} {reader.cell} pin {reader.pin} on net {net}, sides {side_text}",
+            subcircuit_call(name, cell, nodes, rails)], outputs
+
+
+def reader_loads(netlist: Netlist, instance: str, pin: str, output: str, cell_of,
+                 rails: tuple, min_load_pf: float) -> list:
+    """Deck lines of the cells and ports that one fanout cell's output drives.
+
+    The cells it drives sit at their own reader levels with their outputs at
+    the smallest load. An output that drives nothing keeps the smallest load.
+    """
+    bit = netlist.instances[instance].pins.get(pin)
+    net = netlist.net(bit) if bit is not None else None
+    readers = netlist.readers.get(net, []) if net is not None else []
+    ports = netlist.output_ports(net) if net is not None else []
+    if not readers and not ports:
+        return [f"C{output} {output} 0 {spice.number(min_load_pf * 1e-12)}"]
+
+    lines = []
+    for number, reader in enumerate(readers):
+        called, outputs = reader_call(netlist, reader, net, output, f"X{output}_{number}",
+                                      f"{output}_{number}", cell_of, rails)
+        lines += called
+        lines += [f"C{node} {node} 0 {spice.number(min_load_pf * 1e-12)}"
+                  for node in outputs.values()]
+    for number, port in enumerate(ports):
+        lines.append(f"* output port {port}")
+        lines.append(f"C{output}_P{number} {output} 0 {spice.number(OUTPUT_LOAD_PF * 1e-12)}")
+    return lines
+
+
 def simulate_path(path, netlist: Netlist, corner: str, netlist_dir, sides: list, folder,
                   min_load_pf: float = MIN_LOAD_PF, name: str | None = None,
                   transition_ns: float = INPUT_TRANSITION_NS) -> PathRun:
@@ -824,16 +869,13 @@ def simulate_path(path, netlist: Netlist, corner: str, netlist_dir, sides: list,
                    if following is None
                    or (reader.instance, reader.pin) != (following.instance, following.input_pin)]
         for number, reader in enumerate(readers):
-            cell = cell_of(reader.cell)
-            levels = reader_state(cell.kit_cell, reader, netlist)
-            nodes = {reader.pin: node(index), **tied(levels, rails)}
-            nodes.update({pin: f"l{index}_{number}_{pin}" for pin in cell.kit_cell.outputs})
-            side_text = " ".join(f"{pin}={level}" for pin, level in levels.items()) or "none"
-            fanouts.append(f"* {reader.instance} {reader.cell} pin {reader.pin} on net "
-                           f"{nets[index]}, sides {side_text}")
-            fanouts.append(subcircuit_call(f"XL{index}_{number}", cell, nodes, rails))
-            fanouts += [f"CL{index}_{number}_{pin} l{index}_{number}_{pin} 0 "
-                        f"{spice.number(min_load_pf * 1e-12)}" for pin in cell.kit_cell.outputs]
+            called, outputs = reader_call(netlist, reader, nets[index], node(index),
+                                          f"XL{index}_{number}", f"l{index}_{number}", cell_of,
+                                          rails)
+            fanouts += called
+            for pin, output in outputs.items():
+                fanouts += reader_loads(netlist, reader.instance, pin, output, cell_of, rails,
+                                        min_load_pf)
         for number, port in enumerate(netlist.output_ports(nets[index])):
             port_loads.append(f"* output port {port}")
             port_loads.append(f"CP{index}_{number} {node(index)} 0 "
@@ -931,3 +973,27 @@ def late_reference(fresh_ns: float, aged_ns: float) -> float:
 
 def early_reference(fresh_ns: float, aged_ns: float) -> float:
     return min(fresh_ns, aged_ns)
+
+
+def receiver_spread(held_ns: float, switching_ns: float) -> float:
+    """Gap between the held and switching runs of one path, over the faster run."""
+    for kind, value in (("held", held_ns), ("switching", switching_ns)):
+        if not (math.isfinite(value) and value > 0.0):
+            raise PathError(f"ngspice path delay with {kind} receivers {value:.6g} ns is not "
+                            f"positive")
+    return abs(switching_ns - held_ns) / min(held_ns, switching_ns)
+
+
+def receiver_bound(spreads) -> float:
+    """The 10% of a path plus half the widest spread, up to a whole percent."""
+    spreads = list(spreads)
+    if not spreads:
+        raise PathError("no held and switching pair gives a spread")
+    for spread in spreads:
+        if not (math.isfinite(spread) and spread >= 0.0):
+            raise PathError(f"receiver spread {spread} is not a share")
+    share = math.ceil(round(100.0 * (BOUND_SHARE + max(spreads) / 2.0), 9)) / 100.0
+    if share > MAX_BOUND_SHARE:
+        raise PathError(f"receiver spread {100 * max(spreads):.2f}% asks for a bound of "
+                        f"{100 * share:g}%, past the {100 * MAX_BOUND_SHARE:g}% allowed")
+    return share

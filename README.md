@@ -226,7 +226,8 @@ groups and tables to the kit cell's, and its leakage states to the input vectors
 netlist with the hand-calculated shifts set as the PSP parameter delvto. `hence-aged chain` times eight sg13g2_inv_1 in a row in
 ngspice against the sum of the library's table delays, which shows that the written pin
 capacitance serves timing. `tests/test_held_receivers.py` times six-stage paths whose fan-out
-receivers are held or switch, on the committed libraries, against ngspice.
+receivers are held or switch, on the committed libraries, against ngspice, to the class bound
+of 18% that Section 7 of `doc/datasheet.rst` derives from their measured spread.
 
 `tests/faults/` holds five patches, each a deliberate test bug. Three are the `[[fault]]`
 entries of `signoff/sample.toml`, which rebuild one aged cell and must make the reference check
