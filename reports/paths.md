@@ -7,7 +7,7 @@ The runs that made it are given below.
 | Item                                        | Value                                                                                                               |
 |---------------------------------------------|---------------------------------------------------------------------------------------------------------------------|
 | Report                                      | `hence-aged paths-report --build build/sample build/typ --out reports`                                              |
-| Commit                                      | `b0c7d238e79125c305b2ece60793a2d7231ee6e0`                                                                          |
+| Commit                                      | `fc6340f3edec36fd6c73364be24877ab1f4abb07`                                                                          |
 | Report date                                 | 2026-12-21                                                                                                          |
 | fast_1p65V_m40C compare4 aged_10y_skewed    | `hence-aged sta --design compare4 --build build/sample --corner fast_1p65V_m40C --profile profiles/10y_skewed.toml` |
 | slow_1p08V_125C compare4 aged_10y_skewed    | `hence-aged sta --design compare4 --build build/sample --corner slow_1p08V_125C --profile profiles/10y_skewed.toml` |
@@ -63,11 +63,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/samp
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                        | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[3] rise to larger[0] |      9 |      304.7 |          300.7 | fresh 308.9                        |    -2.66 | met   |           4.0 |
+| fresh   | longest  | b[3] rise to larger[0] |      9 |      304.7 |          300.7 | fresh 303.7                        |    -0.98 | met   |           4.0 |
 | fresh   | shortest | enable fall to equal   |      2 |       45.0 |           47.0 | fresh 46.0                         |    +2.24 | met   |          -2.0 |
-| aged    | longest  | b[3] rise to larger[0] |      9 |      317.9 |          314.1 | aged_10y_skewed 323.3              |    -2.84 | met   |           3.8 |
+| aged    | longest  | b[3] rise to larger[0] |      9 |      317.9 |          314.1 | aged_10y_skewed 317.8              |    -1.17 | met   |           3.8 |
 | aged    | shortest | enable fall to equal   |      2 |       48.8 |           50.5 | aged_10y_skewed 49.4               |    +2.21 | met   |          -1.7 |
-| late    | longest  | b[3] rise to larger[0] |      9 |      321.3 |          317.4 | fresh 308.9, aged_10y_skewed 323.3 |    -1.82 | met   |           3.8 |
+| late    | longest  | b[3] rise to larger[0] |      9 |      321.3 |          317.4 | fresh 303.7, aged_10y_skewed 317.8 |    -0.14 | met   |           3.8 |
 | early   | shortest | enable fall to equal   |      2 |       44.9 |           46.9 | fresh 46.0, aged_10y_skewed 49.4   |    +1.96 | met   |          -2.0 |
 
 ### slow_1p08V_125C compare4 in build/sample under aged_10y_skewed
@@ -76,11 +76,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/samp
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                          | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|--------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[3] rise to larger[0] |      9 |      980.2 |          977.7 | fresh 1017.6                         |    -3.92 | met   |           2.4 |
+| fresh   | longest  | b[3] rise to larger[0] |      9 |      980.2 |          977.7 | fresh 1003.4                         |    -2.56 | met   |           2.4 |
 | fresh   | shortest | enable fall to equal   |      2 |      124.8 |          124.8 | fresh 126.5                          |    -1.31 | met   |           0.0 |
-| aged    | longest  | b[3] rise to larger[0] |      9 |     1098.2 |         1095.1 | aged_10y_skewed 1140.9               |    -4.01 | met   |           3.1 |
+| aged    | longest  | b[3] rise to larger[0] |      9 |     1098.2 |         1095.1 | aged_10y_skewed 1124.8               |    -2.64 | met   |           3.1 |
 | aged    | shortest | enable fall to less    |      2 |      137.4 |          137.5 | aged_10y_skewed 142.2                |    -3.32 | met   |          -0.0 |
-| late    | longest  | b[3] rise to larger[0] |      9 |     1108.2 |         1105.1 | fresh 1017.6, aged_10y_skewed 1140.9 |    -3.14 | met   |           3.1 |
+| late    | longest  | b[3] rise to larger[0] |      9 |     1108.2 |         1105.1 | fresh 1003.4, aged_10y_skewed 1124.8 |    -1.75 | met   |           3.1 |
 | early   | shortest | enable fall to equal   |      2 |      124.4 |          124.4 | fresh 126.5, aged_10y_skewed 139.1   |    -1.59 | met   |           0.0 |
 
 ### typ_1p20V_25C compare4 in build/sample under aged_10y_skewed
@@ -89,11 +89,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/samp
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                        | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[3] rise to larger[0] |      9 |      631.4 |          629.0 | fresh 653.0                        |    -3.67 | met   |           2.4 |
+| fresh   | longest  | b[3] rise to larger[0] |      9 |      631.4 |          629.0 | fresh 643.0                        |    -2.18 | met   |           2.4 |
 | fresh   | shortest | enable fall to equal   |      2 |       86.3 |           86.3 | fresh 86.1                         |    +0.15 | met   |           0.0 |
-| aged    | longest  | b[3] rise to larger[0] |      9 |      692.5 |          690.2 | aged_10y_skewed 717.5              |    -3.81 | met   |           2.3 |
+| aged    | longest  | b[3] rise to larger[0] |      9 |      692.5 |          690.2 | aged_10y_skewed 706.5              |    -2.31 | met   |           2.3 |
 | aged    | shortest | enable fall to equal   |      2 |       93.4 |           93.4 | aged_10y_skewed 93.3               |    +0.17 | met   |          -0.0 |
-| late    | longest  | b[3] rise to larger[0] |      9 |      697.8 |          695.5 | fresh 653.0, aged_10y_skewed 717.5 |    -3.07 | met   |           2.3 |
+| late    | longest  | b[3] rise to larger[0] |      9 |      697.8 |          695.5 | fresh 643.0, aged_10y_skewed 706.5 |    -1.56 | met   |           2.3 |
 | early   | shortest | enable fall to equal   |      2 |       86.1 |           86.1 | fresh 86.1, aged_10y_skewed 93.3   |    -0.07 | met   |           0.0 |
 
 ### typ_1p20V_25C compare4 in build/typ under aged_10y_skewed
@@ -102,11 +102,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/typ 
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                        | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[0] fall to larger[0] |      8 |      660.4 |          659.7 | fresh 670.2                        |    -1.57 | met   |           0.7 |
+| fresh   | longest  | b[0] fall to larger[0] |      8 |      660.4 |          659.7 | fresh 668.1                        |    -1.26 | met   |           0.7 |
 | fresh   | shortest | enable fall to equal   |      2 |       86.3 |           86.3 | fresh 86.1                         |    +0.15 | met   |           0.0 |
-| aged    | longest  | b[0] fall to larger[0] |      8 |      720.4 |          719.2 | aged_10y_skewed 735.9              |    -2.27 | met   |           1.2 |
+| aged    | longest  | b[0] fall to larger[0] |      8 |      720.4 |          719.2 | aged_10y_skewed 733.4              |    -1.94 | met   |           1.2 |
 | aged    | shortest | enable fall to equal   |      2 |       93.4 |           93.4 | aged_10y_skewed 93.3               |    +0.17 | met   |          -0.0 |
-| late    | longest  | b[0] fall to larger[0] |      8 |      724.8 |          723.6 | fresh 670.2, aged_10y_skewed 735.9 |    -1.67 | met   |           1.2 |
+| late    | longest  | b[0] fall to larger[0] |      8 |      724.8 |          723.6 | fresh 668.1, aged_10y_skewed 733.4 |    -1.34 | met   |           1.2 |
 | early   | shortest | enable fall to equal   |      2 |       86.1 |           86.1 | fresh 86.1, aged_10y_skewed 93.3   |    -0.07 | met   |           0.0 |
 
 ### typ_1p20V_25C compare4 in build/typ under aged_10y_uniform
@@ -115,11 +115,11 @@ The figures below come from `hence-aged sta --design compare4 --build build/typ 
 
 | Library | Path     | From and to            | Stages | Design, ps | Path-based, ps | ngspice, ps                         | Error, % | Bound | Pessimism, ps |
 |---------|----------|------------------------|-------:|-----------:|---------------:|-------------------------------------|---------:|-------|--------------:|
-| fresh   | longest  | b[0] fall to larger[0] |      8 |      660.4 |          659.7 | fresh 670.2                         |    -1.57 | met   |           0.7 |
+| fresh   | longest  | b[0] fall to larger[0] |      8 |      660.4 |          659.7 | fresh 668.1                         |    -1.26 | met   |           0.7 |
 | fresh   | shortest | enable fall to equal   |      2 |       86.3 |           86.3 | fresh 86.1                          |    +0.15 | met   |           0.0 |
-| aged    | longest  | b[0] fall to larger[0] |      8 |      720.3 |          719.1 | aged_10y_uniform 735.8              |    -2.27 | met   |           1.2 |
+| aged    | longest  | b[0] fall to larger[0] |      8 |      720.3 |          719.1 | aged_10y_uniform 733.4              |    -1.94 | met   |           1.2 |
 | aged    | shortest | enable fall to less    |      2 |       93.3 |           93.3 | aged_10y_uniform 95.3               |    -2.01 | met   |          -0.0 |
-| late    | longest  | b[0] fall to larger[0] |      8 |      724.8 |          723.6 | fresh 670.2, aged_10y_uniform 735.8 |    -1.66 | met   |           1.2 |
+| late    | longest  | b[0] fall to larger[0] |      8 |      724.8 |          723.6 | fresh 668.1, aged_10y_uniform 733.4 |    -1.33 | met   |           1.2 |
 | early   | shortest | enable fall to equal   |      2 |       86.1 |           86.1 | fresh 86.1, aged_10y_uniform 93.3   |    -0.07 | met   |           0.0 |
 
 ### typ_1p20V_25C mission_path in build/typ under aged_10y_skewed
@@ -300,14 +300,14 @@ Each checked path is given below stage by stage, with the side state that ngspic
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
 | _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       26.4 |           26.4 |        24.8 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       16.9 |           16.9 |        17.1 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.3 |           27.6 |        27.0 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       65.1 |           64.9 |        63.1 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.1 |           32.1 |        35.8 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       45.8 |           45.8 |        44.7 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       32.3 |           32.3 |        36.3 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       20.2 |           20.2 |        23.3 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.4 |        36.8 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       16.9 |           16.9 |        16.5 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.3 |           27.6 |        26.7 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       65.1 |           64.9 |        62.5 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.1 |           32.1 |        34.3 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       45.8 |           45.8 |        44.8 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       32.3 |           32.3 |        34.8 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       20.2 |           20.2 |        22.6 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.4 |        36.7 |
 
 ### 6.2 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
@@ -321,14 +321,14 @@ Each checked path is given below stage by stage, with the side state that ngspic
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
 | _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       25.9 |           25.9 |        24.1 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       18.5 |           18.5 |        18.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.1 |           27.6 |        26.7 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       70.9 |           70.6 |        69.5 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       31.6 |           31.6 |        35.0 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.2 |           50.2 |        49.4 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       32.6 |           32.6 |        36.2 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       22.6 |           22.6 |        26.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.6 |        37.0 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       18.5 |           18.5 |        18.3 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.1 |           27.6 |        26.5 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       70.9 |           70.6 |        68.9 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       31.6 |           31.6 |        33.4 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.2 |           50.2 |        49.6 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       32.6 |           32.6 |        34.6 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       22.6 |           22.6 |        25.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.6 |        36.9 |
 
 ### 6.4 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, aged shortest
 
@@ -342,14 +342,14 @@ Each checked path is given below stage by stage, with the side state that ngspic
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
 | _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       26.4 |           26.4 |        24.1 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       18.6 |           18.6 |        18.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.3 |           27.7 |        26.7 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       71.3 |           71.0 |        69.5 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.7 |           32.7 |        35.0 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.5 |           50.5 |        49.4 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       33.2 |           33.2 |        36.2 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       22.7 |           22.7 |        26.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.7 |        37.0 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       18.6 |           18.6 |        18.3 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       30.3 |           27.7 |        26.5 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |       71.3 |           71.0 |        68.9 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       32.7 |           32.7 |        33.4 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.5 |           50.5 |        49.6 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       33.2 |           33.2 |        34.6 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       22.7 |           22.7 |        25.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       35.6 |           34.7 |        36.9 |
 
 ### 6.6 fast_1p65V_m40C compare4 in build/sample under aged_10y_skewed, early shortest
 
@@ -362,15 +362,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.4 |           58.4 |        53.0 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       48.9 |           48.9 |        52.7 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       89.3 |           86.9 |        86.3 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      224.4 |          224.4 |       218.3 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      120.6 |          120.6 |       131.1 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      143.7 |          143.7 |       141.3 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      111.3 |          111.3 |       125.8 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       67.2 |           67.2 |        83.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      116.4 |          116.4 |       125.2 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.4 |           58.4 |        53.5 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       48.9 |           48.9 |        50.7 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       89.3 |           86.9 |        85.6 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      224.4 |          224.4 |       217.1 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      120.6 |          120.6 |       126.6 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      143.7 |          143.7 |       142.5 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      111.3 |          111.3 |       121.9 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       67.2 |           67.2 |        80.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      116.4 |          116.4 |       125.1 |
 
 ### 6.8 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
@@ -383,15 +383,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.2 |           58.2 |        52.9 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       57.4 |           57.4 |        62.2 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       91.9 |           88.9 |        88.9 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      264.1 |          264.0 |       258.8 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      127.0 |          127.0 |       138.6 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      175.3 |          175.3 |       171.8 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      123.5 |          123.5 |       136.6 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       81.4 |           81.4 |       102.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      119.3 |          119.3 |       128.7 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.2 |           58.2 |        53.3 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       57.4 |           57.4 |        60.0 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       91.9 |           88.9 |        88.1 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      264.1 |          264.0 |       257.5 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      127.0 |          127.0 |       133.6 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      175.3 |          175.3 |       173.3 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      123.5 |          123.5 |       132.1 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       81.4 |           81.4 |        98.3 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      119.3 |          119.3 |       128.6 |
 
 ### 6.10 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, aged shortest
 
@@ -404,15 +404,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.6 |           58.6 |        52.9 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       57.9 |           57.9 |        62.2 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       92.8 |           89.8 |        88.9 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      266.3 |          266.2 |       258.8 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      128.5 |          128.5 |       138.6 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      177.3 |          177.3 |       171.8 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      125.0 |          125.0 |       136.6 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       82.3 |           82.3 |       102.4 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      119.5 |          119.5 |       128.7 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       58.6 |           58.6 |        53.3 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       57.9 |           57.9 |        60.0 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       92.8 |           89.8 |        88.1 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      266.3 |          266.2 |       257.5 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      128.5 |          128.5 |       133.6 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      177.3 |          177.3 |       173.3 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |      125.0 |          125.0 |       132.1 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       82.3 |           82.3 |        98.3 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |      119.5 |          119.5 |       128.6 |
 
 ### 6.12 slow_1p08V_125C compare4 in build/sample under aged_10y_skewed, early shortest
 
@@ -425,15 +425,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.2 |           44.2 |        41.2 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       31.9 |           31.9 |        32.8 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       57.1 |           54.7 |        54.3 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      144.0 |          144.0 |       139.7 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       74.6 |           74.6 |        82.4 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       94.0 |           94.0 |        91.3 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       71.9 |           71.9 |        81.6 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       42.8 |           42.8 |        52.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       70.9 |           70.9 |        76.8 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.2 |           44.2 |        41.4 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       31.9 |           31.9 |        31.7 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       57.1 |           54.7 |        53.8 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      144.0 |          144.0 |       138.8 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       74.6 |           74.6 |        79.2 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       94.0 |           94.0 |        92.1 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       71.9 |           71.9 |        78.6 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       42.8 |           42.8 |        50.7 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       70.9 |           70.9 |        76.7 |
 
 ### 6.14 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, fresh shortest
 
@@ -446,15 +446,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.1 |           44.1 |        41.0 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       36.4 |           36.4 |        37.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       58.1 |           55.8 |        55.2 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      166.2 |          166.2 |       162.7 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       77.6 |           77.6 |        85.3 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      110.7 |          110.7 |       107.7 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       76.5 |           76.5 |        86.3 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.6 |           50.6 |        62.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       72.4 |           72.4 |        78.4 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.1 |           44.1 |        41.2 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       36.4 |           36.4 |        36.6 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       58.1 |           55.8 |        54.7 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      166.2 |          166.2 |       161.7 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       77.6 |           77.6 |        81.8 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      110.7 |          110.7 |       108.6 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       76.5 |           76.5 |        83.0 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       50.6 |           50.6 |        60.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       72.4 |           72.4 |        78.3 |
 
 ### 6.16 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, aged shortest
 
@@ -467,15 +467,15 @@ Each checked path is given below stage by stage, with the side state that ngspic
 
 | Instance | Cell           | Arc              | Side state | Group   | Design, ps | Path-based, ps | ngspice, ps |
 |----------|----------------|------------------|------------|---------|-----------:|---------------:|------------:|
-| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.3 |           44.3 |        41.0 |
-| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       36.7 |           36.7 |        37.9 |
-| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       58.3 |           56.1 |        55.2 |
-| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      167.2 |          167.2 |       162.7 |
-| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       78.7 |           78.7 |        85.3 |
-| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      111.8 |          111.8 |       107.7 |
-| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       77.4 |           77.4 |        86.3 |
-| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       51.0 |           51.0 |        62.9 |
-| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       72.5 |           72.5 |        78.4 |
+| _40_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       44.3 |           44.3 |        41.2 |
+| _49_     | sg13g2_nand2_1 | A fall -> Y rise | B=1        | default |       36.7 |           36.7 |        36.6 |
+| _51_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       58.3 |           56.1 |        54.7 |
+| _57_     | sg13g2_nor3_1  | A fall -> Y rise | B=0 C=0    | default |      167.2 |          167.2 |       161.7 |
+| _65_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       78.7 |           78.7 |        81.8 |
+| _66_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |      111.8 |          111.8 |       108.6 |
+| _67_     | sg13g2_inv_1   | A rise -> Y fall | none       | default |       77.4 |           77.4 |        83.0 |
+| _71_     | sg13g2_nand2_1 | B fall -> Y rise | A=1        | default |       51.0 |           51.0 |        60.4 |
+| _73_     | sg13g2_nand2_1 | A rise -> Y fall | B=1        | default |       72.5 |           72.5 |        78.3 |
 
 ### 6.18 typ_1p20V_25C compare4 in build/sample under aged_10y_skewed, early shortest
 
@@ -490,12 +490,12 @@ Each checked path is given below stage by stage, with the side state that ngspic
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
 | _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       38.9 |           38.9 |        36.8 |
 | _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.5 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.6 |        39.1 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.6 |           47.5 |        50.0 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.6 |        38.8 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.6 |           47.5 |        49.8 |
 | _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       38.9 |           38.7 |        40.9 |
 | _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      111.9 |          111.9 |       111.0 |
 | _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      118.7 |          118.6 |       117.9 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      201.6 |          201.6 |       216.9 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      201.6 |          201.6 |       215.3 |
 
 ### 6.20 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, fresh shortest
 
@@ -510,12 +510,12 @@ Each checked path is given below stage by stage, with the side state that ngspic
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
 | _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.5 |           44.5 |        42.4 |
 | _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.6 |           45.2 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.8 |           47.7 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.0 |           44.5 |        47.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.6 |           45.2 |        45.6 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.8 |           47.7 |        50.9 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.0 |           44.5 |        47.7 |
 | _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      112.9 |          112.9 |       112.1 |
 | _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      136.7 |          136.6 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      224.8 |          224.8 |       241.3 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      224.8 |          224.8 |       239.4 |
 
 ### 6.22 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, aged shortest
 
@@ -530,12 +530,12 @@ Each checked path is given below stage by stage, with the side state that ngspic
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
 | _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.7 |           44.7 |        42.4 |
 | _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.5 |           63.5 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       46.1 |           45.6 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       48.1 |           48.1 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.4 |           44.8 |        47.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       46.1 |           45.6 |        45.6 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       48.1 |           48.1 |        50.9 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.4 |           44.8 |        47.7 |
 | _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      113.4 |          113.4 |       112.1 |
 | _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      138.2 |          138.2 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      225.3 |          225.3 |       241.3 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      225.3 |          225.3 |       239.4 |
 
 ### 6.24 typ_1p20V_25C compare4 in build/typ under aged_10y_skewed, early shortest
 
@@ -550,12 +550,12 @@ Each checked path is given below stage by stage, with the side state that ngspic
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
 | _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       38.9 |           38.9 |        36.8 |
 | _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.5 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.6 |        39.1 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.6 |           47.5 |        50.0 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       39.9 |           39.6 |        38.8 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.6 |           47.5 |        49.8 |
 | _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       38.9 |           38.7 |        40.9 |
 | _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      111.9 |          111.9 |       111.0 |
 | _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      118.7 |          118.6 |       117.9 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      201.6 |          201.6 |       216.9 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      201.6 |          201.6 |       215.3 |
 
 ### 6.26 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, fresh shortest
 
@@ -570,12 +570,12 @@ Each checked path is given below stage by stage, with the side state that ngspic
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
 | _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.5 |           44.5 |        42.4 |
 | _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.0 |           63.0 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.6 |           45.2 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.8 |           47.7 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.0 |           44.5 |        47.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       45.6 |           45.2 |        45.6 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       47.8 |           47.7 |        50.9 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.0 |           44.5 |        47.7 |
 | _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      112.9 |          112.9 |       112.1 |
 | _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      136.6 |          136.6 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      224.8 |          224.8 |       241.3 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      224.8 |          224.8 |       239.4 |
 
 ### 6.28 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, aged shortest
 
@@ -590,12 +590,12 @@ Each checked path is given below stage by stage, with the side state that ngspic
 |----------|----------------|------------------|-------------|------------|-----------:|---------------:|------------:|
 | _38_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       44.7 |           44.7 |        42.4 |
 | _50_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       63.5 |           63.5 |        57.8 |
-| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       46.1 |           45.6 |        45.9 |
-| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       48.1 |           48.1 |        51.2 |
-| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.4 |           44.8 |        47.8 |
+| _51_     | sg13g2_inv_1   | A fall -> Y rise | none        | default    |       46.1 |           45.6 |        45.6 |
+| _52_     | sg13g2_nand2_1 | B rise -> Y fall | A=1         | default    |       48.1 |           48.1 |        50.9 |
+| _53_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |       45.4 |           44.8 |        47.7 |
 | _54_     | sg13g2_nand4_1 | D rise -> Y fall | A=1 B=1 C=1 | default    |      113.4 |          113.4 |       112.1 |
 | _55_     | sg13g2_nand2_1 | B fall -> Y rise | A=1         | default    |      138.2 |          138.2 |       137.4 |
-| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      225.3 |          225.3 |       241.3 |
+| _57_     | sg13g2_mux2_1  | S rise -> X fall | A0=1 A1=0   | (A0 * !A1) |      225.3 |          225.3 |       239.4 |
 
 ### 6.30 typ_1p20V_25C compare4 in build/typ under aged_10y_uniform, early shortest
 
