@@ -147,11 +147,11 @@ A held receiver loads its driver less than a switching one. On the six-stage
 paths of ``tests/test_held_receivers.py``, where every stage drives three more
 receivers of the next cell, ngspice times the path with held receivers faster
 than the same path with switching receivers, by the spread that Section 7
-gives, and one figure per pin has to serve both. With the whole switching charge written, the held path
-timed 10.6% to 15.7% slow at typ_1p20V_25C. The share of 43% comes from trial
-runs of those paths outside the project, on library copies whose pin
-capacitance was rewritten at shares from 0 to 1. Section 7 gives the paths
-with the libraries built this way.
+gives, and one figure per pin has to serve both. With the whole switching
+charge written, the held path timed 10.6% to 15.7% slow at typ_1p20V_25C. The
+share of 43% comes from trial runs of those paths outside the project, on
+library copies whose pin capacitance was rewritten at shares from 0 to 1.
+Section 7 gives the paths with the libraries built this way.
 
 An arc run takes its delay, slew and pin charge at its settled stop, once
 the input ramp is over, the output lies within 1% of its rail and the
@@ -564,12 +564,12 @@ alone, with its side inputs held by case analysis and one timing group per
 stage, is held to the specification's 10% for whole timed paths. Both
 rebuilds carry the same circuit, every fanout cell and every output-port load
 of each path net included. In ngspice each fanout cell also drives the cells
-and output ports of its own output net, and their outputs take 1 fF. The late path is held to the larger of its fresh
-and aged runs and the early path to the smaller, with the slowest and the
-fastest side states. On a shortest path through the fresh or the aged
-library, a stage on a default group is timed with the fastest side state's
-tables from the build's records, because the written group holds the
-slowest.
+and output ports of its own output net, and their outputs take 1 fF. The late
+path is held to the larger of its fresh and aged runs and the early path to
+the smaller, with the slowest and the fastest side states. On a shortest path
+through the fresh or the aged library, a stage on a default group is timed
+with the fastest side state's tables from the build's records, because the
+written group holds the slowest.
 
 OpenSTA writes SDF with six digits and prints every arc's delay in the same
 run. Each IOPATH without COND of a non_unate group is then replaced by one
@@ -633,9 +633,9 @@ drives three more receivers of the next stage's cell, held or switching, from
 an ideal ramp of 30 ps or 500 ps and into 10 fF, as OpenSTA's path-based
 arrival against ngspice. On the loaded paths every receiver drives one
 sg13g2_inv_1. The eight-cell paths and the loaded switching path of the CI
-sample cells run on the committed typ_1p20V_25C libraries, and the paths of
-the CI sample cells on the committed sample libraries at the three sample
-corners. The eight-cell paths were also run once on ``hence-aged build
+sample cells run on the committed eight-cell typ_1p20V_25C libraries, and the
+paths of the CI sample cells on the committed sample libraries at the three
+sample corners. The eight-cell paths were also run once on ``hence-aged build
 --corner C --profile profiles/10y_uniform.toml --cells sg13g2_inv_1
 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_nand4_1`` at the two other sample corners.
 
@@ -651,8 +651,8 @@ arrival between the two runs lies within half the spread of each, so the
 class bound is the specification's 10% plus half the widest spread, rounded
 up to a whole percent, within the 20% that the specification allows for a
 class. The test measures the spreads on every run and fails when they no
-longer give 18%. The inverters and the paths of the designs above keep the
-specification's 10%.
+longer give 18%. The inverters, and the longest and shortest paths that
+``hence-aged sta`` checks in a design, keep the specification's 10%.
 
 The following table gives the range of the errors, from ``pytest
 tests/test_held_receivers.py`` on the committed libraries of 2026-12-21, with
