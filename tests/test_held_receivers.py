@@ -333,8 +333,9 @@ def test_path_within_bound(name, libraries, corner, state, start_edge, transitio
 # -- Class bound --------------------------------------------------------------
 
 def test_receiver_bound_stands_on_its_spread(netlists, tmp_path):
-    # The fresh and aged runs of each pair come from the cache where the path
-    # cases ran before, and are made here otherwise
+    # The ngspice runs come from the cache where the path cases ran before. A
+    # run that is missing is made through its path case, whose STA arrival
+    # sizes the run.
     spreads = []
     for switching, held in PAIRS.items():
         libraries = "eight" if switching == "switching" else "sample"
@@ -343,10 +344,13 @@ def test_receiver_bound_stands_on_its_spread(netlists, tmp_path):
                 corners, ("fresh", "aged"), EDGES, TRANSITIONS_NS):
             runs = {}
             for name in (held, switching):
-                folder = tmp_path / f"{name}_{corner}_{state}_{start_edge}_{transition_ns:g}"
-                folder.mkdir()
-                runs[name] = path_error(name, libraries, corner, state, start_edge,
-                                        transition_ns, folder, netlists)[1]
+                key = (name, corner, state, start_edge, transition_ns)
+                if key not in SPICE_RUNS:
+                    folder = tmp_path / "_".join(str(part) for part in key)
+                    folder.mkdir()
+                    path_error(name, libraries, corner, state, start_edge, transition_ns,
+                               folder, netlists)
+                runs[name] = SPICE_RUNS[key]
             spread = transistor.receiver_spread(runs[held], runs[switching])
             print(f"spread {switching} {corner} {state} {start_edge} "
                   f"{1e3 * transition_ns:g} ps: held {runs[held]:.6f} ns, switching "
